@@ -1,0 +1,92 @@
+.subckt ser42 d0 d1 d2 d3 clk200 clk400 me meb mo mob pe peb po pob vdd vss
+
+* LOCAL CLOCKS
+xc2b clk200 c2b vdd vss ser42_inv
+xc2 c2b c2 vdd vss ser42_inv
+xc4b clk400 c4b vdd vss ser42_inv
+xc4 c4b c4 vdd vss ser42_inv
+
+* EVEN DDR
+xhold2 d2 c2b c2 d2_held d2_held_b vdd vss ser42_latch
+xsel0 d0 c2b c2 even_b vdd vss ser42_tri
+xsel2 d2_held c2 c2b even_b vdd vss ser42_tri
+xeven even_b even vdd vss ser42_inv
+
+* ODD DDR
+xhold3 d3 c2b c2 d3_held d3_held_b vdd vss ser42_latch
+xsel1 d1 c2b c2 odd_b vdd vss ser42_tri
+xsel3 d3_held c2 c2b odd_b vdd vss ser42_tri
+xodd odd_b odd vdd vss ser42_inv
+
+* MAIN RETIMING
+* xodd_half opens on the same clk400 edge that closes xmo_latch, and c4 lags c4b by one stage.
+* Two inverters delay odd_half so that the new odd bit cannot race into xmo_latch.
+xme_latch even c4b c4 me_state me_state_b vdd vss ser42_latch
+xodd_half odd c4b c4 odd_half odd_half_b vdd vss ser42_latch
+xdelay1 odd_half odd_buffer vdd vss ser42_inv
+xdelay2 odd_buffer odd_delayed vdd vss ser42_inv
+xmo_latch odd_delayed c4 c4b mo_state mo_state_b vdd vss ser42_latch
+
+* POST RETIMING
+* The post latches take the buffered main outputs for the same hold reason.
+xpe_latch mo c4b c4 pe_state pe_state_b vdd vss ser42_latch
+xpo_latch me c4 c4b po_state po_state_b vdd vss ser42_latch
+
+* OUTPUT DRIVERS
+xme1 me_state me_pre vdd vss ser42_inv
+xme2 me_pre me vdd vss ser42_drv
+xmeb1 me_state_b meb_pre vdd vss ser42_inv
+xmeb2 meb_pre meb vdd vss ser42_drv
+xmo1 mo_state mo_pre vdd vss ser42_inv
+xmo2 mo_pre mo vdd vss ser42_drv
+xmob1 mo_state_b mob_pre vdd vss ser42_inv
+xmob2 mob_pre mob vdd vss ser42_drv
+xpe1 pe_state pe_pre vdd vss ser42_inv
+xpe2 pe_pre pe vdd vss ser42_drv
+xpeb1 pe_state_b peb_pre vdd vss ser42_inv
+xpeb2 peb_pre peb vdd vss ser42_drv
+xpo1 po_state po_pre vdd vss ser42_inv
+xpo2 po_pre po vdd vss ser42_drv
+xpob1 po_state_b pob_pre vdd vss ser42_inv
+xpob2 pob_pre pob vdd vss ser42_drv
+
+* WIRE LOADS
+cw_me me vss 10f  ; 50 um to mux21
+cw_meb meb vss 10f  ; 50 um to mux21
+cw_mo mo vss 10f  ; 50 um to mux21
+cw_mob mob vss 10f  ; 50 um to mux21
+cw_pe pe vss 10f  ; 50 um to mux21
+cw_peb peb vss 10f  ; 50 um to mux21
+cw_po po vss 10f  ; 50 um to mux21
+cw_pob pob vss 10f  ; 50 um to mux21
+.ends ser42
+
+.subckt ser42_inv in out vdd vss
+xn out in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 10 fF in 30 ps
+xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matched to nmos
+.ends ser42_inv
+
+.subckt ser42_drv in out vdd vss
+xn out in vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 80 fF mux gate and wire
+xp out in vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; matched to nmos
+.ends ser42_drv
+
+.subckt ser42_tri in en enb out vdd vss
+xpd pmid in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; stacked pair, 1:2
+xpc out enb pmid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnc out en nmid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnd nmid in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends ser42_tri
+
+.subckt ser42_latch d en enb q qb vdd vss
+xin d en enb qb vdd vss ser42_tri
+xfwd qb q vdd vss ser42_inv
+xhold q enb en qb vdd vss ser42_keep
+.ends ser42_latch
+
+.subckt ser42_keep in en enb out vdd vss
+xpd pmid in vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; weak, input overrides
+xpc out enb pmid vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnc out en nmid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnd nmid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends ser42_keep

@@ -1,0 +1,211 @@
+"""Whole transistor lane at one corner: PRBS7 from the RTL through every block, pads and trace."""
+
+import json
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from kamrail import measure, stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Register values for this lane. The DCC code stays at mid-scale until the trained code is handed over.
+DCC_CODE = 32
+FFE_CODE = 3
+C2_CODE = 4
+
+# Stream layout in nibbles (four line bits a clk200 cycle)
+WARMUP_NIBBLES = 10
+CHECKED_BITS = 127
+PRBS_NIBBLES = WARMUP_NIBBLES + 33
+PATTERN_NIBBLES = 8
+TAIL_NIBBLES = 3
+
+# Bench times in clock periods of the 400 MHz clock
+RESET_RELEASE = 2.75  # mid low phase, so the divider's first edge is the next rising one
+ENABLE_AT = 3.5
+
+
+def corner_settings():
+    env = os.environ
+    try:
+        settings = {
+            "dir": Path(env["SIGNOFF_DIR"]),
+            "header": Path(env["SIGNOFF_HEADER"]),
+            "netlist": Path(env["SIGNOFF_NETLIST"]),
+            "vdd": float(env["SIGNOFF_VDD"]),
+            "vhv": float(env["SIGNOFF_VHV"]),
+            "duty_error": float(env["SIGNOFF_DUTY_ERROR"]),
+            "bitrate_gbps": float(env["SIGNOFF_BITRATE_GBPS"]),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"lane: {missing.args[0]} is not set; run the lane through signoff") from None
+    return settings
+
+
+def pwl(points):
+    return " ".join(f"{time * 1e9:.4f}n {volts:.4f}" for time, volts in points)
+
+
+def data_sources(bits, period, first_edge, vdd, edge):
+    """One PWL a flip-flop input; each nibble is set up half a clk200 cycle ahead of its launch edge."""
+    nibbles = [bits[index:index + 4] for index in range(0, len(bits), 4)]
+    lines = []
+    for lane_bit in range(4):
+        level = nibbles[0][lane_bit] * vdd
+        points = [(0.0, level)]
+        for count, nibble in enumerate(nibbles[1:], start=1):
+            change = first_edge + (count - 0.5) * 2 * period
+            new = nibble[lane_bit] * vdd
+            if new != level:
+                points += [(change, level), (change + edge, new)]
+                level = new
+        lines.append(f"vdata{lane_bit} dsrc{lane_bit} 0 pwl({pwl(points)})")
+        lines.append(f"rdata{lane_bit} dsrc{lane_bit} dset{lane_bit} 200")
+        lines.append(f"xflop{lane_bit} d{lane_bit} dq{lane_bit}_n clk200 dset{lane_bit} rst_n vlog 0 sg13g2_dfrbp_1")
+    return "\n".join(lines)
+
+
+def deck(settings, bits, timing):
+    vdd, vhv = settings["vdd"], settings["vhv"]
+    period, ui, stop = timing["period"], timing["ui"], timing["stop"]
+    duty = 0.5 + settings["duty_error"]
+    edge = 100e-12  # 0 to 100 % of a linear ramp, 60 ps from 20 to 80 %
+    high = duty * period - edge
+    release = RESET_RELEASE * period
+    enable = ENABLE_AT * period
+    ffe = [1 if index < FFE_CODE else 0 for index in range(10)]
+    dcc = [(DCC_CODE >> index) & 1 for index in range(6)]
+    c2 = [(C2_CODE >> index) & 1 for index in range(3)]
+    stdcell = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+    def tie(net, value):
+        return f"xtie_{net} {net} vlog 0 sg13g2_tie{'hi' if value else 'lo'}"
+
+    static = [tie(f"code{index}", bit) for index, bit in enumerate(dcc)]
+    static += [tie(f"pen{index}", bit) for index, bit in enumerate(ffe)]
+    static += [tie(f"c2b{index}", bit) for index, bit in enumerate(c2)]
+    static += [tie("chop", 0), tie("half", 0)]
+
+    return f"""kamrail lane
+.include "{settings['header']}"
+.include "{settings['netlist']}"
+.include "{stdcell}"
+.include "{ROOT / 'benches/channel.sp'}"
+.include "{ROOT / 'circuits/tx_lane.sp'}"
+
+* SUPPLIES AND BOND WIRES
+vhvs vhv_board 0 {vhv}
+vdds vdd_board 0 {vdd}
+vlogs vlog 0 {vdd}
+lbond_vhv vhv_board vhv 1n
+lbond_vdd vdd_board vdd 1n
+iref vdd_board iref 100u
+
+* CLOCK, 50 OHM A SIDE
+vckp ckp_src 0 pulse({0.8} {1.2} 0 {edge} {edge} {high} {period})
+vckn ckn_src 0 pulse({1.2} {0.8} 0 {edge} {edge} {high} {period})
+rckp ckp_src ckp 50
+rckn ckn_src ckn 50
+
+* RESET AND ENABLE THROUGH LOGIC CELLS
+vrst rst_src 0 pwl(0 0 {release * 1e9:.4f}n 0 {(release + edge) * 1e9:.4f}n {vdd})
+xrst_buf rst_n rst_src vlog 0 sg13g2_buf_2
+xrst_inv rst rst_n vlog 0 sg13g2_inv_1
+ven en_src 0 pwl(0 0 {enable * 1e9:.4f}n 0 {(enable + edge) * 1e9:.4f}n {vdd})
+xen_buf drv_en en_src vlog 0 sg13g2_buf_2
+
+* REGISTER BITS
+{chr(10).join(static)}
+
+* PRBS7 NIBBLES FROM THE RTL
+{data_sources(bits, period, timing['first_edge'], vdd, edge)}
+
+* LANE
+xlane d0 d1 d2 d3 ckp ckn rst drv_en iref
++ code0 code1 code2 code3 code4 code5 chop half
++ pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9 c2b0 c2b1 c2b2
++ padp padn clk200 clk100 q vdd vhv 0 tx_lane
+
+* BOND WIRES, TRACE AND MODULATOR
+lbond_p padp trace_inp 1n
+lbond_n padn trace_inn 1n
+xtrace trace_inp trace_inn modp modn 0 trace
+rmodp modp vhv_board 45
+rmodn modn vhv_board 45
+cmodp modp 0 150f
+cmodn modn 0 150f
+
+.tran {ui / 40 * 1e12:.3f}p {stop * 1e9:.4f}n 0 {ui / 25 * 1e12:.3f}p
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+let vdiff = v(modp) - v(modn)
+let ivhv = i(vhvs)
+let ivdd = i(vdds)
+wrdata lane.dat vdiff ivhv ivdd v(clk200)
+.endc
+.end
+"""
+
+
+def timing(settings, bits):
+    ui = 1e-9 / settings["bitrate_gbps"]
+    period = 2 * ui
+    first_edge = (RESET_RELEASE + 0.25) * period
+    stop = first_edge + (len(bits) / 2 + 8) * period
+    return {"ui": ui, "period": period, "first_edge": first_edge, "stop": stop}
+
+
+def main():
+    settings = corner_settings()
+    folder = settings["dir"]
+    bits = stimulus.prbs7_line_bits(PRBS_NIBBLES, PATTERN_NIBBLES, TAIL_NIBBLES)
+    times = timing(settings, bits)
+    (folder / "lane.sp").write_text(deck(settings, bits, times))
+
+    done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "lane.log").write_text(done.stdout + done.stderr)
+    failed = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    if done.returncode != 0 or failed:
+        print("\n".join(failed[:10]), file=sys.stderr)
+        raise SystemExit(f"lane: ngspice failed (exit {done.returncode}); see {folder / 'lane.log'}")
+
+    wave = measure.read_wrdata(folder / "lane.dat", ["vdiff", "ivhv", "ivdd"])
+    t, v, ui = wave["t"], wave["vdiff"], times["ui"]
+
+    first = WARMUP_NIBBLES * 4
+    last = first + CHECKED_BITS - 1
+    pattern_first = PRBS_NIBBLES * 4 + 2
+    pattern_last = (PRBS_NIBBLES + PATTERN_NIBBLES) * 4 - 3
+    fit = measure.align(t, v, ui, bits, first, last, times["first_edge"], times["first_edge"] + 24 * ui)
+    opening = measure.eye(t, v, ui, bits, fit.t0, first, last)
+    height, width = opening.eye_height_vppd, opening.eye_width_ui
+    even_odd = measure.even_odd(t, v, ui, opening.centre, pattern_first, pattern_last)
+    window = (fit.t0 + (first - 0.5) * ui, fit.t0 + (last + 0.5) * ui)
+    power = measure.power_mw(t, [(settings["vhv"], wave["ivhv"]), (settings["vdd"], wave["ivdd"])], *window)
+
+    summary = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "ui": ui, "t0": opening.centre, "first": first, "last": last,
+               "bits": bits, "eye_height_vppd": height, "eye_width_ui": width, "bit_errors": fit.errors}
+    (folder / "lane.json").write_text(json.dumps(summary))
+
+    print(f"bit_errors = {fit.errors}")
+    print(f"bits_checked = {fit.checked}")
+    print(f"eye_height_vppd = {height:.4f}")
+    print(f"eye_width_ui = {width:.4f}")
+    print(f"even_odd_ps = {even_odd:.2f}")
+    print(f"power_mw = {power:.2f}")
+    print(f"latency_ns = {(fit.t0 - times['first_edge']) * 1e9:.3f}")
+    print(f"ffe_code = {FFE_CODE}")
+    print(f"c2_code = {C2_CODE}")
+    print(f"dcc_code = {DCC_CODE}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
