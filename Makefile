@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/kamrail.toml
-LANE_TT := build/signoff/kamrail.sim.lane/spec/lane/tt
+LANE_TT := build/signoff/eye/spec/lane/tt_bitrate_gbps_0.8_duty_error_0.0
 
-.PHONY: test build rtl channel unit signoff pending eye clean
+.PHONY: test build rtl channel unit signoff pending eye blocks clean
 
 test: build unit signoff
 
@@ -30,9 +30,26 @@ signoff:
 pending:
 	cat signoff/pending
 
+# One lane run at typical with the nominal clock; the eye is drawn even when a row
+# that this run cannot meet (model agreement) leaves signoff sim non-zero
 eye:
-	signoff sim $(CONFIG) lane --corner tt
+	signoff sim $(CONFIG) lane --corner tt --at duty_error=0 --at bitrate_gbps=0.8 --out build/signoff/eye || true
 	$(PYTHON) -m kamrail.eyeplot $(LANE_TT) doc/img/eye_tt.png
+
+# Unit benches of the blocks at one corner (make blocks CORNER=slow); logs in build/unit/CORNER
+CORNER ?= tt
+UNIT_BENCHES := $(wildcard benches/unit/*_tb.sp)
+blocks:
+	mkdir -p build/unit/$(CORNER)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/unit/$(CORNER)/
+	for bench in $(UNIT_BENCHES); do \
+	  name=$$(basename $$bench .sp); \
+	  sed -e 's|header_tt.spice|$(CURDIR)/benches/unit/header_$(CORNER).spice|' \
+	      -e 's|\.\./\.\./circuits/|$(CURDIR)/circuits/|' \
+	      -e 's|^\.include sg13g2_stdcell.spice|.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice|' \
+	      $$bench > build/unit/$(CORNER)/$$name.sp; \
+	  (cd build/unit/$(CORNER) && PDK=ihp-sg13g2 ngspice -b $$name.sp > $$name.log 2>&1) || echo "$$name: ngspice failed"; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,29 @@
+# Lane bench
+
+The lane bench (`python3 -m kamrail.lane`, bench `lane` in `signoff/kamrail.toml`) runs the whole transistor lane at the corner that signoff gives it. It includes the corner's models from `$SIGNOFF_HEADER`, the leaf blocks from `$SIGNOFF_NETLIST` and `circuits/tx_lane.sp`, and writes and runs its own ngspice deck in `$SIGNOFF_DIR`.
+
+## Stimulus
+
+- The bits are the PRBS7 stream of `rtl/prbs.sv` (x^7 + x^6 + 1, four bits a clk200 cycle), simulated in Icarus by `benches/prbs_stream_tb.sv`: 43 nibbles of PRBS7, 8 nibbles of 1010 and 3 of zeros, 216 bits in line order.
+- Four kit flip-flops (sg13g2_dfrbp_1) clocked by the lane's own clk200 launch the nibbles into ser42. Their D inputs come from PWL sources through 200 ohm, changing half a clk200 cycle ahead of each launch edge.
+- The clock is a differential 400 MHz source (bit rate / 2), 0.8 to 1.2 V a side through 50 ohm, with 100 ps linear edges (60 ps from 20 to 80%). Its p-side high time is (0.5 + duty_error) of the period.
+- rst and drv_en come through kit buffers. The lane leaves reset 2.75 clock periods in, in the middle of a low phase, so clkdiv's first edge is the next rising one. drv_en rises 0.75 periods later.
+- Register bits (DCC code, FFE thermometer code, C2 code, chop, half) come from kit tie cells.
+- vdd and vhv reach the die through 1 nH bond wires. Each pad has a 1 nH bond wire to the trace (`benches/channel.sp`), and each arm ends in 45 ohm to vhv with 150 fF.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| bit_errors, bits_checked | bits 40 to 166 (127 bits, past the warm-up) are sampled at t0 + i UI; t0 is searched over 24 UIs in steps of UI/32 for the fewest errors and then the largest smallest \|v\|; no search over polarity or bit order |
+| eye_height_vppd | largest inner opening (smallest 1 less largest 0 of v(modp) - v(modn)) over the phases of the open run around t0, on the same 127 bits |
+| eye_width_ui | length of the run of phases with an open eye around t0, at 0 V, in steps of UI/64 |
+| even_odd_ps | difference of the mean even and odd UI lengths between the zero crossings of the 1010 segment, read around the eye centre |
+| power_mw | mean power from the vhv and vdd sources over the 127 checked bits; vhv feeds the die and the modulator terminations, so the drive current is counted once at 4.0 V |
+| cpu_seconds | CPU time of ngspice and the stream testbench |
+
+The power figure leaves out the flip-flops and tie cells, which stand in for the logic and have their own source, and the clock source. The 100 uA reference is drawn from vdd and counted. ngspice devices are silent in transient, so the eye carries intersymbol interference and supply ripple but no noise or random jitter.
+
+## Bring-up
+
+The lane was first closed with behavioural stand-ins for every block and an ideal line for the trace. The stand-in serializer sent d0 of each nibble one nibble late, and the bit comparison showed it as errors at every fourth bit. The transistor blocks then replaced the stand-ins as they were finished, first the nine blocks ahead of the driver together with the real trace (no errors, driver and pads still stand-ins), then drv and txpad. The committed lane has no stand-ins. The first transistor lane at typical read an eye width of 0.75 UI, which was a fault of the measurement, described in `doc/failures/eye_window.md`.
