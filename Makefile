@@ -42,14 +42,14 @@ UNIT_BENCHES := $(wildcard benches/unit/*_tb.sp)
 blocks:
 	mkdir -p build/unit/$(CORNER)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/unit/$(CORNER)/
-	for bench in $(UNIT_BENCHES); do \
+	failed=0; for bench in $(UNIT_BENCHES); do \
 	  name=$$(basename $$bench .sp); \
 	  sed -e 's|header_tt.spice|$(CURDIR)/benches/unit/header_$(CORNER).spice|' \
 	      -e 's|\.\./\.\./circuits/|$(CURDIR)/circuits/|' \
 	      -e 's|^\.include sg13g2_stdcell.spice|.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice|' \
 	      $$bench > build/unit/$(CORNER)/$$name.sp; \
-	  (cd build/unit/$(CORNER) && PDK=ihp-sg13g2 ngspice -b $$name.sp > $$name.log 2>&1) || echo "$$name: ngspice failed"; \
-	done
+	  (cd build/unit/$(CORNER) && PDK=ihp-sg13g2 ngspice -b $$name.sp > $$name.log 2>&1) || { echo "$$name: ngspice failed"; failed=1; }; \
+	done; exit $$failed
 
 clean:
 	rm -rf build

@@ -112,10 +112,12 @@ rckn ckn_src ckn 50
 
 * RESET AND ENABLE THROUGH LOGIC CELLS
 vrst rst_src 0 pwl(0 0 {release * 1e9:.4f}n 0 {(release + edge) * 1e9:.4f}n {vdd})
-xrst_buf rst_n rst_src vlog 0 sg13g2_buf_2
+rrst rst_src rst_in 200
+xrst_buf rst_n rst_in vlog 0 sg13g2_buf_2
 xrst_inv rst rst_n vlog 0 sg13g2_inv_1
 ven en_src 0 pwl(0 0 {enable * 1e9:.4f}n 0 {(enable + edge) * 1e9:.4f}n {vdd})
-xen_buf drv_en en_src vlog 0 sg13g2_buf_2
+ren en_src en_in 200
+xen_buf drv_en en_in vlog 0 sg13g2_buf_2
 
 * REGISTER BITS
 {chr(10).join(static)}

@@ -12,7 +12,7 @@ The loop sets the 6-bit trim of dcc_adjust so that the clock that reaches the mu
 
 ## Why two searches
 
-A single chopped pair of decisions does not cancel the comparator offset. With a 6 mV offset and 4.2 mV an LSB, the two decisions of a pair disagree at every code whose average difference lies within 6 mV of the trip point. A loop that holds its code on a split pair never sees the decision alternate and times out on a healthy part. A loop that follows one decision of the pair keeps the whole offset, about 27 ps of even/odd against the 3 ps that the budget allows. Taking the mean of two whole searches removes the offset to within the quantisation of the codes.
+A single chopped pair of decisions does not cancel the comparator offset. The figures below are arithmetic on the plan's numbers, not a simulation. With a 6 mV offset and 4.2 mV an LSB, the two decisions of a pair disagree at every code whose average difference lies within 6 mV of the trip point. A loop that holds its code on a split pair never sees the decision alternate and times out on a healthy part. A loop that follows one decision of the pair keeps the whole offset, about 27 ps of even/odd against the 3 ps that the budget allows. Taking the mean of two whole searches removes the offset to within the quantisation of the codes.
 
 ## Verification
 

@@ -7,7 +7,7 @@ The lane bench (`python3 -m kamrail.lane`, bench `lane` in `signoff/kamrail.toml
 - The bits are the PRBS7 stream of `rtl/prbs.sv` (x^7 + x^6 + 1, four bits a clk200 cycle), simulated in Icarus by `benches/prbs_stream_tb.sv`: 43 nibbles of PRBS7, 8 nibbles of 1010 and 3 of zeros, 216 bits in line order.
 - Four kit flip-flops (sg13g2_dfrbp_1) clocked by the lane's own clk200 launch the nibbles into ser42. Their D inputs come from PWL sources through 200 ohm, changing half a clk200 cycle ahead of each launch edge.
 - The clock is a differential 400 MHz source (bit rate / 2), 0.8 to 1.2 V a side through 50 ohm, with 100 ps linear edges (60 ps from 20 to 80%). Its p-side high time is (0.5 + duty_error) of the period.
-- rst and drv_en come through kit buffers. The lane leaves reset 2.75 clock periods in, in the middle of a low phase, so clkdiv's first edge is the next rising one. drv_en rises 0.75 periods later.
+- rst and drv_en come from PWL sources through 200 ohm and kit buffers. The lane leaves reset 2.75 clock periods in, in the middle of a low phase, so clkdiv's first edge is the next rising one. drv_en rises 0.75 periods later.
 - Register bits (DCC code, FFE thermometer code, C2 code, chop, half) come from kit tie cells.
 - vdd and vhv reach the die through 1 nH bond wires. Each pad has a 1 nH bond wire to the trace (`benches/channel.sp`), and each arm ends in 45 ohm to vhv with 150 fF.
 

@@ -7,3 +7,5 @@ The first driver netlist had R1 and R2 on each cascode gate line and nothing els
 ## LV gate-drain overstress with vdd absent
 
 With vdd at 0 V and vhv present, the operating point gave 1.61 V (typical) and 1.73 V (fast) from the lv drain to the lv gate. The lv gates sit at 0 V, and the lv drains float up to VG less an hv threshold. With vb proportional to vhv, VG at idle is about 2.2 V at the fast corner, which is too high for this state. A lower vb cannot be used because the cascode in the slow corner needs VG near 1.9 V while it conducts. We added a flag node (nvdd), pulled up to vb by rhigh and held low by an hv NMOS gated by vdd. When vdd is absent, the flag turns on an hv NMOS in series with a 45k rhigh (R3) on each VG line, and VG drops to 1.3 to 1.4 V. The lv drains then settle at 0.89 to 1.0 V over the three corners, and the cascode drain-source stays at 3.2 V or less.
+
+The figures are from `benches/unit/drv_tb.sp` on the schematic, transient and operating point.
