@@ -24,7 +24,7 @@ Kamrail is a 0.8 Gb/s NRZ transmitter for the electrical side of a short-reach o
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists of every block, no layout yet) in ngspice 45, from the lane bench run by `signoff run signoff/kamrail.toml` (the lane bench at each corner). The stimulus is 216 bits of the RTL's PRBS7 and a 1010 segment through pads, bond wires and the trace. ngspice devices are silent in transient, so these runs carry no noise or random jitter, and 127 error-free bits prove no low error rate.
+The lane runs every block as transistors (the schematic, no layout yet) in ngspice 45. Its stimulus is 216 bits of the RTL's PRBS7 and a 1010 segment through pads, bond wires and the trace. ngspice devices are silent in transient, so these runs carry no noise or random jitter, and 127 error-free bits prove no low error rate.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -34,16 +34,16 @@ Every figure below comes from the schematic (transistor netlists of every block,
 | Even/odd, 50% input duty | | 1.2 ps | 0.5 ps | 2.7 ps | |
 | Even/odd after trim, +-8% input duty | at most 40 ps | 476 to 479 ps | 501 to 504 ps | 462 to 465 ps | unmet: code fixed at 32, no training yet |
 | Total power, FFE code 3 | at most 400 mW at tt | 203 mW | 172 mW | 237 mW | met |
-| Bit errors at 1.0 Gb/s (stretch) | 0 at tt | 0 | 0 | 0 | met |
-| CPU time of one lane run | | 454 s | 353 s | 487 s | |
+| Bit errors at 1.0 Gb/s (stretch) | 0 at tt | 0 | | | met |
+| CPU time of one lane run | | 372 s | 332 s | 398 s | |
 
-The figures come from `signoff sim signoff/kamrail.toml lane --corner tt` (and `--corner slow`, `--corner fast`) on the schematic, with FFE code 3, C2 code 4 and DCC code 32. At typical the eye height was 1.19 Vppd at FFE code 1 and 1.14 Vppd at code 5, from the same lane run with only the code changed. The eye below is from `make eye`.
+The figures come from the schematic, from the lane runs of `make test` (`signoff run signoff/kamrail.toml`) on a clean clone, with FFE code 3, C2 code 4 and DCC code 32. The FFE code was picked by hand from three lane runs at typical, not yet by a sweep on the model: the eye height was 1.19 Vppd at code 1, 1.23 at code 3 and 1.14 at code 5. The eye below is from `make eye`.
 
 ![Lane eye at typical](doc/img/eye_tt.png)
 
 Rows whose benches are not built yet (swing, stress, return loss, de-emphasis, the dcc mismatch run, the model, the logic and its flow) are listed in `signoff/pending`. The block figures from the unit testbenches are in `doc/blocks.md`, and the trace's loss is in `doc/img/channel_loss.png`.
 
-The limits are the specification's. A row that is not met, or whose bench is not built yet, stands in `signoff/pending` with its reason. The DCC code is fixed at 32 in this lane (training is not built), so the even/odd row at +-8% input duty error is unmet. The FFE code (3) was picked by hand from lane runs at typical, not yet by a sweep on the model.
+The limits are the specification's. A row that is not met, or whose bench is not built yet, stands in `signoff/pending` with its reason. The DCC code is fixed at 32 in this lane (training is not built), so the even/odd row at +-8% input duty error is unmet.
 
 ## Tools
 
