@@ -8,10 +8,15 @@ test: build unit signoff
 
 build: rtl channel
 
-# RTL compiles clean in Icarus
+# Yosys must find no warning, latch or flop without an asynchronous reset,
+# and Icarus no warning in rtl/ while it compiles the RTL with its benches
 rtl:
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/prbs.vvp rtl/prbs.sv benches/prbs_stream_tb.sv
+	yosys -q -l build/rtl/yosys.log -p 'read_slang -Wextra rtl/*.sv; hierarchy -check -top tx_logic; proc; check -assert; opt_dff -nodffe -nosdff; select -assert-none t:$$dff t:$$dlatch t:$$aldff t:$$dffsr t:$$sr a:init'
+	! grep -E 'Warning|warning:' build/rtl/yosys.log
+	iverilog -g2012 -Wall -s logic_tb -o build/rtl/logic_tb.vvp rtl/*.sv model/*.sv benches/logic_tb.sv 2> build/rtl/logic_tb.log || { cat build/rtl/logic_tb.log; exit 1; }
+	iverilog -g2012 -Wall -s logic_stream_tb -o build/rtl/logic_stream_tb.vvp rtl/*.sv benches/logic_stream_tb.sv 2> build/rtl/logic_stream_tb.log || { cat build/rtl/logic_stream_tb.log; exit 1; }
+	! grep '^rtl/' build/rtl/logic_tb.log build/rtl/logic_stream_tb.log
 
 # The trace deck is generated: rebuild it and require the committed copy to match
 channel:

@@ -4,7 +4,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = (ROOT / "rtl" / "prbs.sv", ROOT / "benches" / "prbs_stream_tb.sv")
+BENCH = ROOT / "benches" / "logic_stream_tb.sv"
 
 
 def _tool(name):
@@ -25,25 +25,28 @@ def _run(command, folder):
 
 
 def prbs_line_bits(prbs_nibbles, pattern_nibbles, zero_nibbles=4, order=7):
-    """Bits on the line, earliest first: PRBS, then the 1010 segment, then zeros."""
+    """Bits that tx_logic puts on the line, earliest first: PRBS, then the 1010 segment, then zeros."""
     if order not in (7, 31):
         raise ValueError(f"order must be 7 or 31, not {order}")
     counts = (prbs_nibbles, pattern_nibbles, zero_nibbles)
     if any(not isinstance(count, int) or count < 0 for count in counts):
         raise ValueError(f"nibble counts must be non-negative integers, not {counts}")
-    for source in SOURCES:
-        if not source.is_file():
-            raise RuntimeError(f"missing source {source}")
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise RuntimeError(f"no RTL under {ROOT / 'rtl'}")
+    if not BENCH.is_file():
+        raise RuntimeError(f"missing source {BENCH}")
+    sources.append(BENCH)
     iverilog = _tool("iverilog")
     vvp = _tool("vvp")
 
-    with tempfile.TemporaryDirectory(prefix="kamrail_prbs_") as folder:
+    with tempfile.TemporaryDirectory(prefix="kamrail_stream_") as folder:
         folder = Path(folder)
-        image = folder / "prbs_stream.vvp"
+        image = folder / "logic_stream.vvp"
         stream = folder / "stream.txt"
 
         # BUILD AND RUN
-        _run([iverilog, "-g2012", "-o", str(image), *map(str, SOURCES)], folder)
+        _run([iverilog, "-g2012", "-s", "logic_stream_tb", "-o", str(image), *map(str, sources)], folder)
         command = [vvp, "-n", str(image), f"+out={stream}", f"+prbs={prbs_nibbles}",
                    f"+pattern={pattern_nibbles}", f"+zeros={zero_nibbles}"]
         if order == 31:

@@ -73,6 +73,15 @@ def test_pattern_starts_with_d0(stream):
     assert stream[start + 4 * PATTERN_NIBBLES:] == [0] * (4 * ZERO_NIBBLES)
 
 
+@pytest.mark.parametrize("prbs_nibbles", [0, 1, 2, 3])
+def test_word_port_segment_at_either_load_phase(prbs_nibbles):
+    # The hand-over from PRBS to the word port falls on either half of a word.
+    bits = prbs_line_bits(prbs_nibbles, 3, 2)
+    start = 4 * prbs_nibbles
+    assert bits[:start] == reference_prbs7(start)
+    assert bits[start:] == [1, 0] * 6 + [0] * 8
+
+
 def test_prbs31_recurrence():
     bits = prbs_line_bits(40, 0, 0, order=31)
     assert any(bits)

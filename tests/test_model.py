@@ -1,0 +1,316 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+# The package file sorts first, which Icarus needs ahead of its users.
+MODEL_SOURCES = sorted((ROOT / "model").glob("*.sv"))
+
+LSB = 0.0038
+PERIOD_PS = 2500.0
+
+
+# RUNNERS
+
+def simulate(tmp_path, sources, plusargs=(), top=None, strict=True):
+    """Compile and run in Icarus; returns (exit code, output). strict fails on any warning."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} is not on PATH")
+    image = tmp_path / "sim.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(image)]
+    if top:
+        command += ["-s", top]
+    built = subprocess.run(command + [str(source) for source in sources],
+                           capture_output=True, text=True)
+    if built.returncode != 0 or (strict and built.stderr.strip()):
+        raise RuntimeError(f"iverilog failed:\n{built.stdout}{built.stderr}")
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+def run_case(tmp_path, case, plusargs=()):
+    code, output = simulate(tmp_path, MODEL_SOURCES + [CASES / f"{case}.sv"], plusargs, top=case)
+    if code != 0 or "FATAL" in output:
+        raise RuntimeError(f"{case} failed (exit {code}):\n{output}")
+    return output
+
+
+def run_fatal(tmp_path, case, plusargs):
+    code, output = simulate(tmp_path, MODEL_SOURCES + [CASES / f"{case}.sv"], plusargs, top=case)
+    assert code != 0 and "FATAL" in output, output
+    return output
+
+
+def rows(output, label):
+    found = [line.split()[1:] for line in output.splitlines() if line.startswith(label + " ")]
+    if not found:
+        raise ValueError(f"no '{label}' lines in:\n{output}")
+    return found
+
+
+def write_params(path, **keys):
+    lines = ["# test parameters"]
+    for key, value in keys.items():
+        values = value if isinstance(value, (list, tuple)) else [value]
+        lines.append(" ".join([key] + [str(item) for item in values]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# REFERENCES
+
+def three_pole_step(t_ns, taus):
+    """Unit step response of three first-order sections with distinct time constants."""
+    response = 1.0
+    for i, tau in enumerate(taus):
+        weight = 1.0
+        for j, other in enumerate(taus):
+            if j != i:
+                weight *= tau / (tau - other)
+        response -= weight * math.exp(-t_ns / tau)
+    return response
+
+
+def test_three_pole_reference():
+    taus = (13.0, 5.0, 2.5)
+    assert three_pole_step(0.0, taus) == pytest.approx(0.0, abs=1e-12)
+    assert three_pole_step(1000.0, taus) == pytest.approx(1.0)
+    # A cascade starts as t^3
+    assert three_pole_step(0.01, taus) == pytest.approx(0.01 ** 3 / (6 * 13 * 5 * 2.5), rel=1e-2)
+
+
+# DUTY SENSOR
+
+def test_sensor_step_defaults(tmp_path):
+    output = run_case(tmp_path, "sense_step_tb")
+    for after, value in rows(output, "step"):
+        expected = 11.05 * three_pole_step(float(after), (13.0, 5.0, 2.5))
+        assert float(value) == pytest.approx(expected, rel=1e-6, abs=1e-9), after
+
+
+def test_sensor_step_from_file(tmp_path):
+    params = write_params(tmp_path / "params.txt", sense_gain_mv=-6.0, sense_half_mv=1.5,
+                          sense_tau_ns=[3.0, 20.0, 8.0])
+    output = run_case(tmp_path, "sense_step_tb", [f"+params={params}"])
+    for after, value in rows(output, "step"):
+        expected = -6.0 * three_pole_step(float(after), (20.0, 8.0, 3.0))
+        assert float(value) == pytest.approx(expected, rel=1e-6, abs=1e-9), after
+
+
+def test_half_step_sits_ahead_of_chop(tmp_path):
+    settled = {(int(chop), int(half), float(duty)): float(value)
+               for chop, half, duty, value in rows(run_case(tmp_path, "sense_chop_tb"), "settled")}
+    assert settled[(0, 1, 0.50)] == pytest.approx(2.1, abs=1e-4)
+    assert settled[(1, 1, 0.50)] == pytest.approx(-2.1, abs=1e-4)
+    assert settled[(0, 0, 0.51)] == pytest.approx(11.05, abs=1e-4)
+    assert settled[(1, 0, 0.51)] == pytest.approx(-11.05, abs=1e-4)
+    assert settled[(1, 1, 0.51)] == pytest.approx(-13.15, abs=1e-4)
+    assert settled[(0, 1, 0.49)] == pytest.approx(-8.95, abs=1e-4)
+
+
+# COMPARATOR
+
+def test_comparator_offset_both_signs(tmp_path):
+    output = run_case(tmp_path, "cmp_tb")
+    assert rows(output, "start") == [["0", "0", "0"]]
+    # Columns: no offset, +2 mV, -2 mV
+    expected = {-3.0: "000", -1.0: "010", 1.0: "110", 3.0: "111"}
+    after = {float(level): "".join(bits) for level, *bits in rows(output, "after")}
+    assert after == expected
+    # Before its edge each comparator still holds the previous decision,
+    # which is that of 0 mV for the first level.
+    before = [(float(level), "".join(bits)) for level, *bits in rows(output, "before")]
+    previous = "010"
+    for level, bits in before:
+        assert bits == previous, level
+        previous = expected[level]
+
+
+def test_comparator_offset_from_file(tmp_path):
+    params = write_params(tmp_path / "params.txt", cmp_vos_mv=-1.5)
+    output = run_case(tmp_path, "cmp_tb", [f"+params={params}"])
+    after = {float(level): "".join(bits) for level, *bits in rows(output, "after")}
+    # The file sets every instance's offset
+    assert after == {-3.0: "000", -1.0: "000", 1.0: "000", 3.0: "111"}
+
+
+# CLOCK PATH
+
+def test_adjust_default_table(tmp_path):
+    output = run_case(tmp_path, "adjust_tb", ["+duty_in=0.55"])
+    table = {int(code): float(value) for code, value in rows(output, "duty")}
+    assert len(table) == 64
+    for code, value in table.items():
+        assert value == pytest.approx(0.55 + (code - 32) * LSB, abs=1e-9), code
+    assert table[0] < table[32] < table[63]
+
+
+def test_adjust_table_from_file(tmp_path):
+    values = [0.6 - 0.004 * code for code in range(64)]
+    params = write_params(tmp_path / "params.txt", duty_table=values)
+    output = run_case(tmp_path, "adjust_tb", [f"+params={params}", "+duty_in=0.5"])
+    table = {int(code): float(value) for code, value in rows(output, "duty")}
+    assert [table[code] for code in range(64)] == pytest.approx(values, abs=1e-9)
+
+
+def test_clock_path_sign_and_factor(tmp_path):
+    output = run_case(tmp_path, "path_tb")
+    skew = {float(duty): float(value) for duty, value in rows(output, "even_odd")}
+    assert skew == pytest.approx({0.48: -100.0, 0.50: 0.0, 0.52: 100.0}, abs=1e-6)
+
+
+def test_clock_path_period_and_skew(tmp_path):
+    output = run_case(tmp_path, "path_tb", ["+ui_ps=1000"])
+    skew = {float(duty): float(value) for duty, value in rows(output, "even_odd")}
+    assert skew == pytest.approx({0.48: -80.0, 0.50: 0.0, 0.52: 80.0}, abs=1e-6)
+
+    params = write_params(tmp_path / "params.txt", period_ps=2000, skew_ps=-7.5)
+    output = run_case(tmp_path, "path_tb", [f"+params={params}"])
+    skew = {float(duty): float(value) for duty, value in rows(output, "even_odd")}
+    assert skew == pytest.approx({0.48: -87.5, 0.50: -7.5, 0.52: 72.5}, abs=1e-6)
+
+
+# DRIVER
+
+def test_driver_default_pulse(tmp_path):
+    output = run_case(tmp_path, "driver_tb")
+    eyes = {int(code): float(value) for code, value in rows(output, "eye")}
+    # Cursors 0.5 and 0.1 V, post slices of 0.5/25 and 0.1/25 V one UI later
+    for code in range(11):
+        post = 0.1 - code * 0.5 / 25
+        second = code * 0.1 / 25
+        assert eyes[code] == pytest.approx(2 * (0.5 - abs(post) - second), abs=1e-9), code
+    assert max(eyes, key=eyes.get) == 5
+    bits, errors = (int(value) for value in rows(output, "line")[0])
+    assert bits > 1000 and errors == 0
+
+
+def two_tap_params(tmp_path, main, post_cursor, post_slice, ui_ps=1250.0):
+    samples = 1024
+    pulse_main = [0.0] * samples
+    pulse_post = [0.0] * samples
+    pulse_main[100] = main
+    pulse_main[132] = post_cursor
+    pulse_post[100] = post_slice
+    return write_params(tmp_path / "params.txt", ui_ps=ui_ps, pulse_step_ps=ui_ps / 32,
+                        pulse_main=pulse_main, pulse_post=pulse_post)
+
+
+@pytest.mark.parametrize("code", [3, 5])
+def test_driver_two_tap_eye(tmp_path, code):
+    # With A at the cursor, B one UI later and a post slice C at the cursor,
+    # v = A a(n) + (B - k C) a(n-1), so the eye is 2 (A - |B - k C|).
+    params = two_tap_params(tmp_path, 0.4, 0.1, 0.03)
+    output = run_case(tmp_path, "driver_tb", [f"+params={params}", f"+ffe_first={code}", f"+ffe_last={code}"])
+    eye = float(rows(output, "eye")[0][1])
+    assert eye == pytest.approx(2 * (0.4 - abs(0.1 - code * 0.03)), abs=1e-9)
+
+
+def test_driver_fresh_eye_after_measure(tmp_path):
+    # Code 2 closes the eye more than code 3, so a window that kept it would
+    # not read 0.78 at code 3.
+    params = two_tap_params(tmp_path, 0.4, 0.1, 0.03)
+    output = run_case(tmp_path, "driver_tb", [f"+params={params}", "+ffe_first=2", "+ffe_last=4"])
+    eyes = {int(code): float(value) for code, value in rows(output, "eye")}
+    assert eyes == pytest.approx({2: 0.72, 3: 0.78, 4: 0.76}, abs=1e-9)
+
+
+def test_driver_at_one_gigabit(tmp_path):
+    params = two_tap_params(tmp_path, 0.4, -0.1, 0.03, ui_ps=1000.0)
+    output = run_case(tmp_path, "driver_tb", [f"+params={params}", "+ui_ps=1000",
+                                              "+ffe_first=0", "+ffe_last=0"])
+    assert float(rows(output, "eye")[0][1]) == pytest.approx(0.6, abs=1e-9)
+    assert int(rows(output, "line")[0][1]) == 0
+
+
+def test_driver_rejects_other_clock(tmp_path):
+    params = two_tap_params(tmp_path, 0.4, 0.1, 0.03, ui_ps=1000.0)
+    run_fatal(tmp_path, "driver_tb", [f"+params={params}", "+ffe_first=0", "+ffe_last=0"])
+
+
+# PARAMETER FILE
+
+def test_missing_key_fails(tmp_path):
+    params = write_params(tmp_path / "params.txt", period_ps=2500)
+    output = run_fatal(tmp_path, "path_tb", [f"+params={params}"])
+    assert "skew_ps" in output
+
+
+@pytest.mark.parametrize("text", [
+    "period_ps 2500\nskew_ps 1.5.2\n",
+    "period_ps 2500\nskew_ps 1.5e\n",
+    "period_ps 2500\nskew_ps\n",
+    "period_ps 2500\nskew_ps 0\nsense_gain_mv 11,05\n",
+    "period_ps 2500\nskew_ps 0\ncorner tt slow\n",
+    "period_ps 2500\nskew_ps 0\nskew_ps 1\n",
+    "period_ps 2500 2600\nskew_ps 0\n",
+])
+def test_garbled_file_fails(tmp_path, text):
+    params = tmp_path / "params.txt"
+    params.write_text(text)
+    run_fatal(tmp_path, "path_tb", [f"+params={params}"])
+
+
+def test_short_table_fails(tmp_path):
+    params = write_params(tmp_path / "params.txt", duty_table=[0.5] * 63)
+    run_fatal(tmp_path, "adjust_tb", [f"+params={params}", "+duty_in=0.5"])
+
+
+def test_table_in_percent_fails(tmp_path):
+    params = write_params(tmp_path / "params.txt", duty_table=[50.0] * 64)
+    run_fatal(tmp_path, "adjust_tb", [f"+params={params}", "+duty_in=0.5"])
+
+
+def test_absent_file_fails(tmp_path):
+    run_fatal(tmp_path, "path_tb", [f"+params={tmp_path / 'none.txt'}"])
+
+
+def test_missing_simulator_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RuntimeError, match="iverilog"):
+        run_case(tmp_path, "path_tb")
+
+
+# TRAINING BENCH
+
+def train(tmp_path, plusargs):
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + MODEL_SOURCES + [ROOT / "benches/train_tb.sv"]
+    return simulate(tmp_path, sources, plusargs, top="train_tb", strict=False)
+
+
+def test_training_bench(tmp_path):
+    trace = tmp_path / "trace.txt"
+    code, output = train(tmp_path, ["+duty_error=0.08", f"+trace={trace}"])
+    assert code == 0 and "FATAL" not in output, output
+    lines = [line for line in output.splitlines() if line.startswith("train.")]
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert lines[-1] == "train.done"
+    assert figures["train.status"] == "3" and figures["train.timed_out"] == "0"
+
+    # The zero lies at code 32 - 0.08 / LSB = 10.95
+    assert int(figures["train.dcc_code"]) == 11
+    assert float(figures["train.even_odd_ps"]) <= 0.75 * 2 * LSB * PERIOD_PS
+
+    eyes = [float(line.split()[3]) for line in lines if line.startswith("train.ffe_eye FFE")]
+    assert len(eyes) == 11
+    assert eyes[0] == pytest.approx(0.8, abs=1e-6) and eyes[5] == pytest.approx(0.96, abs=1e-6)
+    assert figures["train.ffe_code"] == "5"
+    assert float(figures["train.eye_height_vppd"]) == pytest.approx(0.96, abs=1e-6)
+
+    decisions = [line.split() for line in trace.read_text().splitlines()]
+    assert len(decisions) == int(figures["train.decisions"]) > 20
+    for _, search, chop, half, _, q, dec in decisions:
+        assert int(search) == 2 * int(half) + int(chop)
+        assert int(dec) == int(q) ^ int(chop)
+
+
+def test_training_bench_needs_duty_error(tmp_path):
+    code, output = train(tmp_path, [])
+    assert code != 0 and "duty_error" in output
