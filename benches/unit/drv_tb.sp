@@ -3,9 +3,9 @@ Kamrail driver unit testbench
 .include header_tt.spice
 .include ../../circuits/drv.sp
 .include ../../circuits/txpad.sp
+.include ../../circuits/bias.sp
 
 .param ui=1.25n
-.param vbfrac=0.45
 
 * SUPPLIES
 vhvsrc vhvb 0 {vhv}
@@ -32,12 +32,8 @@ bc2b1 c2b1 0 v = floor(v(c2)/2 + 0.01) - 2*floor(v(c2)/4 + 0.01) > 0.5 ? v(vdd) 
 bc2b2 c2b2 0 v = floor(v(c2)/4 + 0.01) > 0.5 ? v(vdd) : 0
 
 * BIAS
-* vbn_drv follows drv_en as it does in the bias block.
-bbn 0 vbn i = (v(drv_en) > 0.6 && v(vdd) > 0.6) ? 50u : 0
-xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-bvb vbs 0 v = {vbfrac}*v(vhvb)
-rvb vbs vb 5k            $ divider source impedance
-cvb vb 0 5p              $ bias block decoupling, estimate
+iref vdd iref 100u
+xbias iref drv_en vbn_clk vbn_data vbn vb vdd vhv 0 bias
 
 * DATA
 * Runs of 12 zeros, 12 ones, 12 zeros and 12 ones, then PRBS7 from an all-ones seed.
@@ -96,7 +92,8 @@ vspp ipp inpp 0
 
 * DRIVER AND PADS
 xdut inmp inmn inpp inpn drv_en pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9
-+ c2b0 c2b1 c2b2 vbn vb outp outn vdd vhv 0 drv
++ c2b0 c2b1 c2b2 vbn vb outp outn vdd vhv drv_vss drv
+vtails drv_vss 0 0       $ tails and a few uA of static current
 xpadp padp outp vhv 0 txpad
 xpadn padn outn vhv 0 txpad
 
@@ -152,6 +149,7 @@ foreach code 0 1 5 9 10
   meas tran vf8 find vmod at=$&t20
   meas tran ihv avg i(vhvsrc) from=$&tx to=$&t24
   meas tran idd avg i(vddsrc) from=$&tx to=$&t24
+  meas tran itail avg i(vtails) from=$&tx to=$&t24
   meas tran qmp integ i(vsmp) from=15.95n to=17.25n
   meas tran qpp integ i(vspp) from=17.2n to=18.5n
   let swing = vr8 - vf8
@@ -160,7 +158,8 @@ foreach code 0 1 5 9 10
   let cpp = qpp/0.6*1e15
   let ihv = -1000*ihv
   let idd = -1000*idd
-  echo RESULT ffe $code swing_vppd $&swing deemph_db $&deemph ihv_ma $&ihv idd_ma $&idd
+  let slice = 1000*itail/(25 + $code)
+  echo RESULT ffe $code swing_vppd $&swing deemph_db $&deemph ihv_ma $&ihv idd_ma $&idd slice_ma $&slice
   echo RESULT ffe $code cin_inmp_ff $&cmp cin_inpp_ff $&cpp
   destroy all
 end
@@ -185,6 +184,7 @@ foreach run 1 2 3 4
   end
   if $run = 4
     alter vddsrc dc = 0
+    alter iref dc = 0
     op
     set what = "vdd absent"
   end
