@@ -17,7 +17,7 @@ Every leaf block is one `.subckt` in `circuits/NAME.sp`, named as the block, wit
 
 ## Bias convention
 
-A `vbn_*` net is the gate voltage of a diode-connected `sg13_lv_nmos w=2u l=0.5u` carrying 50 uA (about 0.56 V at typical). A tail of current I uses I/50 uA of those units in parallel at L = 0.5 um, so the bias block sets every tail current and no block needs its own reference. The bias block takes 100 uA into `iref` from the chip reference.
+A `vbn_*` net is the gate voltage of a diode-connected `sg13_lv_nmos w=2u l=0.5u` carrying 50 uA (about 0.56 V at typical). A tail of current I uses I/50 uA of those units in parallel at L = 0.5 um, so the bias block sets every tail current and no block needs its own reference. The bias block takes 100 uA into `iref` from the chip reference. vbn_drv is the exception: it is the gate voltage at which a unit carries 50 uA at the driver slice's own tail voltage, found by a replica of the slice, because the slice tails sit well below the diode's drain voltage (0.23 V at slow).
 
 | Net | Consumers | Gated |
 |---|---|---|
