@@ -697,7 +697,7 @@ module logic_tb;
         expect_register(ADDR_FFE, 8'h00, "reset");
         expect_register(ADDR_C2, 8'h04, "reset");
         expect_register(ADDR_TIMEOUT, 8'h08, "reset");
-        expect_register(ADDR_SETTLE, 8'h0A, "reset");
+        expect_register(ADDR_SETTLE, 8'h0D, "reset");
         wait_training(status, spent);
 
         // FFE and post_en

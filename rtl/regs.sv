@@ -48,7 +48,7 @@ module regs (
             c2           <= 3'd4;
             manual_code  <= 6'd32;
             timeout_log2 <= 4'd8;
-            settle       <= 8'd10;
+            settle       <= 8'd13;   // the sensor settles a one-LSB step in 128 ns at slow
         end else begin
             restart <= we && addr == ADDR_CTRL && wdata[0];
 
