@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R2
      - Even/odd budget at +8% input duty error did not close: 50 to 60 ps against 40 ps, from filter ripple, a one-sided trim range, comparator offset and mux skew.
      - serious
-     - Two 30 ns RC sections, chopped comparator, half-LSB decision, trim range bounded on both sides, clkbuf loads sized for 0.3% mismatch. New budget 30 ps.
+     - Three RC sections (sampled ripple under 0.1 mV), chopped comparator, four trips with a half-LSB step, trim range bounded on both sides, clkbuf loads sized for 0.3% mismatch. New budget 31 ps.
      - Row even_odd runs in the lane at +-8% at every corner, with the code fixed at 32 until training exists, so it is unmet and pending. The dcc bench (row even_odd_mismatch) is not built yet.
    * - R3
      - A trim range of +-14.8% with +0.5% clock-path error leaves -15% input error inside the range, so the loop locks instead of timing out.
@@ -87,3 +87,53 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - 5% of the swing budget is taken for the trace.
      - Not built yet (swing bench).
+   * - R7
+     - Slow corner, FFE off, the lane's own deck with the bias block: 1.39 mA a slice against 1.75 mA and 1.63 Vppd at the modulator against the 1.6 Vppd row, because the tails sit at 0.38 V of drain against the reference diode's 0.56 to 0.62 V.
+     - serious
+     - The tails are biased from a replica of the slice's operating point, the reference device at the tail node's drain voltage.
+     - The ``swing`` deck at every corner (row lf_swing at slow), which prints the slice current.
+   * - R8
+     - tt, +8%, 4.52 mV an LSB, zero at code 10.47 and 6.9 mV of offset: the two-search rule keeps code 9, 1.47 LSB and 44.5 ps in total. With no offset it keeps the lower code, up to 1 LSB.
+     - serious
+     - Four trips (chop and half step each off and on), trim at the code nearest S/4 + 0.75, half step at 0.5 LSB within 30%, one step a decision.
+     - The ``logic`` bench cases at k + 0.9 with no offset and at k + 0.47 with offsets of +-6.9 mV and +-10 mV (row logic_failures); the sensor's half step in ``benches/unit/sense_tb.sp`` at every corner; rows model_even_odd and even_odd.
+   * - R9
+     - A linear search of about 48 decisions with 320 ns of settle costs about 2,500 CPU s a mismatch sample.
+     - serious
+     - Three sensor sections and a bisection in the dcc bench. The built sensor's slowest pole is 29 ns, not 13 ns, because a 13 ns pole left 0.75 mV of sampled ripple at fast. It settles a one-LSB step to 0.05 LSB in 128 ns at slow, so SETTLE defaults to 13 clk100 cycles.
+     - The sensor's settle time and ripple in ``benches/unit/sense_tb.sp`` at every corner. The dcc bench is not built yet.
+   * - m8
+     - The sensor adds the half step ahead of the chop swap. A model that adds it after the swap tests another loop.
+     - minor
+     - ``duty_sense_model`` adds it ahead of the swap, as the circuit does.
+     - The model's known-answer test of the half step's sign under chop.
+   * - m9
+     - ser84 took its load phase from clk100 sampled on clk200, a race of about 0.25 ns.
+     - minor
+     - The load phase comes from a flop released with the reset.
+     - The ``logic`` bench case with the words 8'h01 and 8'hA5 on the line, in order.
+   * - m10
+     - A TIMEOUT of 4 or 5 times out a healthy part, which needs about 50 decisions.
+     - minor
+     - TIMEOUT writes below 6 clamp to 6.
+     - The ``logic`` bench case of out-of-range register writes.
+   * - m11
+     - A trip at (0, 1) or (62, 63) was taken as a time-out.
+     - minor
+     - Only a search that reaches code 0 or 63 with no change of decision times out.
+     - ``rtl/dcc_loop.sv``; the +-15% cases of the ``logic`` bench time out and the +-8% cases lock.
+   * - m12
+     - A jump of the code back to 32 moves the logic's own clock edges by about 100 ps.
+     - minor
+     - The code moves one step a decision, and each search starts from the previous trip.
+     - ``rtl/dcc_loop.sv``; the training trace in ``doc/img/training_tt.png``.
+   * - m13
+     - Splitting drv would drop the estimated load of the run from the stage to the pads, and extraction is capacitance only.
+     - minor
+     - The load moves to txpad, and the 61 mA output bus is sized by hand.
+     - Not built yet (the drawn output stage).
+   * - m14
+     - The power row is total power, but the lane does not simulate the synthesised logic.
+     - minor
+     - The logic's power comes from the flow's report and is added in the datasheet.
+     - Not built yet (flow and datasheet).

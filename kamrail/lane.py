@@ -2,19 +2,16 @@
 
 import json
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
-from kamrail import measure, stimulus
+from kamrail import measure, model, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Register values for this lane. The DCC code stays at mid-scale until the trained code is handed over.
-DCC_CODE = 32
-FFE_CODE = 3
-C2_CODE = 4
+# The DCC and FFE codes come from training on the model; C2 stays at the register's reset value
+C2_DEFAULT = 4
 
 # Stream layout in nibbles (four line bits a clk200 cycle)
 WARMUP_NIBBLES = 10
@@ -26,23 +23,6 @@ TAIL_NIBBLES = 3
 # Bench times in clock periods of the 400 MHz clock
 RESET_RELEASE = 2.75  # mid low phase, so the divider's first edge is the next rising one
 ENABLE_AT = 3.5
-
-
-def corner_settings():
-    env = os.environ
-    try:
-        settings = {
-            "dir": Path(env["SIGNOFF_DIR"]),
-            "header": Path(env["SIGNOFF_HEADER"]),
-            "netlist": Path(env["SIGNOFF_NETLIST"]),
-            "vdd": float(env["SIGNOFF_VDD"]),
-            "vhv": float(env["SIGNOFF_VHV"]),
-            "duty_error": float(env["SIGNOFF_DUTY_ERROR"]),
-            "bitrate_gbps": float(env["SIGNOFF_BITRATE_GBPS"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"lane: {missing.args[0]} is not set; run the lane through signoff") from None
-    return settings
 
 
 def pwl(points):
@@ -68,7 +48,7 @@ def data_sources(bits, period, first_edge, vdd, edge):
     return "\n".join(lines)
 
 
-def deck(settings, bits, timing):
+def deck(settings, bits, timing, codes):
     vdd, vhv = settings["vdd"], settings["vhv"]
     period, ui, stop = timing["period"], timing["ui"], timing["stop"]
     duty = 0.5 + settings["duty_error"]
@@ -76,9 +56,9 @@ def deck(settings, bits, timing):
     high = duty * period - edge
     release = RESET_RELEASE * period
     enable = ENABLE_AT * period
-    ffe = [1 if index < FFE_CODE else 0 for index in range(10)]
-    dcc = [(DCC_CODE >> index) & 1 for index in range(6)]
-    c2 = [(C2_CODE >> index) & 1 for index in range(3)]
+    ffe = [1 if index < codes["ffe"] else 0 for index in range(10)]
+    dcc = [(codes["dcc"] >> index) & 1 for index in range(6)]
+    c2 = [(codes["c2"] >> index) & 1 for index in range(3)]
     stdcell = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
     def tie(net, value):
@@ -164,11 +144,20 @@ def timing(settings, bits):
 
 
 def main():
-    settings = corner_settings()
+    settings = model.settings_from_environment()
     folder = settings["dir"]
+
+    # TRAINING ON THE MODEL
+    trained = model.run_model(settings)
+    model.print_model(trained, prefix="model_")
+    if trained["timed_out"]:
+        raise SystemExit("lane: the DCC loop timed out on the model, so drv_en stays low and the lane is not run")
+    codes = {"dcc": trained["dcc_code"], "ffe": trained["ffe_code"], "c2": C2_DEFAULT}
+
+    # TRANSISTOR LANE
     bits = stimulus.prbs7_line_bits(PRBS_NIBBLES, PATTERN_NIBBLES, TAIL_NIBBLES)
     times = timing(settings, bits)
-    (folder / "lane.sp").write_text(deck(settings, bits, times))
+    (folder / "lane.sp").write_text(deck(settings, bits, times, codes))
 
     done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "lane.log").write_text(done.stdout + done.stderr)
@@ -192,7 +181,8 @@ def main():
     power = measure.power_mw(t, [(settings["vhv"], wave["ivhv"]), (settings["vdd"], wave["ivdd"])], *window)
 
     summary = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "ui": ui, "t0": opening.centre, "first": first, "last": last,
-               "bits": bits, "eye_height_vppd": height, "eye_width_ui": width, "bit_errors": fit.errors}
+               "bits": bits, "eye_height_vppd": height, "eye_width_ui": width, "bit_errors": fit.errors,
+               "model_eye_height_vppd": trained["eye_height_vppd"], "codes": codes}
     (folder / "lane.json").write_text(json.dumps(summary))
 
     print(f"bit_errors = {fit.errors}")
@@ -202,11 +192,9 @@ def main():
     print(f"even_odd_ps = {even_odd:.2f}")
     print(f"power_mw = {power:.2f}")
     print(f"latency_ns = {(fit.t0 - times['first_edge']) * 1e9:.3f}")
-    print(f"ffe_code = {FFE_CODE}")
-    print(f"c2_code = {C2_CODE}")
-    print(f"dcc_code = {DCC_CODE}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"c2_code = {codes['c2']}")
+    print(f"eye_height_error_pct = {measure.relative_error_pct(trained['eye_height_vppd'], height):.2f}")
+    print(f"cpu_seconds = {model.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -246,3 +246,15 @@ def power_mw(t, supplies, t_from, t_to):
                              [np.interp(t_to, t, power)]))
     energy = np.sum(np.diff(times) * (values[:-1] + values[1:]) / 2)
     return float(energy / (t_to - t_from) * 1e3)
+
+
+# MODEL AGREEMENT
+
+def relative_error_pct(estimate, reference):
+    """Absolute difference of an estimate from a positive reference, in % of the reference."""
+    values = (float(estimate), float(reference))
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"estimate and reference must be finite, not {values}")
+    if values[1] <= 0:
+        raise ValueError(f"the reference must be positive, not {values[1]}")
+    return abs(values[0] - values[1]) / values[1] * 100

@@ -338,3 +338,19 @@ def test_power_bad_input_fails():
     current[3] = np.nan
     with pytest.raises(ValueError):
         power_mw(t, [(1.2, current)], 0.0, 1e-9)
+
+
+# MODEL AGREEMENT
+
+def test_relative_error_known_answer_and_order():
+    from kamrail.measure import relative_error_pct
+    assert relative_error_pct(1.0, 0.8) == pytest.approx(25.0)
+    assert relative_error_pct(0.8, 1.0) == pytest.approx(20.0)
+    assert relative_error_pct(0.6, 1.2) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("estimate, reference", [(1.0, 0.0), (1.0, -0.5), (float("nan"), 1.0), (1.0, float("inf"))])
+def test_relative_error_bad_input(estimate, reference):
+    from kamrail.measure import relative_error_pct
+    with pytest.raises(ValueError):
+        relative_error_pct(estimate, reference)

@@ -1,0 +1,990 @@
+import math
+import os
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from kamrail import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+UI_SAMPLES = 32
+PULSE_UIS = 32
+PULSE_LENGTH = UI_SAMPLES * PULSE_UIS
+CODES = 64
+C2_CODE = 4                # register default
+PARALLEL = 4
+
+# Bench levels
+EDGE = 100e-12             # 0 to 100 % of a linear ramp, 60 ps from 20 to 80 %
+MUX_CLOCK_SWING = 0.65     # clkbuf output, below vdd
+MUX_CLOCK_OHMS = 140       # clkbuf load resistor
+MUX_CLOCK_EDGE = 350e-12   # 0 to 100 %, about clkbuf's own 20-80 % edge of 220 ps at tt
+DATA_OHMS = 500            # ser42 output driver
+LOGIC_OHMS = 200
+
+# Clock deck
+CODE_PHASE = -0.03         # code changes just ahead of a bench rising edge, away from every output crossing
+
+# Pulse decks, in UIs from the first rising edge of the mux clock
+PULSE_BIT = 6
+PATTERN_START = PULSE_BIT + PULSE_UIS + 1
+PATTERN_BITS = 14
+PATTERN_MEASURED = 10
+
+# Sensor deck
+SENSE_DUTY_LOW = 0.45
+SENSE_DUTY_HIGH = 0.55
+SENSE_START = 40e-9
+SENSE_SEGMENT = 130e-9     # ten times the slowest section of the plan
+SENSE_SETTLE_TAUS = 3      # segment over the slowest section, so the fit can tell the sections apart
+
+# Comparator deck
+CMP_STEP = 0.1e-3
+CMP_SPAN = 2e-3
+CMP_PERIOD = 10e-9
+CMP_OHMS = 2000
+CMP_SETTLE_FARADS = 0.25e-12
+
+PARAM_KEYS = {
+    "corner": 1,
+    "duty_error": 1,
+    "ui_ps": 1,
+    "period_ps": 1,
+    "duty_table": CODES,
+    "skew_ps": 1,
+    "sense_gain_mv": 1,
+    "sense_half_mv": 1,
+    "sense_tau_ns": 3,
+    "cmp_vos_mv": 1,
+    "pulse_step_ps": 1,
+    "pulse_main": PULSE_LENGTH,
+    "pulse_post": PULSE_LENGTH,
+}
+
+
+# DECKS
+
+def _ns(seconds):
+    return f"{seconds * 1e9:.4f}n"
+
+
+def _pwl(points):
+    return " ".join(f"{_ns(when)} {volts:.4f}" for when, volts in points)
+
+
+def _includes(settings, channel=False):
+    lines = [f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"']
+    if channel:
+        lines.append(f'.include "{ROOT / "benches/channel.sp"}"')
+    return "\n".join(lines)
+
+
+def _supplies(settings):
+    return f"""* SUPPLIES AND BOND WIRES
+vhvs vhv_board 0 {settings['vhv']}
+vdds vdd_board 0 {settings['vdd']}
+vlogs vlog 0 {settings['vdd']}
+lbond_vhv vhv_board vhv 1n
+lbond_vdd vdd_board vdd 1n
+iref vdd_board iref 100u"""
+
+
+def _tie(net, value):
+    return f"rtie_{net} {'vlog' if value else '0'} {net} {LOGIC_OHMS}"
+
+
+def _steps(name, net, changes, initial, high, ohms):
+    """A logic source that steps to each (time, level) and reaches net through a resistor."""
+    points = [(0.0, initial * high)]
+    level = initial
+    for when, new in changes:
+        if new != level:
+            points += [(when - EDGE / 2, level * high), (when + EDGE / 2, new * high)]
+            level = new
+    return f"v{name} {name}_src 0 pwl({_pwl(points)})\nr{name} {name}_src {net} {ohms}"
+
+
+def _mux_clock(settings, first_rise, period, duties=None):
+    """CML clock as clkbuf gives it, through clkbuf's load resistance.
+
+    duties lists the p-side high fraction of each period from first_rise. With
+    a list both sides sit at the mid level until the middle of the first high
+    phase, so a filter on the clock starts at its own average.
+    """
+    vdd = settings["vdd"]
+    high, low = vdd, vdd - MUX_CLOCK_SWING
+    edge = MUX_CLOCK_EDGE
+    if duties is None:
+        timing = f"{_ns(first_rise - edge / 2)} {_ns(edge)} {_ns(edge)} {_ns(period / 2 - edge)} {_ns(period)}"
+        return (f"vckp ckp_src 0 pulse({low:.4f} {high:.4f} {timing})\n"
+                f"vckn ckn_src 0 pulse({high:.4f} {low:.4f} {timing})\n"
+                f"rckp ckp_src ckp {MUX_CLOCK_OHMS}\nrckn ckn_src ckn {MUX_CLOCK_OHMS}")
+
+    middle = (high + low) / 2
+    p_side = [(0.0, middle)]
+    for index, duty in enumerate(duties):
+        rise = first_rise + index * period
+        fall = rise + duty * period
+        if index == 0:
+            rise += duty * period / 2
+        p_side += [(rise - edge / 2, low if index else middle), (rise + edge / 2, high),
+                   (fall - edge / 2, high), (fall + edge / 2, low)]
+    n_side = [(when, high + low - volts) for when, volts in p_side]
+    return (f"vckp ckp_src 0 pwl({_pwl(p_side)})\nvckn ckn_src 0 pwl({_pwl(n_side)})\n"
+            f"rckp ckp_src ckp {MUX_CLOCK_OHMS}\nrckn ckn_src ckn {MUX_CLOCK_OHMS}")
+
+
+def _control(lines, stop, step, max_step, vectors, output, options=""):
+    body = "\n".join(lines)
+    return f"""{options}.tran {step * 1e12:.3f}p {_ns(stop)} 0 {max_step * 1e12:.3f}p
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+{body}
+wrdata {output} {' '.join(vectors)}
+.endc
+.end
+"""
+
+
+def clock_timing(settings):
+    period = 2e-9 / settings["bitrate_gbps"]
+    first_rise = 2 * period
+    slot = 2 * period
+    starts = first_rise + CODE_PHASE * period + slot * np.arange(CODES)
+    return {"period": period, "first_rise": first_rise, "slot": slot, "starts": starts,
+            "stop": starts[-1] + slot + 0.1 * period}
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def clock_deck(settings, timing):
+    """All 64 codes in one transient, each held two periods, in Gray order so one bit moves at a time."""
+    period, first_rise = timing["period"], timing["first_rise"]
+    duty = 0.5 + settings["duty_error"]
+    vdd = settings["vdd"]
+    order = [gray(slot) for slot in range(CODES)]
+    codes = []
+    for bit in range(6):
+        changes = [(start, (code >> bit) & 1) for start, code in zip(timing["starts"], order)]
+        codes.append(_steps(f"code{bit}", f"code{bit}", changes[1:], changes[0][1], vdd, LOGIC_OHMS))
+    release = first_rise - 0.25 * period
+    reset = _steps("rst", "rst", [(release, 0)], 1, vdd, LOGIC_OHMS)
+    edges = f"{_ns(first_rise - EDGE / 2)} {_ns(EDGE)} {_ns(EDGE)} {_ns(duty * period - EDGE)} {_ns(period)}"
+
+    return f"""kamrail characterisation: clock path duty against code
+{_includes(settings)}
+
+{_supplies(settings)}
+
+* BENCH CLOCK, 50 OHM A SIDE
+vckp ckp_src 0 pulse(0.8 1.2 {edges})
+vckn ckn_src 0 pulse(1.2 0.8 {edges})
+rckp ckp_src ckp 50
+rckn ckn_src ckn 50
+
+* BIAS
+xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
+{_tie("drv_en", 1)}
+
+* CODE BITS AND RESET
+{chr(10).join(codes)}
+{reset}
+
+* CLOCK PATH
+xdcc ckp ckn dccp dccn code0 code1 code2 code3 code4 code5 vbn_clk vdd 0 dcc_adjust
+xclkbuf dccp dccn clkp clkn vbn_clk vdd 0 clkbuf
+
+* LOADS
+* Both muxes carry a static 1010 pattern, so their outputs switch on every clock edge.
+{_tie("even_high", 1)}
+{_tie("even_low", 0)}
+{_tie("odd_high", 1)}
+{_tie("odd_low", 0)}
+xmux_main even_high even_low odd_low odd_high clkp clkn mainp mainn vbn_data vdd 0 mux21
+xmux_post even_high even_low odd_low odd_high clkp clkn postp postn vbn_data vdd 0 mux21
+{_tie("chop", 0)}
+{_tie("half", 0)}
+xsense clkp clkn chop half avgp avgn vdd 0 duty_sense
+xclkdiv clkp clkn rst clk400c clk200 clk100 vbn_clk vdd 0 clkdiv
+
+{_control(["let dclk = v(clkp) - v(clkn)"], timing["stop"], 10e-12, 35e-12, ["dclk"], "clock.dat")}"""
+
+
+def pulse_timing(settings, post):
+    ui = 1e-9 / settings["bitrate_gbps"]
+    first_rise = ui
+    last = PULSE_BIT + PULSE_UIS if post else PATTERN_START + PATTERN_BITS + 1
+    return {"ui": ui, "period": 2 * ui, "first_rise": first_rise, "stop": first_rise + (last + 0.25) * ui}
+
+
+def _stream(name, bits, timing, vdd):
+    """One mux input pair: bit i sits on the even pair when i is even, set up half a UI before its launch."""
+    ui, first_rise = timing["ui"], timing["first_rise"]
+    lines = []
+    for parity, side in ((0, "e"), (1, "o")):
+        line_bits = [(first_rise + (index - 0.5) * ui, bit) for index, bit in enumerate(bits) if index % 2 == parity]
+        true = f"{name}{side}"
+        lines.append(_steps(true, true, line_bits[1:], line_bits[0][1], vdd, DATA_OHMS))
+        lines.append(_steps(f"{true}b", f"{true}b", [(when, 1 - bit) for when, bit in line_bits[1:]],
+                            1 - line_bits[0][1], vdd, DATA_OHMS))
+    return "\n".join(lines)
+
+
+def pulse_deck(settings, timing, post):
+    """Mux to modulator with one 1 amid zeros, on the main stream (then a 1010 segment) or on one post slice."""
+    count = int((timing["stop"] - timing["first_rise"]) / timing["ui"]) + 1
+    single = [0] * count
+    single[PULSE_BIT] = 1
+    zeros = [0] * count
+    if post:
+        main, post_stream = zeros, single
+        name = "pulse_post"
+    else:
+        main = list(single)
+        for index in range(PATTERN_START, PATTERN_START + PATTERN_BITS):
+            main[index] = 1 - index % 2
+        post_stream = zeros
+        name = "pulse_main"
+    c2 = [(C2_CODE >> index) & 1 for index in range(3)]
+    ties = [_tie("drv_en", 1)]
+    ties += [_tie(f"pen{index}", 1 if post and index == 0 else 0) for index in range(10)]
+    ties += [_tie(f"c2b{index}", bit) for index, bit in enumerate(c2)]
+    vdd = settings["vdd"]
+
+    return f"""kamrail characterisation: {name.replace('_', ' ')}
+{_includes(settings, channel=True)}
+
+{_supplies(settings)}
+
+* MUX CLOCK, 50 % DUTY
+{_mux_clock(settings, timing['first_rise'], timing['period'])}
+
+* REGISTER BITS
+{chr(10).join(ties)}
+
+* DATA
+{_stream("m", main, timing, vdd)}
+{_stream("p", post_stream, timing, vdd)}
+
+* BIAS
+xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
+
+* DATA PATH
+xmux_main me meb mo mob ckp ckn mainp mainn vbn_data vdd 0 mux21
+xmux_post pe peb po pob ckp ckn postp postn vbn_data vdd 0 mux21
+xpre_main mainp mainn gmp gmn vbn_data vdd 0 predrv m=25
+xpre_post postp postn gpp gpn vbn_data vdd 0 predrv m=10
+xdrv gmp gmn gpp gpn drv_en pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9
++ c2b0 c2b1 c2b2 vbn_drv vb outp outn vdd vhv 0 drv
+xpadp padp outp vhv 0 txpad
+xpadn padn outn vhv 0 txpad
+
+* BOND WIRES, TRACE AND MODULATOR
+lbond_p padp trace_inp 1n
+lbond_n padn trace_inn 1n
+xtrace trace_inp trace_inn modp modn 0 trace
+rmodp modp vhv_board 45
+rmodn modn vhv_board 45
+cmodp modp 0 150f
+cmodn modn 0 150f
+
+{_control(["let vdiff = v(modp) - v(modn)", "let dclk = v(ckp) - v(ckn)"], timing["stop"],
+          timing["ui"] / 64, timing["ui"] / 40, ["vdiff", "dclk"], name + ".dat")}"""
+
+
+def sense_timing(settings):
+    period = 2e-9 / settings["bitrate_gbps"]
+    first_rise = 2 * period
+    segment = round(SENSE_SEGMENT / period) * period
+    half_on = first_rise + round(SENSE_START / period) * period
+    low_on = half_on + segment
+    high_on = low_on + segment
+    stop = high_on + segment
+    return {"period": period, "first_rise": first_rise, "half_on": half_on, "low_on": low_on,
+            "high_on": high_on, "stop": stop, "clock100": first_rise + 0.5 * period, "clock100_period": 4 * period}
+
+
+def sense_deck(settings, timing):
+    """duty_sense with its comparator: 50 %, then the half step, then 45 % and a step to 55 %."""
+    period, first_rise = timing["period"], timing["first_rise"]
+    count = int(math.ceil((timing["stop"] - first_rise) / period)) + 1
+    duties = []
+    for index in range(count):
+        rise = first_rise + index * period
+        if rise < timing["low_on"] - period / 2:
+            duties.append(0.5)
+        elif rise < timing["high_on"] - period / 2:
+            duties.append(SENSE_DUTY_LOW)
+        else:
+            duties.append(SENSE_DUTY_HIGH)
+    vdd = settings["vdd"]
+    half = _steps("half", "half", [(timing["half_on"], 1), (timing["low_on"], 0)], 0, vdd, LOGIC_OHMS)
+
+    return f"""kamrail characterisation: duty sensor
+{_includes(settings)}
+
+* SUPPLY
+vdds vdd 0 {vdd}
+
+* MUX CLOCK
+* Both sides start at the mid level, so the filters begin near their average.
+{_mux_clock(settings, first_rise, period, duties)}
+
+* CONTROLS
+{_tie("chop", 0)}
+{half}
+
+* WORD CLOCK
+vclk clk_src 0 pulse(0 {vdd} {_ns(timing['clock100'] - 25e-12)} 50p 50p {_ns(2 * period - 50e-12)} {_ns(4 * period)})
+rclk clk_src clk100 100
+
+* SENSOR AND ITS COMPARATOR
+xsense ckp ckn chop half avgp avgn vdd 0 duty_sense
+xcompare avgp avgn clk100 q vdd 0 strongarm
+
+{_control(["let sensed = v(avgp) - v(avgn)"], timing["stop"], 20e-12, 50e-12, ["sensed", "v(q)"], "sense.dat")}"""
+
+
+def compare_levels():
+    """Differential input of each decision: a staircase up, then down."""
+    count = int(round(CMP_SPAN / CMP_STEP))
+    up = [CMP_STEP * index for index in range(-count, count + 1)]
+    return up + up[::-1]
+
+
+def compare_deck(settings, levels):
+    """strongarm alone, one decision a step of the staircase, inputs through a source impedance."""
+    vdd = settings["vdd"]
+    middle = vdd - MUX_CLOCK_SWING / 2
+    sides = []
+    for name, sign in (("inp", 1), ("inn", -1)):
+        points = [(0.0, middle + sign * levels[0] / 2)]
+        for index in range(1, len(levels)):
+            change = index * CMP_PERIOD + 0.05 * CMP_PERIOD
+            points += [(change, middle + sign * levels[index - 1] / 2), (change + 0.01 * CMP_PERIOD,
+                       middle + sign * levels[index] / 2)]
+        sides.append(f"v{name} {name}_src 0 pwl({' '.join(f'{_ns(when)} {volts:.7f}' for when, volts in points)})")
+        sides.append(f"r{name} {name}_src {name} {CMP_OHMS}")
+        sides.append(f"c{name} {name} 0 {CMP_SETTLE_FARADS}")
+    stop = len(levels) * CMP_PERIOD
+    tight = ".options reltol=1e-4\n"
+
+    return f"""kamrail characterisation: comparator offset
+{_includes(settings)}
+
+* SUPPLY
+vdds vdd 0 {vdd}
+
+* STAIRCASE
+{chr(10).join(sides)}
+
+* WORD CLOCK
+vclk clk_src 0 pulse(0 {vdd} {_ns(CMP_PERIOD / 2)} 50p 50p {_ns(CMP_PERIOD / 2 - 50e-12)} {_ns(CMP_PERIOD)})
+rclk clk_src clk 100
+
+* COMPARATOR
+xcompare inp inn clk q vdd 0 strongarm
+
+* Decisions rest on a fraction of a millivolt, and at the default tolerance some at +-0.5 mV come out wrong.
+{_control(["let vin = v(inp) - v(inn)"], stop, 20e-12, 100e-12, ["vin", "v(q)"], "compare.dat", tight)}"""
+
+
+# WAVEFORM CHECKS
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("t and v must be one-dimensional arrays of equal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds NaN or infinite values")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time goes backwards")
+    return t, v
+
+
+def _covers(t, start, stop, what):
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"{what} from {start:.6g} s to {stop:.6g} s is not inside the waveform "
+                         f"({t[0]:.6g} s to {t[-1]:.6g} s)")
+
+
+def crossings(t, v, start, stop):
+    """Zero crossings of v in [start, stop): times and directions (+1 rising, -1 falling)."""
+    t, v = _waveform(t, v)
+    _covers(t, start, stop, "window")
+    high = v > 0
+    edges = np.flatnonzero(high[:-1] != high[1:])
+    before, after = v[edges], v[edges + 1]
+    times = t[edges] + (t[edges + 1] - t[edges]) * before / (before - after)
+    directions = np.where(high[edges + 1], 1, -1)
+    inside = (times >= start) & (times < stop)
+    return times[inside], directions[inside]
+
+
+# CLOCK
+
+def duty_in_window(t, v, start, period):
+    """High fraction of a periodic clock from the one rise and one fall in [start, start + period).
+
+    Either edge may come first. A window that holds another count of edges raises.
+    """
+    if not period > 0:
+        raise ValueError("period must be positive")
+    times, directions = crossings(t, v, start, start + period)
+    rises, falls = times[directions > 0], times[directions < 0]
+    if rises.size != 1 or falls.size != 1:
+        raise ValueError(f"{rises.size} rising and {falls.size} falling crossings from {start:.6g} s "
+                         f"in one period, expected one of each")
+    high = (falls[0] - rises[0]) % period
+    return float(high / period)
+
+
+def duty_table(t, v, starts, period):
+    return np.array([duty_in_window(t, v, start, period) for start in starts])
+
+
+# PULSES
+
+def launch_time(t, clock, nominal, period):
+    """Rising crossing of the mux clock nearest the nominal launch, within a quarter period."""
+    times, directions = crossings(t, clock, nominal - period / 4, nominal + period / 4)
+    rises = times[directions > 0]
+    if rises.size != 1:
+        raise ValueError(f"{rises.size} rising clock crossings within a quarter period of {nominal:.6g} s")
+    return float(rises[0])
+
+
+def pulse_response(t, v, launch, period, length=PULSE_LENGTH):
+    """(v - all-zero level) / 2 from the launch, at UI/32.
+
+    The all-zero level is the period that ends one period before the launch,
+    repeated, so the clock's own feedthrough ripple cancels.
+    """
+    t, v = _waveform(t, v)
+    per_period = UI_SAMPLES * 2
+    step = period / per_period
+    times = launch + step * np.arange(length)
+    _covers(t, launch - 2 * period, times[-1], "pulse")
+    level = np.interp(launch - 2 * period + step * np.arange(per_period), t, v)
+    baseline = np.resize(level, length)
+    return (np.interp(times, t, v) - baseline) / 2
+
+
+def post_response(t, v, launch, period):
+    """pulse_response of one post slice, negated so that a slice that subtracts gives a positive pulse."""
+    return -pulse_response(t, v, launch, period)
+
+
+def skew(t, v, start, stop, ui):
+    """Mean even UI minus mean odd UI in s, on a 1010 segment that carries its ones in even UIs.
+
+    Every UI between start and stop must begin and end on a crossing that
+    alternates in direction, so a rising crossing starts an even UI.
+    """
+    times, directions = crossings(t, v, start, stop)
+    if times.size < 5:
+        raise ValueError(f"{times.size} crossings in the 1010 segment, at least five needed")
+    if np.any(directions[1:] == directions[:-1]):
+        raise ValueError("crossings in the 1010 segment do not alternate")
+    lengths = np.diff(times)
+    if np.any(np.abs(lengths - ui) > ui / 2):
+        raise ValueError("a UI of the 1010 segment is more than half a UI off")
+    even = lengths[directions[:-1] > 0]
+    odd = lengths[directions[:-1] < 0]
+    return float(even.mean() - odd.mean())
+
+
+def pattern_window(t, v, launch, ui):
+    """Start of the measured part of the 1010 segment at the modulator, from the pulse's own delay."""
+    times, directions = crossings(t, v, launch, launch + 4 * ui)
+    rises = times[directions > 0]
+    if rises.size == 0:
+        raise ValueError("the main pulse never crosses zero within four UIs of its launch")
+    delay = rises[0] - launch
+    first = PATTERN_START + PATTERN_BITS - PATTERN_MEASURED
+    start = launch + (first - PULSE_BIT) * ui + delay - ui / 2
+    return start, start + PATTERN_MEASURED * ui
+
+
+def mid_level_skew(t, v, start, stop, ui):
+    """skew() about the segment's own mid level.
+
+    A 1010 segment that follows a long run of zeros sits on the channel's slow
+    tail for tens of UIs, which moves every crossing at 0 V. The mid level at
+    each crossing is the mean of the levels in the middle of the UIs on either
+    side, so it follows the tail but not a duty error, which would move the
+    mean level instead. The first and last crossings only bound the UIs.
+    """
+    t, v = _waveform(t, v)
+    times, _ = crossings(t, v, start, stop)
+    if times.size < 7:
+        raise ValueError(f"{times.size} crossings in the 1010 segment, at least seven needed")
+    plateaus = np.interp((times[:-1] + times[1:]) / 2, t, v)
+    levels = (plateaus[:-1] + plateaus[1:]) / 2
+    shifted = v - np.interp(t, times[1:-1], levels)
+    return skew(t, shifted, (times[0] + times[1]) / 2, (times[-2] + times[-1]) / 2, ui)
+
+
+# DUTY SENSOR
+
+def sense_gain(low, high, duty_low, duty_high):
+    """avgp - avgn in mV per 1 % of duty, from its levels in V at two duties."""
+    if not duty_high > duty_low:
+        raise ValueError("the second duty must be the higher one")
+    return (high - low) * 1e3 / ((duty_high - duty_low) * 100)
+
+
+def three_pole_step(x, taus):
+    """Unit step response of three first-order sections in cascade at times x >= 0."""
+    taus = np.sort(np.asarray(taus, dtype=float))[::-1]
+    if taus.shape != (3,) or not np.all(taus > 0):
+        raise ValueError("three positive time constants are needed")
+
+    # Sections closer than 0.1 % are pulled apart, which keeps the partial fractions finite.
+    for index in (1, 2):
+        taus[index] = min(taus[index], taus[index - 1] / 1.001)
+    x = np.maximum(np.asarray(x, dtype=float), 0.0)
+    response = np.ones_like(x)
+    for i in range(3):
+        weight = 1.0
+        for j in range(3):
+            if j != i:
+                weight *= taus[i] / (taus[i] - taus[j])
+        response -= weight * np.exp(-x / taus[i])
+    return response
+
+
+def _group_means(values, groups, counts):
+    return np.bincount(groups, weights=values, minlength=counts.size)[groups] / counts[groups]
+
+
+def _step_residual(t, y, steps, groups, counts, logs):
+    """Misfit of y to a sum of scaled steps plus one free level for each group, with the best scales."""
+    taus = np.exp(logs)
+    shapes = []
+    for when in steps:
+        shape = np.where(t >= when, three_pole_step(t - when, taus), 0.0)
+        shapes.append(shape - _group_means(shape, groups, counts))
+    normal = np.array([[np.sum(a * b) for b in shapes] for a in shapes])
+    right = np.array([np.sum(a * y) for a in shapes])
+    try:
+        sizes = np.linalg.solve(normal, right)
+    except np.linalg.LinAlgError:
+        return y, np.zeros(len(steps))
+    return y - sum(size * shape for size, shape in zip(sizes, shapes)), sizes
+
+
+def fit_three_poles(t, v, steps, start, stop, groups=None):
+    """Time constants (slowest first, s) of three sections whose steps at the given times best match v.
+
+    Each step has a size of its own, and every group of samples (all of them
+    by default) a free level, so the response need not settle between steps,
+    and a disturbance that repeats on a known clock drops out when each group
+    is one phase of it. A coarse grid picks the start, and damped
+    Gauss-Newton on the logarithms of the time constants refines it.
+    Returns the taus, the step sizes and the rms misfit as a fraction of the
+    largest step.
+    """
+    t, v = _waveform(t, v)
+    _covers(t, start, stop, "step fit")
+    steps = np.atleast_1d(np.asarray(steps, dtype=float))
+    if steps.size == 0 or np.any(steps < start) or np.any(steps >= stop):
+        raise ValueError("every step must fall inside the fitted span")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 20 * steps.size:
+        raise ValueError("too few samples to fit")
+    x = t[inside]
+    if groups is None:
+        groups = np.zeros(x.size, dtype=int)
+    else:
+        groups = np.asarray(groups)
+        if groups.shape != x.shape or groups.dtype.kind not in "iu" or groups.min() < 0:
+            raise ValueError("groups must give a non-negative integer for every sample in the fit")
+        groups = np.unique(groups, return_inverse=True)[1]
+    counts = np.bincount(groups).astype(float)
+    y = v[inside] - _group_means(v[inside], groups, counts)
+    span = stop - steps.min()
+
+    def cost_of(logs):
+        return float(np.sum(_step_residual(x, y, steps, groups, counts, logs)[0] ** 2))
+
+    # COARSE GRID
+    grid = np.log(np.geomspace(span / 2000, span / 2, 16))
+    best = None
+    for i in range(grid.size):
+        for j in range(i):
+            for k in range(j):
+                logs = np.array([grid[i], grid[j], grid[k]])
+                cost = cost_of(logs)
+                if best is None or cost < best[0]:
+                    best = (cost, logs)
+    cost, logs = best
+
+    # DAMPED GAUSS-NEWTON
+    bounds = np.log(span / 1e5), np.log(span * 10)
+    damping = 1e-3
+    for _ in range(200):
+        residual, _ = _step_residual(x, y, steps, groups, counts, logs)
+        jacobian = np.empty((x.size, 3))
+        for n in range(3):
+            shifted = logs.copy()
+            shifted[n] += 1e-6
+            jacobian[:, n] = (_step_residual(x, y, steps, groups, counts, shifted)[0] - residual) / 1e-6
+        normal = np.einsum("ni,nj->ij", jacobian, jacobian)
+        gradient = np.einsum("ni,n->i", jacobian, residual)
+        improved = False
+        while damping < 1e12:
+            change = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
+            trial = np.clip(logs + change, *bounds)
+            trial_cost = cost_of(trial)
+            if trial_cost < cost:
+                logs, improved = trial, True
+                damping = max(damping / 10, 1e-12)
+                relative = (cost - trial_cost) / max(cost, 1e-300)
+                cost = trial_cost
+                break
+            damping *= 10
+        if not improved or relative < 1e-12:
+            break
+
+    residual, sizes = _step_residual(x, y, steps, groups, counts, logs)
+    largest = float(np.max(np.abs(sizes)))
+    if largest == 0:
+        raise ValueError("the response shows no step")
+    misfit = float(np.sqrt(np.mean(residual ** 2)) / largest)
+    return np.sort(np.exp(logs))[::-1], sizes, misfit
+
+
+def kickback_groups(t, start, stop, first_edge, clock_period, q, vdd, bins=100):
+    """One group for each phase bin of the comparator clock and each pair of successive decisions.
+
+    The comparator kicks its inputs on every clock edge, by an amount that
+    depends on the decision it takes and the one before, so each group sees
+    the same kick.
+    """
+    t, q = _waveform(t, q)
+    times = t[(t >= start) & (t <= stop)]
+    cycle = np.floor((times - first_edge) / clock_period).astype(int)
+    if cycle.min() < 1:
+        raise ValueError("the fit starts before the second comparator decision")
+    phase = np.minimum(((times - first_edge) / clock_period - cycle) * bins, bins - 1).astype(int)
+    edges = first_edge + clock_period * np.arange(cycle.min() - 1, cycle.max() + 1)
+    decided = decisions(t, q, edges + clock_period / 4, vdd)
+    now = decided[cycle - cycle.min() + 1]
+    before = decided[cycle - cycle.min()]
+    return (2 * before + now) * bins + phase
+
+
+def duty_step_time(rise, before, after, period):
+    """Time of the level step that stands for a duty change starting with the period that rises at rise.
+
+    The extra (or missing) high time of every period is a comb of pulses, whose
+    low-frequency part is a step half a period ahead of the first pulse's
+    centre.
+    """
+    return rise + (before + after - 1) * period / 2
+
+
+def sense_figures(t, sensed, q, timing, vdd):
+    """Gain, half step, time constants and misfit of the sensor deck, from one fit of all three steps."""
+    period = timing["period"]
+    steps = [timing["half_on"], duty_step_time(timing["low_on"], 0.5, SENSE_DUTY_LOW, period),
+             duty_step_time(timing["high_on"], SENSE_DUTY_LOW, SENSE_DUTY_HIGH, period)]
+    start = timing["clock100"] + 2 * timing["clock100_period"]
+    groups = kickback_groups(t, start, timing["stop"], timing["clock100"], timing["clock100_period"], q, vdd)
+    taus, sizes, misfit = fit_three_poles(t, sensed, steps, start, timing["stop"], groups)
+    segment = timing["stop"] - timing["high_on"]
+    if SENSE_SETTLE_TAUS * taus[0] > segment:
+        raise ValueError(f"the slowest sensor section ({taus[0] * 1e9:.1f} ns) is too slow "
+                         f"for the {segment * 1e9:.0f} ns segments of the deck")
+    if misfit > 0.01:
+        raise ValueError(f"three sections leave {misfit * 100:.2f} % of the sensor step unexplained")
+    gain = sense_gain(0.0, sizes[2], SENSE_DUTY_LOW, SENSE_DUTY_HIGH)
+    return {"gain_mv": gain, "half_mv": sizes[0] * 1e3, "taus": taus, "misfit": misfit}
+
+
+# COMPARATOR
+
+def decisions(t, q, times, vdd):
+    """q read at each time as 0 or 1; a level between the rails raises."""
+    t, q = _waveform(t, q)
+    _covers(t, min(times), max(times), "decisions")
+    values = np.interp(times, t, q)
+    if np.any((values > 0.2 * vdd) & (values < 0.8 * vdd)):
+        raise ValueError("q sits between the rails when it is read")
+    return (values > vdd / 2).astype(int)
+
+
+def _trip(levels, decided):
+    if np.any(np.diff(decided) < 0) or decided[0] != 0 or decided[-1] != 1:
+        raise ValueError("decisions along the staircase do not go from all 0 to all 1 in one flip")
+    flip = int(np.argmax(decided))
+    return (levels[flip - 1] + levels[flip]) / 2
+
+
+def comparator_offset(levels, decided):
+    """Offset added to inp - inn, from a staircase that rises and then falls through the trip.
+
+    Each half must flip exactly once. The offset is minus the mean of the two
+    trip points, and half their difference is the hysteresis.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decided = np.asarray(decided)
+    if levels.ndim != 1 or levels.shape != decided.shape or levels.size < 4 or levels.size % 2:
+        raise ValueError("levels and decisions must be equal, even-length lists")
+    if not np.all(np.isfinite(levels)) or not np.all((decided == 0) | (decided == 1)):
+        raise ValueError("levels must be finite and decisions 0 or 1")
+    half = levels.size // 2
+    rising, falling = levels[:half], levels[half:][::-1]
+    if np.any(np.diff(rising) <= 0) or np.any(np.diff(falling) <= 0):
+        raise ValueError("the staircase must rise and then fall")
+    up = _trip(rising, decided[:half])
+    down = _trip(falling, decided[half:][::-1])
+    return -(up + down) / 2 + 0.0, (up - down) / 2
+
+
+# PARAMETER FILE
+
+def _format(value):
+    if isinstance(value, str):
+        return value
+    return f"{float(value) + 0.0:.7g}"
+
+
+def write_params(path, values):
+    """Write every key of the parameter file in order; a missing key or a wrong count raises."""
+    lines = []
+    for key, count in PARAM_KEYS.items():
+        if key not in values:
+            raise ValueError(f"no value for {key}")
+        value = values[key]
+        items = [value] if isinstance(value, str) or np.ndim(value) == 0 else list(value)
+        if len(items) != count:
+            raise ValueError(f"{key} has {len(items)} values, expected {count}")
+        if key == "corner":
+            if not isinstance(value, str) or not value or any(char.isspace() for char in value):
+                raise ValueError(f"corner must be one word, not {value!r}")
+        elif not all(math.isfinite(float(item)) for item in items):
+            raise ValueError(f"{key} holds a value that is not finite")
+        lines.append(" ".join([key] + [_format(item) for item in items]))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_params(path):
+    """Parameter file as a dict: corner a string, single values floats, lists numpy arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        key, items = fields[0], fields[1:]
+        if key not in PARAM_KEYS:
+            raise ValueError(f"{path}:{number}: unknown key {key!r}")
+        if key in values:
+            raise ValueError(f"{path}:{number}: {key} given twice")
+        if len(items) != PARAM_KEYS[key]:
+            raise ValueError(f"{path}:{number}: {key} has {len(items)} values, expected {PARAM_KEYS[key]}")
+        if key == "corner":
+            values[key] = items[0]
+            continue
+        try:
+            numbers = np.array([float(item) for item in items])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {key} holds a value that is not a number") from None
+        if not np.all(np.isfinite(numbers)):
+            raise ValueError(f"{path}:{number}: {key} holds a value that is not finite")
+        values[key] = float(numbers[0]) if PARAM_KEYS[key] == 1 else numbers
+    missing = [key for key in PARAM_KEYS if key not in values]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+# RUNS
+
+def _launch(folder, deck):
+    log = open(folder / f"{deck}.log", "w")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    process = subprocess.Popen(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT, env=environment)
+    log.close()
+    return process
+
+
+def run_decks(folder, decks):
+    """Run the decks, at most PARALLEL at once; returns the CPU seconds of each.
+
+    Each ngspice is reaped with wait4 so that its own CPU time is known.
+    A deck that exits non-zero, reports an error or writes no data raises.
+    """
+    waiting = list(decks)
+    running = {}
+    seconds = {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < PARALLEL:
+                deck = waiting.pop(0)
+                running[deck] = _launch(folder, deck)
+            finished = None
+            for deck, process in running.items():
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    process.returncode = os.waitstatus_to_exitcode(status)
+                    finished = deck
+                    break
+            if finished is None:
+                time.sleep(0.05)
+                continue
+            process = running.pop(finished)
+            seconds[finished] = usage.ru_utime + usage.ru_stime
+            text = (folder / f"{finished}.log").read_text(errors="replace")
+            failed = [line for line in text.splitlines()
+                      if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()]
+            if process.returncode != 0 or failed or not (folder / f"{finished}.dat").is_file():
+                detail = "\n".join(failed[:10])
+                raise RuntimeError(f"ngspice failed on {finished} (exit {process.returncode}); "
+                                   f"see {folder / (finished + '.log')}\n{detail}")
+    finally:
+        for process in running.values():
+            process.kill()
+            process.wait()
+    return seconds
+
+
+def _corner(settings):
+    corner = settings.get("corner") or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise ValueError("no corner name: set SIGNOFF_CORNER")
+    return corner
+
+
+def characterise(settings, folder):
+    """Write and run every deck in folder, extract the parameters and write model_params.txt.
+
+    Returns the file's path and the CPU seconds of ngspice.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = _corner(settings)
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    if not kit.is_file():
+        raise RuntimeError(f"no kit .spiceinit at {kit}; set PDK_ROOT")
+    shutil.copy(kit, folder / ".spiceinit")
+
+    # DECKS
+    clock = clock_timing(settings)
+    main = pulse_timing(settings, post=False)
+    post = pulse_timing(settings, post=True)
+    sense = sense_timing(settings)
+    levels = compare_levels()
+    (folder / "clock.sp").write_text(clock_deck(settings, clock))
+    (folder / "pulse_main.sp").write_text(pulse_deck(settings, main, post=False))
+    (folder / "pulse_post.sp").write_text(pulse_deck(settings, post, post=True))
+    (folder / "sense.sp").write_text(sense_deck(settings, sense))
+    (folder / "compare.sp").write_text(compare_deck(settings, levels))
+    seconds = run_decks(folder, ["clock", "pulse_main", "pulse_post", "sense", "compare"])
+
+    # CLOCK
+    wave = measure.read_wrdata(folder / "clock.dat", ["dclk"])
+    measured = duty_table(wave["t"], wave["dclk"], clock["starts"] + clock["period"], clock["period"])
+    table = np.empty(CODES)
+    table[[gray(slot) for slot in range(CODES)]] = measured
+
+    # PULSES
+    ui, period = main["ui"], main["period"]
+    nominal = main["first_rise"] + PULSE_BIT * ui
+    wave = measure.read_wrdata(folder / "pulse_main.dat", ["vdiff", "dclk"])
+    launch = launch_time(wave["t"], wave["dclk"], nominal, period)
+    pulse_main = pulse_response(wave["t"], wave["vdiff"], launch, period)
+    start, stop = pattern_window(wave["t"], wave["vdiff"], launch, ui)
+    skew_ps = mid_level_skew(wave["t"], wave["vdiff"], start, stop, ui) * 1e12
+    wave = measure.read_wrdata(folder / "pulse_post.dat", ["vdiff", "dclk"])
+    launch = launch_time(wave["t"], wave["dclk"], nominal, period)
+    pulse_post = post_response(wave["t"], wave["vdiff"], launch, period)
+
+    # SENSOR AND COMPARATOR
+    wave = measure.read_wrdata(folder / "sense.dat", ["sensed", "v(q)"])
+    sensor = sense_figures(wave["t"], wave["sensed"], wave["v(q)"], sense, settings["vdd"])
+    wave = measure.read_wrdata(folder / "compare.dat", ["vin", "v(q)"])
+    times = (np.arange(len(levels)) + 0.9) * CMP_PERIOD
+    decided = decisions(wave["t"], wave["v(q)"], times, settings["vdd"])
+    applied = np.interp((np.arange(len(levels)) + 0.5) * CMP_PERIOD, wave["t"], wave["vin"])
+    if np.max(np.abs(applied - np.array(levels))) > 0.02 * CMP_STEP:
+        raise ValueError("the comparator inputs did not settle to the staircase before a decision")
+    vos, hysteresis = comparator_offset(levels, decided)
+
+    values = {
+        "corner": corner,
+        "duty_error": settings["duty_error"],
+        "ui_ps": ui * 1e12,
+        "period_ps": period * 1e12,
+        "duty_table": table,
+        "skew_ps": skew_ps,
+        "sense_gain_mv": sensor["gain_mv"],
+        "sense_half_mv": sensor["half_mv"],
+        "sense_tau_ns": sensor["taus"] * 1e9,
+        "cmp_vos_mv": vos * 1e3,
+        "pulse_step_ps": ui / UI_SAMPLES * 1e12,
+        "pulse_main": pulse_main,
+        "pulse_post": pulse_post,
+    }
+    path = write_params(folder / "model_params.txt", values)
+    lines = [f"cpu_seconds_{deck} = {seconds[deck]:.1f}" for deck in sorted(seconds)]
+    lines += [f"sense_misfit = {sensor['misfit']:.5f}", f"cmp_hysteresis_mv = {hysteresis * 1e3:.3f}"]
+    (folder / "characterise.txt").write_text("\n".join(lines) + "\n")
+    return path, sum(seconds.values())
+
+
+def settings_from_environment():
+    env = os.environ
+    try:
+        return {
+            "dir": Path(env["SIGNOFF_DIR"]),
+            "header": Path(env["SIGNOFF_HEADER"]),
+            "netlist": Path(env["SIGNOFF_NETLIST"]),
+            "vdd": float(env["SIGNOFF_VDD"]),
+            "vhv": float(env["SIGNOFF_VHV"]),
+            "duty_error": float(env["SIGNOFF_DUTY_ERROR"]),
+            "bitrate_gbps": float(env["SIGNOFF_BITRATE_GBPS"]),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"characterise: {missing.args[0]} is not set; run through signoff") from None
+
+
+def main():
+    settings = settings_from_environment()
+    started = time.time()
+    path, seconds = characterise(settings, settings["dir"])
+    values = read_params(path)
+    table = values["duty_table"]
+    print(f"corner = {values['corner']}")
+    print(f"duty_code32 = {table[32]:.4f}")
+    print(f"duty_range = {table[0]:.4f} {table[63]:.4f}")
+    print(f"skew_ps = {values['skew_ps']:.2f}")
+    print(f"pulse_main_peak_v = {values['pulse_main'].max():.4f}")
+    print(f"pulse_post_peak_v = {values['pulse_post'].max():.4f}")
+    print(f"sense_gain_mv = {values['sense_gain_mv']:.3f}")
+    print(f"sense_half_mv = {values['sense_half_mv']:.3f}")
+    print(f"sense_tau_ns = {' '.join(f'{tau:.2f}' for tau in values['sense_tau_ns'])}")
+    print(f"cmp_vos_mv = {values['cmp_vos_mv']:.3f}")
+    print((settings["dir"] / "characterise.txt").read_text(), end="")
+    print(f"cpu_seconds = {seconds:.1f}")
+    print(f"wall_seconds = {time.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    main()

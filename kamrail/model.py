@@ -1,0 +1,176 @@
+"""Model bench: characterise the blocks on transistors, train the logic around the model, report the model's figures."""
+
+import math
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from kamrail import characterise, stateye
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Rate estimate assumptions, printed beside the rate
+NOISE_MV = 5.0      # differential rms at the modulator, driver and supply noise together
+JITTER_PS = 3.0     # random jitter rms of the clock at the mux
+
+FFE_CODES = 11
+TRAIN_KEYS = {"status": int, "timed_out": int, "dcc_code": int, "decisions": int, "even_odd_ps": float,
+              "ffe_code": int, "eye_height_vppd": float}
+SWEEP_KEYS = ("ffe_code", "eye_height_vppd")
+
+
+def settings_from_environment():
+    env = os.environ
+    try:
+        settings = {
+            "dir": Path(env["SIGNOFF_DIR"]),
+            "header": Path(env["SIGNOFF_HEADER"]),
+            "netlist": Path(env["SIGNOFF_NETLIST"]),
+            "vdd": float(env["SIGNOFF_VDD"]),
+            "vhv": float(env["SIGNOFF_VHV"]),
+            "duty_error": float(env["SIGNOFF_DUTY_ERROR"]),
+            "bitrate_gbps": float(env["SIGNOFF_BITRATE_GBPS"]),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"{missing.args[0]} is not set; run this bench through signoff") from None
+    return settings
+
+
+# TRAINING LOG
+
+def parse_train_log(text):
+    """Figures of the training bench's log; every line is required exactly once."""
+    found = {}
+    eyes = {}
+    done = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line.startswith("train."):
+            continue
+        if line == "train.done":
+            done += 1
+            continue
+        if line.startswith("train.ffe_eye"):
+            fields = line.split()
+            if len(fields) != 4 or fields[1] != "FFE":
+                raise ValueError(f"line {number}: garbled FFE eye line {line!r}")
+            try:
+                code, height = int(fields[2]), float(fields[3])
+            except ValueError:
+                raise ValueError(f"line {number}: garbled FFE eye line {line!r}") from None
+            if code in eyes or not 0 <= code < FFE_CODES or not math.isfinite(height):
+                raise ValueError(f"line {number}: FFE code {code} repeated or out of range")
+            eyes[code] = height
+            continue
+        name, equals, value = line.partition("=")
+        key = name.strip()[len("train."):]
+        if not equals or key not in TRAIN_KEYS:
+            raise ValueError(f"line {number}: unknown line {line!r}")
+        if key in found:
+            raise ValueError(f"line {number}: {key} printed twice")
+        try:
+            found[key] = TRAIN_KEYS[key](value.strip())
+        except ValueError:
+            raise ValueError(f"line {number}: {key} is not a number: {value.strip()!r}") from None
+        if isinstance(found[key], float) and not math.isfinite(found[key]):
+            raise ValueError(f"line {number}: {key} is not finite")
+
+    # A time-out leaves drv_en low, so the bench skips the FFE sweep
+    if found.get("timed_out") not in (0, 1):
+        raise ValueError("training log lacks timed_out or gives a value other than 0 or 1")
+    swept = found["timed_out"] == 0
+    needed = set(TRAIN_KEYS) if swept else set(TRAIN_KEYS) - set(SWEEP_KEYS)
+    missing = sorted(needed - set(found))
+    if missing:
+        raise ValueError(f"training log lacks {', '.join(missing)}")
+    if not swept:
+        if eyes or any(key in found for key in SWEEP_KEYS):
+            raise ValueError("training log holds an FFE sweep after a time-out")
+    elif sorted(eyes) != list(range(FFE_CODES)):
+        raise ValueError(f"training log has eyes for FFE codes {sorted(eyes)}, expected 0 to {FFE_CODES - 1}")
+    if done != 1:
+        raise ValueError("training log does not end with train.done exactly once")
+    if swept:
+        if eyes[found["ffe_code"]] != max(eyes.values()):
+            raise ValueError(f"FFE code {found['ffe_code']} is not the one with the largest eye")
+        found["ffe_eyes"] = [eyes[code] for code in range(FFE_CODES)]
+    return found
+
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise SystemExit(f"{name} is not on PATH")
+    return path
+
+
+def train(settings, folder, params):
+    """Run the RTL around the model in Icarus at the corner's parameters and input duty error."""
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
+    sources.append(ROOT / "benches/train_tb.sv")
+    image = folder / "train.vvp"
+    built = subprocess.run([_tool("iverilog"), "-g2012", "-o", str(image), *map(str, sources)],
+                           cwd=folder, capture_output=True, text=True)
+    if built.returncode != 0:
+        raise SystemExit(f"iverilog failed:\n{built.stdout}{built.stderr}")
+
+    ui_ps = 1000.0 / settings["bitrate_gbps"]
+    command = [_tool("vvp"), "-n", str(image), f"+params={params}", f"+duty_error={settings['duty_error']}",
+               f"+ui_ps={ui_ps}", f"+trace={folder / 'trace.txt'}"]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "train.log").write_text(done.stdout + done.stderr)
+    fatal = [line for line in done.stdout.splitlines() if line.startswith(("FATAL", "ERROR"))]
+    if done.returncode != 0 or fatal:
+        raise SystemExit(f"training bench failed (exit {done.returncode}); see {folder / 'train.log'}")
+    return parse_train_log(done.stdout)
+
+
+def run_model(settings):
+    """Characterise, train and estimate; returns the figures that the model prints."""
+    folder = settings["dir"]
+    params, _ = characterise.characterise(settings, folder)
+    trained = train(settings, folder, params)
+    if not trained["timed_out"]:
+        values = characterise.read_params(params)
+        estimate = stateye.ber_estimate(values["pulse_main"], values["pulse_post"], trained["ffe_code"],
+                                        NOISE_MV, JITTER_PS, values["ui_ps"], values["pulse_step_ps"])
+        trained["ber_log10"] = estimate["ber_log10"]
+        trained["ber_floored"] = int(bool(estimate["floored"]))
+    return trained
+
+
+def print_model(figures, prefix=""):
+    """A time-out leaves no eye to print, so its rows read as not measured.
+
+    The lane prints the same figures under a prefix, since its own eye and even/odd carry the plain names.
+    """
+    lines = []
+    if not figures["timed_out"]:
+        lines += [f"eye_height_vppd = {figures['eye_height_vppd']:.4f}", f"ber_log10 = {figures['ber_log10']:.2f}",
+                  f"ber_floored = {figures['ber_floored']}",
+                  f"noise_mv = {NOISE_MV:.1f}", f"jitter_ps = {JITTER_PS:.1f}", f"ffe_code = {figures['ffe_code']}"]
+    lines += [f"even_odd_ps = {figures['even_odd_ps']:.2f}", f"dcc_code = {figures['dcc_code']}",
+              f"decisions = {figures['decisions']}", f"timed_out = {figures['timed_out']}"]
+    for line in lines:
+        print(prefix + line)
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    mine = resource.getrusage(resource.RUSAGE_SELF)
+    return used.ru_utime + used.ru_stime + mine.ru_utime + mine.ru_stime
+
+
+def main():
+    figures = run_model(settings_from_environment())
+    print_model(figures)
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    if figures["timed_out"]:
+        print("model: the DCC loop timed out", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

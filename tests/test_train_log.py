@@ -1,0 +1,107 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kamrail.model import parse_train_log  # noqa: E402
+
+EYES = [0.80, 0.86, 0.91, 0.95, 0.97, 0.99, 0.98, 0.94, 0.90, 0.85, 0.80]
+
+
+def log(eyes=EYES, best=5, timed_out=0, extra=(), drop=()):
+    lines = ["VCD info: ignored", "train.status = 3", f"train.timed_out = {timed_out}", "train.dcc_code = 11",
+             "train.decisions = 29", "train.even_odd_ps = 1.250"]
+    if not timed_out:
+        lines += [f"train.ffe_eye FFE {code} {eye:.6f}" for code, eye in enumerate(eyes)]
+        lines += [f"train.ffe_code = {best}", f"train.eye_height_vppd = {eyes[best]:.6f}"]
+    lines += list(extra) + ["train.done"]
+    return "\n".join(line for line in lines if not any(line.startswith(name) for name in drop))
+
+
+# KNOWN ANSWER
+
+def test_figures():
+    figures = parse_train_log(log())
+    assert figures["dcc_code"] == 11
+    assert figures["ffe_code"] == 5
+    assert figures["eye_height_vppd"] == pytest.approx(0.99)
+    assert figures["even_odd_ps"] == pytest.approx(1.25)
+    assert figures["ffe_eyes"][0] == pytest.approx(0.80) and figures["ffe_eyes"][10] == pytest.approx(0.80)
+
+
+def test_time_out_has_no_sweep():
+    figures = parse_train_log(log(timed_out=1))
+    assert figures["timed_out"] == 1
+    assert "ffe_code" not in figures and "eye_height_vppd" not in figures
+
+
+# WORST PICKED IN BOTH ORDERS
+
+def test_best_code_must_hold_the_largest_eye():
+    with pytest.raises(ValueError, match="largest"):
+        parse_train_log(log(best=4))
+    rising = sorted(EYES)
+    assert parse_train_log(log(eyes=rising, best=10))["ffe_code"] == 10
+    falling = sorted(EYES, reverse=True)
+    assert parse_train_log(log(eyes=falling, best=0))["ffe_code"] == 0
+
+
+# MISSING AND GARBLED
+
+@pytest.mark.parametrize("drop", ["train.dcc_code", "train.timed_out", "train.done", "train.ffe_eye FFE 7",
+                                  "train.ffe_code", "train.even_odd_ps"])
+def test_missing_line(drop):
+    with pytest.raises(ValueError):
+        parse_train_log(log(drop=(drop,)))
+
+
+@pytest.mark.parametrize("extra", ["train.dcc_code = 12", "train.dcc_code = x", "train.even_odd_ps = nan",
+                                   "train.ffe_eye FFE 11 0.5", "train.ffe_eye FFE 3 0.5", "train.ffe_eye 3 0.5",
+                                   "train.mystery = 1", "train.done"])
+def test_garbled_or_repeated_line(extra):
+    with pytest.raises(ValueError):
+        parse_train_log(log(extra=(extra,)))
+
+
+def test_sweep_after_time_out_is_refused():
+    text = log(timed_out=1).replace("train.done", "train.ffe_code = 3\ntrain.done")
+    with pytest.raises(ValueError, match="after a time-out"):
+        parse_train_log(text)
+
+
+def test_empty_log():
+    with pytest.raises(ValueError):
+        parse_train_log("")
+
+
+# TRAINING TRACE
+
+def test_trace_rows(tmp_path):
+    from kamrail.traceplot import read_trace
+    path = tmp_path / "trace.txt"
+    path.write_text("120.000 0 0 0 32 1 1\n230.000 0 0 0 31 1 1\n340.000 1 1 0 30 1 0\n450.000 3 1 1 29 0 1\n")
+    rows = read_trace(path)
+    assert rows.shape == (4, 4)
+    assert list(rows[:, 2]) == [32, 31, 30, 29]
+    assert list(rows[:, 3]) == [1, 1, 0, 1]
+
+
+@pytest.mark.parametrize("line", ["120.0 0 0 0 32 1 0", "120.0 1 0 0 32 1 1", "120.0 0 0 0 64 1 1",
+                                  "120.0 0 0 0 32 1", "12x 0 0 0 32 1 1", "120.0 4 0 0 32 1 1"])
+def test_trace_garbled(tmp_path, line):
+    from kamrail.traceplot import read_trace
+    path = tmp_path / "trace.txt"
+    path.write_text(line + "\n")
+    with pytest.raises(ValueError):
+        read_trace(path)
+
+
+def test_trace_missing_or_empty(tmp_path):
+    from kamrail.traceplot import read_trace
+    with pytest.raises(ValueError):
+        read_trace(tmp_path / "absent.txt")
+    (tmp_path / "empty.txt").write_text("\n")
+    with pytest.raises(ValueError):
+        read_trace(tmp_path / "empty.txt")

@@ -1,14 +1,14 @@
 # Lane bench
 
-The lane bench (`python3 -m kamrail.lane`, bench `lane` in `signoff/kamrail.toml`) runs the whole transistor lane at the corner that signoff gives it. It includes the corner's models from `$SIGNOFF_HEADER`, the leaf blocks from `$SIGNOFF_NETLIST` and `circuits/tx_lane.sp`, and writes and runs its own ngspice deck in `$SIGNOFF_DIR`.
+The lane bench (`python3 -m kamrail.lane`, bench `lane` in `signoff/kamrail.toml`) runs the whole transistor lane at the corner that signoff gives it. It first does all that the model bench does (`python3 -m kamrail.model`): the block characterisation on transistors at the corner and the run's input duty error, then the RTL trained around the model in Icarus. The lane then runs with the DCC code that training found, the FFE code with the largest model eye and the C2 register's reset value. It includes the corner's models from `$SIGNOFF_HEADER`, the leaf blocks from `$SIGNOFF_NETLIST` and `circuits/tx_lane.sp`, and writes and runs its own ngspice deck in `$SIGNOFF_DIR`. Nothing is carried from one run to another.
 
 ## Stimulus
 
-- The bits are the PRBS7 stream of `rtl/prbs.sv` (x^7 + x^6 + 1, four bits a clk200 cycle), simulated in Icarus by `benches/prbs_stream_tb.sv`: 43 nibbles of PRBS7, 8 nibbles of 1010 and 3 of zeros, 216 bits in line order.
+- The bits come from the logic itself, `tx_logic` simulated in Icarus by `benches/logic_stream_tb.sv`: 43 nibbles of PRBS7 (x^7 + x^6 + 1, four bits a clk200 cycle) with CTRL.prbs_on, then 8 nibbles of 1010 sent as the word 8'h55 through the word port and ser84, then 3 nibbles of zeros, 216 bits in line order.
 - Four kit flip-flops (sg13g2_dfrbp_1) clocked by the lane's own clk200 launch the nibbles into ser42. Their D inputs come from PWL sources through 200 ohm, changing half a clk200 cycle ahead of each launch edge.
 - The clock is a differential 400 MHz source (bit rate / 2), 0.8 to 1.2 V a side through 50 ohm, with 100 ps linear edges (60 ps from 20 to 80%). Its p-side high time is (0.5 + duty_error) of the period.
 - rst and drv_en come from PWL sources through 200 ohm and kit buffers. The lane leaves reset 2.75 clock periods in, in the middle of a low phase, so clkdiv's first edge is the next rising one. drv_en rises 0.75 periods later.
-- Register bits (DCC code, FFE thermometer code, C2 code, chop, half) come from kit tie cells.
+- Register bits (DCC code, FFE thermometer code, C2 code, chop, half) come from kit tie cells set to the trained codes.
 - vdd and vhv reach the die through 1 nH bond wires. Each pad has a 1 nH bond wire to the trace (`benches/channel.sp`), and each arm ends in 45 ohm to vhv with 150 fF.
 
 ## Figures
@@ -20,7 +20,9 @@ The lane bench (`python3 -m kamrail.lane`, bench `lane` in `signoff/kamrail.toml
 | eye_width_ui | length of the run of phases with an open eye around t0, at 0 V, in steps of UI/64 |
 | even_odd_ps | difference of the mean even and odd UI lengths between the zero crossings of the 1010 segment, read around the eye centre |
 | power_mw | mean power from the vhv and vdd sources over the 127 checked bits; vhv feeds the die and the modulator terminations, so the drive current is counted once at 4.0 V |
-| cpu_seconds | CPU time of ngspice and the stream testbench |
+| model_* | the model bench's figures of the same run (eye height, even/odd, rate estimate, trained codes) |
+| eye_height_error_pct | \|model eye height - lane eye height\| / lane eye height, in % |
+| cpu_seconds | CPU time of the characterisation, the training, the stream testbench and the lane |
 
 The power figure leaves out the flip-flops and tie cells, which stand in for the logic and have their own source, and the clock source. The 100 uA reference is drawn from vdd and counted. ngspice devices are silent in transient, so the eye carries intersymbol interference and supply ripple but no noise or random jitter.
 
