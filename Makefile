@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kamrail.toml
 LANE_TT := build/signoff/eye/spec/lane/tt_bitrate_gbps_0.8_duty_error_0.0
 
-.PHONY: test build rtl channel unit signoff pending eye blocks clean
+.PHONY: test build rtl channel unit signoff pending eye training-plot blocks clean
 
 test: build unit signoff
 
@@ -40,6 +40,16 @@ pending:
 eye:
 	signoff sim $(CONFIG) lane --corner tt --at duty_error=0 --at bitrate_gbps=0.8 --out build/signoff/eye || true
 	$(PYTHON) -m kamrail.eyeplot $(LANE_TT) doc/img/eye_tt.png
+
+# DCC training on the model at typical with +-8% input duty error, drawn as code against decision
+TRAIN_RUNS := build/signoff/training
+training-plot:
+	for error in 0.08 -0.08; do \
+	  signoff sim $(CONFIG) model --corner tt --at duty_error=$$error --out $(TRAIN_RUNS)/$$error || exit 1; \
+	done
+	$(PYTHON) -m kamrail.traceplot doc/img/training_tt.png \
+	  "+8%" $(TRAIN_RUNS)/0.08/spec/model/tt_duty_error_0.08/trace.txt \
+	  "-8%" $(TRAIN_RUNS)/-0.08/spec/model/tt_duty_error_-0.08/trace.txt
 
 # Unit benches of the blocks at one corner (make blocks CORNER=slow); logs in build/unit/CORNER
 CORNER ?= tt

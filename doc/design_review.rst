@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, and a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +21,22 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Even/odd budget at +8% input duty error did not close: 50 to 60 ps against 40 ps, from filter ripple, a one-sided trim range, comparator offset and mux skew.
      - serious
      - Three RC sections (sampled ripple under 0.1 mV), chopped comparator, four trips with a half-LSB step, trim range bounded on both sides, clkbuf loads sized for 0.3% mismatch. New budget 31 ps.
-     - Row even_odd runs in the lane at +-8% at every corner, with the code fixed at 32 until training exists, so it is unmet and pending. The dcc bench (row even_odd_mismatch) is not built yet.
+     - Row even_odd in the lane at +-8% at every corner, with the DCC code that training on the model found, and row model_even_odd. The dcc bench (row even_odd_mismatch) is not built yet.
    * - R3
      - A trim range of +-14.8% with +0.5% clock-path error leaves -15% input error inside the range, so the loop locks instead of timing out.
      - serious
      - Trim range of +-11.5% to +-13.5% at every corner.
-     - ``benches/unit/clk_tb.sp`` prints the range at a corner. The logic bench's +-15% cases (row dcc_timeout) are not built yet.
+     - ``benches/unit/clk_tb.sp`` and the clock deck of the characterisation print the range at a corner. The ``logic`` bench's +-15% cases end in a flagged time-out (row dcc_timeout).
    * - R4
      - The logic clock depended on the bias it controls, and the main tap had no enable. A bias enable reset low stops clk200 for good; one tied high cannot remove the 44 mA main tap after a time-out.
      - serious
      - The clock path is biased from power-up and never by the sequencer. drv_en gates every driver tail and the data path bias, low from reset.
-     - The lane starts from reset with drv_en low and then raises it. The reset test and the stress bench with the driver disabled are not built yet.
+     - The lane starts from reset with drv_en low and then raises it. The ``logic`` bench checks drv_en low through training and after a time-out with STATUS readable, and its reset test counts unknown outputs (row reset_unknowns). The stress bench with the driver disabled is not built yet.
    * - R5
      - A dcc bench of 20 samples costs about 100 CPU minutes and pushes CI past 30 minutes.
      - serious
      - 10 samples at +8% only, faster two-pole sensor, all 64 codes in one transient.
-     - The lane prints its CPU seconds. The dcc bench is not built yet.
+     - The lane and model benches print their CPU seconds. The dcc bench is not built yet.
    * - R6
      - De-emphasis read through the trace, whose impedance is about 55 ohm at 400 MHz and higher below, reads +1.6 to +2.0 dB at code 0.
      - serious
@@ -46,12 +46,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A 6 mV comparator offset against 4.2 mV an LSB makes the two chopped decisions disagree near the trip point. Holding the code times out a healthy part; following one decision keeps 27 ps of offset.
      - serious
      - One search at each chop setting and the trim at the mean of the two trip codes, as set down in ``doc/dcc_loop.md``. The logic bench must run with offsets of both signs larger than two LSBs.
-     - Not built yet (pending key dcc_chop_split_pair).
+     - The four-trip rule of ``doc/dcc_loop.md`` in ``rtl/dcc_loop.sv``, and the ``logic`` bench cases with offsets of +-6.9 mV and +-10 mV (row logic_failures).
    * - S2
      - The order of the word's bits on the line was not defined, so ser84 and ser42 could each pick a different convention and the PRBS lane would not notice.
      - moderate
      - word[0] goes first, the low nibble first, d0 earliest, as stated in ``doc/ports.md``.
-     - ser42's order is checked by the lane, whose PRBS bits come from the RTL in line order and are compared without a search over bit order. ser84 and the model check of an asymmetric word are not built yet (pending key word_bit_order).
+     - ser42's order is checked by the lane, whose bits come from the logic in line order and are compared without a search over bit order, and whose 1010 segment is the word 8'h55 through ser84. The ``logic`` bench sends 8'h01 and 8'hA5 through ser84 to the model's line and checks the order.
    * - m1
      - Predriver currents not in the 25:10 slice ratio skew the post cursor's edge.
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A TIMEOUT default of 256 does not fit an 8-bit register.
      - minor
      - The register holds the log2 of the decision limit.
-     - Not built yet (logic).
+     - ``rtl/regs.sv``; the ``logic`` bench's register and decision-limit cases.
    * - m5
      - A disabled post slice's cascode gate held at 0 V would put 4.5 V across an hv device.
      - minor
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The skin loss reaches down to about 150 kHz, so a 64-bit run settles to 94 to 96% of DC.
      - minor
      - 5% of the swing budget is taken for the trace.
-     - Not built yet (swing bench).
+     - The ``swing`` deck reads the swing at the end of 64-bit runs through the trace (row lf_swing).
    * - R7
      - Slow corner, FFE off, the lane's own deck with the bias block: 1.39 mA a slice against 1.75 mA and 1.63 Vppd at the modulator against the 1.6 Vppd row, because the tails sit at 0.38 V of drain against the reference diode's 0.56 to 0.62 V.
      - serious

@@ -962,7 +962,7 @@ def settings_from_environment():
             "bitrate_gbps": float(env["SIGNOFF_BITRATE_GBPS"]),
         }
     except KeyError as missing:
-        raise SystemExit(f"characterise: {missing.args[0]} is not set; run through signoff") from None
+        raise SystemExit(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
 def main():

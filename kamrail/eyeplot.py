@@ -26,7 +26,9 @@ def main(folder, out):
         axes.plot((phase) * 1e12, np.interp(centre + phase, t, v), color="tab:blue", linewidth=0.5, alpha=0.5)
     axes.set_xlabel("time from bit centre (ps)")
     axes.set_ylabel("v(modp) - v(modn) (V)")
-    axes.set_title(f"Lane eye at {summary['corner']}, schematic, {summary['last'] - summary['first'] + 1} PRBS7 bits\n"
+    codes = summary["codes"]
+    axes.set_title(f"Lane eye at {summary['corner']}, schematic, {summary['last'] - summary['first'] + 1} PRBS7 bits, "
+                   f"trained FFE {codes['ffe']} and DCC {codes['dcc']}\n"
                    f"height {summary['eye_height_vppd']:.2f} V, width {summary['eye_width_ui']:.2f} UI (make eye)", fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

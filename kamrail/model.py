@@ -1,7 +1,6 @@
 """Model bench: characterise the blocks on transistors, train the logic around the model, report the model's figures."""
 
 import math
-import os
 import resource
 import shutil
 import subprocess
@@ -9,6 +8,7 @@ import sys
 from pathlib import Path
 
 from kamrail import characterise, stateye
+from kamrail.characterise import settings_from_environment
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -20,23 +20,6 @@ FFE_CODES = 11
 TRAIN_KEYS = {"status": int, "timed_out": int, "dcc_code": int, "decisions": int, "even_odd_ps": float,
               "ffe_code": int, "eye_height_vppd": float}
 SWEEP_KEYS = ("ffe_code", "eye_height_vppd")
-
-
-def settings_from_environment():
-    env = os.environ
-    try:
-        settings = {
-            "dir": Path(env["SIGNOFF_DIR"]),
-            "header": Path(env["SIGNOFF_HEADER"]),
-            "netlist": Path(env["SIGNOFF_NETLIST"]),
-            "vdd": float(env["SIGNOFF_VDD"]),
-            "vhv": float(env["SIGNOFF_VHV"]),
-            "duty_error": float(env["SIGNOFF_DUTY_ERROR"]),
-            "bitrate_gbps": float(env["SIGNOFF_BITRATE_GBPS"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"{missing.args[0]} is not set; run this bench through signoff") from None
-    return settings
 
 
 # TRAINING LOG

@@ -51,7 +51,7 @@ def main(out, runs):
     axes.set_xlabel("decision")
     axes.set_ylabel("dcc_adjust code")
     axes.set_ylim(0, 63)
-    axes.set_title("DCC training on the model at tt, four searches (make training-plot)", fontsize=8)
+    axes.set_title("DCC training on the model at tt, parameters from the schematic (make training-plot)", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()

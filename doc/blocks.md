@@ -4,17 +4,23 @@ Each block was designed against its own unit testbench in `benches/unit/`, with 
 
 ## Driver (drv, txpad)
 
-The unit slice has an sg13_lv switching pair (w=20u l=0.13u ng=4) under an sg13_hv cascode (w=30u l=0.45u ng=6) and an lv tail of 35 bias units, 1.75 mA nominal. Each cascode gate line VG is held at DC by R1 = 175 kohm from the drain and R2 = 24 kohm from vb, so it follows 0.12 of the drain swing. At high frequency the C2 bank (binary units of 50 fF with hv NMOS switches) and the cascode Cgd face 6.9 pF of cap_cmim to vss, which gives the same ratio, so VG tracks the drain at all frequencies. This is the drain-gate feedback of "A 5 VPP Differential Output Swing MZI Driver Amplifier in 65 nm CMOS for Optoelectronic Applications" (Section III), with the divider compensated. The level shifter drives the C2 switch gates between a threshold under vb and vhv. An hv pull-down takes VG to about 1.4 V when vdd is absent. The default C2 code is 4.
+The unit slice has an sg13_lv switching pair (w=20u l=0.13u ng=4) under an sg13_hv cascode (w=30u l=0.45u ng=6) and an lv tail of 35 bias units, 1.75 mA nominal. Each cascode gate line VG is held at DC by R1 = 175 kohm from the drain and R2 = 24 kohm from vb, so it follows 0.12 of the drain swing. At high frequency the C2 bank (binary units of 50 fF with hv NMOS switches) and the cascode Cgd face 6.9 pF of cap_cmim to vss, which gives the same ratio, so VG tracks the drain at all frequencies. This is the drain-gate feedback of "A 5 VPP Differential Output Swing MZI Driver Amplifier in 65 nm CMOS for Optoelectronic Applications" (Section III), with the divider compensated. The level shifter drives the C2 switch gates between a threshold under vb and vhv. An hv pull-down takes VG to about 1.4 V when vdd is absent. The default C2 code is 4. The tails take vbn_drv from the bias block's replica of the slice, so the slice current holds at 1.77 mA at every corner.
 
 | Figure (drv_tb: pads, bond wires, 45 ohm to vhv with 150 fF, no trace) | tt | slow | fast |
 |---|---|---|---|
-| Low-frequency swing, FFE off | 1.85 Vppd | 1.80 Vppd | 1.84 Vppd |
-| De-emphasis at codes 0 / 1 / 5 / 10 (dB) | -0.004 / 0.69 / 3.49 / 7.30 | -0.007 / 0.68 / 3.46 / 7.24 | -0.004 / 0.69 / 3.50 / 7.32 |
-| vhv current at FFE 0 / 10 | 41.2 / 57.7 mA | 38.3 / 53.7 mA | 43.1 / 60.4 mA |
-| Peak lv terminal voltage over the pattern, FFE 10 | 1.14 V (C2 0 and 7) | 1.05 V (C2 0) | 1.22 V (C2 0 to 5) |
-| Peak hv terminal voltage over the pattern, FFE 10 | 3.09 V (C2 0 and 7) | 3.01 V (C2 0) | 3.18 V (C2 0 to 4) |
+| Slice current, FFE off | 1.772 mA | 1.776 mA | 1.767 mA |
+| Low-frequency swing, FFE off | 1.99 Vppd | 2.09 Vppd | 1.88 Vppd |
+| De-emphasis at codes 0 / 1 / 5 / 10 (dB) | 0.03 / 0.71 / 3.51 / 7.31 | 0.01 / 0.69 / 3.45 / 7.22 | 0.01 / 0.70 / 3.51 / 7.33 |
+| vhv current at FFE 0 / 10, bias included | 44.8 / 62.5 mA | 44.8 / 62.7 mA | 44.7 / 62.4 mA |
+| Peak lv terminal voltage over the pattern, FFE 10 | 1.13 V | 1.05 V | 1.21 V |
+| Peak hv terminal voltage over the pattern, FFE 10 | 3.10 V | 3.02 V | 3.20 V |
 
-The tails run about 6% low at typical because their drains sit at 0.38 V against the mirror's 0.56 V. The stress figures cover the probed devices (main slice 0, post slices 0 and 9, two C2 units a side, two of the three level shifters). The stress bench that probes every device at every corner is not built yet.
+| Figure (swing deck: predriver, driver, pads, bond wires, trace and modulator, FFE off, runs of 64 bits) | tt | slow | fast |
+|---|---|---|---|
+| Slice current | 1.773 mA | 1.774 mA | 1.769 mA |
+| Low-frequency swing at the modulator | 1.935 Vppd | 2.027 Vppd | 1.831 Vppd |
+
+The swing figures are from `signoff sim signoff/kamrail.toml swing --corner NAME`. The plain mirror of the first lane left the tails 6% low at typical and 20% low at slow, because their drains sit at 0.23 to 0.47 V against the mirror diode's gate voltage (`doc/failures/bias_replica.md`). The stress figures cover the probed devices (main slice 0, post slices 0 and 9, two C2 units a side, two of the three level shifters). The stress bench that probes every device at every corner is not built yet.
 
 txpad holds diodevdd_2kv and diodevss_2kv at m=5 (216 fF at 3.25 V, ac run at tt), 80 fF of pad capacitance and 0.3 ohm of top metal.
 
@@ -60,13 +66,16 @@ ser42 assumes that clk200 at ser42 lags clk200 at the launching flip-flops by no
 | Figure (bias_tb, sense_tb) | tt | slow | fast |
 |---|---|---|---|
 | Bias unit reference (diode at 50 uA) | 0.564 V | 0.621 V | 0.515 V |
-| vbn_drv minus the unit reference, settled | -1.8 mV | -13 mV | +6.0 mV |
-| vbn_drv within 2 mV after drv_en rises | 252 ns | 297 ns | 200 ns |
-| vb | 1.80 V | 1.71 V | 1.89 V |
-| Bias current, iref included | 0.47 mA | 0.43 mA | 0.52 mA |
-| Sensor avgp - avgn at 45 / 55% duty | -58.1 / +58.2 mV | -55.0 / +55.3 mV | -59.3 / +59.4 mV |
-| Sampled ripple at 50% | 0.107 mV | 0.089 mV | 0.129 mV |
-| Half step | 1.63 mV | 1.56 mV | 1.73 mV |
+| vbn_drv level, from the slice replica | 0.577 V | 0.662 V | 0.519 V |
+| vbn_drv within 2 mV after drv_en rises | 51 ns | 63 ns | 41 ns |
+| vbn_rep within 2 mV after vdd is up | 0.16 us | 0.70 us | 0.05 us |
+| vb, loaded by R1 and R2 | 1.875 V | 1.783 V | 1.971 V |
+| Bias current, iref included | 1.00 mA | 0.99 mA | 1.03 mA |
+| Sensor gain (0.6 V bench swing) | 12.00 mV/% | 12.00 mV/% | 12.00 mV/% |
+| LSB (gain times the trim step) | 4.67 mV | 4.87 mV | 4.66 mV |
+| Half step | 2.33 mV (0.50 LSB) | 2.39 mV (0.49 LSB) | 2.41 mV (0.52 LSB) |
+| Sampled ripple at 50% | 0.043 mV | 0.028 mV | 0.081 mV |
+| One-LSB step to 0.05 LSB | 105 ns | 128 ns | 84 ns |
 | Comparator decisions at +-1 mV | 16 of 16 | 16 of 16 | 16 of 16 |
 
-vbn_drv comes within 13 mV of its value about 14 ns after drv_en rises and within 2 mV after about 250 ns, so the sequencer's bias settle wait must be at least 300 ns. The sensor's two sections are 40 ns each, because 30 ns sections left 0.13 mV of ripple. Two figures miss the plan: the half step is 0.37 LSB rather than 0.5 LSB, and the ripple at fast is 0.129 mV against 0.1 mV. Both matter to the DCC training, which is not built yet.
+The replica and its two amplifiers double the bias current against the plan's 0.5 mA. vbn_drv is valid about 0.7 us after vdd is up at slow, which training covers long before drv_en rises, and the sequencer's bias wait of 640 ns is ten times what vbn_drv needs after drv_en. The sensor has three rppd and cap_cmim sections of 14.5, 6.8 and 11.9 ns, whose loaded poles are 29, 10 and 3.9 ns at typical. Its chop swap sits behind the first section, and the half step is added ahead of the swap (`doc/failures/duty_sense.md`). The ripple is read where the comparator samples, over the last 4 ns of its precharge half-cycles, because its kickback while it decides lifts the whole-waveform figure to 0.50 to 0.63 mV. The slowest pole misses the plan's 13 ns, so a one-LSB step takes 128 ns at slow to settle, and SETTLE defaults to 13 clk100 cycles.
