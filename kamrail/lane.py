@@ -7,11 +7,9 @@ import sys
 from pathlib import Path
 
 from kamrail import measure, model, stimulus
+from kamrail.characterise import C2_CODE
 
 ROOT = Path(__file__).resolve().parent.parent
-
-# The DCC and FFE codes come from training on the model; C2 stays at the register's reset value
-C2_DEFAULT = 4
 
 # Stream layout in nibbles (four line bits a clk200 cycle)
 WARMUP_NIBBLES = 10
@@ -152,7 +150,8 @@ def main():
     model.print_model(trained, prefix="model_")
     if trained["timed_out"]:
         raise SystemExit("lane: the DCC loop timed out on the model, so drv_en stays low and the lane is not run")
-    codes = {"dcc": trained["dcc_code"], "ffe": trained["ffe_code"], "c2": C2_DEFAULT}
+    # C2 stays at the register's reset value, as in the characterisation
+    codes = {"dcc": trained["dcc_code"], "ffe": trained["ffe_code"], "c2": C2_CODE}
 
     # TRANSISTOR LANE
     bits = stimulus.prbs7_line_bits(PRBS_NIBBLES, PATTERN_NIBBLES, TAIL_NIBBLES)

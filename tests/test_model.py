@@ -152,6 +152,12 @@ def test_adjust_default_table(tmp_path):
     assert table[0] < table[32] < table[63]
 
 
+def test_adjust_output_before_any_change(tmp_path):
+    output = run_case(tmp_path, "adjust_tb", ["+duty_in=0.5"])
+    start = [float(value) for (value,) in rows(output, "start")]
+    assert start == [pytest.approx(0.5, abs=1e-9)]
+
+
 def test_adjust_table_from_file(tmp_path):
     values = [0.6 - 0.004 * code for code in range(64)]
     params = write_params(tmp_path / "params.txt", duty_table=values)

@@ -11,6 +11,11 @@ module adjust_tb;
     initial begin
         if (!$value$plusargs("duty_in=%f", duty_in))
             $fatal(1, "missing +duty_in=REAL");
+
+        // Nothing has changed yet, so the output must come from the start-up evaluation
+        #0.5;
+        $display("start %.6f", duty_out);
+
         for (int c = 0; c < 64; c++) begin
             code = c;
             #1;
