@@ -400,18 +400,6 @@ xcompare inp inn clk q vdd 0 strongarm
 
 # WAVEFORM CHECKS
 
-def _waveform(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError("t and v must be one-dimensional arrays of equal length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("waveform holds NaN or infinite values")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("time goes backwards")
-    return t, v
-
-
 def _covers(t, start, stop, what):
     if start < t[0] or stop > t[-1]:
         raise ValueError(f"{what} from {start:.6g} s to {stop:.6g} s is not inside the waveform "
@@ -420,7 +408,7 @@ def _covers(t, start, stop, what):
 
 def crossings(t, v, start, stop):
     """Zero crossings of v in [start, stop): times and directions (+1 rising, -1 falling)."""
-    t, v = _waveform(t, v)
+    t, v = measure.check_waveform(t, v)
     _covers(t, start, stop, "window")
     high = v > 0
     edges = np.flatnonzero(high[:-1] != high[1:])
@@ -470,7 +458,7 @@ def pulse_response(t, v, launch, period, length=PULSE_LENGTH):
     The all-zero level is the period that ends one period before the launch,
     repeated, so the clock's own feedthrough ripple cancels.
     """
-    t, v = _waveform(t, v)
+    t, v = measure.check_waveform(t, v)
     per_period = UI_SAMPLES * 2
     step = period / per_period
     times = launch + step * np.arange(length)
@@ -525,7 +513,7 @@ def mid_level_skew(t, v, start, stop, ui):
     side, so it follows the tail but not a duty error, which would move the
     mean level instead. The first and last crossings only bound the UIs.
     """
-    t, v = _waveform(t, v)
+    t, v = measure.check_waveform(t, v)
     times, _ = crossings(t, v, start, stop)
     if times.size < 7:
         raise ValueError(f"{times.size} crossings in the 1010 segment, at least seven needed")
@@ -595,7 +583,7 @@ def fit_three_poles(t, v, steps, start, stop, groups=None):
     Returns the taus, the step sizes and the rms misfit as a fraction of the
     largest step.
     """
-    t, v = _waveform(t, v)
+    t, v = measure.check_waveform(t, v)
     _covers(t, start, stop, "step fit")
     steps = np.atleast_1d(np.asarray(steps, dtype=float))
     if steps.size == 0 or np.any(steps < start) or np.any(steps >= stop):
@@ -672,7 +660,7 @@ def kickback_groups(t, start, stop, first_edge, clock_period, q, vdd, bins=100):
     depends on the decision it takes and the one before, so each group sees
     the same kick.
     """
-    t, q = _waveform(t, q)
+    t, q = measure.check_waveform(t, q)
     times = t[(t >= start) & (t <= stop)]
     cycle = np.floor((times - first_edge) / clock_period).astype(int)
     if cycle.min() < 1:
@@ -717,7 +705,7 @@ def sense_figures(t, sensed, q, timing, vdd):
 
 def decisions(t, q, times, vdd):
     """q read at each time as 0 or 1; a level between the rails raises."""
-    t, q = _waveform(t, q)
+    t, q = measure.check_waveform(t, q)
     _covers(t, min(times), max(times), "decisions")
     values = np.interp(times, t, q)
     if np.any((values > 0.2 * vdd) & (values < 0.8 * vdd)):

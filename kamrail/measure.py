@@ -84,7 +84,8 @@ def read_wrdata(path, names):
 
 # INPUT CHECKS
 
-def _waveform(t, v):
+def check_waveform(t, v):
+    """Arrays of a waveform, checked for shape, finite values and time order."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -122,7 +123,7 @@ def align(t, v, ui, sent, first, last, t_lo, t_hi):
     A 1 is read where v > 0. The fewest errors win, and among equals the
     largest smallest |v| at the bit centres.
     """
-    t, v = _waveform(t, v)
+    t, v = check_waveform(t, v)
     expected = _bits(sent, first, last)
     if not ui > 0 or not t_hi >= t_lo:
         raise ValueError("ui must be positive and t_hi not below t_lo")
@@ -151,7 +152,7 @@ def eye(t, v, ui, sent, t0, first, last):
     from the eye's middle (where the margin peaks late in the bit) does not cut
     the eye at the window's edge.
     """
-    t, v = _waveform(t, v)
+    t, v = check_waveform(t, v)
     expected = _bits(sent, first, last)
     if expected.all() or not expected.any():
         raise ValueError("the eye needs both ones and zeros")
@@ -185,7 +186,7 @@ def even_odd(t, v, ui, t0, first, last):
     Bit i is an even UI when i is even. Every boundary of the segment must
     show exactly one zero crossing within half a UI of its nominal time.
     """
-    t, v = _waveform(t, v)
+    t, v = check_waveform(t, v)
     if last - first < 3:
         raise ValueError("the segment needs at least four bits")
 
@@ -235,7 +236,7 @@ def power_mw(t, supplies, t_from, t_to):
         if current.shape != t.shape:
             raise ValueError("a supply current does not match the time array")
         power = power - np.asarray(volts, dtype=float) * current
-    t, power = _waveform(t, power)
+    t, power = check_waveform(t, power)
     if not t_from < t_to or t_from < t[0] or t_to > t[-1]:
         raise ValueError(f"window {t_from:.6g} s to {t_to:.6g} s is not inside the waveform")
 
