@@ -42,10 +42,10 @@ Every lane figure below comes from the schematic (no layout is drawn yet), from 
 | Model rate estimate, 5 mV rms noise and 3 ps rms jitter assumed | printed | below 1e-40 | | | model | an estimate, floored at 1e-40 |
 | Logic bench: failures, cases, time-outs flagged, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 10, 2, 0 | | | RTL and model | met |
 | Bit errors at 1.0 Gb/s (stretch) | 0 at tt | 0 (FFE 3) | | | schematic | met |
-| CPU of a lane run at 0.8 Gb/s (plan 480 s) | | 493 to 507 s | 460 to 467 s | 459 to 548 s | | over the plan in five of nine runs |
-| CPU of a model run (plan 120 s) | | 103 to 136 s | 123 to 130 s | 104 to 110 s | | over the plan in five of eight runs |
+| CPU of a lane run at 0.8 Gb/s (plan 480 s) | | 520 to 543 s | 476 to 497 s | 464 to 572 s | | over the plan in seven of nine runs |
+| CPU of a model run (plan 120 s) | | 109 to 144 s | 140 to 144 s | 121 to 132 s | | over the plan in seven of eight runs |
 
-The CPU figures were taken with eight runs sharing the machine's eight cores. A lane run alone at typical took 431 s (`make eye`). The whole `.ci/run` took 19 minutes. The two planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, and a sensor whose chop gates take chop and its complement the wrong way round fails row model_even_odd. A separate `signoff sim` of that patched copy at typical with +8% input duty error timed out at code 63 with 1028 ps of even/odd.
+The CPU figures were taken with about ten runs sharing the machine's eight cores, and they move with the load: an earlier CI run of the same tree gave 459 to 548 s a lane run and 103 to 136 s a model run, and a lane run alone at typical took 431 s (`make eye`). The whole `.ci/run` took 19 minutes. The two planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, and a sensor whose chop gates take chop and its complement the wrong way round fails row model_even_odd. A separate `signoff sim` of that patched copy at typical with +8% input duty error timed out at code 63 with 1028 ps of even/odd.
 
 ![Lane eye at typical](doc/img/eye_tt.png)
 
