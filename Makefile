@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kamrail.toml
 LANE_TT := build/signoff/eye/spec/lane/tt_bitrate_gbps_0.8_duty_error_0.0
 
-.PHONY: test build rtl channel unit signoff pending eye training-plot blocks clean
+.PHONY: test build rtl channel unit signoff pending eye training-plot blocks c2-sweep clean
 
 test: build unit signoff
 
@@ -65,6 +65,19 @@ blocks:
 	      $$bench > build/unit/$(CORNER)/$$name.sp; \
 	  (cd build/unit/$(CORNER) && PDK=ihp-sg13g2 ngspice -b $$name.sp > $$name.log 2>&1) || { echo "$$name: ngspice failed"; failed=1; }; \
 	done; exit $$failed
+
+# Driver end at every C2 code, FFE 0 and 10, at each corner; picks the C2 register default.
+# A code that overstresses a device fails its rows in signoff sim, so the exit status is not used:
+# each corner's stress.json must exist, and the summary fails on a missing or garbled one.
+C2_SWEEP := build/signoff/c2_sweep
+c2-sweep:
+	mkdir -p $(C2_SWEEP)
+	for corner in tt slow fast; do \
+	  rm -rf $(C2_SWEEP)/$$corner; \
+	  KAMRAIL_C2_SWEEP=1 signoff sim $(CONFIG) stress --corner $$corner --out $(C2_SWEEP)/$$corner > $(C2_SWEEP)_$$corner.log 2>&1; \
+	  test -f $(C2_SWEEP)/$$corner/spec/stress/$$corner/stress.json || { cat $(C2_SWEEP)_$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m kamrail.stress --summary $(C2_SWEEP)
 
 clean:
 	rm -rf build

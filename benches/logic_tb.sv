@@ -174,7 +174,7 @@ module logic_tb;
     function automatic void check_reset_values(input string moment);
         check(word_load === 1'b1 && rdata === 8'h00 && d === 4'h0 && dcc_code === 6'd32
               && chop === 1'b0 && half === 1'b0 && drv_en === 1'b0 && post_en === 10'h000
-              && c2 === 3'd4 && ready === 1'b0,
+              && c2 === 3'd0 && ready === 1'b0,
               $sformatf("reset values %s: word_load %b rdata %h d %b dcc_code %0d chop %b half %b drv_en %b post_en %b c2 %0d ready %b",
                         moment, word_load, rdata, d, dcc_code, chop, half, drv_en, post_en, c2, ready));
     endfunction
@@ -695,7 +695,7 @@ module logic_tb;
         // Reset values
         expect_register(ADDR_CTRL, 8'h00, "reset");
         expect_register(ADDR_FFE, 8'h00, "reset");
-        expect_register(ADDR_C2, 8'h04, "reset");
+        expect_register(ADDR_C2, 8'h00, "reset");
         expect_register(ADDR_TIMEOUT, 8'h08, "reset");
         expect_register(ADDR_SETTLE, 8'h0D, "reset");
         wait_training(status, spent);

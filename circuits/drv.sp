@@ -114,6 +114,13 @@ xls2 c2b2 sw2 vb vdd vhv vss drv_c2shift
 * VHV DECOUPLING
 xdecap vhv vss cap_cmim w=80u l=80u  $ 9.6 pF
 
+* VDD DECOUPLING
+* The vdd bond wire rang against the lane's few pF of device capacitance, up to 70 mV over the supply
+* at fast. The damped bank holds the ring near 500 MHz to Q of about 1 and the plain one takes the edge currents.
+xdecap_vdd vdd vss cap_cmim w=60u l=60u m=4             $ 22 pF
+xdamp_vdd vdd vdd_damp vss rppd w=40u l=0.5u m=2        $ 2.5 ohm with its heads, near sqrt(L/C)
+xdecap_vdd_damp vdd_damp vss cap_cmim w=60u l=60u m=20  $ 108 pF
+
 * WIRE LOADS
 cw_outp outp vss 104f  $ 520 um, slice array and run to pad
 cw_outn outn vss 104f  $ 520 um
@@ -136,7 +143,7 @@ xcasp outp vgp sp vss sg13_hv_nmos w=30u l=0.45u ng=6 as=7.2p ad=5.7p ps=42.9u p
 
 * TAIL AND GATING
 xtail tail tg vss vss sg13_lv_nmos w=2u l=0.5u m=35 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 35 bias units, 1.75 mA
-xpass vbn en tg vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ static, small
+xpass vbn en tg vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u       $ 0.5 V of drive at ss cold
 xoff tg enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ static, small
 .ends drv_slice
 

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -15,8 +16,19 @@ UI_SAMPLES = 32
 PULSE_UIS = 32
 PULSE_LENGTH = UI_SAMPLES * PULSE_UIS
 CODES = 64
-C2_CODE = 4                # register default
 PARALLEL = 4
+
+
+def register_reset(field, path=ROOT / "rtl/regs.sv"):
+    """Reset value of a register field, read from the RTL so that the benches follow it."""
+    text = Path(path).read_text()
+    found = re.findall(rf"^\s*{field}\s*<=\s*\d+'d(\d+)\s*;", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} reset assignments of {field}, expected one")
+    return int(found[0])
+
+
+C2_CODE = register_reset("c2")
 
 # Bench levels
 EDGE = 100e-12             # 0 to 100 % of a linear ramp, 60 ps from 20 to 80 %
@@ -813,8 +825,18 @@ def _launch(folder, deck):
     return process
 
 
-def run_decks(folder, decks):
-    """Run the decks, at most PARALLEL at once; returns the CPU seconds of each.
+def prepare_folder(folder):
+    """Create a run folder with the kit's .spiceinit, which loads the compiled device models."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    if not kit.is_file():
+        raise RuntimeError(f"no kit .spiceinit at {kit}; set PDK_ROOT")
+    shutil.copy(kit, folder / ".spiceinit")
+
+
+def run_decks(folder, decks, output="{deck}.dat", parallel=PARALLEL):
+    """Run the decks, at most parallel at once; returns the CPU seconds of each.
 
     Each ngspice is reaped with wait4 so that its own CPU time is known.
     A deck that exits non-zero, reports an error or writes no data raises.
@@ -824,7 +846,7 @@ def run_decks(folder, decks):
     seconds = {}
     try:
         while waiting or running:
-            while waiting and len(running) < PARALLEL:
+            while waiting and len(running) < parallel:
                 deck = waiting.pop(0)
                 running[deck] = _launch(folder, deck)
             finished = None
@@ -842,7 +864,7 @@ def run_decks(folder, decks):
             text = (folder / f"{finished}.log").read_text(errors="replace")
             failed = [line for line in text.splitlines()
                       if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()]
-            if process.returncode != 0 or failed or not (folder / f"{finished}.dat").is_file():
+            if process.returncode != 0 or failed or not (folder / output.format(deck=finished)).is_file():
                 detail = "\n".join(failed[:10])
                 raise RuntimeError(f"ngspice failed on {finished} (exit {process.returncode}); "
                                    f"see {folder / (finished + '.log')}\n{detail}")
@@ -866,12 +888,8 @@ def characterise(settings, folder):
     Returns the file's path and the CPU seconds of ngspice.
     """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     corner = _corner(settings)
-    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    if not kit.is_file():
-        raise RuntimeError(f"no kit .spiceinit at {kit}; set PDK_ROOT")
-    shutil.copy(kit, folder / ".spiceinit")
+    prepare_folder(folder)
 
     # DECKS
     clock = clock_timing(settings)

@@ -45,7 +45,7 @@ module regs (
             prbs31       <= 1'b0;
             dcc_manual   <= 1'b0;
             ffe          <= 4'd0;
-            c2           <= 3'd4;
+            c2           <= 3'd0;   // largest stress margin of the output stage at every corner
             manual_code  <= 6'd32;
             timeout_log2 <= 4'd8;
             settle       <= 8'd13;   // the sensor settles a one-LSB step in 128 ns at slow

@@ -412,3 +412,15 @@ def test_characterise_needs_a_corner_name(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(ValueError, match="corner"):
         char.characterise({"vdd": 1.2}, tmp_path)
+
+
+def test_register_reset_reads_the_rtl(tmp_path):
+    rtl = tmp_path / "regs.sv"
+    rtl.write_text("if (!rst_n) begin\n    c2    <= 3'd6;\n    ffe <= 4'd0;\nend else\n    c2 <= wdata[2:0];\n")
+    assert char.register_reset("c2", rtl) == 6
+    assert char.register_reset("ffe", rtl) == 0
+    with pytest.raises(ValueError, match="0 reset"):
+        char.register_reset("settle", rtl)
+    rtl.write_text("c2 <= 3'd6;\nc2 <= 3'd2;\n")
+    with pytest.raises(ValueError, match="2 reset"):
+        char.register_reset("c2", rtl)

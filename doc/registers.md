@@ -17,7 +17,7 @@ The register bus is a plain synchronous port on clk200 (addr[3:0], wdata[7:0], w
 |---|---|---|---|---|
 | 0 | CTRL | [0] restart, [1] prbs_on, [2] prbs31, [3] dcc_manual | 0 | [7:4] are ignored and read 0 |
 | 1 | FFE | [3:0] post tap code, 0 to 10 | 0 | any value above 10 sets 10 |
-| 2 | C2 | [2:0] C2 code, 0 to 7 | 4 | any value above 7 sets 7 |
+| 2 | C2 | [2:0] C2 code, 0 to 7 | 0 | any value above 7 sets 7 |
 | 3 | DCC | code in use when read, manual code (0 to 63) when written | manual 32 | any value above 63 sets 63 |
 | 4 | TIMEOUT | log2 of the decision limit, 6 to 12 | 8 | below 6 sets 6, above 12 sets 12 |
 | 5 | STATUS | [0] ready, [1] dcc_locked, [2] dcc_timeout, [3] training | 0 | read-only, writes are ignored |
@@ -28,7 +28,9 @@ A clamped field is compared as the whole byte, so a write of 8'h13 to FFE sets 1
 
 Writing 1 to CTRL.restart gives a pulse of one cycle and the bit always reads 0. The other CTRL bits are stored as written.
 
-FFE code k enables post_en[k-1:0] one cycle after the write. The C2 field drives c2 directly. C2's default is 4, the code that the driver was designed at. Its final value must come from the stress bench, which is not built yet.
+FFE code k enables post_en[k-1:0] one cycle after the write. The C2 field drives c2 directly.
+
+C2 resets to 0, the code that leaves the output stage the most stress margin at every corner. `make c2-sweep` runs the stress bench's driver end (bias, predrivers, driver, pads, trace and modulator, 127 bits of PRBS7) at every C2 code with FFE codes 0 and 10, at tt, slow and fast, and compares the peak terminal voltages of the switching pairs and cascodes with their ratings. A larger C2 lifts VG further on each rising output, which moves stress from the cascode to the switching pair. The cascode never comes near its rating (3.10 V at most at fast, FFE 10, code 0, against 3.63 V), while the switching pair is the tighter device (1.22 V at fast with FFE 0 at every code, and 1.17 V at code 0 against 1.20 V at code 7 with FFE 10, against 1.32 V). The smallest margin, 7.4%, is the same at every code, and the next smallest falls from 11.3% at code 0 to 9.4% at code 7, so code 0 is the default. The figures are from the schematic, from one run of `make c2-sweep`.
 
 The DCC register reads the code on dcc_code at that moment. That is the trained code, the search code during training, or the manual code when dcc_manual is set. A manual code is reached one step per clk200 cycle, never by a jump, because each step of the code moves the edges of the logic's own clock by about 5 ps.
 
