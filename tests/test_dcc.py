@@ -1,0 +1,301 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kamrail import dcc  # noqa: E402
+
+PERIOD = 2.5e-9
+MV_PER_LSB = 4.52
+
+
+def threshold(level, calls=None):
+    """decide(code, fine) of a comparator that reads 1 above level."""
+    def decide(code, fine):
+        if calls is not None:
+            calls.append((code, fine))
+        return int(code > level)
+    return decide
+
+
+def loop(zero, offset_lsb, half_step=0.5):
+    """decide(code, chop, half, fine) as in the DCC note: the offset favours 1 with chop low."""
+    def decide(code, chop, half, fine):
+        offset = -offset_lsb if chop else offset_lsb
+        return int(code - zero + half_step * half + offset > 0)
+    return decide
+
+
+def clock(duty, periods=12, edge=150e-12, delay=0.4e-9, grid=5e-12):
+    """Trapezoid clock of +-0.3 V that rises through 0 at delay + k * PERIOD."""
+    corners_t, corners_v = [0.0], [-0.3]
+    for k in range(periods):
+        rise = delay + k * PERIOD
+        fall = rise + duty * PERIOD
+        corners_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        corners_v += [-0.3, 0.3, 0.3, -0.3]
+    stop = delay + periods * PERIOD
+    t = np.union1d(corners_t, np.arange(0, stop, grid))
+    return t, np.interp(t, corners_t, corners_v)
+
+
+# ONE SEARCH
+
+@pytest.mark.parametrize("level", [3.2, 10.47, 31.5, 40.01, 57.9])
+@pytest.mark.parametrize("guess", [None, 0, 12, 33, 63])
+def test_trip_is_the_floor_of_the_threshold(level, guess):
+    calls = []
+    trip, order = dcc.find_trip(threshold(level, calls), guess)
+    assert trip == math.floor(level)
+    assert order == calls
+    assert (trip, True) in calls and (trip + 1, True) in calls
+
+
+@pytest.mark.parametrize("level, trip", [(0.2, 0), (0.99, 0), (62.01, 62), (62.9, 62)])
+@pytest.mark.parametrize("guess", [None, 0, 31, 63])
+def test_trips_at_the_range_ends_are_valid(level, trip, guess):
+    assert dcc.find_trip(threshold(level), guess)[0] == trip
+
+
+@pytest.mark.parametrize("guess", [None, 0, 31, 63])
+@pytest.mark.parametrize("value", [0, 1])
+def test_search_that_never_changes_decision_raises(value, guess):
+    with pytest.raises(dcc.SearchTimeOut):
+        dcc.find_trip(lambda code, fine: value, guess)
+
+
+@pytest.mark.parametrize("value", [2, -1, None, 0.5, "1"])
+def test_decision_that_is_not_a_bit_raises(value):
+    with pytest.raises(ValueError):
+        dcc.find_trip(lambda code, fine: value)
+
+
+@pytest.mark.parametrize("guess", [-1, 64])
+def test_guess_outside_the_codes_raises(guess):
+    with pytest.raises(ValueError):
+        dcc.find_trip(threshold(20.5), guess)
+
+
+def test_bisection_takes_at_most_seven_decisions_with_no_guess():
+    counts = [len(dcc.find_trip(threshold(level + 0.5))[1]) for level in range(63)]
+    assert max(counts) <= 8
+    assert np.mean(counts) <= 7
+
+
+def test_coarse_decisions_lie_two_codes_from_the_bracket():
+    _, order = dcc.find_trip(threshold(19.5))
+    assert order[0] == (31, False)
+    assert order[-2:] in ([(19, True), (20, True)], [(20, True), (19, True)])
+
+
+@pytest.mark.parametrize("coarse_level, fine_level", [(20.5, 19.5), (18.5, 19.5)])
+def test_fine_decision_overrules_a_coarse_one(coarse_level, fine_level):
+    def decide(code, fine):
+        return int(code > (fine_level if fine else coarse_level))
+    trip, order = dcc.find_trip(decide)
+    assert trip == 19
+    assert (19, True) in order and (20, True) in order
+
+
+# FOUR SEARCHES AND THE TRIM
+
+@pytest.mark.parametrize("zero, offset_mv, trips, trim", [
+    (20.9, 0.0, [20, 20, 20, 20], 21),
+    (20.47, 6.9, [18, 21, 18, 21], 20),
+    (20.47, -6.9, [21, 18, 21, 18], 20),
+    (20.47, 10.0, [18, 22, 17, 22], 21),
+    (20.47, -10.0, [22, 18, 22, 17], 21),
+    (10.47, 6.9, [8, 11, 8, 11], 10),
+])
+def test_trips_and_trim_of_the_dcc_note(zero, offset_mv, trips, trim):
+    found, log = dcc.search_trips(loop(zero, offset_mv / MV_PER_LSB))
+    assert found == trips
+    assert dcc.trim_code(found) == trim
+    assert [entry[:2] for entry in log][0] == (0, 0)
+    searches = [entry[:2] for entry in log]
+    assert searches == sorted(searches, key=dcc.SEARCHES.index)
+
+
+def test_trim_stays_within_three_quarters_of_an_lsb():
+    for zero in np.linspace(4.03, 58.97, 41):
+        for offset in (-2.7, -1.1, 0.0, 0.6, 2.3):
+            trips, _ = dcc.search_trips(loop(zero, offset))
+            assert abs(dcc.trim_code(trips) - zero) <= 0.75 + 1e-9
+
+
+def test_about_sixteen_decisions():
+    counts = []
+    for zero in np.linspace(4.1, 20.9, 29):
+        for offset in (-1.5, -0.5, 0.5, 1.5):
+            counts.append(len(dcc.search_trips(loop(zero, offset))[1]))
+    assert np.mean(counts) <= 17
+    assert max(counts) <= 22
+
+
+@pytest.mark.parametrize("zero", [-3.0, 70.0])
+def test_duty_error_beyond_the_range_times_out(zero):
+    with pytest.raises(dcc.SearchTimeOut):
+        dcc.search_trips(loop(zero, 0.3))
+
+
+@pytest.mark.parametrize("trips, trim", [([8, 11, 8, 11], 10), ([0, 0, 0, 0], 1), ([62, 62, 62, 62], 63),
+                                         ([20, 21, 20, 21], 21), ([19, 20, 19, 20], 20)])
+def test_trim_rule(trips, trim):
+    assert dcc.trim_code(trips) == trim
+
+
+@pytest.mark.parametrize("trips", [[8, 11, 8], [8, 11, 8, 11, 9], [63, 0, 0, 0], [-1, 3, 3, 3], [2.5, 3, 3, 3],
+                                   [True, 3, 3, 3], ["8", 11, 8, 11]])
+def test_garbled_trips_raise(trips):
+    with pytest.raises(ValueError):
+        dcc.trim_code(trips)
+
+
+# SETTLE
+
+def test_settle_of_one_lsb_matches_the_sensor_testbench():
+    assert dcc.settle_time(1, "tt") == pytest.approx(105e-9, abs=3e-9)
+    assert dcc.settle_time(1, "slow") == pytest.approx(128e-9, abs=4e-9)
+    assert dcc.settle_time(1, "fast") == pytest.approx(84e-9, abs=3e-9)
+
+
+def test_settle_grows_with_the_jump_and_coarse_is_shorter():
+    times = [dcc.settle_time(jump, "tt") for jump in (1, 2, 4, 16, 64)]
+    assert times == sorted(times) and times[0] < times[-1]
+    assert dcc.settle_time(16, "tt", fine=False) < dcc.settle_time(16, "tt")
+
+
+@pytest.mark.parametrize("jump, corner", [(0, "tt"), (-2, "tt"), (3, "typical"), (1, "")])
+def test_settle_rejects_bad_input(jump, corner):
+    with pytest.raises(ValueError):
+        dcc.settle_time(jump, corner)
+
+
+# EVEN AND ODD
+
+@pytest.mark.parametrize("duty, expected", [(0.58, 400e-12), (0.42, -400e-12), (0.5, 0.0), (0.505, 25e-12)])
+def test_high_minus_low_known_answer(duty, expected):
+    t, v = clock(duty)
+    assert dcc.high_minus_low(t, v, 1e-9, 11 * PERIOD, PERIOD) == pytest.approx(expected, abs=0.5e-12)
+
+
+def test_swapped_polarity_reads_the_other_sign():
+    t, v = clock(0.58)
+    assert dcc.high_minus_low(t, -v, 1e-9, 11 * PERIOD, PERIOD) == pytest.approx(-400e-12, abs=0.5e-12)
+
+
+def test_window_starting_in_a_high_phase_counts_whole_periods():
+    t, v = clock(0.58)
+    start = 0.4e-9 + 2 * PERIOD + 0.3 * PERIOD
+    assert dcc.high_minus_low(t, v, start, start + 6 * PERIOD, PERIOD) == pytest.approx(400e-12, abs=0.5e-12)
+
+
+def test_too_few_periods_raise():
+    t, v = clock(0.58)
+    with pytest.raises(ValueError, match="whole periods"):
+        dcc.high_minus_low(t, v, 1e-9, 1e-9 + 2.5 * PERIOD, PERIOD)
+
+
+def test_wrong_period_raises():
+    t, v = clock(0.58)
+    with pytest.raises(ValueError, match="nominal"):
+        dcc.high_minus_low(t, v, 1e-9, 11 * PERIOD, 2 * PERIOD)
+
+
+def test_glitch_raises():
+    t, v = clock(0.58)
+    glitch = (t > 6.0e-9) & (t < 6.05e-9)
+    v = np.where(glitch, -0.3, v)
+    with pytest.raises(ValueError):
+        dcc.high_minus_low(t, v, 1e-9, 11 * PERIOD, PERIOD)
+
+
+def test_garbled_waveform_raises():
+    t, v = clock(0.58)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        dcc.high_minus_low(t, bad, 1e-9, 11 * PERIOD, PERIOD)
+    with pytest.raises(ValueError):
+        dcc.high_minus_low(t[::-1], v, 1e-9, 11 * PERIOD, PERIOD)
+    with pytest.raises(ValueError):
+        dcc.high_minus_low(t, v[:-1], 1e-9, 11 * PERIOD, PERIOD)
+    with pytest.raises(ValueError):
+        dcc.high_minus_low(t, v, 1e-9, 40 * PERIOD, PERIOD)
+    with pytest.raises(ValueError):
+        dcc.high_minus_low(t, np.full_like(v, 0.3), 1e-9, 11 * PERIOD, PERIOD)
+
+
+# DECISIONS
+
+def word_clock(vdd=1.2, edges=(10e-9, 20e-9, 30e-9)):
+    corners_t, corners_v = [0.0], [0.0]
+    for rise in edges:
+        corners_t += [rise - 25e-12, rise + 25e-12, rise + 5e-9 - 25e-12, rise + 5e-9 + 25e-12]
+        corners_v += [0.0, vdd, vdd, 0.0]
+    corners_t.append(40e-9)
+    corners_v.append(0.0)
+    t = np.union1d(corners_t, np.arange(0, 40e-9, 20e-12))
+    return t, np.interp(t, corners_t, corners_v)
+
+
+def test_rising_edge_of_the_word_clock():
+    t, clk = word_clock()
+    assert dcc.rising_edge(t, clk, 20.3e-9, 1e-9, 1.2) == pytest.approx(20e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("near, window", [(15e-9, 1e-9), (20e-9, 12e-9), (25.0e-9, 1e-9)])
+def test_no_single_rising_edge_raises(near, window):
+    t, clk = word_clock()
+    with pytest.raises(ValueError):
+        dcc.rising_edge(t, clk, near, window, 1.2)
+
+
+def test_read_q():
+    t = np.linspace(0, 10e-9, 101)
+    q = np.where(t < 5e-9, 0.01, 1.19)
+    assert dcc.read_q(t, q, 2e-9, 1.2) == 0
+    assert dcc.read_q(t, q, 8e-9, 1.2) == 1
+    with pytest.raises(ValueError, match="between the rails"):
+        dcc.read_q(t, np.full_like(t, 0.6), 2e-9, 1.2)
+    with pytest.raises(ValueError, match="outside"):
+        dcc.read_q(t, q, 12e-9, 1.2)
+    bad = q.copy()
+    bad[3] = np.inf
+    with pytest.raises(ValueError):
+        dcc.read_q(t, bad, 2e-9, 1.2)
+
+
+# SIMULATOR
+
+@pytest.fixture(scope="module")
+def spice(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ngspice")
+    (folder / "rc.sp").write_text("rc step\nv1 a 0 dc 0\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 20n\n.end\n")
+    simulator = dcc.Ngspice(folder / "rc.log")
+    simulator.command(f"source {folder / 'rc.sp'}")
+    return simulator
+
+
+def test_altered_source_takes_effect_on_resume(spice):
+    spice.run_until(2e-9, first=True)
+    assert spice.vector("v(b)")[-1] == pytest.approx(0.0, abs=1e-9)
+    spice.command("alter v1 dc = 1")
+    spice.run_until(4e-9, first=False)
+    t, b = spice.vector("time"), spice.vector("v(b)")
+    assert np.interp(3e-9, t, b) == pytest.approx(1 - math.exp(-1), abs=0.01)
+    assert np.interp(1.9e-9, t, b) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_unknown_vector_raises(spice):
+    with pytest.raises(dcc.SimulationError):
+        spice.vector("v(nowhere)")
+
+
+def test_missing_deck_raises(spice, tmp_path):
+    with pytest.raises(dcc.SimulationError):
+        spice.command(f"source {tmp_path / 'missing.sp'}")

@@ -75,3 +75,77 @@ The logic bench runs the loop around the real-number model and checks the residu
 | k + 0.47 | -10 mV | 22, 18, 22, 17 | 79 | 21 | +0.53 LSB |
 
 Every residual must be at most 0.75 LSB. With +15% and -15% input duty error the training must end in a flagged time-out with drv_en low. The dcc bench finds the same four trips on transistors by bisection and applies the same rule.
+
+## Transistor bench
+
+The dcc bench (`python3 -m kamrail.dcc`) runs the trim search on the transistor clock path and judges the row even_odd_mismatch. signoff runs it once for each mismatch sample at the typical corner, and its header draws the sample with a fixed seed. The bench draws no random numbers of its own.
+
+### Circuit
+
+The deck holds bias, dcc_adjust, clkbuf, clkdiv, duty_sense and strongarm, wired as in `circuits/tx_lane.sp`, with both mux21 instances on clkp and clkn as the load of clkbuf. The blocks come from `$SIGNOFF_NETLIST` and the models from `$SIGNOFF_HEADER`.
+
+- The clock is the lane's (400 MHz, 0.8 to 1.2 V a side through 50 ohm, 100 ps edges) with a p-side high time of 0.5 + duty_error. Both sides sit at 1.0 V until the middle of the first high phase, so the sensor starts near its average and not at the rails.
+- Code bits, chop, half and drv_en come from DC sources through 200 ohm and kit inverters (sg13g2_inv_1), and rst from a PWL source through an inverter. The bench alters the DC sources between decisions, so every edge that reaches a block is an inverter's.
+- drv_en is low during the search, as in training, so the mux tails are off. The mux data inputs are tied to a static 1010 pattern.
+- q drives an sg13g2_inv_1 in place of the synchroniser's input.
+- ser42, the logic on clk400c and clk200, and the predrivers behind the muxes are left out. The wire loads inside clkdiv and mux21 remain.
+
+### One transient
+
+A fresh transient for every decision would cost far too much. The bench therefore runs one transient in the ngspice shared library through ctypes, stops it with `stop when time > T`, alters the sources and resumes. A unit test checks on an RC step that an altered source takes effect on resume. The mismatch is drawn once when the deck is loaded, so every decision of a run sees the same sample. The maximum time step is 50 ps. In 300 ns runs at typical it moved the clock's high-low difference by 0.4 ps and the sensor output by 0.04 mV from a run at 17 ps, where 70 ps moved them by 1.6 ps and 0.3 mV.
+
+### Decisions
+
+A decision is q read 2 ns after a rising edge of clk100 (q settles within 0.7 ns), XOR chop. The bench uses the last decision before the next change, not a majority of several.
+
+After a change the bench waits for the sensor and then takes the next clk100 edge. The wait is the time in which a step of J LSB comes within 0.05 LSB (fine) or 0.8 LSB (coarse) of its final value, with the three sections fitted by the block characterisation at the corner. A change of chop or half counts as a one-LSB step, and the start as a 64-LSB step. The fine wait for one LSB is 106, 130 and 85 ns at tt, slow and fast, against 105, 128 and 84 ns from the sensor testbench.
+
+| Step (LSB) | 1 | 2 | 4 | 8 | 16 | 64 |
+|---|---|---|---|---|---|---|
+| Fine wait at tt (ns) | 106 | 127 | 147 | 168 | 188 | 229 |
+| Coarse wait at tt (ns) | 19 | 43 | 65 | 85 | 106 | 147 |
+
+### Search
+
+The searches run in the RTL's order. The first bisects the whole range, starting at code 31. Each later search starts at a guess (the first trip for the second search, and the trip of the earlier search with the same chop for the last two) and steps away from it by 1, 2, 4 and more codes until the decision changes, then bisects.
+
+A decision is coarse only when its code lies at least two codes from the guess and from both ends of the bracket. Such a code ends more than one code from the threshold unless it becomes one of the trip pair, so 0.8 LSB left of a step cannot turn it. Both codes of the pair are decided fine before a search ends, again if their first decision was coarse. A search that finds decision 1 at code 0, or 0 at code 63, raises a time-out and the run fails.
+
+The code jumps, which the RTL never does. The trips are still the RTL's as long as the decisions are monotonic in the code, because a trip depends only on the decisions at k and k + 1. The trim is (S + 5) >> 2.
+
+### Residual even/odd
+
+After the fourth search the bench sets the trim with chop and half low. It reads the mean high phase less the mean low phase of v(clkp) - v(clkn) over 10 periods starting 10 ns later, with drv_en still low. It then raises drv_en and reads the same over 10 periods starting 50 ns later. The second reading is the figure, since the lane runs with drv_en high.
+
+| Figure | Definition |
+|---|---|
+| even_odd_ps | magnitude of high_minus_low_ps |
+| high_minus_low_ps | high phase less low phase at the trim with drv_en high, positive when the even UI is longer |
+| high_minus_low_training_ps | the same with drv_en low, as during the search |
+| trip_chopC_halfH | the trip of each search |
+| trim, decisions | the trim and the number of decisions, coarse and fine |
+| simulated_ns, cpu_seconds | simulated time and the CPU time of the whole run |
+
+`decisions.txt` in the run folder lists every decision with its code, settings, step, time and CPU seconds, and `dcc.dat` holds the saved waveforms.
+
+### Results
+
+The figures below are from one run of the ten mismatch samples at typical with +8% input duty error (`signoff sim` with `--samples 10`, three at a time), and from one run at each corner without mismatch, all on the schematic. CPU seconds are those of a machine shared with other jobs.
+
+| Sample | Trips (0,0), (1,0), (0,1), (1,1) | Trim | Decisions | drv_en low (ps) | even_odd_ps | Simulated (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 1 | 11, 8, 11, 7 | 10 | 19 | 16.05 | 13.32 | 2032 | 406 |
+| 2 | 7, 8, 7, 7 | 8 | 18 | 12.16 | 8.19 | 1872 | 378 |
+| 3 | 7, 9, 7, 9 | 9 | 19 | 21.40 | 17.85 | 1982 | 396 |
+| 4 | 7, 7, 7, 7 | 8 | 13 | 12.42 | 9.02 | 1462 | 318 |
+| 5 | 6, 12, 6, 11 | 10 | 22 | 18.74 | 15.79 | 2282 | 516 |
+| 6 | 7, 9, 6, 8 | 8 | 19 | 10.83 | 7.78 | 2042 | 446 |
+| 7 | 4, 8, 4, 7 | 7 | 19 | 20.36 | 17.04 | 2052 | 425 |
+| 8 | 3, 10, 3, 10 | 7 | 20 | 6.61 | 3.91 | 2132 | 413 |
+| 9 | 13, 10, 13, 9 | 12 | 19 | 12.51 | 9.50 | 2032 | 423 |
+| 10 | 11, 15, 11, 14 | 14 | 18 | 21.25 | 18.17 | 1942 | 389 |
+| tt, no mismatch | 9, 9, 9, 9 | 10 | 13 | 18.91 | 15.23 | 1462 | 306 |
+| slow, no mismatch | 10, 10, 10, 9 | 11 | 15 | 35.04 | 32.57 | 2022 | 399 |
+| fast, no mismatch | 9, 9, 9, 9 | 10 | 13 | 15.01 | 11.83 | 1222 | 272 |
+
+Every sample meets the row, with 18.17 ps at most. The high phase is the longer one in every run, and raising drv_en shortens it by 2.5 to 4.0 ps. Most of the residual is systematic. Without mismatch at typical the clock's high-low difference is -2.0 ps at code 9 and +18.8 ps at code 10, while the sensor reads -3.6 mV at code 9 and +1.3 mV at code 10, so the sensor's zero lies about 0.6 LSB above the crossings' zero. At slow the gap is about 1.2 LSB and at fast about 0.7 LSB. Its cause has not been traced. A sample takes 318 to 516 CPU s against the 300 s that Kamrail architecture (Benches) allows, as the failure note on this bench explains.
