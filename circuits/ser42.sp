@@ -1,30 +1,34 @@
 .subckt ser42 d0 d1 d2 d3 clk200 clk400 me meb mo mob pe peb po pob vdd vss
 
 * LOCAL CLOCKS
-xc2b clk200 c2b vdd vss ser42_inv
-xc2 c2b c2 vdd vss ser42_inv
-xc4b clk400 c4b vdd vss ser42_inv
-xc4 c4b c4 vdd vss ser42_inv
+* The true clocks pass an always-on transmission gate whose delay matches the inverter of the complements.
+* Both devices of every transmission gate then switch together, so no data node floats during a clock edge.
+xc2b clk200 c2b vdd vss ser42_inv_double
+xc2 clk200 c2 vdd vss ser42_pass
+xc4b clk400 c4b vdd vss ser42_inv_double
+xc4 clk400 c4 vdd vss ser42_pass
 
 * EVEN DDR
 xhold2 d2 c2b c2 d2_held d2_held_b vdd vss ser42_latch
-xsel0 d0 c2b c2 even_b vdd vss ser42_tri
-xsel2 d2_held c2 c2b even_b vdd vss ser42_tri
-xeven even_b even vdd vss ser42_inv
+xsel0 d0 c2b c2 even vdd vss ser42_gate
+xsel2 d2_held c2 c2b even vdd vss ser42_gate
+xeven even even_b vdd vss ser42_inv
 
 * ODD DDR
 xhold3 d3 c2b c2 d3_held d3_held_b vdd vss ser42_latch
-xsel1 d1 c2b c2 odd_b vdd vss ser42_tri
-xsel3 d3_held c2 c2b odd_b vdd vss ser42_tri
-xodd odd_b odd vdd vss ser42_inv
+xsel1 d1 c2b c2 odd vdd vss ser42_gate
+xsel3 d3_held c2 c2b odd vdd vss ser42_gate
+xodd odd odd_b vdd vss ser42_inv
 
 * MAIN RETIMING
-* xodd_half opens on the same clk400 edge that closes xmo_latch, and c4 lags c4b by one stage.
+* xodd_half opens on the same clk400 edge that closes xmo_latch.
 * Two inverters delay odd_half so that the new odd bit cannot race into xmo_latch.
-xme_latch even c4b c4 me_state me_state_b vdd vss ser42_latch
-xodd_half odd c4b c4 odd_half odd_half_b vdd vss ser42_latch
-xdelay1 odd_half odd_buffer vdd vss ser42_inv
-xdelay2 odd_buffer odd_delayed vdd vss ser42_inv
+* The small first inverter slows odd_buffer, which would otherwise kick odd_delayed 0.1 V past the rail at fast.
+* The main latches hold the complement of each bit, so the me and mo chains start from the latch complement.
+xme_latch even_b c4b c4 me_state me_state_b vdd vss ser42_latch
+xodd_half odd_b c4b c4 odd_half odd_half_b vdd vss ser42_latch
+xdelay1 odd_half odd_buffer vdd vss ser42_inv_half
+xdelay2 odd_buffer odd_delayed vdd vss ser42_inv_double
 xmo_latch odd_delayed c4 c4b mo_state mo_state_b vdd vss ser42_latch
 
 * POST RETIMING
@@ -33,13 +37,13 @@ xpe_latch mo c4b c4 pe_state pe_state_b vdd vss ser42_latch
 xpo_latch me c4 c4b po_state po_state_b vdd vss ser42_latch
 
 * OUTPUT DRIVERS
-xme1 me_state me_pre vdd vss ser42_inv
+xme1 me_state_b me_pre vdd vss ser42_inv
 xme2 me_pre me vdd vss ser42_drv
-xmeb1 me_state_b meb_pre vdd vss ser42_inv
+xmeb1 me_state meb_pre vdd vss ser42_inv
 xmeb2 meb_pre meb vdd vss ser42_drv
-xmo1 mo_state mo_pre vdd vss ser42_inv
+xmo1 mo_state_b mo_pre vdd vss ser42_inv
 xmo2 mo_pre mo vdd vss ser42_drv
-xmob1 mo_state_b mob_pre vdd vss ser42_inv
+xmob1 mo_state mob_pre vdd vss ser42_inv
 xmob2 mob_pre mob vdd vss ser42_drv
 xpe1 pe_state pe_pre vdd vss ser42_inv
 xpe2 pe_pre pe vdd vss ser42_drv
@@ -71,22 +75,34 @@ xn out in vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u 
 xp out in vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; matched to nmos
 .ends ser42_drv
 
-.subckt ser42_tri in en enb out vdd vss
-xpd pmid in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; stacked pair, 1:2
-xpc out enb pmid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnc out en nmid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnd nmid in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends ser42_tri
+.subckt ser42_inv_half in out vdd vss
+xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; slow edge, less kick on the next stage output
+xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends ser42_inv_half
+
+.subckt ser42_inv_double in out vdd vss
+xn out in vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; ten pass devices, stiff against data kicks
+xp out in vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends ser42_inv_double
+
+.subckt ser42_pass in out vdd vss
+xn out vdd in vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; always on, delay of ser42_inv_double
+xp out vss in vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends ser42_pass
+
+.subckt ser42_gate in en enb out vdd vss
+xn out en in vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; open while en high
+xp out enb in vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends ser42_gate
 
 .subckt ser42_latch d en enb q qb vdd vss
-xin d en enb qb vdd vss ser42_tri
-xfwd qb q vdd vss ser42_inv
-xhold q enb en qb vdd vss ser42_keep
+xin d en enb x vdd vss ser42_gate
+xfwd x qb vdd vss ser42_inv_half
+xout qb q vdd vss ser42_inv
+xhold q enb en x vdd vss ser42_keep
 .ends ser42_latch
 
 .subckt ser42_keep in en enb out vdd vss
-xpd pmid in vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; weak, input overrides
-xpc out enb pmid vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnc out en nmid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnd nmid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn out en in vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; weak, input overrides at the edge
+xp out enb in vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends ser42_keep

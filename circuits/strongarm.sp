@@ -12,10 +12,10 @@ xlpp outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 xlpn outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PRECHARGE
-xpre_op outp clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpre_on outn clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpre_dp dp clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpre_dn dn clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dp and dn are left to charge through the latch nmos to a threshold below vdd. Pulled to vdd, they lift
+* the held output 0.1 V above vdd through the gate of the latch nmos at fast.
+xpre_op outp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small, less clock kick
+xpre_on outn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OUTPUT BUFFERS
 * Equal inverters isolate the latch from the SR gates, whose input load depends on the held state and made the last decision repeat.
@@ -23,8 +23,13 @@ xbuf_p setb outp vdd vss strongarm_inv
 xbuf_n set outn vdd vss strongarm_inv
 
 * SR LATCH
-xnor_q q setb qb vdd vss strongarm_nor
-xnor_qb qb set q vdd vss strongarm_nor
+* set and setb pull one side of a weak cross-coupled pair low. The pmos stack of a NOR latch would float and be kicked past vdd.
+xset_q q setb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; overrides the latch pmos
+xset_qb qb set vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_qn q qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhold_qp q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; weak, set overrides
+xhold_qbn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhold_qbp qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 cw_q q vss 10f  ; 50 um to the synchroniser
 .ends strongarm
 
@@ -32,10 +37,3 @@ cw_q q vss 10f  ; 50 um to the synchroniser
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends strongarm_inv
-
-.subckt strongarm_nor y a b vdd vss
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends strongarm_nor

@@ -54,12 +54,12 @@ dcc_adjust slows the clock edges on purpose (800 ohm rppd with 384 fF cap_cmim, 
 
 | Figure (div_tb: CML clock, kit flip-flops on clk200, 317 bits checked, real mux21 load) | tt | slow | fast |
 |---|---|---|---|
-| clkp to clk400c / clk400c to clk200 | 218 / 345 ps | 271 / 484 ps | 183 / 249 ps |
-| Worst distance of an output transition from its selected phase | 486 ps | 444 ps | 377 ps |
+| clkp to clk400c / clk400c to clk200 | 246 / 335 ps | 310 / 474 ps | 204 / 239 ps |
+| Worst distance of an output transition from its selected phase | 499 ps | 485 ps | 385 ps |
 | Bit errors | 0 | 0 | 0 |
-| clkdiv / ser42 supply current | 0.29 / 0.12 mA | 0.26 / 0.11 mA | 0.31 / 0.13 mA |
+| clkdiv / ser42 supply current | 0.31 / 0.10 mA | 0.28 / 0.10 mA | 0.33 / 0.11 mA |
 
-ser42 assumes that clk200 at ser42 lags clk200 at the launching flip-flops by no more than about 80 ps at fast, which is its smallest internal hold margin (87 ps). ser42 has no reset, so its outputs are unknown until the first nibbles have passed.
+ser42 assumes that clk200 at ser42 lags clk200 at the launching flip-flops by no more than about 140 ps at fast, which is its input hold margin (148 ps). Its smallest internal hold margin is 127 ps (odd_delayed into xmo_latch). ser42 has no reset, so its outputs are unknown until the first nibbles have passed. Its latches and selectors are transmission gates, and clkdiv's reset gates and strongarm's SR latch hold no node between two off devices, because such a node is kicked 0.2 to 0.3 V past a rail (`doc/failures/stack_nodes.md`).
 
 ## Bias, duty sensor and comparator (bias, duty_sense, strongarm)
 
@@ -74,7 +74,7 @@ ser42 assumes that clk200 at ser42 lags clk200 at the launching flip-flops by no
 | Sensor gain (0.6 V bench swing) | 12.00 mV/% | 12.00 mV/% | 12.00 mV/% |
 | LSB (gain times the trim step) | 4.67 mV | 4.87 mV | 4.66 mV |
 | Half step | 2.33 mV (0.50 LSB) | 2.39 mV (0.49 LSB) | 2.41 mV (0.52 LSB) |
-| Sampled ripple at 50% | 0.043 mV | 0.028 mV | 0.081 mV |
+| Sampled ripple at 50% | 0.050 mV | 0.050 mV | 0.089 mV |
 | One-LSB step to 0.05 LSB | 105 ns | 128 ns | 84 ns |
 | Comparator decisions at +-1 mV | 16 of 16 | 16 of 16 | 16 of 16 |
 
