@@ -35,7 +35,8 @@ xinv_late_p winb_late win vdd vdd sg13_lv_pmos w=48u l=0.13u ng=4 as=12.7p ad=9.
 xinv_late_n winb_late win vss vss sg13_lv_nmos w=24u l=0.13u ng=2 as=8.16p ad=4.56p ps=49.4u pd=24.8u
 
 * GATED OUTPUTS
-xdata vbn_data pgate pgate en enb win winb winb_late vdd vss bias_gated n=16
+* The data path bias falls over about 100 ns, because a step of its 18 mA rang the vdd bond wire 40 mV past the supply.
+xdata vbn_data pgate pgate en enb win winb winb_late vdd vss bias_gated n=16 wpull=1u lpull=1u
 xdrv vbn_drv pgate_drv pgate_boost en enb win winb winb_late vdd vss bias_gated n=48
 cw_vbn_data vbn_data vss 200f  ; 1 mm to the muxes and predrivers
 cw_vbn_drv vbn_drv vss 100f  ; 500 um to the driver array
@@ -116,7 +117,7 @@ cw_vb vb vss 100f  ; 500 um to the driver array
 * A vbn output that is held at vss while en is low. During the boost window, n extra
 * current units and n extra diode units are switched in, so the level is the same
 * and the load charges n + 1 times faster.
-.subckt bias_gated out pgate pgate_boost en enb win winb winb_late vdd vss n=16
+.subckt bias_gated out pgate pgate_boost en enb win winb winb_late vdd vss n=16 wpull=8u lpull=0.13u
 * The main source has its own filtered gate, so the kicks that the boost switches give pgate do not reach it.
 xrgate pgate gate_main vss rppd w=1u l=77u  ; 20k
 xcgate vdd gate_main cap_cmim w=36u l=36u  ; 2 pF
@@ -134,6 +135,6 @@ xlink_p out winb boost_level vdd sg13_lv_pmos w=8u l=0.13u m={n} as=2.72p ad=2.7
 xlink_n out win boost_level vss sg13_lv_nmos w=8u l=0.13u m={n} as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * HOLD AND DECAP
-xpull out enb vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xpull out enb vss vss sg13_lv_nmos w={wpull} l={lpull} as={0.34e-6*wpull} ad={0.34e-6*wpull} ps={2*wpull + 0.68u} pd={2*wpull + 0.68u}
 xdecap out vss cap_cmim w=36u l=36u  ; 2 pF
 .ends bias_gated

@@ -66,7 +66,15 @@ def _logical_lines(text):
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
-    return [line.lower() for line in lines]
+
+    # Expressions in braces may hold spaces, and a parameter may be written as "w = 1u"
+    cleaned = []
+    for line in lines:
+        if line.count("{") != line.count("}"):
+            raise ValueError(f"unbalanced braces: {line!r}")
+        line = re.sub(r"\{[^{}]*\}", "{}", line)
+        cleaned.append(re.sub(r"\s*=\s*", "=", line).lower())
+    return cleaned
 
 
 def parse_subcircuits(text):

@@ -18,6 +18,7 @@ x1 a mid vdd vss cell
 x2 mid y vdd vss cell
 xcas y mid hv_node 0 sg13_hv_nmos w=1u l=0.45u
 xesd vdd y vss diodevdd_2kv m=5
+xpull y a vss vss sg13_lv_nmos w={wpull} ps={2*wpull + 0.68u} l = 1u
 .ends top
 """
 
@@ -28,7 +29,8 @@ def test_hierarchy_names_nodes_as_ngspice_does():
     circuits = stress.parse_subcircuits(NETLIST)
     devices = stress.expand(circuits, [("xtop", ("in", "out", "vdd", "0"), "top")])
     by_name = {device.name: device for device in devices}
-    assert set(by_name) == {"xtop.x1.xn", "xtop.x1.xp", "xtop.x2.xn", "xtop.x2.xp", "xtop.xcas", "xtop.xesd"}
+    assert set(by_name) == {"xtop.x1.xn", "xtop.x1.xp", "xtop.x2.xn", "xtop.x2.xp", "xtop.xcas", "xtop.xesd", "xtop.xpull"}
+    assert by_name["xtop.xpull"].nodes == ("out", "in", "0", "0")
     assert by_name["xtop.x1.xn"].nodes == ("xtop.mid", "in", "0", "0")
     assert by_name["xtop.x2.xp"].nodes == ("out", "xtop.mid", "vdd", "vdd")
     assert by_name["xtop.xcas"].nodes == ("out", "xtop.mid", "xtop.hv_node", "0")
@@ -46,6 +48,7 @@ def test_deck_instances_are_found_by_name():
     (".subckt a x\nxn x x 0 0 sg13_lv_nmos\n", "no .ends"),
     (".subckt a x\n.subckt b y\n.ends\n.ends\n", "nested"),
     ("+ x y\n", "continuation"),
+    (".subckt a x\nxn x x 0 0 sg13_lv_nmos w={2*wpull l=1u\n.ends a\n", "braces"),
     (".ends\n", "without"),
 ])
 def test_garbled_netlist_fails(text, message):
