@@ -30,6 +30,23 @@ def register_reset(field, path=ROOT / "rtl/regs.sv"):
 
 C2_CODE = register_reset("c2")
 
+# Predrivers, driver and pads as tx_lane wires them, from the predriver inputs on
+OUTPUT_END = """xpre_main mainp mainn gmp gmn vbn_data vdd 0 predrv m=25
+xpre_post postp postn gpp gpn vbn_data vdd 0 predrv m=10
+xdrv gmp gmn gpp gpn drv_en pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9
++ c2b0 c2b1 c2b2 vbn_drv vb outp outn vdd vhv 0 drv
+xpadp padp outp vhv 0 txpad
+xpadn padn outn vhv 0 txpad"""
+
+MODULATOR = """* BOND WIRES, TRACE AND MODULATOR
+lbond_p padp trace_inp 1n
+lbond_n padn trace_inn 1n
+xtrace trace_inp trace_inn modp modn 0 trace
+rmodp modp vhv_board 45
+rmodn modn vhv_board 45
+cmodp modp 0 150f
+cmodn modn 0 150f"""
+
 # Bench levels
 EDGE = 100e-12             # 0 to 100 % of a linear ramp, 60 ps from 20 to 80 %
 MUX_CLOCK_SWING = 0.65     # clkbuf output, below vdd
@@ -293,21 +310,9 @@ xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
 * DATA PATH
 xmux_main me meb mo mob ckp ckn mainp mainn vbn_data vdd 0 mux21
 xmux_post pe peb po pob ckp ckn postp postn vbn_data vdd 0 mux21
-xpre_main mainp mainn gmp gmn vbn_data vdd 0 predrv m=25
-xpre_post postp postn gpp gpn vbn_data vdd 0 predrv m=10
-xdrv gmp gmn gpp gpn drv_en pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9
-+ c2b0 c2b1 c2b2 vbn_drv vb outp outn vdd vhv 0 drv
-xpadp padp outp vhv 0 txpad
-xpadn padn outn vhv 0 txpad
+{OUTPUT_END}
 
-* BOND WIRES, TRACE AND MODULATOR
-lbond_p padp trace_inp 1n
-lbond_n padn trace_inn 1n
-xtrace trace_inp trace_inn modp modn 0 trace
-rmodp modp vhv_board 45
-rmodn modn vhv_board 45
-cmodp modp 0 150f
-cmodn modn 0 150f
+{MODULATOR}
 
 {_control(["let vdiff = v(modp) - v(modn)", "let dclk = v(ckp) - v(ckn)"], timing["stop"],
           timing["ui"] / 64, timing["ui"] / 40, ["vdiff", "dclk"], name + ".dat")}"""

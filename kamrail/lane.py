@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kamrail import measure, model, stimulus
+from kamrail import characterise, measure, model, stimulus
 from kamrail.characterise import C2_CODE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,14 +109,7 @@ xlane d0 d1 d2 d3 ckp ckn rst drv_en iref
 + pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9 c2b0 c2b1 c2b2
 + padp padn clk200 clk100 q vdd vhv 0 tx_lane
 
-* BOND WIRES, TRACE AND MODULATOR
-lbond_p padp trace_inp 1n
-lbond_n padn trace_inn 1n
-xtrace trace_inp trace_inn modp modn 0 trace
-rmodp modp vhv_board 45
-rmodn modn vhv_board 45
-cmodp modp 0 150f
-cmodn modn 0 150f
+{characterise.MODULATOR}
 
 .tran {ui / 40 * 1e12:.3f}p {stop * 1e9:.4f}n 0 {ui / 25 * 1e12:.3f}p
 .control

@@ -379,21 +379,9 @@ rpost_n post_n_src postn 350
 
 * DRIVER END
 xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
-xpre_main mainp mainn gmp gmn vbn_data vdd 0 predrv m=25
-xpre_post postp postn gpp gpn vbn_data vdd 0 predrv m=10
-xdrv gmp gmn gpp gpn drv_en pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9
-+ c2b0 c2b1 c2b2 vbn_drv vb outp outn vdd vhv 0 drv
-xpadp padp outp vhv 0 txpad
-xpadn padn outn vhv 0 txpad
+{characterise.OUTPUT_END}
 
-* BOND WIRES, TRACE AND MODULATOR
-lbond_p padp trace_inp 1n
-lbond_n padn trace_inn 1n
-xtrace trace_inp trace_inn modp modn 0 trace
-rmodp modp vhv_board 45
-rmodn modn vhv_board 45
-cmodp modp 0 150f
-cmodn modn 0 150f
+{characterise.MODULATOR}
 
 {analysis}
 .control
