@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, and a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, and the first runs of the stress bench added R10 and R11. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - C2 switched from 1.2 V logic. At the fast corner the off arm holds VG at 1.6 V or more, so an hv NMOS switch with a 1.26 V gate never conducts and every code acts as no C2. An hv PMOS there is turned on by each rising edge coupled onto VG.
      - serious
      - hv NMOS switches on the VG side, driven by a cascoded level shifter in drv between a rail near VB and VHV, with an rhigh bleed on each off plate.
-     - The switches and level shifter are in ``circuits/drv.sp`` and run in every lane. The stress bench at C2 codes 0 and 7 and with a C2 write while running is not built yet.
+     - The switches and level shifter are in ``circuits/drv.sp`` and run in every lane. The stress bench runs C2 codes 0 and 7 with a write between them at FFE 0 and 10, at every corner (rows lv_stress, hv_stress), and ``make c2-sweep`` runs every code.
    * - R2
      - Even/odd budget at +8% input duty error did not close: 50 to 60 ps against 40 ps, from filter ripple, a one-sided trim range, comparator offset and mux skew.
      - serious
      - Three RC sections (sampled ripple under 0.1 mV), chopped comparator, four trips with a half-LSB step, trim range bounded on both sides, clkbuf loads sized for 0.3% mismatch. New budget 31 ps.
-     - Row even_odd in the lane at +-8% at every corner, with the DCC code that training on the model found, and row model_even_odd. The dcc bench (row even_odd_mismatch) is not built yet.
+     - Row even_odd in the lane at +-8% at every corner, with the DCC code that training on the model found, row model_even_odd, and the dcc bench with 10 mismatch samples (row even_odd_mismatch).
    * - R3
      - A trim range of +-14.8% with +0.5% clock-path error leaves -15% input error inside the range, so the loop locks instead of timing out.
      - serious
@@ -31,17 +31,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The logic clock depended on the bias it controls, and the main tap had no enable. A bias enable reset low stops clk200 for good; one tied high cannot remove the 44 mA main tap after a time-out.
      - serious
      - The clock path is biased from power-up and never by the sequencer. drv_en gates every driver tail and the data path bias, low from reset.
-     - The lane starts from reset with drv_en low and then raises it. The ``logic`` bench checks drv_en low through training and after a time-out with STATUS readable, and its reset test counts unknown outputs (row reset_unknowns). The stress bench with the driver disabled is not built yet.
+     - The lane starts from reset with drv_en low and then raises it. The ``logic`` bench checks drv_en low through training and after a time-out with STATUS readable, and its reset test counts unknown outputs (row reset_unknowns). The stress bench's drv_en_low case drops drv_en under PRBS7 at full vhv.
    * - R5
      - A dcc bench of 20 samples costs about 100 CPU minutes and pushes CI past 30 minutes.
      - serious
      - 10 samples at +8% only, faster two-pole sensor, all 64 codes in one transient.
-     - The lane and model benches print their CPU seconds. The dcc bench is not built yet.
+     - The lane, model and dcc benches print their CPU seconds. A dcc sample took 318 to 516 CPU s (``signoff/pending``, row cpu_dcc).
    * - R6
      - De-emphasis read through the trace, whose impedance is about 55 ohm at 400 MHz and higher below, reads +1.6 to +2.0 dB at code 0.
      - serious
      - The ffe bench has pads, bond wires and the modulator load but no trace.
-     - Not built yet (rows deemph_zero, deemph_max, deemph_steps).
+     - The ``ffe`` deck (rows deemph_zero, deemph_max, deemph_steps) and the known-answer tests of its measurement in ``tests/test_ffe.py``.
    * - S1
      - A 6 mV comparator offset against 4.2 mV an LSB makes the two chopped decisions disagree near the trip point. Holding the code times out a healthy part; following one decision keeps 27 ps of offset.
      - serious
@@ -61,12 +61,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The ESD diode does not clamp the bond wire's 0.07 to 0.19 V overshoot.
      - minor
      - The claim is dropped; the stress bench measures the overshoot.
-     - Not built yet.
+     - The stress bench reports the junction peak of every device, the ESD diodes included (row junction_report).
    * - m3
      - The pad capacitance is nearer 1.2 pF than 0.5 pF.
      - minor
      - Return loss budget of about 16 dB at 800 MHz.
-     - Not built yet (row return_loss).
+     - The ``rl`` deck (row return_loss), on the schematic until the output stage is drawn.
    * - m4
      - A TIMEOUT default of 256 does not fit an 8-bit register.
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A disabled post slice's cascode gate held at 0 V would put 4.5 V across an hv device.
      - minor
      - The disabled slice keeps its switch gates on the predriver and its cascode gate on the shared VG.
-     - ``circuits/drv.sp``. The stress bench is not built yet.
+     - ``circuits/drv.sp``. The stress bench's FFE 0 cases hold every post slice disabled at every corner.
    * - m6
      - Even/odd read from PRBS crossings carries pattern-dependent ISI unevenly.
      - minor
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A linear search of about 48 decisions with 320 ns of settle costs about 2,500 CPU s a mismatch sample.
      - serious
      - Three sensor sections and a bisection in the dcc bench. The built sensor's slowest pole is 29 ns, not 13 ns, because a 13 ns pole left 0.75 mV of sampled ripple at fast. It settles a one-LSB step to 0.05 LSB in 128 ns at slow, so SETTLE defaults to 13 clk100 cycles.
-     - The sensor's settle time and ripple in ``benches/unit/sense_tb.sp`` at every corner. The dcc bench is not built yet.
+     - The sensor's settle time and ripple in ``benches/unit/sense_tb.sp`` at every corner. The dcc bench bisects in 13 to 22 decisions a sample, but a sample still takes 318 to 516 CPU s (``signoff/pending``, row cpu_dcc).
    * - m8
      - The sensor adds the half step ahead of the chop swap. A model that adds it after the swap tests another loop.
      - minor
@@ -137,3 +137,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - The logic's power comes from the flow's report and is added in the datasheet.
      - Not built yet (flow and datasheet).
+   * - R10
+     - Fast corner, lane PRBS7: the middle node of two-device stacks in ser42 (clocked inverters), strongarm (NOR SR latch) and clkdiv (reset NOR gates) floats while its outer device is off and is kicked 0.2 to 0.3 V past a rail, so the device beside it carries up to 1.55 V drain-source against 1.32 V.
+     - serious
+     - Transmission-gate latches and selectors in ser42, a ratioed SR latch in strongarm, reset gates fed from an inverter on rst in clkdiv (``doc/failures/stack_nodes.md``). The lane's peak at fast fell to 1.40 V, set by the gate-drain kick of ordinary CMOS edges, and row lv_stress stays unmet at fast.
+     - The stress bench's lane case at every corner (row lv_stress); ``signoff/pending`` holds the three attempts.
+   * - R11
+     - Fast corner: the vdd bond wire rang against the lane's few pF of device capacitance, 1.327 V inside the wire at drv_en rise and 1.345 V when drv_en fell, which put 1.35 V across static logic.
+     - serious
+     - 22 pF of vdd decoupling and 108 pF behind 2.5 ohm in drv, and a data path bias that falls over about 100 ns (``doc/failures/vdd_ring.md``). The lane's vdd stays within 1.254 to 1.276 V at fast.
+     - The stress bench's lane and drv_en_low cases at every corner (row lv_stress).
