@@ -4,7 +4,7 @@ Each block was designed against its own unit testbench in `benches/unit/`, with 
 
 ## Driver (drv, txpad)
 
-The unit slice has an sg13_lv switching pair (w=20u l=0.13u ng=4) under an sg13_hv cascode (w=30u l=0.45u ng=6) and an lv tail of 35 bias units, 1.75 mA nominal. Each cascode gate line VG is held at DC by R1 = 175 kohm from the drain and R2 = 24 kohm from vb, so it follows 0.12 of the drain swing. At high frequency the C2 bank (binary units of 50 fF with hv NMOS switches) and the cascode Cgd face 6.9 pF of cap_cmim to vss, which gives the same ratio, so VG tracks the drain at all frequencies. This is the drain-gate feedback of "A 5 VPP Differential Output Swing MZI Driver Amplifier in 65 nm CMOS for Optoelectronic Applications" (Section III), with the divider compensated. The level shifter drives the C2 switch gates between a threshold under vb and vhv. An hv pull-down takes VG to about 1.4 V when vdd is absent. The default C2 code is 4. The tails take vbn_drv from the bias block's replica of the slice, so the slice current holds at 1.77 mA at every corner.
+The unit slice has an sg13_lv switching pair (w=20u l=0.13u ng=4) under an sg13_hv cascode (w=30u l=0.45u ng=6) and an lv tail of 35 bias units, 1.75 mA nominal. Each cascode gate line VG is held at DC by R1 = 175 kohm from the drain and R2 = 24 kohm from vb, so it follows 0.12 of the drain swing. At high frequency the C2 bank (binary units of 50 fF with hv NMOS switches) and the cascode Cgd face 6.9 pF of cap_cmim to vss, which gives the same ratio, so VG tracks the drain at all frequencies. This is the drain-gate feedback of "A 5 VPP Differential Output Swing MZI Driver Amplifier in 65 nm CMOS for Optoelectronic Applications" (Section III), with the divider compensated. The level shifter drives the C2 switch gates between a threshold under vb and vhv. An hv pull-down takes VG to about 1.4 V when vdd is absent. The C2 code resets to 0, the code with the most stress margin (see the register map note); drv_tb below runs at code 4. The tails take vbn_drv from the bias block's replica of the slice through a pass switch of w=8u, so the slice current holds at 1.77 mA at every corner, also at ss and -40 °C (`doc/crossed_corners.md`). drv also holds the lane's vdd decoupling, 22 pF plain and 108 pF behind 2.5 ohm (`doc/failures/vdd_ring.md`).
 
 | Figure (drv_tb: pads, bond wires, 45 ohm to vhv with 150 fF, no trace) | tt | slow | fast |
 |---|---|---|---|
@@ -12,15 +12,26 @@ The unit slice has an sg13_lv switching pair (w=20u l=0.13u ng=4) under an sg13_
 | Low-frequency swing, FFE off | 1.99 Vppd | 2.09 Vppd | 1.88 Vppd |
 | De-emphasis at codes 0 / 1 / 5 / 10 (dB) | 0.03 / 0.71 / 3.51 / 7.31 | 0.01 / 0.69 / 3.45 / 7.22 | 0.01 / 0.70 / 3.51 / 7.33 |
 | vhv current at FFE 0 / 10, bias included | 44.8 / 62.5 mA | 44.8 / 62.7 mA | 44.7 / 62.4 mA |
-| Peak lv terminal voltage over the pattern, FFE 10 | 1.13 V | 1.05 V | 1.21 V |
-| Peak hv terminal voltage over the pattern, FFE 10 | 3.10 V | 3.02 V | 3.20 V |
 
 | Figure (swing deck: predriver, driver, pads, bond wires, trace and modulator, FFE off, runs of 64 bits) | tt | slow | fast |
 |---|---|---|---|
 | Slice current | 1.773 mA | 1.774 mA | 1.769 mA |
 | Low-frequency swing at the modulator | 1.935 Vppd | 2.027 Vppd | 1.831 Vppd |
 
-The swing figures are from `signoff sim signoff/kamrail.toml swing --corner NAME`. The plain mirror of the first lane left the tails 6% low at typical and 20% low at slow, because their drains sit at 0.23 to 0.47 V against the mirror diode's gate voltage (`doc/failures/bias_replica.md`). The stress figures cover the probed devices (main slice 0, post slices 0 and 9, two C2 units a side, two of the three level shifters). The stress bench that probes every device at every corner is not built yet.
+The swing figures are from `signoff sim signoff/kamrail.toml swing --corner NAME`. The plain mirror of the first lane left the tails 6% low at typical and 20% low at slow, because their drains sit at 0.23 to 0.47 V against the mirror diode's gate voltage (`doc/failures/bias_replica.md`). 
+
+The drv_tb figures above were taken before the vdd decoupling and the wider pass switch were added to drv, at C2 code 4.
+
+| Figure (stress bench, every device, worst case of the run) | tt | slow | fast |
+|---|---|---|---|
+| Peak sg13_lv terminal voltage, lane PRBS7 | 1.309 V (clkdiv xhalf.xt2p, gate-drain) | 1.262 V (mux21 xdatep, gate-source) | 1.402 V (clkdiv xhalf.xt2p, gate-drain) |
+| Peak sg13_lv terminal voltage, driver end, C2 0 to 7 at FFE 0 / FFE 10 | 1.228 / 1.225 V | 1.171 / 1.171 V | 1.283 / 1.278 V |
+| Peak sg13_lv terminal voltage, drv_en falling | 1.234 V | 1.183 V | 1.291 V |
+| Peak sg13_hv terminal voltage, lane and driver end under PRBS7 | 3.136 V (level shifter clamp) | 3.051 V (post cascode) | 3.253 V (level shifter clamp) |
+| Peak sg13_hv terminal voltage, vdd absent during a 2 us vhv ramp | 3.237 V (main cascode) | 3.087 V | 3.371 V |
+| Peak junction voltage (ESD diode to vss at a pad) | 4.18 V | 3.97 V | 4.40 V |
+
+The stress figures come from the `signoff run` of `make test` (schematic). The bench measures every device of the lane and of the driver end (721 and 423 devices), read from the netlist, and is described in `doc/stress.md`. The lv row is unmet at fast, where the gate-drain kick of 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs reaches 0.06 to 0.14 V past the 1.26 V supply. In the output stage itself the switching pairs stay under 1.23 V and the cascodes under 3.10 V at every corner and C2 code (`make c2-sweep`).
 
 txpad holds diodevdd_2kv and diodevss_2kv at m=5 (216 fF at 3.25 V, ac run at tt), 80 fF of pad capacitance and 0.3 ohm of top metal.
 

@@ -94,6 +94,10 @@ The slice current of bias_tb is not in the Block figures note, so we ran bias_tb
 
 The ripple, the settling and the decisions hold. The half step misses 0.5 LSB within 30% at three crossings.
 
+## After the stack-free cells
+
+The runs above predate two later changes: ser42, strongarm and clkdiv were rebuilt without floating stack nodes (`doc/failures/stack_nodes.md`), and drv gained the lane's vdd decoupling. div_tb and sense_tb were run once more at the four crossings with the new cells. Every crossing still gives 0 bit errors in 317 and 16 of 16 comparator decisions, and the worst distance of an output transition from its selected phase is 503 ps at ss_cold, 457 ps at ff_hot, 385 ps at ff_wcs and 485 ps at ss_bcs. The other figures of those two benches, and the other benches, were not run again at the crossings.
+
 ## Failures
 
 - **Trim range (clk_tb, all four crossings).** The range is -11.33 / +10.96% at ss_cold, -11.85 / +11.44% at ff_hot, -15.18 / +14.66% at ff_wcs and -10.66 / +10.32% at ss_bcs, against ±11.5% to ±13.5%. Every crossing still covers ±8.5%. At ff_wcs the low side passes 15%, so whether a +15% input error still ends in a time-out there rests on the clock path's own distortion, and that case was not run. The range scales with the ramp's RC product times the DAC current, and it also falls with the slow MOS corner. An operating point and an ac run of the ramp's rppd and cap_cmim give 308 ps at tt, 369 ps with wcs passives at -40 °C and 254 ps with bcs passives at 95 °C. In an operating point of a copy of the DAC bias, its rppd branch carries 34 uA at tt. At the locked corners the wcs passives come with ss devices and 1.14 V, which cut that branch to 28 uA, and the bcs passives with ff devices and 1.26 V, which raise it to 42 uA, so the terms offset. At ff_wcs the slow RC meets a branch at full strength (34 uA), and at ss_bcs the fast RC meets the ss corner with 34 uA. We propose to set the whole DAC current from a loop that holds a replica of the ramp and sharpening stages at a fixed delay against the 400 MHz clock, so that the range follows the clock period instead of the device corners, and then to rerun clk_tb at all seven corners. Feeding the rppd branch from a fixed voltage instead of vdd less a diode would remove only the supply and temperature part.

@@ -24,6 +24,10 @@ The runs use the lane's time step (31 ps, at most 50 ps). A 50 ps maximum step r
 
 The bench prints stress.lv_peak_v, stress.hv_peak_v and stress.junction_peak_v, each followed by the device, the quantity and the case that set it, and a line for each case.
 
+## Results
+
+The figures of each case and corner are in the table of the driver section of the Block figures note, from the `signoff run` of `make test` (schematic). The sg13_hv devices hold at every corner, 3.371 V at most, on a main cascode at fast while vhv ramps with vdd absent. The sg13_lv row is met at tt (1.309 V) and slow (1.262 V) and missed at fast (1.402 V), where the gate-drain kick of the 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs sits 0.06 to 0.14 V above the 1.26 V supply. That row stays in `signoff/pending` with the three attempts made. The largest junction voltage is the ESD diode from the pad to vss, 4.40 V at fast, which is the pad's own level with its overshoot. A run took 637 to 676 CPU s, about 250 s of it in the lane case.
+
 ## C2 default
 
 `make c2-sweep` runs the driver end at every C2 code with FFE codes 0 and 10 (127 bits of PRBS7 each) at tt, slow and fast, and prints the peak terminal voltages of the switching pairs and cascodes with their margins. Only those devices are compared, because the logic, bias and level shifter devices see the same peaks at every code. The choice and its figures are in the register map note.
