@@ -53,7 +53,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from the `
 | CPU of a stress run (plan 250 s) | | 670 s | 637 s | 676 s | | over the plan |
 | CPU of a dcc sample (plan 300 s) | | 310 to 494 s | | | | over the plan in nine of ten |
 
-The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 36 minutes (246 CPU minutes), over the aim of 30. The three planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round fails row model_even_odd, and back terminations drawn with width and length swapped (about 100 ohm a side) fail row return_loss.
+The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 36 and 37 minutes in two runs of this tree (246 CPU minutes each), over the aim of 30. The three planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round fails row model_even_odd, and back terminations drawn with width and length swapped (about 100 ohm a side) fail row return_loss.
 
 The lv stress peak at fast is the gate-drain kick of ordinary 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs, 0.06 to 0.14 V past the 1.26 V supply. The floating stack nodes that first put 1.55 V across lv devices were removed, and the vdd bond wire is now decoupled (`doc/failures/stack_nodes.md`, `doc/failures/vdd_ring.md`). The stress bench, its cases and the C2 choice are described in `doc/stress.md`. The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run once on the unit testbenches outside CI, and their misses are in `doc/crossed_corners.md` and `signoff/pending`.
 
@@ -79,7 +79,7 @@ The project needs ngspice 45 with its shared library (libngspice), Icarus Verilo
 | `make blocks CORNER=tt` | runs the unit testbenches of the blocks at one corner, logs in `build/unit/`; CORNER may also be one of the crossed corners ss_cold, ff_hot, ff_wcs, ss_bcs and ff_hot_high |
 | `make c2-sweep` | runs the stress bench's driver end at every C2 code, FFE 0 and 10, at tt, slow and fast, and prints the C2 code with the most stress margin |
 
-`.ci/run` installs the Python packages, checks that ngspice's shared library loads (the dcc bench drives it from Python) and runs `make test`. A whole run takes about 36 minutes on 8 cores.
+`.ci/run` installs the Python packages, checks that ngspice's shared library loads (the dcc bench drives it from Python) and runs `make test`. A whole run takes about 37 minutes on 8 cores.
 
 ## Layout of the tree
 
