@@ -1,14 +1,13 @@
 import ctypes
 import math
 import os
-import shutil
 import time
 from pathlib import Path
 
 import numpy as np
 
 from kamrail import measure
-from kamrail.characterise import crossings, settings_from_environment, three_pole_step
+from kamrail.characterise import crossings, prepare_folder, settings_from_environment, three_pole_step
 from kamrail.model import cpu_seconds
 
 CODES = 64
@@ -504,10 +503,7 @@ def main():
     folder = settings["dir"].resolve()
     started = time.time()
 
-    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    if not kit.is_file():
-        raise SystemExit(f"no kit .spiceinit at {kit}; set PDK_ROOT")
-    shutil.copy(kit, folder / ".spiceinit")
+    prepare_folder(folder)
     os.environ["PDK"] = "ihp-sg13g2"
     os.chdir(folder)
 
