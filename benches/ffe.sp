@@ -65,8 +65,13 @@ rpost_n post_n_src postn 350
 xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
 xpre_main mainp mainn gmp gmn vbn_data vdd 0 predrv m=25
 xpre_post postp postn gpp gpn vbn_data vdd 0 predrv m=10
-xdrv gmp gmn gpp gpn drv_en pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9
-+ c2b0 c2b1 c2b2 vbn_drv vb outp outn vdd vhv 0 drv
+xdrv_ctrl drv_en pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9 c2b0 c2b1 c2b2
++ en_main enb_main en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
++ enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9
++ sw0 sw1 sw2 vb vgp vgn vdd vhv 0 drv_ctrl
+xdrv_stage gmp gmn gpp gpn en_main enb_main en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
++ enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9
++ sw0 sw1 sw2 vbn_drv vb vgp vgn outp outn vhv 0 drv_stage
 xpadp padp outp vhv 0 txpad
 xpadn padn outn vhv 0 txpad
 

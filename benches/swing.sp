@@ -33,13 +33,18 @@ rpost_n post_n_src postn 350
 xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
 xpre_main mainp mainn gmp gmn vbn_data vdd 0 predrv m=25
 xpre_post postp postn gpp gpn vbn_data vdd 0 predrv m=10
-xdrv gmp gmn gpp gpn drv_en 0 0 0 0 0 0 0 0 0 0
-+ 0 0 vdd vbn_drv vb outp outn vdd vhv drv_vss drv
+xdrv_ctrl drv_en 0 0 0 0 0 0 0 0 0 0 0 0 vdd
++ en_main enb_main en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
++ enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9
++ sw0 sw1 sw2 vb vgp vgn vdd vhv 0 drv_ctrl
+xdrv_stage gmp gmn gpp gpn en_main enb_main en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
++ enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9
++ sw0 sw1 sw2 vbn_drv vb vgp vgn outp outn vhv drv_vss drv_stage
 xpadp padp outp vhv 0 txpad
 xpadn padn outn vhv 0 txpad
 
 * TAIL CURRENT SENSE
-* drv's vss lead carries the tails and the few uA of its level shifters and vdd-absent pull-down.
+* drv_stage's vss lead carries its tails alone; drv_ctrl's level shifters and vdd-absent pull-down return to ground apart.
 * With FFE off the post tails are off, so the lead current over 25 is the main slice current.
 vtails drv_vss 0 0
 

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - C2 switched from 1.2 V logic. At the fast corner the off arm holds VG at 1.6 V or more, so an hv NMOS switch with a 1.26 V gate never conducts and every code acts as no C2. An hv PMOS there is turned on by each rising edge coupled onto VG.
      - serious
      - hv NMOS switches on the VG side, driven by a cascoded level shifter in drv between a rail near VB and VHV, with an rhigh bleed on each off plate.
-     - The switches and level shifter are in ``circuits/drv.sp`` and run in every lane. The stress bench runs C2 codes 0 and 7 with a write between them at FFE 0 and 10, at every corner (rows lv_stress, hv_stress), and ``make c2-sweep`` runs every code.
+     - The switches are in ``circuits/drv_stage.sp`` and the level shifters in ``circuits/drv_ctrl.sp``; both run in every lane. The stress bench runs C2 codes 0 and 7 with a write between them at FFE 0 and 10, at every corner (rows lv_stress, hv_stress), and ``make c2-sweep`` runs every code.
    * - R2
      - Even/odd budget at +8% input duty error did not close: 50 to 60 ps against 40 ps, from filter ripple, a one-sided trim range, comparator offset and mux skew.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A disabled post slice's cascode gate held at 0 V would put 4.5 V across an hv device.
      - minor
      - The disabled slice keeps its switch gates on the predriver and its cascode gate on the shared VG.
-     - ``circuits/drv.sp``. The stress bench's FFE 0 cases hold every post slice disabled at every corner.
+     - ``circuits/drv_stage.sp``. The stress bench's FFE 0 cases hold every post slice disabled at every corner.
    * - m6
      - Even/odd read from PRBS crossings carries pattern-dependent ISI unevenly.
      - minor

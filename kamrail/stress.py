@@ -27,10 +27,12 @@ LANE_NIBBLES = 34      # two nibbles ahead of 128 bits of PRBS7
 LANE_CODES = {"dcc": 32, "ffe": 10, "c2": C2_CODE}
 PARALLEL = 2
 
-# Switching pairs and cascodes of the output stage, whose stress the C2 and FFE codes set
-STAGE = re.compile(r"(^|\.)xdrv\.x[mp]\d+\.x(sw|cas)[np]$")
+# Devices of the drawn output stage (switching pairs, cascodes, tails, their gating and the C2 switches),
+# whose stress the C2 and FFE codes set. The pattern goes by instance path alone, because the extracted
+# stage is flat and its device names are the extractor's.
+STAGE = re.compile(r"(^|\.)xdrv_stage\.")
 
-DRIVER_END = ["xbias", "xpre_main", "xpre_post", "xdrv", "xpadp", "xpadn"]
+DRIVER_END = ["xbias", "xpre_main", "xpre_post", "xdrv_ctrl", "xdrv_stage", "xpadp", "xpadn"]
 MARKER = "stress_pair"
 
 
@@ -463,7 +465,7 @@ def c2_margins(reports):
     """Relative margins of the output stage for each C2 code, over corners and FFE codes, smallest first.
 
     reports maps a corner to its cases, named ffe<F>_c2_<C>, each with its stage_lv and stage_hv peaks.
-    Only the switching pairs and cascodes count, because the logic, bias and level shifter devices see
+    Only the devices of the output stage count, because the logic, bias and level shifter devices see
     the same peaks at every code.
     """
     margins = {}

@@ -80,18 +80,18 @@ def _measure(devices, values_by_nodes):
     return found, values
 
 
-def test_stage_pattern_keeps_only_the_slices():
-    assert stress.STAGE.search("xdrv.xm12.xswn") and stress.STAGE.search("xlane.xdrv.xp9.xcasp")
-    assert not stress.STAGE.search("xdrv.xp0.xoff") and not stress.STAGE.search("xdrv.xm3.xtail")
-    assert not stress.STAGE.search("xdrv.xls0.xclamp") and not stress.STAGE.search("xdrv.xenm_inv.xp")
-    assert not stress.STAGE.search("xlane.xser.xme1.xp")
-    devices = [stress.Device("xdrv.xm0.xswn", "sg13_lv_nmos", ("d1", "g1", "0", "0")),
-               stress.Device("xdrv.xenb0.xn", "sg13_lv_nmos", ("d2", "g2", "0", "0"))]
+def test_stage_pattern_keeps_only_the_drawn_stage():
+    assert stress.STAGE.search("xdrv_stage.xm12.xswn") and stress.STAGE.search("xlane.xdrv_stage.xp9.xcasp")
+    assert stress.STAGE.search("xlane.xdrv_stage.x17") and stress.STAGE.search("xdrv_stage.xc2p0.xsw")
+    assert not stress.STAGE.search("xdrv_ctrl.xls0.xclamp") and not stress.STAGE.search("xlane.xdrv_ctrl.xenm_inv.xp")
+    assert not stress.STAGE.search("xlane.xser.xme1.xp") and not stress.STAGE.search("xmydrv_stage.x1")
+    devices = [stress.Device("xdrv_stage.xm0.xswn", "sg13_lv_nmos", ("d1", "g1", "0", "0")),
+               stress.Device("xdrv_ctrl.xenb0.xn", "sg13_lv_nmos", ("d2", "g2", "0", "0"))]
     levels = {("d1", "0"): (1.0, 0.0), ("g1", "0"): (1.0, 0.0), ("g1", "d1"): (0.2, -0.4),
               ("d2", "0"): (1.25, 0.0), ("g2", "0"): (1.1, 0.0), ("g2", "d2"): (0.3, -0.2)}
     found, values = _measure(devices, levels)
-    assert stress.peaks(found, values, "case")["lv"][:2] == (1.25, "xdrv.xenb0.xn")
-    assert stress.peaks(found, values, "case", stress.STAGE)["lv"][:2] == (1.0, "xdrv.xm0.xswn")
+    assert stress.peaks(found, values, "case")["lv"][:2] == (1.25, "xdrv_ctrl.xenb0.xn")
+    assert stress.peaks(found, values, "case", stress.STAGE)["lv"][:2] == (1.0, "xdrv_stage.xm0.xswn")
 
 
 def test_terminal_peak_takes_both_polarities_and_the_worst_device():

@@ -1,7 +1,7 @@
 * bias unit testbench
 .include header_tt.spice
 .include ../../circuits/bias.sp
-.include ../../circuits/drv.sp
+.include ../../circuits/drv_stage.sp
 
 * SUPPLIES
 * vdd is a flat PWL so that the power-up run can ramp it.

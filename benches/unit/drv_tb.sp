@@ -1,7 +1,8 @@
 Kamrail driver unit testbench
 * The corner is set by the header included below.
 .include header_tt.spice
-.include ../../circuits/drv.sp
+.include ../../circuits/drv_stage.sp
+.include ../../circuits/drv_ctrl.sp
 .include ../../circuits/txpad.sp
 .include ../../circuits/bias.sp
 
@@ -91,9 +92,14 @@ vsmp imp inmp 0          $ charge sense
 vspp ipp inpp 0
 
 * DRIVER AND PADS
-xdut inmp inmn inpp inpn drv_en pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9
-+ c2b0 c2b1 c2b2 vbn vb outp outn vdd vhv drv_vss drv
-vtails drv_vss 0 0       $ tails and a few uA of static current
+xctrl drv_en pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9 c2b0 c2b1 c2b2
++ en_main enb_main en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
++ enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9
++ sw0 sw1 sw2 vb vgp vgn vdd vhv 0 drv_ctrl
+xdut inmp inmn inpp inpn en_main enb_main en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
++ enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9
++ sw0 sw1 sw2 vbn vb vgp vgn outp outn vhv drv_vss drv_stage
+vtails drv_vss 0 0       $ the stage's tails
 xpadp padp outp vhv 0 txpad
 xpadn padn outn vhv 0 txpad
 
@@ -119,18 +125,18 @@ set lvt = ( $lvt v(xdut.xp0.sn,xdut.xp0.tail) v(xdut.xp0.sp,xdut.xp0.tail) v(xdu
 set lvt = ( $lvt v(inpn,xdut.xp9.tail) v(inpp,xdut.xp9.tail) v(inpn,xdut.xp9.sn) v(inpp,xdut.xp9.sp) )
 set lvt = ( $lvt v(xdut.xp9.sn,xdut.xp9.tail) v(xdut.xp9.sp,xdut.xp9.tail) v(xdut.xp9.tail) v(xdut.xp9.tg) )
 set lvt = ( $lvt v(xdut.xm0.tail,xdut.xm0.tg) v(xdut.xp9.tail,xdut.xp9.tg) v(vbn,xdut.xp9.tg) )
-set hvt = ( v(outn,xdut.vgn) v(outn,xdut.xm0.sn) v(xdut.vgn,xdut.xm0.sn) )
-set hvt = ( $hvt v(outp,xdut.vgp) v(outp,xdut.xm0.sp) v(xdut.vgp,xdut.xm0.sp) )
-set hvt = ( $hvt v(outn,xdut.xp0.sn) v(xdut.vgn,xdut.xp0.sn) v(outp,xdut.xp0.sp) v(xdut.vgp,xdut.xp0.sp) )
-set hvt = ( $hvt v(outn,xdut.xp9.sn) v(xdut.vgn,xdut.xp9.sn) v(outp,xdut.xp9.sp) v(xdut.vgp,xdut.xp9.sp) )
-set hvt = ( $hvt v(xdut.xc2p0.plate,xdut.vgp) v(xdut.sw0,xdut.vgp) v(xdut.sw0,xdut.xc2p0.plate) )
-set hvt = ( $hvt v(xdut.xc2n0.plate,xdut.vgn) v(xdut.sw0,xdut.vgn) v(xdut.sw0,xdut.xc2n0.plate) )
-set hvt = ( $hvt v(xdut.xc2p2a.plate,xdut.vgp) v(xdut.sw2,xdut.vgp) v(xdut.sw2,xdut.xc2p2a.plate) )
-set hvt = ( $hvt v(xdut.xc2n2a.plate,xdut.vgn) v(xdut.sw2,xdut.vgn) v(xdut.sw2,xdut.xc2n2a.plate) )
-set hvt = ( $hvt v(xdut.xls0.mid) v(xdut.xls0.c2bn) v(xdut.xls0.c2bn,xdut.xls0.mid) )
-set hvt = ( $hvt v(xdut.sw0,vb) v(xdut.sw0,xdut.xls0.mid) v(vb,xdut.xls0.mid) v(vhv,vb) v(vhv,xdut.sw0) )
-set hvt = ( $hvt v(xdut.sw2,xdut.xls2.mid) v(vhv,xdut.sw2) v(xdut.xls2.mid) )
-set hvt = ( $hvt v(xdut.vgpd) v(xdut.vgp,xdut.vgpd) v(xdut.nvdd,xdut.vgpd) v(xdut.vgnd) v(xdut.nvdd) v(vdd,xdut.nvdd) )
+set hvt = ( v(outn,vgn) v(outn,xdut.xm0.sn) v(vgn,xdut.xm0.sn) )
+set hvt = ( $hvt v(outp,vgp) v(outp,xdut.xm0.sp) v(vgp,xdut.xm0.sp) )
+set hvt = ( $hvt v(outn,xdut.xp0.sn) v(vgn,xdut.xp0.sn) v(outp,xdut.xp0.sp) v(vgp,xdut.xp0.sp) )
+set hvt = ( $hvt v(outn,xdut.xp9.sn) v(vgn,xdut.xp9.sn) v(outp,xdut.xp9.sp) v(vgp,xdut.xp9.sp) )
+set hvt = ( $hvt v(xdut.xc2p0.plate,vgp) v(sw0,vgp) v(sw0,xdut.xc2p0.plate) )
+set hvt = ( $hvt v(xdut.xc2n0.plate,vgn) v(sw0,vgn) v(sw0,xdut.xc2n0.plate) )
+set hvt = ( $hvt v(xdut.xc2p2a.plate,vgp) v(sw2,vgp) v(sw2,xdut.xc2p2a.plate) )
+set hvt = ( $hvt v(xdut.xc2n2a.plate,vgn) v(sw2,vgn) v(sw2,xdut.xc2n2a.plate) )
+set hvt = ( $hvt v(xctrl.xls0.mid) v(xctrl.xls0.c2bn) v(xctrl.xls0.c2bn,xctrl.xls0.mid) )
+set hvt = ( $hvt v(sw0,vb) v(sw0,xctrl.xls0.mid) v(vb,xctrl.xls0.mid) v(vhv,vb) v(vhv,sw0) )
+set hvt = ( $hvt v(sw2,xctrl.xls2.mid) v(vhv,sw2) v(xctrl.xls2.mid) )
+set hvt = ( $hvt v(xctrl.vgpd) v(vgp,xctrl.vgpd) v(xctrl.nvdd,xctrl.vgpd) v(xctrl.vgnd) v(xctrl.nvdd) v(vdd,xctrl.nvdd) )
 
 * FFE CODES
 foreach code 0 1 5 9 10

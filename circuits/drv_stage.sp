@@ -1,31 +1,10 @@
-.subckt drv inmp inmn inpp inpn drv_en pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9
-+ c2b0 c2b1 c2b2 vbn vb outp outn vdd vhv vss
-
-* MAIN TAP ENABLE
-xenm_inv drv_en enb_main vdd vss drv_inv
-xenm_buf enb_main en_main vdd vss drv_inv
-
-* POST TAP ENABLE
-xen0 drv_en pen0 enb0 vdd vss drv_nand
-xen1 drv_en pen1 enb1 vdd vss drv_nand
-xen2 drv_en pen2 enb2 vdd vss drv_nand
-xen3 drv_en pen3 enb3 vdd vss drv_nand
-xen4 drv_en pen4 enb4 vdd vss drv_nand
-xen5 drv_en pen5 enb5 vdd vss drv_nand
-xen6 drv_en pen6 enb6 vdd vss drv_nand
-xen7 drv_en pen7 enb7 vdd vss drv_nand
-xen8 drv_en pen8 enb8 vdd vss drv_nand
-xen9 drv_en pen9 enb9 vdd vss drv_nand
-xenb0 enb0 en0 vdd vss drv_inv
-xenb1 enb1 en1 vdd vss drv_inv
-xenb2 enb2 en2 vdd vss drv_inv
-xenb3 enb3 en3 vdd vss drv_inv
-xenb4 enb4 en4 vdd vss drv_inv
-xenb5 enb5 en5 vdd vss drv_inv
-xenb6 enb6 en6 vdd vss drv_inv
-xenb7 enb7 en7 vdd vss drv_inv
-xenb8 enb8 en8 vdd vss drv_inv
-xenb9 enb9 en9 vdd vss drv_inv
+* Kamrail output stage, the drawn part of the driver: 35 unit slices, back terminations,
+* cascode gate feedback (R1, R2, VG capacitors) and the C2 bank with its switches and bleed resistors.
+* The enable gates, C2 level shifters, vdd-absent pull-down and decoupling are in drv_ctrl.
+.subckt drv_stage inmp inmn inpp inpn en_main enb_main
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
++ enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9
++ sw0 sw1 sw2 vbn vb vgp vgn outp outn vhv vss
 
 * MAIN SLICES
 xm0 inmp inmn outp outn vgp vgn vbn en_main enb_main vss drv_slice
@@ -79,17 +58,6 @@ xr2n vgn vb vss rhigh w=0.5u l=7.3u   $ 24k
 xcgp vgp vss cap_cmim w=68u l=68u     $ 6.9 pF, fast ratio near 0.12
 xcgn vgn vss cap_cmim w=68u l=68u     $ 6.9 pF
 
-* VDD-ABSENT PULL-DOWN
-* Without vdd the lv gates sit at 0 V and the lv drains float up to VG less an hv
-* threshold, which exceeds the lv gate-drain rating. nvdd rises to vb and pulls VG
-* down to about 1.4 V through R3 until vdd returns.
-xnvup vb nvdd vss rhigh w=0.5u l=300u                                                $ 1M, 2 uA from vb
-xnvdn nvdd vdd vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ static, small
-xr3p vgp vgpd vss rhigh w=0.5u l=14u                                                 $ 45k, VG to 1.3 to 1.4 V
-xr3n vgn vgnd vss rhigh w=0.5u l=14u                                                 $ 45k
-xpdp vgpd nvdd vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ small against R3
-xpdn vgnd nvdd vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
 * C2 BANK
 xc2p0 outp vgp sw0 vss drv_c2unit
 xc2p1a outp vgp sw1 vss drv_c2unit
@@ -106,21 +74,6 @@ xc2n2b outn vgn sw2 vss drv_c2unit
 xc2n2c outn vgn sw2 vss drv_c2unit
 xc2n2d outn vgn sw2 vss drv_c2unit
 
-* C2 LEVEL SHIFTERS
-xls0 c2b0 sw0 vb vdd vhv vss drv_c2shift
-xls1 c2b1 sw1 vb vdd vhv vss drv_c2shift
-xls2 c2b2 sw2 vb vdd vhv vss drv_c2shift
-
-* VHV DECOUPLING
-xdecap vhv vss cap_cmim w=80u l=80u  $ 9.6 pF
-
-* VDD DECOUPLING
-* The vdd bond wire rang against the lane's few pF of device capacitance, up to 70 mV over the supply
-* at fast. The damped bank holds the ring near 500 MHz to Q of about 1 and the plain one takes the edge currents.
-xdecap_vdd vdd vss cap_cmim w=60u l=60u m=4             $ 22 pF
-xdamp_vdd vdd vdd_damp vss rppd w=40u l=0.5u m=2        $ 2.5 ohm with its heads, near sqrt(L/C)
-xdecap_vdd_damp vdd_damp vss cap_cmim w=60u l=60u m=20  $ 108 pF
-
 * WIRE LOADS
 cw_outp outp vss 104f  $ 520 um, slice array and run to pad
 cw_outn outn vss 104f  $ 520 um
@@ -130,7 +83,7 @@ cw_inmp inmp vss 60f   $ 300 um across 25 main slices
 cw_inmn inmn vss 60f   $ 300 um
 cw_inpp inpp vss 24f   $ 120 um across 10 post slices
 cw_inpn inpn vss 24f   $ 120 um
-.ends drv
+.ends drv_stage
 
 .subckt drv_slice inp inn outp outn vgp vgn vbn en enb vss
 * SWITCHING PAIR
@@ -152,26 +105,3 @@ xcap out plate cap_cmim w=5.75u l=5.75u                                         
 xsw plate sw vg vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1.5k on, 75 ps with the unit
 xbleed plate vg vss rhigh w=0.5u l=80u                                              $ 260k, holds an off plate
 .ends drv_c2unit
-
-.subckt drv_c2shift c2b sw vb vdd vhv vss
-xinv c2b c2bn vdd vss drv_inv
-
-* The input device is kept weak on purpose. It limits the pull-down current, so the
-* cascode source stays near vb less a threshold while sw falls from vhv.
-xin mid c2bn vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ 6 to 18 uA over corners
-xcas sw vb mid vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ static, small
-xclamp vhv vb sw vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ low rail at vb less a threshold
-xup vhv sw vss rhigh w=0.5u l=215u                                                   $ 700k
-.ends drv_c2shift
-
-.subckt drv_inv in out vdd vss
-xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ static logic
-xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends drv_inv
-
-.subckt drv_nand a b out vdd vss
-xna out a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ static logic
-xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpa out a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpb out b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends drv_nand

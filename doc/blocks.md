@@ -4,7 +4,7 @@ Each block was designed against its own unit testbench in `benches/unit/`, with 
 
 ## Driver (drv, txpad)
 
-The unit slice has an sg13_lv switching pair (w=20u l=0.13u ng=4) under an sg13_hv cascode (w=30u l=0.45u ng=6) and an lv tail of 35 bias units, 1.75 mA nominal. Each cascode gate line VG is held at DC by R1 = 175 kohm from the drain and R2 = 24 kohm from vb, so it follows 0.12 of the drain swing. At high frequency the C2 bank (binary units of 50 fF with hv NMOS switches) and the cascode Cgd face 6.9 pF of cap_cmim to vss, which gives the same ratio, so VG tracks the drain at all frequencies. This is the drain-gate feedback of "A 5 VPP Differential Output Swing MZI Driver Amplifier in 65 nm CMOS for Optoelectronic Applications" (Section III), with the divider compensated. The level shifter drives the C2 switch gates between a threshold under vb and vhv. An hv pull-down takes VG to about 1.4 V when vdd is absent. The C2 code resets to 0, the code with the most stress margin (see the register map note); drv_tb below runs at code 4. The tails take vbn_drv from the bias block's replica of the slice through a pass switch of w=8u, so the slice current holds at 1.77 mA at every corner, also at ss and -40 °C (`doc/crossed_corners.md`). drv also holds the lane's vdd decoupling, 22 pF plain and 108 pF behind 2.5 ohm (`doc/failures/vdd_ring.md`).
+The unit slice has an sg13_lv switching pair (w=20u l=0.13u ng=4) under an sg13_hv cascode (w=30u l=0.45u ng=6) and an lv tail of 35 bias units, 1.75 mA nominal. Each cascode gate line VG is held at DC by R1 = 175 kohm from the drain and R2 = 24 kohm from vb, so it follows 0.12 of the drain swing. At high frequency the C2 bank (binary units of 50 fF with hv NMOS switches) and the cascode Cgd face 6.9 pF of cap_cmim to vss, which gives the same ratio, so VG tracks the drain at all frequencies. This is the drain-gate feedback of "A 5 VPP Differential Output Swing MZI Driver Amplifier in 65 nm CMOS for Optoelectronic Applications" (Section III), with the divider compensated. The level shifter drives the C2 switch gates between a threshold under vb and vhv. An hv pull-down takes VG to about 1.4 V when vdd is absent. The C2 code resets to 0, the code with the most stress margin (see the register map note); drv_tb below runs at code 4. The tails take vbn_drv from the bias block's replica of the slice through a pass switch of w=8u, so the slice current holds at 1.77 mA at every corner, also at ss and -40 °C (`doc/crossed_corners.md`). The driver is two leaves: drv_stage holds the slices, back terminations, R1, R2, the VG capacitors and the C2 bank with its switches and bleed resistors, and is drawn; drv_ctrl holds the enable gates, the C2 level shifters, the vdd-absent pull-down, the vhv decoupling and the lane's vdd decoupling, 22 pF plain and 108 pF behind 2.5 ohm (`doc/failures/vdd_ring.md`).
 
 | Figure (drv_tb: pads, bond wires, 45 ohm to vhv with 150 fF, no trace) | tt | slow | fast |
 |---|---|---|---|

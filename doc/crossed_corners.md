@@ -103,7 +103,7 @@ The runs above predate two later changes: ser42, strongarm and clkdiv were rebui
 - **Trim range (clk_tb, all four crossings).** The range is -11.33 / +10.96% at ss_cold, -11.85 / +11.44% at ff_hot, -15.18 / +14.66% at ff_wcs and -10.66 / +10.32% at ss_bcs, against ±11.5% to ±13.5%. Every crossing still covers ±8.5%. At ff_wcs the low side passes 15%, so whether a +15% input error still ends in a time-out there rests on the clock path's own distortion, and that case was not run. The range scales with the ramp's RC product times the DAC current, and it also falls with the slow MOS corner. An operating point and an ac run of the ramp's rppd and cap_cmim give 308 ps at tt, 369 ps with wcs passives at -40 °C and 254 ps with bcs passives at 95 °C. In an operating point of a copy of the DAC bias, its rppd branch carries 34 uA at tt. At the locked corners the wcs passives come with ss devices and 1.14 V, which cut that branch to 28 uA, and the bcs passives with ff devices and 1.26 V, which raise it to 42 uA, so the terms offset. At ff_wcs the slow RC meets a branch at full strength (34 uA), and at ss_bcs the fast RC meets the ss corner with 34 uA. We propose to set the whole DAC current from a loop that holds a replica of the ramp and sharpening stages at a fixed delay against the 400 MHz clock, so that the range follows the clock period instead of the device corners, and then to rerun clk_tb at all seven corners. Feeding the rppd branch from a fixed voltage instead of vdd less a diode would remove only the supply and temperature part.
 - **Half step (sense_tb at ff_hot, ff_wcs and ss_bcs).** The half step is 0.75 LSB at ff_hot, 0.30 LSB at ff_wcs and 0.83 LSB at ss_bcs, against 0.35 to 0.65 LSB. It is set by the rhigh of the half step against the rppd of the first section. The same kind of operating point gives 674 kohm against 5.16 kohm at tt, and a ratio of 125 to 131 at the locked corners but 174 with wcs passives at -40 °C and 92 with bcs passives at 95 °C, because rhigh moves far more with temperature and process than rppd. The locked corners pair its two extremes so that they offset. The LSB also moves with the trim step above (3.99 to 5.68 mV). ss_cold passes at 0.41 LSB, helped by its small trim step. We propose to draw the half-step resistors in rppd (about 2400 squares, for example w=0.5u and l of about 1.2 mm in series segments), so that the ratio holds at every corner, together with the trim range fix, and to rerun sense_tb and clk_tb at all seven corners.
 - **clkbuf swing (clk_tb at ss_bcs).** Each side swings 0.525 V against at least 0.55 V, and ff_hot is at 0.558 V. The tail current comes from the 50 uA unit and does not follow the resistor corner, so the swing follows the 140 ohm rppd loads. The locked corners pair the low bcs loads with ff devices and 1.26 V (0.61 V). We propose to raise the clkbuf tail by 8% (m=108, about 5.4 mA), which by proportion gives about 0.57 V at ss_bcs and 0.71 V at slow, and then to recheck the headroom of the mux clock pairs and of clkdiv at slow.
-- **Slice current after drv_en rises (bias_tb at ss_cold), mended.** The slice carried 1.571 mA 350 to 390 ns after drv_en rose, 10% under 1.75 mA, although vbn_drv had settled within 2 mV after 39 ns. Each slice takes vbn_drv onto its tail gates through xpass, whose gate sits at vdd. At w=1u, with 0.64 V to pass at 1.14 V, ss and -40 °C, xpass had only 0.50 V of gate-source voltage and charged the 35 tail units in weak inversion. A copy of bias_tb with a 20 us run (not kept as a bench) gave 1.674 mA at the sequencer's 640 ns bias wait and 1% of the final 1.796 mA only after 1.72 us, so the first bits of a lane at this crossing would have run with a reduced swing. xpass is now w=8u in `circuits/drv.sp`. bias_tb with that drv gives 1.796 mA at ss_cold and 1.787, 1.800 and 1.781 mA at tt, slow and fast, and vbn_drv still settles within 2 mV in 63 ns at slow and 41 ns at fast. The lane and the stress bench run with the wider switch at the locked corners.
+- **Slice current after drv_en rises (bias_tb at ss_cold), mended.** The slice carried 1.571 mA 350 to 390 ns after drv_en rose, 10% under 1.75 mA, although vbn_drv had settled within 2 mV after 39 ns. Each slice takes vbn_drv onto its tail gates through xpass, whose gate sits at vdd. At w=1u, with 0.64 V to pass at 1.14 V, ss and -40 °C, xpass had only 0.50 V of gate-source voltage and charged the 35 tail units in weak inversion. A copy of bias_tb with a 20 us run (not kept as a bench) gave 1.674 mA at the sequencer's 640 ns bias wait and 1% of the final 1.796 mA only after 1.72 us, so the first bits of a lane at this crossing would have run with a reduced swing. xpass is now w=8u in drv_slice (`circuits/drv_stage.sp`). bias_tb with that drv gives 1.796 mA at ss_cold and 1.787, 1.800 and 1.781 mA at tt, slow and fast, and vbn_drv still settles within 2 mV in 63 ns at slow and 41 ns at fast. The lane and the stress bench run with the wider switch at the locked corners.
 
 ## Not run
 

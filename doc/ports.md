@@ -33,7 +33,8 @@ A `vbn_*` net is the gate voltage of a diode-connected `sg13_lv_nmos w=2u l=0.5u
 | ser42 | d0 d1 d2 d3 clk200 clk400 me meb mo mob pe peb po pob vdd vss |
 | mux21 | dep den dop don clkp clkn outp outn vbn vdd vss |
 | predrv | inp inn outp outn vbn vdd vss |
-| drv | inmp inmn inpp inpn drv_en pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9 c2b0 c2b1 c2b2 vbn vb outp outn vdd vhv vss |
+| drv_ctrl | drv_en pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 pen8 pen9 c2b0 c2b1 c2b2 en_main enb_main en0 ... en9 enb0 ... enb9 sw0 sw1 sw2 vb vgp vgn vdd vhv vss |
+| drv_stage | inmp inmn inpp inpn en_main enb_main en0 ... en9 enb0 ... enb9 sw0 sw1 sw2 vbn vb vgp vgn outp outn vhv vss |
 | txpad | pad core vhv vss |
 | dcc_adjust | inp inn outp outn code0 code1 code2 code3 code4 code5 vbn vdd vss |
 | clkbuf | inp inn outp outn vbn vdd vss |
@@ -48,7 +49,7 @@ A `vbn_*` net is the gate voltage of a diode-connected `sg13_lv_nmos w=2u l=0.5u
 - clkdiv gives clk400c in phase with clkp. While rst is high, clk200 and clk100 are low. After rst falls, clk200 toggles on every rising edge of clk400c and clk100 on every rising edge of clk200, so the first clk400c edge after reset raises both.
 - The word's bits leave in the order word[0] to word[7]: the low nibble goes first, and d0 is the earliest bit of a nibble. The line therefore carries d0, d1, d2, d3 of each clk200 cycle, with d0 and d2 in even UIs.
 - ser42 takes d[3:0] from flip-flops launched on the rising edge of clk200. me carries d0 then d2 and is stable through each clkp high phase, mo carries d1 then d3 and is stable through each low phase. pe carries the bit of the preceding odd UI through each high phase, po the bit of the preceding even UI through each low phase, so the post tap sees the main stream one UI later.
-- The post tap subtracts: drv wires the post slices crossed, and its inputs keep the convention that the p side high is a 1.
+- The post tap subtracts: drv_stage wires the post slices crossed, and its inputs keep the convention that the p side high is a 1.
 - post_en is a thermometer code: FFE code k enables pen0 to pen(k-1).
 
 ## Loads and parasitics
