@@ -2,11 +2,11 @@ PYTHON ?= python3
 CONFIG := signoff/kamrail.toml
 LANE_TT := build/signoff/eye/spec/lane/tt_bitrate_gbps_0.8_duty_error_0.0
 
-.PHONY: test build rtl channel unit signoff pending eye training-plot blocks c2-sweep clean
+.PHONY: test build rtl channel gds layout layout-plot unit signoff pending eye training-plot blocks c2-sweep clean
 
 test: build unit signoff
 
-build: rtl channel
+build: rtl channel layout
 
 # Yosys must find no warning, latch or flop without an asynchronous reset,
 # and Icarus no warning in rtl/ while it compiles the RTL with its benches
@@ -24,12 +24,29 @@ channel:
 	$(PYTHON) -m kamrail.channel --deck build/channel/channel.sp
 	cmp build/channel/channel.sp benches/channel.sp
 
+# The drawn output stage: GDS from its script, then Magic's extraction through signoff, with each
+# device's parallel fingers merged into one for simulation (the netlist that both configurations name)
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+gds:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/drv_stage.py -rd out=build/layout/drv_stage.gds
+
+layout: gds
+	signoff extract signoff/drv_stage.toml -D netlist= --out build/layout/extract drv_stage
+	$(PYTHON) -m kamrail.merge_fingers build/extracted/drv_stage.spice build/layout/drv_stage.spice
+
+# Pictures of the drawn stage from its GDS (after make gds): the whole stage, and its first two slices
+layout-plot:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py -rd gds=build/layout/drv_stage.gds -rd png=doc/img/drv_stage_layout.png -rd width=1800
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py -rd gds=build/layout/drv_stage.gds -rd png=doc/img/drv_slice_layout.png -rd box=-2,-9,30,68 -rd width=500
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # signoff/pending is printed whatever the verdict, then the verdict decides
 signoff:
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; signoff run signoff/drv_stage.toml || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 pending:

@@ -74,15 +74,6 @@ xc2n2b outn vgn sw2 vss drv_c2unit
 xc2n2c outn vgn sw2 vss drv_c2unit
 xc2n2d outn vgn sw2 vss drv_c2unit
 
-* WIRE LOADS
-cw_outp outp vss 104f  $ 520 um, slice array and run to pad
-cw_outn outn vss 104f  $ 520 um
-cw_vgp vgp vss 84f     $ 420 um across 35 slices
-cw_vgn vgn vss 84f     $ 420 um
-cw_inmp inmp vss 60f   $ 300 um across 25 main slices
-cw_inmn inmn vss 60f   $ 300 um
-cw_inpp inpp vss 24f   $ 120 um across 10 post slices
-cw_inpn inpn vss 24f   $ 120 um
 .ends drv_stage
 
 .subckt drv_slice inp inn outp outn vgp vgn vbn en enb vss

@@ -131,7 +131,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Splitting drv would drop the estimated load of the run from the stage to the pads, and extraction is capacitance only.
      - minor
      - The load moves to txpad, and the 61 mA output bus is sized by hand.
-     - Not built yet (the drawn output stage).
+     - ``circuits/txpad.sp`` (``cw``, 20 fF); ``layout/drv_stage.py`` (12 um TopMetal1 buses, 0.43 ohm from the pin to the farthest slice at 21 mohm/sq), ``doc/layout.md``.
    * - m14
      - The power row is total power, but the lane does not simulate the synthesised logic.
      - minor

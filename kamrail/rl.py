@@ -1,4 +1,5 @@
 import os
+import sys
 from pathlib import Path
 from typing import NamedTuple
 
@@ -61,13 +62,21 @@ def read_impedance(path):
     return data["t"], data["zdiff_re"] + 1j * data["zdiff_im"]
 
 
-def main():
+def main(argv=None):
+    """Prints the worst return loss of each state the deck wrote, then the worst of them.
+
+    The states are the arguments (default: enabled and disabled); each needs its rl_STATE.dat.
+    """
+    states = list(argv if argv is not None else sys.argv[1:]) or list(STATES)
+    unknown = [state for state in states if state not in STATES]
+    if unknown:
+        raise SystemExit(f"unknown state {', '.join(unknown)}; the states are {', '.join(STATES)}")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set; run this bench through signoff")
 
     results = {}
-    for state in STATES:
+    for state in states:
         results[state] = worst_in_band(*read_impedance(Path(folder) / f"rl_{state}.dat"))
         print(f"rl_{state}_db = {results[state].loss_db:.3f}")
         print(f"rl_{state}_mhz = {results[state].frequency_hz / 1e6:.1f}")

@@ -101,7 +101,7 @@ def test_main_prints_worst_state(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "rl_enabled.dat", BAND, parallel_rc(BAND, 90.0, 0.5e-12))
     write_wrdata(tmp_path / "rl_disabled.dat", BAND, np.full(BAND.size, 120.0 + 0j))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    rl.main()
+    rl.main([])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
     x = 2 * math.pi * 800e6 * 90.0 * 0.5e-12
@@ -115,7 +115,27 @@ def test_main_needs_both_states(tmp_path, monkeypatch):
     write_wrdata(tmp_path / "rl_enabled.dat", BAND, np.full(BAND.size, 90.0 + 0j))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="no such file"):
-        rl.main()
+        rl.main([])
     monkeypatch.delenv("SIGNOFF_DIR")
     with pytest.raises(SystemExit):
-        rl.main()
+        rl.main([])
+
+
+def test_main_reads_only_the_states_asked_for(tmp_path, monkeypatch, capsys):
+    # stage_rl writes the enabled state alone; a disabled file lying beside it is not read
+    write_wrdata(tmp_path / "rl_enabled.dat", BAND, parallel_rc(BAND, 90.0, 0.5e-12))
+    write_wrdata(tmp_path / "rl_disabled.dat", BAND, np.full(BAND.size, 120.0 + 0j))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rl.main(["enabled"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    x = 2 * math.pi * 800e6 * 90.0 * 0.5e-12
+    assert set(figures) == {"rl_enabled_db", "rl_enabled_mhz", "return_loss_db"}
+    assert float(figures["return_loss_db"]) == pytest.approx(-20 * math.log10(x / math.sqrt(4 + x * x)), abs=0.001)
+
+
+def test_main_refuses_an_unknown_state_and_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="unknown state"):
+        rl.main(["enable"])
+    with pytest.raises(ValueError, match="no such file"):
+        rl.main(["disabled"])

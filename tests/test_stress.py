@@ -37,6 +37,21 @@ def test_hierarchy_names_nodes_as_ngspice_does():
     assert by_name["xtop.xesd"].nodes == ("vdd", "out", "0")
 
 
+def test_extracted_netlist_with_capital_names_and_capacitors():
+    # Magic's extraction: flat, X and C in capitals (read in lower case, as ngspice does), passives as kit subcircuits
+    text = """* drv_stage, extracted by Magic
+.subckt stage in out vss
+Cw0 in out 1.2e-16
+X0 out in net_1_2 vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u ng=1 l=0.45u pre_layout=0
+X1 out net_1_2 vss rhigh l=80u w=0.5u
+X2 out net_1_2 cap_cmim l=5.75u w=5.75u
+.ends stage
+"""
+    devices = stress.expand(stress.parse_subcircuits(text), [("xdrv_stage", ("a", "b", "0"), "stage")])
+    assert devices == [stress.Device("xdrv_stage.x0", "sg13_hv_nmos", ("b", "a", "xdrv_stage.net_1_2", "0"))]
+    assert stress.STAGE.search(devices[0].name)
+
+
 def test_deck_instances_are_found_by_name():
     deck = "title\nxdut a\n+ b vdd 0 top\n.subckt other p\nxdut p q\n.ends other\n"
     assert stress.top_instances(deck, ["xdut"]) == [("xdut", ("a", "b", "vdd", "0"), "top")]

@@ -55,5 +55,5 @@ A `vbn_*` net is the gate voltage of a diode-connected `sg13_lv_nmos w=2u l=0.5u
 ## Loads and parasitics
 
 - Every transistor carries explicit as, ad, ps and pd.
-- A block carries the estimated wire load of its own long nets and of its output nets up to the next block, as plain capacitors named `cw_*` with the length assumed in a comment (0.2 fF/um on Metal2 to Metal4).
+- A block carries the estimated wire load of its own long nets and of its output nets up to the next block, as plain capacitors named `cw_*` with the length assumed in a comment (0.2 fF/um on Metal2 to Metal4). drv_stage is drawn and carries none: its wiring comes from its extraction, and the run from its output pins to the pads is txpad's `cw`.
 - Resistors are rppd or rhigh and capacitors cap_cmim, except wire and pad parasitics.
