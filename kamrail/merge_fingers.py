@@ -1,14 +1,3 @@
-"""Merges the fingers of an extracted netlist into one device each, for simulation.
-
-Magic's extraction of a drawn stage gives one MOS line for every finger (58 in one unit slice, about 2,000
-in drv_stage), where the schematic has seven devices a slice with ng and m. Fingers in parallel (the same
-model, gate, bulk and length, and the same two channel nodes in either order) become one device with
-their widths and finger counts added, and with the junction areas and perimeters of the fingers summed
-at the node where each lies. The capacitors and every other line pass unchanged, so the netlist keeps
-all of the extraction's capacitance.
-
-    python3 -m kamrail.merge_fingers EXTRACTED.spice MERGED.spice
-"""
 import re
 import sys
 from collections import OrderedDict

@@ -1,17 +1,8 @@
-"""Layout of drv_stage, the drawn output stage of the Kamrail driver.
-
-Run as   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/drv_stage.py -rd out=FILE.gds
-(make layout does this). It places the kit's PCells (nmos, nmosHV, rppd, rhigh, cmim, ptap1) and draws
-every wire itself. One slice is drawn once and stepped 35 times; the taps, the C2 bank, the resistors and
-the capacitors are placed around the array.
-
-Layers: Metal1 joins device strips, Metal2 straps the strips of one terminal, Metal3 climbs inside a slice,
-Metal4 carries the buses along the array, Metal5 and TopMetal1 carry the two outputs and vhv.
-All sizes are in um.
-"""
 import klayout.db as db
 
-# LAYERS (layer, datatype) of the kit's layer map
+# LAYERS
+# Metal1 joins device strips, Metal2 straps one terminal's strips, Metal3 climbs inside a slice,
+# Metal4 runs along the array, Metal5 and TopMetal1 carry the outputs and vhv. Sizes are in um.
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),

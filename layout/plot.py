@@ -1,7 +1,3 @@
-"""Draws a PNG of a GDS with the kit's layer colours.
-
-    klayout -zz -r layout/plot.py -rd gds=FILE.gds -rd png=FILE.png [-rd box=x1,y1,x2,y2] [-rd width=PIXELS]
-"""
 import os
 
 import klayout.db as db

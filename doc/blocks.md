@@ -24,14 +24,15 @@ The drv_tb figures above were taken before the vdd decoupling and the wider pass
 
 | Figure (stress bench, every device, worst case of the run) | tt | slow | fast |
 |---|---|---|---|
-| Peak sg13_lv terminal voltage, lane PRBS7 | 1.309 V (clkdiv xhalf.xt2p, gate-drain) | 1.262 V (mux21 xdatep, gate-source) | 1.402 V (clkdiv xhalf.xt2p, gate-drain) |
+| Peak sg13_lv terminal voltage, lane PRBS7 | 1.310 V (clkdiv xhalf.xt2p, gate-drain) | 1.262 V (mux21 xdatep, gate-source) | 1.401 V (clkdiv xquarter.xt2p, gate-drain) |
 | Peak sg13_lv terminal voltage, driver end, C2 0 to 7 at FFE 0 / FFE 10 | 1.228 / 1.225 V | 1.171 / 1.171 V | 1.283 / 1.278 V |
-| Peak sg13_lv terminal voltage, drv_en falling | 1.234 V | 1.183 V | 1.291 V |
-| Peak sg13_hv terminal voltage, lane and driver end under PRBS7 | 3.136 V (level shifter clamp) | 3.051 V (post cascode) | 3.253 V (level shifter clamp) |
-| Peak sg13_hv terminal voltage, vdd absent during a 2 us vhv ramp | 3.237 V (main cascode) | 3.087 V | 3.371 V |
-| Peak junction voltage (ESD diode to vss at a pad) | 4.18 V | 3.97 V | 4.40 V |
+| Peak sg13_lv terminal voltage, drv_en falling | 1.237 V | 1.183 V | 1.293 V |
+| Peak sg13_hv terminal voltage, lane and driver end under PRBS7 | 3.139 V (level shifter clamp) | 3.084 V (post cascode) | 3.240 V (level shifter clamp) |
+| Peak sg13_hv terminal voltage, vdd absent during a 2 us vhv ramp | 3.231 V (post cascode) | 3.080 V | 3.366 V |
+| Peak of the drawn stage's own devices, sg13_lv / sg13_hv, every case | 1.234 / 3.231 V | 1.171 / 3.084 V | 1.291 / 3.366 V |
+| Peak junction voltage (ESD diode to vss at a pad) | 4.15 V | 3.97 V | 4.38 V |
 
-The stress figures come from the `signoff run` of `make test` (schematic). The bench measures every device of the lane and of the driver end (721 and 423 devices), read from the netlist, and is described in `doc/stress.md`. The lv row is unmet at fast, where the gate-drain kick of 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs reaches 0.06 to 0.14 V past the 1.26 V supply. In the output stage itself the switching pairs stay under 1.23 V and the cascodes under 3.10 V at every corner and C2 code (`make c2-sweep`).
+The stress figures come from the `signoff run` of `make test`, with the extracted drv_stage and every other block from its schematic. The bench measures every device of the lane and of the driver end (695 and 423 devices), read from the netlist, and is described in `doc/stress.md`. The lv row is unmet at fast, where the gate-drain kick of 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs reaches 0.06 to 0.14 V past the 1.26 V supply. In the drawn stage the highest sg13_lv figure is the gate-source of a disabled post slice's xoff switch (its gate at vdd), and the highest sg13_hv figure is the drain-source of a post cascode, while vhv ramps with vdd absent at tt and fast and as drv_en falls at slow. The C2 sweep of `make c2-sweep`, run on the schematic stage before it was drawn, kept the switching pairs under 1.23 V and the cascodes under 3.10 V at every corner and C2 code; it was not run again on the extracted stage.
 
 txpad holds diodevdd_2kv and diodevss_2kv at m=5 (216 fF at 3.25 V, ac run at tt), 80 fF of pad capacitance and 0.3 ohm of top metal.
 

@@ -33,6 +33,23 @@ The stage is 850 um by 75 um, 63,873 um2 (signoff's area figure). Every port is 
 
 Not checked here: antenna rules (signoff does not run them), density and fill (run only for a finished tile), resistance of any wire (extraction is capacitance only, by the tool notes), electromigration, and the gate resistance of the fingers.
 
+## Results
+
+From the clean-clone `make test` run of this tree (every bench on the extracted stage, the other blocks from their schematics), against the last run with the schematic stage and its estimated wire loads:
+
+| Figure | tt | slow | fast | Schematic stage (tt, slow, fast) |
+|---|---|---|---|---|
+| DRC errors, LVS | 0, match | | | |
+| stage_rl, the stage alone with its pads | 18.4 dB | 17.4 dB | 18.3 dB | |
+| rl deck, driver on and off | 18.5 dB | 17.3 dB | 18.4 dB | 20.3, 19.1, 19.8 dB |
+| Lane bit errors (three input duties each) | 0 | 0 | 0 | 0, 0, 0 |
+| Lane eye height | 1.48 Vppd | 1.58 Vppd | 1.38 Vppd | 1.48, 1.57, 1.39 Vppd |
+| Low-frequency swing (swing deck) | | 2.03 Vppd | | 2.03 Vppd at slow |
+| De-emphasis at code 10 | 7.33 dB | 7.29 dB | 7.34 dB | 7.32, 7.28, 7.34 dB |
+| Peak sg13_hv of the stage's devices | 3.23 V | 3.08 V | 3.37 V | 3.24, 3.09, 3.37 V (every device) |
+
+The return loss is about 2 dB lower than with the estimated loads, because each output carries 330 fF of extracted wiring where 104 fF had been estimated. The lane and the stress figures barely move. A lane run took 469 to 557 CPU s, no more than with the schematic stage, because the merged netlist has the schematic's 259 transistors.
+
 ## Planted faults
 
 - `tests/faults/stage_drain_strap.patch` (in `signoff/drv_stage.toml`): the Metal2 strap that joins the two switches' sources is drawn on their drains. LVS fails (and DRC too, on the lone pad left under the tail riser).

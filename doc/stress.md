@@ -7,7 +7,7 @@ The stress bench (`python3 -m kamrail.stress`) holds every device of the IP to i
 | Case | Circuit | Stimulus |
 |---|---|---|
 | lane_prbs7 | the whole transistor lane, every block, pads, bond wires, trace and modulator | 136 bits from the logic (128 of PRBS7) from reset, drv_en rising, FFE 10, DCC code 32, C2 at its reset value |
-| ffe0_c2_0_to_7 | driver end: bias, both predrivers, drv, both txpad, bond wires, trace and modulator | 127 bits of PRBS7 at C2 0, a C2 write to 7 between bits, 127 more bits, FFE 0 |
+| ffe0_c2_0_to_7 | driver end: bias, both predrivers, drv_ctrl, the extracted drv_stage, both txpad, bond wires, trace and modulator | 127 bits of PRBS7 at C2 0, a C2 write to 7 between bits, 127 more bits, FFE 0 |
 | ffe10_c2_7_to_0 | driver end | the same at FFE 10, from C2 7 to 0 |
 | drv_en_low | driver end | PRBS7 at FFE 10, drv_en falls after 48 bits and stays low for 48 more at full vhv |
 | vdd_absent | driver end | vdd and iref at 0, vhv ramps from 0 in 2 us and holds for 1 us |
@@ -26,8 +26,8 @@ The bench prints stress.lv_peak_v, stress.hv_peak_v and stress.junction_peak_v, 
 
 ## Results
 
-The figures of each case and corner are in the table of the driver section of the Block figures note, from the `signoff run` of `make test` (schematic). The sg13_hv devices hold at every corner, 3.371 V at most, on a main cascode at fast while vhv ramps with vdd absent. The sg13_lv row is met at tt (1.309 V) and slow (1.262 V) and missed at fast (1.402 V), where the gate-drain kick of the 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs sits 0.06 to 0.14 V above the 1.26 V supply. That row stays in `signoff/pending` with the three attempts made. The largest junction voltage is the ESD diode from the pad to vss, 4.40 V at fast, which is the pad's own level with its overshoot. A run took 637 to 676 CPU s, about 250 s of it in the lane case.
+The figures of each case and corner are in the table of the driver section of the Block figures note, from the `signoff run` of `make test` (schematic blocks with the extracted stage). The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The sg13_lv row is met at tt (1.310 V) and slow (1.262 V) and missed at fast (1.401 V), where the gate-drain kick of the 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs sits 0.06 to 0.14 V above the 1.26 V supply. That row stays in `signoff/pending` with the three attempts made (`doc/failures/lv_stress_fast.md`). The largest junction voltage is the ESD diode from the pad to vss, 4.38 V at fast, which is the pad's own level with its overshoot. A run took 530 to 601 CPU s, about 250 s of it in the lane case.
 
 ## C2 default
 
-`make c2-sweep` runs the driver end at every C2 code with FFE codes 0 and 10 (127 bits of PRBS7 each) at tt, slow and fast, and prints the peak terminal voltages of the switching pairs and cascodes with their margins. Only those devices are compared, because the logic, bias and level shifter devices see the same peaks at every code. The choice and its figures are in the register map note.
+`make c2-sweep` runs the driver end at every C2 code with FFE codes 0 and 10 (127 bits of PRBS7 each) at tt, slow and fast, and prints the peak terminal voltages of the output stage's devices (every device of drv_stage: switching pairs, cascodes, tails and their gating, and the C2 switches) with their margins. Only those devices are compared, because the logic, bias and level shifter devices see the same peaks at every code. The stage is found by its instance path, since the extracted stage is flat and its devices carry the extractor's names. The choice and its figures are in the register map note.
