@@ -1,8 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/kamrail.toml
-LANE_TT := build/signoff/eye/spec/lane/tt_bitrate_gbps_0.8_duty_error_0.0
 
-.PHONY: test build rtl channel gds layout layout-plot unit signoff pending eye training-plot blocks c2-sweep clean
+.PHONY: test build rtl channel gds layout layout-plot unit signoff pending eye bathtub training-plot blocks c2-sweep dcc-100 lane-1g0 flow clean
 
 test: build unit signoff
 
@@ -52,11 +51,18 @@ signoff:
 pending:
 	cat signoff/pending
 
-# One lane run at typical with the nominal clock; the eye is drawn even when a row
-# that this run cannot meet (model agreement) leaves signoff sim non-zero
+# One lane run with the nominal clock at a corner (make eye EYE_CORNER=slow); the eye is drawn even when
+# a row that this run cannot meet (model agreement) leaves signoff sim non-zero
+EYE_CORNER ?= tt
+EYE_RUN := build/signoff/eye_$(EYE_CORNER)
 eye:
-	signoff sim $(CONFIG) lane --corner tt --at duty_error=0 --at bitrate_gbps=0.8 --out build/signoff/eye || true
-	$(PYTHON) -m kamrail.eyeplot $(LANE_TT) doc/img/eye_tt.png
+	signoff sim $(CONFIG) lane --corner $(EYE_CORNER) --at duty_error=0 --at bitrate_gbps=0.8 --out $(EYE_RUN) || true
+	$(PYTHON) -m kamrail.eyeplot $(EYE_RUN)/spec/lane/$(EYE_CORNER)_bitrate_gbps_0.8_duty_error_0.0 doc/img/eye_$(EYE_CORNER).png
+
+# Bathtub of the model's statistical eye at slow, with the FFE code that its training chose
+bathtub:
+	signoff sim $(CONFIG) model --corner slow --at duty_error=0 --out build/signoff/bathtub
+	$(PYTHON) -m kamrail.bathtubplot build/signoff/bathtub/spec/model/slow_duty_error_0.0 slow doc/img/bathtub_slow.png
 
 # DCC training on the model at typical with +-8% input duty error, drawn as code against decision
 TRAIN_RUNS := build/signoff/training
@@ -67,6 +73,20 @@ training-plot:
 	$(PYTHON) -m kamrail.traceplot doc/img/training_tt.png \
 	  "+8%" $(TRAIN_RUNS)/0.08/spec/model/tt_duty_error_0.08/trace.txt \
 	  "-8%" $(TRAIN_RUNS)/-0.08/spec/model/tt_duty_error_-0.08/trace.txt
+
+# Longer sweeps, outside CI: the dcc bench with 100 mismatch samples at +8% input duty (about ten CPU
+# hours), and the lane at 1.0 Gb/s at every corner. A sample or corner that misses its row leaves signoff
+# sim non-zero; the table of every figure is kept in the run folder's spec/table.md either way.
+JOBS ?= 4
+dcc-100:
+	signoff sim $(CONFIG) dcc --corner tt --samples 100 -j $(JOBS) --out build/signoff/dcc_100 | tee build/dcc_100.log
+
+lane-1g0:
+	signoff sim $(CONFIG) lane --corner tt,slow,fast --at bitrate_gbps=1.0 --at duty_error=0 -j $(JOBS) --out build/signoff/lane_1g0 | tee build/lane_1g0.log
+
+# The logic through the stock OpenROAD flow into build/flow, then its figures from the flow's reports
+flow:
+	$(PYTHON) -m kamrail.flow
 
 # Unit benches of the blocks at one corner (make blocks CORNER=slow); logs in build/unit/CORNER
 CORNER ?= tt

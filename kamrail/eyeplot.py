@@ -1,6 +1,7 @@
 """Eye diagram of one lane run folder, as a small PNG."""
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -13,8 +14,18 @@ import numpy as np
 from kamrail import measure
 
 
+def netlist_source(folder):
+    """What the run simulated: its cells.spice marks each extracted block with a comment."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    extracted = re.findall(r"^\* (\w+), extracted by ", path.read_text(), re.MULTILINE)
+    return f"schematic, extracted {', '.join(sorted(set(extracted)))}" if extracted else "schematic"
+
+
 def main(folder, out):
     folder = Path(folder)
+    source = netlist_source(folder)
     summary = json.loads((folder / "lane.json").read_text())
     wave = measure.read_wrdata(folder / "lane.dat", ["vdiff"])
     t, v, ui, t0 = wave["t"], wave["vdiff"], summary["ui"], summary["t0"]
@@ -27,9 +38,9 @@ def main(folder, out):
     axes.set_xlabel("time from bit centre (ps)")
     axes.set_ylabel("v(modp) - v(modn) (V)")
     codes = summary["codes"]
-    axes.set_title(f"Lane eye at {summary['corner']}, schematic, {summary['last'] - summary['first'] + 1} PRBS7 bits, "
-                   f"trained FFE {codes['ffe']} and DCC {codes['dcc']}\n"
-                   f"height {summary['eye_height_vppd']:.2f} V, width {summary['eye_width_ui']:.2f} UI (make eye)", fontsize=8)
+    axes.set_title(f"Lane eye at {summary['corner']}, {summary['last'] - summary['first'] + 1} PRBS7 bits, {source}\n"
+                   f"trained FFE {codes['ffe']} and DCC {codes['dcc']}, height {summary['eye_height_vppd']:.2f} V, "
+                   f"width {summary['eye_width_ui']:.2f} UI (make eye)", fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out)

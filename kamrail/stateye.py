@@ -106,14 +106,8 @@ def log10_error_rate(main, levels, chances, sigma, threshold=0.0):
 
 # ESTIMATE
 
-def ber_estimate(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps):
-    """log10 of the bit error rate of a statistical eye at its best phase and threshold.
-
-    Every cursor of the combined pulse adds +-1 ISI. Noise (noise_mv rms,
-    differential) and random jitter (jitter_ps rms times the rms slope of the
-    waveform at the sampling phase over all symbol patterns) add in power.
-    The rate is floored at 1e-40, which the result says.
-    """
+def _eye(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps):
+    """The combined pulse and a function giving each phase's ISI, sigma and rate at the middle threshold."""
     h_main = _pulse("h_main", h_main)
     h_post = _pulse("h_post", h_post)
     if h_post.size != h_main.size:
@@ -135,21 +129,38 @@ def ber_estimate(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps):
     if pulse.max() <= 0:
         raise ValueError("the combined pulse is never positive")
     slope = np.gradient(pulse, step * 1e-12)
+
+    def at_phase(phase):
+        main = pulse[phase]
+        others = np.concatenate((pulse[phase % samples:phase:samples], pulse[phase + samples::samples]))
+        rms_slope = math.sqrt(float(np.sum(slope[phase % samples::samples] ** 2)))
+        sigma = math.hypot(noise, jitter * rms_slope)
+        levels, chances = isi_distribution(others)
+        return {"rate": log10_error_rate(main, levels, chances, sigma), "phase": phase, "main": main,
+                "sigma": sigma, "slope": rms_slope, "levels": levels, "chances": chances}
+
+    return pulse, samples, step, at_phase
+
+
+def ber_estimate(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps):
+    """log10 of the bit error rate of a statistical eye at its best phase and threshold.
+
+    Every cursor of the combined pulse adds +-1 ISI. Noise (noise_mv rms,
+    differential) and random jitter (jitter_ps rms times the rms slope of the
+    waveform at the sampling phase over all symbol patterns) add in power.
+    The rate is floored at 1e-40, which the result says.
+    """
+    pulse, samples, step, at_phase = _eye(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps)
+    noise = float(noise_mv) * 1e-3
     peak = int(np.argmax(pulse))
     phases = range(max(peak - samples // 2, 0), min(peak + samples - samples // 2, pulse.size))
 
     # BEST PHASE AT THE MIDDLE THRESHOLD
     best = None
     for phase in phases:
-        main = pulse[phase]
-        others = np.concatenate((pulse[phase % samples:phase:samples], pulse[phase + samples::samples]))
-        rms_slope = math.sqrt(float(np.sum(slope[phase % samples::samples] ** 2)))
-        sigma = math.hypot(noise, jitter * rms_slope)
-        levels, chances = isi_distribution(others)
-        rate = log10_error_rate(main, levels, chances, sigma)
-        if best is None or rate < best["rate"]:
-            best = {"rate": rate, "phase": phase, "main": main, "sigma": sigma, "slope": rms_slope,
-                    "levels": levels, "chances": chances}
+        entry = at_phase(phase)
+        if best is None or entry["rate"] < best["rate"]:
+            best = entry
 
     # THRESHOLD AT THAT PHASE
     span = max(abs(best["main"]), noise) / 2
@@ -169,5 +180,19 @@ def ber_estimate(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps):
         "sigma_mv": best["sigma"] * 1e3,
         "slope_mv_per_ps": best["slope"] * 1e-9,
         "noise_mv": noise * 1e3,
-        "jitter_ps": jitter * 1e12,
+        "jitter_ps": float(jitter_ps),
     }
+
+
+def bathtub(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps):
+    """log10 of the error rate at the middle threshold against the sampling phase.
+
+    The phase runs from one UI before the pulse's peak to one UI after it, in ps from the peak, so that
+    both walls of the eye show however the peak sits in it; each rate is floored at 1e-40 as in ber_estimate.
+    """
+    pulse, samples, step, at_phase = _eye(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps)
+    peak = int(np.argmax(pulse))
+    phases = [phase for phase in range(peak - samples, peak + samples + 1) if 0 <= phase < pulse.size]
+    offsets = np.array([(phase - peak) * step for phase in phases])
+    rates = np.array([max(at_phase(phase)["rate"], FLOOR_LOG10) for phase in phases])
+    return offsets, rates

@@ -9,6 +9,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from kamrail import eyeplot
+
 SEARCHES = ["chop 0, half 0", "chop 1, half 0", "chop 0, half 1", "chop 1, half 1"]
 
 
@@ -51,7 +53,9 @@ def main(out, runs):
     axes.set_xlabel("decision")
     axes.set_ylabel("dcc_adjust code")
     axes.set_ylim(0, 63)
-    axes.set_title("DCC training on the model at tt, parameters from the schematic (make training-plot)", fontsize=8)
+    sources = sorted({eyeplot.netlist_source(Path(path).parent) for _, path in runs})
+    axes.set_title(f"DCC training on the model at tt (make training-plot)\nparameters from {' and '.join(sources)}",
+                   fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from kamrail import stateye  # noqa: E402
 from kamrail.stateye import ber_estimate, isi_distribution, log_q  # noqa: E402
 
 UI_PS = 1250.0
@@ -134,3 +135,36 @@ def test_bad_inputs_raise(case):
         noise = "five"
     with pytest.raises(ValueError):
         ber_estimate(h_main, h_post, k, noise, jitter, ui, step)
+
+
+# BATHTUB
+
+def triangle(samples_per_ui, uis=4, peak_ui=1, height=0.1):
+    t = np.arange(uis * samples_per_ui) / samples_per_ui - peak_ui
+    return height * np.clip(1 - np.abs(t), 0, None)
+
+
+def test_bathtub_of_a_triangle_pulse():
+    samples = 8
+    main = triangle(samples)
+    offsets, rates = stateye.bathtub(main, np.zeros_like(main), 0, noise_mv=20, jitter_ps=0,
+                                     ui_ps=800, step_ps=100)
+    assert offsets[0] == pytest.approx(-800) and offsets[-1] == pytest.approx(800) and offsets.size == 2 * samples + 1
+    centre = int(np.argmin(np.abs(offsets)))
+    # no ISI at the peak: Q(100 mV / 20 mV)
+    assert rates[centre] == pytest.approx(math.log10(0.5 * math.erfc(5.0 / math.sqrt(2))), abs=1e-9)
+    # symmetric, and worse at every step away from the peak
+    assert np.allclose(rates, rates[::-1])
+    assert np.all(np.diff(rates[:centre + 1]) < 0) and np.all(np.diff(rates[centre:]) > 0)
+
+
+def test_bathtub_follows_noise_and_keeps_the_floor():
+    main = triangle(8)
+    _, quiet = stateye.bathtub(main, np.zeros_like(main), 0, 1, 0, 800, 100)
+    _, noisy = stateye.bathtub(main, np.zeros_like(main), 0, 40, 0, 800, 100)
+    # inside the eye more noise is never better; outside it both read about one half
+    inside = quiet < -1
+    assert inside.sum() >= 5 and np.all(noisy[inside] > quiet[inside])
+    assert quiet.min() == pytest.approx(stateye.FLOOR_LOG10)
+    with pytest.raises(ValueError):
+        stateye.bathtub(main, np.zeros(5), 0, 1, 0, 800, 100)

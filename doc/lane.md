@@ -29,3 +29,20 @@ The power figure leaves out the flip-flops and tie cells, which stand in for the
 ## Bring-up
 
 The lane was first closed with behavioural stand-ins for every block and an ideal line for the trace. The stand-in serializer sent d0 of each nibble one nibble late, and the bit comparison showed it as errors at every fourth bit. The transistor blocks then replaced the stand-ins as they were finished, first the nine blocks ahead of the driver together with the real trace (no errors, driver and pads still stand-ins), then drv and txpad. The committed lane has no stand-ins. The first transistor lane at typical read an eye width of 0.75 UI, which was a fault of the measurement, described in `doc/failures/eye_window.md`.
+
+## At 1.0 Gb/s
+
+`make lane-1g0` runs the lane at 1.0 Gb/s (a 500 MHz clock) with 50% input duty at tt, slow and fast, outside CI, where only typical is run as a stretch row. One run of it on this tree, with the schematic blocks and the extracted drv_stage:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Bit errors in 127 bits of PRBS7 | 0 | 0 | 0 |
+| Eye height at the modulator | 1.40 Vppd | 1.49 Vppd | 1.29 Vppd |
+| Eye width | 0.98 UI | 0.97 UI | 0.97 UI |
+| Even/odd | 2.8 ps | 3.2 ps | 2.1 ps |
+| Trained FFE code | 3 | 3 | 3 |
+| Model against lane, eye height | 0.8% | 0.6% | 3.4% |
+| Power | 228 mW | 216 mW | 240 mW |
+| CPU | 438 s | 405 s | 456 s |
+
+Every corner is error-free, and the eye keeps 0.39 to 0.59 Vppd above the 0.9 Vppd of the 0.8 Gb/s row.

@@ -1,0 +1,115 @@
+# Kamrail datasheet
+
+Kamrail is a 0.8 Gb/s NRZ transmitter for the electrical side of a short-reach optical module, on IHP SG13G2. An 8-bit word at 100 MHz goes in, and a differential current drives the two arms of a Mach-Zehnder modulator, each ending in 45 ohm to the 4.0 V rail with 150 fF, through 200 fF pads, 1 nH bond wires and a coupled 45 ohm trace with 4 dB of loss at 400 MHz. The output stage is the stacked cascode driver with drain-gate capacitive feedback of "A 5 VPP Differential Output Swing MZI Driver Amplifier in 65 nm CMOS for Optoelectronic Applications" (Section III).
+
+## From the 65 nm design
+
+| | 65 nm design (Section IV, Table I) | Kamrail |
+|---|---|---|
+| Technology | 65 nm CMOS | SG13G2 (130 nm CMOS) |
+| Supplies | 4 V driver, 1.2 V predriver | 4.0 V driver (vhv), 1.2 V for everything else, both within 5% |
+| Devices | thin-oxide switches rated 1.2 V under thick-gate cascodes rated 3.3 V | sg13_lv switching pair (1.32 V) under an sg13_hv cascode (3.63 V) |
+| Load | 50 ohm load resistors, 70 mA tail | 45 ohm rppd back termination to vhv on each arm, 25 main slices of 1.75 mA (44 mA) |
+| Swing | 2.5 Vpp single-ended (5 Vppd) | 2.03 Vppd at the modulator at slow, FFE off |
+| Rate | 5 Gb/s (10 Gb/s shown) | 0.8 Gb/s, 1.0 Gb/s as a stretch |
+| Equalisation | none | post-cursor FFE, 10 slices of 1.75 mA, 0 to 7.3 dB in 10 steps |
+| Clock | full-rate data from a source | half-rate mux on a 400 MHz clock, with a trained duty-cycle corrector |
+| Power | 308 mW | 221 mW at typical (lane; the logic's share is given below) |
+
+We changed these for the following reasons.
+
+- **Supply split.** The stack needs 4.0 V to place a 2 Vppd swing above a tail, a switching pair and a cascode. Everything else runs at 1.2 V in sg13_lv devices, and only the output stage, the vb divider, the C2 level shifters and the pads see vhv.
+- **Device ratings and the stack.** The kit rates sg13_lv at 1.32 V and sg13_hv at 3.63 V between any two terminals. The cascode gate VG is held at DC by R1 (175 kohm) from the drain and R2 (24 kohm) from vb, so it follows 0.12 of the drain swing, and at high frequency by C2 and the cascode's Cgd against 6.9 pF of cap_cmim. When an arm rises toward vhv, VG and the lv drain rise with it, so the hv device never holds the whole step. With 4.2 V and 0.3 V of overshoot, the hv drain-source stays under 3.63 V only while the lv drain is above 0.87 V, and the lv drain-source stays under 1.32 V only while that drain is less than 1.32 V above the tail. The stress bench measures every device at every corner (rows lv_stress and hv_stress).
+- **Back termination.** The 65 nm design drove the modulator's 45 ohm through 50 ohm loads for a 5 Vppd swing. Kamrail must show 12 dB of return loss at the pad, so each arm is back-terminated in 45 ohm of rppd and sees 22.5 ohm. The main tap's 44 mA then gives 1.0 V an arm and 2.0 Vppd, which meets the 1.6 Vppd row with room for the rppd and current spreads.
+- **C2 range.** C2 is a 3-bit bank of 50 fF cap_cmim units (1, 2 and 4 units a side, 0 to 350 fF), switched at VG by hv NMOS devices that a level shifter drives between a threshold under vb and vhv, with an rhigh bleed on each off plate so that a write moves no charge onto VG. Each code step adds 50 fF beside the cascodes' own Cgd, which lifts VG further on each rising output and moves stress from the cascode to the switching pair. The cascode keeps its margin at every code, and the switching pair is the tighter device, so the register resets to code 0 (`doc/registers.md`).
+- **Rate.** The rate is 0.8 Gb/s, set by the application rather than the devices. It lets a half-rate CML mux run from a 400 MHz clock and the serialiser run in RTL at 200 MHz, and it leaves the 44 mA stage with 1.2 pF at each pad an open eye through the trace at every corner. The same lane runs error-free at 1.0 Gb/s at typical.
+- **FFE and duty correction.** The trace loses 4 dB at 400 MHz, so a post-cursor tap of up to 10 slices (7.3 dB) is added, with its code chosen by the logic on the model. The half-rate mux maps the clock's duty error straight onto even and odd UIs, so a 6-bit trim on the clock path is trained by a chopped comparator loop in the RTL before the driver is enabled.
+
+## Results
+
+Every figure is from the clean-clone `make test` run of this tree (both configurations), with the drawn stage simulated from its extraction and every other block from its schematic, unless the row says otherwise. ngspice devices are silent in transient, so error counts say how many bits were simulated and prove no low error rate.
+
+| Row | Limit | tt | slow | fast | From |
+|---|---|---|---|---|---|
+| Bit errors in 127 bits of PRBS7 at 0.8 Gb/s, input duty 50% / -8% / +8% | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | lane, schematic and extracted stage |
+| Eye height at the modulator | at least 0.9 Vppd at slow | 1.48 | 1.58 | 1.38 | lane |
+| Eye width at the modulator | at least 0.70 UI at slow | 0.97 | 0.98 | 0.97 | lane |
+| Low-frequency swing, FFE off | at least 1.6 Vppd at slow | | 2.03 | | swing deck |
+| Peak sg13_lv voltage, any device | at most 1.32 V | 1.310 | 1.262 | 1.401 | stress bench, unmet at fast |
+| Peak sg13_hv voltage, any device | at most 3.63 V | 3.231 | 3.084 | 3.366 | stress bench |
+| Peak junction voltage, reported | | 4.15 | 3.97 | 4.38 | stress bench |
+| Return loss at the pad, 10 to 800 MHz, driver on and off | at least 12 dB | 18.5 | 17.3 | 18.4 | rl deck |
+| Return loss of the stage alone with its pads | at least 12 dB | 18.4 | 17.4 | 18.3 | stage_rl, extracted stage |
+| De-emphasis at code 0 / highest code / monotonic steps | within 0.5 dB / at least 6 dB / at least 8 | 0.00 / 7.33 / 10 | 0.03 / 7.29 / 10 | -0.01 / 7.34 / 10 | ffe deck |
+| Even/odd after trim, -8% / +8% input duty | at most 40 ps | 15.9 / 9.2 | 15.5 / 10.8 | 15.5 / 10.5 | lane |
+| Even/odd after a transistor trim search, +8%, 10 mismatch samples | at most 40 ps | 3.9 to 18.2 | | | dcc bench, schematic |
+| Total power, trained FFE code 2, lane | at most 400 mW at tt | 221 | 209 | 235 | lane |
+| Model eye height | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 2.7 / 7.2 | 5.9 / 8.5 | 7.4 / 10.6 | model |
+| Model against lane, eye height | at most 20% | 1.3% | 0.9% | 2.2% | model and lane |
+| Model rate estimate, 5 mV rms noise and 3 ps rms jitter assumed | reported | below 1e-40 | | | model, an estimate |
+| Logic bench failures, cases, flagged time-outs, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 10, 2, 0 | | | RTL and model |
+| Bit errors in 127 bits at 1.0 Gb/s (stretch) | 0 at tt | 0 | | | lane |
+| DRC errors, LVS of drv_stage | 0, match | 0, match | | | layout |
+
+The lv stress row is unmet at fast with three recorded attempts (`doc/stress.md`, `doc/failures/stack_nodes.md`, `doc/failures/vdd_ring.md`). The peak is the gate-drain kick of ordinary 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs, 0.06 to 0.14 V above the 1.26 V supply.
+
+## Reflection and swing budget
+
+`python3 -m kamrail.budget` computes the return loss of one arm seen from the 45 ohm line, the termination in parallel with the pad's capacitance, as a scikit-rf one-port over 10 to 800 MHz, and the low-frequency swing from the main tap's current and the arm's load. The pad capacitance is the sum of the ESD diodes at the pad's bias (216 fF), the pad (80 fF), the run to the pad (20 fF), the stage's extracted wiring (200 fF to vss, vhv and VG, and the 62 fF coupling to the other arm counted twice in the odd mode), 35 cascode drains (about 15 fF each) and the C2 bank at code 0 with R1 (50 fF), 1.22 pF in all. The termination follows rppd's sheet resistance (260, 286 and 234 ohm/sq at tt, slow and fast). The swing takes 25 slices of 1.75 mA with 5% of mirror error against the corner and 5% of trace loss.
+
+| Corner | Termination | Budget return loss | rl deck | stage_rl | Budget swing, FFE off | swing deck |
+|---|---|---|---|---|---|---|
+| tt | 45.0 ohm | 17.3 dB | 18.5 dB | 18.4 dB | 1.87 Vppd | |
+| slow | 49.5 ohm | 16.5 dB | 17.3 dB | 17.4 dB | 1.86 Vppd | 2.03 Vppd |
+| fast | 40.5 ohm | 17.1 dB | 18.4 dB | 18.3 dB | 1.86 Vppd | |
+
+The budget reads 0.8 to 1.3 dB below the benches. It lumps every capacitance at the pad at its largest value. The swing deck reads 2.03 Vppd at slow against a budget of 1.86 Vppd, because the slice current measured 1.776 mA there, 1.5% high, where the budget allows 5% low. With the measured current the budget gives 1.99 Vppd.
+
+## Power
+
+The lane's power row counts both supplies over the checked bits with the trained FFE code (2 at every corner): 221 mW at tt, 209 mW at slow and 235 mW at fast. vhv feeds the die and the modulator's terminations, so the drive current is counted once, at 4.0 V. The lane stands kit flip-flops and tie cells in for the logic and leaves them out, so the logic's power is taken from the flow's report (`doc/flow.md`): 3.7 mW with the slow Liberty and 5.6 mW with the fast, at the flow's default switching activity. The total at typical is then about 227 mW against the 400 mW row. The logic's figure is above the 2 mW that the plan allowed, about half of it in the flip-flops' internal power and a quarter in the clock tree.
+
+## Plots
+
+| Plot | Made by | From |
+|---|---|---|
+| `img/channel_loss.png` | `python3 -m kamrail.channel --plot` | ngspice ac of the trace deck |
+| `img/eye_tt.png` | `make eye` | lane, schematic blocks and the extracted stage |
+| `img/eye_slow.png` | `make eye EYE_CORNER=slow` | lane, schematic blocks and the extracted stage |
+| `img/bathtub_slow.png` | `make bathtub` | the model's statistical eye at slow, an estimate with 5 mV rms noise and 3 ps rms jitter, parameters from the schematic blocks and the extracted stage |
+| `img/training_tt.png` | `make training-plot` | the model at tt with +8% and -8% input duty error |
+| `img/drv_stage_layout.png` | `make layout-plot` | the drawn stage's GDS |
+
+The bathtub at slow is below 1e-12 over 1133 ps of the 1250 ps UI at the middle threshold. The channel plot was made when the trace model last changed, which CI checks by rebuilding the trace deck; the others were made on this tree.
+
+![Channel loss](img/channel_loss.png)
+
+![Eye at typical](img/eye_tt.png)
+
+![Eye at slow](img/eye_slow.png)
+
+![Bathtub at slow](img/bathtub_slow.png)
+
+![Training](img/training_tt.png)
+
+![Layout](img/drv_stage_layout.png)
+
+## Verification
+
+| Bench | Configuration | What it runs | Runs in CI | CPU a run |
+|---|---|---|---|---|
+| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 469 to 557 s |
+| model | kamrail | characterisation, model and training, the model's eye, even/odd and rate estimate | 8 | 131 to 172 s |
+| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run and four driver-end cases | 3 | 530 to 601 s |
+| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 274 to 442 s |
+| rl | kamrail | return loss at the pads, driver on and off | 3 | 11 s |
+| ffe | kamrail | de-emphasis at codes 0 to 10 into the modulator | 3 | 168 s |
+| swing | kamrail | 64 ones and 64 zeros with FFE off, slice current | 1 | 41 s |
+| logic | kamrail | self-checking bench of the RTL around the model, reset test | 1 | 49 s |
+| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 196 to 246 s |
+| stage_rl | drv_stage | return loss of the extracted stage alone with its pads | 3 | 8 s |
+
+The lane, model, stress and dcc figures are from the clean-clone `make test` run, with about ten runs sharing eight cores. The deck benches were timed once each at tt on a busy machine, and the flow bench in three runs. The whole `.ci/run` took 34 minutes on 8 cores (228 CPU minutes) in the last clean-clone run without the flow bench, over the aim of 30. Four planted faults (`tests/faults/`) are caught: one in the logic, two in circuits (one of them in the model's even/odd row), and one in the drawn stage.
+
+Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors (`doc/lane.md`). `make dcc-100` runs the dcc bench with 100 mismatch samples (`doc/dcc_loop.md`).
