@@ -51,6 +51,9 @@ Every figure is from the clean-clone `make test` run of this tree (both configur
 | Logic bench failures, cases, flagged time-outs, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 10, 2, 0 | | | RTL and model |
 | Bit errors in 127 bits at 1.0 Gb/s (stretch) | 0 at tt | 0 | | | lane |
 | DRC errors, LVS of drv_stage | 0, match | 0, match | | | layout |
+| Logic setup slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.598 / 1.607 | | | flow bench, routed logic |
+| Logic hold slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.230 / 0.067 | | | flow bench, routed logic |
+| Routing violations, DRC and antenna | 0 | 0 | | | flow bench, routed logic |
 
 The lv stress row is unmet at fast with three recorded attempts (`doc/stress.md`, `doc/failures/stack_nodes.md`, `doc/failures/vdd_ring.md`). The peak is the gate-drain kick of ordinary 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs, 0.06 to 0.14 V above the 1.26 V supply.
 
