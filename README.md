@@ -60,7 +60,7 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 
 The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 34 minutes (228 CPU minutes), over the aim of 30. The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round fails row model_even_odd, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
 
-The lv stress peak at fast is the gate-drain kick of ordinary 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs, 0.06 to 0.14 V past the 1.26 V supply. The drawn stage's own devices stay under 1.29 V (sg13_lv) and 3.37 V (sg13_hv) at every corner. The floating stack nodes that first put 1.55 V across lv devices were removed, and the vdd bond wire is now decoupled (`doc/failures/stack_nodes.md`, `doc/failures/vdd_ring.md`). The stress bench, its cases and the C2 choice are described in `doc/stress.md`. The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run once on the unit testbenches outside CI, and their misses are in `doc/crossed_corners.md` and `signoff/pending`.
+The lv stress peak at fast is the gate-drain kick of ordinary 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs, 0.06 to 0.14 V past the 1.26 V supply. The drawn stage's own devices stay under 1.29 V (sg13_lv) and 3.37 V (sg13_hv) at every corner. The floating stack nodes that first put 1.55 V across lv devices were removed, and the vdd bond wire is now decoupled (`doc/failures/stack_nodes.md`, `doc/failures/vdd_ring.md`); the three attempts are summed up in `doc/failures/lv_stress_fast.md`. The stress bench, its cases and the C2 choice are described in `doc/stress.md`. The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run once on the unit testbenches outside CI, and their misses are in `doc/crossed_corners.md` and `signoff/pending`.
 
 ![Lane eye at typical](doc/img/eye_tt.png)
 
@@ -76,7 +76,7 @@ The datasheet (`doc/datasheet.md`) sets Kamrail beside the 65 nm design, gives e
 
 ## Tools
 
-The project needs ngspice 45 with its shared library (libngspice), Icarus Verilog, Yosys with its built-in read_slang, KLayout with the kit's PCells, Python 3 with numpy, scikit-rf, matplotlib and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice 45 with its shared library (libngspice), Icarus Verilog, Yosys with its built-in read_slang, KLayout with the kit's PCells, OpenROAD with the stock flow (ORFS) under `$FLOW_HOME`, Python 3 with numpy, scikit-rf, matplotlib and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ## Commands
 
