@@ -136,7 +136,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The power row is total power, but the lane does not simulate the synthesised logic.
      - minor
      - The logic's power comes from the flow's report and is added in the datasheet.
-     - Not built yet (flow and datasheet).
+     - The ``flow`` bench prints the logic's power (3.7 and 5.6 mW at the slow and fast Liberty, above the 2 mW planned); the datasheet's power section adds it to the lane's figure.
    * - R10
      - Fast corner, lane PRBS7: the middle node of two-device stacks in ser42 (clocked inverters), strongarm (NOR SR latch) and clkdiv (reset NOR gates) floats while its outer device is off and is kicked 0.2 to 0.3 V past a rail, so the device beside it carries up to 1.55 V drain-source against 1.32 V.
      - serious
