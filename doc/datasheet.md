@@ -115,4 +115,4 @@ The bathtub at slow is below 1e-12 over 1133 ps of the 1250 ps UI at the middle 
 
 The lane, model, stress and dcc figures are from the clean-clone `make test` run, with about ten runs sharing eight cores. The deck benches were timed once each at tt on a busy machine, and the flow bench in three runs. The whole `.ci/run` took 34 minutes on 8 cores (228 CPU minutes) in the last clean-clone run without the flow bench, over the aim of 30. Four planted faults (`tests/faults/`) are caught: one in the logic, two in circuits (one of them in the model's even/odd row), and one in the drawn stage.
 
-Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors (`doc/lane.md`). `make dcc-100` runs the dcc bench with 100 mismatch samples (`doc/dcc_loop.md`).
+Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors (`doc/lane.md`). `make dcc-100` ran the dcc bench with 100 mismatch samples: every sample met the 40 ps row, with 28.9 ps at most and 12.7 ps on average (`doc/dcc_loop.md`).

@@ -151,3 +151,18 @@ The figures below are from one run of the ten mismatch samples at typical with +
 Every sample meets the row, with 18.17 ps at most. The high phase is the longer one in every run, and raising drv_en shortens it by 2.5 to 4.0 ps. Most of the residual is systematic. Without mismatch at typical the clock's high-low difference is -2.0 ps at code 9 and +18.8 ps at code 10, while the sensor reads -3.6 mV at code 9 and +1.3 mV at code 10, so the sensor's zero lies about 0.6 LSB above the crossings' zero. At slow the gap is about 1.2 LSB and at fast about 0.7 LSB.
 
 The gap comes from the shape of the mux clock, not from the sensor. We ran the characterisation's clock deck at typical with +8% input duty, codes 9 and 10 held, and read the differential clock clkp - clkn at the mux over 32 periods. The mean of that waveform, which is what the averaging sensor balances, crosses zero at code 10.06, where the crossings leave the high phase 13.8 ps longer. At the crossings' own zero (code 9.37) the mean is -3.7 mV, of which -2.6 mV is the difference of the high and low levels at mid-phase (626 and -631 mV) and -1.1 mV the difference in area of the rising and falling edges. dcc_adjust trims the duty by slowing one edge, and clkbuf restores the edge only in part, so the clock that reaches the sensor is not symmetric. The 13.8 ps is close to the 15.2 ps that the dcc bench leaves at typical. These runs were not repeated at slow and fast, and no fix was tried: a fixed offset at the sensor, or a sensor tap after a stage that restores both edges, would be the candidates. A sample takes 318 to 516 CPU s against the 300 s that Kamrail architecture (Benches) allows, as the failure note on this bench explains.
+
+### 100 mismatch samples
+
+`make dcc-100` runs the same bench with 100 mismatch samples at typical and +8% input duty error, outside CI (five at a time). One run of it on this tree, with the schematic blocks:
+
+| Figure | Value |
+|---|---|
+| Even/odd after the trim, every sample | 0.05 to 28.91 ps, mean 12.7 ps, standard deviation 6.9 ps |
+| Samples over 40 ps | none of 100 |
+| Trim code | 4 to 15 (standard deviation 2.45) |
+| Decisions | 13 to 24 |
+| CPU a sample | 220 to 467 s, mean 326 s |
+
+Every sample meets the row. The mean plus three standard deviations is 33.3 ps, under the 40 ps limit, and the mean carries the sensor's systematic 0.6 LSB described above.
+
