@@ -53,12 +53,13 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | Bit errors at 1.0 Gb/s (stretch) | 0 at tt | 0 (FFE 3) | | | schematic, extracted stage | met |
 | Logic through the stock OpenROAD flow: setup slack slow / fast, hold slack slow / fast, routing violations (flow bench, 5% derate) | no negative slack, 0 | 0.598 / 1.607 ns, 0.230 / 0.067 ns, 0 | | | routed logic | met |
 | Logic power (flow's report, default activity), slow / fast Liberty | added to the lane's power | 3.7 / 5.6 mW | | | routed logic | 227 mW in all at tt |
-| CPU of a lane run at 0.8 Gb/s (plan 480 s) | | 519 to 526 s | 469 to 481 s | 533 to 557 s | | over the plan at tt and fast |
-| CPU of a model run (plan 120 s) | | 131 to 156 s | 144 to 161 s | 167 to 172 s | | over the plan |
-| CPU of a stress run (plan 250 s) | | 590 s | 530 s | 601 s | | over the plan |
-| CPU of a dcc sample (plan 300 s) | | 274 to 442 s | | | | over the plan in nine of ten |
+| CPU of a lane run at 0.8 Gb/s (plan 480 s) | | 483 to 487 s | 438 to 452 s | 493 to 510 s | | over the plan at tt and fast |
+| CPU of a model run (plan 120 s) | | 156 to 180 s | 151 to 192 s | 190 to 192 s | | over the plan |
+| CPU of a stress run (plan 250 s) | | 573 s | 531 s | 585 s | | over the plan |
+| CPU of a dcc sample (plan 300 s) | | 238 to 465 s | | | | over the plan in eight of ten |
+| CPU of the flow bench (plan 600 s) | | 278 s | | | | within the plan |
 
-The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 34 minutes (228 CPU minutes), over the aim of 30. The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round fails row model_even_odd, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
+The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 32 minutes (222 CPU minutes), over the aim of 30. The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round fails row model_even_odd, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
 
 The lv stress peak at fast is the gate-drain kick of ordinary 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs, 0.06 to 0.14 V past the 1.26 V supply. The drawn stage's own devices stay under 1.29 V (sg13_lv) and 3.37 V (sg13_hv) at every corner. The floating stack nodes that first put 1.55 V across lv devices were removed, and the vdd bond wire is now decoupled (`doc/failures/stack_nodes.md`, `doc/failures/vdd_ring.md`); the three attempts are summed up in `doc/failures/lv_stress_fast.md`. The stress bench, its cases and the C2 choice are described in `doc/stress.md`. The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run once on the unit testbenches outside CI, and their misses are in `doc/crossed_corners.md` and `signoff/pending`.
 
@@ -95,7 +96,7 @@ The project needs ngspice 45 with its shared library (libngspice), Icarus Verilo
 | `make blocks CORNER=tt` | runs the unit testbenches of the blocks at one corner, logs in `build/unit/`; CORNER may also be one of the crossed corners ss_cold, ff_hot, ff_wcs, ss_bcs and ff_hot_high |
 | `make c2-sweep` | runs the stress bench's driver end at every C2 code, FFE 0 and 10, at tt, slow and fast, and prints the C2 code with the most stress margin |
 
-`.ci/run` installs the Python packages, checks that ngspice's shared library loads (the dcc bench drives it from Python) and runs `make test`. A whole run takes about 34 minutes on 8 cores.
+`.ci/run` installs the Python packages, checks that ngspice's shared library loads (the dcc bench drives it from Python) and runs `make test`. A whole run takes about 32 minutes on 8 cores.
 
 ## Layout of the tree
 

@@ -102,17 +102,17 @@ The bathtub at slow is below 1e-12 over 1133 ps of the 1250 ps UI at the middle 
 
 | Bench | Configuration | What it runs | Runs in CI | CPU a run |
 |---|---|---|---|---|
-| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 469 to 557 s |
-| model | kamrail | characterisation, model and training, the model's eye, even/odd and rate estimate | 8 | 131 to 172 s |
-| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run and four driver-end cases | 3 | 530 to 601 s |
-| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 274 to 442 s |
+| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 438 to 510 s |
+| model | kamrail | characterisation, model and training, the model's eye, even/odd and rate estimate | 8 | 151 to 192 s |
+| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run and four driver-end cases | 3 | 531 to 585 s |
+| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 238 to 465 s |
 | rl | kamrail | return loss at the pads, driver on and off | 3 | 11 s |
 | ffe | kamrail | de-emphasis at codes 0 to 10 into the modulator | 3 | 168 s |
 | swing | kamrail | 64 ones and 64 zeros with FFE off, slice current | 1 | 41 s |
-| logic | kamrail | self-checking bench of the RTL around the model, reset test | 1 | 49 s |
-| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 196 to 246 s |
+| logic | kamrail | self-checking bench of the RTL around the model, reset test | 1 | 58 s |
+| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 278 s |
 | stage_rl | drv_stage | return loss of the extracted stage alone with its pads | 3 | 8 s |
 
-The lane, model, stress and dcc figures are from the clean-clone `make test` run, with about ten runs sharing eight cores. The deck benches were timed once each at tt on a busy machine, and the flow bench in three runs. The whole `.ci/run` took 34 minutes on 8 cores (228 CPU minutes) in the last clean-clone run without the flow bench, over the aim of 30. Four planted faults (`tests/faults/`) are caught: one in the logic, two in circuits (one of them in the model's even/odd row), and one in the drawn stage.
+The lane, model, stress, dcc, logic and flow figures are from the clean-clone `make test` run, with about ten runs sharing eight cores. The deck benches were timed once each at tt on a busy machine. The whole `.ci/run` took 32 minutes on 8 cores (222 CPU minutes), over the aim of 30. Four planted faults (`tests/faults/`) are caught: one in the logic, two in circuits (one of them in the model's even/odd row), and one in the drawn stage.
 
 Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors (`doc/lane.md`). `make dcc-100` ran the dcc bench with 100 mismatch samples: every sample met the 40 ps row, with 28.9 ps at most and 12.7 ps on average (`doc/dcc_loop.md`).

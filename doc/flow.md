@@ -48,7 +48,7 @@ The flow's own final report (`6_finish.rpt`) gives the worst setup slack and the
 
 ## Results
 
-From `python3 -m kamrail.flow` on this tree (build/flow), and the same figures from one `signoff sim` of the bench at tt with a scratch copy of the configuration:
+From `python3 -m kamrail.flow` on this tree (build/flow), and the same figures from `signoff sim` of the bench and from the clean-clone `make test` run:
 
 | Figure | Value |
 |---|---|
@@ -58,7 +58,7 @@ From `python3 -m kamrail.flow` on this tree (build/flow), and the same figures f
 | Total power, slow / fast | 3.66 / 5.58 mW |
 | Cells (fill left out) | 1313, of which 175 flip-flops |
 | Die | 283 x 283 um, core utilization 32% |
-| CPU | 219 and 246 s (two bench runs), 196 s (signoff sim) |
+| CPU | 219 and 246 s (two bench runs), 196 s (signoff sim), 278 s in the clean-clone `make test` run with nine other runs sharing the machine |
 
 The worst setup path at slow runs from the SETTLE register into the DCC loop's trip sum. The worst hold path at both corners is the comparator synchroniser's second flip-flop, fed straight from the first. The power comes from the flow's report_power with its default switching activity, not from the logic's own pattern, and is above the plan's 2 mW for the logic. About half of it is the internal power of the flip-flops and a quarter the clock tree, at 200 MHz.
 

@@ -48,7 +48,7 @@ From the clean-clone `make test` run of this tree (every bench on the extracted 
 | De-emphasis at code 10 | 7.33 dB | 7.29 dB | 7.34 dB | 7.32, 7.28, 7.34 dB |
 | Peak sg13_hv of the stage's devices | 3.23 V | 3.08 V | 3.37 V | 3.24, 3.09, 3.37 V (every device) |
 
-The return loss is about 2 dB lower than with the estimated loads, because each output carries 330 fF of extracted wiring where 104 fF had been estimated. The lane and the stress figures barely move. A lane run took 469 to 557 CPU s, no more than with the schematic stage, because the merged netlist has the schematic's 259 transistors.
+The return loss is about 2 dB lower than with the estimated loads, because each output carries 330 fF of extracted wiring where 104 fF had been estimated. The lane and the stress figures barely move. A lane run took 438 to 510 CPU s, no more than with the schematic stage, because the merged netlist has the schematic's 259 transistors.
 
 ## Planted faults
 

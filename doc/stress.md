@@ -26,7 +26,7 @@ The bench prints stress.lv_peak_v, stress.hv_peak_v and stress.junction_peak_v, 
 
 ## Results
 
-The figures of each case and corner are in the table of the driver section of the Block figures note, from the `signoff run` of `make test` (schematic blocks with the extracted stage). The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The sg13_lv row is met at tt (1.310 V) and slow (1.262 V) and missed at fast (1.401 V), where the gate-drain kick of the 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs sits 0.06 to 0.14 V above the 1.26 V supply. That row stays in `signoff/pending` with the three attempts made (`doc/failures/lv_stress_fast.md`). The largest junction voltage is the ESD diode from the pad to vss, 4.38 V at fast, which is the pad's own level with its overshoot. A run took 530 to 601 CPU s, about 250 s of it in the lane case.
+The figures of each case and corner are in the table of the driver section of the Block figures note, from the `signoff run` of `make test` (schematic blocks with the extracted stage). The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The sg13_lv row is met at tt (1.310 V) and slow (1.262 V) and missed at fast (1.401 V), where the gate-drain kick of the 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs sits 0.06 to 0.14 V above the 1.26 V supply. That row stays in `signoff/pending` with the three attempts made (`doc/failures/lv_stress_fast.md`). The largest junction voltage is the ESD diode from the pad to vss, 4.38 V at fast, which is the pad's own level with its overshoot. A run took 531 to 585 CPU s, about 250 s of it in the lane case.
 
 ## C2 default
 
