@@ -55,12 +55,14 @@ def merge(text):
     """The netlist text with parallel fingers merged; returns (text, fingers read, devices written)."""
     out = []
     groups = OrderedDict()
-    fingers = 0
+    fingers = devices = 0
     inside = False
 
     def flush():
+        nonlocal devices
         for (model, gate, bulk, _, _), members in groups.items():
             out.append(write_group(model, gate, bulk, members))
+        devices += len(groups)
         groups.clear()
 
     for line in logical_lines(text):
@@ -88,11 +90,14 @@ def merge(text):
             if mos is None:
                 out.append(line)
                 continue
+            if not inside:
+                raise ValueError(f"transistor outside a .subckt: {line!r}")
             fingers += 1
             name, (drain, gate, source, bulk), model, params = mos
             rest = tuple(sorted((key, text) for key, text in params.items() if key not in SUMMED))
             if drain == source:
                 out.append(line)            # a shorted device stays as it is
+                devices += 1
                 continue
             key = (model, gate, bulk, frozenset((drain, source)), rest)
             groups.setdefault(key, []).append((name, drain, source, params))
@@ -106,7 +111,6 @@ def merge(text):
             raise ValueError(f"unparsed line {line!r}")
     if inside:
         raise ValueError(".subckt without .ends")
-    devices = sum(1 for line in out if line.strip().lower().startswith("x") and parse_mos(line.strip()))
     return "\n".join(out) + "\n", fingers, devices
 
 

@@ -107,7 +107,7 @@ def log10_error_rate(main, levels, chances, sigma, threshold=0.0):
 # ESTIMATE
 
 def _eye(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps):
-    """The combined pulse and a function giving each phase's ISI, sigma and rate at the middle threshold."""
+    """The combined pulse, its samples a UI, its step, the noise in V, and a function giving each phase's rate."""
     h_main = _pulse("h_main", h_main)
     h_post = _pulse("h_post", h_post)
     if h_post.size != h_main.size:
@@ -139,7 +139,7 @@ def _eye(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps):
         return {"rate": log10_error_rate(main, levels, chances, sigma), "phase": phase, "main": main,
                 "sigma": sigma, "slope": rms_slope, "levels": levels, "chances": chances}
 
-    return pulse, samples, step, at_phase
+    return pulse, samples, step, noise, at_phase
 
 
 def ber_estimate(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps):
@@ -150,8 +150,7 @@ def ber_estimate(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps):
     waveform at the sampling phase over all symbol patterns) add in power.
     The rate is floored at 1e-40, which the result says.
     """
-    pulse, samples, step, at_phase = _eye(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps)
-    noise = float(noise_mv) * 1e-3
+    pulse, samples, step, noise, at_phase = _eye(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps)
     peak = int(np.argmax(pulse))
     phases = range(max(peak - samples // 2, 0), min(peak + samples - samples // 2, pulse.size))
 
@@ -190,7 +189,7 @@ def bathtub(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps):
     The phase runs from one UI before the pulse's peak to one UI after it, in ps from the peak, so that
     both walls of the eye show however the peak sits in it; each rate is floored at 1e-40 as in ber_estimate.
     """
-    pulse, samples, step, at_phase = _eye(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps)
+    pulse, samples, step, _, at_phase = _eye(h_main, h_post, k, noise_mv, jitter_ps, ui_ps, step_ps)
     peak = int(np.argmax(pulse))
     phases = [phase for phase in range(peak - samples, peak + samples + 1) if 0 <= phase < pulse.size]
     offsets = np.array([(phase - peak) * step for phase in phases])

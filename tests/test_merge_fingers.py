@@ -84,6 +84,7 @@ def test_merge_is_the_same_in_either_order_of_fingers():
     (".subckt c a\nX0 a b c d sg13_lv_nmos w=1x l=1u\nX1 a b c d sg13_lv_nmos w=1u l=1u\n.ends c\n", "not a number"),
     (".subckt c a\nQ1 a b c npn\n.ends c\n", "unparsed line"),
     ("+ w=1u\n", "continuation"),
+    ("X0 a b c d sg13_lv_nmos w=1u l=1u\n", "outside a .subckt"),
     (".subckt c a\nX0 a b c d sg13_lv_nmos w= l=1u\n.ends c\n", "garbled parameter"),
 ])
 def test_garbled_netlists_fail(text, message):
