@@ -1,9 +1,17 @@
 PYTHON ?= python3
 CONFIG := signoff/kamrail.toml
 
-.PHONY: test build rtl channel gds layout layout-plot unit signoff pending eye bathtub training-plot blocks c2-sweep dcc-100 lane-1g0 flow clean
+# The kit's ngspice start-up file reads PDK, which a shell set up for another kit may hold
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: setup test build rtl channel gds layout layout-plot unit signoff pending eye bathtub training-plot blocks c2-sweep dcc-100 lane-1g0 flow clean
 
 test: build unit signoff
+
+# Python packages that the benches, tests and plots import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scikit-rf matplotlib pytest
 
 build: rtl channel layout
 
@@ -34,8 +42,13 @@ layout: gds
 	signoff extract signoff/drv_stage.toml -D netlist= --out build/layout/extract drv_stage
 	$(PYTHON) -m kamrail.merge_fingers build/extracted/drv_stage.spice build/layout/drv_stage.spice
 
-# Pictures of the drawn stage from its GDS (after make gds): the whole stage, and its first two slices
-layout-plot:
+# Every simulation of the lane's cells reads the drawn stage, so a target that simulates depends on it
+STAGE := build/layout/drv_stage.spice
+$(STAGE): layout/drv_stage.py circuits/drv_stage.sp signoff/drv_stage.toml kamrail/merge_fingers.py
+	$(MAKE) layout
+
+# Pictures of the drawn stage from its GDS: the whole stage, and its first two slices
+layout-plot: $(STAGE)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py -rd gds=build/layout/drv_stage.gds -rd png=doc/img/drv_stage_layout.png -rd width=1800
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py -rd gds=build/layout/drv_stage.gds -rd png=doc/img/drv_slice_layout.png -rd box=-2,-9,30,68 -rd width=500
 
@@ -46,7 +59,9 @@ unit:
 signoff:
 	status=0; signoff run signoff/drv_stage.toml || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	echo "--- signoff/pending"; cat signoff/pending; \
+	echo "--- CPU of the benches"; $(PYTHON) -m kamrail.cpu_report build/signoff/kamrail || status=1; \
+	exit $$status
 
 pending:
 	cat signoff/pending
@@ -55,18 +70,18 @@ pending:
 # a row that this run cannot meet (model agreement) leaves signoff sim non-zero
 EYE_CORNER ?= tt
 EYE_RUN := build/signoff/eye_$(EYE_CORNER)
-eye:
+eye: $(STAGE)
 	signoff sim $(CONFIG) lane --corner $(EYE_CORNER) --at duty_error=0 --at bitrate_gbps=0.8 --out $(EYE_RUN) || true
 	$(PYTHON) -m kamrail.eyeplot $(EYE_RUN)/spec/lane/$(EYE_CORNER)_bitrate_gbps_0.8_duty_error_0.0 doc/img/eye_$(EYE_CORNER).png
 
 # Bathtub of the model's statistical eye at slow, with the FFE code that its training chose
-bathtub:
+bathtub: $(STAGE)
 	signoff sim $(CONFIG) model --corner slow --at duty_error=0 --out build/signoff/bathtub
 	$(PYTHON) -m kamrail.bathtubplot build/signoff/bathtub/spec/model/slow_duty_error_0.0 slow doc/img/bathtub_slow.png
 
 # DCC training on the model at typical with +-8% input duty error, drawn as code against decision
 TRAIN_RUNS := build/signoff/training
-training-plot:
+training-plot: $(STAGE)
 	for error in 0.08 -0.08; do \
 	  signoff sim $(CONFIG) model --corner tt --at duty_error=$$error --out $(TRAIN_RUNS)/$$error || exit 1; \
 	done
@@ -78,10 +93,10 @@ training-plot:
 # hours), and the lane at 1.0 Gb/s at every corner. A sample or corner that misses its row leaves signoff
 # sim non-zero; the table of every figure is kept in the run folder's spec/table.md either way.
 JOBS ?= 4
-dcc-100:
+dcc-100: $(STAGE)
 	signoff sim $(CONFIG) dcc --corner tt --samples 100 -j $(JOBS) --out build/signoff/dcc_100 | tee build/dcc_100.log
 
-lane-1g0:
+lane-1g0: $(STAGE)
 	signoff sim $(CONFIG) lane --corner tt,slow,fast --at bitrate_gbps=1.0 --at duty_error=0 -j $(JOBS) --out build/signoff/lane_1g0 | tee build/lane_1g0.log
 
 # The logic through the stock OpenROAD flow into build/flow, then its figures from the flow's reports
@@ -107,7 +122,7 @@ blocks:
 # A code that overstresses a device fails its rows in signoff sim, so the exit status is not used:
 # each corner's stress.json must exist, and the summary fails on a missing or garbled one.
 C2_SWEEP := build/signoff/c2_sweep
-c2-sweep:
+c2-sweep: $(STAGE)
 	mkdir -p $(C2_SWEEP)
 	for corner in tt slow fast; do \
 	  rm -rf $(C2_SWEEP)/$$corner; \

@@ -238,7 +238,7 @@ def main():
     print(f"route_violations = {values['route_violations']}")
     print(f"power_mw = {values['power_mw']:.3f}")
     print(f"cells = {values['cells']}")
-    print(f"flow: {cpu_seconds():.0f} CPU s", file=sys.stderr)
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
     return 0
 
 

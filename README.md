@@ -81,13 +81,20 @@ The project needs ngspice 45 with its shared library (libngspice), Icarus Verilo
 
 ## Commands
 
+On a fresh machine with the tools above on PATH and the kit under `$PDK_ROOT` (the Makefile takes `/opt/pdk` when it is not set), two commands cover a new user's needs. Each installs the Python packages first (`make setup`).
+
+```
+make setup eye     # the main job: builds the drawn stage, trains on the model and runs the lane at typical, eye in doc/img/eye_tt.png
+make setup test    # the tests: everything that CI runs, ending in the verdicts, the pending list and the CPU of the benches
+```
+
 | Command | What it does |
 |---|---|
 | `make test` | builds and lints the RTL, rebuilds the trace deck, draws and extracts the output stage, runs the unit tests, then `signoff run` on both configurations (`signoff/drv_stage.toml`, then `signoff/kamrail.toml`) and prints `signoff/pending` |
 | `make gds` | draws the output stage from `layout/drv_stage.py` into `build/layout/drv_stage.gds` |
 | `make layout` | also extracts it with `signoff extract` and merges each device's parallel fingers into `build/layout/drv_stage.spice`, the netlist that every bench simulates |
 | `make layout-plot` | draws the stage and its first two slices from the GDS into `doc/img/` |
-| `make eye` | trains on the model and runs the whole transistor lane at the typical corner, then draws its eye into `doc/img/eye_tt.png` |
+| `make eye` | builds the drawn stage where it is missing or older than its script, trains on the model and runs the whole transistor lane at the typical corner, then draws its eye into `doc/img/eye_tt.png` |
 | `make eye EYE_CORNER=slow` | the same at slow, into `doc/img/eye_slow.png` |
 | `make bathtub` | runs the model bench at slow and draws the bathtub of its statistical eye into `doc/img/bathtub_slow.png` |
 | `make flow` | runs the logic through the stock OpenROAD flow into `build/flow` and prints its slack, violations, power and cells |
@@ -96,7 +103,7 @@ The project needs ngspice 45 with its shared library (libngspice), Icarus Verilo
 | `make blocks CORNER=tt` | runs the unit testbenches of the blocks at one corner, logs in `build/unit/`; CORNER may also be one of the crossed corners ss_cold, ff_hot, ff_wcs, ss_bcs and ff_hot_high |
 | `make c2-sweep` | runs the stress bench's driver end at every C2 code, FFE 0 and 10, at tt, slow and fast, and prints the C2 code with the most stress margin |
 
-`.ci/run` installs the Python packages, checks that ngspice's shared library loads (the dcc bench drives it from Python) and runs `make test`. A whole run takes about 32 minutes on 8 cores.
+`.ci/run` installs make and patch where they are missing, checks the tools and that ngspice's shared library loads (the dcc bench drives it from Python), installs the Python packages with `make setup`, runs `make test` and then prints the CPU of the whole run (bash's `times`). Every target that simulates the lane's cells builds the drawn stage first where it is missing. A whole run takes about 32 minutes on 8 cores.
 
 ## Layout of the tree
 
