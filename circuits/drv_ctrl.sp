@@ -11,16 +11,18 @@ xenm_inv drv_en enb_main vdd vss drv_inv
 xenm_buf enb_main en_main vdd vss drv_inv
 
 * POST TAP ENABLE
-xen0 drv_en pen0 enb0 vdd vss drv_nand
-xen1 drv_en pen1 enb1 vdd vss drv_nand
-xen2 drv_en pen2 enb2 vdd vss drv_nand
-xen3 drv_en pen3 enb3 vdd vss drv_nand
-xen4 drv_en pen4 enb4 vdd vss drv_nand
-xen5 drv_en pen5 enb5 vdd vss drv_nand
-xen6 drv_en pen6 enb6 vdd vss drv_nand
-xen7 drv_en pen7 enb7 vdd vss drv_nand
-xen8 drv_en pen8 enb8 vdd vss drv_nand
-xen9 drv_en pen9 enb9 vdd vss drv_nand
+* The gates take drv_en from en_main, which the main tails load heavily. Several enable edges at once, as an FFE
+* write gives, coupled through their input devices into the logic's drv_en and lifted it 0.11 to 0.15 V past vdd.
+xen0 en_main pen0 enb0 vdd vss drv_nand
+xen1 en_main pen1 enb1 vdd vss drv_nand
+xen2 en_main pen2 enb2 vdd vss drv_nand
+xen3 en_main pen3 enb3 vdd vss drv_nand
+xen4 en_main pen4 enb4 vdd vss drv_nand
+xen5 en_main pen5 enb5 vdd vss drv_nand
+xen6 en_main pen6 enb6 vdd vss drv_nand
+xen7 en_main pen7 enb7 vdd vss drv_nand
+xen8 en_main pen8 enb8 vdd vss drv_nand
+xen9 en_main pen9 enb9 vdd vss drv_nand
 xenb0 enb0 en0 vdd vss drv_inv
 xenb1 enb1 en1 vdd vss drv_inv
 xenb2 enb2 en2 vdd vss drv_inv
@@ -77,8 +79,10 @@ xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends drv_inv
 
 .subckt drv_nand a b out vdd vss
-xna out a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ static logic
-xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The pull-down takes its source from an inverter on b instead of a second nmos in series.
+* The node between two series nmos would float while both are off and be kicked below vss by the next edge of b.
+xbinv b bn vdd vss drv_inv
+xna out a bn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ static logic, pulls out to bn
 xpa out a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpb out b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends drv_nand

@@ -13,6 +13,14 @@ xdaten outp den even vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=6
 xdatop outn dop odd vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; CMOS gate, 0.1 V drop at 2 mA
 xdaton outp don odd vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; CMOS gate, 0.1 V drop at 2 mA
 
+* CROSS CAPACITORS
+* Each output takes the complement of every data gate that drives it through a capacitor near the off device's
+* gate-drain capacitance (18 fF). A CMOS data edge then no longer kicks the output past vdd.
+xnep dep outp cap_cmim w=3.3u l=3.3u  ; 17 fF, against den on xdaten
+xnen den outn cap_cmim w=3.3u l=3.3u  ; against dep on xdatep
+xnop dop outp cap_cmim w=3.3u l=3.3u  ; against don on xdaton
+xnon don outn cap_cmim w=3.3u l=3.3u  ; against dop on xdatop
+
 * LOADS
 xloadp vdd outp vss rppd w=3u l=3.8u  ; 0.63 V swing at bcs
 xloadn vdd outn vss rppd w=3u l=3.8u  ; 0.63 V swing at bcs

@@ -11,6 +11,12 @@ xlnn outp outn dn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 xlpp outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlpn outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* LATCH LOADS
+* When one output is precharged from low, the latch devices couple its edge into the other output, which only
+* the small precharge device holds. The loads take that charge and slow the regeneration a little.
+xload_p outp vss cap_cmim w=1.6u l=1.6u  ; 4 fF
+xload_n outn vss cap_cmim w=1.6u l=1.6u  ; 4 fF
+
 * PRECHARGE
 * dp and dn are left to charge through the latch nmos to a threshold below vdd. Pulled to vdd, they lift
 * the held output 0.1 V above vdd through the gate of the latch nmos at fast.
@@ -24,6 +30,8 @@ xbuf_n set outn vdd vss strongarm_inv
 
 * SR LATCH
 * set and setb pull one side of a weak cross-coupled pair low. The pmos stack of a NOR latch would float and be kicked past vdd.
+xload_set set vss cap_cmim w=2.6u l=2.6u  ; 10 fF, slows the edges of set and setb, which kicked q and qb below vss
+xload_setb setb vss cap_cmim w=2.6u l=2.6u  ; 10 fF
 xset_q q setb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; overrides the latch pmos
 xset_qb qb set vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhold_qn q qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

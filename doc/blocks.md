@@ -4,7 +4,7 @@ Each block was designed against its own unit testbench in `benches/unit/`, with 
 
 ## Driver (drv, txpad)
 
-The unit slice has an sg13_lv switching pair (w=20u l=0.13u ng=4) under an sg13_hv cascode (w=30u l=0.45u ng=6) and an lv tail of 35 bias units, 1.75 mA nominal. Each cascode gate line VG is held at DC by R1 = 175 kohm from the drain and R2 = 24 kohm from vb, so it follows 0.12 of the drain swing. At high frequency the C2 bank (binary units of 50 fF with hv NMOS switches) and the cascode Cgd face 6.9 pF of cap_cmim to vss, which gives the same ratio, so VG tracks the drain at all frequencies. This is the drain-gate feedback of "A 5 VPP Differential Output Swing MZI Driver Amplifier in 65 nm CMOS for Optoelectronic Applications" (Section III), with the divider compensated. The level shifter drives the C2 switch gates between a threshold under vb and vhv. An hv pull-down takes VG to about 1.4 V when vdd is absent. The C2 code resets to 0, the code with the most stress margin (see the register map note); drv_tb below runs at code 4. The tails take vbn_drv from the bias block's replica of the slice through a pass switch of w=8u, so the slice current holds at 1.77 mA at every corner, also at ss and -40 °C (`doc/crossed_corners.md`). The driver is two leaves: drv_stage holds the slices, back terminations, R1, R2, the VG capacitors and the C2 bank with its switches and bleed resistors, and is drawn; drv_ctrl holds the enable gates, the C2 level shifters, the vdd-absent pull-down, the vhv decoupling and the lane's vdd decoupling, 22 pF plain and 108 pF behind 2.5 ohm (`doc/failures/vdd_ring.md`).
+The unit slice has an sg13_lv switching pair (w=20u l=0.13u ng=4) under an sg13_hv cascode (w=30u l=0.45u ng=6) and an lv tail of 35 bias units, 1.75 mA nominal. Each cascode gate line VG is held at DC by R1 = 175 kohm from the drain and R2 = 24 kohm from vb, so it follows 0.12 of the drain swing. At high frequency the C2 bank (binary units of 50 fF with hv NMOS switches) and the cascode Cgd face 6.9 pF of cap_cmim to vss, which gives the same ratio, so VG tracks the drain at all frequencies. This is the drain-gate feedback of "A 5 VPP Differential Output Swing MZI Driver Amplifier in 65 nm CMOS for Optoelectronic Applications" (Section III), with the divider compensated. The level shifter drives the C2 switch gates between a threshold under vb and vhv. An hv pull-down takes VG to about 1.4 V when vdd is absent. The C2 code resets to 0, the code with the most stress margin (see the register map note); drv_tb below runs at code 4. The tails take vbn_drv from the bias block's replica of the slice through a pass switch of w=8u, so the slice current holds at 1.77 mA at every corner, also at ss and -40 °C (`doc/crossed_corners.md`). The driver is two leaves: drv_stage holds the slices, back terminations, R1, R2, the VG capacitors and the C2 bank with its switches and bleed resistors, and is drawn; drv_ctrl holds the enable gates, the C2 level shifters, the vdd-absent pull-down, the vhv decoupling and the lane's vdd decoupling, 22 pF plain and 108 pF behind 2.5 ohm (`doc/failures/vdd_ring.md`). Its post-tap enable gates take drv_en from en_main, the copy that the main tails load, and pull down through an inverter on the tap's enable instead of a series nmos (`doc/failures/kick_timing.md`).
 
 | Figure (drv_tb: pads, bond wires, 45 ohm to vhv with 150 fF, no trace) | tt | slow | fast |
 |---|---|---|---|
@@ -24,15 +24,16 @@ The drv_tb figures above were taken before the vdd decoupling and the wider pass
 
 | Figure (stress bench, every device, worst case of the run) | tt | slow | fast |
 |---|---|---|---|
-| Peak sg13_lv terminal voltage, lane PRBS7 | 1.310 V (clkdiv xhalf.xt2p, gate-drain) | 1.262 V (mux21 xdatep, gate-source) | 1.401 V (clkdiv xquarter.xt2p, gate-drain) |
+| Peak sg13_lv terminal voltage, lane PRBS7 (50 ps step) | 1.294 V (mux21 xdaten, gate-source) | 1.259 V (mux21 xdaten, gate-source) | 1.334 V (clkdiv xquarter.xqin, gate-drain) |
+| Peak sg13_lv terminal voltage, CMOS cells (2 ps step) | 1.294 V (mux21 xdatep, gate-source) | 1.257 V (mux21 xdaten, gate-source) | 1.314 V (strongarm xbuf_n nmos, gate-source) |
 | Peak sg13_lv terminal voltage, driver end, C2 0 to 7 at FFE 0 / FFE 10 | 1.228 / 1.225 V | 1.171 / 1.171 V | 1.283 / 1.278 V |
-| Peak sg13_lv terminal voltage, drv_en falling | 1.237 V | 1.183 V | 1.293 V |
-| Peak sg13_hv terminal voltage, lane and driver end under PRBS7 | 3.139 V (level shifter clamp) | 3.084 V (post cascode) | 3.240 V (level shifter clamp) |
+| Peak sg13_lv terminal voltage, drv_en falling | 1.224 V | 1.164 V | 1.283 V |
+| Peak sg13_hv terminal voltage, lane, CMOS cells and driver end under PRBS7 | 3.139 V (level shifter clamp) | 3.084 V (post cascode) | 3.245 V (level shifter clamp) |
 | Peak sg13_hv terminal voltage, vdd absent during a 2 us vhv ramp | 3.231 V (post cascode) | 3.080 V | 3.366 V |
 | Peak of the drawn stage's own devices, sg13_lv / sg13_hv, every case | 1.234 / 3.231 V | 1.171 / 3.084 V | 1.291 / 3.366 V |
-| Peak junction voltage (ESD diode to vss at a pad) | 4.15 V | 3.97 V | 4.38 V |
+| Peak junction voltage (ESD diode to vss at a pad) | 4.17 V | 3.99 V | 4.39 V |
 
-The stress figures come from the `signoff run` of `make test`, with the extracted drv_stage and every other block from its schematic. The bench measures every device of the lane and of the driver end (695 and 423 devices), read from the netlist, and is described in `doc/stress.md`. The lv row is unmet at fast, where the gate-drain kick of 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs reaches 0.06 to 0.14 V past the 1.26 V supply. In the drawn stage the highest sg13_lv figure is the gate-source of a disabled post slice's xoff switch (its gate at vdd), and the highest sg13_hv figure is the drain-source of a post cascode, while vhv ramps with vdd absent at tt and fast and as drv_en falls at slow. The C2 sweep of `make c2-sweep`, run on the schematic stage before it was drawn, kept the switching pairs under 1.23 V and the cascodes under 3.10 V at every corner and C2 code; it was not run again on the extracted stage.
+The stress figures come from `signoff sim signoff/kamrail.toml stress --corner NAME` at each corner, with the extracted drv_stage and every other block from its schematic. The bench measures every device of the lane, of the CMOS cells and of the driver end (713, 438 and 433 devices), read from the netlist, and is described in `doc/stress.md`. The row of the drawn stage's own devices is from the earlier `signoff run` of `make test`, since no device of the stage changed. The lv row is unmet at fast in the lane case, whose 50 ps step reads the kicks of the CMOS edges 12 to 19 mV high. At a 2 ps step the cells stay at or under 1.314 V at fast, but their nodes still reach 40 to 47 mV past vdd (`doc/failures/lv_stress_fast.md`). In the drawn stage the highest sg13_lv figure is the gate-source of a disabled post slice's xoff switch (its gate at vdd), and the highest sg13_hv figure is the drain-source of a post cascode, while vhv ramps with vdd absent at tt and fast and as drv_en falls at slow. The C2 sweep of `make c2-sweep`, run on the schematic stage before it was drawn, kept the switching pairs under 1.23 V and the cascodes under 3.10 V at every corner and C2 code; it was not run again on the extracted stage.
 
 txpad holds diodevdd_2kv and diodevss_2kv at m=5 (216 fF at 3.25 V, ac run at tt), 80 fF of pad capacitance and 0.3 ohm of top metal.
 
@@ -42,9 +43,11 @@ txpad holds diodevdd_2kv and diodevss_2kv at m=5 (216 fF at 3.25 V, ac run at tt
 |---|---|---|---|
 | mux21 swing, single-ended | 0.67 V | 0.69 V | 0.63 V |
 | predrv swing, single-ended | 0.61 V | 0.63 V | 0.57 V |
-| 20-80% rise / fall at the switch gates | 112 / 120 ps | 126 / 138 ps | 103 / 113 ps |
-| Clock crossing to predrv output crossing | 172 ps | 190 ps | 161 ps |
-| mux21 / predrv m=25 supply current | 1.87 / 10.5 mA | 1.75 / 9.85 mA | 1.95 / 11.0 mA |
+| 20-80% rise / fall at the switch gates | 112 / 121 ps | 126 / 139 ps | 104 / 114 ps |
+| Clock crossing to predrv output crossing | 176 ps | 194 ps | 164 ps |
+| mux21 / predrv m=25 supply current | 1.87 / 10.5 mA | 1.76 / 9.85 mA | 1.95 / 11.0 mA |
+
+Each mux21 output takes a 17 fF cap_cmim from the complement of each data gate that drives it. The capacitor is close to the off data device's gate-drain capacitance (18 fF at fast), so the two edges of a data pair cancel on the output. Without it a CMOS data edge kicked the outputs up to 99 mV past vdd at fast (`doc/failures/kick_gate_loads.md`). The figures above are with the capacitors, from cml_tb at each corner. They moved the edges at the switch gates by at most 1 ps and the clock-to-output delay by 3 to 4 ps.
 
 The predriver cell is instanced with m=25 and m=10. ngspice replaces a device m inside a cell that is itself instanced with m, so the predriver and mux hold no device m and are drawn with fingers.
 
@@ -62,16 +65,30 @@ dcc_adjust slows the clock edges on purpose (800 ohm rppd with 384 fF cap_cmim, 
 | dcc_adjust / clkbuf supply current | 1.37 / 4.59 mA | 1.26 / 4.20 mA | 1.46 / 4.83 mA |
 | clkbuf swing, each side | 0.65 V | 0.66 V | 0.61 V |
 
+clk_tb was not run again after the changes to mux21 and clkdiv for device stress, since both leave their clock inputs as they were.
+
 ## Divider and serializer (clkdiv, ser42)
 
 | Figure (div_tb: CML clock, kit flip-flops on clk200, 317 bits checked, real mux21 load) | tt | slow | fast |
 |---|---|---|---|
-| clkp to clk400c / clk400c to clk200 | 246 / 335 ps | 310 / 474 ps | 204 / 239 ps |
-| Worst distance of an output transition from its selected phase | 499 ps | 485 ps | 385 ps |
+| clkp to clk400c / clk400c to clk200 | 220 / 411 ps | 276 / 609 ps | 184 / 283 ps |
+| Worst distance of an output transition from its selected phase | 500 ps | 198 ps | 482 ps |
 | Bit errors | 0 | 0 | 0 |
-| clkdiv / ser42 supply current | 0.31 / 0.10 mA | 0.28 / 0.10 mA | 0.33 / 0.11 mA |
+| clkdiv / ser42 supply current | 0.28 / 0.10 mA | 0.25 / 0.09 mA | 0.30 / 0.10 mA |
 
-ser42 assumes that clk200 at ser42 lags clk200 at the launching flip-flops by no more than about 140 ps at fast, which is its input hold margin (148 ps). Its smallest internal hold margin is 127 ps (odd_delayed into xmo_latch). ser42 has no reset, so its outputs are unknown until the first nibbles have passed. Its latches and selectors are transmission gates, and clkdiv's reset gates and strongarm's SR latch hold no node between two off devices, because such a node is kicked 0.2 to 0.3 V past a rail (`doc/failures/stack_nodes.md`).
+| Hold margin (div_tb, 5 ps step) | tt | slow | fast |
+|---|---|---|---|
+| d0 to d3 at the clk200 gates | 207 ps | 298 ps | 150 ps |
+| odd_delayed into xmo_latch | 310 ps | 471 ps | 207 ps |
+| me into xpo_latch | 400 ps | 586 ps | 273 ps |
+| mo into xpe_latch | 382 ps | 559 ps | 260 ps |
+| even and odd into the main latches | 507 ps | 753 ps | 345 ps |
+
+A hold margin is the time from the later of the two clock crossings that shut a gate to the next crossing of its data input, both at mid-supply. The figures are from div_tb at each corner with its largest step cut to 5 ps.
+
+Every gate of both cells is small against its load, and most loaded nodes carry a 4 or 5 fF cap_cmim, so that no edge is faster than the edge that drives it and none kicks the next node far past a rail (`doc/failures/kick_timing.md`). The price is latency at slow, where the output transitions now sit 198 ps before the selected phase instead of 485 ps. ser42's outputs into the mux come in complementary pairs whose chains are matched in delay, so the mux's cross capacitors cancel their kicks.
+
+ser42 assumes that clk200 at ser42 lags clk200 at the launching flip-flops by no more than about 140 ps at fast, which is its input hold margin (150 ps, with 20 fF on each of d0 to d3). ser42 has no reset, so its outputs are unknown until the first nibbles have passed. Its latches and selectors are transmission gates with equal nmos and pmos widths, and clkdiv's reset gates, strongarm's SR latch and drv_ctrl's enable gates hold no node between two off devices, because such a node is kicked 0.2 to 0.3 V past a rail (`doc/failures/stack_nodes.md`).
 
 ## Bias, duty sensor and comparator (bias, duty_sense, strongarm)
 
@@ -86,8 +103,8 @@ ser42 assumes that clk200 at ser42 lags clk200 at the launching flip-flops by no
 | Sensor gain (0.6 V bench swing) | 12.00 mV/% | 12.00 mV/% | 12.00 mV/% |
 | LSB (gain times the trim step) | 4.67 mV | 4.87 mV | 4.66 mV |
 | Half step | 2.33 mV (0.50 LSB) | 2.39 mV (0.49 LSB) | 2.41 mV (0.52 LSB) |
-| Sampled ripple at 50% | 0.050 mV | 0.050 mV | 0.089 mV |
-| One-LSB step to 0.05 LSB | 105 ns | 128 ns | 84 ns |
+| Sampled ripple at 50% | 0.073 mV | 0.046 mV | 0.090 mV |
+| One-LSB step to 0.05 LSB | 105 ns | 128 ns | 85 ns |
 | Comparator decisions at +-1 mV | 16 of 16 | 16 of 16 | 16 of 16 |
 
-The replica and its two amplifiers double the bias current against the plan's 0.5 mA. vbn_drv is valid about 0.7 us after vdd is up at slow, which training covers long before drv_en rises, and the sequencer's bias wait of 640 ns is ten times what vbn_drv needs after drv_en. The sensor has three rppd and cap_cmim sections of 14.5, 6.8 and 11.9 ns, whose loaded poles are 29, 10 and 3.9 ns at typical. Its chop swap sits behind the first section, and the half step is added ahead of the swap (`doc/failures/duty_sense.md`). The ripple is read where the comparator samples, over the last 4 ns of its precharge half-cycles, because its kickback while it decides lifts the whole-waveform figure to 0.50 to 0.63 mV. The slowest pole misses the plan's 13 ns, so a one-LSB step takes 128 ns at slow to settle, and SETTLE defaults to 13 clk100 cycles.
+The replica and its two amplifiers double the bias current against the plan's 0.5 mA. vbn_drv is valid about 0.7 us after vdd is up at slow, which training covers long before drv_en rises, and the sequencer's bias wait of 640 ns is ten times what vbn_drv needs after drv_en. The sensor has three rppd and cap_cmim sections of 14.5, 6.8 and 11.9 ns, whose loaded poles are 29, 10 and 3.9 ns at typical. Its chop swap sits behind the first section, and the half step is added ahead of the swap (`doc/failures/duty_sense.md`). The ripple is read where the comparator samples, over the last 4 ns of its precharge half-cycles, because its kickback while it decides lifts the whole-waveform figure to 0.88 to 1.32 mV. The slowest pole misses the plan's 13 ns, so a one-LSB step takes 128 ns at slow to settle, and SETTLE defaults to 13 clk100 cycles. The comparator's latch outputs carry 4 fF each and set and setb 10 fF each, which keep q, qb and the latch outputs within about 50 mV of the rails at fast (`doc/failures/kick_timing.md`). With them the sampled ripple at tt rose from 0.050 to 0.073 mV. The sensor and comparator figures are from sense_tb with those loads, and the bias figures from bias_tb before them.

@@ -1,9 +1,39 @@
 # sg13_lv stress at fast
 
-The stress bench's first full run put 1.551 V across sg13_lv devices at fast (1.26 V, -40 °C), against the 1.32 V rating. We made three attempts, each run through the whole bench at tt, slow and fast.
+The stress bench's first full run put 1.551 V across sg13_lv devices at fast (1.26 V, -40 °C), against the 1.32 V rating. We made six attempts. The first three were each run through the whole bench at tt, slow and fast:
 
 - **Floating stack nodes.** The inner node of a stacked pull-down in ser42's latches, clkdiv's reset gates and the strongarm's precharge floated while the stack was off and was kicked past the supply by the next edge (1.49 V at tt, 1.55 V at fast). ser42 now uses transmission-gate latches, clkdiv takes its reset from an inverter on rst, and the strongarm has a ratioed SR latch with no precharged stack. The peak fell to 1.40 V (`doc/failures/stack_nodes.md`).
 - **vdd ringing.** The vdd bond wire rang against the lane's few pF of device capacitance, 70 mV past the supply at fast, and every static gate saw it. 22 pF plain and 108 pF behind 2.5 ohm of decoupling, now in drv_ctrl, hold vdd within 1.254 to 1.276 V and took the static logic from 1.349 to 1.317 V (`doc/failures/vdd_ring.md`).
 - **Data path bias step.** With drv_en falling, the 18 mA of the data path's bias left in one step and rang vdd 40 mV past the supply. Its pull-down is now a long, narrow device (w=1u, l=1u), so vbn_data falls over about 100 ns, and the drv_en-low case fell from 1.304 to 1.291 V.
 
-What remains at fast is the gate-drain kick of ordinary 1.2 V CMOS edges, 0.06 to 0.14 V above the 1.26 V supply, in clkdiv's dividers (1.401 V in xquarter.xt2p in the last run, with the extracted stage), ser42 and at the mux21 inputs. It comes from a fast edge coupled through the gate-drain capacitance into a node that the other device of the gate holds at a rail. Slower edges or thick-oxide devices in those gates were not tried. At the bench's 50 ps largest step a kick reads about 20 mV low (div_tb at fast: 1.339 V at 20 ps, 1.358 V at 2 ps). The row stays unmet at fast with this figure and the three attempts above; tt (1.310 V) and slow (1.262 V) meet it.
+After these, the lane case read 1.401 V at fast (xclkdiv.xquarter.xt2p, gate-drain), from the gate-drain kick of ordinary 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs.
+
+## Measuring the kicks
+
+A kick lasts a few picoseconds, so we measured the CMOS cells in a scratch deck of the lane with the lane case's stimulus, every block of the lane on transistors except the drawn output stage (35 stand-in switch pairs on ideal tails, 22 ohm loads), the 1 nH vdd bond wire and drv_ctrl's decoupling. It runs 60 ns from reset through drv_en rising and about 40 ns of PRBS7. The peak of every device and the extremes of every node against the local vdd were read as the stress bench reads them.
+
+| Largest step | 50 ps | 2 ps | 1 ps |
+|---|---|---|---|
+| ser42, worst device | 1.374 V | 1.359 V | 1.359 V |
+| clkdiv, worst device | 1.395 V | 1.351 V | 1.351 V |
+| mux21, worst device | 1.354 V | 1.358 V | 1.358 V |
+
+A 2 ps step is converged (1 ps moves no block's peak by more than 0.2 mV). The 50 ps step of the lane case reads clkdiv 44 mV and ser42 15 mV high, not low, so most of the gap between the lane case's 1.401 V and 1.351 V is the step. On the same device (xquarter.xt2p) the 2 ps deck gave 1.312 V. At 2 ps the tree before these attempts reached 1.359 V at fast, with nodes of ser42, clkdiv and the mux outputs up to 99 mV past vdd and 69 mV below vss.
+
+## Sizing attempts
+
+- **Weaker clock buffers alone.** Smaller local clocks and equal pass gates, with the data gates smaller too, raised the peak to 1.380 V, because the smaller gates drove lighter loads from unchanged input edges. An inverter at fan-out 4 still overshoots about 35 mV at fast (`doc/failures/kick_clock_buffers.md`).
+- **Every gate loaded.** Minimum gates loaded to about eight times their input, and cross capacitors at the mux21 outputs, took the peak to 1.330 V, but div_tb at slow then gave 50 bit errors (`doc/failures/kick_gate_loads.md`).
+- **Lighter loads and matched outputs.** Half of that load, delay-matched complementary outputs, input loads on d0 to d3, a stiffer reset supply in clkdiv, loads in the strongarm, and enable NAND gates without a series stack that take drv_en from en_main (`doc/failures/kick_timing.md`).
+
+## Where the row stands
+
+The stress bench on the final cells (`signoff sim signoff/kamrail.toml stress --corner NAME`, schematic blocks with the extracted stage) gave:
+
+| Peak sg13_lv voltage | tt | slow | fast |
+|---|---|---|---|
+| lane PRBS7, 50 ps step | 1.294 V | 1.259 V | 1.334 V |
+| CMOS cells, 2 ps step | 1.294 V | 1.257 V | 1.314 V |
+| Every case | 1.294 V | 1.259 V | 1.334 V |
+
+The row is still missed at fast, by 14 mV, in the lane case. The CMOS case at a converged step holds every device to 1.314 V at fast, and the scratch deck with the lane's own stimulus at 2 ps to 1.310 V. The lane case's 50 ps step reads these kicks 12 to 19 mV high on the final cells and 44 mV high on the cells before them. The lane case was not run at a converged step. On the scratch deck a 2 ps step cost about 13 times the CPU of a 50 ps step (8 minutes against 37 s for 60 ns). The aim of 20 mV past a rail is not met, since nodes reach 40 to 47 mV past vdd at fast.
