@@ -1,4 +1,4 @@
-"""Device stress at one corner: peak terminal and junction voltages of every device, over the lane's PRBS7 run and the driver end's cases."""
+"""Device stress at one corner: peak terminal and junction voltages of every device, over the lane's PRBS7 run, the CMOS cells' case and the driver end's cases."""
 
 import json
 import os
@@ -21,6 +21,7 @@ MOS = {"sg13_lv_nmos": ("lv", "n"), "sg13_lv_pmos": ("lv", "p"),
 DIODES = {"diodevdd_2kv": (("pad", "vdd"), ("vss", "vdd")),
           "diodevss_2kv": (("vss", "pad"), ("vss", "vdd"))}
 PASSIVES = {"rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim"}
+RESISTORS = {"rppd", "rhigh", "rsil"}
 
 LANE_NIBBLES = 34      # two nibbles ahead of 128 bits of PRBS7
 # The lane runs at FFE 10 with the nominal trim code, because the stress rows carry no duty error
@@ -331,10 +332,10 @@ def driver_deck(settings, case, prbs, pairs_lines):
     start = 10e-9
     bits = [0, 0] if case.vdd_absent else (prbs * (case.bits // len(prbs) + 1))[:case.bits]
     stop = start + (case.bits + 4) * ui
-    analysis = f".tran {ui / 40 * 1e12:.3f}p {stop * 1e9:.4f}n 0 {ui / 25 * 1e12:.3f}p"
+    analysis = f".options klu\n.tran {ui / 40 * 1e12:.3f}p {stop * 1e9:.4f}n 0 {ui / 25 * 1e12:.3f}p"
     if case.vdd_absent:
         stop = VHV_RAMP + case.bits * ui
-        analysis = f".tran 1n {stop * 1e9:.4f}n 0 5n"
+        analysis = f".options klu\n.tran 1n {stop * 1e9:.4f}n 0 5n"
     steps = tuple((code, start + bit * ui - 0.5 * ui) for code, bit in case.c2)
     enable_off = start + case.enable_off * ui if case.enable_off else 0.0
     supply = 0.0 if case.vdd_absent else vdd
@@ -396,6 +397,267 @@ echo stress_done
 """
 
 
+# CMOS CELLS
+
+# tx_lane blocks that run on transistors in the CMOS case. The predrivers and the output stage are bench
+# loads on the nets that they share with these blocks.
+CELL_BLOCKS = ["xbias", "xdcc", "xclkbuf", "xclkdiv", "xsense", "xcompare", "xser", "xmux_main", "xmux_post", "xdrv_ctrl"]
+CELL_NIBBLES = 5
+CELL_STEP = 4e-12
+STEP_TOLERANCE = 5e-3
+CELL_CODES = {"dcc": 0, "ffe": 5, "c2": C2_CODE}
+# Sensor start about the clock's mean: the first section 120 mV apart, as trim code 0 leaves it, and
+# the sections behind the chop swap 30 mV apart the other way, as chop high turns it
+SENSOR_PORTS = ("clkp", "clkn", "avgp", "avgn")
+SENSOR_SPLIT = {"clkp": -0.06, "clkn": 0.06, "avgp": 0.015, "avgn": -0.015}
+RESET_RELEASE = 0.75   # mid low phase, as in the lane, two periods earlier
+ENABLE_AT = 1.5
+
+
+class CellEvents(NamedTuple):
+    """Times in 400 MHz periods from the start of the run."""
+    enable_on: float
+    chop_off: float
+    ffe: tuple          # (period, code) writes
+    c2: tuple           # (period, code) writes
+    enable_off: float
+    stop: float
+
+
+def cell_events(nibbles=CELL_NIBBLES):
+    first = RESET_RELEASE + 0.25
+    last = first + 2 * nibbles
+    return CellEvents(enable_on=ENABLE_AT, chop_off=first + 1.2,
+                      ffe=((first + 1.6, 10), (first + 6.6, 5), (last - 1.9, 10), (last - 1.4, 5)),
+                      c2=((first + 2.1, 7), (first + 7.1, 0)),
+                      enable_off=last - 2.4, stop=last + 1.0)
+
+
+def edge_gaps(bits):
+    """Data nets of ser42 that a run of line bits leaves without a rising or a falling edge.
+
+    The four nibble bits (d0 to d3 and the held d2 and d3) and the even and odd streams (the DDR nodes,
+    the main and post latches and their drivers) each need both edges. The flops start from reset at 0.
+    """
+    if len(bits) < 8 or len(bits) % 4 or any(bit not in (0, 1) for bit in bits):
+        raise ValueError(f"{len(bits)} line bits: need whole nibbles of 0 and 1, at least two")
+    streams = {f"d{index}": [0] + bits[index::4] for index in range(4)}
+    streams.update({"even": [0] + bits[0::2], "odd": [0] + bits[1::2]})
+    gaps = []
+    for name, stream in streams.items():
+        pairs = set(zip(stream, stream[1:]))
+        gaps += [f"{name} {edge}" for edge, pair in (("rising", (0, 1)), ("falling", (1, 0))) if pair not in pairs]
+    return gaps
+
+
+def cell_bits(stream, nibbles=CELL_NIBBLES):
+    """The first run of whole nibbles of the RTL's stream that leaves no data net without both edges."""
+    for first in range(0, len(stream) // 4 - nibbles + 1):
+        bits = stream[4 * first:4 * (first + nibbles)]
+        if not edge_gaps(bits):
+            return first, bits
+    raise ValueError(f"no run of {nibbles} nibbles in {len(stream)} line bits gives every data net both edges")
+
+
+def tx_lane_blocks(text, names):
+    """Instance lines of the named tx_lane blocks, wired as tx_lane wires them, with vss on ground."""
+    lines = {}
+    inside = False
+    for line in _logical_lines(text):
+        fields = line.split()
+        if fields[0] == ".subckt":
+            inside = fields[1] == "tx_lane"
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0] in names:
+            lines[fields[0]] = " ".join("0" if field == "vss" else field for field in fields)
+    missing = [name for name in names if name not in lines]
+    if missing:
+        raise ValueError(f"tx_lane has no instance {', '.join(missing)}")
+    return [lines[name] for name in names]
+
+
+def sensor_sides(circuits, instance):
+    """Capacitor nodes of the sensor by side, as ngspice names them: port -> nodes.
+
+    Each side holds the capacitor nodes that resistors join to one port. The first section falls on the
+    clock ports (clkp, clkn), the sections behind the chop swap on the output ports (avgp, avgn).
+    """
+    name, nodes, model_name = instance
+    if model_name not in circuits:
+        raise ValueError(f"{name}: no subcircuit {model_name} in the netlist")
+    ports, children = circuits[model_name]
+    links = {}
+    capacitors = set()
+    for _, child_nodes, child_model in children:
+        if child_model in RESISTORS:
+            a, b = child_nodes[:2]
+            links.setdefault(a, set()).add(b)
+            links.setdefault(b, set()).add(a)
+        elif child_model == "cap_cmim":
+            capacitors.update(node for node in child_nodes if node not in ("vss", "0"))
+    local = dict(zip(ports, nodes))
+    sides = {}
+    for port in SENSOR_PORTS:
+        if port not in ports:
+            raise ValueError(f"{name}: {model_name} has no port {port}")
+        reached, waiting = {port}, [port]
+        while waiting:
+            for node in links.get(waiting.pop(), ()):
+                if node not in reached and node not in ("vss", "vdd"):
+                    reached.add(node)
+                    waiting.append(node)
+        sides[port] = sorted(local.get(node, f"{name}.{node}") for node in reached & capacitors)
+    placed = [node for found in sides.values() for node in found]
+    if not all(sides.values()) or len(placed) != len(set(placed)) or len(placed) != len(capacitors):
+        raise ValueError(f"{name}: capacitors do not fall one to a side of each port: {sides}")
+    return sides
+
+
+def _level_pwl(initial, changes, high, edge):
+    """PWL of a logic level that starts at initial and steps at each (time, level)."""
+    level = initial
+    points = [(0.0, level * high)]
+    for time, new in changes:
+        if new != level:
+            points += [(time, level * high), (time + edge, new * high)]
+            level = new
+    return _pwl(points)
+
+
+def cells_deck(settings, bits, events, step, pairs_lines):
+    vdd, vhv = settings["vdd"], settings["vhv"]
+    ui = 1e-9 / settings["bitrate_gbps"]
+    period = 2 * ui
+    edge = 100e-12
+    high = 0.5 * period - edge
+    first_edge = (RESET_RELEASE + 0.25) * period
+    release = RESET_RELEASE * period
+    stdcell = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    threshold = vdd / 2
+
+    def register(net, initial, changes):
+        return (f"v{net} {net}_src 0 pwl({_level_pwl(initial, changes, vdd, edge)})\n"
+                f"r{net} {net}_src {net} 200")
+
+    code = CELL_CODES["dcc"]
+    registers = [register(f"code{index}", (code >> index) & 1, []) for index in range(6)]
+    registers.append(register("chop", 1, [(events.chop_off * period, 0)]))
+    registers.append(register("half", 0, []))
+    for index in range(10):
+        changes = [(when * period, int(index < value)) for when, value in events.ffe]
+        registers.append(register(f"pen{index}", int(index < CELL_CODES["ffe"]), changes))
+    for bit in range(3):
+        changes = [(when * period, (value >> bit) & 1) for when, value in events.c2]
+        registers.append(register(f"c2b{bit}", (CELL_CODES["c2"] >> bit) & 1, changes))
+    enable = _level_pwl(0, [(events.enable_on * period, 1), (events.enable_off * period, 0)], vdd, edge)
+
+    blocks = tx_lane_blocks((ROOT / "circuits/tx_lane.sp").read_text(), CELL_BLOCKS)
+    circuits = parse_subcircuits(Path(settings["netlist"]).read_text())
+    sides = sensor_sides(circuits, top_instances("\n".join(blocks), ["xsense"])[0])
+    start = " ".join(f"v({node})={vdd - 0.3 + SENSOR_SPLIT[port]:.3f}" for port, found in sides.items() for node in found)
+
+    stage_loads = [f"xload_en{index} vbn_drv en{index} vbn_drv 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u\n"
+                   f"xload_enb{index} 0 enb{index} 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+                   for index in range(10)]
+    for bit, units in enumerate((1, 2, 4)):
+        for side in "pn":
+            stage_loads.append(f"xload_sw{bit}{side} vg{side} sw{bit} vg{side} 0 sg13_hv_nmos w=2u l=0.45u m={units} "
+                               "as=0.68p ad=0.68p ps=4.68u pd=4.68u")
+
+    return f"""kamrail CMOS cells stress
+.include "{settings['header']}"
+.include "{settings['netlist']}"
+.include "{stdcell}"
+
+* SUPPLIES AND BOND WIRES
+vhvs vhv_board 0 {vhv}
+vdds vdd_board 0 {vdd}
+vlogs vlog 0 {vdd}
+lbond_vhv vhv_board vhv 1n
+lbond_vdd vdd_board vdd 1n
+iref vdd_board iref 100u
+
+* CLOCK, 50 OHM A SIDE
+vckp ckp_src 0 pulse(0.8 1.2 0 {edge} {edge} {high} {period})
+vckn ckn_src 0 pulse(1.2 0.8 0 {edge} {edge} {high} {period})
+rckp ckp_src ckp 50
+rckn ckn_src ckn 50
+
+* RESET AND ENABLE THROUGH LOGIC CELLS
+vrst rst_src 0 pwl(0 0 {release * 1e9:.4f}n 0 {(release + edge) * 1e9:.4f}n {vdd})
+rrst rst_src rst_in 200
+xrst_buf rst_n rst_in vlog 0 sg13g2_buf_2
+xrst_inv rst rst_n vlog 0 sg13g2_inv_1
+ven en_src 0 pwl({enable})
+ren en_src en_in 200
+xen_buf drv_en en_in vlog 0 sg13g2_buf_2
+
+* REGISTER BITS THROUGH 200 OHM
+{chr(10).join(registers)}
+
+* PRBS7 NIBBLES FROM THE RTL
+{lane.data_sources(bits, period, first_edge, vdd, edge)}
+
+* CELLS AS TX_LANE WIRES THEM
+{chr(10).join(blocks)}
+
+* PREDRIVER LOADS
+* Input pairs of predrv m=25 and m=10 as estimated in the unit testbenches, and their 315 tail units on
+* vbn_data, whose current follows drv_en as the data path bias does.
+cpre_mainp mainp 0 80f
+cpre_mainn mainn 0 80f
+cpre_postp postp 0 30f
+cpre_postn postn 0 30f
+xpre_tails vdd vbn_data 0 0 sg13_lv_nmos w=2u l=0.5u m=315 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* OUTPUT STAGE LOADS
+* The slices' tail switches hang on the enable outputs and the C2 switches on sw0 to sw2. Each copy has
+* its drain and source on the net that the switch connects when on.
+xload_en_main vbn_drv en_main vbn_drv 0 sg13_lv_nmos w=8u l=0.13u m=25 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xload_enb_main 0 enb_main 0 0 sg13_lv_nmos w=1u l=0.13u m=25 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+{chr(10).join(stage_loads)}
+rvgp vgp vb 24k  ; R2, with no drain current in R1
+rvgn vgn vb 24k
+
+* SENSOR AND COMPARATOR START
+* The operating point sees a static clock, which would hold the sensor outputs 0.6 V apart for about
+* 100 ns. The capacitors start near the clock's mean instead, and q low, so that the comparator's output
+* rises at its first clock and falls at its third, once chop has fallen.
+.ic {start} v(q)=0
+
+.options klu
+.tran {step * 1e12:.3f}p {events.stop * period * 1e9:.4f}n 0 {step * 1e12:.3f}p
+.control
+set num_threads=1
+run
+meas tran q_rise when v(q)={threshold:.3f} rise=1
+meas tran q_fall when v(q)={threshold:.3f} fall=last
+{chr(10).join(pairs_lines)}
+echo stress_done
+.endc
+.end
+"""
+
+
+def decisions(text):
+    """Times of the comparator's first rising and last falling output; both must be there, the fall later."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(q_rise|q_fall)\s*=\s*(\S+)", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"garbled decision line {line!r}") from None
+    missing = [name for name in ("q_rise", "q_fall") if name not in found]
+    if missing:
+        raise ValueError(f"the comparator output has no {' and no '.join(missing)}, so it did not decide both ways")
+    if found["q_fall"] <= found["q_rise"]:
+        raise ValueError(f"the comparator output fell last at {found['q_fall']:.4g} s, before it rose at {found['q_rise']:.4g} s")
+    return found["q_rise"], found["q_fall"]
+
+
 def lane_deck(settings, bits, codes, pairs_lines):
     times = lane.timing(settings, bits)
     text = lane.deck(settings, bits, times, codes)
@@ -416,7 +678,16 @@ def _driver_devices(settings, deck_text):
     return expand(circuits, top_instances(deck_text, DRIVER_END))
 
 
-def run_cases(settings, cases, with_lane):
+def _cell_devices(settings, deck_text):
+    circuits = parse_subcircuits(Path(settings["netlist"]).read_text())
+    return expand(circuits, top_instances(deck_text, CELL_BLOCKS))
+
+
+# The CMOS case at its step, and at half of it for the step check
+CELL_CASES = {"cmos_cells": 1.0, "cmos_cells_half": 0.5}
+
+
+def run_cases(settings, cases, with_lane, cell_cases=("cmos_cells",)):
     """Write and run every case; returns the worst of each kind, the forward peak, a report and the CPU seconds."""
     folder = settings["dir"]
     characterise.prepare_folder(folder)
@@ -430,6 +701,14 @@ def run_cases(settings, cases, with_lane):
         text = lane_deck(settings, lane_bits, LANE_CODES, [])
         pairs, found = quantities(_lane_devices(settings, text))
         decks["lane_prbs7"] = (pairs, found, lane_deck(settings, lane_bits, LANE_CODES, control_lines(pairs)))
+    if cell_cases:
+        _, cell_stream = cell_bits(lane_bits)
+        events = cell_events()
+    for name in cell_cases:
+        step = CELL_STEP * CELL_CASES[name]
+        text = cells_deck(settings, cell_stream, events, step, [])
+        pairs, found = quantities(_cell_devices(settings, text))
+        decks[name] = (pairs, found, cells_deck(settings, cell_stream, events, step, control_lines(pairs)))
     for case in cases:
         text = driver_deck(settings, case, prbs, [])
         pairs, found = quantities(_driver_devices(settings, text))
@@ -457,8 +736,95 @@ def run_cases(settings, cases, with_lane):
         report[name] = {"devices": len({quantity.device for quantity in found}), "cpu_seconds": seconds[name],
                         **{kind: list(value) for kind, value in worst.items()},
                         **{f"stage_{kind}": list(value) for kind, value in stage.items()}}
+        if name in CELL_CASES:
+            report[name]["step_ps"] = CELL_STEP * CELL_CASES[name] * 1e12
+            report[name]["comparator_ns"] = [when * 1e9 for when in decisions(log)]
     (folder / "stress.json").write_text(json.dumps(report, indent=1))
     return totals, forward, report, sum(seconds.values())
+
+
+# STEP CHECK
+
+def device_peaks(found, values):
+    """Worst terminal voltage of each sg13_lv and sg13_hv device: name -> (volts, label, kind)."""
+    worst = {}
+    for quantity in found:
+        if quantity.kind == "junction":
+            continue
+        high, low = values[quantity.pair]
+        volts = max(high, -low)
+        if quantity.device not in worst or volts > worst[quantity.device][0]:
+            worst[quantity.device] = (volts, quantity.label, quantity.kind)
+    return worst
+
+
+def step_change(coarse, fine):
+    """Largest change of any device's peak between a case at its step and at half of it.
+
+    Returns (volts, device, coarse peak, fine peak); both runs must hold the same devices.
+    """
+    if not coarse or set(coarse) != set(fine):
+        missing = sorted(set(coarse) ^ set(fine))
+        raise ValueError(f"the two runs hold different devices (first {missing[:3]})" if missing else "no devices")
+    worst = None
+    for device in sorted(coarse):
+        change = abs(fine[device][0] - coarse[device][0])
+        if worst is None or change > worst[0]:
+            worst = (change, device, coarse[device][0], fine[device][0])
+    return worst
+
+
+def cell_case_peaks(run_folder, name):
+    """Device peaks of a finished CMOS case, read again from its deck, netlist and log."""
+    run_folder = Path(run_folder)
+    deck, log, netlist = (run_folder / f"{name}.sp", run_folder / f"{name}.log", run_folder / "cells.spice")
+    for path in (deck, log, netlist):
+        if not path.is_file():
+            raise ValueError(f"{path}: no such file")
+    pairs, found = quantities(_cell_devices({"netlist": netlist}, deck.read_text()))
+    return device_peaks(found, read_pairs(log.read_text(errors="replace"), len(pairs)))
+
+
+def deck_step(text):
+    """Largest time step of a transient deck, in seconds."""
+    found = re.findall(r"^\.tran\s+\S+\s+\S+\s+\S+\s+([0-9.]+)p\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} .tran lines with a largest step in picoseconds, expected one")
+    return float(found[0]) * 1e-12
+
+
+def kind_peak(peaks_by_device, kind):
+    """Worst device of one rating in a device_peaks result: (volts, device, label)."""
+    chosen = [(volts, device, label) for device, (volts, label, rating) in peaks_by_device.items() if rating == kind]
+    if not chosen:
+        raise ValueError(f"no {kind} device")
+    return max(chosen)
+
+
+def step_summary(folder):
+    """Print the step check of each corner found under folder; False if halving moved a peak too far."""
+    runs = sorted(Path(folder).glob("*/spec/stress/*"))
+    if not runs:
+        raise ValueError(f"no step check runs under {folder}")
+    passed = True
+    for run_folder in runs:
+        coarse = cell_case_peaks(run_folder, "cmos_cells")
+        fine = cell_case_peaks(run_folder, "cmos_cells_half")
+        step = deck_step((run_folder / "cmos_cells.sp").read_text())
+        half_step = deck_step((run_folder / "cmos_cells_half.sp").read_text())
+        if abs(half_step - step / 2) > 1e-15:
+            raise ValueError(f"{run_folder}: steps of {step * 1e12:g} and {half_step * 1e12:g} ps, not a halving")
+        change, device, before, after = step_change(coarse, fine)
+        for kind in ("lv", "hv"):
+            volts, worst, label = kind_peak(coarse, kind)
+            half, worst_half, label_half = kind_peak(fine, kind)
+            print(f"{run_folder.name} {kind} peak: {volts:.4f} V at {worst} {label} with a {step * 1e12:g} ps step, "
+                  f"{half:.4f} V at {worst_half} {label_half} with {half_step * 1e12:g} ps")
+        verdict = "within" if change <= STEP_TOLERANCE else "beyond"
+        print(f"{run_folder.name} largest change of a device peak: {1e3 * change:.1f} mV at {device} "
+              f"({before:.4f} to {after:.4f} V), {verdict} {1e3 * STEP_TOLERANCE:g} mV")
+        passed &= change <= STEP_TOLERANCE
+    return passed
 
 
 def c2_margins(reports):
@@ -529,11 +895,20 @@ def summary(folder):
 
 def main():
     settings = model.settings_from_environment()
+    if os.environ.get("KAMRAIL_STRESS_STEP"):
+        # Step check for the CMOS case, outside CI
+        _, _, report, seconds = run_cases(settings, [], with_lane=False, cell_cases=tuple(CELL_CASES))
+        for name, entry in report.items():
+            print(f"{name}_lv_peak_v = {entry['lv'][0]:.4f}")
+            print(f"{name}_hv_peak_v = {entry['hv'][0]:.4f}")
+            print(f"cpu_seconds_{name} = {entry['cpu_seconds']:.1f}")
+        print(f"cpu_seconds = {seconds:.1f}")
+        return
     sweep = os.environ.get("KAMRAIL_C2_SWEEP")
     if sweep:
         # Design sweep for the C2 default, outside CI: every code at FFE 0 and 10
         cases = [Case(f"ffe{ffe}_c2_{code}", ffe, ((code, 0),), 0, False, 127) for code in range(8) for ffe in (0, 10)]
-        totals, forward, report, seconds = run_cases(settings, cases, with_lane=False)
+        totals, forward, report, seconds = run_cases(settings, cases, with_lane=False, cell_cases=())
     else:
         totals, forward, report, seconds = run_cases(settings, driver_cases(C2_CODE), with_lane=True)
 
@@ -552,6 +927,8 @@ def main():
     print(f"hv_margin_v = {HV_LIMIT - totals['hv'][0]:.4f}")
     for name, entry in report.items():
         print(f"devices_{name} = {entry['devices']}")
+    for name, entry in report.items():
+        print(f"cpu_seconds_{name} = {entry['cpu_seconds']:.1f}")
     print(f"c2_code = {C2_CODE}")
     print(f"cpu_seconds = {seconds:.1f}")
 
@@ -560,6 +937,9 @@ if __name__ == "__main__":
     try:
         if len(sys.argv) == 3 and sys.argv[1] == "--summary":
             summary(sys.argv[2])
+        elif len(sys.argv) == 3 and sys.argv[1] == "--step-summary":
+            if not step_summary(sys.argv[2]):
+                sys.exit(1)
         else:
             main()
     except (ValueError, RuntimeError) as error:

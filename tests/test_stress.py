@@ -1,9 +1,12 @@
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from kamrail import stress
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 NETLIST = """
 * two levels, a continuation line and comments of both kinds
@@ -252,3 +255,215 @@ def test_driver_cases_hold_each_c2_code_for_a_whole_pass():
     assert cases["ffe10_c2_7_to_0"].ffe == 10 and cases["ffe10_c2_7_to_0"].c2 == ((7, 0), (0, 127))
     assert cases["drv_en_low"].enable_off == 48 and cases["drv_en_low"].c2 == ((4, 0),)
     assert cases["vdd_absent"].vdd_absent
+
+
+# CMOS CELLS
+
+def test_edge_gaps_name_each_missing_edge():
+    # every stream rises from the flops' reset level and falls again
+    assert stress.edge_gaps([1, 1, 1, 1, 0, 0, 0, 0]) == []
+    # held ones never fall
+    assert stress.edge_gaps([1] * 8) == ["d0 falling", "d1 falling", "d2 falling", "d3 falling",
+                                         "even falling", "odd falling"]
+    # zeros after reset never rise
+    assert "d2 rising" in stress.edge_gaps([0] * 8) and "odd rising" in stress.edge_gaps([0] * 8)
+    # only d1 toggles, so the odd stream has both edges and the even stream none
+    gaps = stress.edge_gaps([0, 1, 0, 0, 0, 0, 0, 0])
+    assert gaps == ["d0 rising", "d0 falling", "d2 rising", "d2 falling", "d3 rising", "d3 falling",
+                    "even rising", "even falling"]
+
+
+@pytest.mark.parametrize("bits", [[1, 0, 1], [1, 0, 1, 0], [1, 0, 2, 0, 1, 0, 1, 0], []])
+def test_edge_gaps_reject_partial_or_garbled_runs(bits):
+    with pytest.raises(ValueError, match="whole nibbles"):
+        stress.edge_gaps(bits)
+
+
+def test_cell_bits_take_the_first_covering_run():
+    stream = [0] * 8 + [1, 1, 1, 1, 0, 0, 0, 0] + [1, 0, 1, 0] * 2
+    assert stress.cell_bits(stream, 2) == (2, [1, 1, 1, 1, 0, 0, 0, 0])
+    with pytest.raises(ValueError, match="no run of 2 nibbles"):
+        stress.cell_bits([0] * 16, 2)
+    with pytest.raises(ValueError, match="no run of 7 nibbles"):
+        stress.cell_bits(stream, 7)
+
+
+def test_cell_events_fall_inside_the_run_in_order():
+    events = stress.cell_events(5)
+    first = stress.RESET_RELEASE + 0.25
+    assert stress.RESET_RELEASE < events.enable_on < events.enable_off < events.stop
+    assert events.enable_on < events.chop_off < events.enable_off
+    written = [when for when, _ in events.ffe + events.c2]
+    assert all(first < when < events.stop for when in written)
+    # FFE written both ways with drv_en high and with it low
+    high = [code for when, code in events.ffe if events.enable_on < when < events.enable_off]
+    low = [code for when, code in events.ffe if when > events.enable_off]
+    assert high == [10, 5] and low == [10, 5]
+    assert [code for _, code in events.c2] == [7, stress.CELL_CODES["c2"]]
+
+
+LANE = """* lane
+.subckt tx_lane a b clk q vdd vss
+xone a mid vdd vss one
+xtwo mid b clk
++ vdd vss two
+xpre b q vdd vss pre m=25
+.ends tx_lane
+.subckt other a vss
+xone a vss one
+.ends other
+"""
+
+
+def test_lane_blocks_keep_the_lane_wiring():
+    assert stress.tx_lane_blocks(LANE, ["xtwo", "xpre"]) == ["xtwo mid b clk vdd 0 two", "xpre b q vdd 0 pre m=25"]
+    assert stress.tx_lane_blocks(LANE, ["xone"]) == ["xone a mid vdd 0 one"]
+    with pytest.raises(ValueError, match="no instance xthree"):
+        stress.tx_lane_blocks(LANE, ["xone", "xthree"])
+
+
+SENSOR = """.subckt duty_sense clkp clkn chop half avgp avgn vdd vss
+xr1p clkp midp vss rppd w=1u l=20u
+xr1n clkn midn vss rppd w=1u l=20u
+xc1p midp vss cap_cmim w=40u l=40u
+xc1n midn vss cap_cmim w=40u l=40u
+xswap_p midp chop inp vss sg13_lv_nmos w=1u l=0.13u
+xswap_n midn chop inn vss sg13_lv_nmos w=1u l=0.13u
+xr2p inp avgp vss rhigh w=1u l=20u
+xr2n inn avgn vss rhigh w=1u l=20u
+xc2p avgp vss cap_cmim w=20u l=20u
+xc2n vss avgn cap_cmim w=20u l=20u
+.ends duty_sense
+"""
+SENSE_AT = ("xsense", ("clkp", "clkn", "chop", "half", "avgp", "avgn", "vdd", "0"), "duty_sense")
+
+
+def test_sensor_sides_follow_the_resistors_from_each_port():
+    sides = stress.sensor_sides(stress.parse_subcircuits(SENSOR), SENSE_AT)
+    assert sides == {"clkp": ["xsense.midp"], "clkn": ["xsense.midn"], "avgp": ["avgp"], "avgn": ["avgn"]}
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("xc3 lone vss cap_cmim w=5u l=5u\n", "one to a side"),            # a capacitor no port reaches
+    ("xr3 midp avgp vss rppd w=1u l=5u\n", "one to a side"),           # two sides joined
+    ("xr3 midp vdd vss rppd w=1u l=5u\nxr4 vdd avgn vss rppd w=1u l=5u\n", None),  # a supply joins nothing
+])
+def test_sensor_sides_reject_a_sensor_they_cannot_split(extra, message):
+    circuits = stress.parse_subcircuits(SENSOR.replace(".ends", extra + ".ends"))
+    if message is None:
+        assert stress.sensor_sides(circuits, SENSE_AT)["avgn"] == ["avgn"]
+    else:
+        with pytest.raises(ValueError, match=message):
+            stress.sensor_sides(circuits, SENSE_AT)
+    with pytest.raises(ValueError, match="no port avgn"):
+        stress.sensor_sides(stress.parse_subcircuits(SENSOR.replace("avgp avgn vdd vss", "avgp out vdd vss", 1)),
+                            SENSE_AT)
+    with pytest.raises(ValueError, match="no subcircuit"):
+        stress.sensor_sides(circuits, ("xs", (), "sensor"))
+
+
+def test_cells_deck_carries_every_block_klu_and_the_events(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "cells.spice").write_text(SENSOR)
+    settings = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+                "vdd": 1.26, "vhv": 4.2, "bitrate_gbps": 0.8}
+    events = stress.cell_events(2)
+    deck = stress.cells_deck(settings, [1, 1, 1, 1, 0, 0, 0, 0], events, 2e-12, ["echo marker"])
+    assert [name for name, _, _ in stress.top_instances(deck, stress.CELL_BLOCKS)] == stress.CELL_BLOCKS
+    assert ".options klu\n.tran 2.000p " in deck and "echo marker\necho stress_done" in deck
+    assert f"{events.stop * 2.5:.4f}n 0 2.000p" in deck
+    # chop starts high and falls once
+    assert f"vchop chop_src 0 pwl(0.0000n 1.2600 {events.chop_off * 2.5:.4f}n 1.2600" in deck
+    assert deck.count("xflop") == 4 and "xpre_tails vdd vbn_data" in deck
+    assert "meas tran q_rise" in deck and "fall=last" in deck
+    # the sensor starts at the clock's mean, the output side swapped by chop
+    assert ".ic v(xsense.midp)=0.900 v(xsense.midn)=1.020 v(avgp)=0.975 v(avgn)=0.945 v(q)=0\n" in deck
+
+
+def test_driver_deck_uses_klu():
+    settings = {"header": "h", "netlist": "n", "vdd": 1.2, "vhv": 4.0, "bitrate_gbps": 0.8}
+    for case in stress.driver_cases(0):
+        assert "\n.options klu\n.tran " in stress.driver_deck(settings, case, [0, 1] * 64, [])
+
+
+def test_decisions_need_a_rise_then_a_fall():
+    log = (CASES / "cmos_cells_tail.log").read_text()
+    rise, fall = stress.decisions(log)
+    assert (rise, fall) == (pytest.approx(3.982994e-09), pytest.approx(2.394834e-08))
+    with pytest.raises(ValueError, match="no q_fall"):
+        stress.decisions("q_rise              =  4.09e-09\n meas tran q_fall when v(q)=0.630 fall=last failed!\n")
+    with pytest.raises(ValueError, match="no q_rise and no q_fall"):
+        stress.decisions("stress_done\n")
+    with pytest.raises(ValueError, match="before it rose"):
+        stress.decisions("q_rise = 2e-08\nq_fall = 1e-08\n")
+    with pytest.raises(ValueError, match="garbled"):
+        stress.decisions("q_rise = 2e-08\nq_fall = soon\n")
+
+
+# STEP CHECK
+
+def _peaks_of(levels):
+    devices = [stress.Device("xser.xa.xn", "sg13_lv_nmos", ("d1", "g1", "0", "0")),
+               stress.Device("xdrv_ctrl.xls0.xcas", "sg13_hv_nmos", ("d2", "g2", "s2", "0"))]
+    found, values = _measure(devices, levels)
+    return stress.device_peaks(found, values)
+
+
+COARSE = {("d1", "0"): (1.30, -0.02), ("g1", "0"): (1.26, 0.0), ("g1", "d1"): (0.1, -1.33),
+          ("d2", "s2"): (3.0, 0.0), ("g2", "s2"): (1.5, 0.0), ("g2", "d2"): (0.2, -2.5),
+          ("d2", "0"): (4.2, 0.0), ("s2", "0"): (1.2, 0.0)}
+
+
+def test_device_peaks_take_the_worst_terminal_of_each_device():
+    peaks = _peaks_of(COARSE)
+    assert peaks["xser.xa.xn"] == (1.33, "gd", "lv")
+    assert peaks["xdrv_ctrl.xls0.xcas"] == (3.0, "ds", "hv")
+    assert stress.kind_peak(peaks, "lv") == (1.33, "xser.xa.xn", "gd")
+    assert stress.kind_peak(peaks, "hv") == (3.0, "xdrv_ctrl.xls0.xcas", "ds")
+    with pytest.raises(ValueError, match="no lv device"):
+        stress.kind_peak({"m": (3.0, "ds", "hv")}, "lv")
+
+
+def test_step_change_finds_the_largest_move_in_both_orders():
+    fine = dict(COARSE)
+    fine[("g1", "d1")] = (0.1, -1.342)     # the lv kick reads 12 mV higher at half the step
+    fine[("d2", "s2")] = (3.004, 0.0)      # the hv device 4 mV
+    coarse_peaks, fine_peaks = _peaks_of(COARSE), _peaks_of(fine)
+    change, device, before, after = stress.step_change(coarse_peaks, fine_peaks)
+    assert change == pytest.approx(0.012) and device == "xser.xa.xn"
+    assert (before, after) == (1.33, 1.342)
+    change, device, before, after = stress.step_change(fine_peaks, coarse_peaks)
+    assert change == pytest.approx(0.012) and device == "xser.xa.xn" and (before, after) == (1.342, 1.33)
+    # a peak that falls at the finer step counts as much as one that rises
+    lower = dict(COARSE)
+    lower[("d2", "s2")] = (2.99, 0.0)
+    assert stress.step_change(coarse_peaks, _peaks_of(lower))[:2] == (pytest.approx(0.01), "xdrv_ctrl.xls0.xcas")
+
+
+def test_step_change_needs_the_same_devices():
+    peaks = _peaks_of(COARSE)
+    fewer = {"xser.xa.xn": peaks["xser.xa.xn"]}
+    with pytest.raises(ValueError, match="different devices"):
+        stress.step_change(peaks, fewer)
+    with pytest.raises(ValueError, match="different devices"):
+        stress.step_change(fewer, peaks)
+    with pytest.raises(ValueError, match="no devices"):
+        stress.step_change({}, {})
+
+
+def test_step_summary_without_runs_fails(tmp_path):
+    with pytest.raises(ValueError, match="no step check runs"):
+        stress.step_summary(tmp_path)
+    run = tmp_path / "tt/spec/stress/tt"
+    run.mkdir(parents=True)
+    with pytest.raises(ValueError, match="no such file"):
+        stress.step_summary(tmp_path)
+
+
+def test_deck_step_reads_the_largest_step():
+    assert stress.deck_step("title\n.options klu\n.tran 4.000p 30.0000n 0 4.000p\n.end\n") == pytest.approx(4e-12)
+    assert stress.deck_step(".tran 1.000p 30n 0 2.000p\n") == pytest.approx(2e-12)
+    with pytest.raises(ValueError, match="0 .tran lines"):
+        stress.deck_step(".tran 4p 30n\n")
+    with pytest.raises(ValueError, match="2 .tran lines"):
+        stress.deck_step(".tran 4p 30n 0 4.000p\n.tran 4p 30n 0 2.000p\n")

@@ -4,29 +4,132 @@ The stress bench (`python3 -m kamrail.stress`) holds every device of the IP to i
 
 ## Cases
 
-| Case | Circuit | Stimulus |
-|---|---|---|
-| lane_prbs7 | the whole transistor lane, every block, pads, bond wires, trace and modulator | 136 bits from the logic (128 of PRBS7) from reset, drv_en rising, FFE 10, DCC code 32, C2 at its reset value |
-| ffe0_c2_0_to_7 | driver end: bias, both predrivers, drv_ctrl, the extracted drv_stage, both txpad, bond wires, trace and modulator | 127 bits of PRBS7 at C2 0, a C2 write to 7 between bits, 127 more bits, FFE 0 |
-| ffe10_c2_7_to_0 | driver end | the same at FFE 10, from C2 7 to 0 |
-| drv_en_low | driver end | PRBS7 at FFE 10, drv_en falls after 48 bits and stays low for 48 more at full vhv |
-| vdd_absent | driver end | vdd and iref at 0, vhv ramps from 0 in 2 us and holds for 1 us |
+| Case | Circuit | Stimulus | Largest step |
+|---|---|---|---|
+| lane_prbs7 | the whole transistor lane, every block, pads, bond wires, trace and modulator | 136 bits from the logic (128 of PRBS7) from reset, drv_en rising, FFE 10, DCC code 32, C2 at its reset value | 50 ps |
+| cmos_cells | bias, dcc_adjust, clkbuf, clkdiv, duty_sense, strongarm, ser42, both mux21 and drv_ctrl, wired as in tx_lane, with the predrivers and the output stage as loads | 20 bits of the logic's PRBS7 from reset release, drv_en rising and falling, FFE and C2 writes, chop falling | 4 ps |
+| ffe0_c2_0_to_7 | driver end: bias, both predrivers, drv_ctrl, the extracted drv_stage, both txpad, bond wires, trace and modulator | 127 bits of PRBS7 at C2 0, a C2 write to 7 between bits, 127 more bits, FFE 0 | 50 ps |
+| ffe10_c2_7_to_0 | driver end | the same at FFE 10, from C2 7 to 0 | 50 ps |
+| drv_en_low | driver end | PRBS7 at FFE 10, drv_en falls after 48 bits and stays low for 48 more at full vhv | 50 ps |
+| vdd_absent | driver end | vdd and iref at 0, vhv ramps from 0 in 2 us and holds for 1 us | 5 ns |
 
-The driver end takes the main and post streams at CML levels from the bench through 350 ohm, as mux21 drives the predriver, and the register bits through 200 ohm. FFE codes 0 and 10 bracket any trained code, so the bench needs no training. The lane case runs at FFE 10 with the nominal trim code because the stress rows carry no input duty error.
+The lane case is the only one where clkbuf, dcc_adjust, duty_sense and bias see the data, so it keeps its 127 PRBS7 bits. It runs at FFE 10 with the nominal trim code because the stress rows carry no input duty error.
+
+The driver end takes the main and post streams at CML levels from the bench through 350 ohm, as mux21 drives the predriver, and the register bits through 200 ohm. FFE codes 0 and 10 bracket any trained code, so the bench needs no training.
 
 A supply ramp of a few microseconds is slow against every time constant on vb and VG (under 0.2 us), so the vdd-absent case is run with long steps. A faster hot plug of vhv is not a case of this bench. A 20 ns ramp, tried once at tt, left 3.99 V on the cascode of the bias replica and 3.90 V on the drv cascodes while VG was still low.
+
+### CMOS cells
+
+A gate-drain kick of a CMOS edge lasts a few picoseconds, and a 50 ps largest step reads it about 20 mV low (div_tb at fast gave 1.339 V with a 20 ps step and 1.358 V with a 2 ps step on the same devices). The CMOS cells therefore run in a short case of their own at a 4 ps largest step. The blocks are taken from `circuits/tx_lane.sp` by instance name, with their wiring, so a change there reaches the case. drv_ctrl brings the lane's vdd decoupling, and vdd comes through the lane's 1 nH bond wire.
+
+The blocks that the case leaves out are loads on the nets that they share with it:
+
+- The predrivers are their input capacitance on the mux outputs (80 fF main, 30 fF post, the estimate of the unit testbenches) and their 315 tail units as one kit device on vbn_data. That device draws the predrivers' 16 mA from vdd and follows drv_en as the data path bias does.
+- The output stage is a copy of each slice's tail switch on the enable outputs (xpass on en, xoff on enb) and of each C2 switch on sw0 to sw2, with drain and source on the net that the switch connects when on. VG is held at vb through 24 kohm, R2 of the stage.
+
+The 400 MHz CML clock comes from the bench through 50 ohm into dcc_adjust, as in the lane. rst and drv_en come through the kit's logic cells, with the reset released in the clock's low phase as in the lane but two periods earlier. Four sg13g2_dfrbp_1 flops launch the logic's nibbles on clk200, and the register bits come through 200 ohm.
+
+| Time (400 MHz periods) | Event |
+|---|---|
+| 0 | reset asserted, drv_en low, FFE 5, C2 0, trim code 0, chop high |
+| 0.75 | reset released |
+| 1.0 | first nibble launched |
+| 1.5 | drv_en rises |
+| 2.2 | chop falls |
+| 2.6, 3.1 | FFE written to 10, C2 to 7 |
+| 7.6, 8.1 | FFE written to 5, C2 to 0 |
+| 8.6 | drv_en falls |
+| 9.1, 9.6 | FFE written to 10, then to 5, with drv_en low |
+| 12.0 | end of the run (30 ns) |
+
+The enable gates of pen0 to pen4 see drv_en switch with pen high. Those of pen5 to pen9 see drv_en switch with pen low, and pen switch both ways with drv_en high and with it low. The C2 writes switch the input inverters of the level shifters both ways.
+
+The data are the fourth to eighth nibbles of the logic's PRBS7 stream (20 bits). This is the first run of five nibbles in which each nibble bit (d0 to d3 and the held d2 and d3 in ser42) and each of the even and odd streams (the DDR nodes, the main and post latches, their drivers and the mux inputs) rises and falls at least once, counting from the flops' reset level. The clocks of ser42 and clkdiv switch every period, and clkdiv comes out of reset within the run. The bench checks this property on the bits it sends and fails when a run leaves any of these nets without either edge.
+
+The comparator must decide both ways. The operating point sees a static clock, which would hold the sensor outputs 0.6 V apart for about 100 ns, so the sensor's capacitors start near the clock's mean instead. The first section starts 120 mV apart, as trim code 0 leaves it, and the sections behind the chop swap 30 mV apart the other way, as chop high turns them. q starts low, rises at the first clk100 edge (about 4 to 5 ns into the run) and falls at the third (about 24 to 25 ns), once chop has fallen. The bench reads both times from the log and fails the case when either is missing or the fall comes first.
 
 ## Measurement
 
 Every device gives three terminal voltages (gate-source, gate-drain, drain-source), taken in both polarities. The junctions are the drain and source to bulk of each MOS device, the well of each PMOS to the substrate and both diodes of each ESD cell, taken as reverse bias. ngspice computes the highest and lowest value of each node pair over the whole run (`vecmax`, `vecmin`), at the run's own time points, and prints them. The script then picks the worst device of each kind in each case and over all cases. A case that does not finish or a log that lacks a pair fails the bench.
 
-The runs use the lane's time step (31 ps, at most 50 ps). A 50 ps maximum step reads a fast gate-drain kick about 20 mV low: div_tb at fast gave 1.339 V with a 20 ps step and 1.358 V with a 2 ps step on the same ser42 devices.
+The bench prints stress.lv_peak_v, stress.hv_peak_v and stress.junction_peak_v, each followed by the device, the quantity and the case that set it, a line for each case and the CPU seconds of each case.
 
-The bench prints stress.lv_peak_v, stress.hv_peak_v and stress.junction_peak_v, each followed by the device, the quantity and the case that set it, and a line for each case.
+Every transient deck that the bench writes runs with `.options klu`, and so does the lane deck that it takes from the lane bench. None of them has a .noise analysis or an HBT.
+
+## Step of the CMOS case
+
+We chose the step by halving it on transistors at each corner. `make stress-step` runs the CMOS case at its largest step and at half of it at tt, slow and fast. It compares the worst terminal voltage of every sg13_lv and sg13_hv device between the two runs and fails when any of them moves by more than 5 mV. Only the case at the chosen step runs in CI.
+
+We first ran the target with a 2 ps step against 1 ps, then with 4 ps against 2 ps. Both hold the 5 mV limit at every corner, so the case runs at 4 ps, which takes about half the CPU of 2 ps.
+
+| Steps | Corner | Run start (UTC) | sg13_lv peak | sg13_hv peak | Largest change of a device peak | CPU |
+|---|---|---|---|---|---|---|
+| 2 and 1 ps | tt | 03:10 | 1.3904 and 1.3904 V | 3.1322 and 3.1323 V | 0.4 mV, xser.xdelay1.xp | 205 and 380 s |
+| 2 and 1 ps | slow | 03:17 | 1.3288 and 1.3288 V | 2.9943 and 2.9944 V | 0.1 mV, xdrv_ctrl.xls0.xin | 196 and 383 s |
+| 2 and 1 ps | fast | 03:23 | 1.4582 and 1.4582 V | 3.2447 and 3.2448 V | 0.3 mV, xser.xhold2.xin.xn | 232 and 476 s |
+| 4 and 2 ps | tt | 03:31 | 1.3892 and 1.3893 V | 3.1321 and 3.1321 V | 0.6 mV, xser.xme_latch.xin.xp | 150 and 274 s |
+| 4 and 2 ps | slow | 03:36 | 1.2934 and 1.2934 V | 2.9943 and 2.9943 V | 0.4 mV, xdrv_ctrl.xen5.xbinv.xn | 144 and 239 s |
+| 4 and 2 ps | fast | 03:40 | 1.4068 and 1.4075 V | 3.2447 and 3.2447 V | 1.2 mV, xser.xhold2.xin.xn | 167 and 281 s |
+| 4 and 2 ps | fast | 04:01 | 1.3139 and 1.3140 V | 3.2453 and 3.2453 V | 1.1 mV, xser.xodd.xp | 136 and 270 s |
+| 4 and 2 ps | tt | 04:05 | 1.2936 and 1.2936 V | 3.1319 and 3.1319 V | 0.8 mV, xdrv_ctrl.xenb5.xn | 124 and 222 s |
+| 4 and 2 ps | slow | 04:09 | 1.2569 and 1.2569 V | 2.9940 and 2.9940 V | 0.9 mV, xbias.xinv_en_n | 120 and 233 s |
+
+The comparator decided both ways in every run, its output rising at 4.1 to 5.4 ns and falling at 24.1 to 25.3 ns.
+
+Each run simulated the schematic cells as they stood at its start, all on 21 December, and both runs of a row simulated the same cells. The 2 ps run at tt simulated the committed cells. The later runs simulated clkdiv, ser42, strongarm and mux21 partway through a resizing, and from the 4 ps run at slow at 03:36 on also a drv_ctrl whose enable NANDs no longer stack two nmos devices. Their peaks therefore differ from those in the results below. The last three rows simulated one set of cells at all three corners, and there the CMOS case holds every sg13_lv device under 1.32 V, at 1.3139 V at most (xcompare.xbuf_n.xn gate-source at fast).
 
 ## Results
 
-The figures of each case and corner are in the table of the driver section of the Block figures note, from the `signoff run` of `make test` (schematic blocks with the extracted stage). The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The sg13_lv row is met at tt (1.310 V) and slow (1.262 V) and missed at fast (1.401 V), where the gate-drain kick of the 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs sits 0.06 to 0.14 V above the 1.26 V supply. That row stays in `signoff/pending` with the three attempts made (`doc/failures/lv_stress_fast.md`). The largest junction voltage is the ESD diode from the pad to vss, 4.38 V at fast, which is the pad's own level with its overshoot. A run took 531 to 585 CPU s, about 250 s of it in the lane case.
+The figures below come from `signoff sim signoff/kamrail.toml stress --corner CORNER` at each corner, on the committed schematic blocks with the extracted stage, with the CMOS case still at 2 ps. The CMOS case holds no part of the extracted stage. Its CI decks, run again at 4 ps, moved no device peak by more than 1.5 mV at tt and 3.2 mV at fast.
+
+| sg13_lv peak | tt | slow | fast |
+|---|---|---|---|
+| lane_prbs7 | 1.310 V, xclkdiv.xhalf.xt2p gd | 1.262 V, xmux_main.xdatep gs | 1.401 V, xclkdiv.xquarter.xt2p gd |
+| cmos_cells | 1.390 V, xdrv_ctrl.xen5.xna ds | 1.330 V, xdrv_ctrl.xen5.xna ds | 1.458 V, xdrv_ctrl.xen5.xna ds |
+| ffe0_c2_0_to_7 | 1.228 V, xdrv_ctrl.xls0.xinv.xn ds | 1.171 V, the same | 1.283 V, the same |
+| ffe10_c2_7_to_0 | 1.225 V, xdrv_ctrl.xls0.xinv.xp ds | 1.171 V, the same | 1.278 V, the same |
+| drv_en_low | 1.237 V, xdrv_ctrl.xenb1.xn ds | 1.183 V, the same | 1.293 V, xdrv_ctrl.xenb0.xn ds |
+| vdd_absent | 0.982 V, xbias.xswrep gd | 0.931 V, the same | 1.041 V, the same |
+
+The sg13_lv row is missed at every corner, and the CMOS case sets it. xen5 to xen9 are the enable NANDs of the post slices whose pen bit is low at FFE 5. When pen falls while drv_en is low, the node between the two nmos devices floats, and the gate edge of the lower one kicks it below ground (to -0.197 V at fast and -0.191 V at tt in probed runs of the same case, right after the write at 9.6 periods). The upper nmos then holds vdd plus that kick. No other case writes FFE while running, so none of them had met it.
+
+The worst device of each CMOS block in the same runs:
+
+| Block | tt | slow | fast |
+|---|---|---|---|
+| clkdiv | 1.289 V, xhalf.xf1an ds | 1.261 V, xhalf.xt2p gd | 1.349 V, xhalf.xf1an ds |
+| ser42 | 1.285 V, xpo_latch.xfwd.xn gs | 1.226 V, xodd_half.xout.xn ds | 1.357 V, xpo_latch.xfwd.xn gs |
+| mux21 inputs | 1.296 V, xmux_main.xdatep gs | 1.257 V, xmux_main.xdatep gs | 1.352 V, xmux_post.xdatep gd |
+| strongarm | 1.276 V, xhold_qp gs | 1.217 V, xhold_qp gs | 1.330 V, xhold_qp gs |
+| drv_ctrl logic | 1.390 V, xen5.xna ds | 1.330 V, xen5.xna ds | 1.458 V, xen5.xna ds |
+| bias logic | 1.316 V, xinv_en_n gs | 1.248 V, xinv_en_n gs | 1.375 V, xinv_en_n gs |
+
+The bias logic's peak is drv_en itself. When pen5 to pen9 fall with drv_en high (7.6 periods), the five NAND outputs rise and lift drv_en through their gate-drain capacitance to 1.375 V at fast, which the kit buffer that drives it does not hold down.
+
+The lane case at its 50 ps step reads xclkdiv.xquarter.xt2p gate-drain at 1.401 V at fast, while the CMOS case at 2 ps reads 1.310 V on the same device. The difference has not been traced. The lane's own data path on vdd and the error of its coarse step are both candidates, so the lane case keeps counting in the row.
+
+The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The largest junction voltage is the ESD diode from the pad to vss, 4.38 V at fast, which is the pad's own level with its overshoot. The failure notes on sg13_lv stress at fast, on floating stack nodes and on vdd ringing hold the earlier attempts on this row.
+
+## CPU
+
+Every case prints its CPU seconds. Other simulations shared the machine during these runs, so one deck's figure moved by up to about a third between runs (the CMOS case at 4 ps took 112 to 167 s at fast).
+
+| Case | tt | slow | fast |
+|---|---|---|---|
+| lane_prbs7 | 260 s | 219 s | 349 s |
+| cmos_cells at 4 ps | 124 s | 120 s | 136 s |
+| ffe0_c2_0_to_7 | 103 s | 84 s | 135 s |
+| ffe10_c2_7_to_0 | 101 s | 90 s | 123 s |
+| drv_en_low | 40 s | 42 s | 47 s |
+| vdd_absent | 11 s | 12 s | 13 s |
+| Total | 639 s | 567 s | 804 s |
+
+The CMOS row comes from the last three 4 ps runs of the step record and the other rows from the runs of the results. Before the CMOS case and KLU, the bench took 688 CPU s at fast on the same machine. At 2 ps the CMOS case took 228 to 266 s, so the step record's choice of 4 ps saves about 40% of it.
+
+We checked KLU at fast by running every deck of the results run at fast with and without `.options klu`, the two side by side so that both saw the same load. The decks took 793 s with KLU and 850 s without it, 7% less. The driver-end cases gained 9 to 15%, the CMOS case 3% and the lane case 0.3%. Every case's lv, hv and junction peaks agreed to 0.1 mV. The largest change of any device's peak was 0.02 mV in the lane and driver-end cases and 1.9 mV in the CMOS case (xmux_main.xdatep, 1.288 against 1.290 V), well below that case's worst device.
+
+We found no other saving that keeps every bit and every case. The lane case is set by its 127 bits, and the driver-end cases by two full PRBS7 passes around the C2 write, 48 bits on either side of drv_en falling and the 2 us vhv ramp.
 
 ## C2 default
 
