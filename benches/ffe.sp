@@ -83,6 +83,8 @@ rmodn modn vhv_board 45
 cmodp modp 0 150f
 cmodn modn 0 150f
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

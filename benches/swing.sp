@@ -57,6 +57,8 @@ rmodn modn vhv_board 45
 cmodp modp 0 150f
 cmodn modn 0 150f
 
+.options klu
+
 .control
 set num_threads=1
 tran 25p 340n 0 100p

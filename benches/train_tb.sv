@@ -242,8 +242,10 @@ module train_tb;
         $display("train.even_odd_ps = %.3f", even_odd_ps < 0.0 ? -even_odd_ps : even_odd_ps);
 
         // FFE sweep
-        // After a time-out drv_en stays low, so there is no eye to sweep.
-        if (!status[2]) begin
+        // After a time-out drv_en stays low, so there is no eye to sweep, and a parameter file
+        // without pulse responses leaves FFE at its reset value.
+        $display("train.ffe_swept = %0d", !status[2] && driver.have_pulses);
+        if (!status[2] && driver.have_pulses) begin
             lag_cycles = driver.lead / 4 + 2;
             bus_write(ADDR_CTRL, CTRL_PRBS_ON);
             for (int code = 0; code < FFE_CODES; code++) begin

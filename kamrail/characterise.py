@@ -60,6 +60,17 @@ MUX_CLOCK_EDGE = 350e-12   # 0 to 100 %, about clkbuf's own 20-80 % edge of 220 
 DATA_OHMS = 500            # ser42 output driver
 LOGIC_OHMS = 200
 
+# Print step and largest step of each deck, in s, or in UIs for the decks that carry data. Each is the
+# coarsest of those tried at which halving both moved no parameter by a meaningful amount at any corner.
+STEPS = {
+    "clock": (10e-12, 35e-12),
+    "pulse_main": (1 / 64, 1 / 40),
+    "pulse_post": (1 / 16, 1 / 10),
+    "skew": (1 / 64, 1 / 40),
+    "sense": (40e-12, 100e-12),
+    "compare": (80e-12, 400e-12),
+}
+
 # Clock deck
 CODE_PHASE = -0.03         # code changes just ahead of a bench rising edge, away from every output crossing
 
@@ -83,6 +94,7 @@ CMP_PERIOD = 10e-9
 CMP_OHMS = 2000
 CMP_SETTLE_FARADS = 0.25e-12
 
+PULSE_KEYS = ("pulse_step_ps", "pulse_main", "pulse_post")
 PARAM_KEYS = {
     "corner": 1,
     "duty_error": 1,
@@ -173,6 +185,7 @@ def _mux_clock(settings, first_rise, period, duties=None):
 
 
 def _control(lines, stop, step, max_step, vectors, output, options=""):
+    # No deck here takes .options klu: it doubled the clock deck's CPU and saved nothing in the others.
     body = "\n".join(lines)
     return f"""{options}.tran {step * 1e12:.3f}p {_ns(stop)} 0 {max_step * 1e12:.3f}p
 .control
@@ -250,13 +263,14 @@ xmux_post even_high even_low odd_low odd_high clkp clkn postp postn vbn_data vdd
 xsense clkp clkn chop half avgp avgn vdd 0 duty_sense
 xclkdiv clkp clkn rst clk400c clk200 clk100 vbn_clk vdd 0 clkdiv
 
-{_control(["let dclk = v(clkp) - v(clkn)"], timing["stop"], 10e-12, 35e-12, ["dclk"], "clock.dat")}"""
+{_control(["let dclk = v(clkp) - v(clkn)"], timing["stop"], *STEPS["clock"], ["dclk"], "clock.dat")}"""
 
 
-def pulse_timing(settings, post):
+def pulse_timing(settings, name):
     ui = 1e-9 / settings["bitrate_gbps"]
     first_rise = ui
-    last = PULSE_BIT + PULSE_UIS if post else PATTERN_START + PATTERN_BITS + 1
+    last = {"pulse_main": PATTERN_START + PATTERN_BITS + 1, "pulse_post": PULSE_BIT + PULSE_UIS,
+            "skew": PULSE_BIT + PATTERN_BITS + 1}[name]
     return {"ui": ui, "period": 2 * ui, "first_rise": first_rise, "stop": first_rise + (last + 0.25) * ui}
 
 
@@ -273,21 +287,22 @@ def _stream(name, bits, timing, vdd):
     return "\n".join(lines)
 
 
-def pulse_deck(settings, timing, post):
-    """Mux to modulator with one 1 amid zeros, on the main stream (then a 1010 segment) or on one post slice."""
+def pulse_deck(settings, timing, name):
+    """Mux to modulator: one main 1 amid zeros, then a 1010 segment (pulse_main), one 1 on a post slice
+    (pulse_post), or the 1010 segment alone from the launch bit on (skew)."""
     count = int((timing["stop"] - timing["first_rise"]) / timing["ui"]) + 1
     single = [0] * count
     single[PULSE_BIT] = 1
     zeros = [0] * count
-    if post:
-        main, post_stream = zeros, single
-        name = "pulse_post"
+    main, post_stream = zeros, zeros
+    if name == "pulse_post":
+        post_stream = single
     else:
+        start = PATTERN_START if name == "pulse_main" else PULSE_BIT
         main = list(single)
-        for index in range(PATTERN_START, PATTERN_START + PATTERN_BITS):
+        for index in range(start, start + PATTERN_BITS):
             main[index] = 1 - index % 2
-        post_stream = zeros
-        name = "pulse_main"
+    post = name == "pulse_post"
     c2 = [(C2_CODE >> index) & 1 for index in range(3)]
     ties = [_tie("drv_en", 1)]
     ties += [_tie(f"pen{index}", 1 if post and index == 0 else 0) for index in range(10)]
@@ -320,7 +335,7 @@ xmux_post pe peb po pob ckp ckn postp postn vbn_data vdd 0 mux21
 {MODULATOR}
 
 {_control(["let vdiff = v(modp) - v(modn)", "let dclk = v(ckp) - v(ckn)"], timing["stop"],
-          timing["ui"] / 64, timing["ui"] / 40, ["vdiff", "dclk"], name + ".dat")}"""
+          *(timing["ui"] * fraction for fraction in STEPS[name]), ["vdiff", "dclk"], name + ".dat")}"""
 
 
 def sense_timing(settings):
@@ -373,7 +388,7 @@ rclk clk_src clk100 100
 xsense ckp ckn chop half avgp avgn vdd 0 duty_sense
 xcompare avgp avgn clk100 q vdd 0 strongarm
 
-{_control(["let sensed = v(avgp) - v(avgn)"], timing["stop"], 20e-12, 50e-12, ["sensed", "v(q)"], "sense.dat")}"""
+{_control(["let sensed = v(avgp) - v(avgn)"], timing["stop"], *STEPS["sense"], ["sensed", "v(q)"], "sense.dat")}"""
 
 
 def compare_levels():
@@ -417,7 +432,7 @@ rclk clk_src clk 100
 xcompare inp inn clk q vdd 0 strongarm
 
 * Decisions rest on a fraction of a millivolt, and at the default tolerance some at +-0.5 mV come out wrong.
-{_control(["let vin = v(inp) - v(inn)"], stop, 20e-12, 100e-12, ["vin", "v(q)"], "compare.dat", tight)}"""
+{_control(["let vin = v(inp) - v(inn)"], stop, *STEPS["compare"], ["vin", "v(q)"], "compare.dat", tight)}"""
 
 
 # WAVEFORM CHECKS
@@ -514,14 +529,15 @@ def skew(t, v, start, stop, ui):
     return float(even.mean() - odd.mean())
 
 
-def pattern_window(t, v, launch, ui):
-    """Start of the measured part of the 1010 segment at the modulator, from the pulse's own delay."""
+def pattern_window(t, v, launch, ui, pattern_start=PATTERN_START):
+    """Start and end of the measured part of the 1010 segment at the modulator, from the delay of the
+    first rising crossing after the launch of bit PULSE_BIT (the main pulse, or the segment's first 1)."""
     times, directions = crossings(t, v, launch, launch + 4 * ui)
     rises = times[directions > 0]
     if rises.size == 0:
         raise ValueError("the main pulse never crosses zero within four UIs of its launch")
     delay = rises[0] - launch
-    first = PATTERN_START + PATTERN_BITS - PATTERN_MEASURED
+    first = pattern_start + PATTERN_BITS - PATTERN_MEASURED
     start = launch + (first - PULSE_BIT) * ui + delay - ui / 2
     return start, start + PATTERN_MEASURED * ui
 
@@ -771,10 +787,25 @@ def _format(value):
     return f"{float(value) + 0.0:.7g}"
 
 
+def _pulses_given(keys, where):
+    """Whether the pulse keys are present; they come all together or not at all."""
+    given = [key for key in PULSE_KEYS if key in keys]
+    if given and len(given) != len(PULSE_KEYS):
+        missing = [key for key in PULSE_KEYS if key not in keys]
+        raise ValueError(f"{where}: {', '.join(given)} without {', '.join(missing)}")
+    return bool(given)
+
+
 def write_params(path, values):
-    """Write every key of the parameter file in order; a missing key or a wrong count raises."""
+    """Write every key of the parameter file in order; a missing key or a wrong count raises.
+
+    The pulse keys may be left out together, for a run that judges no eye.
+    """
+    pulses = _pulses_given(values, "parameters")
     lines = []
     for key, count in PARAM_KEYS.items():
+        if key in PULSE_KEYS and not pulses:
+            continue
         if key not in values:
             raise ValueError(f"no value for {key}")
         value = values[key]
@@ -792,7 +823,10 @@ def write_params(path, values):
 
 
 def read_params(path):
-    """Parameter file as a dict: corner a string, single values floats, lists numpy arrays."""
+    """Parameter file as a dict: corner a string, single values floats, lists numpy arrays.
+
+    A file without the pulse keys, written for a run that judges no eye, gives a dict without them.
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -818,7 +852,8 @@ def read_params(path):
         if not np.all(np.isfinite(numbers)):
             raise ValueError(f"{path}:{number}: {key} holds a value that is not finite")
         values[key] = float(numbers[0]) if PARAM_KEYS[key] == 1 else numbers
-    missing = [key for key in PARAM_KEYS if key not in values]
+    pulses = _pulses_given(values, path)
+    missing = [key for key in PARAM_KEYS if key not in values and (pulses or key not in PULSE_KEYS)]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
     return values
@@ -892,10 +927,12 @@ def _corner(settings):
     return corner
 
 
-def characterise(settings, folder):
-    """Write and run every deck in folder, extract the parameters and write model_params.txt.
+def characterise(settings, folder, pulses=True):
+    """Write and run the decks in folder, extract the parameters and write model_params.txt.
 
-    Returns the file's path and the CPU seconds of ngspice.
+    With pulses false the two pulse decks give way to the short skew deck,
+    and the file has no pulse keys. Returns the file's path and the CPU
+    seconds of ngspice.
     """
     folder = Path(folder)
     corner = _corner(settings)
@@ -903,16 +940,16 @@ def characterise(settings, folder):
 
     # DECKS
     clock = clock_timing(settings)
-    main = pulse_timing(settings, post=False)
-    post = pulse_timing(settings, post=True)
     sense = sense_timing(settings)
     levels = compare_levels()
+    data = ["pulse_main", "pulse_post"] if pulses else ["skew"]
+    timings = {name: pulse_timing(settings, name) for name in data}
     (folder / "clock.sp").write_text(clock_deck(settings, clock))
-    (folder / "pulse_main.sp").write_text(pulse_deck(settings, main, post=False))
-    (folder / "pulse_post.sp").write_text(pulse_deck(settings, post, post=True))
+    for name in data:
+        (folder / f"{name}.sp").write_text(pulse_deck(settings, timings[name], name))
     (folder / "sense.sp").write_text(sense_deck(settings, sense))
     (folder / "compare.sp").write_text(compare_deck(settings, levels))
-    seconds = run_decks(folder, ["clock", "pulse_main", "pulse_post", "sense", "compare"])
+    seconds = run_decks(folder, ["clock", *data, "sense", "compare"])
 
     # CLOCK
     wave = measure.read_wrdata(folder / "clock.dat", ["dclk"])
@@ -920,17 +957,22 @@ def characterise(settings, folder):
     table = np.empty(CODES)
     table[[gray(slot) for slot in range(CODES)]] = measured
 
-    # PULSES
-    ui, period = main["ui"], main["period"]
-    nominal = main["first_rise"] + PULSE_BIT * ui
-    wave = measure.read_wrdata(folder / "pulse_main.dat", ["vdiff", "dclk"])
-    launch = launch_time(wave["t"], wave["dclk"], nominal, period)
-    pulse_main = pulse_response(wave["t"], wave["vdiff"], launch, period)
-    start, stop = pattern_window(wave["t"], wave["vdiff"], launch, ui)
-    skew_ps = mid_level_skew(wave["t"], wave["vdiff"], start, stop, ui) * 1e12
-    wave = measure.read_wrdata(folder / "pulse_post.dat", ["vdiff", "dclk"])
-    launch = launch_time(wave["t"], wave["dclk"], nominal, period)
-    pulse_post = post_response(wave["t"], wave["vdiff"], launch, period)
+    # PULSES AND SKEW
+    first = timings[data[0]]
+    ui, period = first["ui"], first["period"]
+    nominal = first["first_rise"] + PULSE_BIT * ui
+    found = {}
+    for name in data:
+        wave = measure.read_wrdata(folder / f"{name}.dat", ["vdiff", "dclk"])
+        launch = launch_time(wave["t"], wave["dclk"], nominal, period)
+        if name == "pulse_post":
+            found[name] = post_response(wave["t"], wave["vdiff"], launch, period)
+            continue
+        if name == "pulse_main":
+            found[name] = pulse_response(wave["t"], wave["vdiff"], launch, period)
+        start, stop = pattern_window(wave["t"], wave["vdiff"], launch, ui,
+                                     PATTERN_START if name == "pulse_main" else PULSE_BIT)
+        found["skew_ps"] = mid_level_skew(wave["t"], wave["vdiff"], start, stop, ui) * 1e12
 
     # SENSOR AND COMPARATOR
     wave = measure.read_wrdata(folder / "sense.dat", ["sensed", "v(q)"])
@@ -949,15 +991,15 @@ def characterise(settings, folder):
         "ui_ps": ui * 1e12,
         "period_ps": period * 1e12,
         "duty_table": table,
-        "skew_ps": skew_ps,
+        "skew_ps": found["skew_ps"],
         "sense_gain_mv": sensor["gain_mv"],
         "sense_half_mv": sensor["half_mv"],
         "sense_tau_ns": sensor["taus"] * 1e9,
         "cmp_vos_mv": vos * 1e3,
-        "pulse_step_ps": ui / UI_SAMPLES * 1e12,
-        "pulse_main": pulse_main,
-        "pulse_post": pulse_post,
     }
+    if pulses:
+        values.update(pulse_step_ps=ui / UI_SAMPLES * 1e12, pulse_main=found["pulse_main"],
+                      pulse_post=found["pulse_post"])
     path = write_params(folder / "model_params.txt", values)
     lines = [f"cpu_seconds_{deck} = {seconds[deck]:.1f}" for deck in sorted(seconds)]
     lines += [f"sense_misfit = {sensor['misfit']:.5f}", f"cmp_hysteresis_mv = {hysteresis * 1e3:.3f}"]

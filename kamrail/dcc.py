@@ -388,6 +388,7 @@ xcompare avgp avgn clk100 q vdd 0 strongarm
 xinv_q q_b q vlog 0 sg13g2_inv_1  ; input of the synchroniser
 
 * A maximum step of 50 ps keeps the clock's high-low difference within 0.4 ps and the sensor within 0.04 mV of a run at 17 ps.
+.options klu
 .tran 10p {_ns(HORIZON)} 0 50p
 .end
 """

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from kamrail import characterise, measure, model, stimulus
-from kamrail.characterise import C2_CODE
+from kamrail.characterise import C2_CODE, register_reset
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -111,6 +111,7 @@ xlane d0 d1 d2 d3 ckp ckn rst drv_en iref
 
 {characterise.MODULATOR}
 
+.options klu
 .tran {ui / 40 * 1e12:.3f}p {stop * 1e9:.4f}n 0 {ui / 25 * 1e12:.3f}p
 .control
 set num_threads=1
@@ -143,8 +144,9 @@ def main():
     model.print_model(trained, prefix="model_")
     if trained["timed_out"]:
         raise SystemExit("lane: the DCC loop timed out on the model, so drv_en stays low and the lane is not run")
-    # C2 stays at the register's reset value, as in the characterisation
-    codes = {"dcc": trained["dcc_code"], "ffe": trained["ffe_code"], "c2": C2_CODE}
+    # C2 stays at the register's reset value, as in the characterisation, and so does FFE where no sweep ran
+    ffe = trained["ffe_code"] if trained["ffe_swept"] else register_reset("ffe")
+    codes = {"dcc": trained["dcc_code"], "ffe": ffe, "c2": C2_CODE}
 
     # TRANSISTOR LANE
     bits = stimulus.prbs7_line_bits(PRBS_NIBBLES, PATTERN_NIBBLES, TAIL_NIBBLES)
@@ -174,7 +176,7 @@ def main():
 
     summary = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "ui": ui, "t0": opening.centre, "first": first, "last": last,
                "bits": bits, "eye_height_vppd": height, "eye_width_ui": width, "bit_errors": fit.errors,
-               "model_eye_height_vppd": trained["eye_height_vppd"], "codes": codes}
+               "model_eye_height_vppd": trained.get("eye_height_vppd"), "codes": codes}
     (folder / "lane.json").write_text(json.dumps(summary))
 
     print(f"bit_errors = {fit.errors}")
@@ -185,7 +187,11 @@ def main():
     print(f"power_mw = {power:.2f}")
     print(f"latency_ns = {(fit.t0 - times['first_edge']) * 1e9:.3f}")
     print(f"c2_code = {codes['c2']}")
-    print(f"eye_height_error_pct = {measure.relative_error_pct(trained['eye_height_vppd'], height):.2f}")
+    print(f"ffe_code = {codes['ffe']}")
+    # A run without pulses has no model eye to compare
+    if trained["ffe_swept"]:
+        error = measure.relative_error_pct(trained["eye_height_vppd"], height)
+        print(f"eye_height_error_pct = {error:.2f}")
     print(f"cpu_seconds = {model.cpu_seconds():.1f}")
 
 

@@ -18,7 +18,7 @@ JITTER_PS = 3.0     # random jitter rms of the clock at the mux
 
 FFE_CODES = 11
 TRAIN_KEYS = {"status": int, "timed_out": int, "dcc_code": int, "decisions": int, "even_odd_ps": float,
-              "ffe_code": int, "eye_height_vppd": float}
+              "ffe_swept": int, "ffe_code": int, "eye_height_vppd": float}
 SWEEP_KEYS = ("ffe_code", "eye_height_vppd")
 
 
@@ -61,17 +61,21 @@ def parse_train_log(text):
         if isinstance(found[key], float) and not math.isfinite(found[key]):
             raise ValueError(f"line {number}: {key} is not finite")
 
-    # A time-out leaves drv_en low, so the bench skips the FFE sweep
-    if found.get("timed_out") not in (0, 1):
-        raise ValueError("training log lacks timed_out or gives a value other than 0 or 1")
-    swept = found["timed_out"] == 0
+    # A time-out leaves drv_en low, and a parameter file without pulses leaves no eye, so no FFE sweep runs
+    for key in ("timed_out", "ffe_swept"):
+        if found.get(key) not in (0, 1):
+            raise ValueError(f"training log lacks {key} or gives a value other than 0 or 1")
+    swept = found["ffe_swept"] == 1
+    if swept and found["timed_out"]:
+        raise ValueError("training log holds an FFE sweep after a time-out")
     needed = set(TRAIN_KEYS) if swept else set(TRAIN_KEYS) - set(SWEEP_KEYS)
     missing = sorted(needed - set(found))
     if missing:
         raise ValueError(f"training log lacks {', '.join(missing)}")
     if not swept:
         if eyes or any(key in found for key in SWEEP_KEYS):
-            raise ValueError("training log holds an FFE sweep after a time-out")
+            cause = "after a time-out" if found["timed_out"] else "that it says was not swept"
+            raise ValueError(f"training log holds an FFE sweep {cause}")
     elif sorted(eyes) != list(range(FFE_CODES)):
         raise ValueError(f"training log has eyes for FFE codes {sorted(eyes)}, expected 0 to {FFE_CODES - 1}")
     if done != 1:
@@ -111,12 +115,22 @@ def train(settings, folder, params):
     return parse_train_log(done.stdout)
 
 
+def eye_judged(settings):
+    """Only the even/odd rows are judged away from 0 % input duty error, so only runs at 0 % need an eye."""
+    return settings["duty_error"] == 0.0
+
+
 def run_model(settings):
     """Characterise, train and estimate; returns the figures that the model prints."""
     folder = settings["dir"]
-    params, _ = characterise.characterise(settings, folder)
+    pulses = eye_judged(settings)
+    params, _ = characterise.characterise(settings, folder, pulses)
     trained = train(settings, folder, params)
-    if not trained["timed_out"]:
+    if trained["ffe_swept"] != int(pulses and not trained["timed_out"]):
+        raise SystemExit(f"training bench swept FFE {trained['ffe_swept']} times with pulses {int(pulses)} "
+                         f"and time-out {trained['timed_out']}; see {folder / 'train.log'}")
+    trained["pulses"] = pulses
+    if trained["ffe_swept"]:
         values = characterise.read_params(params)
         estimate = stateye.ber_estimate(values["pulse_main"], values["pulse_post"], trained["ffe_code"],
                                         NOISE_MV, JITTER_PS, values["ui_ps"], values["pulse_step_ps"])
@@ -126,15 +140,19 @@ def run_model(settings):
 
 
 def print_model(figures, prefix=""):
-    """A time-out leaves no eye to print, so its rows read as not measured.
+    """Figures of a run; a run that judges no eye prints none.
 
-    The lane prints the same figures under a prefix, since its own eye and even/odd carry the plain names.
+    A time-out holds drv_en low, so the driver carries no current and the eye
+    height is 0. The lane prints the same figures under a prefix, since its
+    own eye and even/odd carry the plain names.
     """
     lines = []
-    if not figures["timed_out"]:
+    if figures["ffe_swept"]:
         lines += [f"eye_height_vppd = {figures['eye_height_vppd']:.4f}", f"ber_log10 = {figures['ber_log10']:.2f}",
                   f"ber_floored = {figures['ber_floored']}",
                   f"noise_mv = {NOISE_MV:.1f}", f"jitter_ps = {JITTER_PS:.1f}", f"ffe_code = {figures['ffe_code']}"]
+    elif figures["pulses"] and figures["timed_out"]:
+        lines.append("eye_height_vppd = 0.0000")
     lines += [f"even_odd_ps = {figures['even_odd_ps']:.2f}", f"dcc_code = {figures['dcc_code']}",
               f"decisions = {figures['decisions']}", f"timed_out = {figures['timed_out']}"]
     for line in lines:

@@ -190,6 +190,14 @@ package block_params;
         $fatal(1, "parameter file %s has no key %s", path, key);
     endtask
 
+    task automatic has_key(input string path, input string key, output bit found);
+        load(path);
+        found = 0;
+        foreach (line_keys[k])
+            if (line_keys[k] == key)
+                found = 1;
+    endtask
+
     // PUBLIC READERS
     task automatic file_given(output bit given, output string path);
         given = $value$plusargs("params=%s", path);

@@ -22,6 +22,7 @@ module driver_model #(
 
     real h_main[];
     real h_post[];
+    bit  have_pulses = 1;               // a file for a run that judges no eye holds none
     int  first_sample;                  // i0
     int  lead;                          // later bits that reach the measured bit
     int  span;                          // bits that reach the measured bit
@@ -62,19 +63,31 @@ module driver_model #(
         real   step_ps;
         real   ui_ps;
         int    peak;
+        bit    found;
+        bit    step_given;
 
         file_given(given, path);
         if (given) begin
+            has_key(path, "pulse_main", have_pulses);
+            read_real(path, "ui_ps", file_ui_ps);
+            if (file_ui_ps <= 0.0)
+                $fatal(1, "ui_ps %g is not positive", file_ui_ps);
+            ui_ns = file_ui_ps / 1000.0;
+        end
+        if (given && !have_pulses) begin
+            has_key(path, "pulse_post", found);
+            has_key(path, "pulse_step_ps", step_given);
+            if (found || step_given)
+                $fatal(1, "parameter file %s holds pulse_post or pulse_step_ps without pulse_main", path);
+        end else if (given) begin
             read_reals(path, "pulse_main", 0, h_main);
             read_reals(path, "pulse_post", 0, h_post);
             read_real(path, "pulse_step_ps", step_ps);
-            read_real(path, "ui_ps", file_ui_ps);
             if (h_main.size() != h_post.size() || h_main.size() < PHASES)
                 $fatal(1, "pulse_main has %0d samples and pulse_post %0d, equal and at least %0d needed",
                        h_main.size(), h_post.size(), PHASES);
             if (file_ui_ps <= 0.0 || step_ps * PHASES < 0.999 * file_ui_ps || step_ps * PHASES > 1.001 * file_ui_ps)
                 $fatal(1, "pulse_step_ps %g is not ui_ps %g over %0d", step_ps, file_ui_ps, PHASES);
-            ui_ns = file_ui_ps / 1000.0;
         end else begin
             h_main = new[SAMPLES];
             h_post = new[SAMPLES];
@@ -87,21 +100,23 @@ module driver_model #(
         end
 
         // Alignment
-        peak = 0;
-        foreach (h_main[i])
-            if (h_main[i] > h_main[peak])
-                peak = i;
-        first_sample = peak >= PHASES / 2 ? peak - PHASES / 2 : 0;
-        lead = (first_sample + PHASES - 1) / PHASES;
-        span = lead + (h_main.size() + PHASES - 1 - first_sample) / PHASES + 1;
+        if (have_pulses) begin
+            peak = 0;
+            foreach (h_main[i])
+                if (h_main[i] > h_main[peak])
+                    peak = i;
+            first_sample = peak >= PHASES / 2 ? peak - PHASES / 2 : 0;
+            lead = (first_sample + PHASES - 1) / PHASES;
+            span = lead + (h_main.size() + PHASES - 1 - first_sample) / PHASES + 1;
 
-        symbols = new[span];
-        windows = new[span];
-        foreach (symbols[q]) begin
-            symbols[q] = -1.0;
-            windows[q] = 0;
+            symbols = new[span];
+            windows = new[span];
+            foreach (symbols[q]) begin
+                symbols[q] = -1.0;
+                windows[q] = 0;
+            end
+            taps = new[PHASES * span];
         end
-        taps = new[PHASES * span];
         eye_height_v = no_eye;
     end
 
@@ -172,6 +187,9 @@ module driver_model #(
             $fatal(1, "clk200 gives a UI of %g ns, the pulses were taken at %g ps", ui_ns, file_ui_ps);
         last_edge = $realtime;
 
+        if (measure === 1'b1 && !have_pulses)
+            $fatal(1, "the parameter file holds no pulse responses, so there is no eye to measure");
+
         // A rising measure opens a fresh eye.
         if (measure === 1'b1 && !measuring) begin
             window++;
@@ -183,6 +201,8 @@ module driver_model #(
 
         for (int j = 0; j < 4; j++) begin
             line <= #(j * ui_ns) d[j] === 1'b1;
+            if (!have_pulses)
+                continue;
             for (int q = span - 1; q > 0; q--) begin
                 symbols[q] = symbols[q - 1];
                 windows[q] = windows[q - 1];

@@ -132,6 +132,46 @@ def test_skew_needs_alternating_crossings():
         char.skew(t, v, 0.5 * UI, 7.5 * UI, UI)
 
 
+def segment_after_zeros(launch, delay, bits, shift=0.0, tail=6):
+    """-0.6 V, then a 1010 segment whose first 1 is the bit launched at launch, delayed by delay.
+
+    Every odd boundary of the segment moves by shift, so the even UIs are 2 shift longer than the odd.
+    """
+    count = bits + tail
+    boundaries = launch + delay + np.arange(count + 1) * UI + np.where(np.arange(count + 1) % 2 == 1, shift, 0.0)
+    levels = [0.6 if index % 2 == 0 else -0.6 for index in range(bits)] + [-0.6] * tail
+    corners_t, corners_v = [0.0, boundaries[0] - 50e-12], [-0.6, -0.6]
+    for index, level in enumerate(levels):
+        corners_t += [boundaries[index] + 50e-12, boundaries[index + 1] - 50e-12]
+        corners_v += [level, level]
+    t = np.union1d(corners_t, np.arange(0, corners_t[-1], 5e-12))
+    return t, np.interp(t, corners_t, corners_v)
+
+
+@pytest.mark.parametrize("pattern_start", [char.PULSE_BIT, char.PATTERN_START])
+def test_pattern_window_follows_the_segment_start(pattern_start):
+    launch, delay = 6.2 * UI, 1.3 * UI
+    t, v = segment_after_zeros(launch, delay, 60)
+    start, stop = char.pattern_window(t, v, launch, UI, pattern_start)
+    skipped = pattern_start + char.PATTERN_BITS - char.PATTERN_MEASURED - char.PULSE_BIT
+    assert start == pytest.approx(launch + delay + (skipped - 0.5) * UI, abs=1e-15)
+    assert stop - start == pytest.approx(char.PATTERN_MEASURED * UI, abs=1e-15)
+
+
+@pytest.mark.parametrize("shift", [12e-12, -12e-12])
+def test_skew_of_the_short_segment(shift):
+    launch, delay = 6.2 * UI, 1.3 * UI
+    t, v = segment_after_zeros(launch, delay, char.PATTERN_BITS, shift)
+    start, stop = char.pattern_window(t, v, launch, UI, char.PULSE_BIT)
+    assert char.mid_level_skew(t, v, start, stop, UI) == pytest.approx(2 * shift, abs=0.1e-12)
+
+
+def test_pattern_window_needs_the_first_rise():
+    t = np.linspace(0, 40 * UI, 4001)
+    with pytest.raises(ValueError, match="never crosses"):
+        char.pattern_window(t, np.full_like(t, -0.6), 6 * UI, UI, char.PULSE_BIT)
+
+
 # PULSES
 
 def smooth_pulse(t):
@@ -380,6 +420,93 @@ def test_parameter_writer_rejects_bad_values(tmp_path, edit):
         values["skew_ps"] = float("inf")
     with pytest.raises(ValueError):
         char.write_params(tmp_path / "p.txt", values)
+
+
+def test_parameter_file_without_pulses(tmp_path):
+    values = parameters()
+    for key in char.PULSE_KEYS:
+        del values[key]
+    path = char.write_params(tmp_path / "p.txt", values)
+    back = char.read_params(path)
+    assert set(back) == set(values)
+    assert back["skew_ps"] == pytest.approx(-1.25)
+
+
+@pytest.mark.parametrize("kept", ["pulse_main", "pulse_post", "pulse_step_ps"])
+def test_parameter_file_with_part_of_the_pulses_is_refused(tmp_path, kept):
+    values = parameters()
+    for key in char.PULSE_KEYS:
+        if key != kept:
+            del values[key]
+    with pytest.raises(ValueError, match="without"):
+        char.write_params(tmp_path / "p.txt", values)
+    path = char.write_params(tmp_path / "whole.txt", parameters())
+    lines = [line for line in path.read_text().splitlines()
+             if line.split()[0] not in char.PULSE_KEYS or line.split()[0] == kept]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="without"):
+        char.read_params(path)
+
+
+# DECKS
+
+DECK_SETTINGS = {"header": "/h.spice", "netlist": "/n.spice", "vdd": 1.2, "vhv": 4.0, "duty_error": 0.0,
+                 "bitrate_gbps": 0.8}
+
+
+def pwl_changes(deck, source):
+    """(time in s, new level) of each ramp of a PWL source in a deck."""
+    line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+    values = [float(word.rstrip("n")) * (1e-9 if word.endswith("n") else 1)
+              for word in line.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[0::2], values[1::2]))
+    return [value for a, b in zip(points, points[1:]) if a[1] != b[1] for value in ((a[0] + b[0]) / 2, b[1])]
+
+
+def test_skew_deck_carries_the_segment_alone():
+    timing = char.pulse_timing(DECK_SETTINGS, "skew")
+    deck = char.pulse_deck(DECK_SETTINGS, timing, "skew")
+    launch = timing["first_rise"] + (char.PULSE_BIT - 0.5) * UI
+    # Ones on the even pair from PULSE_BIT for PATTERN_BITS bits, zeros on the odd pair and the post stream
+    assert pwl_changes(deck, "vme") == pytest.approx([launch, 1.2, launch + char.PATTERN_BITS * UI, 0.0])
+    assert pwl_changes(deck, "vmo") == [] and pwl_changes(deck, "vpe") == []
+    assert timing["stop"] == pytest.approx(timing["first_rise"] + (char.PULSE_BIT + char.PATTERN_BITS + 1.25) * UI)
+    main = char.pulse_deck(DECK_SETTINGS, char.pulse_timing(DECK_SETTINGS, "pulse_main"), "pulse_main")
+    assert pwl_changes(main, "vme")[:4] == pytest.approx([launch, 1.2, launch + 2 * UI, 0.0])
+    post = char.pulse_deck(DECK_SETTINGS, char.pulse_timing(DECK_SETTINGS, "pulse_post"), "pulse_post")
+    assert pwl_changes(post, "vme") == []
+    assert pwl_changes(post, "vpe") == pytest.approx([launch, 1.2, launch + 2 * UI, 0.0])
+
+
+def test_decks_take_their_steps(monkeypatch):
+    monkeypatch.setitem(char.STEPS, "clock", (20e-12, 70e-12))
+    monkeypatch.setitem(char.STEPS, "skew", (1 / 32, 1 / 20))
+    clock = char.clock_deck(dict(DECK_SETTINGS), char.clock_timing(DECK_SETTINGS))
+    skew = char.pulse_deck(DECK_SETTINGS, char.pulse_timing(DECK_SETTINGS, "skew"), "skew")
+    main = char.pulse_deck(DECK_SETTINGS, char.pulse_timing(DECK_SETTINGS, "pulse_main"), "pulse_main")
+    assert ".tran 20.000p" in clock and " 0 70.000p" in clock
+    assert ".tran 39.062p" in skew and " 0 62.500p" in skew
+    assert ".tran 19.531p" in main and " 0 31.250p" in main
+    monkeypatch.setitem(char.STEPS, "sense", (40e-12, 100e-12))
+    sense = char.sense_deck(DECK_SETTINGS, char.sense_timing(DECK_SETTINGS))
+    assert ".tran 40.000p" in sense and " 0 100.000p" in sense
+
+
+@pytest.mark.parametrize("pulses, decks", [(True, ["clock", "pulse_main", "pulse_post", "sense", "compare"]),
+                                           (False, ["clock", "skew", "sense", "compare"])])
+def test_characterise_runs_the_decks_that_the_run_needs(tmp_path, monkeypatch, pulses, decks):
+    class Ran(Exception):
+        pass
+
+    def fake(folder, names, **options):
+        raise Ran(names)
+
+    monkeypatch.setattr(char, "run_decks", fake)
+    settings = dict(DECK_SETTINGS, corner="tt")
+    with pytest.raises(Ran) as ran:
+        char.characterise(settings, tmp_path, pulses)
+    assert ran.value.args[0] == decks
+    assert sorted(path.stem for path in tmp_path.glob("*.sp")) == sorted(decks)
 
 
 # RUNS

@@ -317,6 +317,59 @@ def test_training_bench(tmp_path):
         assert int(dec) == int(q) ^ int(chop)
 
 
+def corner_params(path, pulses=None):
+    """A whole corner file with the plan's figures; pulses adds the three pulse keys."""
+    keys = dict(corner="tt", duty_error=0.08, ui_ps=1250.0, period_ps=PERIOD_PS,
+                duty_table=[0.58 + (code - 32) * LSB for code in range(64)], skew_ps=0.0, sense_gain_mv=11.05,
+                sense_half_mv=2.1, sense_tau_ns=[13.0, 5.0, 2.5], cmp_vos_mv=0.0)
+    if pulses:
+        keys.update(pulse_step_ps=1250.0 / 32, pulse_main=pulses[0], pulse_post=pulses[1])
+    return write_params(path, **keys)
+
+
+def train_lines(output):
+    lines = [line for line in output.splitlines() if line.startswith("train.")]
+    return lines, dict(line.split(" = ") for line in lines if " = " in line)
+
+
+def test_training_without_pulses_skips_the_sweep(tmp_path):
+    params = corner_params(tmp_path / "params.txt")
+    code, output = train(tmp_path, [f"+params={params}"])
+    assert code == 0 and "FATAL" not in output, output
+    lines, figures = train_lines(output)
+    assert figures["train.timed_out"] == "0" and figures["train.ffe_swept"] == "0"
+    assert int(figures["train.dcc_code"]) == 11
+    assert not any(line.startswith(("train.ffe_eye", "train.ffe_code", "train.eye_height")) for line in lines)
+    assert lines[-1] == "train.done"
+
+
+def test_training_with_pulses_sweeps(tmp_path):
+    pulse_main = [0.0] * 1024
+    pulse_post = [0.0] * 1024
+    pulse_main[100], pulse_main[132], pulse_post[100] = 0.4, 0.1, 0.03
+    params = corner_params(tmp_path / "params.txt", (pulse_main, pulse_post))
+    code, output = train(tmp_path, [f"+params={params}"])
+    assert code == 0 and "FATAL" not in output, output
+    lines, figures = train_lines(output)
+    assert figures["train.ffe_swept"] == "1"
+    eyes = [float(line.split()[3]) for line in lines if line.startswith("train.ffe_eye FFE")]
+    assert eyes == pytest.approx([2 * (0.4 - abs(0.1 - k * 0.03)) for k in range(11)], abs=1e-9)
+    assert figures["train.ffe_code"] == "3"
+
+
+def test_driver_without_pulses_refuses_an_eye(tmp_path):
+    params = write_params(tmp_path / "params.txt", ui_ps=1250.0)
+    output = run_fatal(tmp_path, "driver_tb", [f"+params={params}", "+ffe_first=0", "+ffe_last=0"])
+    assert "no pulse responses" in output
+
+
+@pytest.mark.parametrize("keys", [{"pulse_post": [0.0] * 1024}, {"pulse_step_ps": 39.0625}])
+def test_driver_refuses_part_of_the_pulse_keys(tmp_path, keys):
+    params = write_params(tmp_path / "params.txt", ui_ps=1250.0, **keys)
+    output = run_fatal(tmp_path, "driver_tb", [f"+params={params}", "+ffe_first=0", "+ffe_last=0"])
+    assert "without pulse_main" in output
+
+
 def test_training_bench_needs_duty_error(tmp_path):
     code, output = train(tmp_path, [])
     assert code != 0 and "duty_error" in output

@@ -10,10 +10,11 @@ from kamrail.model import parse_train_log  # noqa: E402
 EYES = [0.80, 0.86, 0.91, 0.95, 0.97, 0.99, 0.98, 0.94, 0.90, 0.85, 0.80]
 
 
-def log(eyes=EYES, best=5, timed_out=0, extra=(), drop=()):
+def log(eyes=EYES, best=5, timed_out=0, swept=None, extra=(), drop=()):
+    swept = int(not timed_out) if swept is None else swept
     lines = ["VCD info: ignored", "train.status = 3", f"train.timed_out = {timed_out}", "train.dcc_code = 11",
-             "train.decisions = 29", "train.even_odd_ps = 1.250"]
-    if not timed_out:
+             "train.decisions = 29", "train.even_odd_ps = 1.250", f"train.ffe_swept = {swept}"]
+    if swept:
         lines += [f"train.ffe_eye FFE {code} {eye:.6f}" for code, eye in enumerate(eyes)]
         lines += [f"train.ffe_code = {best}", f"train.eye_height_vppd = {eyes[best]:.6f}"]
     lines += list(extra) + ["train.done"]
@@ -33,8 +34,31 @@ def test_figures():
 
 def test_time_out_has_no_sweep():
     figures = parse_train_log(log(timed_out=1))
-    assert figures["timed_out"] == 1
+    assert figures["timed_out"] == 1 and figures["ffe_swept"] == 0
     assert "ffe_code" not in figures and "eye_height_vppd" not in figures
+
+
+def test_run_without_pulses_has_no_sweep():
+    figures = parse_train_log(log(swept=0))
+    assert figures["timed_out"] == 0 and figures["ffe_swept"] == 0
+    assert figures["dcc_code"] == 11 and figures["even_odd_ps"] == pytest.approx(1.25)
+    assert "ffe_code" not in figures and "ffe_eyes" not in figures
+
+
+def test_sweep_in_a_run_said_not_swept_is_refused():
+    text = log(swept=0).replace("train.done", "train.ffe_eye FFE 0 0.8\ntrain.done")
+    with pytest.raises(ValueError, match="not swept"):
+        parse_train_log(text)
+
+
+def test_sweep_flag_other_than_0_or_1_is_refused():
+    with pytest.raises(ValueError, match="ffe_swept"):
+        parse_train_log(log(swept=2))
+
+
+def test_sweep_flag_with_time_out_is_refused():
+    with pytest.raises(ValueError, match="after a time-out"):
+        parse_train_log(log(timed_out=1, swept=1))
 
 
 # WORST PICKED IN BOTH ORDERS
@@ -51,7 +75,7 @@ def test_best_code_must_hold_the_largest_eye():
 # MISSING AND GARBLED
 
 @pytest.mark.parametrize("drop", ["train.dcc_code", "train.timed_out", "train.done", "train.ffe_eye FFE 7",
-                                  "train.ffe_code", "train.even_odd_ps"])
+                                  "train.ffe_code", "train.even_odd_ps", "train.ffe_swept"])
 def test_missing_line(drop):
     with pytest.raises(ValueError):
         parse_train_log(log(drop=(drop,)))
@@ -59,7 +83,7 @@ def test_missing_line(drop):
 
 @pytest.mark.parametrize("extra", ["train.dcc_code = 12", "train.dcc_code = x", "train.even_odd_ps = nan",
                                    "train.ffe_eye FFE 11 0.5", "train.ffe_eye FFE 3 0.5", "train.ffe_eye 3 0.5",
-                                   "train.mystery = 1", "train.done"])
+                                   "train.mystery = 1", "train.done", "train.ffe_swept = 1"])
 def test_garbled_or_repeated_line(extra):
     with pytest.raises(ValueError):
         parse_train_log(log(extra=(extra,)))
@@ -105,3 +129,61 @@ def test_trace_missing_or_empty(tmp_path):
     (tmp_path / "empty.txt").write_text("\n")
     with pytest.raises(ValueError):
         read_trace(tmp_path / "empty.txt")
+
+
+# PRINTED FIGURES
+
+def figures(**changes):
+    base = {"timed_out": 0, "ffe_swept": 1, "pulses": True, "eye_height_vppd": 1.25, "ber_log10": -20.0,
+            "ber_floored": 0, "ffe_code": 3, "even_odd_ps": 7.5, "dcc_code": 9, "decisions": 30}
+    base.update(changes)
+    return base
+
+
+def printed(capsys, values, prefix=""):
+    from kamrail.model import print_model
+    print_model(values, prefix)
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_swept_run_prints_its_eye(capsys):
+    lines = printed(capsys, figures(), prefix="model_")
+    assert lines["model_eye_height_vppd"] == "1.2500" and lines["model_ffe_code"] == "3"
+    assert lines["model_even_odd_ps"] == "7.50" and lines["model_timed_out"] == "0"
+
+
+def test_time_out_prints_a_closed_eye(capsys):
+    lines = printed(capsys, figures(timed_out=1, ffe_swept=0))
+    assert lines["eye_height_vppd"] == "0.0000"
+    assert "ber_log10" not in lines and "ffe_code" not in lines
+    assert lines["timed_out"] == "1"
+
+
+@pytest.mark.parametrize("timed_out", [0, 1])
+def test_run_without_pulses_prints_no_eye(capsys, timed_out):
+    lines = printed(capsys, figures(timed_out=timed_out, ffe_swept=0, pulses=False))
+    assert "eye_height_vppd" not in lines and "ber_log10" not in lines
+    assert lines["even_odd_ps"] == "7.50" and lines["dcc_code"] == "9"
+
+
+@pytest.mark.parametrize("duty_error, pulses", [(0.0, True), (0.08, False), (-0.08, False)])
+def test_pulses_only_where_an_eye_is_judged(tmp_path, monkeypatch, duty_error, pulses):
+    from kamrail import model
+    asked = []
+
+    def characterise(settings, folder, with_pulses):
+        asked.append(with_pulses)
+        return tmp_path / "p.txt", 0.0
+
+    def train(settings, folder, params):
+        return {"timed_out": 0, "ffe_swept": 0, "even_odd_ps": 1.0, "dcc_code": 9, "decisions": 30}
+
+    monkeypatch.setattr(model.characterise, "characterise", characterise)
+    monkeypatch.setattr(model, "train", train)
+    settings = {"dir": tmp_path, "duty_error": duty_error}
+    if pulses:
+        with pytest.raises(SystemExit, match="swept FFE 0 times with pulses 1"):
+            model.run_model(settings)
+    else:
+        assert model.run_model(settings)["pulses"] is False
+    assert asked == [pulses]

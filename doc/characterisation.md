@@ -1,6 +1,6 @@
 # Block characterisation
 
-The real-number model takes its figures from five short transistor runs at the corner of the run. `characterise(settings, folder)` in `kamrail/characterise.py` writes the decks into the run folder, runs them with ngspice (one thread each, up to four at once) and writes `model_params.txt` in the format that the model reads. The model bench calls it, and `python3 -m kamrail.characterise` does the same from the signoff environment and prints the main figures.
+The real-number model takes its figures from four or five short transistor runs at the corner of the run. `characterise(settings, folder, pulses)` in `kamrail/characterise.py` writes the decks into the run folder, runs them with ngspice (one thread each, up to four at once) and writes `model_params.txt` in the format that the model reads. The model bench calls it, and `python3 -m kamrail.characterise` does the same from the signoff environment and prints the main figures.
 
 Every deck includes the corner's models from `$SIGNOFF_HEADER` and the leaf blocks from `$SIGNOFF_NETLIST`, so each block is its transistor netlist. Sources reach the blocks through a resistance and with finite edges. Register bits and static logic levels come from the logic supply through 200 ohm. A simulation that fails, or an extraction that finds its waveform out of shape, stops the run with an error, and no figure is filled in.
 
@@ -11,8 +11,11 @@ Every deck includes the corner's models from `$SIGNOFF_HEADER` and the leaf bloc
 | clock | bias, dcc_adjust, clkbuf, with two mux21, duty_sense and clkdiv as loads | bench clock at 0.5 + duty_error through 50 ohm, 60 ps edges; all 64 codes, two periods each | duty_table |
 | pulse_main | bias, both mux21, predrv m=25 and m=10, drv (C2 code 4, FFE 0), both txpad, 1 nH bond wires, trace, 45 ohm to vhv with 150 fF | 50% mux clock; one main 1 amid zeros, then a 1010 segment | pulse_main, skew_ps |
 | pulse_post | as pulse_main with only pen0 set | main data all zeros, one 1 on the post stream | pulse_post |
+| skew | as pulse_main | 50% mux clock, the 1010 segment alone with its first 1 at the pulse's launch bit | skew_ps |
 | sense | duty_sense with strongarm on a 10 ns clk100 | mux clock at 50%, the half step, then 45% and a step to 55% | sense_gain_mv, sense_half_mv, sense_tau_ns |
 | compare | strongarm | staircase of input difference, one decision a step | cmp_vos_mv |
+
+A run at 0% input duty error runs clock, pulse_main, pulse_post, sense and compare. A run at +-8% is judged on even/odd alone (the model note lists the rows of each run), so it runs clock, skew, sense and compare, and its parameter file has no pulse keys. The skew deck is 21 UIs long against 54 for pulse_main.
 
 The mux clock of the pulse and sensor decks stands in for clkbuf. Each side swings 0.65 V below vdd through 140 ohm with linear 350 ps ramps, which is about clkbuf's own 220 ps 20-80% edge in the clock deck at tt. The mux data are CMOS levels through 500 ohm (about the ser42 output driver) with 100 ps edges, set half a UI ahead of the launch.
 
@@ -24,7 +27,7 @@ The codes are visited in Gray order, so one code bit moves at a time, and each c
 
 The time origin is the rising crossing of v(ckp) - v(ckn) at the mux clock pins that launches the bit. The DC operating point starts the run settled with all zeros. The all-zero level is the clock period that ends one period before the launch, repeated, so the clock feedthrough (0.8 mV peak to peak at the modulator at tt) cancels. The pulse is (v - level) / 2 in 1024 samples at UI/32. The post pulse is negated, so a slice that subtracts gives a positive pulse.
 
-The 1010 segment starts one UI after the last pulse sample and carries its ones in even UIs, as the lane's pattern does. It follows a long run of zeros, so the trace's slow tail still shifts its mean by about 50 mV over the UIs that are measured at tt. At 0 V that moves the rising and falling crossings apart and reads as -71 ps of skew. The crossings are therefore taken about a mid level, which at each crossing is the mean of the levels in the middle of the two UIs beside it. The mid level follows the tail but not a duty error, which would move the mean instead. We skip the first 4 UIs of the segment, and skew_ps is the mean even UI less the mean odd UI over the next 10.
+In pulse_main the 1010 segment starts one UI after the last pulse sample and carries its ones in even UIs, as the lane's pattern does. The skew deck starts the same segment at the launch bit, after the settled all-zero start, and places its window from the delay of the segment's first rising crossing. It follows a long run of zeros, so the trace's slow tail still shifts its mean by about 50 mV over the UIs that are measured at tt. At 0 V that moves the rising and falling crossings apart and reads as -71 ps of skew. The crossings are therefore taken about a mid level, which at each crossing is the mean of the levels in the middle of the two UIs beside it. The mid level follows the tail but not a duty error, which would move the mean instead. We skip the first 4 UIs of the segment, and skew_ps is the mean even UI less the mean odd UI over the next 10.
 
 ### Sensor
 
@@ -39,6 +42,55 @@ All three steps are fitted at once to a sum of step responses of three first-ord
 ### Comparator
 
 The inputs step every 10 ns from -2 mV to +2 mV and back in 0.1 mV steps, about a common mode of vdd - 0.325 V, through 2 kohm with 0.25 pF to ground. q is read 4 ns after each rising clk edge. Each half of the staircase must flip exactly once. cmp_vos_mv is minus the mean of the two trip points, to a resolution of 0.05 mV, and half their difference is kept as hysteresis. This deck runs at a relative tolerance of 1e-4, because at the default some decisions within 0.5 mV of zero came out wrong.
+
+## Time steps
+
+Each deck's print step and largest step were chosen by halving both on transistors at tt, slow and fast, from four times the step in use before down to half of it. A step is kept where halving it moves no parameter by more than the threshold below at any corner, and the coarsest such step was taken. Each threshold is about 0.05 LSB of the trim, or an amount that small against the row that the parameter feeds.
+
+| Parameter | Threshold | Reason |
+|---|---|---|
+| duty_table | 0.5 ps of high time at any code | 0.05 LSB, a third of the 0.15 LSB that the sensor's zero may lie from the crossings' zero |
+| skew_ps | 1 ps | 0.05 LSB of even/odd, 2.5% of the 40 ps row |
+| pulse_main, pulse_post | 1% of the peak-distortion eye at every FFE code | a twentieth of the 20% model agreement row |
+| sense_gain_mv, sense_half_mv, sense_tau_ns | 1%, 0.25 mV (0.05 LSB), 2% for each section | the gain does not move the sensor's zero, and the slowest section sets the settle |
+| cmp_vos_mv | one step of the staircase, 0.05 mV | the deck's own resolution |
+
+The comparison used the schematic blocks of commit 0e7b8f6 with the extracted drv_stage at 0.8 Gb/s, with +8% input duty error for the clock deck and 0% for the rest. Each deck ran alone under Sparse, written by the deck functions of `kamrail/characterise.py` from a script outside the project, and was read by the same extraction as in a run. Each cell gives the largest change when the step is halved. Steps are given as print step / largest step.
+
+| Deck | Halving | tt | slow | fast | Verdict |
+|---|---|---|---|---|---|
+| clock, duty (ps of high time) | 40/140 to 20/70 ps | 3.11 | 3.17 | 6.35 | too coarse |
+| | 20/70 to 10/35 ps | 1.89 | 1.46 | 2.04 | too coarse |
+| | 10/35 to 5/17.5 ps | 0.32 | 0.21 | 0.43 | **kept, 10/35 ps** |
+| pulse_main, skew (ps) and eye (mV) | UI/16 / UI/10 to UI/32 / UI/20 | 3.17, 2.6 | 0.25, 1.3 | 4.57, 2.8 | too coarse |
+| | UI/32 / UI/20 to UI/64 / UI/40 | 3.21, 5.3 | 0.28, 7.2 | 0.22, 3.6 | too coarse |
+| | UI/64 / UI/40 to UI/128 / UI/80 | 0.34, 3.7 | 0.16, 7.8 | 0.09, 6.6 | **kept, UI/64 / UI/40** |
+| pulse_post, eye (mV, pulse_main at UI/40) | UI/16 / UI/10 to UI/32 / UI/20 | 2.1 | 1.0 | 0.3 | **kept, UI/16 / UI/10** |
+| | UI/32 / UI/20 to UI/64 / UI/40 | 0.9 | 1.7 | 1.2 | |
+| skew, skew (ps) | UI/16 / UI/10 to UI/32 / UI/20 | 3.85 | 0.23 | 5.34 | too coarse |
+| | UI/32 / UI/20 to UI/64 / UI/40 | 3.29 | 0.13 | 0.86 | too coarse |
+| | UI/64 / UI/40 to UI/128 / UI/80 | 0.37 | 0.15 | 0.07 | **kept, UI/64 / UI/40** |
+| sense, half step (mV) and largest section change | 80/200 to 40/100 ps | 0.03, 0.6% | 0.10, 2.1% | 0.23, 1.6% | too coarse |
+| | 40/100 to 20/50 ps | 0.07, 1.4% | 0.01, 0.2% | 0.05, 0.2% | **kept, 40/100 ps** |
+| compare, offset (mV) | 80/400 to 40/200 ps | 0 | 0 | 0 | **kept, 80/400 ps** |
+| | 40/200 to 20/100 ps | 0 | 0.05 | 0 | |
+
+The eye figure is the largest change over FFE codes 0 to 10 of the peak-distortion eye of the two pulses, which lies between 1.0 and 1.54 V. The gain moved by at most 0.13% in any halving. At UI/40 the skew deck reads within 0.04 ps of the skew that pulse_main reads at every corner (tt -0.44 and -0.39 ps, slow 0.07 and 0.04 ps, fast -0.21 and -0.18 ps).
+
+The coarser steps save little, because the decks spend most of their time at the clock and data edges, where the error control sets the step. On a loaded machine (load 5 to 7 on 8 cores) the changed decks took, at tt, 12.8 CPU s for pulse_post (21.2 s before), 7.2 s for sense (10.4 s) and 5.0 s for compare (7.2 s).
+
+No deck takes `.options klu`. Each deck was run at tt with and without it at the same time on one machine, at the steps used before this choice, with these CPU seconds:
+
+| Deck | KLU | Sparse |
+|---|---|---|
+| clock | 142.3 | 75.2 |
+| pulse_main | 50.8 | 50.1 |
+| pulse_post | 35.6 | 36.5 |
+| skew | 28.1 | 25.2 |
+| sense | 9.6 | 10.2 |
+| compare | 6.7 | 6.5 |
+
+Only the clock deck's parameters moved between the two, by at most 0.69 ps of high time.
 
 ## Rate estimate
 
@@ -86,9 +138,8 @@ Two further runs at tt checked the other cases that the benches use. With -8% in
 
 ## Accuracy and limits
 
-- A main pulse deck at a 15 ps maximum step (against 31 ps) differed by at most 5.8 mV, on the falling edge, and by 0.49 mV rms. Its skew read -0.49 ps against -0.17 ps. A clock deck at 10 ps (against 35 ps) moved no duty by more than 0.39 ps. Both runs were at tt.
 - The pulses end 32 UIs after the launch, and about 3% of the low-frequency level lies in the tail beyond, which the model does not see.
 - The sensor deck drives the sensor with 0.65 V at every corner, so the gain hardly moves between corners. clkbuf swings 0.61 to 0.66 V over the corners, which would scale the gain by -6 to +2%.
 - The slowest sensor time constant is 24 to 37 ns, well above the 13 ns that Kamrail architecture (Clocking and duty correction) assumes, so a one-LSB step settles more slowly than that section counts on.
 - The runs carry no mismatch, so the comparator offset is the schematic's own, within the 0.05 mV resolution.
-- The five decks take 90 to 105 CPU seconds at each corner, about half of it in the clock deck. The figure moves with the load on the machine, and a repeat at tt on a quieter machine took 89.3 s.
+- The five decks took 90 to 105 CPU seconds at each corner before the step choice above, about half of it in the clock deck. The figure moves with the load on the machine by up to a factor of 2 on this kind of machine, so CPU figures are compared only between runs made at the same time.

@@ -21,10 +21,27 @@ The lane bench (`python3 -m kamrail.lane`, bench `lane` in `signoff/kamrail.toml
 | even_odd_ps | difference of the mean even and odd UI lengths between the zero crossings of the 1010 segment, read around the eye centre |
 | power_mw | mean power from the vhv and vdd sources over the 127 checked bits; vhv feeds the die and the modulator terminations, so the drive current is counted once at 4.0 V |
 | model_* | the model bench's figures of the same run (eye height, even/odd, rate estimate, trained codes) |
-| eye_height_error_pct | \|model eye height - lane eye height\| / lane eye height, in % |
+| c2_code, ffe_code | the register codes that the lane ran with |
+| eye_height_error_pct | \|model eye height - lane eye height\| / lane eye height, in %, printed only where the model has an eye (0% duty error) |
 | cpu_seconds | CPU time of the characterisation, the training, the stream testbench and the lane |
 
+The deck runs with `.options klu`. The deck of a lane run at tt and 0% (circuits of commit 0e7b8f6) was run twice at the same time on one machine, with and without the option. It took 346.5 CPU s with it and 410.3 s without (15.6% less), with the same time points and v(modp) - v(modn) within 4 uV. Two whole runs of `signoff sim signoff/kamrail.toml lane --corner tt --at duty_error=0 --at bitrate_gbps=0.8`, with and without it, printed the same eye (1.4805 Vppd, 0.9688 UI), even/odd (3.23 ps), power (221.18 mW) and model agreement (1.31%).
+
 The power figure leaves out the flip-flops and tie cells, which stand in for the logic and have their own source, and the clock source. The 100 uA reference is drawn from vdd and counted. ngspice devices are silent in transient, so the eye carries intersymbol interference and supply ripple but no noise or random jitter.
+
+## Runs at +-8% input duty error
+
+At +-8% signoff judges even_odd alone. The model side of these runs characterises no pulses and sweeps no FFE (see the model note), so the lane runs with FFE at the register's reset value, code 0, and prints no eye_height_error_pct. It still carries the whole stream, 127 PRBS7 bits included, and prints their bit errors, eye and power, which no row reads there.
+
+We tried a shorter stream for these runs, the 40 warm-up bits and the 1010 segment alone. In that run the segment lies at 67 to 101 ns, against 232 to 266 ns in the whole stream, and the lane has not settled by then. Its even/odd fell from 25 to 15 ps across the segment and read 18.38 ps, where the whole stream at the same DCC code read 9.15 ps. The segment therefore keeps its place behind the PRBS bits.
+
+| Stream at tt, +8%, DCC code 9 | FFE | even_odd_ps |
+|---|---|---|
+| whole, pulses characterised (commit 0e7b8f6) | 2, swept | 9.15 |
+| whole, no pulses | 0 | 8.09 |
+| warm-up and segment only (not adopted) | 0 | 18.38 |
+
+Each row is a run of `signoff sim signoff/kamrail.toml lane --corner tt --at duty_error=0.08 --at bitrate_gbps=0.8` on the schematic blocks with the extracted drv_stage. FFE 0 in place of the trained code 2 moved even/odd by 1.06 ps, and the 127 bits stayed free of errors. Every run used the circuits of commit 0e7b8f6. The first two runs were repeated at the same time on one loaded machine, and took 656.3 and 544.2 CPU s, with the same figures.
 
 ## Bring-up
 

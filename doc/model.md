@@ -58,6 +58,8 @@ The file is plain text with one key a line, `key value [value ...]`, and `#` sta
 
 The two pulses must have the same length of at least 32 samples (1024 from the characterisation). With a file, the driver also stops the run if clk200 gives a UI more than 1% away from ui_ps.
 
+The three pulse keys (pulse_step_ps, pulse_main, pulse_post) are written together or not at all. A file without them comes from a run that judges no eye (see below). The driver then plays the line bits as before but has no eye, and a bench that raises `measure` is stopped with `$fatal`. A file that holds one or two of the three keys is refused by the writer, the Python reader and the driver.
+
 ## What the model leaves out
 
 - Noise of every kind in transient. The sensor, the comparator and the driver are noiseless, and the comparator has no metastability or hysteresis.
@@ -80,7 +82,7 @@ The two pulses must have the same length of at least 32 samples (1024 from the c
 
 With a file, `+duty_error` and `+ui_ps` must agree with its `duty_error` and `ui_ps` to within one part in a million, because its duty table and pulses were taken at those values.
 
-The bench releases reset and lets the sequencer train. It polls STATUS over the register bus until ready or dcc_timeout is set, with a limit of ((2^TIMEOUT + 8)(2 SETTLE + 8) + 2048) clk200 cycles taken from the registers. It then reads STATUS and DCC, and requires DCC to match the code in use. Unless the loop timed out, it sets CTRL.prbs_on and, for each FFE code from 0 to 10, writes FFE, plays 32 warm-up bits and then 128 measured bits (the PRBS7 period and one repeated bit, which cannot change the eye). It keeps the code with the largest eye, the lower one on a tie, and writes it back. After a time-out drv_en stays low, so the bench prints no FFE lines.
+The bench releases reset and lets the sequencer train. It polls STATUS over the register bus until ready or dcc_timeout is set, with a limit of ((2^TIMEOUT + 8)(2 SETTLE + 8) + 2048) clk200 cycles taken from the registers. It then reads STATUS and DCC, and requires DCC to match the code in use. Unless the loop timed out or the file has no pulses, it sets CTRL.prbs_on and, for each FFE code from 0 to 10, writes FFE, plays 32 warm-up bits and then 128 measured bits (the PRBS7 period and one repeated bit, which cannot change the eye). It keeps the code with the largest eye, the lower one on a tie, and writes it back. After a time-out drv_en stays low, so the bench prints no FFE lines, and without pulses FFE stays at its reset value (0).
 
 | Line | Value |
 |---|---|
@@ -89,6 +91,7 @@ The bench releases reset and lets the sequencer train. It polls STATUS over the 
 | train.dcc_code = N | DCC register |
 | train.decisions = N | decisions of the loop from reset |
 | train.even_odd_ps = X | absolute even/odd of the clock path after training |
+| train.ffe_swept = 0 or 1 | 1 when the FFE sweep below ran |
 | train.ffe_eye FFE k X | eye height in V at FFE code k (11 lines) |
 | train.ffe_code = N | chosen FFE code |
 | train.eye_height_vppd = X | eye height at that code |
@@ -108,6 +111,31 @@ The figures below come from the model on its defaults, with no parameter file. E
 | +15% | 0, time-out (STATUS 4) | 33 | 142 | | |
 | -15% | 63, time-out (STATUS 4) | 32 | 161 | | |
 
+## What runs when
+
+Every lane and model run characterises the blocks again and trains the logic, since runs share nothing. Signoff judges the rows that carry no `at` only at 0% input duty error, and at +-8% it judges even_odd (lane) and model_even_odd (model) alone. A run at a nonzero duty error therefore characterises no pulse responses. It takes the 1010 skew from the short skew deck instead, and the training bench skips the FFE sweep.
+
+| Run | Rows judged | Decks | FFE code | Model figures printed |
+|---|---|---|---|---|
+| model, 0% (tt, slow) | model_ber (tt), model_eye_height (slow) | clock, pulse_main, pulse_post, sense, compare | swept, largest model eye | eye, rate estimate, FFE, even/odd, DCC code |
+| model, +-8% | model_even_odd | clock, skew, sense, compare | not swept | even/odd, DCC code |
+| lane, 0% | every lane row except even_odd and prbs_1g0 | as model at 0% | swept | as model at 0% |
+| lane, 0%, 1.0 Gb/s (tt) | prbs_1g0 | as model at 0% | swept | as model at 0% |
+| lane, +-8% | even_odd | as model at +-8% | 0, the register's reset value | as model at +-8% |
+
+The lane at 1.0 Gb/s is judged on its bit errors alone. It still sweeps FFE, because the chip runs there with the trained code. The lane note gives the transistor run's own figures.
+
+Two pairs of runs of `signoff sim signoff/kamrail.toml BENCH --corner tt --at duty_error=E --at bitrate_gbps=0.8` show what this arrangement saves and moves. Each pair ran at the same time on one loaded machine, before on commit 0e7b8f6 and after on the same circuits with the benches described here, with the schematic blocks and the extracted drv_stage.
+
+| Run | CPU s, before / after | What moved |
+|---|---|---|
+| model, tt, +8% | 163.4 / 97.9 | even/odd 7.17 / 7.21 ps, skew -0.39 / -0.44 ps (pulse_main / skew deck), DCC code 9 and 30 decisions in both |
+| lane, tt, 0% | 526.8 / 465.1 | model eye 1.4998 / 1.4986 Vppd, model agreement 1.31 / 1.23%, the lane's bits, eye, even/odd and power unchanged |
+
+After a DCC time-out the sequencer holds drv_en low, so the driver carries no current and there is no signal at the modulator. A run at 0% then prints eye_height_vppd = 0 and no rate estimate. It prints even/odd, the code and the decision count as usual, and the lane stops before its transistor run.
+
+The planted fault sense_chop_inverted (the sensor's chop gates take chop and its complement the wrong way round) is therefore aimed at model_eye_height, which has one run (slow, 0%), rather than at model_even_odd, which has six. With the fault the characterisation reads a sensor gain of -13.0 mV/%, the loop times out at code 0 after 33 decisions, and the run prints 0 Vppd (and 667.87 ps of even/odd). On the clean tree the same run prints 1.5886 Vppd at FFE 2 and DCC code 32. Both runs were `signoff sim signoff/kamrail.toml model --corner slow --at duty_error=0 --at bitrate_gbps=0.8` on the circuits of commit 0e7b8f6 (schematic blocks, extracted drv_stage), the first with the fault's patch applied.
+
 ## Tests
 
 `tests/test_model.py` builds the small benches in `tests/cases/` and checks each module against a known answer:
@@ -118,4 +146,6 @@ The figures below come from the model on its defaults, with no parameter file. E
 - the default adjuster table and one from a file, and the clock path's sign and factor of the period;
 - the driver's eye for every FFE code on the default pulse, and 2 (A - |B - k C|) for a two-tap pulse (cursor A, post-cursor B, post slice C), at 0.8 and 1.0 Gb/s, with every line bit read back in the middle of its UI;
 - a missing key, garbled numbers, a repeated key, a short table, a table in percent and an absent file, each of which must stop the run;
-- the training bench at +8%, and without its duty error.
+- the training bench at +8%, and without its duty error;
+- the training bench with a whole corner file without pulses (no sweep, code 11) and with two-tap pulses (sweep, code 3);
+- a driver with a file that has no pulses, which must stop when `measure` rises, and files with part of the pulse keys, which must stop at once.
