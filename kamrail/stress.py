@@ -26,6 +26,8 @@ RESISTORS = {"rppd", "rhigh", "rsil"}
 LANE_NIBBLES = 34      # two nibbles ahead of 128 bits of PRBS7
 # The lane runs at FFE 10 with the nominal trim code, because the stress rows carry no duty error
 LANE_CODES = {"dcc": 32, "ffe": 10, "c2": C2_CODE}
+# The lane's own 50 ps step reads CMOS kicks up to 44 mV high at fast; 20 ps reads within 0.1 mV of 10 ps
+LANE_STEP = 20e-12
 PARALLEL = 2
 
 # Devices of the drawn output stage (switching pairs, cascodes, tails, their gating and the C2 switches),
@@ -661,6 +663,10 @@ def decisions(text):
 def lane_deck(settings, bits, codes, pairs_lines):
     times = lane.timing(settings, bits)
     text = lane.deck(settings, bits, times, codes)
+    step = f"{LANE_STEP * 1e12:.1f}p"
+    text, count = re.subn(r"^\.tran .*$", f".tran {step} {times['stop'] * 1e9:.4f}n 0 {step}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError(f"the lane deck has {count} .tran lines, expected one")
     head, end = text.rsplit(".endc", 1)
     return head + "\n".join(pairs_lines) + "\necho stress_done\n.endc" + end
 

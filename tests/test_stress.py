@@ -467,3 +467,31 @@ def test_deck_step_reads_the_largest_step():
         stress.deck_step(".tran 4p 30n\n")
     with pytest.raises(ValueError, match="2 .tran lines"):
         stress.deck_step(".tran 4p 30n 0 4.000p\n.tran 4p 30n 0 2.000p\n")
+
+
+LANE_SETTINGS = {"header": Path("header.spice"), "netlist": Path("cells.spice"), "vdd": 1.2, "vhv": 4.0,
+                 "duty_error": 0.0, "bitrate_gbps": 0.8}
+
+
+def test_lane_case_runs_at_its_own_step(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    bits = [index % 2 for index in range(40)]
+    text = stress.lane_deck(LANE_SETTINGS, bits, stress.LANE_CODES, ["let stress_diff = v(a)"])
+    tran = [line for line in text.splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1
+    fields = tran[0].split()
+    assert fields[1] == fields[4] == "20.0p"
+    stop = stress.lane.timing(LANE_SETTINGS, bits)["stop"]
+    assert float(fields[2].rstrip("n")) == pytest.approx(stop * 1e9, abs=1e-4)
+    assert text.index("let stress_diff") < text.index("echo stress_done") < text.index(".endc")
+
+
+def test_lane_case_refuses_a_deck_without_one_tran_line(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    bits = [index % 2 for index in range(40)]
+    monkeypatch.setattr(stress.lane, "deck", lambda *args: "title\n.tran 1p 2n\n.tran 1p 2n\n.control\n.endc\n.end\n")
+    with pytest.raises(ValueError):
+        stress.lane_deck(LANE_SETTINGS, bits, stress.LANE_CODES, [])
+    monkeypatch.setattr(stress.lane, "deck", lambda *args: "title\n.control\n.endc\n.end\n")
+    with pytest.raises(ValueError):
+        stress.lane_deck(LANE_SETTINGS, bits, stress.LANE_CODES, [])
