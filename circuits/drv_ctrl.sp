@@ -8,9 +8,7 @@
 
 * MAIN TAP ENABLE
 xenm_inv drv_en enb_main vdd vss drv_inv
-* The main enable drives 25 tail pass gates of 8 um. A minimum inverter there let the falling enb_main
-* kick en_main 64 mV below vss at fast; four times the width holds it to 28 mV.
-xenm_buf enb_main en_main vdd vss drv_buf
+xenm_buf enb_main en_main vdd vss drv_inv
 
 * POST TAP ENABLE
 * The gates take drv_en from en_main, which the main tails load heavily. Several enable edges at once, as an FFE
@@ -79,11 +77,6 @@ xup vhv sw vss rhigh w=0.5u l=215u                                              
 xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ static logic
 xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends drv_inv
-
-.subckt drv_buf in out vdd vss
-xn out in vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ en_main, 200 um of pass gates
-xp out in vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ fan-out of four from xenm_inv
-.ends drv_buf
 
 .subckt drv_nand a b out vdd vss
 * The pull-down takes its source from an inverter on b instead of a second nmos in series.

@@ -6,7 +6,7 @@ The stress bench (`python3 -m kamrail.stress`) holds every device of the IP to i
 
 | Case | Circuit | Stimulus | Largest step |
 |---|---|---|---|
-| lane_prbs7 | the whole transistor lane, every block, pads, bond wires, trace and modulator | 136 bits from the logic (128 of PRBS7) from reset, drv_en rising, FFE 10, DCC code 32, C2 at its reset value | 50 ps |
+| lane_prbs7 | the whole transistor lane, every block, pads, bond wires, trace and modulator | 136 bits from the logic (128 of PRBS7) from reset, drv_en rising, FFE 10, DCC code 32, C2 at its reset value | 20 ps |
 | cmos_cells | bias, dcc_adjust, clkbuf, clkdiv, duty_sense, strongarm, ser42, both mux21 and drv_ctrl, wired as in tx_lane, with the predrivers and the output stage as loads | 20 bits of the logic's PRBS7 from reset release, drv_en rising and falling, FFE and C2 writes, chop falling | 4 ps |
 | ffe0_c2_0_to_7 | driver end: bias, both predrivers, drv_ctrl, the extracted drv_stage, both txpad, bond wires, trace and modulator | 127 bits of PRBS7 at C2 0, a C2 write to 7 between bits, 127 more bits, FFE 0 | 50 ps |
 | ffe10_c2_7_to_0 | driver end | the same at FFE 10, from C2 7 to 0 | 50 ps |
@@ -21,7 +21,7 @@ A supply ramp of a few microseconds is slow against every time constant on vb an
 
 ### CMOS cells
 
-A gate-drain kick of a CMOS edge lasts a few picoseconds, and a 50 ps largest step reads it about 20 mV low (div_tb at fast gave 1.339 V with a 20 ps step and 1.358 V with a 2 ps step on the same devices). The CMOS cells therefore run in a short case of their own at a 4 ps largest step. The blocks are taken from `circuits/tx_lane.sp` by instance name, with their wiring, so a change there reaches the case. drv_ctrl brings the lane's vdd decoupling, and vdd comes through the lane's 1 nH bond wire.
+A gate-drain kick of a CMOS edge lasts a few picoseconds. The CMOS cells therefore run in a short case of their own at a 4 ps largest step, chosen by halving as set down below. The lane's own 50 ps step misreads these kicks, and on the CMOS cells it reads them high rather than low: a scratch deck of the lane's first 60 ns read clkdiv 44 mV and ser42 15 mV above the converged 2 ps figures (the sg13_lv stress note). The lane case therefore runs at 20 ps, where its peaks at fast lie within 0.1 mV of a 10 ps run of the same deck (1.3246 against 1.3247 V, on the cells before the main enable buffer was sized). The blocks are taken from `circuits/tx_lane.sp` by instance name, with their wiring, so a change there reaches the case. drv_ctrl brings the lane's vdd decoupling, and vdd comes through the lane's 1 nH bond wire.
 
 The blocks that the case leaves out are loads on the nets that they share with it:
 
@@ -106,8 +106,6 @@ The worst device of each CMOS block in the same runs:
 | bias logic | 1.316 V, xinv_en_n gs | 1.248 V, xinv_en_n gs | 1.375 V, xinv_en_n gs |
 
 The bias logic's peak is drv_en itself. When pen5 to pen9 fall with drv_en high (7.6 periods), the five NAND outputs rise and lift drv_en through their gate-drain capacitance to 1.375 V at fast, which the kit buffer that drives it does not hold down.
-
-The lane case at its 50 ps step reads xclkdiv.xquarter.xt2p gate-drain at 1.401 V at fast, while the CMOS case at 2 ps reads 1.310 V on the same device. The difference has not been traced. The lane's own data path on vdd and the error of its coarse step are both candidates, so the lane case keeps counting in the row.
 
 The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The largest junction voltage is the ESD diode from the pad to vss, 4.38 V at fast, which is the pad's own level with its overshoot. The failure notes on sg13_lv stress at fast, on floating stack nodes and on vdd ringing hold the earlier attempts on this row.
 
