@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, and the first runs of the stress bench added R10 and R11. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, the first runs of the stress bench added S3 and S4, and a reading of the whole built lane against the specification added R10 to R17 and the minor points m15 to m19. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,13 +137,78 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - The logic's power comes from the flow's report and is added in the datasheet.
      - The ``flow`` bench prints the logic's power (3.7 and 5.6 mW at the slow and fast Liberty, above the 2 mW planned); the datasheet's power section adds it to the lane's figure.
-   * - R10
+   * - S3
      - Fast corner, lane PRBS7: the middle node of two-device stacks in ser42 (clocked inverters), strongarm (NOR SR latch) and clkdiv (reset NOR gates) floats while its outer device is off and is kicked 0.2 to 0.3 V past a rail, so the device beside it carries up to 1.55 V drain-source against 1.32 V.
      - serious
      - Transmission-gate latches and selectors in ser42, a ratioed SR latch in strongarm, reset gates fed from an inverter on rst in clkdiv (``doc/failures/stack_nodes.md``). The lane's peak at fast fell to 1.40 V, set by the gate-drain kick of ordinary CMOS edges, and row lv_stress stays unmet at fast.
      - The stress bench's lane case at every corner (row lv_stress); ``signoff/pending`` holds the three attempts.
-   * - R11
+   * - S4
      - Fast corner: the vdd bond wire rang against the lane's few pF of device capacitance, 1.327 V inside the wire at drv_en rise and 1.345 V when drv_en fell, which put 1.35 V across static logic.
      - serious
      - 22 pF of vdd decoupling and 108 pF behind 2.5 ohm in drv, and a data path bias that falls over about 100 ns (``doc/failures/vdd_ring.md``). The lane's vdd stays within 1.254 to 1.276 V at fast.
      - The stress bench's lane and drv_en_low cases at every corner (row lv_stress).
+   * - R10
+     - Fast corner, lane PRBS7: 1.401 V gate-drain on ``xclkdiv.xquarter.xt2p`` against 1.32 V. A 3u/6u buffer drives clk200 into 0.5u/1u transmission gates, and the same kick of 0.06 to 0.14 V past the rail stands in ser42 and at the mux21 inputs. At the bench's 50 ps largest step a kick reads about 20 mV low, so the true peak is near 1.42 V.
+     - serious
+     - ser42 and clkdiv rebuilt from minimum gates, each node loaded to about six times the input of the gate that drives it, with matched complementary outputs into mux21; cross capacitors at the mux21 outputs; loads on the strongarm's latch; enable gates in drv_ctrl without a stacked node (``doc/failures/kick_clock_buffers.md``, ``kick_gate_loads.md``, ``kick_timing.md``). The stress bench gained a case of its own for the CMOS cells at a 4 ps step, and its lane case runs at 20 ps, because the lane's 50 ps read the kicks up to 44 mV high, not low (``doc/failures/enable_kick.md``).
+     - Row lv_stress at every corner from the stress bench's lane_prbs7 and cmos_cells cases; ``make stress-step`` for the CMOS case's step. The row is met at tt and slow and still missed at fast, where en_main in drv_ctrl is kicked below vss as drv_en rises (``signoff/pending``, with six attempts).
+   * - R11
+     - Slow corner, +8%, no mismatch: the dcc bench's transistor search leaves 32.6 ps of even/odd where the model's code gives 8.5 ps, because the sensor balances the clock's mean and not its crossings (-3.7 mV at the crossings' zero at typical).
+     - serious
+     - The offset is to be removed at its cause, and the model's sensor is to read the clock's mean with the offset measured on transistors at each code.
+     - Not built yet. ``signoff/pending`` (dcc_sensor_zero) holds the figures.
+   * - R12
+     - ff with wcs passives at 1.26 V and -40 C (clk_tb): the trim range is -15.2% and +14.7%, and at ss with bcs passives -10.7% and +10.3%. The half step is 0.30 LSB and 0.83 LSB there, outside 0.5 LSB within 30%.
+     - serious
+     - A loop that sets the DAC's whole current from a replica of the ramp held at a fixed delay against the 400 MHz clock (see R14), and a half-step resistor that matches the section it offsets.
+     - Not built yet. ``signoff/pending`` (crossed_trim_range, crossed_half_step, crossed_clkbuf_swing) holds the figures of ``doc/crossed_corners.md``.
+   * - R13
+     - The clean-clone CI took 222 CPU minutes on 8 cores. On a machine with two cores that is past the 120-minute limit, and nothing lands.
+     - serious
+     - KLU in the lane, dcc, swing and ffe decks; pulse responses only in the runs that judge an eye, with a short deck for the 1010 skew elsewhere; the characterisation's steps chosen by halving at each corner; the sensor chop fault aimed at model_eye_height, a row with one run. Lane runs at +-8% carrying only the warm-up and the 1010 segment were tried and dropped, because their even/odd read 18.4 ps against 9.2 ps for the whole stream at the same code.
+     - ``kamrail/cpu_report.py`` sums the CPU seconds that the command benches print, and ``.ci/run`` prints the CPU of the whole run. Both stand in the README beside the CI time; ``signoff/pending`` (ci_time) holds the gap to 110 CPU minutes.
+   * - R14
+     - A DAC current drawn through rppd cancels R but not cap_cmim (+10% at wcs) or its reference voltage (+11% at ff and 1.26 V): at ff with wcs the range becomes 15.2%, at ss with bcs 9.9%.
+     - serious
+     - The whole DAC current is set by the replica loop of R12, so the range follows the clock period.
+     - Not built yet (``signoff/pending``, crossed_trim_range).
+   * - R15
+     - KLU, the short +-8% lane runs and a faster dcc settle save about 60 of the 222 CPU minutes; the characterisation inside all 18 lane and model runs (58 to 75 minutes) was not a lever.
+     - serious
+     - As R13. KLU made the characterisation's clock deck slower (142 against 75 CPU s at tt, run side by side), so the characterisation decks run without it.
+     - What each lever saved, in the datasheet's verification section, ``doc/lane.md``, ``doc/model.md`` and ``signoff/pending`` (ci_time, cpu_lane_model, cpu_stress). The faster dcc sensor is not built yet (cpu_dcc, sensor_slowest_pole).
+   * - R16
+     - The characterisation's clock deck holds drv_en high while the chip trains with it low (2.5 to 4.0 ps of high phase). A test of codes within one passes today's design at tt and fast, where the gap is 0.6 and 0.7 LSB.
+     - serious
+     - The model's mean table is to be taken with drv_en low and its duty table with drv_en high, and the model's sensor zero compared with the transistor sensor's zero within 0.15 LSB at every corner.
+     - Not built yet (``signoff/pending``, dcc_sensor_zero).
+   * - R17
+     - Slow, +8%: one LSB is 20.7 ps, and the rule may leave up to 0.5 LSB with a perfect sensor, so a residual target of 10 ps could be met only with a tuned offset.
+     - moderate
+     - The target is the sensor's zero within 0.15 LSB of the crossings' zero; the budget gains that line (3 ps) and the drv_en step (4 ps), 38 ps of the 40 ps row.
+     - Not built yet (``signoff/pending``, dcc_sensor_zero).
+   * - m15
+     - The model's rate estimate assumes 5 mV and 3 ps and sits on a floor of 1e-40.
+     - minor
+     - Noise from a .noise run of the driver end and jitter from one of the clock path; the eye stated at 1e-12.
+     - Not built yet (``signoff/pending``, model_rate_noise).
+   * - m16
+     - The lane's vdd reaches 1.276 V at fast, so an aim of 40 mV past a rail left 4 mV.
+     - minor
+     - The CMOS cells aim at 20 mV past their local rail, and their stress case carries the lane's supply network and load currents.
+     - The stress bench's cmos_cells case at every corner (row lv_stress). The 20 mV aim is not met: nodes still reach 40 to 47 mV past vdd at fast (``doc/failures/kick_timing.md``).
+   * - m17
+     - Only the stress bench's lane case shows clkbuf, dcc_adjust, duty_sense and bias the PRBS.
+     - minor
+     - The lane case keeps its 127 PRBS7 bits.
+     - The stress bench's lane_prbs7 case at every corner (row lv_stress).
+   * - m18
+     - The dcc bench reads the clock at the mux inputs, so the mux and predriver even/odd skew under mismatch (5 ps in the budget) is never simulated.
+     - minor
+     - A recorded mismatch run of those blocks.
+     - Not built yet (``signoff/pending``, mux_skew_mismatch).
+   * - m19
+     - A simulation step picked by the measurements' known-answer tests says nothing about the transistors.
+     - minor
+     - Each step is chosen by halving it on transistors at each corner.
+     - The CMOS case's 4 ps (``make stress-step``) and the lane case's 20 ps in ``doc/stress.md``, and each characterisation deck's step in ``doc/characterisation.md``.

@@ -25,47 +25,51 @@ Kamrail is a 0.8 Gb/s NRZ transmitter for the electrical side of a short-reach o
 
 ## Results
 
-Every figure below comes from the `signoff run` of `make test` on a clean clone of this tree on 8 cores, unless the row names another run. The output stage drv_stage is drawn, and every lane, swing, stress, rl and ffe run simulates its extracted netlist (Magic, capacitance only, with parallel fingers merged, `doc/layout.md`); the other blocks are simulated from their schematics, and the From column says which. The lane runs every block as transistors in ngspice 45 and carries 216 bits from the logic itself (127 PRBS7 bits checked, then a 1010 segment) through pads, bond wires and the trace. Before each lane run the same script characterises the blocks on transistors at that corner and input duty error, trains the RTL around the model in Icarus, and hands the trained DCC code and the FFE code with the largest model eye to the lane (C2 stays at its reset value, 0). ngspice devices are silent in transient, so these runs carry no noise or random jitter, and 127 error-free bits prove no low error rate.
+Every figure below comes from the `signoff run` of `make test` on a clean clone of this tree on 8 cores, unless the row names another run. The output stage drv_stage is drawn, and every lane, swing, stress, rl and ffe run simulates its extracted netlist (Magic, capacitance only, with parallel fingers merged, `doc/layout.md`); the other blocks are simulated from their schematics, and the From column says which. The lane runs every block as transistors in ngspice 45 and carries 216 bits from the logic itself (127 PRBS7 bits checked, then a 1010 segment) through pads, bond wires and the trace. Before each lane run the same script characterises the blocks on transistors at that corner and input duty error, trains the RTL around the model in Icarus, and hands the trained DCC code and the FFE code with the largest model eye to the lane (C2 stays at its reset value, 0). The runs at -8% and +8% input duty error judge even/odd alone, so their characterisation takes no pulse responses, the logic sweeps no FFE code, and the lane runs at the FFE register's reset value, 0. ngspice devices are silent in transient, so these runs carry no noise or random jitter, and 127 error-free bits prove no low error rate.
 
 | Row | Limit | tt | slow | fast | From | Status |
 |---|---|---|---|---|---|---|
 | Bit errors, 127 PRBS7 bits at 0.8 Gb/s (50%, -8%, +8% input duty) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, extracted stage | met |
 | Eye height at the modulator | at least 0.9 Vppd at slow | 1.48 | 1.58 | 1.38 | schematic, extracted stage | met at slow |
-| Eye width at the modulator (at 0 V) | at least 0.70 UI at slow | 0.97 to 0.98 | 0.97 to 0.98 | 0.97 | schematic, extracted stage | met at slow |
+| Eye width at the modulator (at 0 V) | at least 0.70 UI at slow | 0.97 | 0.97 | 0.97 | schematic, extracted stage | met at slow |
 | Low-frequency swing, FFE off (swing deck) | at least 1.6 Vppd at slow | | 2.03 | | schematic, extracted stage | met |
 | Slice current (swing deck) | within 5% of 1.75 mA (plan) | | 1.776 mA | | schematic, extracted stage | met |
-| Even/odd after trim, -8% / +8% input duty | at most 40 ps | 15.9 / 9.2 | 15.5 / 10.8 | 15.5 / 10.5 | schematic, extracted stage | met |
-| Even/odd after a transistor trim search, +8%, 10 mismatch samples (dcc bench) | at most 40 ps | 3.9 to 18.2 | | | schematic | met |
+| Even/odd after trim, -8% / +8% input duty (FFE at its reset value, 0) | at most 40 ps | 14.9 / 8.8 | 18.4 / 12.9 | 21.1 / 13.9 | schematic, extracted stage | met |
+| Even/odd after a transistor trim search, +8%, 10 mismatch samples (dcc bench) | at most 40 ps | 3.7 to 17.8 | | | schematic | met |
 | Trained DCC code, -8% / 50% / +8% | | 55 / 32 / 9 | 55 / 32 / 10 | 55 / 32 / 9 | model | |
-| Total power, trained FFE code 2 | at most 400 mW at tt | 221 mW | 209 mW | 235 mW | schematic, extracted stage | met |
-| Peak sg13_lv terminal voltage, every device (stress bench) | at most 1.32 V | 1.310 | 1.262 | 1.401 | schematic, extracted stage | unmet at fast, listed with three attempts |
+| Total power, trained FFE code 2 | at most 400 mW at tt | 221 mW | 209 mW | 234 mW | schematic, extracted stage | met |
+| Peak sg13_lv terminal voltage, every device (stress bench) | at most 1.32 V | 1.294 | 1.259 | 1.325 | schematic, extracted stage | unmet at fast, listed with six attempts |
 | Peak sg13_hv terminal voltage, every device (stress bench) | at most 3.63 V | 3.231 | 3.084 | 3.366 | schematic, extracted stage | met |
-| Peak junction voltage, every device (stress bench) | reported | 4.15 | 3.97 | 4.38 | schematic, extracted stage | reported (ESD diode to vss at the pad) |
+| Peak junction voltage, every device (stress bench) | reported | 4.17 | 3.99 | 4.39 | schematic, extracted stage | reported (ESD diode to vss at the pad) |
 | Differential return loss at the pads, 10 to 800 MHz, driver on and off (rl deck) | at least 12 dB | 18.5 dB | 17.3 dB | 18.4 dB | schematic, extracted stage | met |
 | Return loss of the extracted stage alone with its pads, driver on (stage_rl, `signoff/drv_stage.toml`) | at least 12 dB | 18.4 dB | 17.4 dB | 18.3 dB | extracted stage | met |
 | DRC (kit's KLayout deck) and LVS (Magic, netgen) of drv_stage | 0 errors, match | 0, match | | | layout | met |
 | De-emphasis at FFE code 0 / code 10, monotonic steps (ffe deck) | within 0.5 dB / at least 6 dB / at least 8 | 0.00 / 7.33 / 10 | 0.03 / 7.29 / 10 | -0.01 / 7.34 / 10 | schematic, extracted stage | met |
 | Model eye height, PRBS7, FFE swept 0 to 10 | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model | met at slow |
-| Model even/odd after training, -8% / +8% | at most 40 ps | 2.7 / 7.2 | 5.9 / 8.5 | 7.4 / 10.6 | model | met |
-| Model against lane, eye height | at most 20% | 1.3% | 0.9% | 2.2% | model and lane | met |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 2.5 / 6.6 | 5.6 / 8.5 | 6.4 / 11.2 | model | met |
+| Model against lane, eye height | at most 20% | 1.3% | 0.7% | 2.0% | model and lane | met |
 | Model rate estimate, 5 mV rms noise and 3 ps rms jitter assumed | printed | below 1e-40 | | | model | an estimate, floored at 1e-40 |
 | Logic bench: failures, cases, time-outs flagged, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 10, 2, 0 | | | RTL and model | met |
 | Bit errors at 1.0 Gb/s (stretch) | 0 at tt | 0 (FFE 3) | | | schematic, extracted stage | met |
 | Logic through the stock OpenROAD flow: setup slack slow / fast, hold slack slow / fast, routing violations (flow bench, 5% derate) | no negative slack, 0 | 0.598 / 1.607 ns, 0.230 / 0.067 ns, 0 | | | routed logic | met |
 | Logic power (flow's report, default activity), slow / fast Liberty | added to the lane's power | 3.7 / 5.6 mW | | | routed logic | 227 mW in all at tt |
-| CPU of a lane run at 0.8 Gb/s (plan 480 s) | | 483 to 487 s | 438 to 452 s | 493 to 510 s | | over the plan at tt and fast |
-| CPU of a model run (plan 120 s) | | 156 to 180 s | 151 to 192 s | 190 to 192 s | | over the plan |
-| CPU of a stress run (plan 250 s) | | 573 s | 531 s | 585 s | | over the plan |
-| CPU of a dcc sample (plan 300 s) | | 238 to 465 s | | | | over the plan in eight of ten |
-| CPU of the flow bench (plan 600 s) | | 278 s | | | | within the plan |
+| CPU of a lane run at 0.8 Gb/s (plan 480 s), 0% / +-8% | | 416 / 366 to 390 s | 381 / 349 to 350 s | 461 / 413 to 465 s | | within the plan |
+| CPU of a model run (plan 120 s), 0% / +-8% | | 155 / 113 to 114 s | 143 / 104 to 105 s | 101 to 112 s (+-8% only) | | over the plan at 0% |
+| CPU of a stress run (plan 250 s) | | 853 s | 863 s | 844 s | | over the plan |
+| CPU of a dcc sample (plan 300 s) | | 270 to 429 s | | | | over the plan in seven of ten |
+| CPU of the flow bench (plan 600 s) | | 254 s | | | | within the plan |
 
-The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 32 minutes (222 CPU minutes), over the aim of 30. The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round fails row model_even_odd, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
+The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 31 minutes and 207 CPU minutes (bash's `times`), over the aims of 30 minutes and 110 CPU minutes. The command benches printed 193.5 CPU minutes of it (`kamrail/cpu_report.py`): dcc 58, lane 67, stress 43, model 16, flow 4, logic 1, and the two command benches rerun by faults 4. The run before these changes took 32 minutes and 222 CPU minutes on the same kind of machine. KLU took about 15% off the lane deck, and a model run fell from 151 to 192 s to 101 to 155 s once pulse responses were taken only where an eye is judged. The sensor chop fault now reruns one model run instead of six. The stress bench grew from 531 to 585 s to 844 to 863 s a corner with its case for the CMOS cells and the lane case's finer step. The dcc bench is the largest remaining item (`signoff/pending`, rows ci_time and cpu_dcc).
 
-The lv stress peak at fast is the gate-drain kick of ordinary 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs, 0.06 to 0.14 V past the 1.26 V supply. The drawn stage's own devices stay under 1.29 V (sg13_lv) and 3.37 V (sg13_hv) at every corner. The floating stack nodes that first put 1.55 V across lv devices were removed, and the vdd bond wire is now decoupled (`doc/failures/stack_nodes.md`, `doc/failures/vdd_ring.md`); the three attempts are summed up in `doc/failures/lv_stress_fast.md`. The stress bench, its cases and the C2 choice are described in `doc/stress.md`. The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run once on the unit testbenches outside CI, and their misses are in `doc/crossed_corners.md` and `signoff/pending`.
+The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round times the DCC loop out at slow, so drv_en stays low and row model_eye_height fails, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
+
+Against the run before, the lane runs at -8% and +8% now use FFE code 0 and the resized CMOS cells, and their even/odd moved from 15.9 / 9.2, 15.5 / 10.8 and 15.5 / 10.5 ps (tt, slow, fast) to 14.9 / 8.8, 18.4 / 12.9 and 21.1 / 13.9 ps. At tt, FFE 0 alone moved it by 1.1 ps on the earlier cells (`doc/lane.md`); the shares of the two changes at slow and fast were not separated. The eye at slow moved from 1.58 to 1.576 Vppd, the model agreement from 0.9 to 0.7% at slow, and the power by under 1 mW.
+
+The lv stress row is met at tt (1.294 V) and slow (1.259 V) and missed at fast by 4.6 mV. With the CMOS cells resized against gate-drain kicks (`doc/failures/kick_timing.md`), the stress bench's case for those cells holds every device to 1.314 V at fast at a converged 4 ps step. The lane case, now at a converged 20 ps step, reads 1.3246 V on the main enable buffer in drv_ctrl, whose output is kicked about 64 mV below vss as drv_en rises (`doc/failures/enable_kick.md`). The six attempts on this row are summed up in `doc/failures/lv_stress_fast.md`, and the stress bench, its cases and steps and the C2 choice are described in `doc/stress.md`. The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run once on the unit testbenches outside CI, and their misses are in `doc/crossed_corners.md` and `signoff/pending`.
 
 ![Lane eye at typical](doc/img/eye_tt.png)
 
-The eye is from `make eye` (the lane at typical with 50% input duty, schematic blocks and the extracted stage, trained codes, C2 at 0), run on this tree. The training trace below is from `make training-plot`, the model at typical with +8% and -8% input duty error, whose parameters come from the schematic blocks and the extracted stage, also run on this tree. The eye at slow and the model's bathtub are in the datasheet.
+The eye is from `make setup eye` (the lane at typical with 50% input duty, schematic blocks and the extracted stage, trained codes, C2 at 0), run on a fresh clone of this tree with an empty HOME. The training trace below is from `make training-plot`, the model at typical with +8% and -8% input duty error, whose parameters come from the schematic blocks and the extracted stage, also run on this tree. The eye at slow and the model's bathtub are in the datasheet.
 
 ![DCC training at typical](doc/img/training_tt.png)
 
@@ -103,7 +107,7 @@ make setup test    # the tests: everything that CI runs, ending in the verdicts,
 | `make blocks CORNER=tt` | runs the unit testbenches of the blocks at one corner, logs in `build/unit/`; CORNER may also be one of the crossed corners ss_cold, ff_hot, ff_wcs, ss_bcs and ff_hot_high |
 | `make c2-sweep` | runs the stress bench's driver end at every C2 code, FFE 0 and 10, at tt, slow and fast, and prints the C2 code with the most stress margin |
 
-`.ci/run` installs make and patch where they are missing, checks the tools and that ngspice's shared library loads (the dcc bench drives it from Python), installs the Python packages with `make setup`, runs `make test` and then prints the CPU of the whole run (bash's `times`). Every target that simulates the lane's cells builds the drawn stage first where it is missing. A whole run takes about 32 minutes on 8 cores.
+`.ci/run` installs make and patch where they are missing, checks the tools and that ngspice's shared library loads (the dcc bench drives it from Python), installs the Python packages with `make setup`, runs `make test` and then prints the CPU of the whole run (bash's `times`). Every target that simulates the lane's cells builds the drawn stage first where it is missing. A whole run takes about 31 minutes on 8 cores.
 
 ## Layout of the tree
 
@@ -115,7 +119,7 @@ make setup test    # the tests: everything that CI runs, ending in the verdicts,
 | `flow/` | the stock OpenROAD flow's configuration, SDC and run script for the logic |
 | `rtl/` | synthesisable SystemVerilog: ser84, prbs, regs, dcc_loop, sequencer and the top tx_logic |
 | `model/` | the real-number model, one SystemVerilog module for each analog block |
-| `kamrail/` | the lane, model, logic, stress and dcc benches, the rl and ffe post scripts, the flow bench, the reflection and swing budget, the finger merge of the extraction, the characterisation, the rate estimate, the measurements, the stimulus, the trace model and the plots |
+| `kamrail/` | the lane, model, logic, stress and dcc benches, the rl and ffe post scripts, the flow bench, the CPU report of a signoff run, the reflection and swing budget, the finger merge of the extraction, the characterisation, the rate estimate, the measurements, the stimulus, the trace model and the plots |
 | `signoff/` | the two configurations (the lane's and the drawn stage's), the locked limits and the pending list |
 | `doc/` | the datasheet, block ports and figures, the drawn stage, the logic flow, registers, the DCC loop, the model, the characterisation, device stress, the crossed corners, design review findings and notes on design failures |
 | `tests/` | unit tests of the measurements, the characterisation, the rate estimate, the model, the logic bench, the PRBS and the trace; own inputs in `cases/`, planted faults in `faults/` |

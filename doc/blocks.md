@@ -24,8 +24,8 @@ The drv_tb figures above were taken before the vdd decoupling and the wider pass
 
 | Figure (stress bench, every device, worst case of the run) | tt | slow | fast |
 |---|---|---|---|
-| Peak sg13_lv terminal voltage, lane PRBS7 (50 ps step) | 1.294 V (mux21 xdaten, gate-source) | 1.259 V (mux21 xdaten, gate-source) | 1.334 V (clkdiv xquarter.xqin, gate-drain) |
-| Peak sg13_lv terminal voltage, CMOS cells (2 ps step) | 1.294 V (mux21 xdatep, gate-source) | 1.257 V (mux21 xdaten, gate-source) | 1.314 V (strongarm xbuf_n nmos, gate-source) |
+| Peak sg13_lv terminal voltage, lane PRBS7 (20 ps step) | 1.294 V (mux21 xdatep, gate-source) | 1.259 V (mux21 xdaten, gate-source) | 1.325 V (drv_ctrl xenm_buf pmos, drain-source) |
+| Peak sg13_lv terminal voltage, CMOS cells (4 ps step) | 1.294 V (mux21 xdatep, gate-source) | 1.257 V (mux21 xdaten, gate-source) | 1.314 V (strongarm xbuf_n nmos, gate-source) |
 | Peak sg13_lv terminal voltage, driver end, C2 0 to 7 at FFE 0 / FFE 10 | 1.228 / 1.225 V | 1.171 / 1.171 V | 1.283 / 1.278 V |
 | Peak sg13_lv terminal voltage, drv_en falling | 1.224 V | 1.164 V | 1.283 V |
 | Peak sg13_hv terminal voltage, lane, CMOS cells and driver end under PRBS7 | 3.139 V (level shifter clamp) | 3.084 V (post cascode) | 3.245 V (level shifter clamp) |
@@ -33,7 +33,7 @@ The drv_tb figures above were taken before the vdd decoupling and the wider pass
 | Peak of the drawn stage's own devices, sg13_lv / sg13_hv, every case | 1.234 / 3.231 V | 1.171 / 3.084 V | 1.291 / 3.366 V |
 | Peak junction voltage (ESD diode to vss at a pad) | 4.17 V | 3.99 V | 4.39 V |
 
-The stress figures come from `signoff sim signoff/kamrail.toml stress --corner NAME` at each corner, with the extracted drv_stage and every other block from its schematic. The bench measures every device of the lane, of the CMOS cells and of the driver end (713, 438 and 433 devices), read from the netlist, and is described in `doc/stress.md`. The row of the drawn stage's own devices is from the earlier `signoff run` of `make test`, since no device of the stage changed. The lv row is unmet at fast in the lane case, whose 50 ps step reads the kicks of the CMOS edges 12 to 19 mV high. At a 2 ps step the cells stay at or under 1.314 V at fast, but their nodes still reach 40 to 47 mV past vdd (`doc/failures/lv_stress_fast.md`). In the drawn stage the highest sg13_lv figure is the gate-source of a disabled post slice's xoff switch (its gate at vdd), and the highest sg13_hv figure is the drain-source of a post cascode, while vhv ramps with vdd absent at tt and fast and as drv_en falls at slow. The C2 sweep of `make c2-sweep`, run on the schematic stage before it was drawn, kept the switching pairs under 1.23 V and the cascodes under 3.10 V at every corner and C2 code; it was not run again on the extracted stage.
+The two lv rows of the lane and CMOS cases come from the `signoff run` of a clean-clone `make test`, the other stress rows from `signoff sim signoff/kamrail.toml stress --corner NAME` at each corner on the same cells before the lane case's step was changed; all are the extracted drv_stage with every other block from its schematic. The bench measures every device of the lane, of the CMOS cells and of the driver end (713, 438 and 433 devices), read from the netlist, and is described in `doc/stress.md`. The row of the drawn stage's own devices is from the earlier `signoff run` of `make test`, since no device of the stage changed. The lv row is unmet at fast in the lane case, on the main enable buffer of drv_ctrl (`doc/failures/enable_kick.md`). At a converged step the cells stay at or under 1.314 V at fast, but their nodes still reach 40 to 47 mV past vdd (`doc/failures/lv_stress_fast.md`). In the drawn stage the highest sg13_lv figure is the gate-source of a disabled post slice's xoff switch (its gate at vdd), and the highest sg13_hv figure is the drain-source of a post cascode, while vhv ramps with vdd absent at tt and fast and as drv_en falls at slow. The C2 sweep of `make c2-sweep`, run on the schematic stage before it was drawn, kept the switching pairs under 1.23 V and the cascodes under 3.10 V at every corner and C2 code; it was not run again on the extracted stage.
 
 txpad holds diodevdd_2kv and diodevss_2kv at m=5 (216 fF at 3.25 V, ac run at tt), 80 fF of pad capacitance and 0.3 ohm of top metal.
 

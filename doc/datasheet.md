@@ -33,20 +33,20 @@ Every figure is from the clean-clone `make test` run of this tree (both configur
 |---|---|---|---|---|---|
 | Bit errors in 127 bits of PRBS7 at 0.8 Gb/s, input duty 50% / -8% / +8% | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | lane, schematic and extracted stage |
 | Eye height at the modulator | at least 0.9 Vppd at slow | 1.48 | 1.58 | 1.38 | lane |
-| Eye width at the modulator | at least 0.70 UI at slow | 0.97 | 0.98 | 0.97 | lane |
+| Eye width at the modulator | at least 0.70 UI at slow | 0.97 | 0.97 | 0.97 | lane |
 | Low-frequency swing, FFE off | at least 1.6 Vppd at slow | | 2.03 | | swing deck |
-| Peak sg13_lv voltage, any device | at most 1.32 V | 1.310 | 1.262 | 1.401 | stress bench, unmet at fast |
+| Peak sg13_lv voltage, any device | at most 1.32 V | 1.294 | 1.259 | 1.325 | stress bench, unmet at fast |
 | Peak sg13_hv voltage, any device | at most 3.63 V | 3.231 | 3.084 | 3.366 | stress bench |
-| Peak junction voltage, reported | | 4.15 | 3.97 | 4.38 | stress bench |
+| Peak junction voltage, reported | | 4.17 | 3.99 | 4.39 | stress bench |
 | Return loss at the pad, 10 to 800 MHz, driver on and off | at least 12 dB | 18.5 | 17.3 | 18.4 | rl deck |
 | Return loss of the stage alone with its pads | at least 12 dB | 18.4 | 17.4 | 18.3 | stage_rl, extracted stage |
 | De-emphasis at code 0 / highest code / monotonic steps | within 0.5 dB / at least 6 dB / at least 8 | 0.00 / 7.33 / 10 | 0.03 / 7.29 / 10 | -0.01 / 7.34 / 10 | ffe deck |
-| Even/odd after trim, -8% / +8% input duty | at most 40 ps | 15.9 / 9.2 | 15.5 / 10.8 | 15.5 / 10.5 | lane |
-| Even/odd after a transistor trim search, +8%, 10 mismatch samples | at most 40 ps | 3.9 to 18.2 | | | dcc bench, schematic |
-| Total power, trained FFE code 2, lane | at most 400 mW at tt | 221 | 209 | 235 | lane |
+| Even/odd after trim, -8% / +8% input duty, FFE at its reset value 0 | at most 40 ps | 14.9 / 8.8 | 18.4 / 12.9 | 21.1 / 13.9 | lane |
+| Even/odd after a transistor trim search, +8%, 10 mismatch samples | at most 40 ps | 3.7 to 17.8 | | | dcc bench, schematic |
+| Total power, trained FFE code 2, lane | at most 400 mW at tt | 221 | 209 | 234 | lane |
 | Model eye height | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model |
-| Model even/odd after training, -8% / +8% | at most 40 ps | 2.7 / 7.2 | 5.9 / 8.5 | 7.4 / 10.6 | model |
-| Model against lane, eye height | at most 20% | 1.3% | 0.9% | 2.2% | model and lane |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 2.5 / 6.6 | 5.6 / 8.5 | 6.4 / 11.2 | model |
+| Model against lane, eye height | at most 20% | 1.3% | 0.7% | 2.0% | model and lane |
 | Model rate estimate, 5 mV rms noise and 3 ps rms jitter assumed | reported | below 1e-40 | | | model, an estimate |
 | Logic bench failures, cases, flagged time-outs, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 10, 2, 0 | | | RTL and model |
 | Bit errors in 127 bits at 1.0 Gb/s (stretch) | 0 at tt | 0 | | | lane |
@@ -55,7 +55,7 @@ Every figure is from the clean-clone `make test` run of this tree (both configur
 | Logic hold slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.230 / 0.067 | | | flow bench, routed logic |
 | Routing violations, DRC and antenna | 0 | 0 | | | flow bench, routed logic |
 
-The lv stress row is unmet at fast with three recorded attempts (`doc/stress.md`, `doc/failures/stack_nodes.md`, `doc/failures/vdd_ring.md`). The peak is the gate-drain kick of ordinary 1.2 V CMOS edges in clkdiv, ser42 and at the mux21 inputs, 0.06 to 0.14 V above the 1.26 V supply.
+The lv stress row is unmet at fast, at 1.3246 V against 1.32 V, with six recorded attempts (`doc/failures/lv_stress_fast.md`). The CMOS cells were resized against gate-drain kicks, and their own stress case holds every device to 1.314 V at fast at a converged 4 ps step. What remains is the main enable buffer of drv_ctrl, whose output is kicked about 64 mV below vss as drv_en rises (`doc/failures/enable_kick.md`). The even/odd of the +-8% lane runs moved against the run before because those runs now use FFE code 0 and the resized cells (from 15.9 / 9.2, 15.5 / 10.8 and 15.5 / 10.5 ps at tt, slow and fast).
 
 ## Reflection and swing budget
 
@@ -102,17 +102,17 @@ The bathtub at slow is below 1e-12 over 1133 ps of the 1250 ps UI at the middle 
 
 | Bench | Configuration | What it runs | Runs in CI | CPU a run |
 |---|---|---|---|---|
-| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 438 to 510 s |
-| model | kamrail | characterisation, model and training, the model's eye, even/odd and rate estimate | 8 | 151 to 192 s |
-| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run and four driver-end cases | 3 | 531 to 585 s |
-| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 238 to 465 s |
+| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 349 to 465 s |
+| model | kamrail | characterisation, model and training, the model's eye, even/odd and rate estimate | 8 | 101 to 155 s |
+| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run (20 ps step), the CMOS cells' case (4 ps) and four driver-end cases | 3 | 844 to 863 s |
+| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 270 to 429 s |
 | rl | kamrail | return loss at the pads, driver on and off | 3 | 11 s |
 | ffe | kamrail | de-emphasis at codes 0 to 10 into the modulator | 3 | 168 s |
 | swing | kamrail | 64 ones and 64 zeros with FFE off, slice current | 1 | 41 s |
-| logic | kamrail | self-checking bench of the RTL around the model, reset test | 1 | 58 s |
-| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 278 s |
+| logic | kamrail | self-checking bench of the RTL around the model, reset test | 1 | 55 s |
+| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 254 s |
 | stage_rl | drv_stage | return loss of the extracted stage alone with its pads | 3 | 8 s |
 
-The lane, model, stress, dcc, logic and flow figures are from the clean-clone `make test` run, with about ten runs sharing eight cores. The deck benches were timed once each at tt on a busy machine. The whole `.ci/run` took 32 minutes on 8 cores (222 CPU minutes), over the aim of 30. Four planted faults (`tests/faults/`) are caught: one in the logic, two in circuits (one of them in the model's even/odd row), and one in the drawn stage.
+The lane, model, stress, dcc, logic and flow figures are from the clean-clone `make test` run, with about ten runs sharing eight cores. The deck benches were timed once each at tt on a busy machine. The whole `.ci/run` took 31 minutes on 8 cores and 207 CPU minutes, over the aims of 30 minutes and 110 CPU minutes; the command benches printed 193.5 CPU minutes of it, the two fault reruns of command benches included (`kamrail/cpu_report.py`). The run before took 32 minutes and 222 CPU minutes. KLU took about 15% off the lane deck, 13% off the ffe deck and 7% off the stress bench, pulse responses taken only where an eye is judged brought a model run from 151 to 192 s to 101 to 155 s, and the sensor chop fault now reruns one model run instead of six (about 14 CPU minutes). The stress bench's CMOS case and its lane case at 20 ps added about 14 CPU minutes. The deck benches' CPU figures above are from the run before these changes. Four planted faults (`tests/faults/`) are caught: one in the logic, two in circuits (one of them in the model's eye height row, where the sensor's swapped chop gates time the DCC loop out at slow), and one in the drawn stage.
 
 Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors (`doc/lane.md`). `make dcc-100` ran the dcc bench with 100 mismatch samples: every sample met the 40 ps row, with 28.9 ps at most and 12.7 ps on average (`doc/dcc_loop.md`).

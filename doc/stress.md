@@ -21,7 +21,7 @@ A supply ramp of a few microseconds is slow against every time constant on vb an
 
 ### CMOS cells
 
-A gate-drain kick of a CMOS edge lasts a few picoseconds. The CMOS cells therefore run in a short case of their own at a 4 ps largest step, chosen by halving as set down below. The lane's own 50 ps step misreads these kicks, and on the CMOS cells it reads them high rather than low: a scratch deck of the lane's first 60 ns read clkdiv 44 mV and ser42 15 mV above the converged 2 ps figures (the sg13_lv stress note). The lane case therefore runs at 20 ps, where its peaks at fast lie within 0.1 mV of a 10 ps run of the same deck (1.3246 against 1.3247 V, on the cells before the main enable buffer was sized). The blocks are taken from `circuits/tx_lane.sp` by instance name, with their wiring, so a change there reaches the case. drv_ctrl brings the lane's vdd decoupling, and vdd comes through the lane's 1 nH bond wire.
+A gate-drain kick of a CMOS edge lasts a few picoseconds. The CMOS cells therefore run in a short case of their own at a 4 ps largest step, chosen by halving as set down below. The lane's own 50 ps step misreads these kicks, and on the CMOS cells it reads them high rather than low: a scratch deck of the lane's first 60 ns read clkdiv 44 mV and ser42 15 mV above the converged 2 ps figures (the sg13_lv stress note). The lane case therefore runs at 20 ps, where its peaks at fast lie within 0.1 mV of a 10 ps run of the same deck (1.3246 and 1.3247 V on the committed cells). The blocks are taken from `circuits/tx_lane.sp` by instance name, with their wiring, so a change there reaches the case. drv_ctrl brings the lane's vdd decoupling, and vdd comes through the lane's 1 nH bond wire.
 
 The blocks that the case leaves out are loads on the nets that they share with it:
 
@@ -81,53 +81,42 @@ Each run simulated the schematic cells as they stood at its start, all on 21 Dec
 
 ## Results
 
-The figures below come from `signoff sim signoff/kamrail.toml stress --corner CORNER` at each corner, on the committed schematic blocks with the extracted stage, with the CMOS case still at 2 ps. The CMOS case holds no part of the extracted stage. Its CI decks, run again at 4 ps, moved no device peak by more than 1.5 mV at tt and 3.2 mV at fast.
+The figures below come from the `signoff run` of a clean-clone `make test`, on the schematic blocks with the extracted stage (the CMOS case holds no part of the extracted stage).
 
 | sg13_lv peak | tt | slow | fast |
 |---|---|---|---|
-| lane_prbs7 | 1.310 V, xclkdiv.xhalf.xt2p gd | 1.262 V, xmux_main.xdatep gs | 1.401 V, xclkdiv.xquarter.xt2p gd |
-| cmos_cells | 1.390 V, xdrv_ctrl.xen5.xna ds | 1.330 V, xdrv_ctrl.xen5.xna ds | 1.458 V, xdrv_ctrl.xen5.xna ds |
+| lane_prbs7 | 1.294 V, xmux_main.xdatep gs | 1.259 V, xmux_post.xdaten gs | 1.325 V, xdrv_ctrl.xenm_buf.xp ds |
+| cmos_cells | 1.294 V, xmux_post.xdatep gs | 1.257 V, xmux_post.xdaten gs | 1.314 V, xcompare.xbuf_n.xn gs |
 | ffe0_c2_0_to_7 | 1.228 V, xdrv_ctrl.xls0.xinv.xn ds | 1.171 V, the same | 1.283 V, the same |
 | ffe10_c2_7_to_0 | 1.225 V, xdrv_ctrl.xls0.xinv.xp ds | 1.171 V, the same | 1.278 V, the same |
-| drv_en_low | 1.237 V, xdrv_ctrl.xenb1.xn ds | 1.183 V, the same | 1.293 V, xdrv_ctrl.xenb0.xn ds |
+| drv_en_low | 1.224 V, xbias.xinv_enb_n ds | 1.164 V, xdrv_ctrl.xenm_buf.xn ds | 1.283 V, xbias.xinv_enb_n ds |
 | vdd_absent | 0.982 V, xbias.xswrep gd | 0.931 V, the same | 1.041 V, the same |
 
-The sg13_lv row is missed at every corner, and the CMOS case sets it. xen5 to xen9 are the enable NANDs of the post slices whose pen bit is low at FFE 5. When pen falls while drv_en is low, the node between the two nmos devices floats, and the gate edge of the lower one kicks it below ground (to -0.197 V at fast and -0.191 V at tt in probed runs of the same case, right after the write at 9.6 periods). The upper nmos then holds vdd plus that kick. No other case writes FFE while running, so none of them had met it.
+The sg13_lv row is met at tt and slow and missed at fast by 4.6 mV, in the lane case. en_main, which a minimum inverter in drv_ctrl holds low, is kicked about 64 mV below vss as drv_en rises and enb_main falls under the 25 main tail pass gates, so the inverter's pmos sees 1.3246 V. The three changes tried on that buffer are in the note on the main enable kick. The next device of the lane case at fast is the strongarm's output buffer at 1.313 V.
 
-The worst device of each CMOS block in the same runs:
+The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The largest junction voltage is the ESD diode from the pad to vss, 4.39 V at fast, which is the pad's own level with its overshoot. The failure notes on sg13_lv stress at fast, on floating stack nodes, on vdd ringing, on the three sizing attempts of the CMOS cells and on the main enable kick hold the attempts on this row.
 
-| Block | tt | slow | fast |
-|---|---|---|---|
-| clkdiv | 1.289 V, xhalf.xf1an ds | 1.261 V, xhalf.xt2p gd | 1.349 V, xhalf.xf1an ds |
-| ser42 | 1.285 V, xpo_latch.xfwd.xn gs | 1.226 V, xodd_half.xout.xn ds | 1.357 V, xpo_latch.xfwd.xn gs |
-| mux21 inputs | 1.296 V, xmux_main.xdatep gs | 1.257 V, xmux_main.xdatep gs | 1.352 V, xmux_post.xdatep gd |
-| strongarm | 1.276 V, xhold_qp gs | 1.217 V, xhold_qp gs | 1.330 V, xhold_qp gs |
-| drv_ctrl logic | 1.390 V, xen5.xna ds | 1.330 V, xen5.xna ds | 1.458 V, xen5.xna ds |
-| bias logic | 1.316 V, xinv_en_n gs | 1.248 V, xinv_en_n gs | 1.375 V, xinv_en_n gs |
-
-The bias logic's peak is drv_en itself. When pen5 to pen9 fall with drv_en high (7.6 periods), the five NAND outputs rise and lift drv_en through their gate-drain capacitance to 1.375 V at fast, which the kit buffer that drives it does not hold down.
-
-The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The largest junction voltage is the ESD diode from the pad to vss, 4.38 V at fast, which is the pad's own level with its overshoot. The failure notes on sg13_lv stress at fast, on floating stack nodes and on vdd ringing hold the earlier attempts on this row.
+The CMOS case on the cells before their resizing read 1.458 V at fast (xdrv_ctrl.xen5.xna drain-source, the node between two stacked nmos of an enable gate kicked below ground by an FFE write with drv_en low) and 1.390 V at tt, which no other case had met, since none writes FFE while running.
 
 ## CPU
 
-Every case prints its CPU seconds. Other simulations shared the machine during these runs, so one deck's figure moved by up to about a third between runs (the CMOS case at 4 ps took 112 to 167 s at fast).
+Every case prints its CPU seconds. These are from the same clean-clone run, with about ten runs sharing eight cores.
 
 | Case | tt | slow | fast |
 |---|---|---|---|
-| lane_prbs7 | 260 s | 219 s | 349 s |
-| cmos_cells at 4 ps | 124 s | 120 s | 136 s |
-| ffe0_c2_0_to_7 | 103 s | 84 s | 135 s |
-| ffe10_c2_7_to_0 | 101 s | 90 s | 123 s |
-| drv_en_low | 40 s | 42 s | 47 s |
-| vdd_absent | 11 s | 12 s | 13 s |
-| Total | 639 s | 567 s | 804 s |
+| lane_prbs7 at 20 ps | 402 s | 425 s | 405 s |
+| cmos_cells at 4 ps | 140 s | 146 s | 144 s |
+| ffe0_c2_0_to_7 | 137 s | 125 s | 132 s |
+| ffe10_c2_7_to_0 | 124 s | 116 s | 119 s |
+| drv_en_low | 39 s | 39 s | 35 s |
+| vdd_absent | 11 s | 11 s | 10 s |
+| Total | 853 s | 863 s | 844 s |
 
-The CMOS row comes from the last three 4 ps runs of the step record and the other rows from the runs of the results. Before the CMOS case and KLU, the bench took 688 CPU s at fast on the same machine. At 2 ps the CMOS case took 228 to 266 s, so the step record's choice of 4 ps saves about 40% of it.
+Before the CMOS case, the lane case's 20 ps step and KLU, the bench took 531 to 585 CPU s a corner in the clean-clone run before. At 2 ps the CMOS case took 228 to 266 s, so the step record's choice of 4 ps saves about 40% of it.
 
-We checked KLU at fast by running every deck of the results run at fast with and without `.options klu`, the two side by side so that both saw the same load. The decks took 793 s with KLU and 850 s without it, 7% less. The driver-end cases gained 9 to 15%, the CMOS case 3% and the lane case 0.3%. Every case's lv, hv and junction peaks agreed to 0.1 mV. The largest change of any device's peak was 0.02 mV in the lane and driver-end cases and 1.9 mV in the CMOS case (xmux_main.xdatep, 1.288 against 1.290 V), well below that case's worst device.
+We checked KLU at fast by running every deck of one stress run at fast with and without `.options klu`, the two side by side so that both saw the same load. The decks took 793 s with KLU and 850 s without it, 7% less. The driver-end cases gained 9 to 15%, the CMOS case 3% and the lane case 0.3%. Every case's lv, hv and junction peaks agreed to 0.1 mV. The largest change of any device's peak was 0.02 mV in the lane and driver-end cases and 1.9 mV in the CMOS case (xmux_main.xdatep, 1.288 against 1.290 V), well below that case's worst device.
 
-We found no other saving that keeps every bit and every case. The lane case is set by its 127 bits, and the driver-end cases by two full PRBS7 passes around the C2 write, 48 bits on either side of drv_en falling and the 2 us vhv ramp.
+We found no other saving that keeps every bit and every case. The lane case is set by its 127 bits and its step, and the driver-end cases by two full PRBS7 passes around the C2 write, 48 bits on either side of drv_en falling and the 2 us vhv ramp.
 
 ## C2 default
 

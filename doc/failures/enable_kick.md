@@ -1,10 +1,10 @@
 # Main enable kick and the lane case's step
 
-With the CMOS cells resized, the lane case of the stress bench still read 1.334 V at fast (clkdiv xquarter.xqin, gate-drain), at the lane's own 50 ps step. The same deck run again at 20 ps and at 10 ps gave 1.3246 and 1.3247 V, and at 50 ps with Gear integration 1.3234 V, so the 50 ps figure was the step's error. The lane case now runs at 20 ps, at about 15% more CPU than at 50 ps.
+With the CMOS cells resized, the lane case of the stress bench still read 1.334 V at fast (clkdiv xquarter.xqin, gate-drain), at the lane's own 50 ps step. The same deck run again at 20 ps and at 10 ps gave 1.3246 and 1.3247 V, and at 50 ps with Gear integration 1.3234 V, so the 50 ps figure was the step's error. The lane case now runs at 20 ps. It took 402 to 425 CPU s a corner in the clean-clone CI run, against 219 to 349 s at 50 ps in earlier runs on a loaded machine.
 
 At 20 ps the worst sg13_lv device of the lane case is the pmos of xenm_buf in drv_ctrl, 1.3246 V drain-source at fast. A probe of the same deck showed en_main at -64 mV 0.45 ns after drv_en rises. en_main is held low by a minimum inverter and gates the 25 main tail pass devices of 8 um. As drv_en rises, enb_main falls first and kicks each tail gate node below ground through its small pull-down, and the pass devices couple that kick into en_main. The next devices of the lane case stay at 1.313 V (strongarm output buffer) and below.
 
-We tried three changes, each run through the stress bench at fast and tt on the schematic cells with the extracted stage (`signoff sim signoff/kamrail.toml stress`, folders under the run area of this session):
+We tried three changes, each run through the stress bench at fast and tt on the schematic cells with the extracted stage (`signoff sim signoff/kamrail.toml stress`, one run at each corner and change):
 
 | Change | Lane case at fast | CMOS case at fast | CMOS case at tt |
 |---|---|---|---|

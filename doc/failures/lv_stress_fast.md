@@ -1,6 +1,6 @@
 # sg13_lv stress at fast
 
-The stress bench's first full run put 1.551 V across sg13_lv devices at fast (1.26 V, -40 °C), against the 1.32 V rating. We made six attempts. The first three were each run through the whole bench at tt, slow and fast:
+The stress bench's first full run put 1.551 V across sg13_lv devices at fast (1.26 V, -40 °C), against the 1.32 V rating. We made six attempts on the cells and three on the main enable buffer. The first three were each run through the whole bench at tt, slow and fast:
 
 - **Floating stack nodes.** The inner node of a stacked pull-down in ser42's latches, clkdiv's reset gates and the strongarm's precharge floated while the stack was off and was kicked past the supply by the next edge (1.49 V at tt, 1.55 V at fast). ser42 now uses transmission-gate latches, clkdiv takes its reset from an inverter on rst, and the strongarm has a ratioed SR latch with no precharged stack. The peak fell to 1.40 V (`doc/failures/stack_nodes.md`).
 - **vdd ringing.** The vdd bond wire rang against the lane's few pF of device capacitance, 70 mV past the supply at fast, and every static gate saw it. 22 pF plain and 108 pF behind 2.5 ohm of decoupling, now in drv_ctrl, hold vdd within 1.254 to 1.276 V and took the static logic from 1.349 to 1.317 V (`doc/failures/vdd_ring.md`).
@@ -26,14 +26,18 @@ A 2 ps step is converged (1 ps moves no block's peak by more than 0.2 mV). The 5
 - **Every gate loaded.** Minimum gates loaded to about eight times their input, and cross capacitors at the mux21 outputs, took the peak to 1.330 V, but div_tb at slow then gave 50 bit errors (`doc/failures/kick_gate_loads.md`).
 - **Lighter loads and matched outputs.** Half of that load, delay-matched complementary outputs, input loads on d0 to d3, a stiffer reset supply in clkdiv, loads in the strongarm, and enable NAND gates without a series stack that take drv_en from en_main (`doc/failures/kick_timing.md`).
 
+## Lane case step and the main enable
+
+The lane case was then moved to a 20 ps step, which reads within 0.1 mV of 10 ps. At 20 ps its worst device is no longer in clkdiv but the main enable buffer of drv_ctrl, whose output en_main is kicked about 64 mV below vss as drv_en rises. Three buffer changes were tried and none was kept (`doc/failures/enable_kick.md`).
+
 ## Where the row stands
 
-The stress bench on the final cells (`signoff sim signoff/kamrail.toml stress --corner NAME`, schematic blocks with the extracted stage) gave:
+The `signoff run` of a clean-clone `make test` (schematic blocks with the extracted stage) gave:
 
 | Peak sg13_lv voltage | tt | slow | fast |
 |---|---|---|---|
-| lane PRBS7, 50 ps step | 1.294 V | 1.259 V | 1.334 V |
-| CMOS cells, 2 ps step | 1.294 V | 1.257 V | 1.314 V |
-| Every case | 1.294 V | 1.259 V | 1.334 V |
+| lane PRBS7, 20 ps step | 1.294 V | 1.259 V | 1.325 V |
+| CMOS cells, 4 ps step | 1.294 V | 1.257 V | 1.314 V |
+| Every case | 1.294 V | 1.259 V | 1.325 V |
 
-The row is still missed at fast, by 14 mV, in the lane case. The CMOS case at a converged step holds every device to 1.314 V at fast, and the scratch deck with the lane's own stimulus at 2 ps to 1.310 V. The lane case's 50 ps step reads these kicks 12 to 19 mV high on the final cells and 44 mV high on the cells before them. The lane case was not run at a converged step. On the scratch deck a 2 ps step cost about 13 times the CPU of a 50 ps step (8 minutes against 37 s for 60 ns). The aim of 20 mV past a rail is not met, since nodes reach 40 to 47 mV past vdd at fast.
+The row is still missed at fast, by 4.6 mV (1.3246 V), on the pmos of the main enable buffer in the lane case. Every other device of the lane case stays at or under 1.313 V at fast, and the CMOS case holds every device of the cells to 1.314 V. The aim of 20 mV past a rail is not met, since nodes reach 40 to 47 mV past vdd at fast.
