@@ -79,11 +79,16 @@ bathtub: $(STAGE)
 	signoff sim $(CONFIG) model --corner slow --at duty_error=0 --out build/signoff/bathtub
 	$(PYTHON) -m kamrail.bathtubplot build/signoff/bathtub/spec/model/slow_duty_error_0.0 slow doc/img/bathtub_slow.png
 
-# DCC training on the model at typical with +-8% input duty error, drawn as code against decision
+# DCC training on the model at typical with +-8% input duty error, drawn as code against decision.
+# signoff sim holds every row to the point given, and these runs print no eye, so its exit status is not
+# used: each run's trace must exist instead, and the plot fails on a missing or garbled one.
 TRAIN_RUNS := build/signoff/training
 training-plot: $(STAGE)
+	mkdir -p $(TRAIN_RUNS)
 	for error in 0.08 -0.08; do \
-	  signoff sim $(CONFIG) model --corner tt --at duty_error=$$error --out $(TRAIN_RUNS)/$$error || exit 1; \
+	  rm -rf $(TRAIN_RUNS)/$$error; \
+	  signoff sim $(CONFIG) model --corner tt --at duty_error=$$error --out $(TRAIN_RUNS)/$$error > $(TRAIN_RUNS)_$$error.log 2>&1; \
+	  test -f $(TRAIN_RUNS)/$$error/spec/model/tt_duty_error_$$error/trace.txt || { cat $(TRAIN_RUNS)_$$error.log; exit 1; }; \
 	done
 	$(PYTHON) -m kamrail.traceplot doc/img/training_tt.png \
 	  "+8%" $(TRAIN_RUNS)/0.08/spec/model/tt_duty_error_0.08/trace.txt \
