@@ -59,7 +59,7 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | CPU of a dcc sample (plan 300 s) | | 270 to 429 s | | | | over the plan in seven of ten |
 | CPU of the flow bench (plan 600 s) | | 254 s | | | | within the plan |
 
-The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 31 minutes and 207 CPU minutes (bash's `times`), over the aims of 30 minutes and 110 CPU minutes. The command benches printed 193.5 CPU minutes of it (`kamrail/cpu_report.py`): dcc 58, lane 67, stress 43, model 16, flow 4, logic 1, and the two command benches rerun by faults 4. The run before these changes took 32 minutes and 222 CPU minutes on the same kind of machine. KLU took about 15% off the lane deck, and a model run fell from 151 to 192 s to 101 to 155 s once pulse responses were taken only where an eye is judged. The sensor chop fault now reruns one model run instead of six. The stress bench grew from 531 to 585 s to 844 to 863 s a corner with its case for the CMOS cells and the lane case's finer step. The dcc bench is the largest remaining item (`signoff/pending`, rows ci_time and cpu_dcc).
+The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 31 minutes and 207 CPU minutes (bash's `times`), over the aims of 30 minutes and 110 CPU minutes. The command benches printed 193.5 CPU minutes of it (`kamrail/cpu_report.py`): dcc 58, lane 67, stress 43, model 16, flow 4, logic 1, and the two command benches rerun by faults 4. A second clean-clone run of the final tree took 30 minutes and 200 CPU minutes (189 printed by the command benches), with the same verdicts and the same lv stress figure. The run before these changes took 32 minutes and 222 CPU minutes on the same kind of machine. KLU took about 15% off the lane deck, and a model run fell from 151 to 192 s to 101 to 155 s once pulse responses were taken only where an eye is judged. The sensor chop fault now reruns one model run instead of six. The stress bench grew from 531 to 585 s to 844 to 863 s a corner with its case for the CMOS cells and the lane case's finer step. The dcc bench is the largest remaining item (`signoff/pending`, rows ci_time and cpu_dcc).
 
 The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round times the DCC loop out at slow, so drv_en stays low and row model_eye_height fails, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
 
