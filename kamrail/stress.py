@@ -780,15 +780,20 @@ def step_change(coarse, fine):
     return worst
 
 
-def cell_case_peaks(run_folder, name):
-    """Device peaks of a finished CMOS case, read again from its deck, netlist and log."""
+def finished_case(run_folder, name, devices_of):
+    """Quantities and logged values of a finished case, read again from its deck, netlist and log."""
     run_folder = Path(run_folder)
     deck, log, netlist = (run_folder / f"{name}.sp", run_folder / f"{name}.log", run_folder / "cells.spice")
     for path in (deck, log, netlist):
         if not path.is_file():
             raise ValueError(f"{path}: no such file")
-    pairs, found = quantities(_cell_devices({"netlist": netlist}, deck.read_text()))
-    return device_peaks(found, read_pairs(log.read_text(errors="replace"), len(pairs)))
+    pairs, found = quantities(devices_of({"netlist": netlist}, deck.read_text()))
+    return found, read_pairs(log.read_text(errors="replace"), len(pairs))
+
+
+def cell_case_peaks(run_folder, name):
+    """Device peaks of a finished CMOS case."""
+    return device_peaks(*finished_case(run_folder, name, _cell_devices))
 
 
 def deck_step(text):
@@ -864,14 +869,8 @@ def best_c2(margins):
 
 
 def case_peaks(run_folder, name):
-    """Peaks of a finished driver-end case, read again from its deck, netlist and log."""
-    run_folder = Path(run_folder)
-    deck, log, netlist = (run_folder / f"{name}.sp", run_folder / f"{name}.log", run_folder / "cells.spice")
-    for path in (deck, log, netlist):
-        if not path.is_file():
-            raise ValueError(f"{path}: no such file")
-    pairs, found = quantities(_driver_devices({"netlist": netlist}, deck.read_text()))
-    values = read_pairs(log.read_text(errors="replace"), len(pairs))
+    """Peaks of a finished driver-end case, and of the output stage's devices in it."""
+    found, values = finished_case(run_folder, name, _driver_devices)
     entry = {kind: list(value) for kind, value in peaks(found, values, name).items()}
     entry.update({f"stage_{kind}": list(value) for kind, value in peaks(found, values, name, STAGE).items()})
     return entry
