@@ -6,40 +6,67 @@ xinv_chop_n chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 xinv_half_p halfb half vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinv_half_n halfb half vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* FIRST SECTION
-* The chop swap sits behind this section, because a swap at the clock inputs reverses the 24 mV ripple on these nodes and steps their
-* difference by about 30 mV, which still left 1.5 mV at the output 100 ns later. This section carries no DC current apart from the half
-* step, so its mismatch gives no offset and needs no chopping.
-xr1p clkp midp vss rppd w=1u l=19.8u  ; 5.2k, loads the 140 ohm clkbuf output by 3%
-xr1n clkn midn vss rppd w=1u l=19.8u
-xc1p midp vss cap_cmim w=42.5u l=42.5u  ; 2.7 pF, 14 ns with the clkbuf output
-xc1n midn vss cap_cmim w=42.5u l=42.5u
+* LOCAL BIAS
+* The subcircuit has no bias input, so the limiter and buffer tails mirror a resistor-fed diode.
+* Every clock crossing kicks nbias through the gate-drain capacitance of the limiter tail, and without the
+* capacitor the rectified kick moved the sensor's zero by about 0.2 LSB.
+xbias_r vdd nbias vss rppd w=0.5u l=68u  ; 20 uA at tt
+xbias_d nbias nbias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias_c nbias vss cap_cmim w=30u l=30u  ; 1.35 pF
+
+* LIMITER
+* The sensor averages the limiter's switched tail current rather than the clock voltage, so the unequal high and low
+* levels and edge shapes that the trim leaves on the mux clock do not reach the average. A resistor tail would follow
+* the higher gate, and the two high levels differ by 7 to 10 mV after the trim, so the tail is a current source.
+xlim_p limn clkp limtail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=1.6p ad=1.5p ps=20u pd=18u  ; 8 um2 for 2 mV offset sigma, fingered for a small tail node
+xlim_n limp clkn limtail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=1.6p ad=1.5p ps=20u pd=18u
+xlim_tail limtail nbias vss vss sg13_lv_nmos w=2u l=1u m=13 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.26 mA
+xlim_rp vdd limp vss rppd w=10u l=77u  ; 2k, 0.52 V swing, 770 um2 because its mismatch is not chopped
+xlim_rn vdd limn vss rppd w=10u l=77u
+xc0p limp vss cap_cmim w=43u l=43u  ; 2.8 pF, 5.6 ns with the load
+xc0n limn vss cap_cmim w=43u l=43u
 
 * HALF STEP
-* The step pulls the first node on the clkp side toward vdd, the clock's own high level, so it scales with the swing as the LSB does.
-* It is added ahead of the chop swap and so always reads as a higher duty of clkp. The n side carries an equal path that stays off.
-xhalf_p midp hp vss rhigh w=0.5u l=208u  ; 615k, 0.5 LSB against the 5.3k first section
-xhalf_n midn hn vss rhigh w=0.5u l=208u
-xsw_hp hp halfb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; on resistance under 1% of the rhigh
+* The step lifts the p-side limiter output toward vdd, so it reads as a higher duty at either chop setting. The string is
+* 128 times the limiter load in the same rppd, so the step stays 0.5 LSB whatever the sheet resistance and the swing.
+xhalf_p limp hp vss duty_sense_string32  ; 256k
+xhalf_n limn hn vss duty_sense_string32
+xsw_hp hp halfb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; on resistance under 1% of the string
 xsw_hn hn vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; matches the leakage of xsw_hp
 
+* FIRST SECTION
+xr1p limp midp vss rppd w=0.5u l=34.5u  ; 18k, nine times the load to keep the first two poles apart
+xr1n limn midn vss rppd w=0.5u l=34.5u
+xc1p midp vss cap_cmim w=11u l=11u  ; 0.18 pF, 0.23 pF with the swap and buffer gates
+xc1n midn vss cap_cmim w=11u l=11u
+
 * CHOP SWAP
+* The swap sits behind the first section. At the limiter outputs a change of chop would reverse tens of millivolts of
+* 400 MHz ripple, which settles more slowly than a decision allows.
 xtg_pp midp inp chopb chop vdd vss duty_sense_tg
 xtg_nn midn inn chopb chop vdd vss duty_sense_tg
 xtg_pn midp inn chop chopb vdd vss duty_sense_tg
 xtg_np midn inp chop chopb vdd vss duty_sense_tg
 
-* SECOND SECTION
-xr2p inp innerp vss rppd w=1u l=24.1u  ; 6.3k, 7.2k with the swap
-xr2n inn innern vss rppd w=1u l=24.1u
-xc2p innerp vss cap_cmim w=25u l=25u  ; 0.94 pF, 6.9 ns
-xc2n innern vss cap_cmim w=25u l=25u
+* BUFFER
+* The buffer isolates the last two sections from the first two, so that the four poles stay close together. An RC ladder
+* without it spreads them and needed about 75 ns to settle at the slow passives. Its offset lies behind the swap and is
+* chopped out. The stage inverts, so each input drives the opposite output.
+xbuf_tail buftail nbias vss vss sg13_lv_nmos w=2u l=1u m=19 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.38 mA
+xbuf_p innern inp bufsp vss sg13_lv_nmos w=16u l=0.25u as=4.8p ad=4.8p ps=32.6u pd=32.6u
+xbuf_n innerp inn bufsn vss sg13_lv_nmos w=16u l=0.25u as=4.8p ad=4.8p ps=32.6u pd=32.6u
+xbuf_sp bufsp buftail vss rppd w=2u l=7.7u  ; 1k, gain near 0.85
+xbuf_sn bufsn buftail vss rppd w=2u l=7.7u
+xbuf_rp vdd innerp vss rppd w=2u l=10.4u  ; 1.34k, output near 0.95 V for the comparator
+xbuf_rn vdd innern vss rppd w=2u l=10.4u
+xc2p innerp vss cap_cmim w=48u l=48u  ; 3.5 pF, 4.6 ns
+xc2n innern vss cap_cmim w=48u l=48u
 
-* THIRD SECTION
-xr3p innerp avgp vss rppd w=1u l=111u  ; 29k
-xr3n innern avgn vss rppd w=1u l=111u
-xc3p avgp vss cap_cmim w=16u l=16u  ; 0.38 pF, 12 ns with the wire and comparator
-xc3n avgn vss cap_cmim w=16u l=16u
+* LAST SECTION
+xr3p innerp avgp vss rppd w=1u l=26.5u  ; 6.9k
+xr3n innern avgn vss rppd w=1u l=26.5u
+xc3p avgp vss cap_cmim w=20u l=20u  ; 0.6 pF, large against the comparator's kickback
+xc3n avgn vss cap_cmim w=20u l=20u
 
 cw_avgp avgp vss 20f  ; 100 um to the comparator
 cw_avgn avgn vss 20f
@@ -47,6 +74,25 @@ cw_avgn avgn vss 20f
 
 * Transmission gate, on while on is high
 .subckt duty_sense_tg a b on off vdd vss
-xn a on b vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.6k to 1.3k over the corners, small against the 6.3k second resistor
+xn a on b vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives only the buffer gates
 xp a off b vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends duty_sense_tg
+
+* Eight rppd segments of 8k in series
+.subckt duty_sense_string8 a b vss
+xs1 a s1 vss rppd w=0.5u l=15.3u
+xs2 s1 s2 vss rppd w=0.5u l=15.3u
+xs3 s2 s3 vss rppd w=0.5u l=15.3u
+xs4 s3 s4 vss rppd w=0.5u l=15.3u
+xs5 s4 s5 vss rppd w=0.5u l=15.3u
+xs6 s5 s6 vss rppd w=0.5u l=15.3u
+xs7 s6 s7 vss rppd w=0.5u l=15.3u
+xs8 s7 b vss rppd w=0.5u l=15.3u
+.ends duty_sense_string8
+
+.subckt duty_sense_string32 a b vss
+xq1 a q1 vss duty_sense_string8
+xq2 q1 q2 vss duty_sense_string8
+xq3 q2 q3 vss duty_sense_string8
+xq4 q3 b vss duty_sense_string8
+.ends duty_sense_string32

@@ -21,7 +21,6 @@ MOS = {"sg13_lv_nmos": ("lv", "n"), "sg13_lv_pmos": ("lv", "p"),
 DIODES = {"diodevdd_2kv": (("pad", "vdd"), ("vss", "vdd")),
           "diodevss_2kv": (("vss", "pad"), ("vss", "vdd"))}
 PASSIVES = {"rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim"}
-RESISTORS = {"rppd", "rhigh", "rsil"}
 
 LANE_NIBBLES = 34      # two nibbles ahead of 128 bits of PRBS7
 # The lane runs at FFE 10 with the nominal trim code, because the stress rows carry no duty error
@@ -408,10 +407,6 @@ CELL_NIBBLES = 5
 CELL_STEP = 4e-12
 STEP_TOLERANCE = 5e-3
 CELL_CODES = {"dcc": 0, "ffe": 5, "c2": C2_CODE}
-# Sensor start about the clock's mean: the first section 120 mV apart, as trim code 0 leaves it, and
-# the sections behind the chop swap 30 mV apart the other way, as chop high turns it
-SENSOR_PORTS = ("clkp", "clkn", "avgp", "avgn")
-SENSOR_SPLIT = {"clkp": -0.06, "clkn": 0.06, "avgp": 0.015, "avgn": -0.015}
 RESET_RELEASE = 0.75   # mid low phase, as in the lane, two periods earlier
 ENABLE_AT = 1.5
 
@@ -479,43 +474,6 @@ def tx_lane_blocks(text, names):
     return [lines[name] for name in names]
 
 
-def sensor_sides(circuits, instance):
-    """Capacitor nodes of the sensor by side, as ngspice names them: port -> nodes.
-
-    Each side holds the capacitor nodes that resistors join to one port. The first section falls on the
-    clock ports (clkp, clkn), the sections behind the chop swap on the output ports (avgp, avgn).
-    """
-    name, nodes, model_name = instance
-    if model_name not in circuits:
-        raise ValueError(f"{name}: no subcircuit {model_name} in the netlist")
-    ports, children = circuits[model_name]
-    links = {}
-    capacitors = set()
-    for _, child_nodes, child_model in children:
-        if child_model in RESISTORS:
-            a, b = child_nodes[:2]
-            links.setdefault(a, set()).add(b)
-            links.setdefault(b, set()).add(a)
-        elif child_model == "cap_cmim":
-            capacitors.update(node for node in child_nodes if node not in ("vss", "0"))
-    local = dict(zip(ports, nodes))
-    sides = {}
-    for port in SENSOR_PORTS:
-        if port not in ports:
-            raise ValueError(f"{name}: {model_name} has no port {port}")
-        reached, waiting = {port}, [port]
-        while waiting:
-            for node in links.get(waiting.pop(), ()):
-                if node not in reached and node not in ("vss", "vdd"):
-                    reached.add(node)
-                    waiting.append(node)
-        sides[port] = sorted(local.get(node, f"{name}.{node}") for node in reached & capacitors)
-    placed = [node for found in sides.values() for node in found]
-    if not all(sides.values()) or len(placed) != len(set(placed)) or len(placed) != len(capacitors):
-        raise ValueError(f"{name}: capacitors do not fall one to a side of each port: {sides}")
-    return sides
-
-
 def _level_pwl(initial, changes, high, edge):
     """PWL of a logic level that starts at initial and steps at each (time, level)."""
     level = initial
@@ -555,9 +513,6 @@ def cells_deck(settings, bits, events, step, pairs_lines):
     enable = _level_pwl(0, [(events.enable_on * period, 1), (events.enable_off * period, 0)], vdd, edge)
 
     blocks = tx_lane_blocks((ROOT / "circuits/tx_lane.sp").read_text(), CELL_BLOCKS)
-    circuits = parse_subcircuits(Path(settings["netlist"]).read_text())
-    sides = sensor_sides(circuits, top_instances("\n".join(blocks), ["xsense"])[0])
-    start = " ".join(f"v({node})={vdd - 0.3 + SENSOR_SPLIT[port]:.3f}" for port, found in sides.items() for node in found)
 
     stage_loads = [f"xload_en{index} vbn_drv en{index} vbn_drv 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u\n"
                    f"xload_enb{index} 0 enb{index} 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
@@ -622,11 +577,11 @@ xload_enb_main 0 enb_main 0 0 sg13_lv_nmos w=1u l=0.13u m=25 as=0.34p ad=0.34p p
 rvgp vgp vb 24k  ; R2, with no drain current in R1
 rvgn vgn vb 24k
 
-* SENSOR AND COMPARATOR START
-* The operating point sees a static clock, which would hold the sensor outputs 0.6 V apart for about
-* 100 ns. The capacitors start near the clock's mean instead, and q low, so that the comparator's output
-* rises at its first clock and falls at its third, once chop has fallen.
-.ic {start} v(q)=0
+* COMPARATOR START
+* The sensor starts from the operating point of a static clock, low on clkp, which reads like the low duty of
+* trim code 0 and settles within 50 ns. q starts low, so that the comparator's output rises at its first
+* clock, with chop high, and falls once chop has fallen.
+.ic v(q)=0
 
 .options klu
 .tran {step * 1e12:.3f}p {events.stop * period * 1e9:.4f}n 0 {step * 1e12:.3f}p

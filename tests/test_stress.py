@@ -322,49 +322,8 @@ def test_lane_blocks_keep_the_lane_wiring():
         stress.tx_lane_blocks(LANE, ["xone", "xthree"])
 
 
-SENSOR = """.subckt duty_sense clkp clkn chop half avgp avgn vdd vss
-xr1p clkp midp vss rppd w=1u l=20u
-xr1n clkn midn vss rppd w=1u l=20u
-xc1p midp vss cap_cmim w=40u l=40u
-xc1n midn vss cap_cmim w=40u l=40u
-xswap_p midp chop inp vss sg13_lv_nmos w=1u l=0.13u
-xswap_n midn chop inn vss sg13_lv_nmos w=1u l=0.13u
-xr2p inp avgp vss rhigh w=1u l=20u
-xr2n inn avgn vss rhigh w=1u l=20u
-xc2p avgp vss cap_cmim w=20u l=20u
-xc2n vss avgn cap_cmim w=20u l=20u
-.ends duty_sense
-"""
-SENSE_AT = ("xsense", ("clkp", "clkn", "chop", "half", "avgp", "avgn", "vdd", "0"), "duty_sense")
-
-
-def test_sensor_sides_follow_the_resistors_from_each_port():
-    sides = stress.sensor_sides(stress.parse_subcircuits(SENSOR), SENSE_AT)
-    assert sides == {"clkp": ["xsense.midp"], "clkn": ["xsense.midn"], "avgp": ["avgp"], "avgn": ["avgn"]}
-
-
-@pytest.mark.parametrize("extra, message", [
-    ("xc3 lone vss cap_cmim w=5u l=5u\n", "one to a side"),            # a capacitor no port reaches
-    ("xr3 midp avgp vss rppd w=1u l=5u\n", "one to a side"),           # two sides joined
-    ("xr3 midp vdd vss rppd w=1u l=5u\nxr4 vdd avgn vss rppd w=1u l=5u\n", None),  # a supply joins nothing
-])
-def test_sensor_sides_reject_a_sensor_they_cannot_split(extra, message):
-    circuits = stress.parse_subcircuits(SENSOR.replace(".ends", extra + ".ends"))
-    if message is None:
-        assert stress.sensor_sides(circuits, SENSE_AT)["avgn"] == ["avgn"]
-    else:
-        with pytest.raises(ValueError, match=message):
-            stress.sensor_sides(circuits, SENSE_AT)
-    with pytest.raises(ValueError, match="no port avgn"):
-        stress.sensor_sides(stress.parse_subcircuits(SENSOR.replace("avgp avgn vdd vss", "avgp out vdd vss", 1)),
-                            SENSE_AT)
-    with pytest.raises(ValueError, match="no subcircuit"):
-        stress.sensor_sides(circuits, ("xs", (), "sensor"))
-
-
 def test_cells_deck_carries_every_block_klu_and_the_events(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    (tmp_path / "cells.spice").write_text(SENSOR)
     settings = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
                 "vdd": 1.26, "vhv": 4.2, "bitrate_gbps": 0.8}
     events = stress.cell_events(2)
@@ -376,8 +335,8 @@ def test_cells_deck_carries_every_block_klu_and_the_events(tmp_path, monkeypatch
     assert f"vchop chop_src 0 pwl(0.0000n 1.2600 {events.chop_off * 2.5:.4f}n 1.2600" in deck
     assert deck.count("xflop") == 4 and "xpre_tails vdd vbn_data" in deck
     assert "meas tran q_rise" in deck and "fall=last" in deck
-    # the sensor starts at the clock's mean, the output side swapped by chop
-    assert ".ic v(xsense.midp)=0.900 v(xsense.midn)=1.020 v(avgp)=0.975 v(avgn)=0.945 v(q)=0\n" in deck
+    # the sensor starts from the operating point, and only q is set
+    assert "\n.ic v(q)=0\n" in deck and "v(xsense." not in deck
 
 
 def test_driver_deck_uses_klu():

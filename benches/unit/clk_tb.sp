@@ -8,7 +8,8 @@ Kamrail clock path unit testbench: dcc_adjust into clkbuf, 64-code sweep
 .include ../../circuits/clkdiv.sp
 
 .param per=2.5n edge=100p de=0 sweep=1
-.param t0=5n hold={3*per}
+* The clock runs from 0 and the sweep starts at t0, once the DAC loop in dcc_adjust has settled from the operating point.
+.param t0=120n hold={3*per}
 
 * SUPPLIES AND BIAS
 vdd_dcc vdd_dcc 0 {vdd}
@@ -22,8 +23,8 @@ Xbias_data vbn_data vbn_data 0 0 sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6
 
 * BENCH CLOCK
 * A linear 100 ps ramp gives the 60 ps 20-80% edge.
-vclk_p src_p 0 pulse(0.8 1.2 {t0-2*per} {edge} {edge} {(0.5+de)*per-edge} {per})
-vclk_n src_n 0 pulse(1.2 0.8 {t0-2*per} {edge} {edge} {(0.5+de)*per-edge} {per})
+vclk_p src_p 0 pulse(0.8 1.2 0 {edge} {edge} {(0.5+de)*per-edge} {per})
+vclk_n src_n 0 pulse(1.2 0.8 0 {edge} {edge} {(0.5+de)*per-edge} {per})
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
 
@@ -61,14 +62,14 @@ Xdiv clk_p clk_n rst clk400c clk200 clk100 vbn vdd_load 0 clkdiv
 
 .control
 set num_threads=1
-tran 20p 486n
+tran 20p 601n
 let dclk = v(clk_p)-v(clk_n)
 let din = v(inp)-v(inn)
 
 * DUTY AGAINST CODE
 * Each code is read on the second clock cycle of its hold, about 4.4 ns after the code edges.
 let duty = vector(64)
-let t0 = 5n
+let t0 = 120n
 let per = 2.5n
 let hold = 3*per
 let c = 0
@@ -105,6 +106,19 @@ meas tran clk_n_low min v(clk_n) from=$&tc to=$&tc_end
 let swing_p = clk_p_high - clk_p_low
 let swing_n = clk_n_high - clk_n_low
 print delay idcc ibuf clk_p_high clk_p_low clk_n_high clk_n_low swing_p swing_n
+
+* CLKBUF EDGE AT CODE 32
+meas tran dclk_high max dclk from=$&tc to=$&tc_end
+meas tran dclk_low min dclk from=$&tc to=$&tc_end
+let level20 = dclk_low + 0.2*(dclk_high - dclk_low)
+let level80 = dclk_low + 0.8*(dclk_high - dclk_low)
+meas tran rise20 when dclk=$&level20 rise=1 td=$&tc
+meas tran rise80 when dclk=$&level80 rise=1 td=$&rise20
+meas tran fall80 when dclk=$&level80 fall=1 td=$&tc
+meas tran fall20 when dclk=$&level20 fall=1 td=$&fall80
+let edge_rise = rise80 - rise20
+let edge_fall = fall20 - fall80
+print edge_rise edge_fall
 
 * INPUT DUTY ERROR AT CODE 32
 alterparam sweep=0

@@ -37,9 +37,10 @@ vchop chop 0 pwl(0 0 755n 0 755.1n {vdd})
 vhalf half 0 pwl(0 0 555n 0 555.1n {vdd} 955n {vdd} 955.1n 0)
 
 * SENSOR WITH ITS COMPARATOR
-* Every filter node starts near its settled level to avoid a 0.6 V initial step.
-.ic v(xsense.midp)={vdd-swing*(1-duty)} v(xsense.innerp)={vdd-swing*(1-duty)} v(avgp)={vdd-swing*(1-duty)}
-.ic v(xsense.midn)={vdd-swing*duty} v(xsense.innern)={vdd-swing*duty} v(avgn)={vdd-swing*duty}
+* Every filter node starts near its settled level to avoid a long initial step. The limiter swings about 0.52 V
+* at tt, and the buffer output sits near 0.95 V with a gain near one.
+.ic v(xsense.limp)={vdd-0.52*(1-duty)} v(xsense.midp)={vdd-0.52*(1-duty)} v(xsense.limn)={vdd-0.52*duty} v(xsense.midn)={vdd-0.52*duty}
+.ic v(xsense.innerp)={0.95+0.52*(duty-0.5)} v(avgp)={0.95+0.52*(duty-0.5)} v(xsense.innern)={0.95-0.52*(duty-0.5)} v(avgn)={0.95-0.52*(duty-0.5)}
 xsense clkp clkn chop half avgp avgn vdd vss duty_sense
 xload avgp avgn clk100 q_load vdd vss strongarm
 
@@ -49,10 +50,12 @@ vcm cm 0 0.92
 vdiff dsrc 0 pulse(1m -1m 100n 0.1n 0.1n 99.9n 200n)
 ein_p tp cm dsrc 0 0.5
 ein_n tn cm dsrc 0 -0.5
-xrtp tp inp vss rppd w=1u l=111u
-xrtn tn inn vss rppd w=1u l=111u
-xctp inp vss cap_cmim w=16u l=16u
-xctn inn vss cap_cmim w=16u l=16u
+xrtp tp inp vss rppd w=1u l=26.5u
+xrtn tn inn vss rppd w=1u l=26.5u
+xctp inp vss cap_cmim w=20u l=20u
+xctn inn vss cap_cmim w=20u l=20u
+cwtp inp vss 20f
+cwtn inn vss 20f
 xcompare inp inn clk100 q vdd vss strongarm
 cq q 0 5f
 
@@ -172,14 +175,15 @@ let level_45 = $level_45
 let level_55 = $level_55
 let gain = (level_55 - level_45)/10
 let half_duty = half_chop_low/gain
+let half_lsb = half_chop_low/abs(step)
 echo sensor at 45 / 50 / 55% duty (mV) and gain (mV per %)
 print level_45*1e3 level_50*1e3 level_55*1e3 gain*1e3
 echo sampled ripple and whole ripple with the comparator kickback (mV)
 print ripple*1e3 ripple_with_kickback*1e3
 echo one-LSB step down (mV) then its error 100 ns later as a fraction of the step then the settling time to 0.05 of the step
 print step*1e3 error_100n settle
-echo half step at chop low and at chop high (mV) then the chop-low half step as duty (%)
-print half_chop_low*1e3 half_chop_high*1e3 half_duty
+echo half step at chop low and at chop high (mV) then the chop-low half step as duty (%) and in steps of lsb
+print half_chop_low*1e3 half_chop_high*1e3 half_duty half_lsb
 echo sensor before and after the chop change then its error 100 ns after the change (mV)
 print chop_before*1e3 chop_after*1e3 chop_error*1e3
 echo comparator decisions right at +-1 mV out of 16

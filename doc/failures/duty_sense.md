@@ -20,4 +20,49 @@ A version of the testbench cut its clock from a triangle wave with a behavioural
 
 With the chop swap at the clock inputs, as in the two-section sensor, raising chop reversed the 24 mV peak-to-peak ripple on the first filter nodes. Their difference stepped by about 30 mV, and 100 ns later the output was still 1.5 mV (0.34 LSB) from its settled value at typical. A decision taken after the usual settle at the start of a chop-high search could then go the wrong way and end that search at a false trip. The swap now sits behind the first section, whose mismatch gives no offset because it carries no DC current apart from the half step. The error 100 ns after raising chop fell to 0.15 mV at typical, and the gain rose from 11.4 to 12.0 mV per % because the transmission gates no longer carry the clock at its two levels.
 
-The figures are from `benches/unit/sense_tb.sp` on the schematic, at the corner named. The two-section figures at slow and fast are from earlier runs of that bench.
+The figures in the sections above are from `benches/unit/sense_tb.sp` on the schematic, at the corner named, with the three-section sensor. The two-section figures at slow and fast are from earlier runs of that bench.
+
+## Zero away from the crossings
+
+The dcc bench left 15.2 ps of even/odd at typical and 32.6 ps at slow without mismatch, because the sensor's zero lay 0.6 to 1.2 LSB from the code at which the clock's crossings are balanced. The averaging sensor balances the mean of the mux clock, and dcc_adjust trims the duty by slowing one edge, which clkbuf restores only in part. We ran a scratch deck of the clock path as the characterisation wires it (dcc_adjust, clkbuf, both mux21 as loads, clkdiv, the sensor and strongarm, drv_en low, +8% input duty), holding codes 5 to 15 for 16 periods each, and read v(clkp) - v(clkn) over 8 periods of each code.
+
+| Corner | Crossings' zero (code) | Zero of the clock's mean (code) | Gap | Mean at the crossings' zero | Level part | Edge part |
+|---|---|---|---|---|---|---|
+| tt | 9.17 | 9.79 | +0.63 LSB | -3.35 mV | -4.18 mV | +0.84 mV |
+| slow | 9.39 | 10.52 | +1.13 LSB | -6.58 mV | -9.57 mV | +2.98 mV |
+| fast | 9.37 | 9.97 | +0.60 LSB | -3.07 mV | -1.95 mV | -1.12 mV |
+
+The level part is the mean of the high and low levels at mid-phase, and the edge part is the rest. Most of the gap is in the levels. At the crossings' zero the high level of the differential clock is 4 to 19 mV smaller than the low level, and the two high levels at the mux differ by 10 mV at tt and 7 mV at slow (clkp 1.121 V and clkn 1.128 V), because the trim leaves dcc_adjust's outputs unequal and clkbuf does not switch them off completely. The gap moves with the corner, so no fixed offset could remove it.
+
+The sensor now averages the switched tail current of a limiter instead of the clock voltage. A differential pair on clkp and clkn steers a 0.26 mA tail into two rppd loads, so the average depends only on the times at which the pair switches and not on the clock's levels or edge shapes. Three details mattered, each found with the limiter alone driven by the mux clock recorded in the first deck at codes 9 and 10:
+
+- A resistor tail follows the higher of the two gates, so the unequal high levels changed the tail current from phase to phase. It left +0.24 LSB at slow in the limiter alone and +0.31 LSB in the full deck. The tail is now a current source.
+- A pair of 32u/0.25u with single-finger diffusion left -0.15 LSB at tt with an ideal tail, and the same pair in eight fingers -0.05 LSB. The error falls with the diffusion on the tail node, whose charge the pair must move at every crossing while the two edges of the clock differ in slope (3.3 and 4.5 mV/ps at tt). A pair of the same gate area drawn 16u/0.5u in four fingers left -0.03 LSB.
+- The tail mirror's gate node is kicked at every crossing through the tail's gate-drain capacitance, and the kick reaches the tail current. With 0.6 pF on that node the 16u/0.5u pair left -0.07 LSB at tt, against -0.03 LSB with an ideal tail. The node now carries 1.35 pF.
+
+With the final limiter in the same scratch deck, at codes 9 and 10 with chop low and high, each setting held 100 ns (250 ns for the first), the sensor output sampled 20 ps ahead of the last three clk100 edges and averaged over chop:
+
+| Corner | Crossings' zero (code) | Sensor's zero (code) | Gap |
+|---|---|---|---|
+| tt | 9.27 | 9.17 | -0.10 LSB |
+| slow | 9.45 | 9.44 | -0.01 LSB |
+| fast | 9.44 | 9.37 | -0.07 LSB |
+
+These runs had no mismatch, and the loop's rounding is not part of the figure. They used the sensor before its capacitors were cut by 7% to meet the settling time at slow, and the capacitors do not enter the settled average. The limiter's own mismatch is not chopped, because the swap sits behind the first section. By arithmetic on the kit's mismatch parameters, taking the rppd sheet mismatch to fall with the square root of the area, the pair (8 um2, 1.95 mV offset sigma) moves the high-low difference by 2.1 ps sigma at the clock's edge rates, and the 770 um2 loads by 0.95 ps sigma, 6.8 ps at 3 sigma together. clkbuf's level mismatch now reaches the mux and the limiter alike, so it leaves this budget line. The limiter, its bias and the buffer below draw about 0.66 mA at tt (operating point).
+
+## Slow settling
+
+The three-section sensor settled a one-LSB step to 0.05 LSB in 105 ns at tt and 128 ns at slow, because an RC ladder of similar impedances spreads its poles (29, 10 and 3.9 ns at tt). A random search over passive four-section ladders (arithmetic, not simulated) with the same ripple at the bcs passives and at least 0.25 pF on the last node found none that settles in under 77 ns at the wcs passives. The sensor now has four poles that stay close together:
+
+- the limiter's load and 2.8 pF, driven by the tail current and so isolated from the clock,
+- a first section nine times that impedance,
+- after the chop swap, a buffer whose loads and 3.5 pF form the third pole, its offset chopped out like the comparator's,
+- a last section with 0.6 pF, large enough that the kickback has decayed at the next sample.
+
+With about 0.1 pF on the last node the sensor read 0.21 mV of sampled ripple at tt, and with 0.3 pF 0.105 mV, almost all of it kickback.
+
+## Half step across corners
+
+The half step was set by an rhigh resistor against the rppd of the first section, and the ratio of the two moved with temperature and process from 92 to 174, so the half step left 0.35 to 0.65 LSB at three crossed corners. The step now lifts the p-side limiter output through a string of 32 rppd segments (8k each, w=0.5u), 128 times the 2k limiter load, which is also rppd. The step is then the limiter swing times the ratio of two rppd values and holds 0.5 LSB whatever the sheet resistance and the swing. Only the trim step, which sets the LSB, moves it.
+
+With these changes sense_tb settles a one-LSB step to 0.05 LSB in 40.5 ns at tt, 49.3 ns at slow and 32.7 ns at fast, and in at most 49.3 ns at any of the seven corners. The sampled ripple is at most 0.090 mV (fast), and the half step is 0.50 to 0.51 of the bench's one-LSB step (0.389% of duty) at every corner. The sensor and comparator figures are from `benches/unit/sense_tb.sp` on the schematic.
