@@ -59,6 +59,7 @@ module train_tb;
     // MODEL
     real  duty_in;
     real  duty_mux;
+    real  mean_mv;
     real  even_odd_ps;
     real  vdiff_mv;
     real  offset_mv = 0.0;
@@ -69,8 +70,10 @@ module train_tb;
 
     dcc_adjust_model adjust (
         .code     (dcc_code),
+        .drv_en   (drv_en),
         .duty_in  (duty_in),
-        .duty_out (duty_mux)
+        .duty_out (duty_mux),
+        .mean_mv  (mean_mv)
     );
 
     clock_path_model clock_path (
@@ -79,7 +82,7 @@ module train_tb;
     );
 
     duty_sense_model sense (
-        .duty     (duty_mux),
+        .mean_mv  (mean_mv),
         .chop     (chop),
         .half     (half),
         .vdiff_mv (vdiff_mv)

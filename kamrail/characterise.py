@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import re
@@ -71,8 +72,22 @@ STEPS = {
     "compare": (80e-12, 400e-12),
 }
 
-# Clock deck
+# Clock decks
 CODE_PHASE = -0.03         # code changes just ahead of a bench rising edge, away from every output crossing
+START_CODE = 32            # code of the operating point, where dcc_adjust is balanced and the sensor starts near 0
+CLOCK_HOLD = 2             # bench periods a code, the last one measured
+CLOCK_SETTLE = 40          # bench periods at the first code before the sweep; dcc_adjust's DAC loop settles from the operating point in about 100 ns
+START_PERIODS = 60         # bench periods from the start of a deck that reads codes near the zero to its first reading
+BENCH_CLOCK_HIGH = 1.2
+BENCH_CLOCK_LOW = 0.8
+NOMINAL_STEP = 0.0038      # duty per code of the plan, to guess where the zero lies
+HIGH_CODES = 6             # codes taken with drv_en high, around the zero where training ends
+HIGH_BELOW = 2             # of them below the code under the model's zero
+
+# Duty sensor: its section count, and the nodes whose mean it balances ({p} and {n} are its clock inputs)
+SENSE_SECTIONS = 4
+SENSE_EQUAL_SECTIONS = False   # one time constant for all sections, for equal sections that do not load each other
+SENSED_CLOCK = ("xsense.limp", "xsense.limn")   # the limiter's outputs, whose mean the sections pass on
 
 # Pulse decks, in UIs from the first rising edge of the mux clock
 PULSE_BIT = 6
@@ -83,9 +98,16 @@ PATTERN_MEASURED = 10
 # Sensor deck
 SENSE_DUTY_LOW = 0.45
 SENSE_DUTY_HIGH = 0.55
-SENSE_START = 40e-9
+SENSE_START = 100e-9       # the limiter front and the sections settle from the mid-level start within about 50 ns
+SENSE_BASELINE = 20e-9     # of output ahead of the half step that the fit reads
 SENSE_SEGMENT = 130e-9     # ten times the slowest section of the plan
 SENSE_SETTLE_TAUS = 3      # segment over the slowest section, so the fit can tell the sections apart
+SENSE_MEAN_PERIODS = 20    # end of each duty segment over which the sensed clock's mean is read
+
+# Sensor zero deck
+ZERO_START_LSB = 4         # start of the first code, counted as a step of this size
+ZERO_RESIDUAL_LSB = 0.02   # of a one-LSB step left when a code is read
+ZERO_WINDOW = 2            # clk100 periods read at the end of each setting
 
 # Comparator deck
 CMP_STEP = 0.1e-3
@@ -94,6 +116,8 @@ CMP_PERIOD = 10e-9
 CMP_OHMS = 2000
 CMP_SETTLE_FARADS = 0.25e-12
 
+ZERO_KEYS = ("sensor_zero_model_error_lsb", "sensor_zero_offset_lsb", "sensor_zero_code", "sensor_zero_model_code",
+             "crossing_zero_code")
 PULSE_KEYS = ("pulse_step_ps", "pulse_main", "pulse_post")
 PARAM_KEYS = {
     "corner": 1,
@@ -101,10 +125,13 @@ PARAM_KEYS = {
     "ui_ps": 1,
     "period_ps": 1,
     "duty_table": CODES,
+    "mean_table_mv": CODES,
+    "duty_high_first": 1,
+    "duty_table_high": HIGH_CODES,
     "skew_ps": 1,
-    "sense_gain_mv": 1,
+    "sense_scale": 1,
     "sense_half_mv": 1,
-    "sense_tau_ns": 3,
+    "sense_tau_ns": SENSE_SECTIONS,
     "cmp_vos_mv": 1,
     "pulse_step_ps": 1,
     "pulse_main": PULSE_LENGTH,
@@ -200,50 +227,85 @@ wrdata {output} {' '.join(vectors)}
 """
 
 
-def clock_timing(settings):
+def clock_timing(settings, codes, hold=CLOCK_HOLD, settle=CLOCK_SETTLE):
+    """Code changes and measurement windows of a clock deck that holds each code of codes in turn.
+
+    The first code is held from the start for settle more periods, so the
+    sensor on the clock starts near its own average. Each code then lasts
+    hold periods, and the last of them is its window.
+    """
     period = 2e-9 / settings["bitrate_gbps"]
     first_rise = 2 * period
-    slot = 2 * period
-    starts = first_rise + CODE_PHASE * period + slot * np.arange(CODES)
-    return {"period": period, "first_rise": first_rise, "slot": slot, "starts": starts,
-            "stop": starts[-1] + slot + 0.1 * period}
+    slot = hold * period
+    starts = first_rise + (settle + CODE_PHASE) * period + slot * np.arange(len(codes))
+    return {"period": period, "first_rise": first_rise, "codes": list(codes), "starts": starts,
+            "windows": starts + (hold - 1) * period, "stop": starts[-1] + slot + 0.1 * period}
 
 
-def gray(index):
-    return index ^ (index >> 1)
+def sweep_codes(settings):
+    """Every code, in the direction that reaches the zero last, so the sensor on the clock has long
+    settled from its start when the codes that matter are read."""
+    guess = 32 - settings["duty_error"] / NOMINAL_STEP
+    return list(range(CODES)) if guess >= 32 else list(range(CODES - 1, -1, -1))
 
 
-def clock_deck(settings, timing):
-    """All 64 codes in one transient, each held two periods, in Gray order so one bit moves at a time."""
-    period, first_rise = timing["period"], timing["first_rise"]
+def high_first(code):
+    """First of the HIGH_CODES codes taken with drv_en high, for a model zero above code."""
+    return min(max(code - HIGH_BELOW, 0), CODES - HIGH_CODES)
+
+
+def bench_clock(settings, first_rise, period):
+    """Bench clock at 0.5 + duty_error through 50 ohm, both sides at the mid level until the middle of the
+    high phase ahead of first_rise, so a filter on the clock path starts near its own average."""
     duty = 0.5 + settings["duty_error"]
-    vdd = settings["vdd"]
-    order = [gray(slot) for slot in range(CODES)]
-    codes = []
+    high, low = BENCH_CLOCK_HIGH, BENCH_CLOCK_LOW
+    middle = (high + low) / 2
+    before = first_rise - period
+    points = [(0.0, middle), (before + duty * period / 2, middle), (before + duty * period / 2 + EDGE / 2, high)]
+    for rise in (before, first_rise):
+        if rise == first_rise:
+            points += [(rise - EDGE / 2, low), (rise + EDGE / 2, high)]
+        points += [(rise + duty * period - EDGE / 2, high), (rise + duty * period + EDGE / 2, low)]
+    points.append((first_rise + period - EDGE / 2, low))
+    repeat = _ns(first_rise - EDGE / 2)
+    n_side = [(when, high + low - volts) for when, volts in points]
+    return (f"vckp ckp_src 0 pwl({_pwl(points)}) r={repeat}\nvckn ckn_src 0 pwl({_pwl(n_side)}) r={repeat}\n"
+            f"rckp ckp_src ckp 50\nrckn ckn_src ckn 50")
+
+
+def sensed_nodes(p, n):
+    """Nodes of the clock that duty_sense averages, for a sensor whose clock inputs are p and n."""
+    return SENSED_CLOCK[0].format(p=p, n=n), SENSED_CLOCK[1].format(p=p, n=n)
+
+
+def _code_bits(timing, vdd):
+    """Code bits from START_CODE, the first code from the first code change ahead of first_rise."""
+    applied = [timing["first_rise"] + CODE_PHASE * timing["period"], *timing["starts"][1:]]
+    lines = []
     for bit in range(6):
-        changes = [(start, (code >> bit) & 1) for start, code in zip(timing["starts"], order)]
-        codes.append(_steps(f"code{bit}", f"code{bit}", changes[1:], changes[0][1], vdd, LOGIC_OHMS))
-    release = first_rise - 0.25 * period
+        changes = [(when, (code >> bit) & 1) for when, code in zip(applied, timing["codes"])]
+        lines.append(_steps(f"code{bit}", f"code{bit}", changes, (START_CODE >> bit) & 1, vdd, LOGIC_OHMS))
+    return "\n".join(lines)
+
+
+def _clock_path(settings, timing, drv_en, chop_changes=()):
+    """Bench clock, bias, code bits and the clock path with every load that clkbuf drives in the lane."""
+    vdd = settings["vdd"]
+    release = timing["first_rise"] - 0.25 * timing["period"]
     reset = _steps("rst", "rst", [(release, 0)], 1, vdd, LOGIC_OHMS)
-    edges = f"{_ns(first_rise - EDGE / 2)} {_ns(EDGE)} {_ns(EDGE)} {_ns(duty * period - EDGE)} {_ns(period)}"
-
-    return f"""kamrail characterisation: clock path duty against code
-{_includes(settings)}
-
-{_supplies(settings)}
+    chop = _steps("chop", "chop", list(chop_changes)[1:], list(chop_changes)[0][1], vdd, LOGIC_OHMS) \
+        if chop_changes else _tie("chop", 0)
+    return f"""{_supplies(settings)}
 
 * BENCH CLOCK, 50 OHM A SIDE
-vckp ckp_src 0 pulse(0.8 1.2 {edges})
-vckn ckn_src 0 pulse(1.2 0.8 {edges})
-rckp ckp_src ckp 50
-rckn ckn_src ckn 50
+{bench_clock(settings, timing["first_rise"], timing["period"])}
 
 * BIAS
 xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
-{_tie("drv_en", 1)}
+{_tie("drv_en", drv_en)}
 
 * CODE BITS AND RESET
-{chr(10).join(codes)}
+{_code_bits(timing, vdd)}
 {reset}
 
 * CLOCK PATH
@@ -258,12 +320,74 @@ xclkbuf dccp dccn clkp clkn vbn_clk vdd 0 clkbuf
 {_tie("odd_low", 0)}
 xmux_main even_high even_low odd_low odd_high clkp clkn mainp mainn vbn_data vdd 0 mux21
 xmux_post even_high even_low odd_low odd_high clkp clkn postp postn vbn_data vdd 0 mux21
-{_tie("chop", 0)}
+{chop}
 {_tie("half", 0)}
 xsense clkp clkn chop half avgp avgn vdd 0 duty_sense
-xclkdiv clkp clkn rst clk400c clk200 clk100 vbn_clk vdd 0 clkdiv
+xclkdiv clkp clkn rst clk400c clk200 clk100 vbn_clk vdd 0 clkdiv"""
 
-{_control(["let dclk = v(clkp) - v(clkn)"], timing["stop"], *STEPS["clock"], ["dclk"], "clock.dat")}"""
+
+def clock_deck(settings, timing, drv_en, name):
+    """The clock path through its codes with drv_en held: the mux clock and the clock that the sensor averages."""
+    sensed_p, sensed_n = sensed_nodes("clkp", "clkn")
+    probes = ["let dclk = v(clkp) - v(clkn)", f"let clock = v({sensed_p}) - v({sensed_n})"]
+    return f"""kamrail characterisation: clock path against code, drv_en {'high' if drv_en else 'low'}
+{_includes(settings)}
+
+{_clock_path(settings, timing, drv_en)}
+
+{_control(probes, timing["stop"], *STEPS["clock"], ["dclk", "clock"], name + ".dat")}"""
+
+
+def settle_time(taus, residual):
+    """Time after a unit step at the sensor input until less than residual of it is left."""
+    if not 0 < residual < 1:
+        raise ValueError("the residual must lie between 0 and 1")
+    taus = np.asarray(taus, dtype=float)
+    low, high = 0.0, 100 * float(np.max(taus))
+    if 1 - sections_step(high, taus) > residual:
+        raise ValueError("the sections do not settle")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if 1 - sections_step(middle, taus) > residual:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def zero_timing(settings, code, taus):
+    """Codes code and code + 1, each with chop low and high, each held until the sensor has settled and then
+    read over ZERO_WINDOW clk100 periods."""
+    period = 2e-9 / settings["bitrate_gbps"]
+    word = 4 * period
+    order = [(code, 0), (code, 1), (code + 1, 1), (code + 1, 0)]
+    holds = []
+    for index in range(len(order)):
+        jump = ZERO_START_LSB if index == 0 else 1
+        settle = settle_time(taus, ZERO_RESIDUAL_LSB / jump)
+        if index == 0:
+            settle = max(settle, START_PERIODS * period)
+        holds.append((math.ceil(settle / word) + ZERO_WINDOW) * word)
+    first_rise = 2 * period
+    starts = first_rise + CODE_PHASE * period + np.concatenate(([0.0], np.cumsum(holds)[:-1]))
+    ends = starts + np.array(holds)
+    return {"period": period, "first_rise": first_rise, "codes": [item[0] for item in order],
+            "chops": [item[1] for item in order], "starts": starts, "windows": ends - ZERO_WINDOW * word,
+            "window": ZERO_WINDOW * word, "stop": ends[-1] + 0.1 * period}
+
+
+def zero_deck(settings, timing):
+    """The clock path and the sensor with its comparator at two codes, each with chop low and high, drv_en low."""
+    chops = list(zip(timing["starts"], timing["chops"]))
+    clock_p, clock_n = sensed_nodes("clkp", "clkn")
+    probes = ["let sensed = v(avgp) - v(avgn)", "let dclk = v(clkp) - v(clkn)", f"let clock = v({clock_p}) - v({clock_n})"]
+    return f"""kamrail characterisation: sensor zero
+{_includes(settings)}
+
+{_clock_path(settings, timing, 0, chops)}
+xcompare avgp avgn clk100 q vdd 0 strongarm
+
+{_control(probes, timing["stop"], *STEPS["clock"], ["sensed", "dclk", "clock"], "zero.dat")}"""
 
 
 def pulse_timing(settings, name):
@@ -365,6 +489,7 @@ def sense_deck(settings, timing):
             duties.append(SENSE_DUTY_HIGH)
     vdd = settings["vdd"]
     half = _steps("half", "half", [(timing["half_on"], 1), (timing["low_on"], 0)], 0, vdd, LOGIC_OHMS)
+    clock_p, clock_n = sensed_nodes("ckp", "ckn")
 
     return f"""kamrail characterisation: duty sensor
 {_includes(settings)}
@@ -388,7 +513,8 @@ rclk clk_src clk100 100
 xsense ckp ckn chop half avgp avgn vdd 0 duty_sense
 xcompare avgp avgn clk100 q vdd 0 strongarm
 
-{_control(["let sensed = v(avgp) - v(avgn)"], timing["stop"], *STEPS["sense"], ["sensed", "v(q)"], "sense.dat")}"""
+{_control(["let sensed = v(avgp) - v(avgn)", f"let clock = v({clock_p}) - v({clock_n})"], timing["stop"],
+          *STEPS["sense"], ["sensed", "clock", "v(q)"], "sense.dat")}"""
 
 
 def compare_levels():
@@ -476,6 +602,53 @@ def duty_in_window(t, v, start, period):
 
 def duty_table(t, v, starts, period):
     return np.array([duty_in_window(t, v, start, period) for start in starts])
+
+
+def mean_in_window(t, v, start, length):
+    """Mean of v over [start, start + length), the waveform taken as linear between its points."""
+    if not length > 0:
+        raise ValueError("the window must have a positive length")
+    t, v = measure.check_waveform(t, v)
+    stop = start + length
+    _covers(t, start, stop, "mean window")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / length)
+
+
+def mean_table(t, v, starts, period, tau=0.0):
+    """Mean of v over one period from each start, with the lag of a first-order filter of time constant tau
+    on v taken out: for such a filter the input's mean is the output's plus tau times its change, over the period."""
+    t, v = measure.check_waveform(t, v)
+    starts = np.asarray(starts, dtype=float)
+    change = np.interp(starts + period, t, v) - np.interp(starts, t, v)
+    return np.array([mean_in_window(t, v, start, period) for start in starts]) + tau * change / period
+
+
+def clock_lag(t, v, step, period, periods=SENSE_MEAN_PERIODS):
+    """Time constant of the first-order lag of v behind a step of its input at time step, from the means of
+    the periods that follow; 0 when the first period already reads within 10 % of the final mean.
+
+    A sensor that loads its own clock input moves that input's mean by a few
+    percent of a step for as long as the sensor settles, which is no lag of
+    the input and stays under the 10 %.
+    """
+    means = mean_table(t, v, step + period * np.arange(periods), period)
+    final = means[-1]
+    rest = (final - means[:-1]) / (final - mean_in_window(t, v, step - period, period))
+    if not np.all(np.isfinite(rest)):
+        raise ValueError("the sensed clock does not step")
+    if abs(rest[0]) < 0.1:
+        return 0.0
+    used = np.flatnonzero(rest > 0.05)
+    used = used[used == np.arange(used.size)]
+    if used.size < 2:
+        raise ValueError("the sensed clock's lag cannot be told from its step")
+    slope = np.polyfit(used * period, np.log(rest[used]), 1)[0]
+    if not slope < 0:
+        raise ValueError("the sensed clock does not settle after its step")
+    return float(-1 / slope)
 
 
 # PULSES
@@ -570,36 +743,51 @@ def sense_gain(low, high, duty_low, duty_high):
     return (high - low) * 1e3 / ((duty_high - duty_low) * 100)
 
 
-def three_pole_step(x, taus):
-    """Unit step response of three first-order sections in cascade at times x >= 0."""
-    taus = np.sort(np.asarray(taus, dtype=float))[::-1]
-    if taus.shape != (3,) or not np.all(taus > 0):
-        raise ValueError("three positive time constants are needed")
+def sections_step(x, taus):
+    """Unit step response of first-order sections in cascade, one a time constant, at times x >= 0."""
+    taus = np.sort(np.atleast_1d(np.asarray(taus, dtype=float)))[::-1]
+    if taus.ndim != 1 or taus.size == 0 or not np.all(taus > 0):
+        raise ValueError("one or more positive time constants are needed")
+    x = np.maximum(np.asarray(x, dtype=float), 0.0)
+
+    # Equal sections
+    if taus[-1] > taus[0] * (1 - 1e-9):
+        u = x / taus[0]
+        term = np.ones_like(u)
+        total = np.ones_like(u)
+        for k in range(1, taus.size):
+            term = term * u / k
+            total += term
+        return 1.0 - np.exp(-u) * total
 
     # Sections closer than 0.1 % are pulled apart, which keeps the partial fractions finite.
-    for index in (1, 2):
+    for index in range(1, taus.size):
         taus[index] = min(taus[index], taus[index - 1] / 1.001)
-    x = np.maximum(np.asarray(x, dtype=float), 0.0)
     response = np.ones_like(x)
-    for i in range(3):
+    for i in range(taus.size):
         weight = 1.0
-        for j in range(3):
+        for j in range(taus.size):
             if j != i:
                 weight *= taus[i] / (taus[i] - taus[j])
         response -= weight * np.exp(-x / taus[i])
     return response
 
 
+def _expand(logs, count):
+    """Time constants from the fitted logarithms: one each, or a single one for equal sections."""
+    taus = np.exp(logs)
+    return np.repeat(taus, count) if taus.size == 1 else taus
+
+
 def _group_means(values, groups, counts):
     return np.bincount(groups, weights=values, minlength=counts.size)[groups] / counts[groups]
 
 
-def _step_residual(t, y, steps, groups, counts, logs):
+def _step_residual(t, y, steps, groups, counts, taus):
     """Misfit of y to a sum of scaled steps plus one free level for each group, with the best scales."""
-    taus = np.exp(logs)
     shapes = []
     for when in steps:
-        shape = np.where(t >= when, three_pole_step(t - when, taus), 0.0)
+        shape = np.where(t >= when, sections_step(t - when, taus), 0.0)
         shapes.append(shape - _group_means(shape, groups, counts))
     normal = np.array([[np.sum(a * b) for b in shapes] for a in shapes])
     right = np.array([np.sum(a * y) for a in shapes])
@@ -610,19 +798,23 @@ def _step_residual(t, y, steps, groups, counts, logs):
     return y - sum(size * shape for size, shape in zip(sizes, shapes)), sizes
 
 
-def fit_three_poles(t, v, steps, start, stop, groups=None):
-    """Time constants (slowest first, s) of three sections whose steps at the given times best match v.
+def fit_sections(t, v, steps, start, stop, groups=None, count=SENSE_SECTIONS, equal=False):
+    """Time constants (slowest first, s) of count sections whose steps at the given times best match v.
 
     Each step has a size of its own, and every group of samples (all of them
     by default) a free level, so the response need not settle between steps,
     and a disturbance that repeats on a known clock drops out when each group
-    is one phase of it. A coarse grid picks the start, and damped
-    Gauss-Newton on the logarithms of the time constants refines it.
+    is one phase of it. With equal true, every section has the same time
+    constant and only that one is fitted, which a fit of free time constants
+    cannot find, since their order then has no meaning. A coarse grid picks
+    the start, and damped Gauss-Newton on the logarithms refines it.
     Returns the taus, the step sizes and the rms misfit as a fraction of the
     largest step.
     """
     t, v = measure.check_waveform(t, v)
     _covers(t, start, stop, "step fit")
+    if count < 1:
+        raise ValueError("at least one section is needed")
     steps = np.atleast_1d(np.asarray(steps, dtype=float))
     if steps.size == 0 or np.any(steps < start) or np.any(steps >= stop):
         raise ValueError("every step must fall inside the fitted span")
@@ -640,32 +832,34 @@ def fit_three_poles(t, v, steps, start, stop, groups=None):
     counts = np.bincount(groups).astype(float)
     y = v[inside] - _group_means(v[inside], groups, counts)
     span = stop - steps.min()
+    free = 1 if equal else count
+
+    def residual_of(logs):
+        return _step_residual(x, y, steps, groups, counts, _expand(logs, count))
 
     def cost_of(logs):
-        return float(np.sum(_step_residual(x, y, steps, groups, counts, logs)[0] ** 2))
+        return float(np.sum(residual_of(logs)[0] ** 2))
 
     # COARSE GRID
-    grid = np.log(np.geomspace(span / 2000, span / 2, 16))
+    grid = np.log(np.geomspace(span / 2000, span / 2, 16 if free < 4 else 12))
     best = None
-    for i in range(grid.size):
-        for j in range(i):
-            for k in range(j):
-                logs = np.array([grid[i], grid[j], grid[k]])
-                cost = cost_of(logs)
-                if best is None or cost < best[0]:
-                    best = (cost, logs)
+    for chosen in itertools.combinations(range(grid.size), free):
+        logs = grid[list(chosen)]
+        cost = cost_of(logs)
+        if best is None or cost < best[0]:
+            best = (cost, logs)
     cost, logs = best
 
     # DAMPED GAUSS-NEWTON
     bounds = np.log(span / 1e5), np.log(span * 10)
     damping = 1e-3
     for _ in range(200):
-        residual, _ = _step_residual(x, y, steps, groups, counts, logs)
-        jacobian = np.empty((x.size, 3))
-        for n in range(3):
+        residual, _ = residual_of(logs)
+        jacobian = np.empty((x.size, free))
+        for n in range(free):
             shifted = logs.copy()
             shifted[n] += 1e-6
-            jacobian[:, n] = (_step_residual(x, y, steps, groups, counts, shifted)[0] - residual) / 1e-6
+            jacobian[:, n] = (residual_of(shifted)[0] - residual) / 1e-6
         normal = np.einsum("ni,nj->ij", jacobian, jacobian)
         gradient = np.einsum("ni,n->i", jacobian, residual)
         improved = False
@@ -683,12 +877,12 @@ def fit_three_poles(t, v, steps, start, stop, groups=None):
         if not improved or relative < 1e-12:
             break
 
-    residual, sizes = _step_residual(x, y, steps, groups, counts, logs)
+    residual, sizes = residual_of(logs)
     largest = float(np.max(np.abs(sizes)))
     if largest == 0:
         raise ValueError("the response shows no step")
     misfit = float(np.sqrt(np.mean(residual ** 2)) / largest)
-    return np.sort(np.exp(logs))[::-1], sizes, misfit
+    return np.sort(_expand(logs, count))[::-1], sizes, misfit
 
 
 def kickback_groups(t, start, stop, first_edge, clock_period, q, vdd, bins=100):
@@ -721,22 +915,90 @@ def duty_step_time(rise, before, after, period):
     return rise + (before + after - 1) * period / 2
 
 
-def sense_figures(t, sensed, q, timing, vdd):
-    """Gain, half step, time constants and misfit of the sensor deck, from one fit of all three steps."""
+def sense_figures(t, sensed, clock, q, timing, vdd):
+    """Gain, scale, half step, time constants and misfit of the sensor deck, from one fit of all three steps.
+
+    The scale is the 45 % to 55 % step of the output over that of the mean of
+    the clock that the sensor averages, read over the last SENSE_MEAN_PERIODS
+    of each segment.
+    """
     period = timing["period"]
     steps = [timing["half_on"], duty_step_time(timing["low_on"], 0.5, SENSE_DUTY_LOW, period),
              duty_step_time(timing["high_on"], SENSE_DUTY_LOW, SENSE_DUTY_HIGH, period)]
-    start = timing["clock100"] + 2 * timing["clock100_period"]
+    # The fit starts shortly before the half step, once the start from the mid level has settled
+    lead = math.floor((timing["half_on"] - SENSE_BASELINE - timing["clock100"]) / timing["clock100_period"])
+    start = timing["clock100"] + max(lead, 2) * timing["clock100_period"]
     groups = kickback_groups(t, start, timing["stop"], timing["clock100"], timing["clock100_period"], q, vdd)
-    taus, sizes, misfit = fit_three_poles(t, sensed, steps, start, timing["stop"], groups)
+    taus, sizes, misfit = fit_sections(t, sensed, steps, start, timing["stop"], groups, SENSE_SECTIONS,
+                                       SENSE_EQUAL_SECTIONS)
     segment = timing["stop"] - timing["high_on"]
     if SENSE_SETTLE_TAUS * taus[0] > segment:
         raise ValueError(f"the slowest sensor section ({taus[0] * 1e9:.1f} ns) is too slow "
                          f"for the {segment * 1e9:.0f} ns segments of the deck")
     if misfit > 0.01:
-        raise ValueError(f"three sections leave {misfit * 100:.2f} % of the sensor step unexplained")
+        raise ValueError(f"{SENSE_SECTIONS} sections leave {misfit * 100:.2f} % of the sensor step unexplained")
+    span = SENSE_MEAN_PERIODS * period
+    low = mean_in_window(t, clock, timing["high_on"] - span, span)
+    high = mean_in_window(t, clock, timing["stop"] - span, span)
+    if not abs(high - low) > 0:
+        raise ValueError("the mean of the sensed clock does not move with its duty")
     gain = sense_gain(0.0, sizes[2], SENSE_DUTY_LOW, SENSE_DUTY_HIGH)
-    return {"gain_mv": gain, "half_mv": sizes[0] * 1e3, "taus": taus, "misfit": misfit}
+    lag = clock_lag(t, clock, timing["high_on"], period)
+    # The half step is small beside the duty steps, so the fit's size for it carries their misfit. It is read
+    # instead as the change of the settled output over two clk100 periods, which hold whole cycles of kickback.
+    span = 2 * timing["clock100_period"]
+    half = mean_in_window(t, sensed, timing["low_on"] - span, span) - mean_in_window(t, sensed, timing["half_on"] - span, span)
+    return {"gain_mv": gain, "scale": float(sizes[2] / (high - low)), "half_mv": half * 1e3, "taus": taus,
+            "misfit": misfit, "lag": lag}
+
+
+# ZEROS
+
+def zero_code(values):
+    """Code at which values, one a code, cross zero, interpolated between the two codes that bracket it.
+
+    The table must change sign exactly once; a value of exactly zero counts as positive.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("a table of finite values, one a code, is needed")
+    above = values >= 0
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if changes.size != 1:
+        raise ValueError(f"the table changes sign {changes.size} times, expected once")
+    code = int(changes[0])
+    return code + float(values[code] / (values[code] - values[code + 1]))
+
+
+def chop_average(chop_low, chop_high):
+    """Sensor output with the offset behind the chop swap removed: chop inverts the duty term only."""
+    return (chop_low - chop_high) / 2
+
+
+def sensor_zero(code, readings):
+    """Transistor sensor's zero from its settled outputs at code and code + 1, each with chop low and high.
+
+    readings maps (code, chop) to the output in V. The zero is interpolated
+    between the two chop averages, or extrapolated up to one code beyond them.
+    """
+    try:
+        below = chop_average(readings[(code, 0)], readings[(code, 1)])
+        above = chop_average(readings[(code + 1, 0)], readings[(code + 1, 1)])
+    except KeyError as missing:
+        raise ValueError(f"no sensor reading at code and chop {missing.args[0]}") from None
+    if not (math.isfinite(below) and math.isfinite(above)) or below == above:
+        raise ValueError("the sensor reads the same at both codes, so its zero is undecided")
+    zero = code + below / (below - above)
+    if not code - 1 <= zero <= code + 2:
+        raise ValueError(f"the transistor sensor's zero ({zero:.2f}) lies more than one code from "
+                         f"codes {code} and {code + 1}, where it was read")
+    return zero
+
+
+def zero_figures(sensor, model, crossings):
+    """The three zero codes and the two differences, in LSB."""
+    return {"sensor_zero_code": sensor, "sensor_zero_model_code": model, "crossing_zero_code": crossings,
+            "sensor_zero_model_error_lsb": abs(model - sensor), "sensor_zero_offset_lsb": sensor - crossings}
 
 
 # COMPARATOR
@@ -927,35 +1189,54 @@ def _corner(settings):
     return corner
 
 
-def characterise(settings, folder, pulses=True):
+def _zero_readings(folder, zero, code, sensor, duty_low, mean_low):
+    """Sensor readings of the zero deck by (code, chop), and the zeros; the two codes' table entries take
+    the deck's settled duty and mean."""
+    wave = measure.read_wrdata(folder / "zero.dat", ["sensed", "dclk", "clock"])
+    readings = {}
+    settled = {setting: ([], []) for setting in (code, code + 1)}
+    for setting, chop, start in zip(zero["codes"], zero["chops"], zero["windows"]):
+        readings[(setting, chop)] = mean_in_window(wave["t"], wave["sensed"], start, zero["window"])
+        starts = start + zero["period"] * np.arange(int(round(zero["window"] / zero["period"])))
+        settled[setting][0].extend(duty_table(wave["t"], wave["dclk"], starts, zero["period"]))
+        settled[setting][1].extend(mean_table(wave["t"], wave["clock"], starts, zero["period"], sensor["lag"]))
+    for setting, (duties, means) in settled.items():
+        duty_low[setting], mean_low[setting] = np.mean(duties), np.mean(means)
+    return readings, zero_figures(sensor_zero(code, readings), zero_code(mean_low), zero_code(duty_low - 0.5))
+
+
+def characterise(settings, folder, pulses=True, zeros=True):
     """Write and run the decks in folder, extract the parameters and write model_params.txt.
 
     With pulses false the two pulse decks give way to the short skew deck,
-    and the file has no pulse keys. Returns the file's path and the CPU
-    seconds of ngspice.
+    and the file has no pulse keys. The sensor zero deck and the drv_en-high
+    clock deck run last, at codes around the zero of the first clock deck's
+    mean. With zeros false the zero deck is left out, and the tables keep the
+    sweep's readings at its two codes. Returns the file's path and the CPU
+    seconds of ngspice; the zeros go to characterise.txt.
     """
     folder = Path(folder)
     corner = _corner(settings)
     prepare_folder(folder)
 
     # DECKS
-    clock = clock_timing(settings)
+    sweep = clock_timing(settings, sweep_codes(settings))
     sense = sense_timing(settings)
     levels = compare_levels()
     data = ["pulse_main", "pulse_post"] if pulses else ["skew"]
     timings = {name: pulse_timing(settings, name) for name in data}
-    (folder / "clock.sp").write_text(clock_deck(settings, clock))
+    (folder / "clock_low.sp").write_text(clock_deck(settings, sweep, 0, "clock_low"))
     for name in data:
         (folder / f"{name}.sp").write_text(pulse_deck(settings, timings[name], name))
     (folder / "sense.sp").write_text(sense_deck(settings, sense))
     (folder / "compare.sp").write_text(compare_deck(settings, levels))
-    seconds = run_decks(folder, ["clock", *data, "sense", "compare"])
+    seconds = run_decks(folder, ["clock_low", "sense", *data, "compare"])
 
-    # CLOCK
-    wave = measure.read_wrdata(folder / "clock.dat", ["dclk"])
-    measured = duty_table(wave["t"], wave["dclk"], clock["starts"] + clock["period"], clock["period"])
-    table = np.empty(CODES)
-    table[[gray(slot) for slot in range(CODES)]] = measured
+    # CLOCK WITH DRV_EN LOW
+    wave = measure.read_wrdata(folder / "clock_low.dat", ["dclk", "clock"])
+    duty_low, mean_low = np.empty(CODES), np.empty(CODES)
+    duty_low[sweep["codes"]] = duty_table(wave["t"], wave["dclk"], sweep["windows"], sweep["period"])
+    clock_wave = wave
 
     # PULSES AND SKEW
     first = timings[data[0]]
@@ -975,8 +1256,10 @@ def characterise(settings, folder, pulses=True):
         found["skew_ps"] = mid_level_skew(wave["t"], wave["vdiff"], start, stop, ui) * 1e12
 
     # SENSOR AND COMPARATOR
-    wave = measure.read_wrdata(folder / "sense.dat", ["sensed", "v(q)"])
-    sensor = sense_figures(wave["t"], wave["sensed"], wave["v(q)"], sense, settings["vdd"])
+    wave = measure.read_wrdata(folder / "sense.dat", ["sensed", "clock", "v(q)"])
+    sensor = sense_figures(wave["t"], wave["sensed"], wave["clock"], wave["v(q)"], sense, settings["vdd"])
+    mean_low[sweep["codes"]] = mean_table(clock_wave["t"], clock_wave["clock"], sweep["windows"], sweep["period"],
+                                          sensor["lag"])
     wave = measure.read_wrdata(folder / "compare.dat", ["vin", "v(q)"])
     times = (np.arange(len(levels)) + 0.9) * CMP_PERIOD
     decided = decisions(wave["t"], wave["v(q)"], times, settings["vdd"])
@@ -985,14 +1268,34 @@ def characterise(settings, folder, pulses=True):
         raise ValueError("the comparator inputs did not settle to the staircase before a decision")
     vos, hysteresis = comparator_offset(levels, decided)
 
+    # SENSOR ZERO AND DRV_EN HIGH
+    code = min(max(int(math.floor(zero_code(mean_low))), 0), CODES - 2)
+    zero = zero_timing(settings, code, sensor["taus"])
+    lowest = high_first(code)
+    high = clock_timing(settings, range(lowest, lowest + HIGH_CODES), settle=START_PERIODS)
+    (folder / "clock_high.sp").write_text(clock_deck(settings, high, 1, "clock_high"))
+    if zeros:
+        (folder / "zero.sp").write_text(zero_deck(settings, zero))
+    seconds.update(run_decks(folder, ["zero", "clock_high"] if zeros else ["clock_high"]))
+
+    wave = measure.read_wrdata(folder / "clock_high.dat", ["dclk"])
+    duty_high = duty_table(wave["t"], wave["dclk"], high["windows"], high["period"])
+
+    # At the two codes of the zero deck the sensor has settled, so the tables take its settled mean and duty there
+    if zeros:
+        readings, found_zeros = _zero_readings(folder, zero, code, sensor, duty_low, mean_low)
+
     values = {
         "corner": corner,
         "duty_error": settings["duty_error"],
         "ui_ps": ui * 1e12,
         "period_ps": period * 1e12,
-        "duty_table": table,
+        "duty_table": duty_low,
+        "mean_table_mv": mean_low * 1e3,
+        "duty_high_first": lowest,
+        "duty_table_high": duty_high,
         "skew_ps": found["skew_ps"],
-        "sense_gain_mv": sensor["gain_mv"],
+        "sense_scale": sensor["scale"],
         "sense_half_mv": sensor["half_mv"],
         "sense_tau_ns": sensor["taus"] * 1e9,
         "cmp_vos_mv": vos * 1e3,
@@ -1002,9 +1305,39 @@ def characterise(settings, folder, pulses=True):
                       pulse_post=found["pulse_post"])
     path = write_params(folder / "model_params.txt", values)
     lines = [f"cpu_seconds_{deck} = {seconds[deck]:.1f}" for deck in sorted(seconds)]
-    lines += [f"sense_misfit = {sensor['misfit']:.5f}", f"cmp_hysteresis_mv = {hysteresis * 1e3:.3f}"]
+    lines += [f"sense_gain_mv = {sensor['gain_mv']:.3f}", f"sense_clock_lag_ns = {sensor['lag'] * 1e9:.3f}",
+              f"sense_misfit = {sensor['misfit']:.5f}",
+              f"cmp_hysteresis_mv = {hysteresis * 1e3:.3f}"]
+    if zeros:
+        lines += [f"sensor_zero_reading_mv {setting} {chop} = {value * 1e3:.4f}"
+                  for (setting, chop), value in readings.items()]
+        lines += [f"{key} = {found_zeros[key]:.4f}" for key in ZERO_KEYS]
     (folder / "characterise.txt").write_text("\n".join(lines) + "\n")
     return path, sum(seconds.values())
+
+
+def read_zeros(folder):
+    """The zero figures of characterise.txt in folder; each must be there exactly once, as a number."""
+    path = Path(folder) / "characterise.txt"
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        key, _, value = line.partition(" = ")
+        if key not in ZERO_KEYS:
+            continue
+        if key in found:
+            raise ValueError(f"{path}:{number}: {key} given twice")
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {key} is not a number: {value!r}") from None
+        if not math.isfinite(found[key]):
+            raise ValueError(f"{path}:{number}: {key} is not finite")
+    missing = [key for key in ZERO_KEYS if key not in found]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return found
 
 
 def settings_from_environment():
@@ -1032,10 +1365,12 @@ def main():
     print(f"corner = {values['corner']}")
     print(f"duty_code32 = {table[32]:.4f}")
     print(f"duty_range = {table[0]:.4f} {table[63]:.4f}")
+    print(f"duty_high = {values['duty_high_first']:.0f} {' '.join(f'{duty:.4f}' for duty in values['duty_table_high'])}")
+    print(f"mean_code32_mv = {values['mean_table_mv'][32]:.3f}")
     print(f"skew_ps = {values['skew_ps']:.2f}")
     print(f"pulse_main_peak_v = {values['pulse_main'].max():.4f}")
     print(f"pulse_post_peak_v = {values['pulse_post'].max():.4f}")
-    print(f"sense_gain_mv = {values['sense_gain_mv']:.3f}")
+    print(f"sense_scale = {values['sense_scale']:.4f}")
     print(f"sense_half_mv = {values['sense_half_mv']:.3f}")
     print(f"sense_tau_ns = {' '.join(f'{tau:.2f}' for tau in values['sense_tau_ns'])}")
     print(f"cmp_vos_mv = {values['cmp_vos_mv']:.3f}")

@@ -140,7 +140,8 @@ def main():
     folder = settings["dir"]
 
     # TRAINING ON THE MODEL
-    trained = model.run_model(settings)
+    # The sensor zeros are judged in the model bench alone
+    trained = model.run_model(settings, zeros=False)
     model.print_model(trained, prefix="model_")
     if trained["timed_out"]:
         raise SystemExit("lane: the DCC loop timed out on the model, so drv_en stays low and the lane is not run")

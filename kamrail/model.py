@@ -7,19 +7,20 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kamrail import characterise, stateye
+from kamrail import characterise, noise, stateye
 from kamrail.characterise import settings_from_environment
 
 ROOT = Path(__file__).resolve().parent.parent
-
-# Rate estimate assumptions, printed beside the rate
-NOISE_MV = 5.0      # differential rms at the modulator, driver and supply noise together
-JITTER_PS = 3.0     # random jitter rms of the clock at the mux
 
 FFE_CODES = 11
 TRAIN_KEYS = {"status": int, "timed_out": int, "dcc_code": int, "decisions": int, "even_odd_ps": float,
               "ffe_swept": int, "ffe_code": int, "eye_height_vppd": float}
 SWEEP_KEYS = ("ffe_code", "eye_height_vppd")
+
+# Statistical eye from the .noise runs, all estimates; a rate below 1e-40 is printed as -40
+RATE_LINES = (("eye_height_1e12_vppd", ".4f"), ("eye_width_1e12_ui", ".4f"), ("noise_mv", ".3f"), ("jitter_ps", ".3f"),
+              ("dj_ps", ".2f"), ("clock_noise_mv", ".3f"), ("clock_slope_mv_per_ps", ".3f"), ("ber_log10", ".2f"),
+              ("noise_cpu_seconds", ".1f"))
 
 
 # TRAINING LOG
@@ -120,22 +121,39 @@ def eye_judged(settings):
     return settings["duty_error"] == 0.0
 
 
-def run_model(settings):
-    """Characterise, train and estimate; returns the figures that the model prints."""
+def zeros_judged(settings):
+    """The sensor zero rows are judged where the trim moves the clock's edges, at +-8 % input duty error."""
+    return settings["duty_error"] != 0.0
+
+
+def run_model(settings, zeros=None):
+    """Characterise, train and estimate; returns the figures that the model prints.
+
+    zeros says whether the characterisation compares the sensor zeros; by
+    default it does where the model bench's zero rows are judged.
+    """
     folder = settings["dir"]
     pulses = eye_judged(settings)
-    params, _ = characterise.characterise(settings, folder, pulses)
+    if zeros is None:
+        zeros = zeros_judged(settings)
+    params, _ = characterise.characterise(settings, folder, pulses, zeros)
     trained = train(settings, folder, params)
     if trained["ffe_swept"] != int(pulses and not trained["timed_out"]):
         raise SystemExit(f"training bench swept FFE {trained['ffe_swept']} times with pulses {int(pulses)} "
                          f"and time-out {trained['timed_out']}; see {folder / 'train.log'}")
     trained["pulses"] = pulses
+    trained["zeros"] = characterise.read_zeros(folder) if zeros else None
     if trained["ffe_swept"]:
         values = characterise.read_params(params)
-        estimate = stateye.ber_estimate(values["pulse_main"], values["pulse_post"], trained["ffe_code"],
-                                        NOISE_MV, JITTER_PS, values["ui_ps"], values["pulse_step_ps"])
-        trained["ber_log10"] = estimate["ber_log10"]
-        trained["ber_floored"] = int(bool(estimate["floored"]))
+        found = noise.run(settings, folder, trained["ffe_code"], trained["dcc_code"])
+        dj_ps = stateye.dual_dirac_ps(trained["even_odd_ps"])
+        eye = (values["pulse_main"], values["pulse_post"], trained["ffe_code"], found["noise_mv"], found["jitter_ps"])
+        estimate = stateye.ber_estimate(*eye, values["ui_ps"], values["pulse_step_ps"], dj_ps)
+        contour = stateye.eye_at_rate(*eye, dj_ps, values["ui_ps"], values["pulse_step_ps"])
+        trained["rate"] = {"eye_height_1e12_vppd": contour["height_v"], "eye_width_1e12_ui": contour["width_ui"],
+                           "noise_mv": found["noise_mv"], "jitter_ps": found["jitter_ps"], "dj_ps": dj_ps,
+                           "clock_noise_mv": found["clock_noise_mv"], "clock_slope_mv_per_ps": found["slope_mv_per_ps"],
+                           "ber_log10": estimate["ber_log10"], "noise_cpu_seconds": found["cpu_seconds"]}
     return trained
 
 
@@ -143,18 +161,20 @@ def print_model(figures, prefix=""):
     """Figures of a run; a run that judges no eye prints none.
 
     A time-out holds drv_en low, so the driver carries no current and the eye
-    height is 0. The lane prints the same figures under a prefix, since its
+    height is 0. The sensor zeros are printed by the runs that compare them. The lane prints the same figures under a prefix, since its
     own eye and even/odd carry the plain names.
     """
     lines = []
     if figures["ffe_swept"]:
-        lines += [f"eye_height_vppd = {figures['eye_height_vppd']:.4f}", f"ber_log10 = {figures['ber_log10']:.2f}",
-                  f"ber_floored = {figures['ber_floored']}",
-                  f"noise_mv = {NOISE_MV:.1f}", f"jitter_ps = {JITTER_PS:.1f}", f"ffe_code = {figures['ffe_code']}"]
+        rate = figures["rate"]
+        lines += [f"eye_height_vppd = {figures['eye_height_vppd']:.4f}", f"ffe_code = {figures['ffe_code']}"]
+        lines += [f"{key} = {rate[key]:{form}}" for key, form in RATE_LINES]
     elif figures["pulses"] and figures["timed_out"]:
         lines.append("eye_height_vppd = 0.0000")
     lines += [f"even_odd_ps = {figures['even_odd_ps']:.2f}", f"dcc_code = {figures['dcc_code']}",
               f"decisions = {figures['decisions']}", f"timed_out = {figures['timed_out']}"]
+    if figures["zeros"] is not None:
+        lines += [f"{key} = {figures['zeros'][key]:.3f}" for key in characterise.ZERO_KEYS]
     for line in lines:
         print(prefix + line)
 

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -223,46 +224,116 @@ def test_sense_gain_and_its_sign():
 
 
 @pytest.mark.parametrize("taus", [(13e-9, 5e-9, 2.5e-9), (20e-9, 3e-9, 1e-9)])
-def test_fit_three_poles_known_taus(taus):
+def test_fit_sections_known_taus(taus):
     t = np.arange(0, 130e-9, 20e-12) + 50e-9
-    response = -0.06 + 0.12 * char.three_pole_step(t - 50e-9, taus)
-    fitted, sizes, misfit = char.fit_three_poles(t, response, [50e-9], 50e-9, t[-1])
+    response = -0.06 + 0.12 * char.sections_step(t - 50e-9, taus)
+    fitted, sizes, misfit = char.fit_sections(t, response, [50e-9], 50e-9, t[-1], count=3)
     assert fitted == pytest.approx(taus, rel=2e-3)
     assert sizes == pytest.approx([0.12], rel=1e-4)
     assert misfit < 1e-5
 
 
-def test_fit_three_poles_with_steps_before_settling():
+def test_fit_sections_with_steps_before_settling():
     taus = (30e-9, 9e-9, 4e-9)
     t = np.arange(0, 300e-9, 20e-12)
-    response = 0.4 + 0.002 * char.three_pole_step(t - 40e-9, taus) * (t >= 40e-9)
-    response += -0.06 * char.three_pole_step(t - 120e-9, taus) * (t >= 120e-9)
-    response += 0.12 * char.three_pole_step(t - 200e-9, taus) * (t >= 200e-9)
-    fitted, sizes, misfit = char.fit_three_poles(t, response, [40e-9, 120e-9, 200e-9], 10e-9, t[-1])
+    response = 0.4 + 0.002 * char.sections_step(t - 40e-9, taus) * (t >= 40e-9)
+    response += -0.06 * char.sections_step(t - 120e-9, taus) * (t >= 120e-9)
+    response += 0.12 * char.sections_step(t - 200e-9, taus) * (t >= 200e-9)
+    fitted, sizes, misfit = char.fit_sections(t, response, [40e-9, 120e-9, 200e-9], 10e-9, t[-1], count=3)
     assert fitted == pytest.approx(taus, rel=2e-3)
     assert sizes == pytest.approx([0.002, -0.06, 0.12], rel=1e-4)
 
 
-def test_fit_three_poles_removes_a_clocked_disturbance():
+def test_fit_sections_removes_a_clocked_disturbance():
     taus = (13e-9, 5e-9, 2.5e-9)
     t = np.arange(0, 130e-9, 20e-12)
     kick = 0.8e-3 * np.exp(-((t % 10e-9) / 0.3e-9))
-    response = 0.11 * char.three_pole_step(t, taus) + kick
+    response = 0.11 * char.sections_step(t, taus) + kick
     groups = np.minimum((t % 10e-9) / 10e-9 * 100, 99).astype(int)
-    plain, _, plain_misfit = char.fit_three_poles(t, response, [0.0], 0.0, t[-1])
-    fitted, _, misfit = char.fit_three_poles(t, response, [0.0], 0.0, t[-1], groups)
+    plain, _, plain_misfit = char.fit_sections(t, response, [0.0], 0.0, t[-1], count=3)
+    fitted, _, misfit = char.fit_sections(t, response, [0.0], 0.0, t[-1], groups, count=3)
     assert fitted == pytest.approx(taus, rel=5e-3)
     assert misfit < plain_misfit / 5
 
 
-def test_three_pole_step_starts_at_zero_and_settles():
-    shape = char.three_pole_step(np.array([0.0, 1e-6]), (13e-9, 5e-9, 2.5e-9))
+@pytest.mark.parametrize("tau", [4.4e-9, 9e-9])
+def test_fit_of_equal_sections(tau):
+    t = np.arange(0, 100e-9, 20e-12)
+    response = 0.05 - 0.1 * char.sections_step(t - 10e-9, [tau] * 4) * (t >= 10e-9)
+    fitted, sizes, misfit = char.fit_sections(t, response, [10e-9], 0.0, t[-1], count=4, equal=True)
+    assert fitted == pytest.approx([tau] * 4, rel=1e-4)
+    assert sizes == pytest.approx([-0.1], rel=1e-5)
+    assert misfit < 1e-5
+
+
+def test_fit_of_four_free_sections():
+    taus = (9e-9, 5e-9, 3e-9, 1.5e-9)
+    t = np.arange(0, 100e-9, 20e-12)
+    response = 0.1 * char.sections_step(t - 10e-9, taus) * (t >= 10e-9)
+    fitted, _, misfit = char.fit_sections(t, response, [10e-9], 0.0, t[-1], count=4)
+    assert fitted.shape == (4,)
+    assert misfit < 1e-4
+    # The fitted cascade answers a step as the true one does
+    x = np.linspace(0, 60e-9, 601)
+    assert char.sections_step(x, fitted) == pytest.approx(char.sections_step(x, taus), abs=1e-3)
+
+
+def test_sections_step_starts_at_zero_and_settles():
+    shape = char.sections_step(np.array([0.0, 1e-6]), (13e-9, 5e-9, 2.5e-9))
     assert shape == pytest.approx([0.0, 1.0], abs=1e-12)
-    equal = char.three_pole_step(np.array([10e-9]), (5e-9, 5e-9, 5e-9))
-    assert np.isfinite(equal).all()
+    nearly = char.sections_step(np.array([10e-9]), (5e-9, 5e-9 * (1 - 1e-6), 5e-9))
+    assert np.isfinite(nearly).all()
 
 
-def test_sense_figures_on_a_synthetic_sensor():
+@pytest.mark.parametrize("count", [1, 2, 4])
+def test_sections_step_of_equal_sections(count):
+    tau = 4.4e-9
+    x = np.linspace(0, 40e-9, 81)
+    u = x / tau
+    erlang = 1 - np.exp(-u) * sum(u ** k / math.factorial(k) for k in range(count))
+    assert char.sections_step(x, [tau] * count) == pytest.approx(erlang, abs=1e-12)
+    # Sections 0.05 % apart are pulled 0.1 % apart, close to the equal ones
+    spread = tau * (1 + 5e-4 * np.arange(count))
+    assert char.sections_step(x, spread) == pytest.approx(erlang, abs=2e-3)
+
+
+def test_sections_step_of_distinct_sections():
+    taus = (7e-9, 4.4e-9, 3e-9, 1.5e-9)
+    x = np.array([2e-9, 10e-9, 30e-9])
+    expected = np.ones_like(x)
+    for i, tau in enumerate(taus):
+        weight = np.prod([tau / (tau - other) for j, other in enumerate(taus) if j != i])
+        expected -= weight * np.exp(-x / tau)
+    assert char.sections_step(x, taus[::-1]) == pytest.approx(expected, abs=1e-12)
+    with pytest.raises(ValueError):
+        char.sections_step(x, [])
+    with pytest.raises(ValueError):
+        char.sections_step(x, [4e-9, -1e-9])
+
+
+def test_settle_time_of_one_section():
+    assert char.settle_time([10e-9], 0.01) == pytest.approx(10e-9 * math.log(100), rel=1e-9)
+    assert char.settle_time([10e-9, 10e-9], 0.01) > char.settle_time([10e-9], 0.01)
+    with pytest.raises(ValueError):
+        char.settle_time([10e-9], 1.5)
+
+
+def sensed_clock(t, timing, high=0.64, low=-0.66, edge=200e-12):
+    """Trapezoid clock with the sensor deck's duties: 50 %, then 45 % from low_on, 55 % from high_on."""
+    period = timing["period"]
+    corners_t, corners_v = [0.0], [low]
+    rise = timing["first_rise"]
+    while rise < t[-1] + period:
+        duty = 0.5 if rise < timing["low_on"] - period / 2 else (
+            char.SENSE_DUTY_LOW if rise < timing["high_on"] - period / 2 else char.SENSE_DUTY_HIGH)
+        corners_t += [rise - edge / 2, rise + edge / 2, rise + duty * period - edge / 2, rise + duty * period + edge / 2]
+        corners_v += [low, high, high, low]
+        rise += period
+    return np.interp(t, corners_t, corners_v)
+
+
+def test_sense_figures_on_a_synthetic_sensor(monkeypatch):
+    monkeypatch.setattr(char, "SENSE_SECTIONS", 3)
     settings = {"bitrate_gbps": 0.8}
     timing = char.sense_timing(settings)
     gain, half, taus = 11.05e-3, 2.1e-3, (13e-9, 5e-9, 2.5e-9)
@@ -275,23 +346,235 @@ def test_sense_figures_on_a_synthetic_sensor():
     u += 0.3e-3 * np.sin(2 * np.pi * t / timing["period"])
     sensed = cascade(t, u, taus)
     q = np.where(sensed > 0, 1.2, 0.0)
-    figures = char.sense_figures(t, sensed, q, timing, 1.2)
+    clock = sensed_clock(t, timing)
+    figures = char.sense_figures(t, sensed, clock, q, timing, 1.2)
     assert figures["gain_mv"] == pytest.approx(11.05, rel=1e-3)
+    # The clock's mean moves by 1.3 V times the 10 % step of duty
+    assert figures["scale"] == pytest.approx(0.1105 / 0.13, rel=1e-3)
     assert figures["half_mv"] == pytest.approx(2.1, rel=2e-3)
     assert figures["taus"] == pytest.approx(taus, rel=2e-2)
 
-    figures = char.sense_figures(t, -sensed, 1.2 - q, timing, 1.2)
+    figures = char.sense_figures(t, -sensed, clock, 1.2 - q, timing, 1.2)
     assert figures["gain_mv"] == pytest.approx(-11.05, rel=1e-3)
+    assert figures["scale"] == pytest.approx(-0.1105 / 0.13, rel=1e-3)
     assert figures["half_mv"] == pytest.approx(-2.1, rel=2e-3)
+    assert char.sense_figures(t, sensed, -clock, q, timing, 1.2)["scale"] == pytest.approx(-0.85, rel=1e-3)
 
 
-def test_sense_figures_reject_a_sensor_too_slow_for_the_deck():
+@pytest.mark.parametrize("equal", [False, True])
+def test_sense_figures_of_four_equal_sections(monkeypatch, equal):
+    monkeypatch.setattr(char, "SENSE_SECTIONS", 4)
+    monkeypatch.setattr(char, "SENSE_EQUAL_SECTIONS", equal)
+    timing = char.sense_timing({"bitrate_gbps": 0.8})
+    t = np.linspace(0, timing["stop"], int(round(timing["stop"] / 40e-12)) + 1)
+    u = np.where(t >= timing["high_on"], 0.065, -0.065)
+    sensed = cascade(t, u, (4.4e-9,) * 4)
+    figures = char.sense_figures(t, sensed, sensed_clock(t, timing), np.where(sensed > 0, 1.2, 0.0), timing, 1.2)
+    assert figures["taus"] == pytest.approx([4.4e-9] * 4, rel=2e-2)
+    assert figures["scale"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_sense_figures_need_a_clock_that_moves(monkeypatch):
+    monkeypatch.setattr(char, "SENSE_SECTIONS", 3)
+    timing = char.sense_timing({"bitrate_gbps": 0.8})
+    t = np.linspace(0, timing["stop"], int(round(timing["stop"] / 20e-12)) + 1)
+    u = np.where(t >= timing["high_on"], 0.05, -0.05)
+    sensed = cascade(t, u, (13e-9, 5e-9, 2.5e-9))
+    with pytest.raises(ValueError, match="does not move"):
+        char.sense_figures(t, sensed, np.zeros_like(t), np.where(sensed > 0, 1.2, 0.0), timing, 1.2)
+
+
+def test_sense_figures_reject_a_sensor_too_slow_for_the_deck(monkeypatch):
+    monkeypatch.setattr(char, "SENSE_SECTIONS", 3)
     timing = char.sense_timing({"bitrate_gbps": 0.8})
     t = np.linspace(0, timing["stop"], int(round(timing["stop"] / 20e-12)) + 1)
     u = np.where(t >= timing["high_on"], 0.05, -0.05)
     sensed = cascade(t, u, (60e-9, 5e-9, 2e-9))
     with pytest.raises(ValueError, match="too slow"):
-        char.sense_figures(t, sensed, np.where(sensed > 0, 1.2, 0.0), timing, 1.2)
+        char.sense_figures(t, sensed, sensed_clock(t, timing), np.where(sensed > 0, 1.2, 0.0), timing, 1.2)
+
+
+# MEAN OF THE SENSED CLOCK
+
+def uneven_clock(duty, high, low, rise_edge, fall_edge, periods=6, delay=0.3e-9, grid=7e-12):
+    """Clock with unequal levels and edges, rising through the mid level at delay + k * PERIOD."""
+    corners_t, corners_v = [0.0], [low]
+    for k in range(periods):
+        rise = delay + k * PERIOD
+        fall = rise + duty * PERIOD
+        corners_t += [rise - rise_edge / 2, rise + rise_edge / 2, fall - fall_edge / 2, fall + fall_edge / 2]
+        corners_v += [low, high, high, low]
+    t = np.union1d(corners_t, np.arange(0, delay + periods * PERIOD, grid))
+    return t, np.interp(t, corners_t, corners_v)
+
+
+@pytest.mark.parametrize("high, low, rise_edge, fall_edge", [(0.62, -0.66, 100e-12, 300e-12),
+                                                             (0.66, -0.62, 300e-12, 100e-12)])
+def test_mean_of_a_clock_with_unequal_levels_and_edges(high, low, rise_edge, fall_edge):
+    duty = 0.53
+    t, v = uneven_clock(duty, high, low, rise_edge, fall_edge)
+    # Each linear edge sits at the middle level for its whole length, and the
+    # levels hold for the rest of the high and low times.
+    flat_high = duty * PERIOD - (rise_edge + fall_edge) / 2
+    flat_low = PERIOD - flat_high - rise_edge - fall_edge
+    expected = (high * flat_high + low * flat_low + (high + low) / 2 * (rise_edge + fall_edge)) / PERIOD
+    start = 0.3e-9 + PERIOD + 0.37e-9
+    assert char.mean_in_window(t, v, start, PERIOD) == pytest.approx(expected, abs=1e-9)
+    assert char.mean_in_window(t, -v, start, PERIOD) == pytest.approx(-expected, abs=1e-9)
+    assert char.mean_table(t, v, [start, start + PERIOD], PERIOD) == pytest.approx([expected] * 2, abs=1e-9)
+
+
+def test_mean_follows_the_duty():
+    low_t, low_v = uneven_clock(0.45, 0.65, -0.65, 100e-12, 100e-12)
+    high_t, high_v = uneven_clock(0.55, 0.65, -0.65, 100e-12, 100e-12)
+    start = 0.3e-9 + PERIOD
+    assert char.mean_in_window(low_t, low_v, start, PERIOD) == pytest.approx(-0.065, abs=1e-9)
+    assert char.mean_in_window(high_t, high_v, start, PERIOD) == pytest.approx(0.065, abs=1e-9)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "outside", "length"])
+def test_mean_rejects_garbled_input(bad):
+    t, v = clock(0.5)
+    start, length = PERIOD, PERIOD
+    if bad == "nan":
+        v = v.copy()
+        v[10] = np.nan
+    elif bad == "short":
+        v = v[:-1]
+    elif bad == "outside":
+        start = t[-1] - PERIOD / 2
+    else:
+        length = 0.0
+    with pytest.raises(ValueError):
+        char.mean_in_window(t, v, start, length)
+
+
+def filtered(t, u, tau):
+    """u through a first-order filter of time constant tau, exactly for u linear between samples."""
+    out = np.empty_like(u)
+    out[0] = u[0]
+    for index in range(1, t.size):
+        step = t[index] - t[index - 1]
+        decay = np.exp(-step / tau)
+        slope = (u[index] - u[index - 1]) / step
+        out[index] = (out[index - 1] - u[index - 1] + slope * tau) * decay + u[index] - slope * tau
+    return out
+
+
+@pytest.mark.parametrize("tau", [3e-9, 6.5e-9])
+def test_mean_table_takes_out_a_first_order_lag(tau):
+    # A clock that steps its duty from 45 % to 55 % at its fifth rise, seen through a filter
+    t1, v1 = clock(0.45, periods=5, grid=2e-12)
+    t2, v2 = clock(0.55, periods=25, delay=0.3e-9 + 5 * PERIOD, grid=2e-12)
+    keep = t2 > t1[-1]
+    t, v = np.concatenate((t1, t2[keep])), np.concatenate((v1, v2[keep]))
+    lagged = filtered(t, v, tau)
+    step = 0.3e-9 + 5 * PERIOD - 0.05e-9
+    # The joint cuts the first rising edge short, so the windows start one period later
+    starts = step + PERIOD * np.arange(1, 5)
+    plain = char.mean_table(t, lagged, starts, PERIOD)
+    assert plain[0] < 0.025
+    assert char.mean_table(t, lagged, starts, PERIOD, tau) == pytest.approx([0.03] * 4, abs=2e-4)
+    assert char.clock_lag(t, lagged, step, PERIOD, periods=20) == pytest.approx(tau, rel=0.03)
+
+
+def test_clock_lag_of_a_clock_without_a_filter():
+    t1, v1 = clock(0.45, periods=5)
+    t2, v2 = clock(0.55, periods=25, delay=0.3e-9 + 5 * PERIOD)
+    keep = t2 > t1[-1]
+    t, v = np.concatenate((t1, t2[keep])), np.concatenate((v1, v2[keep]))
+    assert char.clock_lag(t, v, 0.3e-9 + 5 * PERIOD - 0.05e-9, PERIOD, periods=20) == 0.0
+    with pytest.raises(ValueError):
+        char.clock_lag(t, np.full_like(v, 0.1), 0.3e-9 + 5 * PERIOD - 0.05e-9, PERIOD, periods=20)
+
+
+# ZEROS
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_zero_code_between_codes(sign):
+    values = sign * (np.arange(64) - 20.3) * 5e-3
+    assert char.zero_code(values) == pytest.approx(20.3, abs=1e-12)
+    assert char.zero_code(values[::-1]) == pytest.approx(63 - 20.3, abs=1e-12)
+
+
+@pytest.mark.parametrize("values", [np.linspace(0.1, 0.4, 64), np.array([-1.0, 1.0, -1.0, 1.0]),
+                                    np.array([-1.0, np.nan, 1.0]), np.array([1.0])])
+def test_zero_code_needs_exactly_one_sign_change(values):
+    with pytest.raises(ValueError):
+        char.zero_code(values)
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_chop_average_removes_the_offset(offset):
+    duty_term = 1.7e-3
+    assert char.chop_average(duty_term + offset, -duty_term + offset) == pytest.approx(duty_term, abs=1e-15)
+
+
+def readings_of(zero, gain, offset, code):
+    """Settled outputs of a sensor with its zero at zero, gain V a code and an offset behind the chop swap."""
+    return {(setting, chop): (1 - 2 * chop) * gain * (setting - zero) + offset
+            for setting in (code, code + 1) for chop in (0, 1)}
+
+
+@pytest.mark.parametrize("gain", [4.5e-3, -4.5e-3])
+@pytest.mark.parametrize("offset", [6e-3, -6e-3])
+def test_sensor_zero_known_answer(gain, offset):
+    assert char.sensor_zero(20, readings_of(20.3, gain, offset, 20)) == pytest.approx(20.3, abs=1e-12)
+    # A zero a little outside the two codes is extrapolated
+    assert char.sensor_zero(20, readings_of(21.4, gain, offset, 20)) == pytest.approx(21.4, abs=1e-12)
+
+
+def test_sensor_zero_refuses_bad_readings():
+    readings = readings_of(20.3, 4.5e-3, 0.0, 20)
+    del readings[(21, 1)]
+    with pytest.raises(ValueError, match="no sensor reading"):
+        char.sensor_zero(20, readings)
+    with pytest.raises(ValueError, match="undecided"):
+        char.sensor_zero(20, {key: 1e-3 for key in readings_of(20.3, 4.5e-3, 0.0, 20)})
+    with pytest.raises(ValueError, match="more than one code"):
+        char.sensor_zero(20, readings_of(24.0, 4.5e-3, 0.0, 20))
+    bad = readings_of(20.3, 4.5e-3, 0.0, 20)
+    bad[(20, 0)] = float("nan")
+    with pytest.raises(ValueError):
+        char.sensor_zero(20, bad)
+
+
+def test_zero_figures_signs():
+    figures = char.zero_figures(10.2, 10.05, 9.6)
+    assert figures["sensor_zero_model_error_lsb"] == pytest.approx(0.15)
+    assert figures["sensor_zero_offset_lsb"] == pytest.approx(0.6)
+    figures = char.zero_figures(9.6, 10.05, 10.2)
+    assert figures["sensor_zero_model_error_lsb"] == pytest.approx(0.45)
+    assert figures["sensor_zero_offset_lsb"] == pytest.approx(-0.6)
+    assert set(figures) == set(char.ZERO_KEYS)
+
+
+def zero_lines(values):
+    return "".join(f"{key} = {value}\n" for key, value in values.items())
+
+
+def test_read_zeros(tmp_path):
+    figures = char.zero_figures(10.2, 10.05, 9.6)
+    (tmp_path / "characterise.txt").write_text("cpu_seconds_zero = 50.0\n" + zero_lines(figures))
+    assert char.read_zeros(tmp_path) == pytest.approx(figures)
+
+
+@pytest.mark.parametrize("edit", ["missing", "garbled", "twice", "nan", "absent"])
+def test_read_zeros_refuses_bad_files(tmp_path, edit):
+    figures = {key: f"{value:.4f}" for key, value in char.zero_figures(10.2, 10.05, 9.6).items()}
+    text = zero_lines(figures)
+    if edit == "missing":
+        text = "".join(line + "\n" for line in text.splitlines() if not line.startswith("crossing"))
+    elif edit == "garbled":
+        text = text.replace("0.6000", "0,6000")
+    elif edit == "twice":
+        text += "sensor_zero_code = 10.2\n"
+    elif edit == "nan":
+        text = text.replace("0.6000", "nan")
+    if edit != "absent":
+        (tmp_path / "characterise.txt").write_text(text)
+    with pytest.raises(ValueError):
+        char.read_zeros(tmp_path)
 
 
 # COMPARATOR
@@ -352,10 +635,13 @@ def parameters():
         "ui_ps": 1250.0,
         "period_ps": 2500.0,
         "duty_table": 0.46 + 0.0038 * np.arange(64),
+        "mean_table_mv": -52.0 + 4.9 * np.arange(64),
+        "duty_high_first": 8.0,
+        "duty_table_high": 0.4895 + 0.0038 * np.arange(6),
         "skew_ps": -1.25,
-        "sense_gain_mv": 11.05,
+        "sense_scale": 1.05,
         "sense_half_mv": 2.1,
-        "sense_tau_ns": np.array([13.0, 5.0, 2.5]),
+        "sense_tau_ns": np.array([13.0, 5.0, 2.5, 1.0][:char.SENSE_SECTIONS]),
         "cmp_vos_mv": -0.05,
         "pulse_step_ps": 39.0625,
         "pulse_main": rng.normal(0, 0.1, 1024),
@@ -393,9 +679,9 @@ def test_parameter_reader_rejects_bad_files(tmp_path, edit):
     elif edit == "count":
         lines = [line + " 0.1" if line.startswith("sense_tau_ns") else line for line in lines]
     elif edit == "garbled":
-        lines = [line.replace("11.05", "11,05") for line in lines]
+        lines = [line.replace("sense_scale 1.05", "sense_scale 1,05") for line in lines]
     elif edit == "unknown":
-        lines.append("sense_gain 11.05")
+        lines.append("sense_gain_mv 11.05")
     elif edit == "twice":
         lines.append(lines[5])
     else:
@@ -481,10 +767,12 @@ def test_skew_deck_carries_the_segment_alone():
 def test_decks_take_their_steps(monkeypatch):
     monkeypatch.setitem(char.STEPS, "clock", (20e-12, 70e-12))
     monkeypatch.setitem(char.STEPS, "skew", (1 / 32, 1 / 20))
-    clock = char.clock_deck(dict(DECK_SETTINGS), char.clock_timing(DECK_SETTINGS))
+    clock = char.clock_deck(dict(DECK_SETTINGS), char.clock_timing(DECK_SETTINGS, range(64)), 0, "clock_low")
+    zero = char.zero_deck(DECK_SETTINGS, char.zero_timing(DECK_SETTINGS, 20, [13e-9, 5e-9, 2.5e-9]))
     skew = char.pulse_deck(DECK_SETTINGS, char.pulse_timing(DECK_SETTINGS, "skew"), "skew")
     main = char.pulse_deck(DECK_SETTINGS, char.pulse_timing(DECK_SETTINGS, "pulse_main"), "pulse_main")
     assert ".tran 20.000p" in clock and " 0 70.000p" in clock
+    assert ".tran 20.000p" in zero and " 0 70.000p" in zero
     assert ".tran 39.062p" in skew and " 0 62.500p" in skew
     assert ".tran 19.531p" in main and " 0 31.250p" in main
     monkeypatch.setitem(char.STEPS, "sense", (40e-12, 100e-12))
@@ -492,8 +780,87 @@ def test_decks_take_their_steps(monkeypatch):
     assert ".tran 40.000p" in sense and " 0 100.000p" in sense
 
 
-@pytest.mark.parametrize("pulses, decks", [(True, ["clock", "pulse_main", "pulse_post", "sense", "compare"]),
-                                           (False, ["clock", "skew", "sense", "compare"])])
+@pytest.mark.parametrize("drv_en", [0, 1])
+def test_clock_deck_holds_drv_en_and_steps_each_code(drv_en):
+    codes = list(range(63, -1, -1))
+    timing = char.clock_timing(DECK_SETTINGS, codes)
+    deck = char.clock_deck(DECK_SETTINGS, timing, drv_en, "clock")
+    assert f"rtie_drv_en {'vlog' if drv_en else '0'} drv_en" in deck
+    # The operating point is at code 32. The first code follows just ahead of the first edge and is held
+    # through the settle, and then bit 0 changes at every code.
+    assert "vcode5 code5_src 0 pwl(0.0000n 1.2000 " in deck
+    changes = pwl_changes(deck, "vcode0")
+    first = timing["first_rise"] + char.CODE_PHASE * PERIOD
+    assert changes[0::2] == pytest.approx([first] + list(timing["starts"][1:]), abs=1e-12)
+    assert changes[1::2] == [1.2 * (code & 1) for code in codes]
+    assert timing["starts"][0] == pytest.approx(timing["first_rise"] + (char.CLOCK_SETTLE + char.CODE_PHASE) * PERIOD)
+    assert timing["windows"] - timing["starts"] == pytest.approx([(char.CLOCK_HOLD - 1) * PERIOD] * 64)
+    sensed_p, sensed_n = char.sensed_nodes("clkp", "clkn")
+    assert f"let clock = v({sensed_p}) - v({sensed_n})" in deck
+
+
+@pytest.mark.parametrize("duty_error, first", [(0.08, 63), (0.0, 0), (-0.08, 0)])
+def test_sweep_reaches_the_zero_last(duty_error, first):
+    codes = char.sweep_codes(dict(DECK_SETTINGS, duty_error=duty_error))
+    assert sorted(codes) == list(range(64)) and codes[0] == first
+    assert abs(np.diff(codes)).max() == 1
+
+
+def test_drv_en_high_codes_stay_inside_the_range():
+    assert char.high_first(20) == 20 - char.HIGH_BELOW
+    assert char.high_first(0) == 0
+    assert char.high_first(62) == 64 - char.HIGH_CODES
+
+
+def test_bench_clock_starts_at_the_mid_level():
+    line = char.bench_clock(dict(DECK_SETTINGS, duty_error=0.08), 5e-9, PERIOD).splitlines()[0]
+    values = [float(word.rstrip("n")) for word in line.split("pwl(")[1].split(")")[0].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    assert points[0] == (0.0, 1.0) and points[1] == pytest.approx((2.5 + 0.29 * 2.5, 1.0))
+    # From the rise at 5 ns the source repeats one period: high for 58 % of it at the mid level
+    repeat = float(line.split("r=")[1].rstrip("n"))
+    assert repeat == pytest.approx(5.0 - 0.05)
+    period = [(when, volts) for when, volts in points if when >= repeat]
+    assert period[-1][0] - period[0][0] == pytest.approx(2.5)
+    high = [when for when, volts in period if volts == 1.2]
+    assert (high[-1] + high[0]) / 2 - 5.0 == pytest.approx(0.58 * 2.5 / 2)
+
+
+def test_zero_deck_visits_both_codes_with_both_chops():
+    taus = [13e-9, 5e-9, 2.5e-9]
+    timing = char.zero_timing(DECK_SETTINGS, 20, taus)
+    deck = char.zero_deck(DECK_SETTINGS, timing)
+    assert list(zip(timing["codes"], timing["chops"])) == [(20, 0), (20, 1), (21, 1), (21, 0)]
+    assert pwl_changes(deck, "vchop") == pytest.approx([timing["starts"][1], 1.2, timing["starts"][3], 0.0])
+    assert pwl_changes(deck, "vcode0") == pytest.approx([timing["starts"][2], 1.2])
+    assert pwl_changes(deck, "vcode5") == pytest.approx([timing["starts"][0], 0.0])
+    assert pwl_changes(deck, "vcode2") == pytest.approx([timing["starts"][0], 1.2])
+    assert "rtie_drv_en 0 drv_en" in deck and "xcompare avgp avgn clk100" in deck
+    # Each setting is read over its last two clk100 periods, after the sensor has settled
+    word = 4 * PERIOD
+    holds = np.diff(np.append(timing["starts"], timing["windows"][-1] + timing["window"]))
+    assert timing["stop"] > timing["windows"][-1] + timing["window"]
+    assert timing["window"] == pytest.approx(2 * word)
+    assert holds[1] - timing["window"] >= char.settle_time(taus, char.ZERO_RESIDUAL_LSB)
+    assert holds[0] - timing["window"] >= char.settle_time(taus, char.ZERO_RESIDUAL_LSB / char.ZERO_START_LSB)
+    assert holds[0] - timing["window"] >= char.START_PERIODS * PERIOD
+    fast = char.zero_timing(DECK_SETTINGS, 20, [4.4e-9] * 4)
+    assert fast["windows"][0] - fast["starts"][0] == pytest.approx(
+        math.ceil(char.START_PERIODS / 4) * word, abs=1e-12)
+    assert np.allclose(holds / word, np.round(holds / word))
+
+
+def test_sensed_clock_nodes(monkeypatch):
+    monkeypatch.setattr(char, "SENSED_CLOCK", ("{p}", "{n}"))
+    assert char.sensed_nodes("clkp", "clkn") == ("clkp", "clkn")
+    monkeypatch.setattr(char, "SENSED_CLOCK", ("xsense.restp", "xsense.restn"))
+    assert char.sensed_nodes("ckp", "ckn") == ("xsense.restp", "xsense.restn")
+    deck = char.sense_deck(DECK_SETTINGS, char.sense_timing(DECK_SETTINGS))
+    assert "let clock = v(xsense.restp) - v(xsense.restn)" in deck
+
+
+@pytest.mark.parametrize("pulses, decks", [(True, ["clock_low", "sense", "pulse_main", "pulse_post", "compare"]),
+                                           (False, ["clock_low", "sense", "skew", "compare"])])
 def test_characterise_runs_the_decks_that_the_run_needs(tmp_path, monkeypatch, pulses, decks):
     class Ran(Exception):
         pass
@@ -507,6 +874,18 @@ def test_characterise_runs_the_decks_that_the_run_needs(tmp_path, monkeypatch, p
         char.characterise(settings, tmp_path, pulses)
     assert ran.value.args[0] == decks
     assert sorted(path.stem for path in tmp_path.glob("*.sp")) == sorted(decks)
+
+
+@pytest.mark.parametrize("header", ["time dclk", "time dclk clock"])
+def test_characterise_refuses_a_clock_record_without_its_mean_or_with_garbage(tmp_path, monkeypatch, header):
+    def fake(folder, names, **options):
+        rows = ["0 0.1 0.0", "1e-9 nan 0.0"] if "clock" in header else ["0 0.1", "1e-9 0.2"]
+        (Path(folder) / "clock_low.dat").write_text(header + "\n" + "\n".join(rows) + "\n")
+        return {name: 0.0 for name in names}
+
+    monkeypatch.setattr(char, "run_decks", fake)
+    with pytest.raises(ValueError, match="clock|finite|number"):
+        char.characterise(dict(DECK_SETTINGS, corner="tt"), tmp_path, False)
 
 
 # RUNS

@@ -66,8 +66,11 @@ def write_params(path, **keys):
 
 # REFERENCES
 
-def three_pole_step(t_ns, taus):
-    """Unit step response of three first-order sections with distinct time constants."""
+def sections_step(t_ns, taus):
+    """Unit step response of first-order sections in cascade, all distinct or all equal."""
+    if len(set(taus)) == 1:
+        u = t_ns / taus[0]
+        return 1.0 - math.exp(-u) * sum(u ** k / math.factorial(k) for k in range(len(taus)))
     response = 1.0
     for i, tau in enumerate(taus):
         weight = 1.0
@@ -78,12 +81,14 @@ def three_pole_step(t_ns, taus):
     return response
 
 
-def test_three_pole_reference():
+def test_sections_reference():
     taus = (13.0, 5.0, 2.5)
-    assert three_pole_step(0.0, taus) == pytest.approx(0.0, abs=1e-12)
-    assert three_pole_step(1000.0, taus) == pytest.approx(1.0)
-    # A cascade starts as t^3
-    assert three_pole_step(0.01, taus) == pytest.approx(0.01 ** 3 / (6 * 13 * 5 * 2.5), rel=1e-2)
+    assert sections_step(0.0, taus) == pytest.approx(0.0, abs=1e-12)
+    assert sections_step(1000.0, taus) == pytest.approx(1.0)
+    # A cascade of n sections starts as t^n / (n! product of taus)
+    assert sections_step(0.01, taus) == pytest.approx(0.01 ** 3 / (6 * 13 * 5 * 2.5), rel=1e-2)
+    assert sections_step(0.01, (4.4,) * 4) == pytest.approx(0.01 ** 4 / (24 * 4.4 ** 4), rel=1e-2)
+    assert sections_step(4.4, (4.4,)) == pytest.approx(1 - math.exp(-1))
 
 
 # DUTY SENSOR
@@ -91,28 +96,42 @@ def test_three_pole_reference():
 def test_sensor_step_defaults(tmp_path):
     output = run_case(tmp_path, "sense_step_tb")
     for after, value in rows(output, "step"):
-        expected = 11.05 * three_pole_step(float(after), (13.0, 5.0, 2.5))
+        expected = 10.0 * sections_step(float(after), (13.0, 5.0, 2.5))
         assert float(value) == pytest.approx(expected, rel=1e-6, abs=1e-9), after
 
 
 def test_sensor_step_from_file(tmp_path):
-    params = write_params(tmp_path / "params.txt", sense_gain_mv=-6.0, sense_half_mv=1.5,
+    params = write_params(tmp_path / "params.txt", sense_scale=-0.6, sense_half_mv=1.5,
                           sense_tau_ns=[3.0, 20.0, 8.0])
     output = run_case(tmp_path, "sense_step_tb", [f"+params={params}"])
     for after, value in rows(output, "step"):
-        expected = -6.0 * three_pole_step(float(after), (20.0, 8.0, 3.0))
+        expected = -6.0 * sections_step(float(after), (20.0, 8.0, 3.0))
         assert float(value) == pytest.approx(expected, rel=1e-6, abs=1e-9), after
 
 
+@pytest.mark.parametrize("taus", [(4.4, 4.4, 4.4, 4.4), (7.0, 4.4, 3.0, 1.5), (9.0,)])
+def test_sensor_step_with_other_section_counts(tmp_path, taus):
+    params = write_params(tmp_path / "params.txt", sense_scale=1.3, sense_half_mv=1.5, sense_tau_ns=list(taus))
+    output = run_case(tmp_path, "sense_step_tb", [f"+params={params}"])
+    for after, value in rows(output, "step"):
+        expected = 13.0 * sections_step(float(after), taus)
+        assert float(value) == pytest.approx(expected, rel=1e-6, abs=1e-9), after
+
+
+def test_sensor_with_too_many_sections_fails(tmp_path):
+    params = write_params(tmp_path / "params.txt", sense_scale=1.0, sense_half_mv=1.5, sense_tau_ns=[4.0] * 9)
+    assert "at most 8" in run_fatal(tmp_path, "sense_step_tb", [f"+params={params}"])
+
+
 def test_half_step_sits_ahead_of_chop(tmp_path):
-    settled = {(int(chop), int(half), float(duty)): float(value)
-               for chop, half, duty, value in rows(run_case(tmp_path, "sense_chop_tb"), "settled")}
-    assert settled[(0, 1, 0.50)] == pytest.approx(2.1, abs=1e-4)
-    assert settled[(1, 1, 0.50)] == pytest.approx(-2.1, abs=1e-4)
-    assert settled[(0, 0, 0.51)] == pytest.approx(11.05, abs=1e-4)
-    assert settled[(1, 0, 0.51)] == pytest.approx(-11.05, abs=1e-4)
-    assert settled[(1, 1, 0.51)] == pytest.approx(-13.15, abs=1e-4)
-    assert settled[(0, 1, 0.49)] == pytest.approx(-8.95, abs=1e-4)
+    settled = {(int(chop), int(half), float(mean)): float(value)
+               for chop, half, mean, value in rows(run_case(tmp_path, "sense_chop_tb"), "settled")}
+    assert settled[(0, 1, 0.0)] == pytest.approx(2.1, abs=1e-4)
+    assert settled[(1, 1, 0.0)] == pytest.approx(-2.1, abs=1e-4)
+    assert settled[(0, 0, 10.0)] == pytest.approx(10.0, abs=1e-4)
+    assert settled[(1, 0, 10.0)] == pytest.approx(-10.0, abs=1e-4)
+    assert settled[(1, 1, 10.0)] == pytest.approx(-12.1, abs=1e-4)
+    assert settled[(0, 1, -10.0)] == pytest.approx(-7.9, abs=1e-4)
 
 
 # COMPARATOR
@@ -144,12 +163,17 @@ def test_comparator_offset_from_file(tmp_path):
 # CLOCK PATH
 
 def test_adjust_default_table(tmp_path):
-    output = run_case(tmp_path, "adjust_tb", ["+duty_in=0.55"])
+    output = run_case(tmp_path, "adjust_tb", ["+duty_in=0.55", "+high_from=30", "+high_to=33"])
     table = {int(code): float(value) for code, value in rows(output, "duty")}
-    assert len(table) == 64
+    means = {int(code): float(value) for code, value in rows(output, "mean")}
+    assert len(table) == 64 and len(means) == 64
     for code, value in table.items():
         assert value == pytest.approx(0.55 + (code - 32) * LSB, abs=1e-9), code
+        assert means[code] == pytest.approx((value - 0.5) * 100 * 11.05, abs=1e-5), code
     assert table[0] < table[32] < table[63]
+    # Without a file drv_en moves nothing
+    high = {int(code): float(value) for code, value in rows(output, "high")}
+    assert high == pytest.approx({code: table[code] for code in range(30, 34)}, abs=1e-9)
 
 
 def test_adjust_output_before_any_change(tmp_path):
@@ -158,12 +182,48 @@ def test_adjust_output_before_any_change(tmp_path):
     assert start == [pytest.approx(0.5, abs=1e-9)]
 
 
-def test_adjust_table_from_file(tmp_path):
-    values = [0.6 - 0.004 * code for code in range(64)]
-    params = write_params(tmp_path / "params.txt", duty_table=values)
-    output = run_case(tmp_path, "adjust_tb", [f"+params={params}", "+duty_in=0.5"])
+def adjust_tables(first=20):
+    low = [0.6 - 0.004 * code for code in range(64)]
+    return dict(duty_table=low, mean_table_mv=[3.0 + 0.5 * code for code in range(64)], duty_high_first=first,
+                duty_table_high=[low[code] - 0.0007 for code in range(first, first + 6)])
+
+
+def test_adjust_tables_from_file(tmp_path):
+    # The mean is not the duty's: it reads its own table, offset and of the other slope. With drv_en
+    # high the duty comes from the drv_en-high table and the mean stays the drv_en-low one.
+    tables = adjust_tables()
+    params = write_params(tmp_path / "params.txt", **tables)
+    output = run_case(tmp_path, "adjust_tb", [f"+params={params}", "+duty_in=0.5", "+high_from=20", "+high_to=25"])
     table = {int(code): float(value) for code, value in rows(output, "duty")}
-    assert [table[code] for code in range(64)] == pytest.approx(values, abs=1e-9)
+    read = {int(code): float(value) for code, value in rows(output, "mean")}
+    assert [table[code] for code in range(64)] == pytest.approx(tables["duty_table"], abs=1e-9)
+    assert [read[code] for code in range(64)] == pytest.approx(tables["mean_table_mv"], abs=1e-6)
+    high = {int(code): float(value) for code, value in rows(output, "high")}
+    assert [high[code] for code in range(20, 26)] == pytest.approx(tables["duty_table_high"], abs=1e-9)
+    high_mean = {int(code): float(value) for code, value in rows(output, "high_mean")}
+    assert [high_mean[code] for code in range(20, 26)] == pytest.approx(tables["mean_table_mv"][20:26], abs=1e-6)
+
+
+@pytest.mark.parametrize("code", [19, 26])
+def test_adjust_refuses_drv_en_high_outside_its_table(tmp_path, code):
+    params = write_params(tmp_path / "params.txt", **adjust_tables())
+    output = run_fatal(tmp_path, "adjust_tb", [f"+params={params}", "+duty_in=0.5", f"+high_from={code}",
+                                               f"+high_to={code}"])
+    assert "outside codes 20 to 25" in output
+
+
+@pytest.mark.parametrize("key", ["mean_table_mv", "duty_high_first", "duty_table_high"])
+def test_adjust_needs_every_table(tmp_path, key):
+    tables = adjust_tables()
+    del tables[key]
+    params = write_params(tmp_path / "params.txt", **tables)
+    assert key in run_fatal(tmp_path, "adjust_tb", [f"+params={params}", "+duty_in=0.5"])
+
+
+@pytest.mark.parametrize("first", [59, 2.5, -1])
+def test_adjust_refuses_a_bad_first_code(tmp_path, first):
+    params = write_params(tmp_path / "params.txt", **dict(adjust_tables(), duty_high_first=first))
+    assert "duty_high_first" in run_fatal(tmp_path, "adjust_tb", [f"+params={params}", "+duty_in=0.5"])
 
 
 def test_clock_path_sign_and_factor(tmp_path):
@@ -264,14 +324,20 @@ def test_garbled_file_fails(tmp_path, text):
     run_fatal(tmp_path, "path_tb", [f"+params={params}"])
 
 
-def test_short_table_fails(tmp_path):
-    params = write_params(tmp_path / "params.txt", duty_table=[0.5] * 63)
-    run_fatal(tmp_path, "adjust_tb", [f"+params={params}", "+duty_in=0.5"])
+@pytest.mark.parametrize("key", ["duty_table", "mean_table_mv", "duty_table_high"])
+def test_short_table_fails(tmp_path, key):
+    tables = adjust_tables()
+    tables[key] = tables[key][:-1]
+    params = write_params(tmp_path / "params.txt", **tables)
+    assert key in run_fatal(tmp_path, "adjust_tb", [f"+params={params}", "+duty_in=0.5"])
 
 
-def test_table_in_percent_fails(tmp_path):
-    params = write_params(tmp_path / "params.txt", duty_table=[50.0] * 64)
-    run_fatal(tmp_path, "adjust_tb", [f"+params={params}", "+duty_in=0.5"])
+@pytest.mark.parametrize("key", ["duty_table", "duty_table_high"])
+def test_table_in_percent_fails(tmp_path, key):
+    tables = adjust_tables()
+    tables[key] = [100 * value for value in tables[key]]
+    params = write_params(tmp_path / "params.txt", **tables)
+    assert "fraction" in run_fatal(tmp_path, "adjust_tb", [f"+params={params}", "+duty_in=0.5"])
 
 
 def test_absent_file_fails(tmp_path):
@@ -317,11 +383,17 @@ def test_training_bench(tmp_path):
         assert int(dec) == int(q) ^ int(chop)
 
 
-def corner_params(path, pulses=None):
-    """A whole corner file with the plan's figures; pulses adds the three pulse keys."""
-    keys = dict(corner="tt", duty_error=0.08, ui_ps=1250.0, period_ps=PERIOD_PS,
-                duty_table=[0.58 + (code - 32) * LSB for code in range(64)], skew_ps=0.0, sense_gain_mv=11.05,
-                sense_half_mv=2.1, sense_tau_ns=[13.0, 5.0, 2.5], cmp_vos_mv=0.0)
+def corner_params(path, pulses=None, mean_offset_mv=0.0, drv_en_step=0.0, high_first=8):
+    """A whole corner file with the plan's figures; pulses adds the three pulse keys.
+
+    The mean table is 11.05 mV per % of the duty plus mean_offset_mv, and the drv_en-high
+    duty is drv_en_step above the drv_en-low one, from code high_first for six codes.
+    """
+    low = [0.58 + (code - 32) * LSB for code in range(64)]
+    keys = dict(corner="tt", duty_error=0.08, ui_ps=1250.0, period_ps=PERIOD_PS, duty_table=low,
+                mean_table_mv=[(duty - 0.5) * 1105.0 + mean_offset_mv for duty in low], duty_high_first=high_first,
+                duty_table_high=[low[code] + drv_en_step for code in range(high_first, high_first + 6)], skew_ps=0.0,
+                sense_scale=1.0, sense_half_mv=2.1, sense_tau_ns=[13.0, 5.0, 2.5], cmp_vos_mv=0.0)
     if pulses:
         keys.update(pulse_step_ps=1250.0 / 32, pulse_main=pulses[0], pulse_post=pulses[1])
     return write_params(path, **keys)
@@ -341,6 +413,25 @@ def test_training_without_pulses_skips_the_sweep(tmp_path):
     assert int(figures["train.dcc_code"]) == 11
     assert not any(line.startswith(("train.ffe_eye", "train.ffe_code", "train.eye_height")) for line in lines)
     assert lines[-1] == "train.done"
+
+
+@pytest.mark.parametrize("offset_mv, code", [(-4 * 4.199, 15), (4 * 4.199, 7)])
+def test_training_follows_the_mean_table(tmp_path, offset_mv, code):
+    # An offset of 4 LSB in the mean moves the trained code 4 codes from the duty's zero (10.95), and
+    # the even/odd comes from the drv_en-high table at that code, not from the drv_en-low one.
+    params = corner_params(tmp_path / "params.txt", mean_offset_mv=offset_mv, drv_en_step=0.001, high_first=code - 2)
+    status, output = train(tmp_path, [f"+params={params}"])
+    assert status == 0 and "FATAL" not in output, output
+    _, figures = train_lines(output)
+    assert int(figures["train.dcc_code"]) == code
+    duty = 0.58 + (code - 32) * LSB + 0.001
+    assert float(figures["train.even_odd_ps"]) == pytest.approx(abs(2 * duty - 1) * PERIOD_PS, abs=2e-3)
+
+
+def test_training_that_ends_outside_the_drv_en_high_table_stops(tmp_path):
+    params = corner_params(tmp_path / "params.txt", high_first=20)
+    status, output = train(tmp_path, [f"+params={params}"])
+    assert status != 0 and "outside codes 20 to 25" in output
 
 
 def test_training_with_pulses_sweeps(tmp_path):

@@ -134,8 +134,12 @@ def test_trace_missing_or_empty(tmp_path):
 # PRINTED FIGURES
 
 def figures(**changes):
-    base = {"timed_out": 0, "ffe_swept": 1, "pulses": True, "eye_height_vppd": 1.25, "ber_log10": -20.0,
-            "ber_floored": 0, "ffe_code": 3, "even_odd_ps": 7.5, "dcc_code": 9, "decisions": 30}
+    from kamrail.characterise import ZERO_KEYS
+    base = {"timed_out": 0, "ffe_swept": 1, "pulses": True, "eye_height_vppd": 1.25, "ffe_code": 3, "even_odd_ps": 7.5, "dcc_code": 9, "decisions": 30,
+            "zeros": {key: 0.125 for key in ZERO_KEYS},
+            "rate": {"eye_height_1e12_vppd": 1.2, "eye_width_1e12_ui": 0.95, "noise_mv": 0.43, "jitter_ps": 0.59,
+                     "dj_ps": 0.23, "clock_noise_mv": 2.2, "clock_slope_mv_per_ps": 3.7, "ber_log10": -40.0,
+                     "noise_cpu_seconds": 28.0}}
     base.update(changes)
     return base
 
@@ -159,6 +163,13 @@ def test_time_out_prints_a_closed_eye(capsys):
     assert lines["timed_out"] == "1"
 
 
+def test_zeros_are_printed_only_where_compared(capsys):
+    lines = printed(capsys, figures(ffe_swept=0, pulses=False))
+    assert lines["sensor_zero_offset_lsb"] == "0.125" and lines["sensor_zero_model_error_lsb"] == "0.125"
+    lines = printed(capsys, figures(zeros=None), prefix="model_")
+    assert not [key for key in lines if "zero" in key] and lines["model_dcc_code"] == "9"
+
+
 @pytest.mark.parametrize("timed_out", [0, 1])
 def test_run_without_pulses_prints_no_eye(capsys, timed_out):
     lines = printed(capsys, figures(timed_out=timed_out, ffe_swept=0, pulses=False))
@@ -171,8 +182,10 @@ def test_pulses_only_where_an_eye_is_judged(tmp_path, monkeypatch, duty_error, p
     from kamrail import model
     asked = []
 
-    def characterise(settings, folder, with_pulses):
-        asked.append(with_pulses)
+    def characterise(settings, folder, with_pulses, with_zeros):
+        asked.append((with_pulses, with_zeros))
+        if with_zeros:
+            (folder / "characterise.txt").write_text("".join(f"{key} = 0.125\n" for key in model.characterise.ZERO_KEYS))
         return tmp_path / "p.txt", 0.0
 
     def train(settings, folder, params):
@@ -185,5 +198,10 @@ def test_pulses_only_where_an_eye_is_judged(tmp_path, monkeypatch, duty_error, p
         with pytest.raises(SystemExit, match="swept FFE 0 times with pulses 1"):
             model.run_model(settings)
     else:
-        assert model.run_model(settings)["pulses"] is False
-    assert asked == [pulses]
+        figures = model.run_model(settings)
+        assert figures["pulses"] is False and figures["zeros"]["sensor_zero_offset_lsb"] == 0.125
+    # the zeros are compared where an eye is not judged, and never when the lane asks
+    assert asked == [(pulses, not pulses)]
+    if not pulses:
+        assert model.run_model(settings, zeros=False)["zeros"] is None
+        assert asked[-1] == (False, False)

@@ -2,28 +2,28 @@
 
 module sense_chop_tb;
 
-    real  duty = 0.5;
+    real  mean_mv = 0.0;
     logic chop = 1'b0;
     logic half = 1'b0;
     real  vdiff_mv;
 
-    duty_sense_model sense (.duty(duty), .chop(chop), .half(half), .vdiff_mv(vdiff_mv));
+    duty_sense_model sense (.mean_mv(mean_mv), .chop(chop), .half(half), .vdiff_mv(vdiff_mv));
 
-    task automatic settle(input real new_duty, input logic new_chop, input logic new_half);
-        duty = new_duty;
+    task automatic settle(input real new_mean_mv, input logic new_chop, input logic new_half);
+        mean_mv = new_mean_mv;
         chop = new_chop;
         half = new_half;
         #500;
-        $display("settled %0d %0d %.3f %.6f", chop, half, duty, vdiff_mv);
+        $display("settled %0d %0d %.3f %.6f", chop, half, mean_mv, vdiff_mv);
     endtask
 
     initial begin
-        settle(0.50, 1'b0, 1'b1);
-        settle(0.50, 1'b1, 1'b1);
-        settle(0.51, 1'b0, 1'b0);
-        settle(0.51, 1'b1, 1'b0);
-        settle(0.51, 1'b1, 1'b1);
-        settle(0.49, 1'b0, 1'b1);
+        settle(0.0, 1'b0, 1'b1);
+        settle(0.0, 1'b1, 1'b1);
+        settle(10.0, 1'b0, 1'b0);
+        settle(10.0, 1'b1, 1'b0);
+        settle(10.0, 1'b1, 1'b1);
+        settle(-10.0, 1'b0, 1'b1);
         $finish(0);
     end
 
