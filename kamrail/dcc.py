@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from kamrail import measure
-from kamrail.characterise import crossings, prepare_folder, settings_from_environment, three_pole_step
+from kamrail.characterise import crossings, prepare_folder, sections_step, settings_from_environment
 from kamrail.model import cpu_seconds
 
 CODES = 64
@@ -15,16 +15,19 @@ SEARCHES = ((0, 0), (1, 0), (0, 1), (1, 1))  # (chop, half) in the RTL's order
 
 # Bench levels
 EDGE = 100e-12             # 0 to 100 % of a linear ramp
-LOGIC_OHMS = 200
+LOGIC_OHMS = 2000          # output resistance of a minimum logic cell
+SYNCHRONISER_FARADS = 3e-15
 RESET_RELEASE = 2.75       # bench periods, mid low phase
 
-# Sensor sections fitted by the block characterisation at +8 %; a one-LSB step comes within 0.05 LSB
-# in 106, 131 and 86 ns, as the sensor testbench found (105, 128 and 84 ns)
-SENSOR_TAUS = {"tt": (29.7e-9, 10.3e-9, 4.05e-9), "slow": (36.5e-9, 12.6e-9, 5.14e-9),
-               "fast": (23.9e-9, 8.23e-9, 3.26e-9)}
+# Sensor sections fitted to the characterisation's sensor deck at each corner
+SENSOR_TAUS = {"tt": (8.670e-9, 3.878e-9, 3.873e-9, 3.869e-9), "slow": (10.104e-9, 5.914e-9, 4.319e-9, 4.315e-9),
+               "fast": (6.436e-9, 4.766e-9, 2.664e-9, 2.661e-9)}
 FINE_LSB = 0.05
 COARSE_LSB = 0.8
 START_JUMP = CODES         # the sensor starts at the clock's mid level, tens of LSB from its average
+
+# Search
+PLAN_LSB = 0.0038          # duty an LSB in the plan; it only places the first search's starting code
 
 # Decisions
 Q_DELAY = 2e-9             # q is read this long after the clk100 rising edge; it settles within 0.7 ns
@@ -32,9 +35,10 @@ EDGE_WINDOW = 1e-9         # a clk100 edge must lie this close to its predicted 
 
 # Final clock
 CODE_SETTLE = 10e-9        # dcc_adjust and clkbuf after the trim is set
-ENABLE_SETTLE = 50e-9      # vbn_data and the mux tails after drv_en rises
-MEASURED_PERIODS = 10
+ENABLE_SETTLE = 60e-9      # the bias boost window closes about 50 ns after drv_en rises
+MEASURED_PERIODS = 8       # two clk100 periods, so the comparator's kick on every fourth period averages out
 HORIZON = 4e-6             # upper bound of the transient; stops end it far earlier
+MAX_STEP = 25e-12
 
 
 class SearchTimeOut(ValueError):
@@ -119,18 +123,19 @@ def trim_code(trips):
     return (int(sum(trips)) + 5) >> 2
 
 
-def search_trips(decide):
+def search_trips(decide, first_guess=None):
     """The four trips in the RTL's order; decide(code, chop, half, fine) gives dec = q XOR chop.
 
-    The first search bisects the whole range. The second starts from the
-    first trip, and the last two from the trip of the earlier search with
-    the same chop. Returns the trips and a list of (chop, half, code, fine).
+    The first search starts from first_guess, or bisects the whole range
+    when there is none. The second starts from the first trip, and the last
+    two from the trip of the earlier search with the same chop. Returns the
+    trips and a list of (chop, half, code, fine).
     """
     trips = []
     log = []
     for chop, half in SEARCHES:
         if not trips:
-            guess = None
+            guess = first_guess
         elif half == 0:
             guess = trips[0]
         else:
@@ -141,11 +146,18 @@ def search_trips(decide):
     return trips, log
 
 
+def expected_code(duty_error):
+    """Code nearest the zero that the plan's LSB gives for an input duty error, within the codes."""
+    if not math.isfinite(duty_error):
+        raise ValueError(f"duty error {duty_error!r} is not a number")
+    return min(max(math.floor((CODES - 1) / 2 - duty_error / PLAN_LSB + 0.5), 0), CODES - 1)
+
+
 def settle_time(jump, corner, fine=True):
     """Wait after a step of jump LSB at the sensor until the rest is under FINE_LSB, or COARSE_LSB.
 
-    The step response is that of the sensor's three sections as fitted at
-    the corner. A change of chop or half counts as a one-LSB step.
+    The step response is that of the sensor's sections as fitted at the
+    corner. A change of chop or half counts as a one-LSB step.
     """
     if corner not in SENSOR_TAUS:
         raise ValueError(f"no sensor time constants for corner {corner!r}")
@@ -153,12 +165,12 @@ def settle_time(jump, corner, fine=True):
         raise ValueError(f"a step of {jump} LSB; a change is at least 1")
     target = (FINE_LSB if fine else COARSE_LSB) / jump
     taus = SENSOR_TAUS[corner]
-    low, high = 0.0, 100 * taus[0]
-    if 1 - three_pole_step(high, taus) > target:
+    low, high = 0.0, 100 * max(taus)
+    if 1 - sections_step(high, taus) > target:
         raise ValueError(f"a step of {jump} LSB does not settle")
     for _ in range(60):
         middle = (low + high) / 2
-        if 1 - three_pole_step(middle, taus) > target:
+        if 1 - sections_step(middle, taus) > target:
             low = middle
         else:
             high = middle
@@ -331,12 +343,10 @@ def clock_source(name, period, duty, high, low):
 def deck(settings, start_code, period):
     vdd = settings["vdd"]
     duty = 0.5 + settings["duty_error"]
-    stdcell = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     release = RESET_RELEASE * period
 
     def driven(net, level):
-        return (f"v{net} {net}_src 0 dc {(1 - level) * vdd}\nr{net} {net}_src {net}_b {LOGIC_OHMS}\n"
-                f"xinv_{net} {net} {net}_b vlog 0 sg13g2_inv_1")
+        return f"v{net} {net}_src 0 dc {level * vdd}\nr{net} {net}_src {net} {LOGIC_OHMS}"
 
     controls = [driven(f"code{bit}", (start_code >> bit) & 1) for bit in range(6)]
     controls += [driven("chop", 0), driven("half", 0), driven("drv_en", 0)]
@@ -344,12 +354,10 @@ def deck(settings, start_code, period):
     return f"""kamrail dcc trim search
 .include "{settings['header']}"
 .include "{settings['netlist']}"
-.include "{stdcell}"
 
 * SUPPLIES AND BOND WIRES
 vhvs vhv_board 0 {settings['vhv']}
 vdds vdd_board 0 {vdd}
-vlogs vlog 0 {vdd}
 lbond_vhv vhv_board vhv 1n
 lbond_vdd vdd_board vdd 1n
 iref vdd_board iref 100u
@@ -358,13 +366,13 @@ iref vdd_board iref 100u
 {clock_source("ckp", period, duty, 1.2, 0.8)}
 {clock_source("ckn", period, duty, 0.8, 1.2)}
 
-* RESET THROUGH A LOGIC CELL
-vrst rst_src 0 pwl(0 0 {_ns(release)} 0 {_ns(release + EDGE)} {vdd})
-rrst rst_src rst_b {LOGIC_OHMS}
-xinv_rst rst rst_b vlog 0 sg13g2_inv_1
+* RESET
+vrst rst_src 0 pwl(0 {vdd} {_ns(release)} {vdd} {_ns(release + EDGE)} 0)
+rrst rst_src rst {LOGIC_OHMS}
 
 * REGISTER BITS AND DRIVER ENABLE
-* Each source is a level that the bench alters between decisions, and a kit inverter gives the edge.
+* Each is a level that the bench alters between decisions, through a logic cell's output resistance. Kit
+* inverters in their place cost about a fifth of the bench's CPU time, and no decision reads their edges.
 {chr(10).join(controls)}
 
 * BIAS
@@ -377,19 +385,21 @@ xclkdiv clkp clkn rst clk400c clk200 clk100 vbn_clk vdd 0 clkdiv
 
 * MUX LOADS
 * Both muxes carry a static 1010 pattern, so their outputs switch on every clock edge once drv_en is high.
-xtie_high data_high vlog 0 sg13g2_tiehi
-xtie_low data_low vlog 0 sg13g2_tielo
+vdata_high data_high_src 0 {vdd}
+rdata_high data_high_src data_high {LOGIC_OHMS}
+rdata_low data_low 0 {LOGIC_OHMS}
 xmux_main data_high data_low data_low data_high clkp clkn mainp mainn vbn_data vdd 0 mux21
 xmux_post data_high data_low data_low data_high clkp clkn postp postn vbn_data vdd 0 mux21
 
 * DUTY SENSOR AND COMPARATOR
 xsense clkp clkn chop half avgp avgn vdd 0 duty_sense
 xcompare avgp avgn clk100 q vdd 0 strongarm
-xinv_q q_b q vlog 0 sg13g2_inv_1  ; input of the synchroniser
+cq q 0 {SYNCHRONISER_FARADS}  ; input of the synchroniser, a minimum logic cell
 
-* A maximum step of 50 ps keeps the clock's high-low difference within 0.4 ps and the sensor within 0.04 mV of a run at 17 ps.
+* At code 9 and tt a maximum step of 25 ps keeps the clock's high-low difference within 0.3 ps and the sensor within
+* 0.06 mV of a run at 12.5 ps, where 50 ps moved them by up to 2.0 ps and 0.47 mV.
 .options klu
-.tran 10p {_ns(HORIZON)} 0 50p
+.tran 10p {_ns(HORIZON)} 0 {MAX_STEP * 1e12:g}p
 .end
 """
 
@@ -401,12 +411,12 @@ class Bench:
 
     SAVED = ["v(clkp)", "v(clkn)", "v(clk100)", "v(q)", "v(avgp)", "v(avgn)"]
 
-    def __init__(self, settings, corner, folder):
+    def __init__(self, settings, corner, folder, start_code):
         self.corner = corner
         self.vdd = settings["vdd"]
         self.period = 2e-9 / settings["bitrate_gbps"]
         self.word_period = 4 * self.period
-        self.state = {"code": (CODES - 1) // 2, "chop": 0, "half": 0}  # the first code of the bisection
+        self.state = {"code": start_code, "chop": 0, "half": 0}
         self.now = 0.0
         self.changed_at = 0.0
         self.jump = START_JUMP
@@ -420,7 +430,7 @@ class Bench:
         self.spice.command("save " + " ".join(self.SAVED))
 
     def _set(self, net, level):
-        self.spice.command(f"alter v{net} dc = {(1 - level) * self.vdd:.4f}")
+        self.spice.command(f"alter v{net} dc = {level * self.vdd:.4f}")
 
     def _apply(self, code, chop, half):
         for bit in range(6):
@@ -508,10 +518,11 @@ def main():
     os.environ["PDK"] = "ihp-sg13g2"
     os.chdir(folder)
 
-    bench = Bench(settings, corner, folder)
+    start_code = expected_code(settings["duty_error"])
+    bench = Bench(settings, corner, folder, start_code)
     loaded = cpu_seconds()
     try:
-        trips, _ = search_trips(bench.decide)
+        trips, _ = search_trips(bench.decide, start_code)
         trim = trim_code(trips)
         training, difference = bench.finish(trim)
         bench.write_waveforms(folder)

@@ -136,6 +136,36 @@ def test_about_sixteen_decisions():
     assert max(counts) <= 22
 
 
+@pytest.mark.parametrize("first_guess", [0, 10, 31, 63])
+def test_first_guess_gives_the_same_trips(first_guess):
+    for zero in np.linspace(4.03, 58.97, 23):
+        for offset in (-2.7, 0.0, 1.3):
+            decide = loop(zero, offset)
+            assert dcc.search_trips(decide, first_guess)[0] == dcc.search_trips(decide)[0]
+
+
+def test_first_guess_near_the_zero_saves_decisions():
+    guessed, bisected = [], []
+    for zero in np.linspace(8.1, 11.9, 20):
+        for offset in (-1.5, -0.5, 0.5, 1.5):
+            guessed.append(len(dcc.search_trips(loop(zero, offset), 10)[1]))
+            bisected.append(len(dcc.search_trips(loop(zero, offset))[1]))
+    assert np.mean(guessed) <= np.mean(bisected) - 2
+    assert dcc.search_trips(loop(10.5, 0.0), 10)[1][0] == (0, 0, 10, True)
+
+
+@pytest.mark.parametrize("duty_error, code", [(0.08, 10), (-0.08, 53), (0.0, 32), (0.0038, 31), (-0.0038, 33),
+                                              (0.5, 0), (-0.5, 63)])
+def test_expected_code(duty_error, code):
+    assert dcc.expected_code(duty_error) == code
+
+
+@pytest.mark.parametrize("duty_error", [math.nan, math.inf])
+def test_expected_code_of_no_number_raises(duty_error):
+    with pytest.raises(ValueError):
+        dcc.expected_code(duty_error)
+
+
 @pytest.mark.parametrize("zero", [-3.0, 70.0])
 def test_duty_error_beyond_the_range_times_out(zero):
     with pytest.raises(dcc.SearchTimeOut):
@@ -157,10 +187,22 @@ def test_garbled_trips_raise(trips):
 
 # SETTLE
 
-def test_settle_of_one_lsb_matches_the_sensor_testbench():
-    assert dcc.settle_time(1, "tt") == pytest.approx(105e-9, abs=3e-9)
-    assert dcc.settle_time(1, "slow") == pytest.approx(128e-9, abs=4e-9)
-    assert dcc.settle_time(1, "fast") == pytest.approx(84e-9, abs=3e-9)
+@pytest.mark.parametrize("jump, fine, expected", [(1, True, math.log(20)), (4, True, math.log(80)),
+                                                   (4, False, math.log(5)), (64, False, math.log(80))])
+def test_settle_of_one_section_known_answer(monkeypatch, jump, fine, expected):
+    monkeypatch.setitem(dcc.SENSOR_TAUS, "tt", (10e-9,))
+    assert dcc.settle_time(jump, "tt", fine) == pytest.approx(expected * 10e-9, rel=1e-6)
+
+
+def test_settle_of_equal_sections_known_answer(monkeypatch):
+    monkeypatch.setitem(dcc.SENSOR_TAUS, "tt", (4e-9, 4e-9))
+    settle = dcc.settle_time(1, "tt")
+    assert math.exp(-settle / 4e-9) * (1 + settle / 4e-9) == pytest.approx(0.05, rel=1e-6)
+
+
+def test_settle_follows_the_corners():
+    waits = [dcc.settle_time(1, corner) for corner in ("fast", "tt", "slow")]
+    assert waits == sorted(waits)
 
 
 def test_settle_grows_with_the_jump_and_coarse_is_shorter():

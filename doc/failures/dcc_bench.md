@@ -13,3 +13,36 @@ We made three changes.
 ## CPU time still above 300 s
 
 After these changes the ten mismatch samples at typical took 1.46 to 2.28 us of simulated time, 13 to 22 decisions and 318 to 516 CPU s. A fine decision needs 106 ns at typical, because the sensor's slowest pole is 29.7 ns and not the 13 ns of Kamrail architecture (Clocking and duty correction), and every search needs at least two of them. The clock path also simulated at 180 to 250 CPU s a microsecond on this machine while other jobs shared it, against the 160 that Kamrail architecture (Benches) counts on. We kept the 0.05 LSB wait of the fine decisions, which is what the RTL's default settle gives at the slow corner, rather than trade trip accuracy for time. The longest of these runs took 8.6 minutes of wall time.
+
+## CPU time with the faster sensor
+
+Kamrail architecture (CPU budget) asks for 150 CPU s a sample, with only the blocks whose timing the bench reads. Every figure below is from a run of the dcc bench at typical with +8% input duty error, on a machine whose eight cores were shared with five other jobs. The same 150 ns piece of the deck took 43 to 58 CPU s from one hour to the next there, so a CPU figure compares only with those taken beside it.
+
+Before the changes below, with the earlier sensor and a 50 ps step, the run without mismatch took 501 CPU s over 1462 ns and 13 decisions, and mismatch samples 1 and 2 took 523 and 707 s over 1482 and 2032 ns (13 and 19 decisions). That is 0.34 to 0.35 CPU s a simulated nanosecond.
+
+We made four changes.
+
+- The register bits, chop, half, drv_en and reset come from sources through 2 kohm, the mux data inputs are tied through 2 kohm, and q is loaded with 3 fF, in place of eleven kit inverters and two tie cells. Three 150 ns runs of the deck, one after another, took 74.6 CPU s with the cells and 57.7 s without. Without mismatch the trips, the trim and the even/odd stayed the same (9, 9, 9, 9, trim 10, 15.02 ps before and 15.01 ps after). A mismatch sample of a given number is a new draw, since the kit cells' transistors no longer take part in it.
+- The first search starts at the code nearest the zero that the plan's 0.38% LSB gives for the input duty error (code 10 at +8%), and steps out from it as the later searches do. Without mismatch, these two changes cut the decisions from 13 to 8, the simulated time from 1462 to 1122 ns and the CPU time from 501 to 320 s, still with the earlier sensor. Mismatch samples 1 and 2 took 352 and 525 s (10 and 18 decisions).
+- The waits follow the four sections of the new sensor, fitted to the characterisation's sensor deck at each corner. A one-LSB step settles to 0.05 LSB in 41 ns at typical against 106 ns before.
+- The last two readings of the clock each span 8 periods, two clk100 periods, because the comparator's clock shifts every fourth period by about 0.4 ps. The reading with drv_en high starts 60 ns after drv_en rises, once the bias boost window has closed; at 50 ns it still caught the closing.
+
+A fine decision at typical now takes 50 ns, the sensor's 41 ns and the wait for the next clk100 edge. Four trips need at least eight decisions, and the start wait of 77 ns and the two readings (113 ns) come on top, so a sample takes at least about 550 ns of simulated time. A sample whose comparator offset puts the chop-high trip several codes from the chop-low trip needs more, since the second search steps out from the first trip; one with seven codes between them took 20 decisions. The new sensor's limiter and buffer cost about a tenth more CPU time a nanosecond (64.5 against 57.7 s for the same 150 ns, on a version with the same stages).
+
+With the new sensor, the new dcc_adjust with its DAC loop and the 25 ps step below, the run without mismatch took 354 CPU s over 542 ns and 8 decisions (trips 9, 9, 9, 9, trim 10, 5.65 ps), and mismatch samples 1 and 2 took 453 and 435 s over 822 and 752 ns (14 and 13 decisions). That is 0.55 to 0.65 CPU s a nanosecond, so the bench misses the 150 s by a factor of about three. The simulated time without mismatch fell from 1462 to 542 ns, and the smaller step took back part of that saving.
+
+The levers that are left cost coverage or accuracy, and none was taken. A 50 ps step would save about a third of the CPU time (74 against 109 s in the 200 ns runs below) and leave the figures up to 2 ps and 0.1 LSB off. The run without mismatch took 247 s at 50 ps, while the machine was less loaded, with the half-step chop-low trip one code lower (8) and 6.18 ps in place of 5.65 ps. Dropping the reading with drv_en low would save 30 ns of 542. Ideal sources in place of the bias block would drop its mismatch, and the final reading depends on how vbn_data rises. Fewer decisions would need a search that does not confirm both codes of every trip pair.
+
+## Time step
+
+Halving the step did not leave the figures where the earlier note said. We ran the deck for 200 ns at typical and code 9 with drv_en low, and read the clock's high-low difference and the mean sensor output over its last 40 ns, with the earlier sensor and with a version of the new one that has the same stages.
+
+| Largest step | High-low, earlier sensor (ps) | Sensor output (mV) | CPU (s) | High-low, new sensor (ps) | Sensor output (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| 50 ps | -1.97 | -6.056 | 74 | -3.85 | 0.366 | 90 |
+| 35 ps | -3.13 | -6.346 | 87 | | | |
+| 25 ps | -3.64 | -6.467 | 109 | -5.62 | 0.012 | 130 |
+| 12.5 ps | -3.96 | -6.525 | 176 | -5.84 | -0.044 | 200 |
+| 50 ps, trtol 1 | -4.07 | -6.304 | 138 | | | |
+
+At 50 ps the high-low difference is 2.0 ps and the sensor 0.4 mV (about 0.1 LSB) away from the run at 12.5 ps, and at 25 ps within 0.3 ps and 0.06 mV. The bench therefore runs at 25 ps, which costs about 45% more CPU time a nanosecond than 50 ps. A tighter truncation tolerance (trtol 1) at 50 ps brought the clock close but left the sensor 0.2 mV away, and cost more than 25 ps. These runs were taken at typical only.
