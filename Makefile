@@ -77,7 +77,8 @@ eye: $(STAGE)
 # Bathtub of the model's statistical eye at slow, with the FFE code that its training chose
 bathtub: $(STAGE)
 	signoff sim $(CONFIG) model --corner slow --at duty_error=0 --out build/signoff/bathtub
-	$(PYTHON) -m kamrail.bathtubplot build/signoff/bathtub/spec/model/slow_duty_error_0.0 slow doc/img/bathtub_slow.png
+	$(PYTHON) -m kamrail.bathtubplot build/signoff/bathtub/spec/model/slow_duty_error_0.0 \
+		"signoff sim model at slow, duty error 0" doc/img/bathtub_slow.png
 
 # DCC training on the model at typical with +-8% input duty error, drawn as code against decision.
 # signoff sim holds every row to the point given, and these runs print no eye, so its exit status is not
@@ -94,15 +95,48 @@ training-plot: $(STAGE)
 	  "+8%" $(TRAIN_RUNS)/0.08/spec/model/tt_duty_error_0.08/trace.txt \
 	  "-8%" $(TRAIN_RUNS)/-0.08/spec/model/tt_duty_error_-0.08/trace.txt
 
-# Longer sweeps, outside CI: the dcc bench with 100 mismatch samples at +8% input duty (about ten CPU
-# hours), and the lane at 1.0 Gb/s at every corner. A sample or corner that misses its row leaves signoff
+# Longer sweeps, outside CI: the dcc bench with 100 mismatch samples at +8% input duty at typical and at
+# slow, and the lane at 1.0 Gb/s at every corner. A sample or corner that misses its row leaves signoff
 # sim non-zero; the table of every figure is kept in the run folder's spec/table.md either way.
 JOBS ?= 4
 dcc-100: $(STAGE)
-	signoff sim $(CONFIG) dcc --corner tt --samples 100 -j $(JOBS) --out build/signoff/dcc_100 | tee build/dcc_100.log
+	mkdir -p build
+	status=0; for corner in tt slow; do \
+	  rm -f build/dcc_100_$$corner.status; \
+	  { signoff sim $(CONFIG) dcc --corner $$corner --samples 100 -j $(JOBS) --out build/signoff/dcc_100_$$corner \
+	    || echo $$? > build/dcc_100_$$corner.status; } 2>&1 | tee build/dcc_100_$$corner.log; \
+	  test ! -f build/dcc_100_$$corner.status || status=1; \
+	done; exit $$status
 
 lane-1g0: $(STAGE)
 	signoff sim $(CONFIG) lane --corner tt,slow,fast --at bitrate_gbps=1.0 --at duty_error=0 -j $(JOBS) --out build/signoff/lane_1g0 | tee build/lane_1g0.log
+
+# Even/odd skew of the muxes and predrivers with their load, clean 50% clock, 10 mismatch samples at slow.
+# The summary lists every sample, and the mean, sigma and |mean| + 3 sigma of each figure, and fails on a
+# missing or garbled sample.
+.PHONY: mux-skew
+SKEW_CONFIG ?= signoff/mux_skew.toml
+SKEW_RUN ?= build/signoff/mux_skew
+mux-skew: $(STAGE)
+	mkdir -p $(dir $(SKEW_RUN))
+	status=0; signoff sim $(SKEW_CONFIG) mux_skew --corner slow --samples 10 -j $(JOBS) --out $(SKEW_RUN) \
+	  > $(SKEW_RUN).log 2>&1 || { status=1; tail -20 $(SKEW_RUN).log; }; \
+	$(PYTHON) -m kamrail.mux_skew --summary $(SKEW_RUN) 10 || status=1; \
+	exit $$status
+
+# Trim table of the widest crossed corner at +15% input duty, for the logic bench's time-out case. This run
+# prints none of the crossed bench's rows, so signoff sim's exit status is not used: the table must be
+# written afresh instead, and only then replaces benches/crossed_table.txt.
+.PHONY: crossed-table
+CROSSED_TABLE_RUN := build/signoff/crossed_table
+crossed-table:
+	mkdir -p build/signoff
+	rm -rf $(CROSSED_TABLE_RUN) $(CROSSED_TABLE_RUN).txt
+	KAMRAIL_CROSSED_TABLE=$(CURDIR)/$(CROSSED_TABLE_RUN).txt signoff sim $(CONFIG) crossed --corner tt \
+	  --out $(CROSSED_TABLE_RUN) > $(CROSSED_TABLE_RUN).log 2>&1 || true
+	test -f $(CROSSED_TABLE_RUN).txt || { cat $(CROSSED_TABLE_RUN).log; exit 1; }
+	cp $(CROSSED_TABLE_RUN).txt benches/crossed_table.txt
+	head -n 2 benches/crossed_table.txt
 
 # The logic through the stock OpenROAD flow into build/flow, then its figures from the flow's reports
 flow:

@@ -62,6 +62,7 @@ module logic_tb;
     logic       line;
     real        duty_in = 0.5;
     real        duty_out;
+    real        mean_mv;
     real        even_odd_ps;
     real        vdiff_mv;
     real        eye_height_v;
@@ -86,11 +87,17 @@ module logic_tb;
         .ready     (ready)
     );
 
-    dcc_adjust_model adjust (.code(dcc_code), .duty_in(duty_in), .duty_out(duty_out));
+    dcc_adjust_model adjust (
+        .code     (dcc_code),
+        .drv_en   (drv_en),
+        .duty_in  (duty_in),
+        .duty_out (duty_out),
+        .mean_mv  (mean_mv)
+    );
 
     clock_path_model clock_path (.duty(duty_out), .even_odd_ps(even_odd_ps));
 
-    duty_sense_model sense (.duty(duty_out), .chop(chop), .half(half), .vdiff_mv(vdiff_mv));
+    duty_sense_model sense (.mean_mv(mean_mv), .chop(chop), .half(half), .vdiff_mv(vdiff_mv));
 
     strongarm_model comparator (.clk(clk100), .vdiff_mv(vdiff_mv), .q(cmp_q));
 
@@ -697,7 +704,7 @@ module logic_tb;
         expect_register(ADDR_FFE, 8'h00, "reset");
         expect_register(ADDR_C2, 8'h00, "reset");
         expect_register(ADDR_TIMEOUT, 8'h08, "reset");
-        expect_register(ADDR_SETTLE, 8'h0D, "reset");
+        expect_register(ADDR_SETTLE, 8'h0A, "reset");
         wait_training(status, spent);
 
         // FFE and post_en
@@ -866,18 +873,101 @@ module logic_tb;
         end_case();
     endtask
 
+    // CROSSED CORNER TABLE
+    // The trim table of the widest crossed corner at +15% input duty, from
+    // transistors (make crossed-table). The adjuster model without a parameter
+    // file adds (code - 32) LSB to duty_in, so while the table is in use
+    // duty_in is moved with the code to make duty_out follow the table, and
+    // every decision checks that it does.
+    real   crossed_table [0:63];
+    real   crossed_error;
+    string crossed_corner;
+    bit    crossed_on = 0;
+
+    always @(dcc_code, crossed_on)
+        if (crossed_on && !$isunknown(dcc_code))
+            duty_in = crossed_table[dcc_code] - ($itor(dcc_code) - 32.0) * LSB;
+
+    always @(posedge clk200)
+        if (crossed_on && dut.dcc.decide === 1'b1) begin
+            assert (duty_out > crossed_table[dcc_code] - 1e-9 && duty_out < crossed_table[dcc_code] + 1e-9)
+                else break_rule(15, $sformatf("duty_out %.5f at code %0d, the table gives %.5f",
+                                              duty_out, dcc_code, crossed_table[dcc_code]));
+        end
+
+    task automatic load_crossed_table();
+        import block_params::*;
+        string path;
+        string words[];
+        real   values[];
+
+        if (!$value$plusargs("crossed_table=%s", path) || path.len() == 0)
+            $fatal(1, "no +crossed_table=FILE given");
+        read_reals(path, "duty_table", 64, values);
+        foreach (crossed_table[c]) begin
+            if (!(values[c] > 0.0 && values[c] < 1.0))
+                $fatal(1, "%s: duty %g at code %0d is not a fraction of the period", path, values[c], c);
+            crossed_table[c] = values[c];
+        end
+        read_real(path, "duty_error", crossed_error);
+        find(path, "corner", words);
+        crossed_corner = words[0];
+    endtask
+
+    task automatic case_crossed_table();
+        logic [7:0] status;
+        logic [7:0] dcc_read;
+        int         spent;
+        bit         flagged;
+        bit         enabled;
+
+        begin_case($sformatf("11 time-out on the %s table at %+.0f%%", crossed_corner, 100 * crossed_error));
+        check(crossed_error > 0.15 - 1e-6 && crossed_error < 0.15 + 1e-6,
+              $sformatf("the table is taken at %+.2f%% input duty error, not +15%%", 100 * crossed_error));
+        comparator.vos_mv = 0.0;
+        crossed_on = 1;
+        apply_reset();
+        wait_training(status, spent);
+
+        enabled = 0;
+        repeat (500) begin
+            @(negedge clk200);
+            enabled |= drv_en !== 1'b0 || ready !== 1'b0;
+        end
+        read_register(ADDR_STATUS, status);
+        read_register(ADDR_DCC, dcc_read);
+        flagged = status === STATUS_TIMEOUT && !enabled && drv_en === 1'b0
+                  && dut.control.state == STATE_FAULT;
+        check(flagged, $sformatf("STATUS %b, drv_en high %b in FAULT", status, enabled));
+        check(dcc_read == 0, $sformatf("the search stopped at code %0d", dcc_read));
+        $display("  %s: duty %.2f%% at code 0 and %.2f%% at code 32, STATUS %b, search stopped at code %0d after %0d decisions",
+                 crossed_corner, 100 * crossed_table[0], 100 * crossed_table[32], status, dcc_read,
+                 dut.dcc.decisions);
+        if (flagged)
+            timeouts_flagged++;
+
+        crossed_on = 0;
+        train_and_check("restart at 50% after the table", 0.0, 0.0, START_RESTART);
+        end_case();
+    endtask
+
     // SEQUENCE
+    // +crossed_only runs the reset test and the crossed corner's case alone.
     initial begin
+        load_crossed_table();
         case_power_up();
-        case_nominal();
-        case_out_of_range();
-        case_offsets();
-        case_word_order();
-        case_prbs();
-        case_registers();
-        case_restart();
-        case_reset_mid_search();
-        case_decision_limit();
+        if (!$test$plusargs("crossed_only")) begin
+            case_nominal();
+            case_out_of_range();
+            case_offsets();
+            case_word_order();
+            case_prbs();
+            case_registers();
+            case_restart();
+            case_reset_mid_search();
+            case_decision_limit();
+        end
+        case_crossed_table();
 
         $display("logic.failures = %0d", failures);
         $display("logic.cases = %0d", cases);

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("failures", "cases", "timeouts_flagged", "reset_unknowns")
 TOP = "logic_tb"
 LOG = "logic.log"
+CROSSED_TABLE = Path("benches") / "crossed_table.txt"
 
 FIGURE_LINE = re.compile(r"logic\.(\w+) = (\S+)")
 COUNT = re.compile(r"\d+")
@@ -71,10 +72,17 @@ def tool(name):
     return path
 
 
-def run_bench(folder, root=ROOT):
-    """Builds and runs the bench in folder and returns its counts."""
+def run_bench(folder, root=ROOT, table=None, options=()):
+    """Builds and runs the bench in folder and returns its counts.
+
+    table replaces the committed trim table of the crossed corner, and options
+    are further plusargs of the run (+crossed_only runs that case alone).
+    """
     folder = Path(folder)
     files = sources(root)
+    table = Path(table if table is not None else Path(root) / CROSSED_TABLE).resolve()
+    if not table.is_file():
+        raise BenchError(f"missing {table}, the crossed corner's trim table (make crossed-table)")
     iverilog = tool("iverilog")
     vvp = tool("vvp")
     image = folder / f"{TOP}.vvp"
@@ -86,7 +94,8 @@ def run_bench(folder, root=ROOT):
     if built.returncode != 0:
         raise BenchError(f"iverilog exited with {built.returncode}:\n{built.stdout}{built.stderr}")
 
-    ran = subprocess.run([vvp, "-n", str(image)], cwd=folder, capture_output=True, text=True)
+    ran = subprocess.run([vvp, "-n", str(image), f"+crossed_table={table}", *options], cwd=folder,
+                         capture_output=True, text=True)
     log.write_text(ran.stdout + ran.stderr)
     try:
         if ran.returncode != 0:

@@ -48,7 +48,7 @@ module regs (
             c2           <= 3'd0;   // largest stress margin of the output stage at every corner
             manual_code  <= 6'd32;
             timeout_log2 <= 4'd8;
-            settle       <= 8'd13;   // the sensor settles a one-LSB step in 128 ns at slow
+            settle       <= 8'd10;   // twice the sensor's one-LSB settling at slow
         end else begin
             restart <= we && addr == ADDR_CTRL && wdata[0];
 

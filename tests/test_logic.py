@@ -7,6 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kamrail import logic  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 GOOD = """case 1 lock at 50% and +-8%
   +8%: trips 10 10 10 10, trim 11, residual +0.053 LSB
 FAIL 2 time-out at +-15%: drv_en high
@@ -102,7 +104,30 @@ def test_broken_bench_fails(tmp_path):
         logic.run_bench(run, root=root)
 
 
+def test_missing_table(tmp_path):
+    with pytest.raises(logic.BenchError, match="trim table"):
+        logic.run_bench(tmp_path, table=tmp_path / "crossed_table.txt")
+
+
+def test_garbled_table(tmp_path):
+    text = (logic.ROOT / logic.CROSSED_TABLE).read_text()
+    garbled = tmp_path / "crossed_table.txt"
+    garbled.write_text(text.replace("duty_table ", "duty_table 0.5x "))
+    with pytest.raises(logic.BenchError):
+        logic.run_bench(tmp_path, table=garbled, options=["+crossed_only"])
+
+
+def test_crossed_case_alone(tmp_path):
+    values = logic.run_bench(tmp_path, options=["+crossed_only"])
+    assert values == {"failures": 0, "cases": 2, "timeouts_flagged": 1, "reset_unknowns": 0}
+
+
+def test_table_within_reach_fails(tmp_path):
+    values = logic.run_bench(tmp_path, table=CASES / "crossed_table_in_reach.txt", options=["+crossed_only"])
+    assert values["failures"] > 0 and values["timeouts_flagged"] == 0
+
+
 def test_whole_bench(tmp_path):
     values = logic.run_bench(tmp_path)
-    assert values == {"failures": 0, "cases": 10, "timeouts_flagged": 2, "reset_unknowns": 0}
+    assert values == {"failures": 0, "cases": 11, "timeouts_flagged": 3, "reset_unknowns": 0}
     assert (tmp_path / logic.LOG).is_file()
