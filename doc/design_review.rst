@@ -155,13 +155,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R11
      - Slow corner, +8%, no mismatch: the dcc bench's transistor search leaves 32.6 ps of even/odd where the model's code gives 8.5 ps, because the sensor balances the clock's mean and not its crossings (-3.7 mV at the crossings' zero at typical).
      - serious
-     - The offset is to be removed at its cause, and the model's sensor is to read the clock's mean with the offset measured on transistors at each code.
-     - Not built yet. ``signoff/pending`` (dcc_sensor_zero) holds the figures.
+     - The sensor averages the switched tail current of a limiter on the mux clock instead of the clock voltage, so the unequal levels and edges that the trim leaves do not reach the average (``doc/failures/duty_sense.md``). The model's sensor reads the clock's mean table, taken on transistors with drv_en low.
+     - Rows sensor_zero_offset and sensor_zero_model of ``signoff/kamrail.toml``, printed by the model bench at +-8% at every corner; the dcc bench at tt, slow and fast without mismatch beside the model's code in ``doc/dcc_loop.md``. The 100 mismatch samples at slow are not run (``signoff/pending``, dcc_100).
    * - R12
      - ff with wcs passives at 1.26 V and -40 C (clk_tb): the trim range is -15.2% and +14.7%, and at ss with bcs passives -10.7% and +10.3%. The half step is 0.30 LSB and 0.83 LSB there, outside 0.5 LSB within 30%.
      - serious
-     - A loop that sets the DAC's whole current from a replica of the ramp held at a fixed delay against the 400 MHz clock (see R14), and a half-step resistor that matches the section it offsets.
-     - Not built yet. ``signoff/pending`` (crossed_trim_range, crossed_half_step, crossed_clkbuf_swing) holds the figures of ``doc/crossed_corners.md``.
+     - A loop that sets the DAC's whole current from two replicas of the ramp and sharpening stages held at a fixed shift against the 400 MHz clock (see R14), a half-step string of rppd 128 times the limiter load, and the clkbuf tail raised by 8%.
+     - The crossed bench's rows in ``signoff/kamrail.toml``; clk_tb and sense_tb at all seven corners in ``doc/crossed_corners.md``; the logic bench's case with the widest crossing's table at +15% input.
    * - R13
      - The clean-clone CI took 222 CPU minutes on 8 cores. On a machine with two cores that is past the 120-minute limit, and nothing lands.
      - serious
@@ -170,28 +170,28 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R14
      - A DAC current drawn through rppd cancels R but not cap_cmim (+10% at wcs) or its reference voltage (+11% at ff and 1.26 V): at ff with wcs the range becomes 15.2%, at ss with bcs 9.9%.
      - serious
-     - The whole DAC current is set by the replica loop of R12, so the range follows the clock period.
-     - Not built yet (``signoff/pending``, crossed_trim_range).
+     - The whole DAC current is set by the replica loop of R12, so the range follows the clock period (``doc/failures/dac_loop.md``).
+     - clk_tb at all seven corners in ``doc/crossed_corners.md``; the crossed bench's range rows.
    * - R15
      - KLU, the short +-8% lane runs and a faster dcc settle save about 60 of the 222 CPU minutes; the characterisation inside all 18 lane and model runs (58 to 75 minutes) was not a lever.
      - serious
      - As R13. KLU made the characterisation's clock deck slower (142 against 75 CPU s at tt, run side by side), so the characterisation decks run without it.
-     - What each lever saved, in the datasheet's verification section, ``doc/lane.md``, ``doc/model.md`` and ``signoff/pending`` (ci_time, cpu_lane_model, cpu_stress). The faster dcc sensor is not built yet (cpu_dcc, sensor_slowest_pole).
+     - What each lever saved, in the datasheet's verification section, ``doc/lane.md``, ``doc/model.md`` and ``signoff/pending`` (ci_time, cpu_lane_model, cpu_stress). The faster sensor is built; the dcc bench still takes more than its 150 CPU s a sample (cpu_dcc).
    * - R16
      - The characterisation's clock deck holds drv_en high while the chip trains with it low (2.5 to 4.0 ps of high phase). A test of codes within one passes today's design at tt and fast, where the gap is 0.6 and 0.7 LSB.
      - serious
-     - The model's mean table is to be taken with drv_en low and its duty table with drv_en high, and the model's sensor zero compared with the transistor sensor's zero within 0.15 LSB at every corner.
-     - Not built yet (``signoff/pending``, dcc_sensor_zero).
+     - The characterisation takes the mean and duty tables with drv_en low and the duty table that sets even/odd with drv_en high, and compares the model's sensor zero with the transistor sensor's zero, read at fixed codes and averaged over chop.
+     - Row sensor_zero_model, printed by the model bench at +-8% at every corner.
    * - R17
      - Slow, +8%: one LSB is 20.7 ps, and the rule may leave up to 0.5 LSB with a perfect sensor, so a residual target of 10 ps could be met only with a tuned offset.
      - moderate
      - The target is the sensor's zero within 0.15 LSB of the crossings' zero; the budget gains that line (3 ps) and the drv_en step (4 ps), 38 ps of the 40 ps row.
-     - Not built yet (``signoff/pending``, dcc_sensor_zero).
+     - Row sensor_zero_offset at +-8% at every corner.
    * - m15
      - The model's rate estimate assumes 5 mV and 3 ps and sits on a floor of 1e-40.
      - minor
      - Noise from a .noise run of the driver end and jitter from one of the clock path; the eye stated at 1e-12.
-     - Not built yet (``signoff/pending``, model_rate_noise).
+     - ``kamrail/noise.py`` in every model and lane run that judges an eye; ``make bathtub`` (``doc/model.md``, Rate estimate).
    * - m16
      - The lane's vdd reaches 1.276 V at fast, so an aim of 40 mV past a rail left 4 mV.
      - minor
@@ -206,7 +206,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The dcc bench reads the clock at the mux inputs, so the mux and predriver even/odd skew under mismatch (5 ps in the budget) is never simulated.
      - minor
      - A recorded mismatch run of those blocks.
-     - Not built yet (``signoff/pending``, mux_skew_mismatch).
+     - ``make mux-skew``, 10 samples at slow. The skew misses the 5 ps budget line (``signoff/pending``, mux_skew_mismatch).
    * - m19
      - A simulation step picked by the measurements' known-answer tests says nothing about the transistors.
      - minor

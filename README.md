@@ -102,7 +102,9 @@ make setup test    # the tests: everything that CI runs, ending in the verdicts,
 | `make eye EYE_CORNER=slow` | the same at slow, into `doc/img/eye_slow.png` |
 | `make bathtub` | runs the model bench at slow and draws the bathtub of its statistical eye into `doc/img/bathtub_slow.png` |
 | `make flow` | runs the logic through the stock OpenROAD flow into `build/flow` and prints its slack, violations, power and cells |
-| `make dcc-100`, `make lane-1g0` | the longer sweeps, outside CI: the dcc bench with 100 mismatch samples, and the lane at 1.0 Gb/s at every corner (results in `doc/dcc_loop.md` and `doc/lane.md`) |
+| `make dcc-100`, `make lane-1g0` | the longer sweeps, outside CI: the dcc bench with 100 mismatch samples at typical and then at slow, and the lane at 1.0 Gb/s at every corner (results in `doc/dcc_loop.md` and `doc/lane.md`) |
+| `make mux-skew` | 10 mismatch samples at slow of the muxes and predrivers (`signoff/mux_skew.toml`, outside CI), and a summary of their even/odd skew |
+| `make crossed-table` | regenerates `benches/crossed_table.txt`, the widest crossed corner's trim table at +15% input duty, for the logic bench's time-out case |
 | `make training-plot` | runs the model bench at typical with +-8% input duty error and draws the DCC training trace into `doc/img/training_tt.png` |
 | `make blocks CORNER=tt` | runs the unit testbenches of the blocks at one corner, logs in `build/unit/`; CORNER may also be one of the crossed corners ss_cold, ff_hot, ff_wcs, ss_bcs and ff_hot_high |
 | `make c2-sweep` | runs the stress bench's driver end at every C2 code, FFE 0 and 10, at tt, slow and fast, and prints the C2 code with the most stress margin |
@@ -119,7 +121,7 @@ make setup test    # the tests: everything that CI runs, ending in the verdicts,
 | `flow/` | the stock OpenROAD flow's configuration, SDC and run script for the logic |
 | `rtl/` | synthesisable SystemVerilog: ser84, prbs, regs, dcc_loop, sequencer and the top tx_logic |
 | `model/` | the real-number model, one SystemVerilog module for each analog block |
-| `kamrail/` | the lane, model, logic, stress and dcc benches, the rl and ffe post scripts, the flow bench, the CPU report of a signoff run, the reflection and swing budget, the finger merge of the extraction, the characterisation, the rate estimate, the measurements, the stimulus, the trace model and the plots |
-| `signoff/` | the two configurations (the lane's and the drawn stage's), the locked limits and the pending list |
+| `kamrail/` | the lane, model, logic, stress, dcc and crossed benches, the mux skew post script, the .noise runs of the rate estimate, the rl and ffe post scripts, the flow bench, the CPU report of a signoff run, the reflection and swing budget, the finger merge of the extraction, the characterisation, the rate estimate, the measurements, the stimulus, the trace model and the plots |
+| `signoff/` | the two configurations of CI (the lane's and the drawn stage's), the mux skew run's configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, block ports and figures, the drawn stage, the logic flow, registers, the DCC loop, the model, the characterisation, device stress, the crossed corners, design review findings and notes on design failures |
 | `tests/` | unit tests of the measurements, the characterisation, the rate estimate, the model, the logic bench, the PRBS and the trace; own inputs in `cases/`, planted faults in `faults/` |

@@ -1,6 +1,6 @@
 # Block characterisation
 
-The real-number model takes its figures from four or five short transistor runs at the corner of the run. `characterise(settings, folder, pulses)` in `kamrail/characterise.py` writes the decks into the run folder, runs them with ngspice (one thread each, up to four at once) and writes `model_params.txt` in the format that the model reads. The model bench calls it, and `python3 -m kamrail.characterise` does the same from the signoff environment and prints the main figures.
+The real-number model takes its figures from six or seven short transistor runs at the corner of the run. `characterise(settings, folder, pulses)` in `kamrail/characterise.py` writes the decks into the run folder, runs them with ngspice (one thread each, up to four at once) and writes `model_params.txt` in the format that the model reads. Two decks need the zero of the first clock deck and run after the others. The model bench calls it, and `python3 -m kamrail.characterise` does the same from the signoff environment and prints the main figures.
 
 Every deck includes the corner's models from `$SIGNOFF_HEADER` and the leaf blocks from `$SIGNOFF_NETLIST`, so each block is its transistor netlist. Sources reach the blocks through a resistance and with finite edges. Register bits and static logic levels come from the logic supply through 200 ohm. A simulation that fails, or an extraction that finds its waveform out of shape, stops the run with an error, and no figure is filled in.
 
@@ -8,20 +8,37 @@ Every deck includes the corner's models from `$SIGNOFF_HEADER` and the leaf bloc
 
 | Deck | Blocks | Stimulus | Parameters |
 |---|---|---|---|
-| clock | bias, dcc_adjust, clkbuf, with two mux21, duty_sense and clkdiv as loads | bench clock at 0.5 + duty_error through 50 ohm, 60 ps edges; all 64 codes, two periods each | duty_table |
+| clock_low | bias, dcc_adjust, clkbuf, with two mux21, duty_sense and clkdiv as loads; drv_en low | bench clock at 0.5 + duty_error through 50 ohm, 60 ps edges; all 64 codes in order, two periods each | duty_table, mean_table_mv |
+| zero | as clock_low, with strongarm on clk100 from clkdiv | codes k and k + 1 around the zero of the mean, each with chop low and high, held until the sensor has settled | the sensor's zero; duty_table and mean_table_mv at k and k + 1 |
+| clock_high | as clock_low with drv_en high | codes k - 2 to k + 3, two periods each | duty_high_first, duty_table_high |
 | pulse_main | bias, both mux21, predrv m=25 and m=10, drv (C2 code 4, FFE 0), both txpad, 1 nH bond wires, trace, 45 ohm to vhv with 150 fF | 50% mux clock; one main 1 amid zeros, then a 1010 segment | pulse_main, skew_ps |
 | pulse_post | as pulse_main with only pen0 set | main data all zeros, one 1 on the post stream | pulse_post |
 | skew | as pulse_main | 50% mux clock, the 1010 segment alone with its first 1 at the pulse's launch bit | skew_ps |
-| sense | duty_sense with strongarm on a 10 ns clk100 | mux clock at 50%, the half step, then 45% and a step to 55% | sense_gain_mv, sense_half_mv, sense_tau_ns |
+| sense | duty_sense with strongarm on a 10 ns clk100 | mux clock at 50%, the half step, then 45% and a step to 55% | sense_scale, sense_half_mv, sense_tau_ns |
 | compare | strongarm | staircase of input difference, one decision a step | cmp_vos_mv |
 
-A run at 0% input duty error runs clock, pulse_main, pulse_post, sense and compare. A run at +-8% is judged on even/odd alone (the model note lists the rows of each run), so it runs clock, skew, sense and compare, and its parameter file has no pulse keys. The skew deck is 21 UIs long against 54 for pulse_main.
+A run at 0% input duty error runs clock_low, pulse_main, pulse_post, sense and compare, and then zero and clock_high. A run at +-8% is judged on even/odd alone (the model note lists the rows of each run), so it runs skew in place of the two pulse decks, and its parameter file has no pulse keys. The skew deck is 21 UIs long against 54 for pulse_main.
 
 The mux clock of the pulse and sensor decks stands in for clkbuf. Each side swings 0.65 V below vdd through 140 ohm with linear 350 ps ramps, which is about clkbuf's own 220 ps 20-80% edge in the clock deck at tt. The mux data are CMOS levels through 500 ohm (about the ser42 output driver) with 100 ps edges, set half a UI ahead of the launch.
 
 ### Clock path
 
-The codes are visited in Gray order, so one code bit moves at a time, and each code is held for two bench periods. The code changes 0.03 periods ahead of a rising edge of the bench clock. The first period lets the path settle, and the second is the measurement window. The window must hold exactly one rising and one falling crossing of v(clkp) - v(clkn). The duty is (t_fall - t_rise) modulo the period, over the period, whichever edge comes first. The crossings stay at least 0.12 periods (300 ps) from the window's edges at all three corners. Both muxes carry a static 1010 pattern, so their outputs switch on every clock edge.
+The chip trains with drv_en low and runs with it high. Raising drv_en turns on the mux tails, which load clkbuf and move the mux clock's duty, so the clock is taken in both states. clock_low gives the drv_en-low duty, which places the crossings' zero, and the mean of the clock that the sensor averages, which the model's sensor reads. clock_high gives the drv_en-high duty, which sets even/odd once training has ended. Training ends within about 0.8 LSB of the sensor's zero (see the DCC loop note), so clock_high takes only the six codes from k - 2 to k + 3, where k is the code below the zero of clock_low's mean. It starts with drv_en already high, so no bias has to settle, and holds its first code for 60 periods. With the operating point at the first code, the start still moved the duty by 1.3 ps at the first code and 0.5 ps at the last after only eight periods, against 0.41 ps and 0.13 ps after 60, both compared with a sweep of all codes that carries its own lag of about 0.3 ps (tt, +8%, clock_high alone). Not all of this start is the sensor's. With the operating point at code 32, the zero deck's clock mean at code 54 (-8%) was still 0.5 mV from its final value 45 ns after the start.
+
+Each code is held for two bench periods. The code changes 0.03 periods ahead of a rising edge of the bench clock. The first period lets the path settle, and the second is the measurement window. The window must hold exactly one rising and one falling crossing of v(clkp) - v(clkn). The duty is (t_fall - t_rise) modulo the period, over the period, whichever edge comes first. The crossings stay at least 0.12 periods (300 ps) from the window's edges at all three corners. The mean is the average of the sensed clock over the same window. Both muxes carry a static 1010 pattern, so their outputs switch on every clock edge. Both sides of the bench clock sit at its mid level until the middle of the high phase before the first edge, and the operating point is taken at code 32, where dcc_adjust is balanced, so clkbuf's outputs and the sensor start near their averages. The first code follows just ahead of the first edge and is held for eight periods more. At any other code the operating point leaves clkbuf switched to one side, and in the zero deck at code 54 the sensor then started 0.5 V from its average.
+
+The sensor's first section loads clkbuf through 5.2 kohm, so a sensor that lags the code moves the levels of the clock it measures. The codes are therefore visited in order, one step at a time, starting from the end farther from the zero that the input duty error suggests, so the start has died out long before the sweep reaches the zero. The Gray order used before jumped by up to 32 codes and moved the duty by up to 9.7 ps of high time against a slow sweep. Even one step at a time the sensor lags the sweep, and two periods a code leave the mean 0.47 to 0.59 mV off near the zero (about 0.1 LSB), of opposite sign up and down, and the duty 0.21 to 0.29 ps. At codes k and k + 1 the tables therefore take the duty and the mean that the zero deck reads once the sensor has settled.
+
+| Sweep at tt, +8% input duty, drv_en low | Mean near the zero | Duty near the zero | Zero of the mean |
+|---|---|---|---|
+| up, eight periods a code (reference) | | | 9.79 |
+| up, two periods a code | -0.47 to -0.59 mV | -0.21 to -0.28 ps | 9.90 |
+| down, two periods a code | +0.56 to +0.59 mV | +0.27 to +0.29 ps | 9.68 |
+| Gray order, two periods a code, drv_en high (the deck before) | | -1.61 to -2.81 ps | |
+
+These figures come from the clock decks alone at tt with +8% input duty error, on the schematic blocks of commit 77d0df1 with the kit's typical models, each deck written by the deck functions of `kamrail/characterise.py`. Near the zero means codes 9 to 15, and each figure is the difference from the reference. The Gray row includes the drv_en step, about -1.1 ps there. These sweeps took their operating point at their first code (see below).
+
+The drv_en step is not constant over the codes. Raising drv_en moved the high time by -1.8 ps at code 0, -1.1 and -1.2 ps at codes 9 and 10, and +2.1 ps at code 62 in the same runs, which is why clock_high takes its own codes rather than a shift.
 
 ### Pulses
 
@@ -33,11 +50,29 @@ In pulse_main the 1010 segment starts one UI after the last pulse sample and car
 
 The sensor's clock source starts both sides at their mid level and begins in the middle of a high phase, so the filters start at their own average. The record holds three steps: the half step at 50% duty (chop low), the change to 45% with half low, and the step from 45% to 55%. Segments after the first 40 ns are 130 ns long.
 
-All three steps are fitted at once to a sum of step responses of three first-order sections, with a free size for each step. The record need not settle between steps. The comparator's kickback and the clock ripple repeat with clk100, so every phase bin (100 a clk100 period) for each pair of successive decisions gets a free level of its own. A duty change acts as a comb of narrow pulses, whose low-frequency part is a step half a period ahead of the centre of the first changed high time, and the steps are placed there. For given time constants the sizes and levels are a linear least-squares problem. The time constants are picked on a coarse grid and refined by damped Gauss-Newton on their logarithms, with numpy alone.
+All three steps are fitted at once to a sum of step responses of first-order sections, as many as the circuit has (SENSE_SECTIONS in `kamrail/characterise.py`, four for the sensor with the limiter), with a free size for each step. The record need not settle between steps. The comparator's kickback and the clock ripple repeat with clk100, so every phase bin (100 a clk100 period) for each pair of successive decisions gets a free level of its own. A duty change acts as a comb of narrow pulses, whose low-frequency part is a step half a period ahead of the centre of the first changed high time, and the steps are placed there. For given time constants the sizes and levels are a linear least-squares problem. The time constants are picked on a coarse grid and refined by damped Gauss-Newton on their logarithms, with numpy alone. Sections that are drawn equal and do not load one another have one time constant between them, which a fit of free time constants cannot tell apart. For such a circuit SENSE_EQUAL_SECTIONS makes the fit take a single time constant for all of them.
 
-- sense_gain_mv is the 45% to 55% step over 10.
+- sense_scale is the 45% to 55% step of avgp - avgn over the step of the mean of the clock that the sensor averages, each mean read over the last 20 periods of its segment. That clock is named once, in SENSED_CLOCK. For the sensor with the limiter it is the limiter's outputs (xsense.limp and xsense.limn), since the sections pass on their mean. A sensor that filters the clock itself would name its own inputs.
+- sense_clock_lag_ns is the first-order lag of that clock behind its duty, fitted to the means of the 20 periods after the step to 55%. A clock whose first period already reads within 10% of its final mean counts as having none (0). The limiter's outputs carry a pole of their own, so in a sweep of two periods a code their mean lags by about one code. For a first-order lag the input's mean over a period is the output's mean plus the lag times the output's change over that period, and the clock decks add that term to every mean they read.
+- sense_gain_mv, the 45% to 55% step over 10, is printed but not written to the parameter file.
 - sense_half_mv is the size of the half step, positive when it reads as a higher duty.
 - The run stops if the slowest time constant is more than a third of a segment, or if the fit leaves more than 1% of the largest step unexplained.
+
+### Sensor zero
+
+The zero deck runs the clock path of clock_low with drv_en low, with the comparator on clk100 from clkdiv, at codes k and k + 1 in the order (k, chop low), (k, chop high), (k + 1, chop high), (k + 1, chop low). Each setting is held until a one-LSB step at the sensor would have less than 0.02 LSB left, with the sections that the sense deck has just fitted (0.005 LSB of a 4 LSB step for the first setting, whose start is further off, and at least the 60 periods that clock_high waits for the clock path's start), rounded up to whole clk100 periods. The output avgp - avgn is then averaged over two more clk100 periods, which removes the clock ripple and the comparator's kickback. The same window gives the settled duty and mean at each code, averaged over both chop settings.
+
+Chop swaps the paths behind the first section, so it inverts the duty term and leaves every offset behind the swap alone. Half the difference of the chop-low and chop-high readings is the output free of that offset. The transistor sensor's zero is where this line through codes k and k + 1 crosses zero. A zero more than one code outside the two codes, or two equal readings, stop the run.
+
+| Figure | Definition |
+|---|---|
+| sensor_zero_code | the transistor sensor's zero, from the zero deck |
+| sensor_zero_model_code | the model sensor's zero, where mean_table_mv crosses zero (half off) |
+| crossing_zero_code | the crossings' zero, where duty_table (drv_en low) crosses 50% |
+| sensor_zero_model_error_lsb | magnitude of sensor_zero_model_code - sensor_zero_code |
+| sensor_zero_offset_lsb | sensor_zero_code - crossing_zero_code, positive when the sensor's zero lies at the higher code |
+
+All codes count in LSBs. The characterisation writes these lines to `characterise.txt`, with the four readings, and the model bench prints them in every run (with the prefix `model_` in the lane). The model error shows whether the model's sensor, which reads the mean, lands where the transistor sensor does. The offset is the design figure of Kamrail architecture (Where the sensor's zero lies), which must come within 0.15 LSB once the offset is removed at its cause.
 
 ### Comparator
 
@@ -47,12 +82,15 @@ The inputs step every 10 ns from -2 mV to +2 mV and back in 0.1 mV steps, about 
 
 Each deck's print step and largest step were chosen by halving both on transistors at tt, slow and fast, from four times the step in use before down to half of it. A step is kept where halving it moves no parameter by more than the threshold below at any corner, and the coarsest such step was taken. Each threshold is about 0.05 LSB of the trim, or an amount that small against the row that the parameter feeds.
 
+The halving below was run on the single clock deck of that time (Gray order, drv_en high). Its step serves clock_low, clock_high and zero, which were not halved again.
+
 | Parameter | Threshold | Reason |
 |---|---|---|
 | duty_table | 0.5 ps of high time at any code | 0.05 LSB, a third of the 0.15 LSB that the sensor's zero may lie from the crossings' zero |
 | skew_ps | 1 ps | 0.05 LSB of even/odd, 2.5% of the 40 ps row |
 | pulse_main, pulse_post | 1% of the peak-distortion eye at every FFE code | a twentieth of the 20% model agreement row |
 | sense_gain_mv, sense_half_mv, sense_tau_ns | 1%, 0.25 mV (0.05 LSB), 2% for each section | the gain does not move the sensor's zero, and the slowest section sets the settle |
+| zero deck, mean_table_mv | none; the zero deck takes the clock deck's step, and no halving was run on it | the readings are means over 20 ns of a settled output, and the clock deck's step holds the duty to 0.5 ps, 0.05 LSB |
 | cmp_vos_mv | one step of the staircase, 0.05 mV | the deck's own resolution |
 
 The comparison used the schematic blocks of commit 0e7b8f6 with the extracted drv_stage at 0.8 Gb/s, with +8% input duty error for the clock deck and 0% for the rest. Each deck ran alone under Sparse, written by the deck functions of `kamrail/characterise.py` from a script outside the project, and was read by the same extraction as in a run. Each cell gives the largest change when the step is halved. Steps are given as print step / largest step.
@@ -107,7 +145,65 @@ The transistor runs carry no noise or random jitter, since ngspice devices are s
 
 ## Results
 
-The figures are from the schematic, from `python3 -m kamrail.characterise` at 0.8 Gb/s with +8% input duty error, one run at each corner. Decks ran four at a time on a shared machine.
+### Clock tables and sensor zeros
+
+The figures below come from three runs of `signoff sim signoff/kamrail.toml model --corner tt --at duty_error=E --at bitrate_gbps=0.8` on the schematic blocks of commit 77d0df1, with the decks described here (run folders model_tt_p8c, model_tt_0 and model_tt_m8c). LSB here is one code.
+
+| Figure | tt, +8% | tt, 0% | tt, -8% |
+|---|---|---|---|
+| Duty at code 32, drv_en low | 58.50% | 49.99% | 41.47% |
+| Duty at codes 0 / 63, drv_en low | 46.22 / 70.39% | 37.73 / 61.87% | 29.12 / 53.33% |
+| Mean of the sensed clock at codes 0 / 32 / 63 | -54.8 / 109.9 / 267.4 mV | -163.6 / -0.2 / 158.0 mV | -273.6 / -110.0 / 48.6 mV |
+| Mean step, average (smallest to largest) | 5.11 mV (4.74 to 6.03) | 5.10 mV (4.24 to 5.94) | 5.11 mV (4.61 to 5.98) |
+| drv_en step of the high time at the six codes of clock_high | -1.07 to -1.35 ps (codes 7 to 12) | -0.21 to +0.22 ps (30 to 35) | +0.50 to +1.52 ps (52 to 57) |
+| sense_scale, sense_half_mv | 1.0017, 2.71 mV | 1.0017, 2.71 mV | 1.0017, 2.71 mV |
+| sense_tau_ns | 29.6, 10.4, 4.03 | 29.6, 10.4, 4.03 | 29.6, 10.4, 4.03 |
+| Sensor readings at codes k / k + 1, chop low and high | -3.85 and +4.10 / +1.15 and -1.11 mV | -0.14 and +0.16 / +4.67 and -4.67 mV | -1.41 and +1.34 / +3.98 and -3.97 mV |
+| sensor_zero_code (transistor) | 9.779 | 32.031 | 54.257 |
+| sensor_zero_model_code | 9.779 | 32.031 | 54.253 |
+| crossing_zero_code | 9.157 | 32.037 | 54.884 |
+| sensor_zero_model_error_lsb | 0.000 | 0.001 | 0.004 |
+| sensor_zero_offset_lsb | 0.621 | -0.006 | -0.626 |
+| Trained code, decisions, model even/odd | 10, 30, 14.44 ps | 32, 8, 0.46 ps | 54, 30, 16.37 ps |
+
+The model's sensor lands where the transistor sensor does, which is what a linear filter on the clock with a scale of 1.0017 should give. Both lie 0.62 to 0.63 LSB from the crossings' zero, which is the offset of Kamrail architecture (Where the sensor's zero lies), not yet removed in these circuits. The offset changes sign with the input duty error, since the trim then slows the other edge, and it vanishes at code 32, where the trim slows neither. At +8% the model trains code 10, as the dcc bench's transistor search does at tt without mismatch, and its even/odd of 14.44 ps is close to the bench's 15.23 ps. Before this change the model's sensor read the duty, and the model printed 6.6 ps at +8% and 2.5 ps at -8% at tt (README).
+
+Two earlier runs of the same bench took the decks' operating point at their first code. The zero deck's sensor then started 0.5 V from its average and had not settled when the first setting was read, which put the model 0.03 LSB (+8%) and 0.11 LSB (-8%) from the transistor sensor. The operating point at code 32 removed that.
+
+### Sensor with the limiter
+
+The sensor that averages a limiter's switched current (four sections, SENSED_CLOCK at the limiter's outputs) was run once in the working tree before it was committed, together with the dcc_adjust that sets its DAC current by a loop and the clkbuf with a 5.4 mA tail: `signoff sim signoff/kamrail.toml model --corner tt --at duty_error=0.08 --at bitrate_gbps=0.8` (run folders model_tt_p8_new1 and model_tt_p8_new2).
+
+| Figure | tt, +8% |
+|---|---|
+| sense_tau_ns | 8.67, 3.88, 3.87, 3.87 (misfit 0.21%) |
+| sense_scale, sense_half_mv (LSB) | 0.791, 1.10 mV (0.34 LSB at codes 9 and 10) |
+| sense_clock_lag_ns | 6.46 |
+| Duty at code 32, drv_en low | 58.45% |
+| drv_en step of the high time, codes 7 to 12 | -0.87 to -1.65 ps |
+| sensor_zero_code (transistor) | 9.489 |
+| sensor_zero_model_code | 9.474 |
+| crossing_zero_code | 9.573 |
+| sensor_zero_model_error_lsb | 0.016 |
+| sensor_zero_offset_lsb | -0.084 |
+| Trained code, decisions, model even/odd | 10, 30, 6.33 ps |
+
+The sensor's zero lies 0.08 LSB from the crossings' zero, inside the 0.15 LSB of Kamrail architecture (Where the sensor's zero lies), at tt and +8% only. The first run read the limiter's mean without the lag term and put the model 0.26 LSB from the transistor sensor, since the sweep's mean lagged by about one code while the zero deck's two settled codes did not. With the lag term the model lies 0.016 LSB from it. The half step came out at 0.34 LSB of the mean step there, just outside the 0.5 LSB within 30% of Kamrail architecture (Clocking and duty correction). The mean at the sweep's first codes (60 to 63 in this run) still carries the start of the limiter and the clock path and falls by 36 mV toward code 63, far from the zero.
+
+The decks' CPU seconds on a machine loaded with about eight other jobs, run two at a time (the old clock deck beside clock_low, then zero beside clock_high), at tt with +8% input duty error on the same circuits, with the operating point still at each deck's first code (folder cpu):
+
+| Deck | Simulated | CPU s |
+|---|---|---|
+| clock before this change (Gray order, drv_en high) | 325 ns | 90.5 |
+| clock_low | 345 ns | 110.8 |
+| clock_high | 175 ns | 57.3 |
+| zero | 685 ns | 232.9 |
+
+The clock tables and the zero now cost about 4.4 times the one clock deck before. Most of it is the zero deck, whose holds follow the sensor's slowest section (29.6 ns at tt). With four equal sections of 4.4 ns the same rule gives 355 ns, of which 150 ns is the clock path's start. In the model runs themselves, with about nine other jobs on the machine, the decks took 141.1 to 144.5 s (clock_low), 72.9 to 75.5 s (clock_high) and 295.2 to 309.9 s (zero). The whole runs took 594.5 (+8%), 710 (0%, with the pulses and the rate estimate's decks) and 574.1 CPU s (-8%).
+
+### Other figures
+
+The figures below are from the schematic, from `python3 -m kamrail.characterise` at 0.8 Gb/s with +8% input duty error, one run at each corner, with the clock deck as it was before the clock tables were split (Gray order, drv_en high) and the sensor's gain in place of its scale. Decks ran four at a time on a shared machine.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -142,4 +238,8 @@ Two further runs at tt checked the other cases that the benches use. With -8% in
 - The sensor deck drives the sensor with 0.65 V at every corner, so the gain hardly moves between corners. clkbuf swings 0.61 to 0.66 V over the corners, which would scale the gain by -6 to +2%.
 - The slowest sensor time constant is 24 to 37 ns, well above the 13 ns that Kamrail architecture (Clocking and duty correction) assumes, so a one-LSB step settles more slowly than that section counts on.
 - The runs carry no mismatch, so the comparator offset is the schematic's own, within the 0.05 mV resolution.
+- The mean table away from codes k and k + 1 carries the sweep's lag, up to about 0.85 mV near the zero, of a sign that depends on the sweep's direction. It moves the model's decisions only at codes whose mean lies within that much of the threshold.
+- A run whose drv_en-low mean has no zero among the codes stops, since the zero deck has no codes to hold. This is the case beyond the trim range, such as +-15% input duty error, where no model run is made.
+- The model's drv_en-high duty covers six codes. Training ends within about 0.8 LSB of the model's zero, which lies within a fraction of an LSB of codes k and k + 1, so the trained code falls inside. A trained code outside them stops the training bench rather than give an even/odd that was not measured.
+- The zero deck reads the sensor with the chip's comparator and clkdiv but without mismatch, so the figures show the circuit's systematic zero. Mismatch is the dcc bench's task.
 - The five decks took 90 to 105 CPU seconds at each corner before the step choice above, about half of it in the clock deck. The figure moves with the load on the machine by up to a factor of 2 on this kind of machine, so CPU figures are compared only between runs made at the same time.

@@ -10,7 +10,7 @@ The locked corners pair the slow devices with the worst-case passives, the low s
 | ss_bcs | ss | bcs | 1.14 V | 3.8 V | 95 °C | passives against transistors |
 | ff_hot_high | ff | bcs | 1.26 V | 4.2 V | 95 °C | driver stress at the highest vhv, drv_tb only |
 
-These runs are outside CI, and none of them carries mismatch. Every figure below is from the schematic, from the unit testbench named in the heading of its table. The column of locked corners gives the worst of tt, slow and fast from the Block figures note where the figure has a limit, and their range otherwise.
+The unit testbench runs are outside CI, and none of them carries mismatch. The crossed bench below runs the clock path and the sensor at the four crossings in CI. Every figure below is from the schematic, from the unit testbench named in the heading of its table. The column of locked corners gives the worst of tt, slow and fast from the Block figures note where the figure has a limit, and their range otherwise.
 
 ## Rerunning
 
@@ -45,17 +45,20 @@ The mux swing stays above 0.55 V and the edges under 150 ps. The predriver swing
 
 ## Clock path (clk_tb)
 
-| Figure | Locked corners | ss_cold | ff_hot | ff_wcs | ss_bcs |
-|---|---|---|---|---|---|
-| Trim range from code 32 | -12.46 / +11.99% (fast), -13.02 / +12.57% (slow) | -11.33 / +10.96% | -11.85 / +11.44% | -15.18 / +14.66% | -10.66 / +10.32% |
-| Mean step (smallest to largest) | 0.388 to 0.406% | 0.354% (0.334 to 0.394) | 0.370% (0.338 to 0.433) | 0.474% (0.436 to 0.558) | 0.333% (0.308 to 0.380) |
-| Monotonic | yes | yes | yes | yes | yes |
-| Output duty at code 32, 50% input | 49.99% | 49.99% | 49.99% | 49.99% | 49.99% |
-| Output duty at code 32, 58% / 42% input | 58.91 / 41.09% (slow) | 58.99 / 41.01% | 58.28 / 41.72% | 58.92 / 41.08% | 58.32 / 41.68% |
-| dcc_adjust / clkbuf supply current | 1.46 / 4.83 mA (fast) | 1.25 / 4.27 mA | 1.42 / 4.66 mA | 1.42 / 4.74 mA | 1.30 / 4.32 mA |
-| clkbuf swing, each side | 0.61 V (fast) | 0.66 V | 0.56 V | 0.72 V | 0.53 V |
+These runs are with the DAC loop of dcc_adjust and the clkbuf tail at m=108, at all seven corners.
 
-The trim range misses the window of ±11.5% to ±13.5% at every crossing, and the clkbuf swing misses 0.55 V at ss_bcs. Both are listed under failures.
+| Figure | tt | slow | fast | ss_cold | ff_hot | ff_wcs | ss_bcs |
+|---|---|---|---|---|---|---|---|
+| Trim range from code 32 (%) | -12.78 / +12.31 | -12.33 / +11.90 | -12.82 / +12.33 | -12.64 / +12.20 | -12.71 / +12.22 | -13.04 / +12.59 | -12.26 / +11.80 |
+| Mean step, smallest to largest (%) | 0.398 (0.368 to 0.456) | 0.385 (0.366 to 0.420) | 0.399 (0.360 to 0.488) | 0.394 (0.368 to 0.432) | 0.396 (0.358 to 0.480) | 0.407 (0.380 to 0.448) | 0.382 (0.344 to 0.450) |
+| Monotonic | yes | yes | yes | yes | yes | yes | yes |
+| Duty at code 32, 50% input (%) | 49.99 | 49.99 | 49.99 | 49.99 | 49.99 | 49.99 | 49.99 |
+| Duty at code 32, 58% / 42% input (%) | 58.55 / 41.45 | 58.94 / 41.06 | 58.30 / 41.70 | 58.99 / 41.01 | 58.28 / 41.72 | 58.92 / 41.08 | 58.32 / 41.68 |
+| dcc_adjust supply current (mA) | 1.60 | 1.45 | 1.71 | 1.47 | 1.66 | 1.63 | 1.53 |
+| clkbuf 20-80% edge, differential (ps) | 230 | 286 | 205 | 220 | 259 | 197 | 290 |
+| clkbuf swing, each side, tail m=108 (V) | 0.693 | 0.696 | 0.656 | 0.722 | 0.594 | 0.778 | 0.563 |
+
+The trim range lies within +-11.5% to +-13.5% at every corner, and the mean step spans 0.382 to 0.407% (0.333 to 0.474% before the loop). At tt with +8% input the range is -12.63 / +12.36% about the 58.55% of code 32, against -12.78 / +12.31% at 50% input, so the input duty does not move it. The loop settles within 0.5 mV of its final DAC bias 243 ns after vdd is up at slow, long before the first decision. Its clock-locked ripple of 1.7 mV peak to peak on the DAC bias moves the duty at a fixed code by 0.0002% over 1 us at tt. dcc_adjust draws 0.17 to 0.25 mA more than before. The clkbuf swing row is from clk_tb runs with the new clkbuf and the old dcc_adjust, and the other rows from runs with the old clkbuf; clkbuf's tail does not enter the range.
 
 ## Divider and serializer (div_tb)
 
@@ -82,31 +85,85 @@ The slice current of bias_tb is not in the Block figures note, so we ran bias_tb
 
 ## Duty sensor and comparator (sense_tb)
 
+These runs are with the limiter sensor (four poles, half-step string in rppd) at all seven corners. The LSB takes a mean trim step of 0.38 to 0.41%, the spread of clk_tb's mean step above.
+
 | Figure | Locked corners | ss_cold | ff_hot | ff_wcs | ss_bcs |
 |---|---|---|---|---|---|
-| Sensor gain (0.6 V bench swing) | 12.00 mV/% | 12.00 mV/% | 12.00 mV/% | 12.00 mV/% | 12.00 mV/% |
-| LSB (gain times the mean trim step of clk_tb at the same corner) | 4.66 to 4.87 mV | 4.25 mV | 4.44 mV | 5.68 mV | 3.99 mV |
-| Half step | 2.41 mV, 0.52 LSB (fast) | 1.72 mV (0.41 LSB) | 3.32 mV (0.75 LSB) | 1.73 mV (0.30 LSB) | 3.31 mV (0.83 LSB) |
-| Sampled ripple at 50% | 0.081 mV (fast) | 0.028 mV | 0.074 mV | 0.030 mV | 0.069 mV |
-| One-LSB step to 0.05 LSB | 128 ns (slow) | 125 ns | 87 ns | 123 ns | 88 ns |
-| Error 100 ns after chop rises | not tabulated | 0.31 mV | 0.05 mV | 0.29 mV | 0.05 mV |
-| Comparator decisions at ±1 mV | 16 of 16 | 16 of 16 | 16 of 16 | 16 of 16 | 16 of 16 |
+| Sensor gain (limiter behind a 0.6 V bench clock) | 6.97 to 10.34 mV/% | 7.54 mV/% | 7.68 mV/% | 10.94 mV/% | 6.45 mV/% |
+| LSB | 2.65 to 4.24 mV | 2.87 to 3.09 mV | 2.92 to 3.15 mV | 4.16 to 4.48 mV | 2.45 to 2.65 mV |
+| Half step | 1.36 to 2.02 mV, 0.48 to 0.51 LSB | 1.47 mV (0.47 to 0.51 LSB) | 1.50 mV (0.48 to 0.51 LSB) | 2.14 mV (0.48 to 0.52 LSB) | 1.25 mV (0.47 to 0.51 LSB) |
+| Sampled ripple at 50% | 0.090 mV (fast) | 0.018 mV | 0.066 mV | 0.024 mV | 0.058 mV |
+| One-LSB step to 0.05 LSB | 49.3 ns (slow) | 48.4 ns | 33.3 ns | 48.1 ns | 33.5 ns |
+| Error 100 ns after chop rises | under 0.001 mV | under 0.001 mV | under 0.001 mV | under 0.001 mV | under 0.001 mV |
+| Comparator decisions at +-1 mV | 16 of 16 | 16 of 16 | 16 of 16 | 16 of 16 | 16 of 16 |
 
-The ripple, the settling and the decisions hold. The half step misses 0.5 LSB within 30% at three crossings.
+The half step, the ripple, the settling and the decisions hold at every crossing. The settling and the ripple leave little room, 0.7 ns at slow and 0.010 mV at fast.
 
 ## After the stack-free cells
 
 The runs above predate two later changes: ser42, strongarm and clkdiv were rebuilt without floating stack nodes (`doc/failures/stack_nodes.md`), and drv gained the lane's vdd decoupling. div_tb and sense_tb were run once more at the four crossings with the new cells. Every crossing still gives 0 bit errors in 317 and 16 of 16 comparator decisions, and the worst distance of an output transition from its selected phase is 503 ps at ss_cold, 457 ps at ff_hot, 385 ps at ff_wcs and 485 ps at ss_bcs. The other figures of those two benches, and the other benches, were not run again at the crossings.
 
+## Crossed bench
+
+The command bench `crossed` (`python3 -m kamrail.crossed`) runs the clock path and the duty sensor at the four crossings in CI and holds their figures to rows of the project's own configuration. It takes the blocks from `$SIGNOFF_NETLIST` and each crossing's models from `benches/unit/header_NAME.spice`. No locked corner bears on it, so signoff runs it once.
+
+### Circuit
+
+Each deck holds bias, dcc_adjust and clkbuf, with both mux21 instances (static 1010 data, drv_en high), clkdiv and duty_sense on clkbuf's outputs as in the lane. The bench clock is the lane's (400 MHz, 0.8 to 1.2 V a side through 50 ohm, 100 ps edges), and both sides sit at 1.0 V until the middle of the first high phase, so the sensor starts near its average. Chop and half are low. A copy of duty_sense with half high is fed from an ideal copy of clkp and clkn, so it does not load clkbuf. Both sensors start from the same operating point and see the same clock, so their difference is the half step.
+
+Every crossing has two decks, and two decks run at a time, each on one thread.
+
+| Deck | Codes | Read |
+|---|---|---|
+| high | 32 for 64 periods, then 63 for 100 periods | duty at 32 and 63, sensor level at 32 and 63, half step and clkbuf swing at 32 |
+| low | 0 for 80 periods from the start | duty at 0 |
+
+Each reading is the mean over the last 16 periods of its hold. The 16 periods before must give the same value within 0.02% of duty, 0.5 LSB for a sensor level and 0.02 LSB for the half step, or the bench fails. The holds cover the start of the sensor and of the DAC loop and the sensor's settling after the jump to code 63. At ff_hot and ss_bcs the duty at code 0 still moved by 0.04% between periods 32 and 64, while the DAC loop settled from the start.
+
+### Figures
+
+| Figure | Definition |
+|---|---|
+| range_low_pct_NAME | duty at code 32 less duty at code 0, in % |
+| range_high_pct_NAME | duty at code 63 less duty at code 32, in % |
+| half_step_lsb_NAME | half step at code 32 over the LSB |
+| clkbuf_swing_v_NAME | the smaller peak-to-peak of clkp and clkn at code 32 |
+| step_mean_pct_NAME | (duty at 63 less duty at 0) / 63 |
+| sense_gain_mv_NAME | sensor level at 63 less level at 32, over the duty difference in % |
+| lsb_mv_NAME | sense_gain_mv times step_mean_pct |
+| half_step_mv_NAME, duty_code32_NAME, cpu_seconds_NAME | the half step in mV, the duty at code 32, the CPU of the crossing's two decks |
+
+Every figure keeps its sign, so both ranges are positive when code 0 lowers the duty and code 63 raises it, and a trim that runs the wrong way fails its rows. The duty is taken at the crossings of clkp - clkn. The rows are crossed_range_low_NAME and crossed_range_high_NAME (11.5% to 13.5%), crossed_half_step_NAME (0.35 to 0.65 LSB) and crossed_clkbuf_swing_NAME (at least 0.55 V).
+
+Note that the LSB here comes from the sensor's own gain on the clock that clkbuf gives at the crossing, where sense_tb drives the sensor with a 0.6 V bench clock and takes the mean step from clk_tb.
+
+### Results
+
+The table gives one run with `signoff sim` on the schematic blocks with the range loop in dcc_adjust, the clkbuf tail at 5.4 mA and the limiter sensor, and in brackets one run on the blocks before those changes.
+
+| Figure | ss_cold | ff_hot | ff_wcs | ss_bcs |
+|---|---|---|---|---|
+| Trim range below / above code 32 (%) | 12.54 / 12.06 (11.28 / 10.87) | 12.63 / 12.12 (11.82 / 11.37) | 12.95 / 12.48 (15.12 / 14.54) | 12.13 / 11.64 (10.62 / 10.22) |
+| Mean step (%) | 0.390 (0.352) | 0.393 (0.368) | 0.404 (0.471) | 0.377 (0.331) |
+| Sensor gain (mV/%), LSB (mV) | 7.44, 2.91 (13.04, 4.59) | 7.77, 3.05 (13.08, 4.82) | 10.82, 4.37 (14.26, 6.71) | 6.59, 2.49 (12.86, 4.25) |
+| Half step (mV, LSB) | 1.44, 0.50 (1.79, 0.39) | 1.46, 0.48 (3.15, 0.66) | 2.10, 0.48 (2.02, 0.30) | 1.21, 0.49 (2.92, 0.69) |
+| clkbuf swing, smaller side (V) | 0.717 (0.661) | 0.598 (0.562) | 0.781 (0.724) | 0.562 (0.525) |
+| CPU of the two decks (s) | 370 (232) | 305 (206) | 323 (182) | 333 (155) |
+
+Every row is met with the new blocks, the least margins being the high side at ss_bcs (11.64%) and the swing at ss_bcs (0.562 V). Before the changes ten of the sixteen rows missed. Those earlier ranges agree with clk_tb within 0.1% and the swing within 1 mV, and the earlier sensor, whose first resistor loads clkbuf, read its half step through the copy about 3% low (140 ohm against its 5.2 kohm first section). The runs took 1334 and 777 CPU seconds on a machine shared with other jobs.
+
+### Time-out at +15% on the widest crossing
+
+`make crossed-table` runs the same clock path with +15% input duty error and drv_en low, as in training, at each crossing. Each code is held two periods in Gray order and the second is read, as in the characterisation's clock deck, after 80 periods at code 0 in which the DAC loop settles from the start. The table with the largest span from code 0 to 63 goes to `benches/crossed_table.txt`, a generated file, and the logic bench trains on it in its case 11, which must end in a flagged time-out with drv_en low. From the blocks with the range loop that table is ff_wcs's, with 54.35% at code 0 and 66.72% at code 32 (ranges of 12.37% and 12.39% at +15% input). The first search stands at code 0 with the decision still 1 after 33 decisions, and the sequencer flags the time-out with drv_en low, a margin of 4.35% of duty at code 0. The tables of the other crossings give 53.24% (ff_hot) to 54.77% (ss_cold) at code 0.
+
 ## Failures
 
-- **Trim range (clk_tb, all four crossings).** The range is -11.33 / +10.96% at ss_cold, -11.85 / +11.44% at ff_hot, -15.18 / +14.66% at ff_wcs and -10.66 / +10.32% at ss_bcs, against ±11.5% to ±13.5%. Every crossing still covers ±8.5%. At ff_wcs the low side passes 15%, so whether a +15% input error still ends in a time-out there rests on the clock path's own distortion, and that case was not run. The range scales with the ramp's RC product times the DAC current, and it also falls with the slow MOS corner. An operating point and an ac run of the ramp's rppd and cap_cmim give 308 ps at tt, 369 ps with wcs passives at -40 °C and 254 ps with bcs passives at 95 °C. In an operating point of a copy of the DAC bias, its rppd branch carries 34 uA at tt. At the locked corners the wcs passives come with ss devices and 1.14 V, which cut that branch to 28 uA, and the bcs passives with ff devices and 1.26 V, which raise it to 42 uA, so the terms offset. At ff_wcs the slow RC meets a branch at full strength (34 uA), and at ss_bcs the fast RC meets the ss corner with 34 uA. We propose to set the whole DAC current from a loop that holds a replica of the ramp and sharpening stages at a fixed delay against the 400 MHz clock, so that the range follows the clock period instead of the device corners, and then to rerun clk_tb at all seven corners. Feeding the rppd branch from a fixed voltage instead of vdd less a diode would remove only the supply and temperature part.
-- **Half step (sense_tb at ff_hot, ff_wcs and ss_bcs).** The half step is 0.75 LSB at ff_hot, 0.30 LSB at ff_wcs and 0.83 LSB at ss_bcs, against 0.35 to 0.65 LSB. It is set by the rhigh of the half step against the rppd of the first section. The same kind of operating point gives 674 kohm against 5.16 kohm at tt, and a ratio of 125 to 131 at the locked corners but 174 with wcs passives at -40 °C and 92 with bcs passives at 95 °C, because rhigh moves far more with temperature and process than rppd. The locked corners pair its two extremes so that they offset. The LSB also moves with the trim step above (3.99 to 5.68 mV). ss_cold passes at 0.41 LSB, helped by its small trim step. We propose to draw the half-step resistors in rppd (about 2400 squares, for example w=0.5u and l of about 1.2 mm in series segments), so that the ratio holds at every corner, together with the trim range fix, and to rerun sense_tb and clk_tb at all seven corners.
-- **clkbuf swing (clk_tb at ss_bcs).** Each side swings 0.525 V against at least 0.55 V, and ff_hot is at 0.558 V. The tail current comes from the 50 uA unit and does not follow the resistor corner, so the swing follows the 140 ohm rppd loads. The locked corners pair the low bcs loads with ff devices and 1.26 V (0.61 V). We propose to raise the clkbuf tail by 8% (m=108, about 5.4 mA), which by proportion gives about 0.57 V at ss_bcs and 0.71 V at slow, and then to recheck the headroom of the mux clock pairs and of clkdiv at slow.
+- **Trim range (clk_tb, all four crossings), mended.** Before the DAC loop the range was -11.33 / +10.96% at ss_cold, -11.85 / +11.44% at ff_hot, -15.18 / +14.66% at ff_wcs and -10.66 / +10.32% at ss_bcs, against ±11.5% to ±13.5%. At ff_wcs the low side passed 15%. The range scales with the ramp's RC product times the DAC current, and it also falls with the slow MOS corner. An operating point and an ac run of the ramp's rppd and cap_cmim give 308 ps at tt, 369 ps with wcs passives at -40 °C and 254 ps with bcs passives at 95 °C. In an operating point of a copy of the DAC bias, its rppd branch carries 34 uA at tt. At the locked corners the wcs passives come with ss devices and 1.14 V, which cut that branch to 28 uA, and the bcs passives with ff devices and 1.26 V, which raise it to 42 uA, so the terms offset. At ff_wcs the slow RC meets a branch at full strength (34 uA), and at ss_bcs the fast RC meets the ss corner with 34 uA. The whole DAC current now comes from a loop around two replicas of the ramp and sharpening stages (`doc/failures/dac_loop.md`), and clk_tb gives -12.26 / +11.80% at ss_bcs, -13.04 / +12.59% at ff_wcs and ranges between them at the other five corners.
+- **Half step (sense_tb at ff_hot, ff_wcs and ss_bcs), mended.** With the old sensor the half step was 0.75 LSB at ff_hot, 0.30 LSB at ff_wcs and 0.83 LSB at ss_bcs, against 0.35 to 0.65 LSB. It is set by the rhigh of the half step against the rppd of the first section. The same kind of operating point gives 674 kohm against 5.16 kohm at tt, and a ratio of 125 to 131 at the locked corners but 174 with wcs passives at -40 °C and 92 with bcs passives at 95 °C, because rhigh moves far more with temperature and process than rppd. The locked corners pair its two extremes so that they offset. The LSB also moves with the trim step above (3.99 to 5.68 mV). ss_cold passes at 0.41 LSB, helped by its small trim step. The half step of the limiter sensor comes from an rppd string 128 times the limiter load, and sense_tb gives 0.47 to 0.52 LSB at all seven corners.
+- **clkbuf swing (clk_tb at ss_bcs), mended.** Each side swung 0.525 V against at least 0.55 V, and ff_hot is at 0.558 V. The tail current comes from the 50 uA unit and does not follow the resistor corner, so the swing follows the 140 ohm rppd loads. The locked corners pair the low bcs loads with ff devices and 1.26 V (0.61 V). The clkbuf tail is now m=108 (about 5.4 mA), which gives 0.563 V at ss_bcs and 0.594 V at ff_hot. At slow, cml_tb gives the mux current, edges and delay within 4 uA and 0 ps of the old figures (1.752 mA, 126 / 138 ps, 194 ps) and div_tb 0 errors with a worst margin of 195 ps against 196 ps.
 - **Slice current after drv_en rises (bias_tb at ss_cold), mended.** The slice carried 1.571 mA 350 to 390 ns after drv_en rose, 10% under 1.75 mA, although vbn_drv had settled within 2 mV after 39 ns. Each slice takes vbn_drv onto its tail gates through xpass, whose gate sits at vdd. At w=1u, with 0.64 V to pass at 1.14 V, ss and -40 °C, xpass had only 0.50 V of gate-source voltage and charged the 35 tail units in weak inversion. A copy of bias_tb with a 20 us run (not kept as a bench) gave 1.674 mA at the sequencer's 640 ns bias wait and 1% of the final 1.796 mA only after 1.72 us, so the first bits of a lane at this crossing would have run with a reduced swing. xpass is now w=8u in drv_slice (`circuits/drv_stage.sp`). bias_tb with that drv gives 1.796 mA at ss_cold and 1.787, 1.800 and 1.781 mA at tt, slow and fast, and vbn_drv still settles within 2 mV in 63 ns at slow and 41 ns at fast. The lane and the stress bench run with the wider switch at the locked corners.
 
 ## Not run
 
-- The locked corners were not run again, except bias_tb and cml_tb at tt, slow and fast.
-- The lane, the swing deck and the model were not run at the crossings, and no bench carried mismatch.
-- None of the proposed fixes was tried in a block netlist, except the xpass width in the bias_tb copy at ss_cold.
+- drv_tb, cml_tb, div_tb and bias_tb were not run again at the crossings after the DAC loop, the limiter sensor and the clkbuf tail, except cml_tb and div_tb at slow for the clkbuf tail.
+- The lane, the swing deck and the model were not run at the crossings, and no bench carried mismatch there.

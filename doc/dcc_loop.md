@@ -60,7 +60,21 @@ Over zeros from code 0.6 to 62.4 and offsets up to 3 LSB of either sign, the fou
 
 ## Sensor timing
 
-The sensor settles a one-LSB step to within 0.05 LSB in 105 ns at tt, 128 ns at slow and 84 ns at fast. With SETTLE at 10, a decision at the slow corner would still see 0.11 LSB of the last step, so the register's default is 13, which covers every corner. A change of chop leaves 0.01 to 0.05 LSB after 100 ns. These figures are from the sensor unit testbench on the schematic.
+The sensor settles a one-LSB step to within 0.05 LSB in 40.5 ns at tt, 49.3 ns at slow and 32.7 ns at fast, and in at most 49.3 ns at the four crossed corners. A change of chop leaves under 0.001 mV after 100 ns. These figures are from the sensor unit testbench on the schematic. SETTLE defaults to 10 clk100 cycles, twice the slowest settling.
+
+## Where the sensor's zero lies
+
+An averaging sensor balances the mean of what it averages. The mux clock's mean is not zero where its crossings give 50% duty, because dcc_adjust trims by slowing one edge and clkbuf restores it only in part, which leaves the clock's high and low levels and its two edges unequal. In a deck of the clock path with +8% input duty and drv_en low, the zero of the clock's mean lay 0.63, 1.13 and 0.60 LSB above the crossings' zero at tt, slow and fast. Most of that came from the levels (-4.2, -9.6 and -2.0 mV of the -3.4, -6.6 and -3.1 mV mean at the crossings' zero), the rest from the edges. A sensor that averaged the clock voltage therefore left 15 ps of even/odd at tt and 33 ps at slow without mismatch.
+
+The sensor now averages the switched tail current of a limiter on the mux clock. The current depends only on which side of the crossing the clock lies, so neither the levels nor the edge shapes reach the average. The model's sensor reads the mean of the limiter outputs at each code, taken on transistors by the characterisation with drv_en low, and the characterisation compares the two zeros (Kamrail block characterisation note).
+
+| Corner, +8% input | Transistor sensor's zero (code) | Model sensor's zero | Crossings' zero | Sensor against crossings (LSB) | Model against transistor (LSB) |
+|---|---|---|---|---|---|
+| tt | 9.489 | 9.473 | 9.573 | -0.084 | 0.016 |
+| slow | 8.005 | 7.987 | 7.994 | +0.011 | 0.018 |
+| fast | 9.837 | 9.831 | 9.892 | -0.055 | 0.006 |
+
+These are from one model bench run at each corner (`signoff sim` with `--at duty_error=0.08`, schematic blocks and the extracted output stage). The rows sensor_zero_offset and sensor_zero_model hold them within 0.15 LSB at +-8% at every corner.
 
 ## Verification
 
@@ -85,29 +99,35 @@ The dcc bench (`python3 -m kamrail.dcc`) runs the trim search on the transistor 
 The deck holds bias, dcc_adjust, clkbuf, clkdiv, duty_sense and strongarm, wired as in `circuits/tx_lane.sp`, with both mux21 instances on clkp and clkn as the load of clkbuf. The blocks come from `$SIGNOFF_NETLIST` and the models from `$SIGNOFF_HEADER`.
 
 - The clock is the lane's (400 MHz, 0.8 to 1.2 V a side through 50 ohm, 100 ps edges) with a p-side high time of 0.5 + duty_error. Both sides sit at 1.0 V until the middle of the first high phase, so the sensor starts near its average and not at the rails.
-- Code bits, chop, half and drv_en come from DC sources through 200 ohm and kit inverters (sg13g2_inv_1), and rst from a PWL source through an inverter. The bench alters the DC sources between decisions, so every edge that reaches a block is an inverter's.
-- drv_en is low during the search, as in training, so the mux tails are off. The mux data inputs are tied to a static 1010 pattern.
-- q drives an sg13g2_inv_1 in place of the synchroniser's input.
+- Code bits, chop, half and drv_en come from DC sources through 2 kohm, about a minimum logic cell's output resistance, and rst from a PWL source through 2 kohm. The bench alters the DC sources between decisions. Kit inverters in their place cost about a fifth of the bench's CPU time, and no decision reads their edges.
+- drv_en is low during the search, as in training, so the mux tails are off. The mux data inputs are tied to vdd and vss through 2 kohm in a static 1010 pattern.
+- q is loaded with 3 fF in place of the synchroniser's input.
 - ser42, the logic on clk400c and clk200, and the predrivers behind the muxes are left out. The wire loads inside clkdiv and mux21 remain.
 
 ### One transient
 
-A fresh transient for every decision would cost far too much. The bench therefore runs one transient in the ngspice shared library through ctypes, stops it with `stop when time > T`, alters the sources and resumes. A unit test checks on an RC step that an altered source takes effect on resume. The mismatch is drawn once when the deck is loaded, so every decision of a run sees the same sample. The maximum time step is 50 ps. In 300 ns runs at typical it moved the clock's high-low difference by 0.4 ps and the sensor output by 0.04 mV from a run at 17 ps, where 70 ps moved them by 1.6 ps and 0.3 mV.
+A fresh transient for every decision would cost far too much. The bench therefore runs one transient in the ngspice shared library through ctypes, stops it with `stop when time > T`, alters the sources and resumes. A unit test checks on an RC step that an altered source takes effect on resume. The mismatch is drawn once when the deck is loaded, so every decision of a run sees the same sample. The maximum time step is 25 ps. In 200 ns runs at typical and code 9 it kept the clock's high-low difference within 0.3 ps and the sensor output within 0.06 mV of a run at 12.5 ps, where 50 ps moved them by 2.0 ps and 0.47 mV. That check ran at typical only.
 
 ### Decisions
 
 A decision is q read 2 ns after a rising edge of clk100 (q settles within 0.7 ns), XOR chop. The bench uses the last decision before the next change, not a majority of several.
 
-After a change the bench waits for the sensor and then takes the next clk100 edge. The wait is the time in which a step of J LSB comes within 0.05 LSB (fine) or 0.8 LSB (coarse) of its final value, with the three sections fitted by the block characterisation at the corner. A change of chop or half counts as a one-LSB step, and the start as a 64-LSB step. The fine wait for one LSB is 106, 130 and 85 ns at tt, slow and fast, against 105, 128 and 84 ns from the sensor testbench.
+After a change the bench waits for the sensor and then takes the next clk100 edge. The wait is the time in which a step of J LSB comes within 0.05 LSB (fine) or 0.8 LSB (coarse) of its final value, with the four sections fitted to the characterisation's sensor deck at the corner. A change of chop or half counts as a one-LSB step, and the start as a 64-LSB step.
 
 | Step (LSB) | 1 | 2 | 4 | 8 | 16 | 64 |
 |---|---|---|---|---|---|---|
-| Fine wait at tt (ns) | 106 | 127 | 147 | 168 | 188 | 229 |
-| Coarse wait at tt (ns) | 19 | 43 | 65 | 85 | 106 | 147 |
+| Fine wait at tt (ns) | 41 | 47 | 53 | 59 | 65 | 77 |
+| Fine wait at slow (ns) | 50 | 57 | 64 | 71 | 78 | 92 |
+| Fine wait at fast (ns) | 33 | 38 | 43 | 48 | 52 | 61 |
+| Coarse wait at tt (ns) | 11 | 21 | 28 | 35 | 41 | 53 |
+| Coarse wait at slow (ns) | 14 | 25 | 34 | 42 | 50 | 64 |
+| Coarse wait at fast (ns) | 9 | 17 | 23 | 28 | 33 | 43 |
+
+A fine decision at typical takes about 50 ns (the wait and the next clk100 edge), so a sample needs at least about 550 ns of simulated time.
 
 ### Search
 
-The searches run in the RTL's order. The first bisects the whole range, starting at code 31. Each later search starts at a guess (the first trip for the second search, and the trip of the earlier search with the same chop for the last two) and steps away from it by 1, 2, 4 and more codes until the decision changes, then bisects.
+The searches run in the RTL's order. The first starts at the code nearest the zero that the plan's 0.38% LSB gives for the input duty error (code 10 at +8%), and steps away from it as the later searches do from their guesses. Each later search starts at a guess (the first trip for the second search, and the trip of the earlier search with the same chop for the last two) and steps away from it by 1, 2, 4 and more codes until the decision changes, then bisects.
 
 A decision is coarse only when its code lies at least two codes from the guess and from both ends of the bracket. Such a code ends more than one code from the threshold unless it becomes one of the trip pair, so 0.8 LSB left of a step cannot turn it. Both codes of the pair are decided fine before a search ends, again if their first decision was coarse. A search that finds decision 1 at code 0, or 0 at code 63, raises a time-out and the run fails.
 
@@ -115,7 +135,7 @@ The code jumps, which the RTL never does. The trips are still the RTL's as long 
 
 ### Residual even/odd
 
-After the fourth search the bench sets the trim with chop and half low. It reads the mean high phase less the mean low phase of v(clkp) - v(clkn) over 10 periods starting 10 ns later, with drv_en still low. It then raises drv_en and reads the same over 10 periods starting 50 ns later. The second reading is the figure, since the lane runs with drv_en high.
+After the fourth search the bench sets the trim with chop and half low. It reads the mean high phase less the mean low phase of v(clkp) - v(clkn) over 8 periods (two clk100 periods, since the comparator's clock moves every fourth period by about 0.4 ps) starting 10 ns later, with drv_en still low. It then raises drv_en and reads the same over 8 periods starting 60 ns later, once the bias boost window has closed. The second reading is the figure, since the lane runs with drv_en high.
 
 | Figure | Definition |
 |---|---|

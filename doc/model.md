@@ -8,19 +8,23 @@ Icarus needs a package ahead of the modules that import it. The file name sorts 
 
 | Module | Ports | Equation | Defaults |
 |---|---|---|---|
-| dcc_adjust_model | code[5:0], duty_in, duty_out | duty_out = table[code], table[c] = duty_in + (c - 32) STEP without a file | STEP = 0.0038 |
+| dcc_adjust_model | code[5:0], drv_en, duty_in, duty_out, mean_mv | duty_out = table[code] (drv_en low) or high_table[code] (drv_en high), mean_mv = mean_table[code]; without a file duty_out = duty_in + (code - 32) STEP + drv_en DRV_EN_DUTY and mean_mv = MEAN_MV (duty_in + (code - 32) STEP - 0.5) 100 | STEP = 0.0038, MEAN_MV = 11.05 mV/%, DRV_EN_DUTY = 0 |
 | clock_path_model | duty, even_odd_ps | even_odd_ps = (2 duty - 1) period_ps + skew_ps | period 2500 ps, skew 0 |
-| duty_sense_model | duty, chop, half, vdiff_mv | x = gain (duty - 0.5) 100 + half h, u = chop ? -x : x, three first-order sections on u | gain 11.05 mV/%, h 2.1 mV, taus 13, 5 and 2.5 ns |
+| duty_sense_model | mean_mv, chop, half, vdiff_mv | x = scale mean_mv + half h, u = chop ? -x : x, first-order sections in cascade on u | scale 1, h 2.1 mV, three sections of 13, 5 and 2.5 ns |
 | strongarm_model | clk, vdiff_mv, q | q <= (vdiff_mv + vos_mv > 0) on each rising clk | vos 0, q starts low |
 | driver_model | clk200, d[3:0], post_en[9:0], measure, line, eye_height_v | see below | see below |
 
-Every default is also a module parameter (STEP, PERIOD_PS, SKEW_PS, GAIN_MV, HALF_MV, TAU1_NS to TAU3_NS, VOS_MV, MAIN_V, POST_V, SLICES), so a bench can change one instance without a file. The comparator's offset is the variable `vos_mv`, which a bench may also set at run time. Without a file the clock path takes its period as twice `+ui_ps` when that plusarg is given.
+Every default is also a module parameter (STEP, MEAN_MV, DRV_EN_DUTY, PERIOD_PS, SKEW_PS, SCALE, HALF_MV, TAU1_NS to TAU3_NS, VOS_MV, MAIN_V, POST_V, SLICES), so a bench can change one instance without a file. The comparator's offset is the variable `vos_mv`, which a bench may also set at run time. Without a file the clock path takes its period as twice `+ui_ps` when that plusarg is given.
 
-dcc_adjust_model holds its last output while the code is unknown, which is the case before reset. The table from a file is taken at the run's own input duty error, so duty_in is not used then. Every entry must lie between 0 and 1.
+dcc_adjust_model holds its last outputs while the code is unknown, which is the case before reset. The tables from a file are taken at the run's own input duty error, so duty_in is not used then. Every duty must lie between 0 and 1.
+
+The chip trains with drv_en low and runs with it high, and raising drv_en moves the mux clock's duty. With a file, the model therefore gives the drv_en-low duty at every code and the drv_en-high duty only at the six codes from duty_high_first, which the characterisation centres on the sensor's zero. The loop's trim lies within about 0.8 LSB of that zero, so training ends inside those codes and the even/odd after training is the drv_en-high one. If drv_en is high at any other code, the run stops with `$fatal`. After a time-out drv_en stays low, and the even/odd is that of the drv_en-low table, as on the chip.
+
+The sensor reads the mean of the clock it averages, not the duty. The mean differs from a multiple of duty - 0.5 by a few mV at each code, because dcc_adjust trims the duty by slowing one edge and clkbuf restores it only in part (Kamrail architecture, Where the sensor's zero lies). The mean table is taken with drv_en low, the only state in which the loop reads the sensor, so mean_mv does not change with drv_en.
 
 ### Duty sensor
 
-The sensor is time-stepped every 0.1 ns. We discretise the whole cascade exactly for an input held over the step. The exponential of the augmented matrix [A b; 0 0] times the step, summed as a Taylor series at start-up, gives the state matrix and the input gains. A step response therefore matches the continuous three-pole formula at every step point, and equal time constants need no special case. An input change is taken at the next step point, up to 0.1 ns late. The half step is added ahead of the chop swap, as in the circuit, so chop inverts it together with the duty term. The sections start at 0 mV, and the time loop runs for the whole simulation, so a bench ends with `$finish`.
+The sensor is time-stepped every 0.1 ns. We discretise the whole cascade exactly for an input held over the step. The exponential of the augmented matrix [A b; 0 0] times the step, summed as a Taylor series at start-up, gives the state matrix and the input gains. A step response therefore matches the continuous formula at every step point, and equal time constants need no special case. A file may give one to eight sections, and the defaults are three. The scale is the circuit's own, avgp - avgn per mV of the sensed clock's mean, which is about 1 for an RC filter on the clock itself. An input change is taken at the next step point, up to 0.1 ns late. The half step is added ahead of the chop swap, as in the circuit, so chop inverts it together with the duty term. The sections start at 0 mV, and the time loop runs for the whole simulation, so a bench ends with `$finish`.
 
 ### Driver and channel
 
@@ -46,11 +50,14 @@ The file is plain text with one key a line, `key value [value ...]`, and `#` sta
 | duty_error | 1 | train_tb | input duty error of the run, fraction |
 | ui_ps | 1 | driver_model, train_tb | unit interval |
 | period_ps | 1 | clock_path_model | clock period, 2 UI |
-| duty_table | 64 | dcc_adjust_model | mux clock duty for codes 0 to 63, fraction |
+| duty_table | 64 | dcc_adjust_model | mux clock duty with drv_en low for codes 0 to 63, fraction |
+| mean_table_mv | 64 | dcc_adjust_model | mean of the sensed differential clock with drv_en low for codes 0 to 63 |
+| duty_high_first | 1 | dcc_adjust_model | first code of duty_table_high, a whole number from 0 to 58 |
+| duty_table_high | 6 | dcc_adjust_model | mux clock duty with drv_en high from code duty_high_first on, fraction |
 | skew_ps | 1 | clock_path_model | even minus odd UI added after the sensor point |
-| sense_gain_mv | 1 | duty_sense_model | avgp - avgn per 1% of duty above 50%, chop and half low |
+| sense_scale | 1 | duty_sense_model | avgp - avgn per mV of the sensed clock's mean, chop and half low |
 | sense_half_mv | 1 | duty_sense_model | change of avgp - avgn when half rises, chop low |
-| sense_tau_ns | 3 | duty_sense_model | section time constants, slowest first, each at least 0.1 ns |
+| sense_tau_ns | 1 to 8 | duty_sense_model | section time constants, slowest first, each at least 0.1 ns (the characterisation writes one for each section of the circuit) |
 | cmp_vos_mv | 1 | strongarm_model | comparator offset added to inp - inn |
 | pulse_step_ps | 1 | driver_model | pulse sample spacing, ui_ps / 32 within 0.1% |
 | pulse_main | N | driver_model | h_main, V, from the launch of the bit at the mux |
@@ -117,13 +124,15 @@ Every lane and model run characterises the blocks again and trains the logic, si
 
 | Run | Rows judged | Decks | FFE code | Model figures printed |
 |---|---|---|---|---|
-| model, 0% (tt, slow) | model_ber (tt), model_eye_height (slow) | clock, pulse_main, pulse_post, sense, compare | swept, largest model eye | eye, rate estimate, FFE, even/odd, DCC code |
-| model, +-8% | model_even_odd | clock, skew, sense, compare | not swept | even/odd, DCC code |
+| model, 0% (tt, slow) | model_ber (tt), model_eye_height (slow) | clock_low, pulse_main, pulse_post, sense, compare, then zero and clock_high | swept, largest model eye | eye, rate estimate, FFE, even/odd, DCC code, sensor zeros |
+| model, +-8% | model_even_odd | clock_low, skew, sense, compare, then zero and clock_high | not swept | even/odd, DCC code, sensor zeros |
 | lane, 0% | every lane row except even_odd and prbs_1g0 | as model at 0% | swept | as model at 0% |
 | lane, 0%, 1.0 Gb/s (tt) | prbs_1g0 | as model at 0% | swept | as model at 0% |
 | lane, +-8% | even_odd | as model at +-8% | 0, the register's reset value | as model at +-8% |
 
 The lane at 1.0 Gb/s is judged on its bit errors alone. It still sweeps FFE, because the chip runs there with the trained code. The lane note gives the transistor run's own figures.
+
+Every run also prints the sensor zeros of its characterisation (sensor_zero_model_error_lsb, sensor_zero_offset_lsb and the three zero codes, defined in the characterisation note), so the model's sensor is compared with the transistor sensor at every corner and input duty error that CI runs.
 
 Two pairs of runs of `signoff sim signoff/kamrail.toml BENCH --corner tt --at duty_error=E --at bitrate_gbps=0.8` show what this arrangement saves and moves. Each pair ran at the same time on one loaded machine, before on commit 0e7b8f6 and after on the same circuits with the benches described here, with the schematic blocks and the extracted drv_stage.
 
@@ -136,16 +145,71 @@ After a DCC time-out the sequencer holds drv_en low, so the driver carries no cu
 
 The planted fault sense_chop_inverted (the sensor's chop gates take chop and its complement the wrong way round) is therefore aimed at model_eye_height, which has one run (slow, 0%), rather than at model_even_odd, which has six. With the fault the characterisation reads a sensor gain of -13.0 mV/%, the loop times out at code 0 after 33 decisions, and the run prints 0 Vppd (and 667.87 ps of even/odd). On the clean tree the same run prints 1.5886 Vppd at FFE 2 and DCC code 32. Both runs were `signoff sim signoff/kamrail.toml model --corner slow --at duty_error=0 --at bitrate_gbps=0.8` on the circuits of commit 0e7b8f6 (schematic blocks, extracted drv_stage), the first with the fault's patch applied.
 
+## Rate estimate
+
+A run that judges an eye (0% input duty error, loop trained, FFE swept) ends with a statistical eye of its own pulses at the chosen FFE code. The noise and jitter in it come from three more decks that the run writes and simulates on transistors after training, one at a time, since they need the trained DCC and FFE codes. Runs at +-8% and runs that time out have no eye and run none of them. Every figure below is an estimate.
+
+| Deck | What it simulates | Figure |
+|---|---|---|
+| noise_data | .noise of the muxes, predrivers, bias, drv_ctrl, drv_stage, pads, bond wires, trace and the modulator's terminations, with drv_en high, the trained FFE code, C2 at its reset value, the mux clock holding the even side on and ones on both taps | noise_mv, differential rms at the modulator |
+| noise_clock | .noise of dcc_adjust at the trained code and clkbuf, loaded by both muxes, duty_sense and clkdiv as in the lane, with both bench clock inputs at their mid level | clock_noise_mv, differential rms at the mux clock |
+| slope_clock | the same path and loads in a transient from the bench clock, two periods | clock_slope_mv_per_ps, the gentler of the rising and the falling crossing in the second period |
+
+The bench's data, mux clock and bench clock sources reach their nodes through noiseless resistors (`noisy=0`), so the figures hold the chip, the trace and the modulator's terminations, and the bench clock's own jitter is left out. The .noise decks ask for the sparse solver (`.options sparse`), because KLU breaks .noise.
+
+We integrate both spectra from fb/1667 to 10 fb (0.48 MHz to 8 GHz at 0.8 Gb/s), sweeping 20 points a decade. The eye is sampled, so every component inside the path's bandwidth reaches the sample. Below fb/1667 a receiver's clock recovery follows timing wander and its gain control follows amplitude wander. Above 10 fb, well past the bandwidth of a modulator and receiver built for this rate, only the white noise of the terminations is left. Between points the density is taken as a power of frequency, which integrates white, 1/f and single-pole spectra exactly.
+
+Each .noise run keeps every device's share (`set sqrnoise`, one summary point), because the kit gives a fully-on sg13_hv switch a negative thermal noise that the total would hide. A negative or non-finite share, a spectrum that is not in V^2/Hz, or a missing or garbled file fails the run. No share was negative at tt or slow, including those of the fully-on hv devices in drv_ctrl (the vdd-absent pull-down and the C2 level shifters' input devices).
+
+The random jitter at the mux clock is clock_noise_mv over clock_slope_mv_per_ps. The noise deck biases every stage of the path at its balance point, which is where its own output crosses. The ramp stage of dcc_adjust crosses after its input has switched, so its share of the noise is a first-order figure. The deck fails if the operating point leaves the output more than 10% of the clock swing (130 mV) from a crossing, and it read under 10 nV at tt and slow with code 32. The mux launches every bit on a crossing of its clock, and the predrivers, stage and trace add their own noise as voltage in noise_data, so we take the jitter at the mux clock 1:1 at the modulator, the usual first-order assumption.
+
+The residual even/odd after training enters as deterministic jitter. An even UI is half the even/odd longer than the UI and an odd one half of it shorter, so every other crossing sits half the even/odd from the grid of the others. Folded onto one UI, that is a dual Dirac whose peak to peak (dj_ps) is half the even/odd, a quarter of it either side.
+
+`kamrail/stateye.py` builds the eye from the combined pulse h_main - k h_post (the post tap one UI later). At a sampling phase every cursor but the main one adds +-1 times itself with equal chance, kept exactly up to 4096 levels and then spread onto a grid that keeps the mean. Noise and random jitter add in power, the jitter through the rms slope of the waveform over all patterns at that phase. The dual Dirac takes the sample half of dj_ps early or late with equal chance, so every chance is the mean of the two instants. The pulse is interpolated linearly between its UI/32 samples.
+
+| Line | Meaning |
+|---|---|
+| eye_height_1e12_vppd | largest distance over phases between the level that ones fall below and the level that zeros rise above, each at a chance of 1e-12 |
+| eye_width_1e12_ui | span of phases around the best one where both stay clear of 0 V at 1e-12, its walls found to 1e-3 of a sample |
+| noise_mv, jitter_ps, dj_ps | the noise, random jitter rms and dual-Dirac jitter of the eye |
+| clock_noise_mv, clock_slope_mv_per_ps | the two terms of jitter_ps |
+| ber_log10 | log10 of the mean error rate at the best phase and threshold |
+| noise_cpu_seconds | CPU of the three decks |
+
+The rate is printed as -40 when it falls below 1e-40. Gaussian tails fitted to a .noise run say nothing that far out, since any mechanism that the model leaves out would set the rate there, so the eye at 1e-12 is the figure to read.
+
+The figures below come from `signoff sim signoff/kamrail.toml model --corner tt --at duty_error=0` and from `make bathtub`, which runs the same at slow, on this tree (schematic blocks, extracted drv_stage). Both trained DCC code 32 and FFE code 2.
+
+| Figure | tt | slow |
+|---|---|---|
+| noise_mv (share below 10 MHz, above 2.4 GHz) | 0.431 (91%, 2.7%) | 0.285 (84%, 7.4%) |
+| clock_noise_mv (share below 10 MHz, above 2.4 GHz) | 2.226 (6%, 6.5%) | 2.102 (6%, 6.6%) |
+| clock_slope_mv_per_ps | 3.749 | 3.111 |
+| jitter_ps | 0.594 | 0.676 |
+| even_odd_ps, dj_ps | 0.46, 0.23 | 0.93, 0.46 |
+| eye_height_vppd (PRBS7 model eye) | 1.5001 | 1.5874 |
+| eye_height_1e12_vppd | 1.4449 | 1.5336 |
+| eye_width_1e12_ui | 0.9541 | 0.9549 |
+| ber_log10 | -40 (below the floor) | -40 (below the floor) |
+| noise_cpu_seconds (noise_data, noise_clock, slope_clock) | 28.2 (14.2, 5.1, 8.9) | 22.9 (8.3, 4.9, 9.8) |
+| cpu_seconds of the whole run | 719.8 | 712.9 |
+
+The noise at the modulator is mostly the bias's flicker below 10 MHz, carried by the tail currents, so it grows slowly with a lower start of the band. The eye at 1e-12 lies below the PRBS7 eye because it takes every pattern of the 32 cursors beside the main one, not only those of PRBS7. Against the same eye without noise or jitter, the noise and jitter take 2.5 mV and 0.0024 UI off it at tt and 1.7 mV and 0.0031 UI at slow (stateye on the pulses of those two runs). The CPU figures were taken on a shared machine with a load average between 6 and 13.
+
+`tests/test_noise.py` integrates white, 1/f and single-pole densities over a band against their formulas, divides a known noise by a known slope, picks the gentler edge of a trapezoid clock in both orders, and makes a negative device share, a NaN, a garbled or truncated file, a spectrum in V/sqrt(Hz) and a missing file fail. `tests/test_stateye.py` checks the eye at 1e-12 of a single cursor against 2 (A - 7.034 sigma), the width of a triangle pulse against its formula with and without random jitter, the best phase in both orders, and that a dual Dirac narrows the width by exactly its size against the eye at 2e-12 without it.
+
 ## Tests
 
 `tests/test_model.py` builds the small benches in `tests/cases/` and checks each module against a known answer:
 
-- the sensor's step response against the three-pole formula to 1e-6, with the defaults and with reordered time constants and a negative gain from a file;
+- the sensor's step response against the formula of its sections to 1e-6, with the defaults, with reordered time constants and a negative scale from a file, and with four equal, four distinct and a single section; a file with nine sections must stop the run;
 - the settled sensor output for each setting of chop and half, which fixes the half step ahead of the swap;
 - comparators with no offset and with +2 and -2 mV, at four levels, changing only on the rising edge;
-- the default adjuster table and one from a file, and the clock path's sign and factor of the period;
+- the default adjuster table and mean, and tables from a file, where the mean follows its own table and drv_en high switches the duty to the drv_en-high table; drv_en high outside that table, a missing table, a bad first code, a short table and a table in percent each stop the run;
+- the clock path's sign and factor of the period;
 - the driver's eye for every FFE code on the default pulse, and 2 (A - |B - k C|) for a two-tap pulse (cursor A, post-cursor B, post slice C), at 0.8 and 1.0 Gb/s, with every line bit read back in the middle of its UI;
-- a missing key, garbled numbers, a repeated key, a short table, a table in percent and an absent file, each of which must stop the run;
+- a missing key, garbled numbers, a repeated key and an absent file, each of which must stop the run;
 - the training bench at +8%, and without its duty error;
 - the training bench with a whole corner file without pulses (no sweep, code 11) and with two-tap pulses (sweep, code 3);
+- the training bench with the mean table 4 LSB above and below the duty's zero, which must train codes 15 and 7 with the even/odd of the drv_en-high table there, and with a drv_en-high table that misses the trained code, which must stop;
 - a driver with a file that has no pulses, which must stop when `measure` rises, and files with part of the pulse keys, which must stop at once.

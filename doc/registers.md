@@ -21,7 +21,7 @@ The register bus is a plain synchronous port on clk200 (addr[3:0], wdata[7:0], w
 | 3 | DCC | code in use when read, manual code (0 to 63) when written | manual 32 | any value above 63 sets 63 |
 | 4 | TIMEOUT | log2 of the decision limit, 6 to 12 | 8 | below 6 sets 6, above 12 sets 12 |
 | 5 | STATUS | [0] ready, [1] dcc_locked, [2] dcc_timeout, [3] training | 0 | read-only, writes are ignored |
-| 6 | SETTLE | clk100 cycles of settle after every code, chop or half change | 13 | 0 sets 1 |
+| 6 | SETTLE | clk100 cycles of settle after every code, chop or half change | 10 | 0 sets 1 |
 | 7 to 15 | unused | | | read 0, writes are ignored |
 
 A clamped field is compared as the whole byte, so a write of 8'h13 to FFE sets 10 rather than 3.
