@@ -75,8 +75,13 @@ eye: $(STAGE)
 	$(PYTHON) -m kamrail.eyeplot $(EYE_RUN)/spec/lane/$(EYE_CORNER)_bitrate_gbps_0.8_duty_error_0.0 doc/img/eye_$(EYE_CORNER).png
 
 # Bathtub of the model's statistical eye at slow, with the FFE code that its training chose
+# signoff sim holds every row to the point given, and the sensor zero rows print nothing at 0%, so its exit
+# status is not used: the plot reads the run's printed figures and fails on a missing or garbled one.
 bathtub: $(STAGE)
-	signoff sim $(CONFIG) model --corner slow --at duty_error=0 --out build/signoff/bathtub
+	mkdir -p build/signoff
+	rm -rf build/signoff/bathtub
+	signoff sim $(CONFIG) model --corner slow --at duty_error=0 --out build/signoff/bathtub > build/signoff/bathtub.log 2>&1 || true
+	test -f build/signoff/bathtub/spec/model/slow_duty_error_0.0/command.log || { cat build/signoff/bathtub.log; exit 1; }
 	$(PYTHON) -m kamrail.bathtubplot build/signoff/bathtub/spec/model/slow_duty_error_0.0 \
 		"signoff sim model at slow, duty error 0" doc/img/bathtub_slow.png
 

@@ -53,19 +53,20 @@ The predriver cell is instanced with m=25 and m=10. ngspice replaces a device m 
 
 ## Clock path (dcc_adjust, clkbuf)
 
-dcc_adjust slows the clock edges on purpose (800 ohm rppd with 384 fF cap_cmim, about 350 ps) and shifts their crossing with a 64-cell current DAC, then restores them to CML. Two thirds of each DAC cell's current comes through an rppd from vdd, so the DAC current follows the resistor corner and the range holds across corners.
+dcc_adjust slows the clock edges on purpose (800 ohm rppd with 384 fF cap_cmim, about 350 ps) and shifts their crossing with a 64-cell current DAC, then restores them to CML. A loop sets the whole DAC current. Two one-tenth replicas of the ramp stage, each with six cells and its own sharpening stage, steer currents into loads in the ratio 9 to 17, and an amplifier balances them when each replica shifts its duty by 2/13 of the period. The second replica takes the clock inverted, so the input's duty cancels. The range therefore follows the clock period rather than the resistor and capacitor corners (`doc/failures/dac_loop.md`). clkbuf's tail is m=108 (about 5.4 mA), so that it swings at least 0.55 V a side with the bcs loads at 95 °C.
 
 | Figure (clk_tb: all 64 codes in one transient, real mux21 x2, duty_sense and clkdiv as loads) | tt | slow | fast |
 |---|---|---|---|
-| Trim range from code 32 | -12.47 / +12.03% | -13.02 / +12.57% | -12.46 / +11.99% |
-| Mean step (smallest to largest) | 0.389% (0.360 to 0.461) | 0.406% (0.384 to 0.471) | 0.388% (0.348 to 0.487) |
+| Trim range from code 32 | -12.78 / +12.31% | -12.33 / +11.90% | -12.82 / +12.33% |
+| Mean step (smallest to largest) | 0.398% (0.368 to 0.456) | 0.385% (0.366 to 0.420) | 0.399% (0.360 to 0.488) |
 | Monotonic | yes | yes | yes |
 | Output duty at code 32, 50% input | 49.99% | 49.99% | 49.99% |
-| Output duty at code 32, 58% / 42% input | 58.52 / 41.48% | 58.91 / 41.09% | 58.26 / 41.73% |
-| dcc_adjust / clkbuf supply current | 1.37 / 4.59 mA | 1.26 / 4.20 mA | 1.46 / 4.83 mA |
-| clkbuf swing, each side | 0.65 V | 0.66 V | 0.61 V |
+| Output duty at code 32, 58% / 42% input | 58.55 / 41.45% | 58.94 / 41.06% | 58.30 / 41.70% |
+| dcc_adjust supply current | 1.60 mA | 1.45 mA | 1.71 mA |
+| clkbuf 20-80% differential edge at code 32 | 230 ps | 286 ps | 205 ps |
+| clkbuf swing, each side (tail m=108) | 0.693 V | 0.696 V | 0.656 V |
 
-clk_tb was not run again after the changes to mux21 and clkdiv for device stress, since both leave their clock inputs as they were.
+The crossed corners note gives the same figures at the four crossings. The clkbuf swing is from clk_tb runs with the new clkbuf and the earlier dcc_adjust, the other rows from runs with the DAC loop.
 
 ## Divider and serializer (clkdiv, ser42)
 
@@ -100,11 +101,11 @@ ser42 assumes that clk200 at ser42 lags clk200 at the launching flip-flops by no
 | vbn_rep within 2 mV after vdd is up | 0.16 us | 0.70 us | 0.05 us |
 | vb, loaded by R1 and R2 | 1.875 V | 1.783 V | 1.971 V |
 | Bias current, iref included | 1.00 mA | 0.99 mA | 1.03 mA |
-| Sensor gain (0.6 V bench swing) | 12.00 mV/% | 12.00 mV/% | 12.00 mV/% |
-| LSB (gain times the trim step) | 4.67 mV | 4.87 mV | 4.66 mV |
-| Half step | 2.33 mV (0.50 LSB) | 2.39 mV (0.49 LSB) | 2.41 mV (0.52 LSB) |
-| Sampled ripple at 50% | 0.073 mV | 0.046 mV | 0.090 mV |
-| One-LSB step to 0.05 LSB | 105 ns | 128 ns | 85 ns |
+| Sensor gain (limiter behind a 0.6 V bench clock) | 8.56 mV/% | 6.97 mV/% | 10.34 mV/% |
+| LSB (gain times a trim step of 0.38 to 0.41%) | 3.25 to 3.51 mV | 2.65 to 2.86 mV | 3.93 to 4.24 mV |
+| Half step | 1.67 mV (0.48 to 0.51 LSB) | 1.36 mV (0.48 to 0.51 LSB) | 2.02 mV (0.48 to 0.51 LSB) |
+| Sampled ripple at 50% | 0.037 mV | 0.025 mV | 0.090 mV |
+| One-LSB step to 0.05 LSB | 40.5 ns | 49.3 ns | 32.7 ns |
 | Comparator decisions at +-1 mV | 16 of 16 | 16 of 16 | 16 of 16 |
 
-The replica and its two amplifiers double the bias current against the plan's 0.5 mA. vbn_drv is valid about 0.7 us after vdd is up at slow, which training covers long before drv_en rises, and the sequencer's bias wait of 640 ns is ten times what vbn_drv needs after drv_en. The sensor has three rppd and cap_cmim sections of 14.5, 6.8 and 11.9 ns, whose loaded poles are 29, 10 and 3.9 ns at typical. Its chop swap sits behind the first section, and the half step is added ahead of the swap (`doc/failures/duty_sense.md`). The ripple is read where the comparator samples, over the last 4 ns of its precharge half-cycles, because its kickback while it decides lifts the whole-waveform figure to 0.88 to 1.32 mV. The slowest pole misses the plan's 13 ns, so a one-LSB step takes 128 ns at slow to settle, and SETTLE defaults to 13 clk100 cycles. The comparator's latch outputs carry 4 fF each and set and setb 10 fF each, which keep q, qb and the latch outputs within about 50 mV of the rails at fast (`doc/failures/kick_timing.md`). With them the sampled ripple at tt rose from 0.050 to 0.073 mV. The sensor and comparator figures are from sense_tb with those loads, and the bias figures from bias_tb before them.
+The replica and its two amplifiers double the bias current against the plan's 0.5 mA. vbn_drv is valid about 0.7 us after vdd is up at slow, which training covers long before drv_en rises, and the sequencer's bias wait of 640 ns is ten times what vbn_drv needs after drv_en. The sensor averages the switched tail current of a limiter on the mux clock rather than the clock voltage, so the clock's unequal levels and edges after the trim do not reach the average. Its four poles (the limiter load, one rppd and cap_cmim section, a buffer behind the chop swap, and a last section) lie at 7.1, 6.7, 3.4 and 3.0 ns at typical. The half step comes from an rppd string 128 times the limiter load, ahead of the swap. The limiter, its bias and the buffer draw about 0.66 mA (`doc/failures/duty_sense.md`). The ripple is read where the comparator samples, over the last 4 ns of its precharge half-cycles, because its kickback while it decides lifts the whole-waveform figure to 0.88 to 1.32 mV. A one-LSB step settles within 50 ns at every corner, and SETTLE defaults to 10 clk100 cycles. The comparator's latch outputs carry 4 fF each and set and setb 10 fF each, which keep q, qb and the latch outputs within about 50 mV of the rails at fast (`doc/failures/kick_timing.md`). The sensor and comparator figures are from sense_tb with the limiter sensor, and the bias figures from bias_tb before the comparator loads.

@@ -25,9 +25,9 @@ The mux clock of the pulse and sensor decks stands in for clkbuf. Each side swin
 
 The chip trains with drv_en low and runs with it high. Raising drv_en turns on the mux tails, which load clkbuf and move the mux clock's duty, so the clock is taken in both states. clock_low gives the drv_en-low duty, which places the crossings' zero, and the mean of the clock that the sensor averages, which the model's sensor reads. clock_high gives the drv_en-high duty, which sets even/odd once training has ended. Training ends within about 0.8 LSB of the sensor's zero (see the DCC loop note), so clock_high takes only the six codes from k - 2 to k + 3, where k is the code below the zero of clock_low's mean. It starts with drv_en already high, so no bias has to settle, and holds its first code for 60 periods. With the operating point at the first code, the start still moved the duty by 1.3 ps at the first code and 0.5 ps at the last after only eight periods, against 0.41 ps and 0.13 ps after 60, both compared with a sweep of all codes that carries its own lag of about 0.3 ps (tt, +8%, clock_high alone). Not all of this start is the sensor's. With the operating point at code 32, the zero deck's clock mean at code 54 (-8%) was still 0.5 mV from its final value 45 ns after the start.
 
-Each code is held for two bench periods. The code changes 0.03 periods ahead of a rising edge of the bench clock. The first period lets the path settle, and the second is the measurement window. The window must hold exactly one rising and one falling crossing of v(clkp) - v(clkn). The duty is (t_fall - t_rise) modulo the period, over the period, whichever edge comes first. The crossings stay at least 0.12 periods (300 ps) from the window's edges at all three corners. The mean is the average of the sensed clock over the same window. Both muxes carry a static 1010 pattern, so their outputs switch on every clock edge. Both sides of the bench clock sit at its mid level until the middle of the high phase before the first edge, and the operating point is taken at code 32, where dcc_adjust is balanced, so clkbuf's outputs and the sensor start near their averages. The first code follows just ahead of the first edge and is held for eight periods more. At any other code the operating point leaves clkbuf switched to one side, and in the zero deck at code 54 the sensor then started 0.5 V from its average.
+Each code is held for two bench periods. The code changes 0.03 periods ahead of a rising edge of the bench clock. The first period lets the path settle, and the second is the measurement window. The window must hold exactly one rising and one falling crossing of v(clkp) - v(clkn). The duty is (t_fall - t_rise) modulo the period, over the period, whichever edge comes first. The crossings stay at least 0.12 periods (300 ps) from the window's edges at all three corners. The mean is the average of the sensed clock over the same window. Both muxes carry a static 1010 pattern, so their outputs switch on every clock edge. Both sides of the bench clock sit at its mid level until the middle of the high phase before the first edge, and the operating point is taken at code 32, where dcc_adjust is balanced, so clkbuf's outputs and the sensor start near their averages. The first code follows just ahead of the first edge and is held for forty periods more, in which dcc_adjust's DAC loop settles from the operating point (about 100 ns). At any other code the operating point leaves clkbuf switched to one side, and in the zero deck at code 54 the sensor then started 0.5 V from its average.
 
-The sensor's first section loads clkbuf through 5.2 kohm, so a sensor that lags the code moves the levels of the clock it measures. The codes are therefore visited in order, one step at a time, starting from the end farther from the zero that the input duty error suggests, so the start has died out long before the sweep reaches the zero. The Gray order used before jumped by up to 32 codes and moved the duty by up to 9.7 ps of high time against a slow sweep. Even one step at a time the sensor lags the sweep, and two periods a code leave the mean 0.47 to 0.59 mV off near the zero (about 0.1 LSB), of opposite sign up and down, and the duty 0.21 to 0.29 ps. At codes k and k + 1 the tables therefore take the duty and the mean that the zero deck reads once the sensor has settled.
+A sensor that loads clkbuf and lags the code moves the levels of the clock it measures, as the earlier sensor's 5.2 kohm first section did. The codes are therefore visited in order, one step at a time, starting from the end farther from the zero that the input duty error suggests, so the start has died out long before the sweep reaches the zero. The Gray order used before jumped by up to 32 codes and moved the duty by up to 9.7 ps of high time against a slow sweep. Even one step at a time the sensor lags the sweep, and two periods a code leave the mean 0.47 to 0.59 mV off near the zero (about 0.1 LSB), of opposite sign up and down, and the duty 0.21 to 0.29 ps. At codes k and k + 1 the tables therefore take the duty and the mean that the zero deck reads once the sensor has settled.
 
 | Sweep at tt, +8% input duty, drv_en low | Mean near the zero | Duty near the zero | Zero of the mean |
 |---|---|---|---|
@@ -61,6 +61,8 @@ All three steps are fitted at once to a sum of step responses of first-order sec
 ### Sensor zero
 
 The zero deck runs the clock path of clock_low with drv_en low, with the comparator on clk100 from clkdiv, at codes k and k + 1 in the order (k, chop low), (k, chop high), (k + 1, chop high), (k + 1, chop low). Each setting is held until a one-LSB step at the sensor would have less than 0.02 LSB left, with the sections that the sense deck has just fitted (0.005 LSB of a 4 LSB step for the first setting, whose start is further off, and at least the 60 periods that clock_high waits for the clock path's start), rounded up to whole clk100 periods. The output avgp - avgn is then averaged over two more clk100 periods, which removes the clock ripple and the comparator's kickback. The same window gives the settled duty and mean at each code, averaged over both chop settings.
+
+The zero deck runs only in the model bench's runs at +-8% input duty error, where the rows sensor_zero_offset and sensor_zero_model are judged and where the trim has moved the clock's edges furthest. The lane's runs and the model's runs at 0% leave it out, so their tables keep the sweep's readings at codes k and k + 1 and they print no zeros.
 
 Chop swaps the paths behind the first section, so it inverts the duty term and leaves every offset behind the swap alone. Half the difference of the chop-low and chop-high readings is the output free of that offset. The transistor sensor's zero is where this line through codes k and k + 1 crosses zero. A zero more than one code outside the two codes, or two equal readings, stop the run.
 
@@ -132,20 +134,11 @@ Only the clock deck's parameters moved between the two, by at most 0.69 ps of hi
 
 ## Rate estimate
 
-`ber_estimate` in `kamrail/stateye.py` gives log10 of the bit error rate of a statistical eye from the two pulses, the post slice count k, and the noise and jitter that it is told to assume.
-
-- The combined pulse is h_main - k h_post delayed one UI, since the post stream carries the previous bit.
-- At a sampling phase the main cursor is A, and every other cursor at that phase adds +-1 times itself with equal chance. The ISI levels stay exact (to 1 nV) up to 4096 of them, then they are spread onto a uniform grid of 4096 levels that keeps the mean.
-- Noise (rms, differential) and random jitter add in power. The jitter term is the jitter times the rms slope of the waveform at the sampling instant over all symbol patterns, sqrt(sum of h'(t_j)^2) over the cursors.
-- The rate is the mean over ISI levels of (Q((A + isi - th)/sigma) + Q((A - isi + th)/sigma)) / 2, summed in the log domain so that phases far in the tail can still be compared.
-- The phase is searched over one UI around the pulse peak at threshold 0, then the threshold is scanned over +-A/2 at that phase.
-- A rate below 1e-40 is returned as -40 with a flag that says so.
-
-The transistor runs carry no noise or random jitter, since ngspice devices are silent in transient, so the rate is an estimate that holds only for the noise and jitter given with it.
+The rate estimate, with the noise and jitter of its .noise runs, is described in the model note (Kamrail model, Rate estimate). Those runs follow training in each run that judges an eye, and are not part of the characterisation.
 
 ## Results
 
-### Clock tables and sensor zeros
+### Clock tables and sensor zeros with the earlier sensor
 
 The figures below come from three runs of `signoff sim signoff/kamrail.toml model --corner tt --at duty_error=E --at bitrate_gbps=0.8` on the schematic blocks of commit 77d0df1, with the decks described here (run folders model_tt_p8c, model_tt_0 and model_tt_m8c). LSB here is one code.
 
@@ -172,34 +165,22 @@ Two earlier runs of the same bench took the decks' operating point at their firs
 
 ### Sensor with the limiter
 
-The sensor that averages a limiter's switched current (four sections, SENSED_CLOCK at the limiter's outputs) was run once in the working tree before it was committed, together with the dcc_adjust that sets its DAC current by a loop and the clkbuf with a 5.4 mA tail: `signoff sim signoff/kamrail.toml model --corner tt --at duty_error=0.08 --at bitrate_gbps=0.8` (run folders model_tt_p8_new1 and model_tt_p8_new2).
+The figures below are from one run at each corner of `signoff sim signoff/kamrail.toml model --corner C --at duty_error=0.08` on the committed limiter sensor, DAC loop and clkbuf (schematic blocks, extracted output stage), with the half step as the fit then read it. The half step read from the settled levels, as the characterisation now reads it, is 1.60 mV on the same tt run.
 
-| Figure | tt, +8% |
-|---|---|
-| sense_tau_ns | 8.67, 3.88, 3.87, 3.87 (misfit 0.21%) |
-| sense_scale, sense_half_mv (LSB) | 0.791, 1.10 mV (0.34 LSB at codes 9 and 10) |
-| sense_clock_lag_ns | 6.46 |
-| Duty at code 32, drv_en low | 58.45% |
-| drv_en step of the high time, codes 7 to 12 | -0.87 to -1.65 ps |
-| sensor_zero_code (transistor) | 9.489 |
-| sensor_zero_model_code | 9.474 |
-| crossing_zero_code | 9.573 |
-| sensor_zero_model_error_lsb | 0.016 |
-| sensor_zero_offset_lsb | -0.084 |
-| Trained code, decisions, model even/odd | 10, 30, 6.33 ps |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| sense_tau_ns | 8.69, 3.88, 3.87, 3.86 | 9.50, 7.37, 3.89, 3.89 | 6.43, 4.78, 2.66, 2.66 |
+| sense_gain_mv (mV/%), sense_scale | 8.65, 0.795 | 7.05, 0.744 | 10.56, 0.848 |
+| sense_clock_lag_ns | 6.46 | 7.74 | 5.24 |
+| sensor_zero_code (transistor) | 9.489 | 8.005 | 9.837 |
+| sensor_zero_model_code | 9.473 | 7.987 | 9.831 |
+| crossing_zero_code | 9.573 | 7.994 | 9.892 |
+| sensor_zero_offset_lsb | -0.084 | +0.011 | -0.055 |
+| sensor_zero_model_error_lsb | 0.016 | 0.018 | 0.006 |
+| Trained code, decisions, model even/odd | 9, 30, 14.06 ps | 8, 32, 3.15 ps | 10, 30, 1.86 ps |
+| CPU of clock_low, clock_high, zero (s) | 226.7, 102.9, 219.0 | 215.8, 97.9, 226.7 | 240.2, 103.3, 207.1 |
 
-The sensor's zero lies 0.08 LSB from the crossings' zero, inside the 0.15 LSB of Kamrail architecture (Where the sensor's zero lies), at tt and +8% only. The first run read the limiter's mean without the lag term and put the model 0.26 LSB from the transistor sensor, since the sweep's mean lagged by about one code while the zero deck's two settled codes did not. With the lag term the model lies 0.016 LSB from it. The half step came out at 0.34 LSB of the mean step there, just outside the 0.5 LSB within 30% of Kamrail architecture (Clocking and duty correction). The mean at the sweep's first codes (60 to 63 in this run) still carries the start of the limiter and the clock path and falls by 36 mV toward code 63, far from the zero.
-
-The decks' CPU seconds on a machine loaded with about eight other jobs, run two at a time (the old clock deck beside clock_low, then zero beside clock_high), at tt with +8% input duty error on the same circuits, with the operating point still at each deck's first code (folder cpu):
-
-| Deck | Simulated | CPU s |
-|---|---|---|
-| clock before this change (Gray order, drv_en high) | 325 ns | 90.5 |
-| clock_low | 345 ns | 110.8 |
-| clock_high | 175 ns | 57.3 |
-| zero | 685 ns | 232.9 |
-
-The clock tables and the zero now cost about 4.4 times the one clock deck before. Most of it is the zero deck, whose holds follow the sensor's slowest section (29.6 ns at tt). With four equal sections of 4.4 ns the same rule gives 355 ns, of which 150 ns is the clock path's start. In the model runs themselves, with about nine other jobs on the machine, the decks took 141.1 to 144.5 s (clock_low), 72.9 to 75.5 s (clock_high) and 295.2 to 309.9 s (zero). The whole runs took 594.5 (+8%), 710 (0%, with the pulses and the rate estimate's decks) and 574.1 CPU s (-8%).
+The sensor's zero lies within 0.09 LSB of the crossings' zero and the model's within 0.02 LSB of the transistor sensor's at all three corners. At tt the zero lies at code 9.57, so the trained code 9 leaves 14 ps, which is the loop's rounding and not the sensor. The runs shared the machine with up to eight other jobs, so their CPU seconds are high.
 
 ### Other figures
 

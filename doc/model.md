@@ -124,15 +124,15 @@ Every lane and model run characterises the blocks again and trains the logic, si
 
 | Run | Rows judged | Decks | FFE code | Model figures printed |
 |---|---|---|---|---|
-| model, 0% (tt, slow) | model_ber (tt), model_eye_height (slow) | clock_low, pulse_main, pulse_post, sense, compare, then zero and clock_high | swept, largest model eye | eye, rate estimate, FFE, even/odd, DCC code, sensor zeros |
-| model, +-8% | model_even_odd | clock_low, skew, sense, compare, then zero and clock_high | not swept | even/odd, DCC code, sensor zeros |
+| model, 0% (tt, slow) | model_ber (tt), model_eye_height (slow) | clock_low, pulse_main, pulse_post, sense, compare, then clock_high; after training noise_data, noise_clock and slope_clock | swept, largest model eye | eye, eye at 1e-12, noise and jitter, rate estimate, FFE, even/odd, DCC code |
+| model, +-8% | model_even_odd, sensor_zero_offset, sensor_zero_model | clock_low, skew, sense, compare, then zero and clock_high | not swept | even/odd, DCC code, sensor zeros |
 | lane, 0% | every lane row except even_odd and prbs_1g0 | as model at 0% | swept | as model at 0% |
 | lane, 0%, 1.0 Gb/s (tt) | prbs_1g0 | as model at 0% | swept | as model at 0% |
-| lane, +-8% | even_odd | as model at +-8% | 0, the register's reset value | as model at +-8% |
+| lane, +-8% | even_odd | as model at +-8%, without the zero deck | 0, the register's reset value | even/odd, DCC code |
 
 The lane at 1.0 Gb/s is judged on its bit errors alone. It still sweeps FFE, because the chip runs there with the trained code. The lane note gives the transistor run's own figures.
 
-Every run also prints the sensor zeros of its characterisation (sensor_zero_model_error_lsb, sensor_zero_offset_lsb and the three zero codes, defined in the characterisation note), so the model's sensor is compared with the transistor sensor at every corner and input duty error that CI runs.
+The model bench's runs at +-8% also print the sensor zeros of their characterisation (sensor_zero_model_error_lsb, sensor_zero_offset_lsb and the three zero codes, defined in the characterisation note), so the model's sensor is compared with the transistor sensor at every corner at both input duty errors. The lane's runs and the model's runs at 0% leave the zero deck out to save its CPU time.
 
 Two pairs of runs of `signoff sim signoff/kamrail.toml BENCH --corner tt --at duty_error=E --at bitrate_gbps=0.8` show what this arrangement saves and moves. Each pair ran at the same time on one loaded machine, before on commit 0e7b8f6 and after on the same circuits with the benches described here, with the schematic blocks and the extracted drv_stage.
 
