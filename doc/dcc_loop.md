@@ -150,31 +150,21 @@ After the fourth search the bench sets the trim with chop and half low. It reads
 
 ### Results
 
-The figures below are from one run of the ten mismatch samples at typical with +8% input duty error (`signoff sim` with `--samples 10`, three at a time), and from one run at each corner without mismatch, all on the schematic. CPU seconds are those of a machine shared with other jobs.
+Without mismatch the dcc bench's transistor search and the model's training land on the same code or one apart, and the residual even/odd is a few picoseconds. The dcc figures are from one `signoff sim` run of the dcc bench at each corner with `--samples 0 --at duty_error=0.08`, the model's from one model bench run at each corner at +8% (schematic blocks, extracted output stage). CPU seconds are those of a machine shared with other jobs.
 
-| Sample | Trips (0,0), (1,0), (0,1), (1,1) | Trim | Decisions | drv_en low (ps) | even_odd_ps | Simulated (ns) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| 1 | 11, 8, 11, 7 | 10 | 19 | 16.05 | 13.32 | 2032 | 406 |
-| 2 | 7, 8, 7, 7 | 8 | 18 | 12.16 | 8.19 | 1872 | 378 |
-| 3 | 7, 9, 7, 9 | 9 | 19 | 21.40 | 17.85 | 1982 | 396 |
-| 4 | 7, 7, 7, 7 | 8 | 13 | 12.42 | 9.02 | 1462 | 318 |
-| 5 | 6, 12, 6, 11 | 10 | 22 | 18.74 | 15.79 | 2282 | 516 |
-| 6 | 7, 9, 6, 8 | 8 | 19 | 10.83 | 7.78 | 2042 | 446 |
-| 7 | 4, 8, 4, 7 | 7 | 19 | 20.36 | 17.04 | 2052 | 425 |
-| 8 | 3, 10, 3, 10 | 7 | 20 | 6.61 | 3.91 | 2132 | 413 |
-| 9 | 13, 10, 13, 9 | 12 | 19 | 12.51 | 9.50 | 2032 | 423 |
-| 10 | 11, 15, 11, 14 | 14 | 18 | 21.25 | 18.17 | 1942 | 389 |
-| tt, no mismatch | 9, 9, 9, 9 | 10 | 13 | 18.91 | 15.23 | 1462 | 306 |
-| slow, no mismatch | 10, 10, 10, 9 | 11 | 15 | 35.04 | 32.57 | 2022 | 399 |
-| fast, no mismatch | 9, 9, 9, 9 | 10 | 13 | 15.01 | 11.83 | 1222 | 272 |
+| Corner, +8%, no mismatch | dcc trips (0,0), (1,0), (0,1), (1,1) | dcc trim | Model's code | Zero of the crossings (code) | drv_en low (ps) | even_odd_ps | Decisions | Simulated (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9, 9, 9, 9 | 10 | 9 | 9.57 | +7.83 | 5.65 | 8 | 542 | 346 |
+| slow | 8, 8, 7, 7 | 8 | 8 | 7.99 | -1.04 | 2.90 | 10 | 723 | 455 |
+| fast | 9, 9, 9, 9 | 10 | 10 | 9.89 | +1.32 | 1.01 | 8 | 462 | 303 |
 
-Every sample meets the row, with 18.17 ps at most. The high phase is the longer one in every run, and raising drv_en shortens it by 2.5 to 4.0 ps. Most of the residual is systematic. Without mismatch at typical the clock's high-low difference is -2.0 ps at code 9 and +18.8 ps at code 10, while the sensor reads -3.6 mV at code 9 and +1.3 mV at code 10, so the sensor's zero lies about 0.6 LSB above the crossings' zero. At slow the gap is about 1.2 LSB and at fast about 0.7 LSB.
+Before the limiter sensor the same bench left 15.23, 32.57 and 11.83 ps at tt, slow and fast, with the sensor's zero 0.6 to 1.2 LSB above the crossings' zero. At tt the zero lies at code 9.57, so codes 9 and 10 both lie within the loop's rounding, and the two searches round to either side of it. Raising drv_en moves the high phase by -2.2, -1.9 and -2.3 ps.
 
-The gap comes from the shape of the mux clock, not from the sensor. We ran the characterisation's clock deck at typical with +8% input duty, codes 9 and 10 held, and read the differential clock clkp - clkn at the mux over 32 periods. The mean of that waveform, which is what the averaging sensor balances, crosses zero at code 10.06, where the crossings leave the high phase 13.8 ps longer. At the crossings' own zero (code 9.37) the mean is -3.7 mV, of which -2.6 mV is the difference of the high and low levels at mid-phase (626 and -631 mV) and -1.1 mV the difference in area of the rising and falling edges. dcc_adjust trims the duty by slowing one edge, and clkbuf restores the edge only in part, so the clock that reaches the sensor is not symmetric. The 13.8 ps is close to the 15.2 ps that the dcc bench leaves at typical. These runs were not repeated at slow and fast, and no fix was tried: a fixed offset at the sensor, or a sensor tap after a stage that restores both edges, would be the candidates. A sample takes 318 to 516 CPU s against the 300 s that Kamrail architecture (Benches) allows, as the failure note on this bench explains.
+The ten mismatch samples at typical are in CI, and their figures are in the README. A sample takes 300 to 460 CPU s against the 150 s that Kamrail architecture (CPU budget) allows, as the failure note on this bench explains.
 
 ### 100 mismatch samples
 
-`make dcc-100` runs the same bench with 100 mismatch samples at typical and +8% input duty error, outside CI (five at a time). One run of it on this tree, with the schematic blocks:
+`make dcc-100` runs the bench with 100 mismatch samples at +8% input duty error at typical and then at slow, outside CI (JOBS at a time, default 4), into `build/signoff/dcc_100_tt` and `dcc_100_slow`. signoff draws the samples at slow with the kit's ss and wcs mismatch sections. The target fails when either corner's run fails. At about 400 CPU s a sample the two corners take about 22 CPU hours, and they have not been run with the limiter sensor and the DAC loop. The one run so far, at typical only and with the earlier sensor, the earlier dcc_adjust and the kit inverters of the earlier bench, gave the figures below.
 
 | Figure | Value |
 |---|---|
@@ -184,5 +174,4 @@ The gap comes from the shape of the mux clock, not from the sensor. We ran the c
 | Decisions | 13 to 24 |
 | CPU a sample | 220 to 467 s, mean 326 s |
 
-Every sample meets the row. The mean plus three standard deviations is 33.3 ps, under the 40 ps limit, and the mean carries the sensor's systematic 0.6 LSB described above.
-
+Every sample met the row. The mean plus three standard deviations was 33.3 ps, and the mean carried the earlier sensor's systematic 0.6 LSB described above.
