@@ -928,9 +928,11 @@ def sense_figures(t, sensed, clock, q, timing, vdd):
     # The fit starts shortly before the half step, once the start from the mid level has settled
     lead = math.floor((timing["half_on"] - SENSE_BASELINE - timing["clock100"]) / timing["clock100_period"])
     start = timing["clock100"] + max(lead, 2) * timing["clock100_period"]
-    groups = kickback_groups(t, start, timing["stop"], timing["clock100"], timing["clock100_period"], q, vdd)
-    taus, sizes, misfit = fit_sections(t, sensed, steps, start, timing["stop"], groups, SENSE_SECTIONS,
-                                       SENSE_EQUAL_SECTIONS)
+    # The fit ends a quarter comparator period early, so the decision that groups its last samples lies
+    # inside the waveform whatever the bit rate
+    end = timing["stop"] - timing["clock100_period"] / 4
+    groups = kickback_groups(t, start, end, timing["clock100"], timing["clock100_period"], q, vdd)
+    taus, sizes, misfit = fit_sections(t, sensed, steps, start, end, groups, SENSE_SECTIONS, SENSE_EQUAL_SECTIONS)
     segment = timing["stop"] - timing["high_on"]
     if SENSE_SETTLE_TAUS * taus[0] > segment:
         raise ValueError(f"the slowest sensor section ({taus[0] * 1e9:.1f} ns) is too slow "

@@ -332,9 +332,11 @@ def sensed_clock(t, timing, high=0.64, low=-0.66, edge=200e-12):
     return np.interp(t, corners_t, corners_v)
 
 
-def test_sense_figures_on_a_synthetic_sensor(monkeypatch):
+# At 1.0 Gb/s a comparator edge falls within a quarter period of the deck's end
+@pytest.mark.parametrize("bitrate", [0.8, 1.0])
+def test_sense_figures_on_a_synthetic_sensor(monkeypatch, bitrate):
     monkeypatch.setattr(char, "SENSE_SECTIONS", 3)
-    settings = {"bitrate_gbps": 0.8}
+    settings = {"bitrate_gbps": bitrate}
     timing = char.sense_timing(settings)
     gain, half, taus = 11.05e-3, 2.1e-3, (13e-9, 5e-9, 2.5e-9)
     t = np.linspace(0, timing["stop"], int(round(timing["stop"] / 20e-12)) + 1)
