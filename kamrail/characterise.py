@@ -941,7 +941,7 @@ def sense_figures(t, sensed, clock, q, timing, vdd):
         raise ValueError(f"{SENSE_SECTIONS} sections leave {misfit * 100:.2f} % of the sensor step unexplained")
     span = SENSE_MEAN_PERIODS * period
     low = mean_in_window(t, clock, timing["high_on"] - span, span)
-    high = mean_in_window(t, clock, timing["stop"] - span, span)
+    high = mean_in_window(t, clock, end - span, span)
     if not abs(high - low) > 0:
         raise ValueError("the mean of the sensed clock does not move with its duty")
     gain = sense_gain(0.0, sizes[2], SENSE_DUTY_LOW, SENSE_DUTY_HIGH)

@@ -339,7 +339,9 @@ def test_sense_figures_on_a_synthetic_sensor(monkeypatch, bitrate):
     settings = {"bitrate_gbps": bitrate}
     timing = char.sense_timing(settings)
     gain, half, taus = 11.05e-3, 2.1e-3, (13e-9, 5e-9, 2.5e-9)
+    # ngspice ends the deck at its stop time as printed, a hair before the stop that the timing holds
     t = np.linspace(0, timing["stop"], int(round(timing["stop"] / 20e-12)) + 1)
+    t[-1] -= 1e-15
     low_on = char.duty_step_time(timing["low_on"], 0.5, char.SENSE_DUTY_LOW, timing["period"])
     u = np.zeros_like(t)
     u[(t >= timing["half_on"]) & (t < low_on)] = half
