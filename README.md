@@ -34,11 +34,13 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | Eye width at the modulator (at 0 V) | at least 0.70 UI at slow | 0.97 | 0.97 | 0.97 | schematic, extracted stage | met at slow |
 | Low-frequency swing, FFE off (swing deck) | at least 1.6 Vppd at slow | | 2.03 | | schematic, extracted stage | met |
 | Slice current (swing deck) | within 5% of 1.75 mA (plan) | | 1.776 mA | | schematic, extracted stage | met |
-| Even/odd after trim, -8% / +8% input duty (FFE at its reset value, 0) | at most 40 ps | 14.9 / 8.8 | 18.4 / 12.9 | 21.1 / 13.9 | schematic, extracted stage | met |
-| Even/odd after a transistor trim search, +8%, 10 mismatch samples (dcc bench) | at most 40 ps | 3.7 to 17.8 | | | schematic | met |
-| Trained DCC code, -8% / 50% / +8% | | 55 / 32 / 9 | 55 / 32 / 10 | 55 / 32 / 9 | model | |
-| Total power, trained FFE code 2 | at most 400 mW at tt | 221 mW | 209 mW | 234 mW | schematic, extracted stage | met |
-| Peak sg13_lv terminal voltage, every device (stress bench) | at most 1.32 V | 1.294 | 1.259 | 1.325 | schematic, extracted stage | unmet at fast, listed with six attempts |
+| Even/odd after trim, -8% / +8% input duty (FFE at its reset value, 0) | at most 40 ps | 25.8 / 5.7 | 11.5 / 4.4 | 9.8 / 3.1 | schematic, extracted stage | met |
+| Even/odd after a transistor trim search, +8%, 10 mismatch samples (dcc bench) | at most 40 ps | 1.5 to 9.3 | | | schematic | met |
+| Sensor's zero against the crossings' zero, -8% / +8% (model bench, project's row) | within 0.15 LSB | +0.096 / -0.084 | +0.016 / +0.011 | +0.048 / -0.055 | schematic, extracted stage | met |
+| Model sensor's zero against the transistor sensor's, -8% / +8% (model bench, project's row) | at most 0.15 LSB | 0.003 / 0.016 | 0.005 / 0.018 | 0.003 / 0.006 | model and schematic | met |
+| Trained DCC code, -8% / 50% / +8% | | 55 / 32 / 9 | 56 / 32 / 8 | 54 / 32 / 10 | model | |
+| Total power, trained FFE code 2 | at most 400 mW at tt | 223 mW | 210 mW | 236 mW | schematic, extracted stage | met |
+| Peak sg13_lv terminal voltage, every device (stress bench) | at most 1.32 V | 1.307 | 1.269 | 1.325 | schematic, extracted stage | unmet at fast, listed with six attempts |
 | Peak sg13_hv terminal voltage, every device (stress bench) | at most 3.63 V | 3.231 | 3.084 | 3.366 | schematic, extracted stage | met |
 | Peak junction voltage, every device (stress bench) | reported | 4.17 | 3.99 | 4.39 | schematic, extracted stage | reported (ESD diode to vss at the pad) |
 | Differential return loss at the pads, 10 to 800 MHz, driver on and off (rl deck) | at least 12 dB | 18.5 dB | 17.3 dB | 18.4 dB | schematic, extracted stage | met |
@@ -46,26 +48,31 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | DRC (kit's KLayout deck) and LVS (Magic, netgen) of drv_stage | 0 errors, match | 0, match | | | layout | met |
 | De-emphasis at FFE code 0 / code 10, monotonic steps (ffe deck) | within 0.5 dB / at least 6 dB / at least 8 | 0.00 / 7.33 / 10 | 0.03 / 7.29 / 10 | -0.01 / 7.34 / 10 | schematic, extracted stage | met |
 | Model eye height, PRBS7, FFE swept 0 to 10 | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model | met at slow |
-| Model even/odd after training, -8% / +8% | at most 40 ps | 2.5 / 6.6 | 5.6 / 8.5 | 6.4 / 11.2 | model | met |
-| Model against lane, eye height | at most 20% | 1.3% | 0.7% | 2.0% | model and lane | met |
-| Model rate estimate, 5 mV rms noise and 3 ps rms jitter assumed | printed | below 1e-40 | | | model | an estimate, floored at 1e-40 |
-| Logic bench: failures, cases, time-outs flagged, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 10, 2, 0 | | | RTL and model | met |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 12.8 / 14.1 | 1.9 / 3.2 | 0.8 / 1.9 | model | met |
+| Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.8% | model and lane | met |
+| Model eye at 1e-12, height / width, noise and jitter from .noise runs (estimate) | printed | 1.445 Vppd / 0.954 UI | 1.534 Vppd / 0.955 UI | 1.357 Vppd / 0.953 UI | model (lane runs at fast) | an estimate |
+| Noise at the modulator / random jitter at the mux clock (.noise runs) | printed | 0.43 mV / 0.60 ps | 0.29 mV / 0.71 ps | 0.44 mV / 0.50 ps | schematic, extracted stage | used by the estimate |
+| Logic bench: failures, cases, time-outs flagged, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 11, 3, 0 | | | RTL and model | met |
 | Bit errors at 1.0 Gb/s (stretch) | 0 at tt | 0 (FFE 3) | | | schematic, extracted stage | met |
-| Logic through the stock OpenROAD flow: setup slack slow / fast, hold slack slow / fast, routing violations (flow bench, 5% derate) | no negative slack, 0 | 0.598 / 1.607 ns, 0.230 / 0.067 ns, 0 | | | routed logic | met |
+| Logic through the stock OpenROAD flow: setup slack slow / fast, hold slack slow / fast, routing violations (flow bench, 5% derate) | no negative slack, 0 | 0.674 / 1.618 ns, 0.238 / 0.071 ns, 0 | | | routed logic | met |
 | Logic power (flow's report, default activity), slow / fast Liberty | added to the lane's power | 3.7 / 5.6 mW | | | routed logic | 227 mW in all at tt |
-| CPU of a lane run at 0.8 Gb/s (plan 480 s), 0% / +-8% | | 416 / 366 to 390 s | 381 / 349 to 350 s | 461 / 413 to 465 s | | within the plan |
-| CPU of a model run (plan 120 s), 0% / +-8% | | 155 / 113 to 114 s | 143 / 104 to 105 s | 101 to 112 s (+-8% only) | | over the plan at 0% |
-| CPU of a stress run (plan 250 s) | | 853 s | 863 s | 844 s | | over the plan |
-| CPU of a dcc sample (plan 300 s) | | 270 to 429 s | | | | over the plan in seven of ten |
-| CPU of the flow bench (plan 600 s) | | 254 s | | | | within the plan |
+| Crossed corners: trim range below / above code 32 (crossed bench, project's rows) | 11.5% to 13.5% | ss_cold 12.54 / 12.06, ff_hot 12.63 / 12.12, ff_wcs 12.95 / 12.48, ss_bcs 12.13 / 11.64 | | | schematic | met |
+| Crossed corners: half step (crossed bench) | 0.35 to 0.65 LSB | ss_cold 0.496, ff_hot 0.479, ff_wcs 0.482, ss_bcs 0.488 | | | schematic | met |
+| Crossed corners: clkbuf swing, smaller side (crossed bench) | at least 0.55 V | ss_cold 0.717, ff_hot 0.598, ff_wcs 0.781, ss_bcs 0.562 | | | schematic | met |
+| CPU of a lane run at 0.8 Gb/s (plan 480 s), 0% / +-8% | | 1027 / 891 to 915 s | 978 / 845 to 1026 s | 1075 / 969 to 977 s | | over the plan |
+| CPU of a model run (plan 120 s), 0% / +-8% | | 539 / 624 to 661 s | 487 / 632 to 645 s | 640 to 654 s (+-8% only) | | over the plan |
+| CPU of a stress run (plan 250 s) | | 1429 s | 1368 s | 1428 s | | over the plan |
+| CPU of a dcc sample (plan 150 s) | | 473 to 730 s | | | | over the plan |
+| CPU of the crossed bench (plan about 600 s) | | 1488 s | | | | over the plan |
+| CPU of the flow bench (plan 600 s) | | 570 s | | | | within the plan |
 
-The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 31 minutes and 207 CPU minutes (bash's `times`), over the aims of 30 minutes and 110 CPU minutes. The command benches printed 193.5 CPU minutes of it (`kamrail/cpu_report.py`): dcc 58, lane 67, stress 43, model 16, flow 4, logic 1, and the two command benches rerun by faults 4. A second clean-clone run of the final tree took 30 minutes and 200 CPU minutes (189 printed by the command benches), with the same verdicts and the same lv stress figure. The run before these changes took 32 minutes and 222 CPU minutes on the same kind of machine. KLU took about 15% off the lane deck, and a model run fell from 151 to 192 s to 101 to 155 s once pulse responses were taken only where an eye is judged. The sensor chop fault now reruns one model run instead of six. The stress bench grew from 531 to 585 s to 844 to 863 s a corner with its case for the CMOS cells and the lane case's finer step. The dcc bench is the largest remaining item (`signoff/pending`, rows ci_time and cpu_dcc).
+The figures are from the clean-clone `.ci/run` of commit ab7976b, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF OPEN on lv_stress alone, every fault caught, 757 unit tests passed). Its stretch row prbs_1g0 printed no figure there, because the characterisation's sensor fit read a comparator decision past the end of its deck at 1.0 Gb/s. Commit 92893d6 ends the fit a quarter comparator period earlier, and one `signoff sim` of the lane at tt and 1.0 Gb/s on it gives the row's figure in this table. The later commits change documents only, and no clean-clone run was made on them. The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 75 minutes and 471 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes and 30 minutes and 200 CPU minutes in the run before. The command benches printed 443 CPU minutes of it (`kamrail/cpu_report.py`): lane 145 (nine runs), dcc 101, model 81, stress 70, crossed 25, flow 9, logic 2, and the two command benches rerun by faults 9. Most of the rise comes from this round's work. The characterisation's three clock decks (the drv_en-low sweep of all codes, the drv_en-high codes near the zero, and in the model bench at +-8% the sensor zero deck) take about 330 to 550 CPU s a run against about 90 s for the one clock deck before. The clock path with the DAC loop and the limiter sensor simulates more slowly, and the dcc bench needs a 25 ps step. The crossed bench and the .noise runs are new. The pending row ci_time gives the levers that remain.
 
 The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round times the DCC loop out at slow, so drv_en stays low and row model_eye_height fails, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
 
-Against the run before, the lane runs at -8% and +8% now use FFE code 0 and the resized CMOS cells, and their even/odd moved from 15.9 / 9.2, 15.5 / 10.8 and 15.5 / 10.5 ps (tt, slow, fast) to 14.9 / 8.8, 18.4 / 12.9 and 21.1 / 13.9 ps. At tt, FFE 0 alone moved it by 1.1 ps on the earlier cells (`doc/lane.md`); the shares of the two changes at slow and fast were not separated. The eye at slow moved from 1.58 to 1.576 Vppd, the model agreement from 0.9 to 0.7% at slow, and the power by under 1 mW.
+Against the run before, the sensor's zero moved onto the crossings' zero. The dcc bench without mismatch leaves 5.7, 2.9 and 1.0 ps at tt, slow and fast, where it left 15.2, 32.6 and 11.8 ps, and its ten mismatch samples give 1.5 to 9.3 ps against 3.7 to 17.8 ps (`doc/dcc_loop.md`). The lane's even/odd at -8% and +8% moved from 14.9 / 8.8, 18.4 / 12.9 and 21.1 / 13.9 ps (tt, slow, fast) to 25.8 / 5.7, 11.5 / 4.4 and 9.8 / 3.1 ps. At tt and -8% the zero lies at code 54.5 and the trained code is 55, so half an LSB of rounding stands in that figure. The lane at tt and 1.0 Gb/s was not part of the CI run (see above).
 
-The lv stress row is met at tt (1.294 V) and slow (1.259 V) and missed at fast by 4.6 mV. With the CMOS cells resized against gate-drain kicks (`doc/failures/kick_timing.md`), the stress bench's case for those cells holds every device to 1.314 V at fast at a converged 4 ps step. The lane case, now at a converged 20 ps step, reads 1.3246 V on the main enable buffer in drv_ctrl, whose output is kicked about 64 mV below vss as drv_en rises (`doc/failures/enable_kick.md`). The six attempts on this row are summed up in `doc/failures/lv_stress_fast.md`, and the stress bench, its cases and steps and the C2 choice are described in `doc/stress.md`. The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run once on the unit testbenches outside CI, and their misses are in `doc/crossed_corners.md` and `signoff/pending`.
+The lv stress row is met at tt (1.307 V) and slow (1.269 V) and missed at fast by 4.5 mV. With the CMOS cells resized against gate-drain kicks (`doc/failures/kick_timing.md`), the stress bench's case for those cells holds every device to 1.316 V at fast at a converged 4 ps step (1.314 V before the limiter sensor and the DAC loop). The lane case, now at a converged 20 ps step, reads 1.3245 V on the main enable buffer in drv_ctrl, whose output is kicked about 64 mV below vss as drv_en rises (`doc/failures/enable_kick.md`). The six attempts on this row are summed up in `doc/failures/lv_stress_fast.md`, and the stress bench, its cases and steps and the C2 choice are described in `doc/stress.md`. The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are run in CI by the crossed bench, whose trim range, half step and clkbuf swing rows are met at all four (`doc/crossed_corners.md`).
 
 ![Lane eye at typical](doc/img/eye_tt.png)
 
@@ -77,7 +84,7 @@ The eye is from `make setup eye` (the lane at typical with 50% input duty, schem
 
 The drawn stage (850 um by 75 um) from its GDS, by `make layout-plot`: the side parts of each arm at the ends and the 35 slices between. Its floorplan, the output bus sizing (0.43 ohm from the pin to the farthest slice) and the merged extraction are in `doc/layout.md`.
 
-The datasheet (`doc/datasheet.md`) sets Kamrail beside the 65 nm design, gives every row at every corner with the run it comes from, and carries the reflection and swing budget of `kamrail/budget.py`. `signoff/pending` lists the unmet lv stress row, the crossed-corner misses and the figures of the plan that the design misses (the sensor's slowest pole, the CPU of each bench, the CI time). The logic's flow is described in `doc/flow.md`. The block figures from the unit testbenches are in `doc/blocks.md`, the characterisation in `doc/characterisation.md`, the model in `doc/model.md`, the registers in `doc/registers.md`, the DCC loop and its transistor bench in `doc/dcc_loop.md`, and the trace's loss in `doc/img/channel_loss.png`.
+The datasheet (`doc/datasheet.md`) sets Kamrail beside the 65 nm design, gives every row at every corner with the run it comes from, and carries the reflection and swing budget of `kamrail/budget.py`. `signoff/pending` lists the unmet lv stress row and the figures of the plan that the design misses (the CPU of each bench, the CI time, the mux and predriver skew under mismatch, the 100-sample dcc runs). The logic's flow is described in `doc/flow.md`. The block figures from the unit testbenches are in `doc/blocks.md`, the characterisation in `doc/characterisation.md`, the model in `doc/model.md`, the registers in `doc/registers.md`, the DCC loop and its transistor bench in `doc/dcc_loop.md`, and the trace's loss in `doc/img/channel_loss.png`.
 
 ## Tools
 

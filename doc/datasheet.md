@@ -32,30 +32,35 @@ Every figure is from the clean-clone `make test` run of this tree (both configur
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
 | Bit errors in 127 bits of PRBS7 at 0.8 Gb/s, input duty 50% / -8% / +8% | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | lane, schematic and extracted stage |
-| Eye height at the modulator | at least 0.9 Vppd at slow | 1.48 | 1.58 | 1.38 | lane |
+| Eye height at the modulator | at least 0.9 Vppd at slow | 1.48 | 1.58 | 1.39 | lane |
 | Eye width at the modulator | at least 0.70 UI at slow | 0.97 | 0.97 | 0.97 | lane |
 | Low-frequency swing, FFE off | at least 1.6 Vppd at slow | | 2.03 | | swing deck |
-| Peak sg13_lv voltage, any device | at most 1.32 V | 1.294 | 1.259 | 1.325 | stress bench, unmet at fast |
+| Peak sg13_lv voltage, any device | at most 1.32 V | 1.307 | 1.269 | 1.325 | stress bench, unmet at fast |
 | Peak sg13_hv voltage, any device | at most 3.63 V | 3.231 | 3.084 | 3.366 | stress bench |
 | Peak junction voltage, reported | | 4.17 | 3.99 | 4.39 | stress bench |
 | Return loss at the pad, 10 to 800 MHz, driver on and off | at least 12 dB | 18.5 | 17.3 | 18.4 | rl deck |
 | Return loss of the stage alone with its pads | at least 12 dB | 18.4 | 17.4 | 18.3 | stage_rl, extracted stage |
 | De-emphasis at code 0 / highest code / monotonic steps | within 0.5 dB / at least 6 dB / at least 8 | 0.00 / 7.33 / 10 | 0.03 / 7.29 / 10 | -0.01 / 7.34 / 10 | ffe deck |
-| Even/odd after trim, -8% / +8% input duty, FFE at its reset value 0 | at most 40 ps | 14.9 / 8.8 | 18.4 / 12.9 | 21.1 / 13.9 | lane |
-| Even/odd after a transistor trim search, +8%, 10 mismatch samples | at most 40 ps | 3.7 to 17.8 | | | dcc bench, schematic |
-| Total power, trained FFE code 2, lane | at most 400 mW at tt | 221 | 209 | 234 | lane |
+| Even/odd after trim, -8% / +8% input duty, FFE at its reset value 0 | at most 40 ps | 25.8 / 5.7 | 11.5 / 4.4 | 9.8 / 3.1 | lane |
+| Even/odd after a transistor trim search, +8%, 10 mismatch samples | at most 40 ps | 1.5 to 9.3 | | | dcc bench, schematic |
+| Sensor's zero against the crossings' zero, -8% / +8% | within 0.15 LSB | +0.096 / -0.084 | +0.016 / +0.011 | +0.048 / -0.055 | model bench, schematic and extracted stage |
+| Model sensor's zero against the transistor sensor's, -8% / +8% | at most 0.15 LSB | 0.003 / 0.016 | 0.005 / 0.018 | 0.003 / 0.006 | model bench |
+| Trim range below / above code 32 at ss_cold, ff_hot, ff_wcs, ss_bcs | 11.5% to 13.5% | 12.54 / 12.06, 12.63 / 12.12, 12.95 / 12.48, 12.13 / 11.64 | | | crossed bench, schematic |
+| Half step at the four crossings | 0.35 to 0.65 LSB | 0.496, 0.479, 0.482, 0.488 | | | crossed bench, schematic |
+| clkbuf swing at the four crossings | at least 0.55 V | 0.717, 0.598, 0.781, 0.562 | | | crossed bench, schematic |
+| Total power, trained FFE code 2, lane | at most 400 mW at tt | 223 | 210 | 236 | lane |
 | Model eye height | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model |
-| Model even/odd after training, -8% / +8% | at most 40 ps | 2.5 / 6.6 | 5.6 / 8.5 | 6.4 / 11.2 | model |
-| Model against lane, eye height | at most 20% | 1.3% | 0.7% | 2.0% | model and lane |
-| Model rate estimate, 5 mV rms noise and 3 ps rms jitter assumed | reported | below 1e-40 | | | model, an estimate |
-| Logic bench failures, cases, flagged time-outs, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 10, 2, 0 | | | RTL and model |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 12.8 / 14.1 | 1.9 / 3.2 | 0.8 / 1.9 | model |
+| Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.8% | model and lane |
+| Model eye at 1e-12, height / width, noise and jitter from .noise runs | reported | 1.445 Vppd / 0.954 UI | 1.534 Vppd / 0.955 UI | 1.357 Vppd / 0.953 UI | model, an estimate (fast from the lane's model run) |
+| Logic bench failures, cases, flagged time-outs, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 11, 3, 0 | | | RTL and model |
 | Bit errors in 127 bits at 1.0 Gb/s (stretch) | 0 at tt | 0 | | | lane |
 | DRC errors, LVS of drv_stage | 0, match | 0, match | | | layout |
-| Logic setup slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.598 / 1.607 | | | flow bench, routed logic |
-| Logic hold slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.230 / 0.067 | | | flow bench, routed logic |
+| Logic setup slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.674 / 1.618 | | | flow bench, routed logic |
+| Logic hold slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.238 / 0.071 | | | flow bench, routed logic |
 | Routing violations, DRC and antenna | 0 | 0 | | | flow bench, routed logic |
 
-The lv stress row is unmet at fast, at 1.3246 V against 1.32 V, with six recorded attempts (`doc/failures/lv_stress_fast.md`). The CMOS cells were resized against gate-drain kicks, and their own stress case holds every device to 1.314 V at fast at a converged 4 ps step. What remains is the main enable buffer of drv_ctrl, whose output is kicked about 64 mV below vss as drv_en rises (`doc/failures/enable_kick.md`). The even/odd of the +-8% lane runs moved against the run before because those runs now use FFE code 0 and the resized cells (from 15.9 / 9.2, 15.5 / 10.8 and 15.5 / 10.5 ps at tt, slow and fast).
+The lv stress row is unmet at fast, at 1.3245 V against 1.32 V, with six recorded attempts (`doc/failures/lv_stress_fast.md`). The CMOS cells were resized against gate-drain kicks, and their own stress case holds every device to 1.314 V at fast at a converged 4 ps step. What remains is the main enable buffer of drv_ctrl, whose output is kicked about 64 mV below vss as drv_en rises (`doc/failures/enable_kick.md`). The even/odd of the +-8% lane runs moved against the run before because those runs now use FFE code 0 and the resized cells (from 15.9 / 9.2, 15.5 / 10.8 and 15.5 / 10.5 ps at tt, slow and fast).
 
 ## Reflection and swing budget
 
@@ -79,12 +84,12 @@ The lane's power row counts both supplies over the checked bits with the trained
 |---|---|---|
 | `img/channel_loss.png` | `python3 -m kamrail.channel --plot` | ngspice ac of the trace deck |
 | `img/eye_tt.png` | `make eye` | lane, schematic blocks and the extracted stage |
-| `img/eye_slow.png` | `make eye EYE_CORNER=slow` | lane, schematic blocks and the extracted stage |
-| `img/bathtub_slow.png` | `make bathtub` | the model's statistical eye at slow, an estimate with 5 mV rms noise and 3 ps rms jitter, parameters from the schematic blocks and the extracted stage |
+| `img/eye_slow.png` | `make eye EYE_CORNER=slow` | lane, schematic blocks and the extracted stage, made before the limiter sensor and the DAC loop and not redrawn |
+| `img/bathtub_slow.png` | `make bathtub` | the model's statistical eye at slow, an estimate with the noise and jitter of its own .noise runs, parameters from the schematic blocks and the extracted stage |
 | `img/training_tt.png` | `make training-plot` | the model at tt with +8% and -8% input duty error |
 | `img/drv_stage_layout.png` | `make layout-plot` | the drawn stage's GDS |
 
-The bathtub at slow is below 1e-12 over 1133 ps of the 1250 ps UI at the middle threshold. The channel plot was made when the trace model last changed, which CI checks by rebuilding the trace deck; the others were made on this tree.
+At 1e-12 the bathtub at slow is 0.955 UI (1194 ps) wide at 0 V and the eye 1.534 Vppd high, with 0.285 mV rms of noise at the modulator, 0.71 ps rms of random jitter and 0.31 ps of deterministic jitter from the residual even/odd. The channel plot was made when the trace model last changed, which CI checks by rebuilding the trace deck. The eye at slow was made before the limiter sensor and the DAC loop. The others were made on this tree: the eye at tt from `signoff sim` of the lane at tt, which is what `make eye` runs, the bathtub and the training trace by their make targets.
 
 ![Channel loss](img/channel_loss.png)
 
@@ -102,17 +107,18 @@ The bathtub at slow is below 1e-12 over 1133 ps of the 1250 ps UI at the middle 
 
 | Bench | Configuration | What it runs | Runs in CI | CPU a run |
 |---|---|---|---|---|
-| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 349 to 465 s |
-| model | kamrail | characterisation, model and training, the model's eye, even/odd and rate estimate | 8 | 101 to 155 s |
-| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run (20 ps step), the CMOS cells' case (4 ps) and four driver-end cases | 3 | 844 to 863 s |
-| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 270 to 429 s |
+| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 845 to 1075 s |
+| model | kamrail | characterisation, model and training, the model's eye, even/odd, sensor zeros and rate estimate | 8 | 487 to 661 s |
+| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run (20 ps step), the CMOS cells' case (4 ps) and four driver-end cases | 3 | 1368 to 1429 s |
+| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 473 to 730 s |
 | rl | kamrail | return loss at the pads, driver on and off | 3 | 11 s |
 | ffe | kamrail | de-emphasis at codes 0 to 10 into the modulator | 3 | 168 s |
 | swing | kamrail | 64 ones and 64 zeros with FFE off, slice current | 1 | 41 s |
-| logic | kamrail | self-checking bench of the RTL around the model, reset test | 1 | 55 s |
-| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 254 s |
+| logic | kamrail | self-checking bench of the RTL around the model, reset test | 1 | 94 s |
+| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 570 s |
 | stage_rl | drv_stage | return loss of the extracted stage alone with its pads | 3 | 8 s |
+| crossed | kamrail | clock path and sensor at the four crossed corners: trim range, half step, clkbuf swing | 1 | 1488 s |
 
-The lane, model, stress, dcc, logic and flow figures are from the clean-clone `make test` run, with about ten runs sharing eight cores. The deck benches were timed once each at tt on a busy machine. The whole `.ci/run` took 31 minutes on 8 cores and 207 CPU minutes, over the aims of 30 minutes and 110 CPU minutes; the command benches printed 193.5 CPU minutes of it, the two fault reruns of command benches included (`kamrail/cpu_report.py`). The run before took 32 minutes and 222 CPU minutes. KLU took about 15% off the lane deck, 13% off the ffe deck and 7% off the stress bench, pulse responses taken only where an eye is judged brought a model run from 151 to 192 s to 101 to 155 s, and the sensor chop fault now reruns one model run instead of six (about 14 CPU minutes). The stress bench's CMOS case and its lane case at 20 ps added about 14 CPU minutes. The deck benches' CPU figures above are from the run before these changes. Four planted faults (`tests/faults/`) are caught: one in the logic, two in circuits (one of them in the model's eye height row, where the sensor's swapped chop gates time the DCC loop out at slow), and one in the drawn stage.
+The lane, model, stress, dcc, crossed, logic and flow figures are from the clean-clone `make test` run of commit ab7976b, with about ten runs sharing eight cores. The deck benches were timed once each at tt on a busy machine before this round. The whole `.ci/run` took 75 minutes on 8 cores and 471 CPU minutes, against the aims of 30 minutes and 110 CPU minutes; the command benches printed 443 CPU minutes of it, the two fault reruns of command benches included (`kamrail/cpu_report.py`). The run before took 30 minutes and 200 CPU minutes. The rise comes from the characterisation's drv_en-low and drv_en-high clock decks and its sensor zero deck, the DAC loop and the limiter sensor in every clock path deck, the dcc bench's 25 ps step, the crossed bench and the .noise runs (`signoff/pending`, ci_time).
 
-Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors (`doc/lane.md`). `make dcc-100` ran the dcc bench with 100 mismatch samples: every sample met the 40 ps row, with 28.9 ps at most and 12.7 ps on average (`doc/dcc_loop.md`).
+Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors before this round (`doc/lane.md`). `make dcc-100` ran the dcc bench with 100 mismatch samples at typical before the limiter sensor and the DAC loop: every sample met the 40 ps row, with 28.9 ps at most and 12.7 ps on average (`doc/dcc_loop.md`). It now runs slow as well, and has not been run on this design (`signoff/pending`, dcc_100). `make mux-skew` ran 10 mismatch samples of the muxes and predrivers at slow: the main path's clock-edge even/odd has a mean of -0.78 ps and a standard deviation of 3.25 ps, 10.5 ps at mean plus three sigma against the 5 ps of the even/odd budget (`signoff/pending`, mux_skew_mismatch).

@@ -81,18 +81,18 @@ Each run simulated the schematic cells as they stood at its start, all on 21 Dec
 
 ## Results
 
-The figures below come from the `signoff run` of a clean-clone `make test`, on the schematic blocks with the extracted stage (the CMOS case holds no part of the extracted stage).
+The figures below come from the `signoff run` of a clean-clone `make test` of commit ab7976b (limiter sensor, DAC loop, clkbuf at m=108), on the schematic blocks with the extracted stage (the CMOS case holds no part of the extracted stage). The sensor in the CMOS case now starts from its operating point, since the limiter has no resistive input whose capacitors could be preset. The run before gave 1.294, 1.259 and 1.325 V (lane case) and 1.294, 1.257 and 1.314 V (CMOS case) at tt, slow and fast, and the other cases as below.
 
 | sg13_lv peak | tt | slow | fast |
 |---|---|---|---|
-| lane_prbs7 | 1.294 V, xmux_main.xdatep gs | 1.259 V, xmux_post.xdaten gs | 1.325 V, xdrv_ctrl.xenm_buf.xp ds |
-| cmos_cells | 1.294 V, xmux_post.xdatep gs | 1.257 V, xmux_post.xdaten gs | 1.314 V, xcompare.xbuf_n.xn gs |
+| lane_prbs7 | 1.307 V, xmux_main.xdatep gs | 1.269 V, xmux_post.xdaten gs | 1.325 V, xdrv_ctrl.xenm_buf.xp ds |
+| cmos_cells | 1.262 V, xbias.xinv_en_n gs | 1.225 V, xdrv_ctrl.xenm_buf.xn ds | 1.316 V, xcompare.xhold_qp gs |
 | ffe0_c2_0_to_7 | 1.228 V, xdrv_ctrl.xls0.xinv.xn ds | 1.171 V, the same | 1.283 V, the same |
 | ffe10_c2_7_to_0 | 1.225 V, xdrv_ctrl.xls0.xinv.xp ds | 1.171 V, the same | 1.278 V, the same |
 | drv_en_low | 1.224 V, xbias.xinv_enb_n ds | 1.164 V, xdrv_ctrl.xenm_buf.xn ds | 1.283 V, xbias.xinv_enb_n ds |
 | vdd_absent | 0.982 V, xbias.xswrep gd | 0.931 V, the same | 1.041 V, the same |
 
-The sg13_lv row is met at tt and slow and missed at fast by 4.6 mV, in the lane case. en_main, which a minimum inverter in drv_ctrl holds low, is kicked about 64 mV below vss as drv_en rises and enb_main falls under the 25 main tail pass gates, so the inverter's pmos sees 1.3246 V. The three changes tried on that buffer are in the note on the main enable kick. The next device of the lane case at fast is the strongarm's output buffer at 1.313 V.
+The sg13_lv row is met at tt and slow and missed at fast by 4.5 mV, in the lane case. en_main, which a minimum inverter in drv_ctrl holds low, is kicked about 64 mV below vss as drv_en rises and enb_main falls under the 25 main tail pass gates, so the inverter's pmos sees 1.3245 V (1.3246 V before the limiter sensor and the DAC loop). The three changes tried on that buffer are in the note on the main enable kick. The next device of the lane case at fast is the strongarm's output buffer at 1.313 V.
 
 The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The largest junction voltage is the ESD diode from the pad to vss, 4.39 V at fast, which is the pad's own level with its overshoot. The failure notes on sg13_lv stress at fast, on floating stack nodes, on vdd ringing, on the three sizing attempts of the CMOS cells and on the main enable kick hold the attempts on this row.
 
