@@ -53,7 +53,7 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | Model eye at 1e-12, height / width, noise and jitter from .noise runs (estimate) | printed | 1.445 Vppd / 0.954 UI | 1.534 Vppd / 0.955 UI | 1.357 Vppd / 0.953 UI | model (lane runs at fast) | an estimate |
 | Noise at the modulator / random jitter at the mux clock (.noise runs) | printed | 0.43 mV / 0.60 ps | 0.29 mV / 0.71 ps | 0.44 mV / 0.50 ps | schematic, extracted stage | used by the estimate |
 | Logic bench: failures, cases, time-outs flagged, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 11, 3, 0 | | | RTL and model | met |
-| Bit errors at 1.0 Gb/s (stretch) | 0 at tt | 0 (FFE 3) | | | schematic, extracted stage | met |
+| Bit errors at 1.0 Gb/s (stretch) | 0 at tt | 0 (FFE 3, eye 1.40 Vppd) | | | schematic, extracted stage; `signoff sim` of the lane on 8d951f3 | met |
 | Logic through the stock OpenROAD flow: setup slack slow / fast, hold slack slow / fast, routing violations (flow bench, 5% derate) | no negative slack, 0 | 0.674 / 1.618 ns, 0.238 / 0.071 ns, 0 | | | routed logic | met |
 | Logic power (flow's report, default activity), slow / fast Liberty | added to the lane's power | 3.7 / 5.6 mW | | | routed logic | 227 mW in all at tt |
 | Crossed corners: trim range below / above code 32 (crossed bench, project's rows) | 11.5% to 13.5% | ss_cold 12.54 / 12.06, ff_hot 12.63 / 12.12, ff_wcs 12.95 / 12.48, ss_bcs 12.13 / 11.64 | | | schematic | met |
@@ -66,7 +66,7 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | CPU of the crossed bench (plan about 600 s) | | 1488 s | | | | over the plan |
 | CPU of the flow bench (plan 600 s) | | 570 s | | | | within the plan |
 
-The figures are from the clean-clone `.ci/run` of commit ab7976b, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF OPEN on lv_stress alone, every fault caught, 757 unit tests passed). Its stretch row prbs_1g0 printed no figure there, because the characterisation's sensor fit read a comparator decision past the end of its deck at 1.0 Gb/s. Commit 92893d6 ends the fit a quarter comparator period earlier, and one `signoff sim` of the lane at tt and 1.0 Gb/s on it gives the row's figure in this table. The later commits change documents only, and no clean-clone run was made on them. The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 75 minutes and 471 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes and 30 minutes and 200 CPU minutes in the run before. The command benches printed 443 CPU minutes of it (`kamrail/cpu_report.py`): lane 145 (nine runs), dcc 101, model 81, stress 70, crossed 25, flow 9, logic 2, and the two command benches rerun by faults 9. Most of the rise comes from this round's work. The characterisation's three clock decks (the drv_en-low sweep of all codes, the drv_en-high codes near the zero, and in the model bench at +-8% the sensor zero deck) take about 330 to 550 CPU s a run against about 90 s for the one clock deck before. The clock path with the DAC loop and the limiter sensor simulates more slowly, and the dcc bench needs a 25 ps step. The crossed bench and the .noise runs are new. The pending row ci_time gives the levers that remain.
+The figures are from the clean-clone `.ci/run` of commit ab7976b, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF OPEN on lv_stress alone, every fault caught, 757 unit tests passed). Its stretch row prbs_1g0 printed no figure there, because the characterisation's sensor fit read a comparator decision past the end of its deck at 1.0 Gb/s. Commits 92893d6 and 8d951f3 end the fit and the last mean window a quarter comparator period earlier, and one `signoff sim` of the lane at tt and 1.0 Gb/s on 8d951f3 gives the row's figure in this table: 0 bit errors with FFE 3 and a 1.40 Vppd eye, 864 CPU s. The later commits change documents only, and no clean-clone run was made on them. The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 75 minutes and 471 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes and 30 minutes and 200 CPU minutes in the run before. The command benches printed 443 CPU minutes of it (`kamrail/cpu_report.py`): lane 145 (nine runs), dcc 101, model 81, stress 70, crossed 25, flow 9, logic 2, and the two command benches rerun by faults 9. Most of the rise comes from this round's work. The characterisation's three clock decks (the drv_en-low sweep of all codes, the drv_en-high codes near the zero, and in the model bench at +-8% the sensor zero deck) take about 330 to 550 CPU s a run against about 90 s for the one clock deck before. The clock path with the DAC loop and the limiter sensor simulates more slowly, and the dcc bench needs a 25 ps step. The crossed bench and the .noise runs are new. The pending row ci_time gives the levers that remain.
 
 The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round times the DCC loop out at slow, so drv_en stays low and row model_eye_height fails, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
 

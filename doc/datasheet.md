@@ -54,7 +54,7 @@ Every figure is from the clean-clone `make test` run of this tree (both configur
 | Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.8% | model and lane |
 | Model eye at 1e-12, height / width, noise and jitter from .noise runs | reported | 1.445 Vppd / 0.954 UI | 1.534 Vppd / 0.955 UI | 1.357 Vppd / 0.953 UI | model, an estimate (fast from the lane's model run) |
 | Logic bench failures, cases, flagged time-outs, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 11, 3, 0 | | | RTL and model |
-| Bit errors in 127 bits at 1.0 Gb/s (stretch) | 0 at tt | 0 | | | lane |
+| Bit errors in 127 bits at 1.0 Gb/s (stretch) | 0 at tt | 0 | | | lane, one `signoff sim` run on 8d951f3, since the CI run's characterisation failed at 1.0 Gb/s |
 | DRC errors, LVS of drv_stage | 0, match | 0, match | | | layout |
 | Logic setup slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.674 / 1.618 | | | flow bench, routed logic |
 | Logic hold slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.238 / 0.071 | | | flow bench, routed logic |
