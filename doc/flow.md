@@ -48,7 +48,7 @@ The flow's own final report (`6_finish.rpt`) gives the worst setup slack and the
 
 ## Results
 
-From `python3 -m kamrail.flow` on this tree (build/flow), and the same figures from `signoff sim` of the bench and from the clean-clone `make test` run:
+From `python3 -m kamrail.flow` (build/flow) before the SETTLE default moved from 13 to 10, and the same figures from `signoff sim` of the bench and from the clean-clone `make test` run of that tree. The clean-clone run of commit ab7976b gave setup slack of 0.674 / 1.618 ns and hold slack of 0.238 / 0.071 ns at slow / fast, with no routing violations:
 
 | Figure | Value |
 |---|---|

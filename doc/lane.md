@@ -49,7 +49,7 @@ The lane was first closed with behavioural stand-ins for every block and an idea
 
 ## At 1.0 Gb/s
 
-`make lane-1g0` runs the lane at 1.0 Gb/s (a 500 MHz clock) with 50% input duty at tt, slow and fast, outside CI, where only typical is run as a stretch row. One run of it on this tree, with the schematic blocks and the extracted drv_stage:
+`make lane-1g0` runs the lane at 1.0 Gb/s (a 500 MHz clock) with 50% input duty at tt, slow and fast, outside CI, where only typical is run as a stretch row. One run of it before the limiter sensor and the DAC loop, with the schematic blocks and the extracted drv_stage (at tt on the present design, one `signoff sim` run gave 0 bit errors with FFE 3 and a 1.40 Vppd eye):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
