@@ -9,7 +9,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kamrail import noise  # noqa: E402
 
-CASE = Path(__file__).resolve().parent / "cases/noise_white.raw"
+# An ngspice noise result in its ASCII raw format: white noise of two sources, 3e-18 and 1e-18 V^2/Hz,
+# at four frequencies
+CASE_HEADER = """Title: white noise of two sources, a test case of kamrail/noise.py
+Date: none
+Command: none, a test case
+Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
+Flags: real
+No. Variables: 5
+No. Points: 4
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage^2-density
+\t2\tonoise_r.xload.r1\tvoltage^2-density
+\t3\tonoise_n.xpair.nsg13_lv_nmos\tvoltage^2-density
+\t4\tonoise_spectrum\tvoltage^2-density
+Values:
+"""
+CASE_TEXT = CASE_HEADER + "\n".join(
+    f" {index}\t{frequency:.15e}\n" + "".join(f"\t{value:.15e}\n" for value in (1e-16, 3e-18, 1e-18, 4e-18))
+    for index, frequency in enumerate((1e6, 1e7, 1e8, 1e9))) + "\n"
 SETTINGS = {"header": Path("header.spice"), "netlist": Path("cells.spice"), "vdd": 1.2, "vhv": 4.0,
             "bitrate_gbps": 0.8, "duty_error": 0.0}
 
@@ -110,15 +129,17 @@ def test_jitter_is_noise_over_slope():
 
 # RESULT FILES
 
-def test_read_noise_case():
-    frequency, density = noise.read_noise(CASE)
+def test_read_noise_case(tmp_path):
+    path = tmp_path / "case.raw"
+    path.write_text(CASE_TEXT)
+    frequency, density = noise.read_noise(path)
     assert list(frequency) == [1e6, 1e7, 1e8, 1e9]
     assert density == pytest.approx([4e-18] * 4)
     assert noise.rms(frequency, density, 1e6, 1e9) == pytest.approx(math.sqrt(4e-18 * 999e6), rel=1e-12)
 
 
 def edited(tmp_path, old, new, count=1):
-    text = CASE.read_text()
+    text = CASE_TEXT
     assert old in text
     path = tmp_path / "case.raw"
     path.write_text(text.replace(old, new, count))
