@@ -134,7 +134,7 @@ mux-skew: $(STAGE)
 # written afresh instead, and only then replaces benches/crossed_table.txt.
 .PHONY: crossed-table
 CROSSED_TABLE_RUN := build/signoff/crossed_table
-crossed-table:
+crossed-table: $(STAGE)
 	mkdir -p build/signoff
 	rm -rf $(CROSSED_TABLE_RUN) $(CROSSED_TABLE_RUN).txt
 	KAMRAIL_CROSSED_TABLE=$(CURDIR)/$(CROSSED_TABLE_RUN).txt signoff sim $(CONFIG) crossed --corner tt \

@@ -161,8 +161,9 @@ def print_model(figures, prefix=""):
     """Figures of a run; a run that judges no eye prints none.
 
     A time-out holds drv_en low, so the driver carries no current and the eye
-    height is 0. The sensor zeros are printed by the runs that compare them. The lane prints the same figures under a prefix, since its
-    own eye and even/odd carry the plain names.
+    height is 0. The sensor zeros are printed by the runs that compare them.
+    The lane prints the same figures under a prefix, since its own eye and
+    even/odd carry the plain names.
     """
     lines = []
     if figures["ffe_swept"]:

@@ -16,7 +16,7 @@ After these changes the ten mismatch samples at typical took 1.46 to 2.28 us of 
 
 ## CPU time with the faster sensor
 
-Kamrail architecture (CPU budget) asks for 150 CPU s a sample, with only the blocks whose timing the bench reads. Every figure below is from a run of the dcc bench at typical with +8% input duty error, on a machine whose eight cores were shared with five other jobs. The same 150 ns piece of the deck took 43 to 58 CPU s from one hour to the next there, so a CPU figure compares only with those taken beside it.
+Kamrail architecture (CPU budget) asks for 150 CPU s a sample, with only the blocks whose timing the bench reads. Every figure below is from a run of the dcc bench on the schematic blocks at typical with +8% input duty error, on a machine whose eight cores were shared with five other jobs. The same 150 ns piece of the deck took 43 to 58 CPU s from one hour to the next there, so a CPU figure compares only with those taken beside it.
 
 Before the changes below, with the earlier sensor and a 50 ps step, the run without mismatch took 501 CPU s over 1462 ns and 13 decisions, and mismatch samples 1 and 2 took 523 and 707 s over 1482 and 2032 ns (13 and 19 decisions). That is 0.34 to 0.35 CPU s a simulated nanosecond.
 

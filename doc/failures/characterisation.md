@@ -1,0 +1,29 @@
+# Characterisation
+
+## Sensor deck at 1.0 Gb/s
+
+### What failed
+
+In the clean-clone CI run of commit ab7976b the lane at tt and 1.0 Gb/s stopped in the characterisation's sensor deck, so the stretch row prbs_1g0 printed no figure. The first error was a comparator decision read at 495 ns in a deck that ends at 494 ns. Once that was mended, a `signoff sim` of the same run stopped again on the mean of the sensed clock over a window that ended at the deck's stop time.
+
+### Cause
+
+The sensor deck had been lengthened (the half step now starts 100 ns in, so the limiter and the four sections settle first). At 0.8 Gb/s its end still falls 6 ns after the last clk100 edge. At 1.0 Gb/s a clk100 edge falls 1 ns before the end, and the fit groups the samples after an edge by the decision read a quarter comparator period after it. The mean window of the sensed clock ended exactly at the stop time, and ngspice ends the deck at that time as printed, a hair before the stop that the timing holds.
+
+### Fix
+
+The fit and the last mean window end a quarter comparator period before the deck's stop, at every bit rate (commits 92893d6 and 8d951f3). The synthetic sensor test now runs at 0.8 and 1.0 Gb/s with a waveform that ends a hair early, and it fails on the old code. One `signoff sim` of the lane at tt and 1.0 Gb/s on 8d951f3 gave 0 bit errors with FFE 3 and a 1.40 Vppd eye. No clean-clone CI run was made on the fix.
+
+## Half step read from the fit
+
+### What failed
+
+With the limiter sensor the characterisation gave a half step of 1.10 mV, and 1.95 mV once the deck's start was lengthened, where sense_tb gives 1.67 mV at tt. The settled output of the same tt run moved by 1.60 mV when the half step switched on.
+
+### Cause
+
+The half step was the size that the fit of all three steps gave to the first one. It is about 2% of the 45% to 55% duty step, so a small misfit of the larger steps moved it by tens of percent. With the first deck the output had also not settled from its start when the half step came.
+
+### Fix
+
+The half step is now read as the change of the settled output, each level the mean over two clk100 periods before the next change, and the deck starts it 100 ns in. The same tt run then gives 1.60 mV. The known-answer test of the synthetic sensor holds the half step to 0.2%.
