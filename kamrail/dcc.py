@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kamrail import measure
-from kamrail.characterise import crossings, prepare_folder, sections_step, settings_from_environment
+from kamrail import characterise, measure
+from kamrail.characterise import crossings, prepare_folder, settings_from_environment
 from kamrail.model import cpu_seconds
 
 CODES = 64
@@ -163,18 +163,7 @@ def settle_time(jump, corner, fine=True):
         raise ValueError(f"no sensor time constants for corner {corner!r}")
     if not jump >= 1:
         raise ValueError(f"a step of {jump} LSB; a change is at least 1")
-    target = (FINE_LSB if fine else COARSE_LSB) / jump
-    taus = SENSOR_TAUS[corner]
-    low, high = 0.0, 100 * max(taus)
-    if 1 - sections_step(high, taus) > target:
-        raise ValueError(f"a step of {jump} LSB does not settle")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if 1 - sections_step(middle, taus) > target:
-            low = middle
-        else:
-            high = middle
-    return high
+    return characterise.settle_time(SENSOR_TAUS[corner], (FINE_LSB if fine else COARSE_LSB) / jump)
 
 
 # WAVEFORMS
