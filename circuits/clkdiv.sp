@@ -1,4 +1,6 @@
-.subckt clkdiv clkp clkn rst clk400c clk200 clk100 vbn vdd vss
+.subckt clkdiv_front clkp clkn clk400c vbn vdd vss
+* The stage that clkbuf drives and the clk400c driver. Benches that read no divided clock take it alone as
+* clkdiv's load on clkp and clkn.
 
 * CML TO CMOS
 * A plain mirror load would hold the output low level at the tail node, near 0.6 V.
@@ -18,6 +20,13 @@ xi1n cmos_b cmos vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 xi1p cmos_b cmos vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xi2n clk400c cmos_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; ser42 clock and wire
 xi2p clk400c cmos_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cw_clk400c clk400c vss 20f  ; 100 um to ser42
+.ends clkdiv_front
+
+.subckt clkdiv clkp clkn rst clk400c clk200 clk100 vbn vdd vss
+
+* INPUT STAGE AND CLK400C DRIVER
+xfront clkp clkn clk400c vbn vdd vss clkdiv_front
 
 * DIVIDE BY TWO
 xhalf clk400c rst half_b vdd vss clkdiv_toggle
@@ -30,7 +39,6 @@ xb4n clk100 quarter_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 xb4p clk100 quarter_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE LOADS
-cw_clk400c clk400c vss 20f  ; 100 um to ser42
 cw_clk200 clk200 vss 40f  ; 200 um to ser42 and logic
 cw_clk100 clk100 vss 40f  ; 200 um to comparator and logic
 .ends clkdiv
