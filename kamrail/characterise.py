@@ -77,7 +77,8 @@ CODE_PHASE = -0.03         # code changes just ahead of a bench rising edge, awa
 START_CODE = 32            # code of the operating point, where dcc_adjust is balanced and the sensor starts near 0
 CLOCK_HOLD = 2             # bench periods a code, the last one measured
 CLOCK_SETTLE = 40          # bench periods at the first code before the sweep; dcc_adjust's DAC loop settles from the operating point in about 100 ns
-START_PERIODS = 60         # bench periods from the start of a deck that reads codes near the zero to its first reading
+START_PERIODS = 60         # bench periods from the start of the zero deck to its first reading
+HIGH_SETTLE = 45           # bench periods at the first code of clock_high, which reads no sensor
 BENCH_CLOCK_HIGH = 1.2
 BENCH_CLOCK_LOW = 0.8
 NOMINAL_STEP = 0.0038      # duty per code of the plan, to guess where the zero lies
@@ -288,25 +289,65 @@ def _code_bits(timing, vdd):
     return "\n".join(lines)
 
 
-def _clock_path(settings, timing, drv_en, chop_changes=()):
-    """Bench clock, bias, code bits and the clock path with every load that clkbuf drives in the lane."""
-    vdd = settings["vdd"]
-    release = timing["first_rise"] - 0.25 * timing["period"]
-    reset = _steps("rst", "rst", [(release, 0)], 1, vdd, LOGIC_OHMS)
-    chop = _steps("chop", "chop", list(chop_changes)[1:], list(chop_changes)[0][1], vdd, LOGIC_OHMS) \
-        if chop_changes else _tie("chop", 0)
+def bias_outputs(drv_en):
+    """The devices of bias that set vbn_clk and vbn_data with drv_en held, at bias's sizes.
+
+    vbn_clk and vbn_data drive only gates, so their levels are those of the
+    whole block, and each keeps its own filter and decap. vbn_drv and vb are
+    left out, since no clock path block takes them.
+    """
+    lines = ["* Master diode and the vbn_clk filter",
+             "xmaster iref iref 0 0 sg13_lv_nmos w=2u l=0.5u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+             "xrclk iref vbn_clk 0 rppd w=1u l=38u",
+             "xcclk vbn_clk 0 cap_cmim w=52u l=52u",
+             "cw_vbn_clk vbn_clk 0 80f"]
+    if drv_en:
+        lines += ["* PMOS reference and the main source of vbn_data, switched on",
+                  "xmref bias_pgate vbn_clk 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+                  "xpref bias_pdrain bias_pgate vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u",
+                  "xsref bias_pgate 0 bias_pdrain vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u",
+                  "xcpref vdd bias_pgate cap_cmim w=36u l=36u",
+                  "xrgate bias_pgate bias_gate_main 0 rppd w=1u l=77u",
+                  "xcgate vdd bias_gate_main cap_cmim w=36u l=36u",
+                  "xsrc_main bias_src_main bias_gate_main vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p "
+                  "ps=16.7u pd=16.7u",
+                  "xsw_main vbn_data 0 bias_src_main vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u"]
+    enb = "0" if drv_en else "vdd"
+    lines += [f"* vbn_data diode, decap and its pull-down, {'off' if drv_en else 'on'}",
+              "xdiode vbn_data vbn_data 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+              f"xpull vbn_data {enb} 0 0 sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+              "xdecap vbn_data 0 cap_cmim w=36u l=36u",
+              "cw_vbn_data vbn_data 0 200f"]
+    return "\n".join(lines)
+
+
+def clock_path(settings, clock, controls, drv_en, chop=None, full_bias=True, divider=True):
+    """Supplies, bench clock, bias and the clock path with every load that clkbuf drives in the lane.
+
+    clock holds the bench clock's lines and controls the lines that drive
+    code0 to code5 (and rst for the divider). chop is the line that drives
+    chop, tied low by default. Without full_bias only bias_outputs stand for
+    the bias block, and without divider clkdiv_front stands for clkdiv, for
+    a deck that reads no divided clock.
+    """
+    if full_bias:
+        bias = f"""* BIAS
+xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
+{_tie("drv_en", drv_en)}"""
+    else:
+        bias = f"""* BIAS OUTPUTS, DRV_EN {'HIGH' if drv_en else 'LOW'}
+{bias_outputs(drv_en)}"""
+    load = "xclkdiv clkp clkn rst clk400c clk200 clk100 vbn_clk vdd 0 clkdiv" if divider else \
+        "xclkdiv clkp clkn clk400c vbn_clk vdd 0 clkdiv_front"
     return f"""{_supplies(settings)}
 
 * BENCH CLOCK, 50 OHM A SIDE
-{bench_clock(settings, timing["first_rise"], timing["period"])}
+{clock}
 
-* BIAS
-xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
-{_tie("drv_en", drv_en)}
+{bias}
 
-* CODE BITS AND RESET
-{_code_bits(timing, vdd)}
-{reset}
+* CODE BITS AND CONTROLS
+{controls}
 
 * CLOCK PATH
 xdcc ckp ckn dccp dccn code0 code1 code2 code3 code4 code5 vbn_clk vdd 0 dcc_adjust
@@ -320,20 +361,33 @@ xclkbuf dccp dccn clkp clkn vbn_clk vdd 0 clkbuf
 {_tie("odd_low", 0)}
 xmux_main even_high even_low odd_low odd_high clkp clkn mainp mainn vbn_data vdd 0 mux21
 xmux_post even_high even_low odd_low odd_high clkp clkn postp postn vbn_data vdd 0 mux21
-{chop}
+{chop or _tie("chop", 0)}
 {_tie("half", 0)}
 xsense clkp clkn chop half avgp avgn vdd 0 duty_sense
-xclkdiv clkp clkn rst clk400c clk200 clk100 vbn_clk vdd 0 clkdiv"""
+{load}"""
 
 
-def clock_deck(settings, timing, drv_en, name):
+def _clock_path(settings, timing, drv_en, chop_changes=(), full_bias=False, divider=True):
+    """The characterisation's clock path from its bench clock, with the code bits and reset of timing."""
+    vdd = settings["vdd"]
+    controls = [_code_bits(timing, vdd)]
+    if divider:
+        release = timing["first_rise"] - 0.25 * timing["period"]
+        controls.append(_steps("rst", "rst", [(release, 0)], 1, vdd, LOGIC_OHMS))
+    chop = _steps("chop", "chop", list(chop_changes)[1:], list(chop_changes)[0][1], vdd, LOGIC_OHMS) \
+        if chop_changes else None
+    return clock_path(settings, bench_clock(settings, timing["first_rise"], timing["period"]), "\n".join(controls),
+                      drv_en, chop, full_bias, divider)
+
+
+def clock_deck(settings, timing, drv_en, name, full_bias=False, divider=False):
     """The clock path through its codes with drv_en held: the mux clock and the clock that the sensor averages."""
     sensed_p, sensed_n = sensed_nodes("clkp", "clkn")
     probes = ["let dclk = v(clkp) - v(clkn)", f"let clock = v({sensed_p}) - v({sensed_n})"]
     return f"""kamrail characterisation: clock path against code, drv_en {'high' if drv_en else 'low'}
 {_includes(settings)}
 
-{_clock_path(settings, timing, drv_en)}
+{_clock_path(settings, timing, drv_en, full_bias=full_bias, divider=divider)}
 
 {_control(probes, timing["stop"], *STEPS["clock"], ["dclk", "clock"], name + ".dat")}"""
 
@@ -376,7 +430,7 @@ def zero_timing(settings, code, taus):
             "window": ZERO_WINDOW * word, "stop": ends[-1] + 0.1 * period}
 
 
-def zero_deck(settings, timing):
+def zero_deck(settings, timing, full_bias=False):
     """The clock path and the sensor with its comparator at two codes, each with chop low and high, drv_en low."""
     chops = list(zip(timing["starts"], timing["chops"]))
     clock_p, clock_n = sensed_nodes("clkp", "clkn")
@@ -384,7 +438,7 @@ def zero_deck(settings, timing):
     return f"""kamrail characterisation: sensor zero
 {_includes(settings)}
 
-{_clock_path(settings, timing, 0, chops)}
+{_clock_path(settings, timing, 0, chops, full_bias)}
 xcompare avgp avgn clk100 q vdd 0 strongarm
 
 {_control(probes, timing["stop"], *STEPS["clock"], ["sensed", "dclk", "clock"], "zero.dat")}"""
@@ -1274,7 +1328,7 @@ def characterise(settings, folder, pulses=True, zeros=True):
     code = min(max(int(math.floor(zero_code(mean_low))), 0), CODES - 2)
     zero = zero_timing(settings, code, sensor["taus"])
     lowest = high_first(code)
-    high = clock_timing(settings, range(lowest, lowest + HIGH_CODES), settle=START_PERIODS)
+    high = clock_timing(settings, range(lowest, lowest + HIGH_CODES), settle=HIGH_SETTLE)
     (folder / "clock_high.sp").write_text(clock_deck(settings, high, 1, "clock_high"))
     if zeros:
         (folder / "zero.sp").write_text(zero_deck(settings, zero))

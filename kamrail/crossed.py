@@ -29,13 +29,13 @@ MIDDLE_PERIODS = 64
 HIGH_PERIODS = 100
 LOW_PERIODS = 80
 WINDOW = 16
-RESET_RELEASE = 2.75       # mid low phase
 HALF_DRIFT_LSB = 0.02
 LEVEL_DRIFT_LSB = 0.5
 DUTY_DRIFT = 2e-4
 STEPS = (10e-12, 35e-12)   # print step and largest step, those of the characterisation's clock deck
 SWEEP_START = 80           # bench periods at code 0 ahead of the sweep, for the DAC loop and the sensor to settle
 CODE_PHASE = -0.03         # code changes just ahead of a bench rising edge, away from every output crossing
+RESET_RELEASE = 2.75       # mid low phase
 
 
 class CrossedError(ValueError):
@@ -110,10 +110,14 @@ def _bits(codes, starts, vdd):
     return "\n".join(lines)
 
 
-def _deck(title, settings, period, codes, probes, stop, vectors, output, drv_en=1, copy=False):
+def _deck(title, settings, period, codes, probes, stop, vectors, output, drv_en=1, copy=False, reset=None):
     """Clock path from a bench clock through dcc_adjust and clkbuf, with every load that clkbuf drives in
-    the lane and chop and half low; with copy, also a copy of the sensor with half high."""
-    vdd = settings["vdd"]
+    the lane and chop and half low; with copy, also a copy of the sensor with half high.
+
+    drv_en is held, so bias_outputs stand for bias. With reset, the (time,
+    level) changes of rst, the whole clkdiv runs; without, clkdiv_front
+    stands for it.
+    """
     copy_text = f"""
 
 * SENSOR COPY WITH HALF HIGH
@@ -124,43 +128,16 @@ ecopy_p copy_p 0 clkp 0 1
 ecopy_n copy_n 0 clkn 0 1
 xsense_copy copy_p copy_n chop half_copy copy_avgp copy_avgn vdd 0 duty_sense""" if copy else ""
     duty = 0.5 + settings["duty_error"]
-    reset = characterise._steps("rst", "rst", [(RESET_RELEASE * period, 0)], 1, vdd, characterise.LOGIC_OHMS)
-    tie = characterise._tie
+    clock = "\n".join(["* Both sides start at the mid level, so the sensor starts near its average.",
+                       clock_source("ckp", period, duty, 1.2, 0.8), clock_source("ckn", period, duty, 0.8, 1.2)])
+    if reset:
+        codes += "\n" + characterise._steps("rst", "rst", reset, 1, settings["vdd"], characterise.LOGIC_OHMS)
+    path = characterise.clock_path(settings, clock, codes, drv_en, full_bias=False, divider=bool(reset))
 
     return f"""kamrail crossed bench: {title}
 {characterise._includes(settings)}
 
-{characterise._supplies(settings)}
-
-* BENCH CLOCK, 50 OHM A SIDE
-* Both sides start at the mid level, so the sensor starts near its average.
-{clock_source("ckp", period, duty, 1.2, 0.8)}
-{clock_source("ckn", period, duty, 0.8, 1.2)}
-
-* BIAS
-xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
-{tie("drv_en", drv_en)}
-
-* CODE BITS, CHOP, HALF AND RESET
-{codes}
-{tie("chop", 0)}
-{tie("half", 0)}
-{reset}
-
-* CLOCK PATH
-xdcc ckp ckn dccp dccn code0 code1 code2 code3 code4 code5 vbn_clk vdd 0 dcc_adjust
-xclkbuf dccp dccn clkp clkn vbn_clk vdd 0 clkbuf
-
-* LOADS
-* Both muxes carry a static 1010 pattern, so their outputs switch on every clock edge.
-{tie("even_high", 1)}
-{tie("even_low", 0)}
-{tie("odd_high", 1)}
-{tie("odd_low", 0)}
-xmux_main even_high even_low odd_low odd_high clkp clkn mainp mainn vbn_data vdd 0 mux21
-xmux_post even_high even_low odd_low odd_high clkp clkn postp postn vbn_data vdd 0 mux21
-xclkdiv clkp clkn rst clk400c clk200 clk100 vbn_clk vdd 0 clkdiv
-xsense clkp clkn chop half avgp avgn vdd 0 duty_sense{copy_text}
+{path}{copy_text}
 
 {characterise._control(probes, stop, *STEPS, vectors, output)}"""
 
@@ -173,14 +150,21 @@ def sweep_deck(settings, timing, name):
 
 
 def high_deck(settings, timing, name):
-    """Code 32 and then code 63, with both sensors on the clock."""
+    """Code 32 and then code 63, with both sensors on the clock.
+
+    The divider's toggles ring vdd and so add to clkbuf's swing, which is read
+    at code 32. The divider runs until then and is held in reset one period
+    after the change to code 63, so its last edges fall outside the swing's
+    window, and no figure at code 63 depends on its supply current.
+    """
     period = timing["period"]
-    codes = _bits([32, CODES - 1], [0.0, timing["middle"] + CODE_PHASE * period], settings["vdd"])
+    change = timing["middle"] + CODE_PHASE * period
+    codes = _bits([32, CODES - 1], [0.0, change], settings["vdd"])
     probes = ["let dclk = v(clkp) - v(clkn)", "let sensed = v(avgp) - v(avgn)",
               "let half_step = v(copy_avgp) - v(copy_avgn) - sensed"]
     return _deck("code 32 and 63, duty sensor and clkbuf levels", settings, period, codes, probes,
                  timing["high"] + timing["tail"], ["v(clkp)", "v(clkn)", "dclk", "sensed", "half_step"],
-                 name + ".dat", copy=True)
+                 name + ".dat", copy=True, reset=[(RESET_RELEASE * period, 0), (change + period, 1)])
 
 
 def low_deck(settings, timing, name):

@@ -113,38 +113,12 @@ xmux_post pe peb po pob ckp ckn postp postn vbn_data vdd 0 mux21
 
 
 def _clock_path(settings, dcc_code, source):
+    """The clock path at dcc_code with the whole bias block, whose noise reaches the clock, and the divider
+    running."""
     if isinstance(dcc_code, bool) or dcc_code not in range(characterise.CODES):
         raise ValueError(f"DCC code {dcc_code!r} is outside 0 to {characterise.CODES - 1}")
-    code = "\n".join(_tie(f"code{bit}", (dcc_code >> bit) & 1) for bit in range(6))
-    return f"""{_supplies(settings)}
-
-* BENCH CLOCK
-{source}
-
-* BIAS
-xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
-{_tie("drv_en", 1)}
-
-* CODE BITS, DIVIDER RUNNING
-{code}
-{_tie("rst", 0)}
-
-* CLOCK PATH
-xdcc ckp ckn dccp dccn code0 code1 code2 code3 code4 code5 vbn_clk vdd 0 dcc_adjust
-xclkbuf dccp dccn clkp clkn vbn_clk vdd 0 clkbuf
-
-* LOADS
-* Every block that clkbuf drives in the lane, the muxes with a static 1010 pattern.
-{_tie("even_high", 1)}
-{_tie("even_low", 0)}
-{_tie("odd_high", 1)}
-{_tie("odd_low", 0)}
-xmux_main even_high even_low odd_low odd_high clkp clkn mainp mainn vbn_data vdd 0 mux21
-xmux_post even_high even_low odd_low odd_high clkp clkn postp postn vbn_data vdd 0 mux21
-{_tie("chop", 0)}
-{_tie("half", 0)}
-xsense clkp clkn chop half avgp avgn vdd 0 duty_sense
-xclkdiv clkp clkn rst clk400c clk200 clk100 vbn_clk vdd 0 clkdiv"""
+    controls = [_tie(f"code{bit}", (dcc_code >> bit) & 1) for bit in range(6)] + [_tie("rst", 0)]
+    return characterise.clock_path(settings, source, "\n".join(controls), 1, full_bias=True, divider=True)
 
 
 def clock_noise_deck(settings, dcc_code):

@@ -789,7 +789,8 @@ def test_clock_deck_holds_drv_en_and_steps_each_code(drv_en):
     codes = list(range(63, -1, -1))
     timing = char.clock_timing(DECK_SETTINGS, codes)
     deck = char.clock_deck(DECK_SETTINGS, timing, drv_en, "clock")
-    assert f"rtie_drv_en {'vlog' if drv_en else '0'} drv_en" in deck
+    assert char.bias_outputs(drv_en) in deck and "xbias" not in deck
+    assert "xclkdiv clkp clkn clk400c vbn_clk vdd 0 clkdiv_front\n" in deck and " rst" not in deck
     # The operating point is at code 32. The first code follows just ahead of the first edge and is held
     # through the settle, and then bit 0 changes at every code.
     assert "vcode5 code5_src 0 pwl(0.0000n 1.2000 " in deck
@@ -839,7 +840,9 @@ def test_zero_deck_visits_both_codes_with_both_chops():
     assert pwl_changes(deck, "vcode0") == pytest.approx([timing["starts"][2], 1.2])
     assert pwl_changes(deck, "vcode5") == pytest.approx([timing["starts"][0], 0.0])
     assert pwl_changes(deck, "vcode2") == pytest.approx([timing["starts"][0], 1.2])
-    assert "rtie_drv_en 0 drv_en" in deck and "xcompare avgp avgn clk100" in deck
+    assert char.bias_outputs(0) in deck and "xbias" not in deck
+    # The comparator takes clk100, so the zero deck keeps the whole divider
+    assert "xcompare avgp avgn clk100" in deck and "clk100 vbn_clk vdd 0 clkdiv\n" in deck
     # Each setting is read over its last two clk100 periods, after the sensor has settled
     word = 4 * PERIOD
     holds = np.diff(np.append(timing["starts"], timing["windows"][-1] + timing["window"]))
@@ -852,6 +855,43 @@ def test_zero_deck_visits_both_codes_with_both_chops():
     assert fast["windows"][0] - fast["starts"][0] == pytest.approx(
         math.ceil(char.START_PERIODS / 4) * word, abs=1e-12)
     assert np.allclose(holds / word, np.round(holds / word))
+
+
+def _bias_devices():
+    """Device lines of circuits/bias.sp by subcircuit and instance name, split into fields."""
+    devices, current = {}, None
+    for line in (char.ROOT / "circuits/bias.sp").read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == ".subckt":
+            current = devices.setdefault(fields[1], {})
+        elif fields[0] == ".ends":
+            current = None
+        elif current is not None:
+            current[fields[0]] = fields
+    return devices
+
+
+@pytest.mark.parametrize("drv_en", [0, 1])
+def test_bias_outputs_copy_the_bias_block(drv_en):
+    devices = _bias_devices()
+    block, gated = devices["bias"], devices["bias_gated"]
+    assert "wpull=1u lpull=1u" in " ".join(block["xdata"]) and "vbn_data pgate pgate en enb" in " ".join(block["xdata"])
+    renames = {"vss": "0", "pgate": "bias_pgate", "pdrain": "bias_pdrain", "out": "vbn_data",
+               "gate_main": "bias_gate_main", "src_main": "bias_src_main", "enb": "0" if drv_en else "vdd"}
+    lines = [line.split() for line in char.bias_outputs(drv_en).splitlines() if not line.startswith("*")]
+    for fields in lines:
+        source = block.get(fields[0]) or gated[fields[0]]
+        expected = [renames.get(field, field) for field in source]
+        if fields[0] == "xpull":
+            # bias passes wpull=1u lpull=1u to the vbn_data copy of bias_gated
+            expected = expected[:6] + ["w=1u", "l=1u", "as=0.34p", "ad=0.34p", "ps=2.68u", "pd=2.68u"]
+        assert fields == expected
+    names = [fields[0] for fields in lines]
+    assert {"xmaster", "xrclk", "xcclk", "cw_vbn_clk", "xdiode", "xpull", "xdecap", "cw_vbn_data"} <= set(names)
+    assert ("xsw_main" in names) == bool(drv_en) and ("xsrc_main" in names) == bool(drv_en)
+    assert len(names) == len(set(names))
 
 
 def test_sensed_clock_nodes(monkeypatch):

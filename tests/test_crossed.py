@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kamrail import crossed  # noqa: E402
+from kamrail import characterise, crossed  # noqa: E402
 
 PERIOD = 2.5e-9
 GRID = 5e-12
@@ -99,17 +99,33 @@ def test_code_bits():
         assert lines[f"vcode{bit}"].endswith("pwl(0.0000n 0.0000 99.9500n 0.0000 100.0500n 1.2000)")
 
 
+def pwl_changes(deck, source):
+    """(time in s, new level) of each ramp of a PWL source in a deck."""
+    line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+    values = [float(word.rstrip("n")) * (1e-9 if word.endswith("n") else 1)
+              for word in line.split("pwl(")[1].split(")")[0].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    return [value for a, b in zip(points, points[1:]) if a[1] != b[1] for value in ((a[0] + b[0]) / 2, b[1])]
+
+
 def test_decks(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     settings = crossed.crossing_settings("ff_wcs", netlist)
     high = crossed.high_deck(settings, TIMING, "ff_wcs_high")
     assert "rtie_half 0 half " in high and "rtie_half_copy vlog half_copy " in high
-    assert "rtie_drv_en vlog drv_en " in high
+    assert characterise.bias_outputs(1) in high and "xbias" not in high
+    # The divider runs while the swing is read at code 32 and is held in reset from the change to code 63
+    assert "xclkdiv clkp clkn rst clk400c clk200 clk100 vbn_clk vdd 0 clkdiv\n" in high
+    change = (crossed.MIDDLE_PERIODS + crossed.CODE_PHASE) * PERIOD
+    assert pwl_changes(high, "vrst") == pytest.approx([crossed.RESET_RELEASE * PERIOD, 0.0, change + PERIOD, 1.26])
+    assert pwl_changes(high, "vcode0") == pytest.approx([change, 1.26])
+    low = crossed.low_deck(settings, TIMING, "ff_wcs_low")
+    assert characterise.bias_outputs(1) in low and "vbn_clk vdd 0 clkdiv_front\n" in low and " rst" not in low
     assert "wrdata ff_wcs_high.dat v(clkp) v(clkn) dclk sensed half_step" in high
     assert "vdds vdd_board 0 1.26" in high
     sweep = crossed.sweep_deck(settings, crossed.sweep_timing(), "ff_wcs_table")
-    assert "rtie_drv_en 0 drv_en " in sweep
+    assert characterise.bias_outputs(0) in sweep and "clkdiv_front\n" in sweep
 
 
 # MEASUREMENTS

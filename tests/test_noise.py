@@ -219,7 +219,12 @@ def test_clock_decks_hold_the_trained_code():
         assert f"rtie_code{bit} {'vlog' if (37 >> bit) & 1 else '0'} code{bit} " in deck
     assert "vckp ckp_src 0 1.0 ac 1" in deck and "vckn ckn_src 0 1.0\n" in deck
     assert "noisy=0" in deck and "klu" not in deck.lower()
-    assert "rtie_code5 vlog code5" in noise.slope_deck(SETTINGS, 32, noise.slope_timing(SETTINGS))
+    slope = noise.slope_deck(SETTINGS, 32, noise.slope_timing(SETTINGS))
+    assert "rtie_code5 vlog code5" in slope
+    # The bias block's noise reaches the clock, so both decks keep it whole, and the divider runs
+    for text in (deck, slope):
+        assert "xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias\nrtie_drv_en vlog drv_en " in text
+        assert "clk100 vbn_clk vdd 0 clkdiv\n" in text and "rtie_rst 0 rst " in text
 
 
 @pytest.mark.parametrize("code", [-1, 11, 2.5, True])

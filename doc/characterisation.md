@@ -8,8 +8,8 @@ Every deck includes the corner's models from `$SIGNOFF_HEADER` and the leaf bloc
 
 | Deck | Blocks | Stimulus | Parameters |
 |---|---|---|---|
-| clock_low | bias, dcc_adjust, clkbuf, with two mux21, duty_sense and clkdiv as loads; drv_en low | bench clock at 0.5 + duty_error through 50 ohm, 60 ps edges; all 64 codes in order, two periods each | duty_table, mean_table_mv |
-| zero | as clock_low, with strongarm on clk100 from clkdiv | codes k and k + 1 around the zero of the mean, each with chop low and high, held until the sensor has settled | the sensor's zero; duty_table and mean_table_mv at k and k + 1 |
+| clock_low | bias outputs, dcc_adjust, clkbuf, with two mux21, duty_sense and clkdiv_front as loads; drv_en low | bench clock at 0.5 + duty_error through 50 ohm, 60 ps edges; all 64 codes in order, two periods each | duty_table, mean_table_mv |
+| zero | as clock_low with the whole clkdiv, and strongarm on its clk100 | codes k and k + 1 around the zero of the mean, each with chop low and high, held until the sensor has settled | the sensor's zero; duty_table and mean_table_mv at k and k + 1 |
 | clock_high | as clock_low with drv_en high | codes k - 2 to k + 3, two periods each | duty_high_first, duty_table_high |
 | pulse_main | bias, both mux21, predrv m=25 and m=10, drv (C2 code 4, FFE 0), both txpad, 1 nH bond wires, trace, 45 ohm to vhv with 150 fF | 50% mux clock; one main 1 amid zeros, then a 1010 segment | pulse_main, skew_ps |
 | pulse_post | as pulse_main with only pen0 set | main data all zeros, one 1 on the post stream | pulse_post |
@@ -23,7 +23,7 @@ The mux clock of the pulse and sensor decks stands in for clkbuf. Each side swin
 
 ### Clock path
 
-The chip trains with drv_en low and runs with it high. Raising drv_en turns on the mux tails, which load clkbuf and move the mux clock's duty, so the clock is taken in both states. clock_low gives the drv_en-low duty, which places the crossings' zero, and the mean of the clock that the sensor averages, which the model's sensor reads. clock_high gives the drv_en-high duty, which sets even/odd once training has ended. Training ends within about 0.8 LSB of the sensor's zero (see the DCC loop note), so clock_high takes only the six codes from k - 2 to k + 3, where k is the code below the zero of clock_low's mean. It starts with drv_en already high, so no bias has to settle, and holds its first code for 60 periods. With the operating point at the first code, the start still moved the duty by 1.3 ps at the first code and 0.5 ps at the last after only eight periods, against 0.41 ps and 0.13 ps after 60, both compared with a sweep of all codes that carries its own lag of about 0.3 ps (tt, +8%, clock_high alone). Not all of this start is the sensor's. With the operating point at code 32, the zero deck's clock mean at code 54 (-8%) was still 0.5 mV from its final value 45 ns after the start.
+The chip trains with drv_en low and runs with it high. Raising drv_en turns on the mux tails, which load clkbuf and move the mux clock's duty, so the clock is taken in both states. clock_low gives the drv_en-low duty, which places the crossings' zero, and the mean of the clock that the sensor averages, which the model's sensor reads. clock_high gives the drv_en-high duty, which sets even/odd once training has ended. Training ends within about 0.8 LSB of the sensor's zero (see the DCC loop note), so clock_high takes only the six codes from k - 2 to k + 3, where k is the code below the zero of clock_low's mean. It starts with drv_en already high, so no bias has to settle, and holds its first code for 45 periods. With the operating point at the first code, the start still moved the duty by 1.3 ps at the first code and 0.5 ps at the last after only eight periods, against 0.41 ps and 0.13 ps after 60, both compared with a sweep of all codes that carries its own lag of about 0.3 ps (tt, +8%, clock_high alone). Not all of this start is the sensor's. With the operating point at code 32, the zero deck's clock mean at code 54 (-8%) was still 0.5 mV from its final value 45 ns after the start.
 
 Each code is held for two bench periods. The code changes 0.03 periods ahead of a rising edge of the bench clock. The first period lets the path settle, and the second is the measurement window. The window must hold exactly one rising and one falling crossing of v(clkp) - v(clkn). The duty is (t_fall - t_rise) modulo the period, over the period, whichever edge comes first. The crossings stay at least 0.12 periods (300 ps) from the window's edges at all three corners. The mean is the average of the sensed clock over the same window. Both muxes carry a static 1010 pattern, so their outputs switch on every clock edge. Both sides of the bench clock sit at its mid level until the middle of the high phase before the first edge, and the operating point is taken at code 32, where dcc_adjust is balanced, so clkbuf's outputs and the sensor start near their averages. The first code follows just ahead of the first edge and is held for forty periods more, in which dcc_adjust's DAC loop settles from the operating point (about 100 ns). At any other code the operating point leaves clkbuf switched to one side, and in the zero deck at code 54 the sensor then started 0.5 V from its average.
 
@@ -39,6 +39,43 @@ A sensor that loads clkbuf and lags the code moves the levels of the clock it me
 These figures come from the clock decks alone at tt with +8% input duty error, on the schematic blocks of commit 77d0df1 with the kit's typical models, each deck written by the deck functions of `kamrail/characterise.py`. Near the zero means codes 9 to 15, and each figure is the difference from the reference. The Gray row includes the drv_en step, about -1.1 ps there. These sweeps took their operating point at their first code (see below).
 
 The drv_en step is not constant over the codes. Raising drv_en moved the high time by -1.8 ps at code 0, -1.1 and -1.2 ps at codes 9 and 10, and +2.1 ps at code 62 in the same runs, which is why clock_high takes its own codes rather than a shift.
+
+### Static blocks in the clock decks
+
+The clock decks hold drv_en, so the bias block is static in them, and only the zero deck reads a divided clock. `clock_path` in `kamrail/characterise.py` writes the clock path with its loads for the clock decks, the crossed bench and the .noise runs. In the transient decks `bias_outputs` stands for bias. It keeps the devices that set vbn_clk and vbn_data, at the sizes of `circuits/bias.sp`:
+
+- the master diode on iref with the vbn_clk filter (10 kohm rppd, 4 pF cap_cmim and the 80 fF wire),
+- the vbn_data diode, its 2 pF decap, the 200 fF wire and the pull-down, which is on while drv_en is low,
+- with drv_en high, the PMOS reference and the main vbn_data source with its gate filter.
+
+Both nets drive only gates, so their levels are those of the whole block, and no operating point has to be run first. A unit test compares every kept device with its line in `circuits/bias.sp`. clock_low and clock_high take clkdiv_front (clkdiv's input stage and its clk400c driver) as clkbuf's load in place of clkdiv. The zero deck keeps the whole clkdiv, because its comparator runs on clk100. The .noise runs keep the whole bias block and clkdiv, because the bias noise reaches the clock.
+
+We ran the characterisation once at each corner with +8% input duty error with the whole blocks and once with the lean decks, on the schematic blocks with the extracted drv_stage, from a script outside the project that calls `characterise()` with the decks of either kind. Both read the same sense, skew and compare records. The lean runs have the final decks, with clock_high's first code held for 45 periods against 60 in the whole runs. LSB is the mean step of the sensed clock a code, and the tables' changes are the largest over all codes.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| duty_table | 0.0095% (code 6) | 0.0099% (code 34) | 0.0109% (code 1) |
+| duty_table_high | 0.0047% | 0.0061% | 0.0024% |
+| mean_table_mv | 0.023 LSB (code 6) | 0.024 LSB (code 34) | 0.037 LSB (code 1) |
+| sensor_zero_offset_lsb, whole / lean | -0.0840 / -0.0827 | +0.0113 / +0.0135 | -0.0548 / -0.0491 |
+| sensor_zero_model_error_lsb, whole / lean | 0.0156 / 0.0156 | 0.0177 / 0.0180 | 0.0058 / 0.0055 |
+| CPU of clock_low, clock_high, zero, whole (s) | 160.8, 90.8, 190.0 | 140.2, 89.9, 199.1 | 177.7, 56.6, 135.5 |
+| CPU of clock_low, clock_high, zero, lean (s) | 68.1, 26.4, 98.2 | 64.5, 22.9, 97.6 | 65.8, 23.9, 95.1 |
+
+Away from single codes the tables move by less than 0.007% of duty and 0.015 LSB. The largest changes sit at single codes where one of the two runs leaves its smooth curve, and they are the step control's scatter rather than the lean blocks. The whole deck at tt with a largest step of 34 ps in place of 35 ps moved the mean at code 6 by 0.020 LSB, and the lean deck at tt with the same change moved one code by 0.010 LSB. At fast the lean run is the one that leaves its curve, at codes 1 and 11, and the lean deck at 34 ps lies within 0.021 LSB of the whole deck at every code. At slow codes 25 to 37 sit 0.017 to 0.024 LSB apart, which follows the divider (0.023 LSB with the whole bias block and clkdiv_front). The whole deck at slow with the 34 ps step moved the same codes by up to 0.014 LSB, and the lean deck lies within 0.017 LSB of that run.
+
+The CPU figures in the table are from a machine shared with other jobs (load 3 to 8 on 8 cores), and the whole and lean runs did not run at the same time. Each deck was therefore run once more at tt in both kinds side by side, at a load of 3 to 4, which gave 153.1 against 70.9 s for clock_low, 128.7 against 90.7 s for zero and 65.4 against 25.8 s for clock_high (clock_high at 60 and 45 periods). The zero deck keeps clkdiv, so it saves least.
+
+Further cuts were tried at tt on the lean decks and dropped, each against the lean decks as above:
+
+| Change | Largest change | Verdict |
+|---|---|---|
+| largest step 70 ps in place of 35 ps | 0.071% duty, 0.18 LSB mean, sensor_zero_offset_lsb +0.043 | dropped |
+| zero deck's first setting from 40 periods in place of 60 | 0.057 LSB mean at code k, sensor_zero_offset_lsb -0.024 | dropped |
+| clock_low at one period a code in place of two | 0.23% duty | dropped |
+| clock_low's first code for 25 periods in place of 40 | 0.059% duty and 0.15 LSB mean at code 61 | dropped |
+| clock_high's first code for 30 periods in place of 60 | 0.040% duty at its first code | dropped |
+| clock_high's first code for 45 periods in place of 60 | 0.0055% duty at its first code | **kept** |
 
 ### Pulses
 
@@ -60,7 +97,7 @@ All three steps are fitted at once to a sum of step responses of first-order sec
 
 ### Sensor zero
 
-The zero deck runs the clock path of clock_low with drv_en low, with the comparator on clk100 from clkdiv, at codes k and k + 1 in the order (k, chop low), (k, chop high), (k + 1, chop high), (k + 1, chop low). Each setting is held until a one-LSB step at the sensor would have less than 0.02 LSB left, with the sections that the sense deck has just fitted (0.005 LSB of a 4 LSB step for the first setting, whose start is further off, and at least the 60 periods that clock_high waits for the clock path's start), rounded up to whole clk100 periods. The output avgp - avgn is then averaged over two more clk100 periods, which removes the clock ripple and the comparator's kickback. The same window gives the settled duty and mean at each code, averaged over both chop settings.
+The zero deck runs the clock path of clock_low with drv_en low, with the comparator on clk100 from clkdiv, at codes k and k + 1 in the order (k, chop low), (k, chop high), (k + 1, chop high), (k + 1, chop low). Each setting is held until a one-LSB step at the sensor would have less than 0.02 LSB left, with the sections that the sense deck has just fitted (0.005 LSB of a 4 LSB step for the first setting, whose start is further off, and at least 60 periods for the clock path's start), rounded up to whole clk100 periods. The output avgp - avgn is then averaged over two more clk100 periods, which removes the clock ripple and the comparator's kickback. The same window gives the settled duty and mean at each code, averaged over both chop settings.
 
 The zero deck runs only in the model bench's runs at +-8% input duty error, where the rows sensor_zero_offset and sensor_zero_model are judged and where the trim has moved the clock's edges furthest. The lane's runs and the model's runs at 0% leave it out, so their tables keep the sweep's readings at codes k and k + 1 and they print no zeros.
 
