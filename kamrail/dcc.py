@@ -1,13 +1,14 @@
 import ctypes
 import math
 import os
+import re
 import time
 from pathlib import Path
 
 import numpy as np
 
 from kamrail import characterise, measure
-from kamrail.characterise import crossings, prepare_folder, settings_from_environment
+from kamrail.characterise import crossings, prepare_folder, run_decks, settings_from_environment
 from kamrail.model import cpu_seconds
 
 CODES = 64
@@ -17,7 +18,24 @@ SEARCHES = ((0, 0), (1, 0), (0, 1), (1, 1))  # (chop, half) in the RTL's order
 EDGE = 100e-12             # 0 to 100 % of a linear ramp
 LOGIC_OHMS = 2000          # output resistance of a minimum logic cell
 SYNCHRONISER_FARADS = 3e-15
-RESET_RELEASE = 2.75       # bench periods, mid low phase
+
+# Comparator clock in place of the divider's toggles
+# Rising crossing of vdd / 2 modulo the word period, high time, and 0 to 100 % rise and fall of clk100, read from
+# runs of the bench with the whole clkdiv without mismatch at +8 % (tt over a whole search, slow and fast from 60 to
+# 160 ns at code 10)
+CLK100 = {"tt": (9.059e-9, 5.052e-9, 183e-12, 172e-12), "slow": (9.520e-9, 5.085e-9, 255e-12, 247e-12),
+          "fast": (8.745e-9, 5.033e-9, 131e-12, 131e-12)}
+
+# Mismatch draws of the kit's devices, one subcircuit instance each. ngspice evaluates the agauss calls in every
+# branch of the kit's MOSFET subcircuit, six branches of four. Each count was matched in an operating point deck
+# against instances that draw one number each.
+KIT_DRAWS = {"sg13_lv_nmos": 24, "sg13_lv_pmos": 24, "sg13_hv_nmos": 24, "sg13_hv_pmos": 24, "cap_cmim": 2,
+             "rppd": 3, "rhigh": 3, "rsil": 3}
+DRAW_BLOCKS = (50, 10, 1)  # numbers drawn by one instance of each stand-in subcircuit
+
+# Bias outputs
+BIAS_OUTPUTS = ("vbn_clk", "vbn_data")
+DATA_OHMS = 3000           # bias shows 2.3 to 3.5 kohm at vbn_data with drv_en high at the three corners
 
 # Sensor sections fitted to the characterisation's sensor deck at each corner
 SENSOR_TAUS = {"tt": (8.670e-9, 3.878e-9, 3.873e-9, 3.869e-9), "slow": (10.104e-9, 5.914e-9, 4.319e-9, 4.315e-9),
@@ -25,6 +43,10 @@ SENSOR_TAUS = {"tt": (8.670e-9, 3.878e-9, 3.873e-9, 3.869e-9), "slow": (10.104e-
 FINE_LSB = 0.05
 COARSE_LSB = 0.8
 START_JUMP = CODES         # the sensor starts at the clock's mid level, tens of LSB from its average
+
+# Rise of the sensor output avgp - avgn a code with chop low, read at the trip pairs in runs of this bench without
+# mismatch at +8 %; it only chooses the codes that a search tries first
+SENSOR_SLOPE = {"tt": 3.25e-3, "slow": 2.55e-3, "fast": 3.95e-3}
 
 # Search
 PLAN_LSB = 0.0038          # duty an LSB in the plan; it only places the first search's starting code
@@ -47,13 +69,17 @@ class SearchTimeOut(ValueError):
 
 # SEARCH
 
-def find_trip(decide, guess=None):
+def find_trip(decide, guess=None, hint=None):
     """Lower code k of the pair k, k + 1 at which decide(code, fine) goes from 0 to 1.
 
     With no guess the search bisects the whole range. With a guess it first
     steps out from the guess by 1, 2, 4 ... codes until the decision changes
-    and then bisects. A decision may be coarse (fine false) when its code
-    lies at least two codes from the guess and from both ends of the
+    and then bisects. hint, when given, is called after the decision at the
+    guess and returns an estimate of the threshold or None. The search then
+    tries the pair around that estimate and steps out from there, so a good
+    estimate saves decisions and a poor one costs a few.
+    A decision may be coarse (fine false) when its code lies at least two
+    codes from the guess, from the estimate and from both ends of the
     bracket, since the threshold then lies more than a code away unless that
     code ends up as one of the pair. Both codes of the pair are decided fine
     before the search ends, again if their first decision was coarse.
@@ -61,6 +87,7 @@ def find_trip(decide, guess=None):
     """
     decided = {}
     order = []
+    centres = [] if guess is None else [guess]
 
     def bracket():
         low = max((code for code, (value, _) in decided.items() if value == 0), default=-1)
@@ -71,8 +98,8 @@ def find_trip(decide, guess=None):
 
     def probe(code):
         low, high = bracket()
-        near_guess = guess is not None and abs(code - guess) < 2
-        fine = near_guess or code - low < 2 or high - code < 2 or code in decided
+        near = any(abs(code - centre) < 2 for centre in centres)
+        fine = near or code - low < 2 or high - code < 2 or code in decided
         value = decide(code, fine)
         if value not in (0, 1):
             raise ValueError(f"decision at code {code} is {value!r}, not 0 or 1")
@@ -80,19 +107,43 @@ def find_trip(decide, guess=None):
         order.append((code, fine))
         return value
 
-    # STEP OUT FROM THE GUESS
+    def step_out(code, value):
+        """Probe 1, 2, 4 ... codes away from code, whose decision is value, until the decision changes.
+
+        Steps go down from a 1 and up from a 0, never past the other end of the bracket.
+        """
+        step = 1
+        while True:
+            low, high = bracket()
+            code = max(code - step, low + 1) if value else min(code + step, high - 1)
+            if not low < code < high or probe(code) != value:
+                return
+            step *= 2
+
+    # STEP OUT FROM THE GUESS, OR FROM THE PAIR AROUND THE ESTIMATE
     if guess is not None:
         if not 0 <= guess < CODES:
             raise ValueError(f"guess {guess} is outside codes 0 to {CODES - 1}")
-        step = 1
-        if probe(guess):
-            while bracket()[0] < 0 < bracket()[1]:
-                probe(max(bracket()[1] - step, 0))
-                step *= 2
+        above = probe(guess)
+        estimate = hint() if hint is not None else None
+        below = None
+        if estimate is not None and math.isfinite(estimate):
+            centres.append(estimate)
+            below = min(max(math.floor(estimate), 0), CODES - 2)
+        # Of the two codes around the estimate, the one nearer the guess goes first. A decision that contradicts
+        # the estimate steps out from there, since the estimate is seldom more than a few codes off.
+        if above and below is not None and below < guess:
+            if below + 1 < guess and not probe(below + 1):
+                step_out(below + 1, 0)
+            elif probe(below):
+                step_out(below, 1)
+        elif not above and below is not None and below + 1 > guess:
+            if below > guess and probe(below):
+                step_out(below, 1)
+            elif not probe(below + 1):
+                step_out(below + 1, 0)
         else:
-            while bracket()[1] >= CODES and bracket()[0] < CODES - 1:
-                probe(min(bracket()[0] + step, CODES - 1))
-                step *= 2
+            step_out(guess, above)
 
     # BISECTION, THEN BOTH CODES OF THE PAIR FINE
     while True:
@@ -123,16 +174,32 @@ def trim_code(trips):
     return (int(sum(trips)) + 5) >> 2
 
 
-def search_trips(decide, first_guess=None):
+def search_trips(decide, first_guess=None, reading=None, slope=None):
     """The four trips in the RTL's order; decide(code, chop, half, fine) gives dec = q XOR chop.
 
     The first search starts from first_guess, or bisects the whole range
     when there is none. The second starts from the first trip, and the last
     two from the trip of the earlier search with the same chop. Returns the
     trips and a list of (chop, half, code, fine).
+
+    reading, when given, returns the sensor output avgp - avgn at the last
+    decision, and slope is its rise a code with chop low. Each search then
+    estimates its threshold from the output at its first code. Chop turns
+    the sign of the output's slope and of the comparator's offset, which
+    the output does not show. That offset is taken as the first trip's
+    threshold less the zero of the output at its pair, and zero before.
     """
+    if reading is not None and not (slope is not None and slope > 0):
+        raise ValueError(f"slope {slope!r} must be positive to estimate a threshold")
     trips = []
     log = []
+    outputs = {}
+    offset = 0.0
+
+    def output_zero(chop, half, code):
+        sign = 1 - 2 * chop
+        return code - outputs[(chop, half, code)] / (sign * slope)
+
     for chop, half in SEARCHES:
         if not trips:
             guess = first_guess
@@ -140,9 +207,21 @@ def search_trips(decide, first_guess=None):
             guess = trips[0]
         else:
             guess = trips[SEARCHES.index((chop, 0))]
-        trip, decided = find_trip(lambda code, fine: decide(code, chop, half, fine), guess)
+
+        def decide_here(code, fine, chop=chop, half=half):
+            value = decide(code, chop, half, fine)
+            if reading is not None:
+                outputs[(chop, half, code)] = reading()
+            return value
+
+        def hint(chop=chop, half=half, guess=guess):
+            return output_zero(chop, half, guess) + (1 - 2 * chop) * offset
+
+        trip, decided = find_trip(decide_here, guess, hint if reading is not None else None)
         trips.append(trip)
         log += [(chop, half, code, fine) for code, fine in decided]
+        if reading is not None and len(trips) == 1:
+            offset = trip + 0.5 - (output_zero(chop, half, trip) + output_zero(chop, half, trip + 1)) / 2
     return trips, log
 
 
@@ -175,6 +254,13 @@ def rising_edge(t, clock, near, window, vdd):
     if rises.size != 1:
         raise ValueError(f"{rises.size} rising clk100 crossings within {window * 1e9:.2f} ns of {near * 1e9:.3f} ns")
     return float(rises[0])
+
+
+def next_edge(ready, phase, word_period):
+    """First rising edge of clk100 at or after ready, for edges at phase modulo the word period."""
+    if not word_period > 0:
+        raise ValueError("the word period must be positive")
+    return phase + math.ceil((ready - phase) / word_period) * word_period
 
 
 def read_q(t, q, when, vdd):
@@ -329,19 +415,104 @@ def clock_source(name, period, duty, high, low):
     return f"v{name} {name}_src 0 pwl({text}) r={_ns(period)}\nr{name} {name}_src {name} 50"
 
 
-def deck(settings, start_code, period):
+def subcircuits(text):
+    """Instance lines of every .subckt in a netlist, by name, without inline comments."""
+    cells = {}
+    name = None
+    for line in text.splitlines():
+        line = re.split(r"[;$]", line, maxsplit=1)[0]
+        fields = line.split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            name = fields[1]
+            cells[name] = []
+        elif word == ".ends":
+            name = None
+        elif name is not None and word.startswith("x"):
+            cells[name].append(line)
+    return cells
+
+
+def mismatch_draws(cells, cell):
+    """Numbers the kit's mismatch models draw for one instance of cell; a device of unknown count raises."""
+    if cell not in cells:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    total = 0
+    for line in cells[cell]:
+        fields = [field for field in re.sub(r"\{[^}]*\}", "0", line).split() if "=" not in field]
+        model = fields[-1]
+        if model in KIT_DRAWS:
+            total += KIT_DRAWS[model]
+        elif model in cells:
+            total += mismatch_draws(cells, model)
+        else:
+            raise ValueError(f"{cell}: no mismatch draw count for {model} in '{line.strip()}'")
+    return total
+
+
+def left_out_draws(netlist_text):
+    """Mismatch draws of bias and of clkdiv without clkdiv_front, the blocks that the search deck leaves out."""
+    cells = subcircuits(netlist_text)
+    return mismatch_draws(cells, "bias"), mismatch_draws(cells, "clkdiv") - mismatch_draws(cells, "clkdiv_front")
+
+
+def draw_cells():
+    """Stand-in subcircuits, each drawing its size in numbers into a 1 Mohm resistor that nothing else touches."""
+    text = []
+    for size in DRAW_BLOCKS:
+        params = "".join(f".param draw{index} = agauss(0, 1, 1)\n" for index in range(size))
+        total = " + ".join(f"draw{index}" for index in range(size))
+        text.append(f".subckt dcc_draws{size} node\n{params}rdraw node 0 {{1e6 + 0 * ({total})}}\n.ends dcc_draws{size}")
+    return "\n".join(text)
+
+
+def draw_stand_ins(name, count):
+    """Instances of the stand-ins that draw count numbers in all."""
+    if count < 0:
+        raise ValueError(f"{count} draws")
+    lines = []
+    for size in DRAW_BLOCKS:
+        number, count = divmod(count, size)
+        lines += [f"x{name}_{size}_{index} draws dcc_draws{size}" for index in range(number)]
+    return "\n".join(lines)
+
+
+def comparator_clock(corner, vdd, period):
+    """clk100 as a pulse source with the divider's phase, high time and edges at the corner.
+
+    A PWL source with r= gave one wrong point at a repeat boundary in a slow run, so this is a pulse.
+    """
+    if corner not in CLK100:
+        raise ValueError(f"no clk100 timing for corner {corner!r}")
+    phase, high, rise, fall = CLK100[corner]
+    word = 4 * period
+    start = phase - rise / 2
+    width = high - (rise + fall) / 2
+    if not (0 < start and phase < word and width > 0 and phase + high + fall / 2 < start + word):
+        raise ValueError(f"clk100 at {phase * 1e9:.3f} ns with {high * 1e9:.3f} ns high does not fit one word period")
+    return (f"vclk100 clk100 0 pulse(0 {vdd} {_ns(start)} {rise * 1e12:.1f}p {fall * 1e12:.1f}p {_ns(width)} "
+            f"{_ns(word)})")
+
+
+def _driven(net, level, vdd):
+    return f"v{net} {net}_src 0 dc {level * vdd}\nr{net} {net}_src {net} {LOGIC_OHMS}"
+
+
+def _clock_path(settings, start_code, period, bias, divider):
+    """Supplies, bench clock, register bits, bias, clock path with the divider, mux loads, sensor and comparator.
+
+    The kit draws every device's mismatch in the order of the netlist. Both decks list the blocks in this order,
+    with bias and the divider or with stand-ins that draw as many numbers in their place, so every block that both
+    decks simulate carries the same sample in both, and the sample of the bench that simulated every block.
+    """
     vdd = settings["vdd"]
     duty = 0.5 + settings["duty_error"]
-    release = RESET_RELEASE * period
+    controls = [_driven(f"code{bit}", (start_code >> bit) & 1, vdd) for bit in range(6)]
+    controls += [_driven("chop", 0, vdd), _driven("half", 0, vdd)]
 
-    def driven(net, level):
-        return f"v{net} {net}_src 0 dc {level * vdd}\nr{net} {net}_src {net} {LOGIC_OHMS}"
-
-    controls = [driven(f"code{bit}", (start_code >> bit) & 1) for bit in range(6)]
-    controls += [driven("chop", 0), driven("half", 0), driven("drv_en", 0)]
-
-    return f"""kamrail dcc trim search
-.include "{settings['header']}"
+    return f""".include "{settings['header']}"
 .include "{settings['netlist']}"
 
 * SUPPLIES AND BOND WIRES
@@ -349,28 +520,23 @@ vhvs vhv_board 0 {settings['vhv']}
 vdds vdd_board 0 {vdd}
 lbond_vhv vhv_board vhv 1n
 lbond_vdd vdd_board vdd 1n
-iref vdd_board iref 100u
 
 * BENCH CLOCK, 50 OHM A SIDE
 {clock_source("ckp", period, duty, 1.2, 0.8)}
 {clock_source("ckn", period, duty, 0.8, 1.2)}
 
-* RESET
-vrst rst_src 0 pwl(0 {vdd} {_ns(release)} {vdd} {_ns(release + EDGE)} 0)
-rrst rst_src rst {LOGIC_OHMS}
-
-* REGISTER BITS AND DRIVER ENABLE
+* REGISTER BITS
 * Each is a level that the bench alters between decisions, through a logic cell's output resistance. Kit
 * inverters in their place cost about a fifth of the bench's CPU time, and no decision reads their edges.
 {chr(10).join(controls)}
 
 * BIAS
-xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
+{bias}
 
 * CLOCK PATH
 xdcc ckp ckn dccp dccn code0 code1 code2 code3 code4 code5 vbn_clk vdd 0 dcc_adjust
 xclkbuf dccp dccn clkp clkn vbn_clk vdd 0 clkbuf
-xclkdiv clkp clkn rst clk400c clk200 clk100 vbn_clk vdd 0 clkdiv
+{divider}
 
 * MUX LOADS
 * Both muxes carry a static 1010 pattern, so their outputs switch on every clock edge once drv_en is high.
@@ -384,6 +550,106 @@ xmux_post data_high data_low data_low data_high clkp clkn postp postn vbn_data v
 xsense clkp clkn chop half avgp avgn vdd 0 duty_sense
 xcompare avgp avgn clk100 q vdd 0 strongarm
 cq q 0 {SYNCHRONISER_FARADS}  ; input of the synchroniser, a minimum logic cell
+"""
+
+
+def bias_deck(settings, start_code, period):
+    """The clock path with the whole clkdiv and bias; operating points at drv_en low and high."""
+    vdd = settings["vdd"]
+    probes = " ".join(f"v({net})" for net in BIAS_OUTPUTS)
+    bias = f"""iref vdd_board iref 100u
+{_driven("drv_en", 0, vdd)}
+xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias"""
+    divider = f"vrst rst 0 {vdd}\nxclkdiv clkp clkn rst clk400c clk200 clk100 vbn_clk vdd 0 clkdiv"
+    return f"""kamrail dcc bias operating points
+{_clock_path(settings, start_code, period, bias, divider)}
+.control
+set num_threads=1
+op
+print {probes} > bias_low.txt
+alter vdrv_en dc = {vdd}
+op
+print {probes} > bias_high.txt
+.endc
+.end
+"""
+
+
+def read_levels(text):
+    """Bias output levels from ngspice's 'v(net) = volts' lines; a missing, repeated or garbled one raises."""
+    levels = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*v\((\w+)\)\s*=\s*(\S+)\s*", line)
+        if not found:
+            raise ValueError(f"unread line {line!r}")
+        net, value = found.groups()
+        if net in levels:
+            raise ValueError(f"{net} given twice")
+        try:
+            levels[net] = float(value)
+        except ValueError:
+            raise ValueError(f"{net} is {value!r}, not a number") from None
+        if not math.isfinite(levels[net]):
+            raise ValueError(f"{net} is {value}")
+    missing = [net for net in BIAS_OUTPUTS if net not in levels]
+    if missing:
+        raise ValueError(f"no level for {', '.join(missing)}")
+    return {net: levels[net] for net in BIAS_OUTPUTS}
+
+
+def check_levels(low, high, vdd):
+    """Both sets of levels lie within the rails, and vbn_data is off at drv_en low and on at drv_en high."""
+    for levels in (low, high):
+        for net in BIAS_OUTPUTS:
+            if not 0 <= levels[net] <= vdd:
+                raise ValueError(f"{net} at {levels[net]:.4f} V lies outside the rails")
+    if not low["vbn_data"] < 0.1 * vdd < high["vbn_data"]:
+        raise ValueError(f"vbn_data is {low['vbn_data']:.4f} V at drv_en low and {high['vbn_data']:.4f} V at drv_en "
+                         f"high; it must be off and then on")
+    if not min(low["vbn_clk"], high["vbn_clk"]) > 0.2 * vdd:
+        raise ValueError(f"vbn_clk is {low['vbn_clk']:.4f} V and {high['vbn_clk']:.4f} V, so the clock path has no "
+                         f"bias")
+
+
+def bias_levels(settings, start_code, period, folder):
+    """Levels of bias's outputs at drv_en low and high, at the run's corner and mismatch sample."""
+    (folder / "bias.sp").write_text(bias_deck(settings, start_code, period))
+    run_decks(folder, ["bias"], output="bias_high.txt", parallel=1)
+    low = read_levels((folder / "bias_low.txt").read_text())
+    high = read_levels((folder / "bias_high.txt").read_text())
+    check_levels(low, high, settings["vdd"])
+    return low, high
+
+
+def deck(settings, corner, start_code, period, levels, draws):
+    """The search deck; draws gives the mismatch draws of bias and of the divider's toggles, left out of it."""
+    vdd = settings["vdd"]
+    bias_draws, divider_draws = draws
+    bias = f"""* Stand-ins draw bias's mismatch numbers, which the sources below do not need.
+{draw_cells()}
+{draw_stand_ins("bias_draw", bias_draws)}"""
+    divider = f"""xfront clkp clkn clk400c vbn_clk vdd 0 clkdiv_front  ; the divider's front as the load on clkp and clkn
+{draw_stand_ins("divider_draw", divider_draws)}"""
+    return f"""kamrail dcc trim search
+{_clock_path(settings, start_code, period, bias, divider)}
+* COMPARATOR CLOCK
+* The divider's toggles are left out, so a source with their timing at the corner drives clk100.
+{comparator_clock(corner, vdd, period)}
+
+* BIAS OUTPUTS
+* Sources hold vbn_clk and vbn_data at bias's operating points, taken in this sample at drv_en low and altered
+* to those at drv_en high. vbn_clk keeps bias's own filter. The boost transient after drv_en rises is not
+* simulated, because it ends before the reading with drv_en high starts and no decision falls in it.
+vbias_clk bias_clk 0 dc {levels['vbn_clk']:.6f}
+xrclk bias_clk vbn_clk 0 rppd w=1u l=38u  ; as in bias, 10k with the decap a 40 ns filter
+xcclk vbn_clk 0 cap_cmim w=52u l=52u  ; 4 pF
+cw_vbn_clk vbn_clk 0 80f
+vbias_data bias_data 0 dc {levels['vbn_data']:.6f}
+rbias_data bias_data vbn_data {DATA_OHMS}
+xcdata vbn_data 0 cap_cmim w=36u l=36u  ; bias_gated's 2 pF decap
+cw_vbn_data vbn_data 0 200f
 
 * At code 9 and tt a maximum step of 25 ps keeps the clock's high-low difference within 0.3 ps and the sensor within
 * 0.06 mV of a run at 12.5 ps, where 50 ps moved them by up to 2.0 ps and 0.47 mV.
@@ -410,10 +676,12 @@ class Bench:
         self.changed_at = 0.0
         self.jump = START_JUMP
         self.started = False
-        self.edge = None
         self.trace = []
+        self.output = None
 
-        (folder / "dcc.sp").write_text(deck(settings, self.state["code"], self.period))
+        self.low, self.high = bias_levels(settings, start_code, self.period, folder)
+        draws = left_out_draws(Path(settings["netlist"]).read_text())
+        (folder / "dcc.sp").write_text(deck(settings, corner, start_code, self.period, self.low, draws))
         self.spice = Ngspice(folder / "dcc.log")
         self.spice.command(f"source {folder / 'dcc.sp'}")
         self.spice.command("save " + " ".join(self.SAVED))
@@ -438,35 +706,27 @@ class Bench:
         self.now = self.spice.run_until(when, first=not self.started)
         self.started = True
 
-    def _next_edge(self, ready):
-        """First clk100 rising edge at or after ready, predicted from the last edge of the start-up."""
-        if self.edge is None:
-            self._run_to(ready + Q_DELAY)
-            t, clock = self.spice.vector("time"), self.spice.vector("v(clk100)")
-            times, directions = crossings(t, clock - self.vdd / 2, t[0], t[-1])
-            rises = times[directions > 0]
-            if rises.size < 2:
-                raise SimulationError("clk100 shows fewer than two rising edges after the start-up")
-            self.edge = float(rises[-1])
-        count = math.ceil((ready - self.edge) / self.word_period)
-        return self.edge + count * self.word_period
-
     def decide(self, code, chop, half, fine):
         jump = self._apply(code, chop, half)
         if jump and self.started:
             self.changed_at, self.jump = self.now, jump
         ready = max(self.now, self.changed_at + settle_time(self.jump, self.corner, fine))
-        predicted = self._next_edge(ready)
+        predicted = next_edge(ready, CLK100[self.corner][0], self.word_period)
         if self.now < predicted + Q_DELAY:
             self._run_to(predicted + Q_DELAY + EDGE_WINDOW)
         t = self.spice.vector("time")
         edge = rising_edge(t, self.spice.vector("v(clk100)"), predicted, EDGE_WINDOW, self.vdd)
         q = read_q(t, self.spice.vector("v(q)"), edge + Q_DELAY, self.vdd)
+        self.output = float(np.interp(edge, t, self.spice.vector("v(avgp)") - self.spice.vector("v(avgn)")))
         decision = q ^ chop
         self.trace.append({"chop": chop, "half": half, "code": code, "fine": int(fine), "jump": self.jump,
                            "changed_ns": self.changed_at * 1e9, "edge_ns": edge * 1e9, "q": q, "dec": decision,
-                           "cpu_s": cpu_seconds()})
+                           "output_mv": self.output * 1e3, "cpu_s": cpu_seconds()})
         return decision
+
+    def reading(self):
+        """Sensor output avgp - avgn at the clk100 edge of the last decision."""
+        return self.output
 
     def _measure(self, wait):
         start = self.now + wait
@@ -480,7 +740,8 @@ class Bench:
         """Mux clock at the trim with chop and half low, first with drv_en low as in training, then high."""
         self._apply(code, 0, 0)
         training = self._measure(CODE_SETTLE)
-        self._set("drv_en", 1)
+        self.spice.command(f"alter vbias_clk dc = {self.high['vbn_clk']:.6f}")
+        self.spice.command(f"alter vbias_data dc = {self.high['vbn_data']:.6f}")
         return training, self._measure(ENABLE_SETTLE)
 
     def write_waveforms(self, folder):
@@ -491,9 +752,10 @@ class Bench:
     def write_trace(self, folder):
         """The decisions and the simulator's log, also after a failure."""
         self.spice.write_log()
-        rows = ["chop half code fine jump changed_ns edge_ns q dec cpu_s"]
+        rows = ["chop half code fine jump changed_ns edge_ns q dec output_mv cpu_s"]
         rows += [f"{row['chop']} {row['half']} {row['code']} {row['fine']} {row['jump']} {row['changed_ns']:.3f} "
-                 f"{row['edge_ns']:.3f} {row['q']} {row['dec']} {row['cpu_s']:.1f}" for row in self.trace]
+                 f"{row['edge_ns']:.3f} {row['q']} {row['dec']} {row['output_mv']:.3f} {row['cpu_s']:.1f}"
+                 for row in self.trace]
         (folder / "decisions.txt").write_text("\n".join(rows) + "\n")
 
 
@@ -511,7 +773,7 @@ def main():
     bench = Bench(settings, corner, folder, start_code)
     loaded = cpu_seconds()
     try:
-        trips, _ = search_trips(bench.decide, start_code)
+        trips, _ = search_trips(bench.decide, start_code, bench.reading, SENSOR_SLOPE[corner])
         trim = trim_code(trips)
         training, difference = bench.finish(trim)
         bench.write_waveforms(folder)

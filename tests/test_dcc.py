@@ -154,6 +154,92 @@ def test_first_guess_near_the_zero_saves_decisions():
     assert dcc.search_trips(loop(10.5, 0.0), 10)[1][0] == (0, 0, 10, True)
 
 
+# THRESHOLD ESTIMATES FROM THE SENSOR OUTPUT
+
+def sensor(zero, front, back, comparator, half_step=0.5, slope=3.3e-3):
+    """decide(code, chop, half, fine) and the sensor output at the last decision, offsets in LSB.
+
+    front lies ahead of the chop swap and back behind it; comparator is the
+    comparator's own offset, which the output does not show.
+    """
+    last = {}
+
+    def decide(code, chop, half, fine):
+        sign = 1 - 2 * chop
+        output = slope * (sign * (code - zero + half_step * half + front) + back)
+        last["output"] = output
+        return int(output > slope * comparator) ^ chop
+
+    return decide, lambda: last["output"]
+
+
+def test_estimate_finds_the_pair_in_three_decisions():
+    calls = []
+    trip, order = dcc.find_trip(threshold(10.3, calls), 30, hint=lambda: 10.6)
+    assert trip == 10
+    assert order == [(30, True), (11, True), (10, True)]
+    trip, order = dcc.find_trip(threshold(40.3), 30, hint=lambda: 40.6)
+    assert trip == 40 and order == [(30, True), (40, True), (41, True)]
+
+
+@pytest.mark.parametrize("level, estimate, order", [(9.5, 10.2, [9, 10]), (10.5, 10.2, [9, 10, 11]),
+                                                    (8.5, 8.7, [10, 9, 8]), (8.5, 9.4, [10, 9, 8])])
+def test_code_nearer_the_guess_goes_first(level, estimate, order):
+    trip, decided = dcc.find_trip(threshold(level), 9 if estimate > 10 else 10, hint=lambda: estimate)
+    assert trip == math.floor(level) and [code for code, _ in decided] == order
+
+
+@pytest.mark.parametrize("estimate", [None, math.nan, 40.2, 20.2, 0.4, 62.9, -5.0, 99.0])
+def test_poor_estimate_gives_the_same_trip(estimate):
+    for level in (3.2, 10.3, 29.5, 30.5, 57.9):
+        for guess in (0, 10, 30, 63):
+            assert dcc.find_trip(threshold(level), guess, hint=lambda: estimate)[0] == math.floor(level)
+
+
+@pytest.mark.parametrize("level, guess, estimate, order", [(14.5, 5, 15.4, [5, 15, 14]),
+                                                           (12.5, 5, 15.4, [5, 15, 14, 12, 13, 12]),
+                                                           (16.5, 25, 15.4, [25, 16, 17])])
+def test_decision_against_the_estimate_steps_out_from_it(level, guess, estimate, order):
+    trip, decided = dcc.find_trip(threshold(level), guess, hint=lambda: estimate)
+    assert trip == math.floor(level) and [code for code, _ in decided] == order
+
+
+def test_estimate_on_the_wrong_side_of_the_guess_is_not_tried():
+    for level, estimate in ((31.5, 12.0), (20.5, 40.0)):
+        trip, order = dcc.find_trip(threshold(level), 30, hint=lambda: estimate)
+        assert (trip, order) == dcc.find_trip(threshold(level), 30)
+
+
+@pytest.mark.parametrize("front, back, comparator", [(0.0, 0.0, 0.0), (0.8, -0.3, 2.1), (-1.2, 1.7, -6.9),
+                                                     (0.3, 4.2, 3.3), (0.0, -2.6, -0.4)])
+def test_sensor_output_gives_the_same_trips_with_fewer_decisions(front, back, comparator):
+    plain_counts, read_counts = [], []
+    for zero in np.linspace(10.03, 50.97, 21):
+        decide, reading = sensor(zero, front, back, comparator)
+        plain, plain_log = dcc.search_trips(decide, 32)
+        found, log = dcc.search_trips(decide, 32, reading, 3.3e-3)
+        assert found == plain
+        assert dcc.search_trips(decide, 32, reading, 6.6e-3)[0] == plain
+        assert dcc.search_trips(decide, 32, lambda: -reading(), 3.3e-3)[0] == plain
+        plain_counts.append(len(plain_log))
+        read_counts.append(len(log))
+    assert max(read_counts) < max(plain_counts)
+    assert np.mean(read_counts) <= np.mean(plain_counts) - 3
+
+
+def test_thresholds_of_the_sensor_model():
+    decide, _ = sensor(20.47, 0.5, 1.0, 2.5)
+    assert dcc.search_trips(decide, 20)[0] == [math.floor(20.47 - 0.5 + 1.5), math.floor(20.47 - 0.5 - 1.5),
+                                                math.floor(20.47 - 1.0 + 1.5), math.floor(20.47 - 1.0 - 1.5)]
+
+
+@pytest.mark.parametrize("slope", [None, 0.0, -3.3e-3])
+def test_reading_without_a_positive_slope_raises(slope):
+    decide, reading = sensor(20.47, 0.0, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        dcc.search_trips(decide, 20, reading, slope)
+
+
 @pytest.mark.parametrize("duty_error, code", [(0.08, 10), (-0.08, 53), (0.0, 32), (0.0038, 31), (-0.0038, 33),
                                               (0.5, 0), (-0.5, 63)])
 def test_expected_code(duty_error, code):
@@ -341,3 +427,196 @@ def test_unknown_vector_raises(spice):
 def test_missing_deck_raises(spice, tmp_path):
     with pytest.raises(dcc.SimulationError):
         spice.command(f"source {tmp_path / 'missing.sp'}")
+
+
+# COMPARATOR CLOCK
+
+def pulse_wave(line, stop, grid=5e-12):
+    """Waveform of a 'v... pulse(v1 v2 delay rise fall width period)' line up to stop."""
+    units = {"n": 1e-9, "p": 1e-12}
+    items = line.split("pulse(")[1].rstrip(")").split()
+    low, high = float(items[0]), float(items[1])
+    delay, rise, fall, width, period = [float(item[:-1]) * units[item[-1]] for item in items[2:]]
+    t = np.arange(0, stop, grid)
+    phase = np.mod(t - delay, period)
+    corners_t = [0.0, rise, rise + width, rise + width + fall, period]
+    level = np.interp(phase, corners_t, [0.0, 1.0, 1.0, 0.0, 0.0])
+    return t, np.where(t < delay, low, low + (high - low) * level)
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_comparator_clock_has_the_divider_timing(corner):
+    phase, high, rise, fall = dcc.CLK100[corner]
+    t, clk = pulse_wave(dcc.comparator_clock(corner, 1.2, PERIOD), 60e-9, grid=1e-12)
+    times, directions = dcc.crossings(t, clk - 0.6, 0, 55e-9)
+    rises, falls = times[directions > 0], times[directions < 0]
+    assert rises == pytest.approx(phase + 4 * PERIOD * np.arange(rises.size), abs=2e-12)
+    assert rises.size == 5
+    assert falls - rises[:falls.size] == pytest.approx(np.full(falls.size, high), abs=2e-12)
+    assert clk.max() == pytest.approx(1.2) and clk.min() == pytest.approx(0.0)
+
+
+def test_comparator_clock_edges_known_answer(monkeypatch):
+    monkeypatch.setitem(dcc.CLK100, "tt", (3e-9, 5e-9, 200e-12, 100e-12))
+    t, clk = pulse_wave(dcc.comparator_clock("tt", 1.0, PERIOD), 20e-9, grid=1e-12)
+    assert np.interp(3.1e-9, t, clk) == pytest.approx(1.0, abs=0.01)
+    assert np.interp(2.95e-9, t, clk) == pytest.approx(0.25, abs=0.01)
+    assert np.interp(8.025e-9, t, clk) == pytest.approx(0.25, abs=0.01)
+    assert np.interp(13e-9, t, clk) == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("timing", [(0.05e-9, 5e-9, 200e-12, 200e-12), (6e-9, 9.95e-9, 200e-12, 200e-12),
+                                    (12e-9, 5e-9, 200e-12, 200e-12)])
+def test_comparator_clock_outside_a_word_period_raises(monkeypatch, timing):
+    monkeypatch.setitem(dcc.CLK100, "tt", timing)
+    with pytest.raises(ValueError):
+        dcc.comparator_clock("tt", 1.2, PERIOD)
+
+
+def test_comparator_clock_of_unknown_corner_raises():
+    with pytest.raises(ValueError):
+        dcc.comparator_clock("typical", 1.2, PERIOD)
+
+
+@pytest.mark.parametrize("ready, edge", [(77e-9, 79.059e-9), (79.059e-9, 79.059e-9), (79.06e-9, 89.059e-9),
+                                         (0.0, 9.059e-9), (132.5e-9, 139.059e-9)])
+def test_next_edge(ready, edge):
+    assert dcc.next_edge(ready, 9.059e-9, 10e-9) == pytest.approx(edge, abs=1e-15)
+
+
+def test_next_edge_of_no_period_raises():
+    with pytest.raises(ValueError):
+        dcc.next_edge(77e-9, 9e-9, 0.0)
+
+
+# BIAS OUTPUTS
+
+def test_read_levels_known_answer():
+    text = "v(vbn_clk) = 5.638377e-01\nv(vbn_data) = 5.169271e-06\n"
+    assert dcc.read_levels(text) == {"vbn_clk": pytest.approx(0.5638377), "vbn_data": pytest.approx(5.169271e-06)}
+    swapped = "v(vbn_data) = 5.637e-01\n\nv(vbn_clk) = 5.638377e-01\n"
+    assert dcc.read_levels(swapped) == {"vbn_clk": pytest.approx(0.5638377), "vbn_data": pytest.approx(0.5637)}
+
+
+@pytest.mark.parametrize("text", ["", "v(vbn_clk) = 5.638377e-01\n", "v(vbn_clk) = 0.56\nv(vbn_data) = nan\n",
+                                  "v(vbn_clk) = 0.56\nv(vbn_data) = 0.5x\n", "v(vbn_clk) = 0.56\nv(vbn_data) 0.5\n",
+                                  "v(vbn_clk) = 0.56\nv(vbn_clk) = 0.56\nv(vbn_data) = 0.5\n",
+                                  "Error: no such vector\nv(vbn_clk) = 0.56\nv(vbn_data) = 0.5\n"])
+def test_garbled_levels_raise(text):
+    with pytest.raises(ValueError):
+        dcc.read_levels(text)
+
+
+def test_check_levels():
+    low, high = {"vbn_clk": 0.564, "vbn_data": 5e-6}, {"vbn_clk": 0.564, "vbn_data": 0.563}
+    dcc.check_levels(low, high, 1.2)
+    for bad_low, bad_high in [(high, low), (low, low), (high, high), ({"vbn_clk": 0.0, "vbn_data": 0.0}, high),
+                              (low, {"vbn_clk": 1.3, "vbn_data": 0.563}), (low, {"vbn_clk": 0.05, "vbn_data": 0.56}),
+                              ({"vbn_clk": 0.564, "vbn_data": -0.01}, high)]:
+        with pytest.raises(ValueError):
+            dcc.check_levels(bad_low, bad_high, 1.2)
+
+
+# DECKS
+
+SETTINGS = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "vhv": 4.0, "duty_error": 0.08,
+            "bitrate_gbps": 0.8}
+LEVELS = {"vbn_clk": 0.5638, "vbn_data": 5e-6}
+
+
+def instances(text):
+    return [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+
+
+def test_decks_list_the_blocks_in_the_order_of_the_whole_bench():
+    search = instances(dcc.deck(SETTINGS, "tt", 10, PERIOD, LEVELS, (1643, 1268)))
+    whole = instances(dcc.bias_deck(SETTINGS, 10, PERIOD))
+    assert whole == ["xbias", "xdcc", "xclkbuf", "xclkdiv", "xmux_main", "xmux_post", "xsense", "xcompare"]
+    kept = [name for name in search if not name.startswith(("xbias_draw", "xdivider_draw"))]
+    assert kept == ["xdcc", "xclkbuf", "xfront", "xmux_main", "xmux_post", "xsense", "xcompare", "xrclk", "xcclk",
+                    "xcdata"]
+    assert search.index("xdcc") > max(index for index, name in enumerate(search) if name.startswith("xbias_draw"))
+    divider = [index for index, name in enumerate(search) if name.startswith("xdivider_draw")]
+    assert search.index("xfront") < min(divider) and max(divider) < search.index("xmux_main")
+
+
+def test_search_deck_drives_the_bias_outputs_and_clk100():
+    text = dcc.deck(SETTINGS, "slow", 10, PERIOD, LEVELS, (1643, 1268))
+    assert "vbias_clk bias_clk 0 dc 0.563800" in text
+    assert "vbias_data bias_data 0 dc 0.000005" in text
+    assert dcc.comparator_clock("slow", 1.2, PERIOD) in text
+    assert "xfront clkp clkn clk400c vbn_clk vdd 0 clkdiv_front" in text
+    assert "vdrv_en" not in text and "iref" not in text
+
+
+# MISMATCH DRAWS
+
+NETLIST = """.subckt leaf a b vss
+xn a b vss vss sg13_lv_nmos w=1u l=0.13u m={2*n} ; comment sg13_lv_pmos
+xc a vss cap_cmim w=5u l=5u
+r1 a b 1k
+.ends leaf
+.subckt top a b vss
+xr a b vss rppd w=1u l=10u
+xl1 a b vss leaf
+xl2 a b vss leaf n=3
+xh a b vss vss sg13_hv_pmos w=1u l=0.45u
+.ends top
+"""
+
+
+def drawn(text):
+    """Numbers that the stand-in instances in text draw, from their subcircuit names."""
+    return sum(int(line.split("dcc_draws")[1]) for line in text.splitlines() if line.startswith("x"))
+
+
+def test_mismatch_draws_known_answer():
+    cells = dcc.subcircuits(NETLIST)
+    assert dcc.mismatch_draws(cells, "leaf") == 24 + 2
+    assert dcc.mismatch_draws(cells, "top") == 3 + 2 * 26 + 24
+
+
+def test_mismatch_draws_of_an_unknown_device_or_cell_raise():
+    cells = dcc.subcircuits(NETLIST.replace("cap_cmim", "cap_nokit"))
+    with pytest.raises(ValueError, match="cap_nokit"):
+        dcc.mismatch_draws(cells, "top")
+    with pytest.raises(ValueError, match="no subcircuit"):
+        dcc.mismatch_draws(dcc.subcircuits(NETLIST), "bias")
+
+
+def test_left_out_draws_subtract_the_front():
+    text = NETLIST + ".subckt clkdiv_front a vss\nxl a a vss leaf\n.ends\n"
+    text += ".subckt clkdiv a vss\nxf a vss clkdiv_front\nxt a a vss top\n.ends\n"
+    text += ".subckt bias a vss\nxt a a vss top\nxc a vss cap_cmim w=1u l=1u\n.ends\n"
+    assert dcc.left_out_draws(text) == (79 + 2, 79)
+
+
+@pytest.mark.parametrize("count", [0, 1, 9, 10, 49, 50, 1643, 1268])
+def test_stand_ins_draw_the_count(count):
+    assert drawn(dcc.draw_stand_ins("bias_draw", count)) == count
+
+
+def test_stand_in_cells_draw_their_size():
+    text = dcc.draw_cells()
+    for size in dcc.DRAW_BLOCKS:
+        body = text.split(f".subckt dcc_draws{size} node")[1].split(".ends")[0]
+        assert body.count("agauss(0, 1, 1)") == size
+        assert all(f"draw{index}" in body.split("rdraw")[1] for index in range(size))
+
+
+def test_negative_draws_raise():
+    with pytest.raises(ValueError):
+        dcc.draw_stand_ins("bias_draw", -1)
+
+
+def test_bias_deck_reads_both_enable_levels():
+    text = dcc.bias_deck(SETTINGS, 10, PERIOD)
+    control = text.split(".control")[1]
+    assert control.index("bias_low.txt") < control.index("alter vdrv_en dc = 1.2") < control.index("bias_high.txt")
+    assert "set num_threads=1" in control
+
+
+def test_bias_levels_of_a_deck_that_fails_raise(tmp_path):
+    settings = dict(SETTINGS, header=str(tmp_path / "missing_header.spice"), netlist=str(tmp_path / "missing.spice"))
+    with pytest.raises(RuntimeError, match="ngspice failed on bias"):
+        dcc.bias_levels(settings, 10, PERIOD, tmp_path)

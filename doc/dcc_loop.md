@@ -96,13 +96,31 @@ The dcc bench (`python3 -m kamrail.dcc`) runs the trim search on the transistor 
 
 ### Circuit
 
-The deck holds bias, dcc_adjust, clkbuf, clkdiv, duty_sense and strongarm, wired as in `circuits/tx_lane.sp`, with both mux21 instances on clkp and clkn as the load of clkbuf. The blocks come from `$SIGNOFF_NETLIST` and the models from `$SIGNOFF_HEADER`.
+The deck holds dcc_adjust, clkbuf, duty_sense and strongarm, wired as in `circuits/tx_lane.sp`, with both mux21 instances and clkdiv_front (clkdiv's input stage, its clk400c driver and wire) on clkp and clkn as the load of clkbuf. The blocks come from `$SIGNOFF_NETLIST` and the models from `$SIGNOFF_HEADER`. The bench reads no edge of the divider's toggles or of bias, so they are left out of the transient.
 
 - The clock is the lane's (400 MHz, 0.8 to 1.2 V a side through 50 ohm, 100 ps edges) with a p-side high time of 0.5 + duty_error. Both sides sit at 1.0 V until the middle of the first high phase, so the sensor starts near its average and not at the rails.
-- Code bits, chop, half and drv_en come from DC sources through 2 kohm, about a minimum logic cell's output resistance, and rst from a PWL source through 2 kohm. The bench alters the DC sources between decisions. Kit inverters in their place cost about a fifth of the bench's CPU time, and no decision reads their edges.
-- drv_en is low during the search, as in training, so the mux tails are off. The mux data inputs are tied to vdd and vss through 2 kohm in a static 1010 pattern.
+- clk100 comes from a pulse source with the divider's period and, at each corner, the phase, high time and edges that clk100 showed in runs of the bench with the whole clkdiv without mismatch at +8% (below; tt over a whole search, slow and fast from 60 to 160 ns at code 10). The comparator's clock input is still its own transistors. A PWL source with a repeat gave one wrong point at a repeat boundary in a slow run.
+- Code bits, chop and half come from DC sources through 2 kohm, about a minimum logic cell's output resistance. The bench alters the DC sources between decisions. Kit inverters in their place cost about a fifth of the bench's CPU time, and no decision reads their edges.
+- Sources drive vbn_clk and vbn_data at bias's own operating points (below). vbn_clk keeps bias's 10 kohm rppd and 4 pF cap_cmim, and vbn_data gets a 3 kohm source, about the 2.3 to 3.5 kohm that bias shows there at drv_en high at the three corners, and its 2 pF decap.
+- drv_en is low during the search, as in training, so vbn_data is off and the mux tails are off. The mux data inputs are tied to vdd and vss through 2 kohm in a static 1010 pattern.
 - q is loaded with 3 fF in place of the synchroniser's input.
-- ser42, the logic on clk400c and clk200, and the predrivers behind the muxes are left out. The wire loads inside clkdiv and mux21 remain.
+- ser42, the logic on clk400c and clk200, and the predrivers behind the muxes are left out. The wire loads inside clkdiv_front and mux21 remain.
+
+| Corner | clk100 rising at vdd / 2, modulo 10 ns | High time | Rise, fall (0 to 100 %) |
+|---|---|---|---|
+| tt | 9.059 ns | 5.052 ns | 183, 172 ps |
+| slow | 9.520 ns | 5.085 ns | 255, 247 ps |
+| fast | 8.745 ns | 5.033 ns | 131, 131 ps |
+
+The decisions read q a fixed time after a clk100 rising edge, so only the edge times matter to them. Over a whole search at tt the divider's phase moved by 10 ps with the code, and mismatch sample 1 moved it by 19 ps.
+
+### Bias operating points and mismatch
+
+Before the transient the bench runs two operating points of the deck with the whole clkdiv and bias, at drv_en low and at drv_en high, and reads vbn_clk and vbn_data.
+
+The kit draws every device's mismatch in the order of the netlist, and ngspice evaluates the agauss calls in every branch of the kit's MOSFET subcircuit, so a MOSFET draws 24 numbers, a cap_cmim 2 and an rppd, rhigh or rsil 3. The search deck lists its blocks in the order of the whole deck and holds, in place of bias and of the divider's toggles, stand-in subcircuits that draw as many numbers (1643 and 1268 with the present netlists) into 1 Mohm resistors on a node of their own. Every block therefore carries the same mismatch in both decks and in the earlier bench, and sample N is the earlier bench's sample N. In operating point decks of mismatch sample 1 at tt, every MOSFET of the search deck and of the whole deck drew the same delvto as in the earlier bench's deck (ngspice's expanded listing). A device type that is not in the count table stops the run.
+
+The bench does not simulate the bias boost after drv_en rises, which closes about 50 ns later. No decision falls in it, and the reading with drv_en high starts 60 ns after drv_en rises.
 
 ### One transient
 
@@ -123,19 +141,21 @@ After a change the bench waits for the sensor and then takes the next clk100 edg
 | Coarse wait at slow (ns) | 14 | 25 | 34 | 42 | 50 | 64 |
 | Coarse wait at fast (ns) | 9 | 17 | 23 | 28 | 33 | 43 |
 
-A fine decision at typical takes about 50 ns (the wait and the next clk100 edge), so a sample needs at least about 550 ns of simulated time.
+A fine decision at typical takes about 50 ns (the wait and the next clk100 edge), so a sample needs at least about 550 ns of simulated time. The start is kept, because in the last 10 ns before the first decision the sensor output still moved by 0.06 mV at tt, 0.7 mV in mismatch sample 1 at tt and 2.0 mV at fast (runs at +8%).
 
 ### Search
 
 The searches run in the RTL's order. The first starts at the code nearest the zero that the plan's 0.38% LSB gives for the input duty error (code 10 at +8%), and steps away from it as the later searches do from their guesses. Each later search starts at a guess (the first trip for the second search, and the trip of the earlier search with the same chop for the last two) and steps away from it by 1, 2, 4 and more codes until the decision changes, then bisects.
 
-A decision is coarse only when its code lies at least two codes from the guess and from both ends of the bracket. Such a code ends more than one code from the threshold unless it becomes one of the trip pair, so 0.8 LSB left of a step cannot turn it. Both codes of the pair are decided fine before a search ends, again if their first decision was coarse. A search that finds decision 1 at code 0, or 0 at code 63, raises a time-out and the run fails.
+With mismatch the four trips can lie more than ten codes apart, because chop turns the sign of the comparator's offset and of the offset of the sensor's last two sections. Stepping out then takes most of a sample's decisions. The bench therefore also reads the sensor output avgp - avgn at the clk100 edge of each decision. After the first decision of a search, the output and its slope per code at the corner (3.25, 2.55 and 3.95 mV a code at tt, slow and fast, read from runs without mismatch) give the code at which the output crosses zero. The comparator's own offset does not show in the output. It is taken as the first trip plus a half code less the output's zero at the first trip's pair, with the sign that chop gives it, and as zero in the first search. The search tries the two codes around this estimate first, the one nearer the guess before the other, and steps out from there by 1, 2, 4 and more codes when they do not hold the change of decision. The estimate chooses which codes are tried, never a trip. Unit tests check on a model with offsets ahead of and behind the chop and in the comparator that the trips equal those of the plain search, also with a slope twice too large or of the wrong sign.
+
+A decision is coarse only when its code lies at least two codes from the guess, from the estimate and from both ends of the bracket. Such a code ends more than one code from the threshold unless it becomes one of the trip pair, so 0.8 LSB left of a step cannot turn it. Both codes of the pair are decided fine before a search ends, again if their first decision was coarse. A search that finds decision 1 at code 0, or 0 at code 63, raises a time-out and the run fails.
 
 The code jumps, which the RTL never does. The trips are still the RTL's as long as the decisions are monotonic in the code, because a trip depends only on the decisions at k and k + 1. The trim is (S + 5) >> 2.
 
 ### Residual even/odd
 
-After the fourth search the bench sets the trim with chop and half low. It reads the mean high phase less the mean low phase of v(clkp) - v(clkn) over 8 periods (two clk100 periods, since the comparator's clock moves every fourth period by about 0.4 ps) starting 10 ns later, with drv_en still low. It then raises drv_en and reads the same over 8 periods starting 60 ns later, once the bias boost window has closed. The second reading is the figure, since the lane runs with drv_en high.
+After the fourth search the bench sets the trim with chop and half low. It reads the mean high phase less the mean low phase of v(clkp) - v(clkn) over 8 periods (two clk100 periods, since the comparator's clock moves every fourth period by about 0.4 ps) starting 10 ns later, with drv_en still low. It then sets vbn_clk and vbn_data to bias's levels at drv_en high and reads the same over 8 periods starting 60 ns later, when bias's boost window would have closed. The second reading is the figure, since the lane runs with drv_en high. In the runs at tt without mismatch and of sample 1, a reading 40 ns after the change gave 0.04 ps less than at 60 ns and one at 20 ns 0.3 to 0.4 ps less.
 
 | Figure | Definition |
 |---|---|
@@ -146,7 +166,7 @@ After the fourth search the bench sets the trim with chop and half low. It reads
 | trim, decisions | the trim and the number of decisions, coarse and fine |
 | simulated_ns, cpu_seconds | simulated time and the CPU time of the whole run |
 
-`decisions.txt` in the run folder lists every decision with its code, settings, step, time and CPU seconds, and `dcc.dat` holds the saved waveforms.
+`decisions.txt` in the run folder lists every decision with its code, settings, step, time, sensor output and CPU seconds, `bias_low.txt` and `bias_high.txt` hold the bias levels, and `dcc.dat` holds the saved waveforms.
 
 ### Results
 
@@ -160,11 +180,13 @@ Without mismatch the dcc bench's transistor search and the model's training land
 
 Before the limiter sensor the same bench left 15.23, 32.57 and 11.83 ps at tt, slow and fast, with the sensor's zero 0.6 to 1.2 LSB above the crossings' zero. At tt the zero lies at code 9.57, so codes 9 and 10 both lie within the loop's rounding, and the two searches round to either side of it. Raising drv_en moves the high phase by -2.2, -1.9 and -2.3 ps.
 
-The ten mismatch samples at typical are in CI, and their figures are in the README. A sample takes 300 to 460 CPU s against the 150 s that Kamrail architecture (CPU budget) allows, as the failure note on this bench explains.
+The ten mismatch samples at typical are in CI, and their figures are in the README. The table above was taken with the earlier bench, which simulated the divider's toggles and bias and stepped out from every guess.
+
+Kamrail architecture (CPU budget) allows 150 CPU s a sample. Every run below shared the machine with four to seven other simulations, and the same deck took 124 s in one run and 182 s in another, so a figure compares only with those taken beside it. Without mismatch the present bench took 122 to 182 CPU s at tt (542 ns simulated), 161 to 176 s at slow (752 ns) and 105 to 118 s at fast (462 ns), and the earlier bench took 325 s at tt beside it. Mismatch sample 1 at tt took 185 s with 10 decisions (682 ns), and the earlier bench 389 s with 14 decisions (822 ns) beside it, with the same trips and trim (7, 4, 7, 4 and 6). Samples 8 and 9 took 219 and 208 s with 14 decisions each, where the earlier bench had needed 21 and 20 decisions in the last clean-clone CI run. Before the stand-ins were added the bench drew other samples. Nine of ten ran to the end in 124 to 284 CPU s with 8 to 16 decisions, and one timed out in its second search at code 0, as the earlier bench did on the same draw. A sample whose comparator offset is a few LSB still takes more than 150 s, because the first search cannot know that offset and steps out to it.
 
 ### 100 mismatch samples
 
-`make dcc-100` runs the bench with 100 mismatch samples at +8% input duty error at typical and then at slow, outside CI (JOBS at a time, default 4), into `build/signoff/dcc_100_tt` and `dcc_100_slow`. signoff draws the samples at slow with the kit's ss and wcs mismatch sections. The target fails when either corner's run fails. At about 400 CPU s a sample the two corners take about 22 CPU hours, and they have not been run with the limiter sensor and the DAC loop. The one run so far, at typical only and with the earlier sensor, the earlier dcc_adjust and the kit inverters of the earlier bench, gave the figures below.
+`make dcc-100` runs the bench with 100 mismatch samples at +8% input duty error at typical and then at slow, outside CI (JOBS at a time, default 4), into `build/signoff/dcc_100_tt` and `dcc_100_slow`. signoff draws the samples at slow with the kit's ss and wcs mismatch sections. The target fails when either corner's run fails. At about 200 CPU s a sample the two corners take about 11 CPU hours, and they have not been run with the limiter sensor and the DAC loop. The one run so far, at typical only and with the earlier sensor, the earlier dcc_adjust and the kit inverters of the earlier bench, gave the figures below.
 
 | Figure | Value |
 |---|---|
