@@ -33,7 +33,7 @@ The power figure leaves out the flip-flops and tie cells, which stand in for the
 
 At +-8% signoff judges even_odd alone. The model side of these runs characterises no pulses and sweeps no FFE (see the model note), so the lane runs with FFE at the register's reset value, code 0, and prints no eye_height_error_pct. It still carries the whole stream, 127 PRBS7 bits included, and prints their bit errors, eye and power, which no row reads there.
 
-We tried a shorter stream for these runs, the 40 warm-up bits and the 1010 segment alone. In that run the segment lies at 67 to 101 ns, against 232 to 266 ns in the whole stream, and the lane has not settled by then. Its even/odd fell from 25 to 15 ps across the segment and read 18.38 ps, where the whole stream at the same DCC code read 9.15 ps. The segment therefore keeps its place behind the PRBS bits.
+We tried shorter streams for these runs, and none keeps the figure. The first carried the 40 warm-up bits and the 1010 segment alone, which then lies at 67 to 101 ns, against 232 to 266 ns in the whole stream. Its even/odd fell from 25 to 15 ps across the segment and read 18.38 ps, where the whole stream at the same DCC code read 9.15 ps.
 
 | Stream at tt, +8%, DCC code 9 | FFE | even_odd_ps |
 |---|---|---|
@@ -42,6 +42,17 @@ We tried a shorter stream for these runs, the 40 warm-up bits and the 1010 segme
 | warm-up and segment only (not adopted) | 0 | 18.38 |
 
 Each row is a run of `signoff sim signoff/kamrail.toml lane --corner tt --at duty_error=0.08 --at bitrate_gbps=0.8` on the schematic blocks with the extracted drv_stage. FFE 0 in place of the trained code 2 moved even/odd by 1.06 ps, and the 127 bits stayed free of errors. Every run used the circuits of commit 0e7b8f6. The first two runs were repeated at the same time on one loaded machine, and took 656.3 and 544.2 CPU s, with the same figures.
+
+We then put the segment behind a longer run of PRBS7 bits, where the clock path has settled. The DAC loop's cell bias (vcell in dcc_adjust, in 20 ns means) stays within 0.4 mV of its final value from 60 ns on, in each of the four decks that saved it (the whole stream at +8%, the 88-bit one at -8% and the 120-bit one at both). The even/odd read at 0 V still depends on the bits ahead of the segment. The last PRBS bits leave a baseline offset (the mean of the 1 and 0 levels at the bit centres) of about 110 mV at the segment's first bit pair in the whole stream, about 10 mV at its third, and it reaches the steady value of the 1010 pattern (0.0 at +8%, 2.6 mV at -8%) only near bits 28 and 29. A 1010 pattern turns such an offset into a difference of its even and odd UIs, so streams that end their PRBS part at another place in the sequence read 1.4 to 2.7 ps away from the whole stream's figure. Across the rows below, the figure rises with the offset averaged over the read bits (-0.02 to 4.34 mV at +8%, 2.57 to 6.91 mV at -8%), by 1.0 to 1.5 ps a mV.
+
+| PRBS7 bits ahead of the 1010 segment | Segment | +8%, DCC 10 | -8%, DCC 55 | Lane deck CPU |
+|---|---|---|---|---|
+| 172 (whole stream) | 232 to 266 ns | 5.73 ps | 25.82 ps | 406 to 449 s |
+| 88 | 127 to 161 ns | 7.34 ps | 28.54 ps | 252 to 306 s |
+| 120 | 167 to 201 ns | 3.78 ps | 24.37 ps | 320 to 323 s |
+| 40, then 164 bits of 1010 read on bits 174 to 201 | 232 to 266 ns | 2.28 ps | 22.72 ps | 400 to 419 s |
+
+Each row is a lane deck run by hand at tt with the netlists of the clean-clone run of ab7976b (schematic blocks, extracted drv_stage), FFE 0 and C2 0, two decks at a time on a loaded machine. The whole stream reproduces that run's figures (5.7 and 25.8 ps). At slow and +8% (DCC 8) and at fast and -8% (DCC 54), the 88-bit stream read 2.47 and 11.92 ps, where the whole stream of the same run read 4.38 and 9.83 ps, so the error takes either sign. No shorter stream can end its PRBS part where the whole stream does, because the sequence repeats every 127 bits and the stream grows in nibbles of four bits, so 172 bits (127 + 45) is the shortest that ends at the same place. The runs at +-8% therefore keep the whole stream, and the segment keeps its place behind the PRBS bits.
 
 ## Bring-up
 
