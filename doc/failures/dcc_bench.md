@@ -46,3 +46,9 @@ Halving the step did not leave the figures where the earlier note said. We ran t
 | 50 ps, trtol 1 | -4.07 | -6.304 | 138 | | | |
 
 At 50 ps the high-low difference is 2.0 ps and the sensor 0.4 mV (about 0.1 LSB) away from the run at 12.5 ps, and at 25 ps within 0.3 ps and 0.06 mV. The bench therefore runs at 25 ps, which costs about 45% more CPU time a nanosecond than 50 ps. A tighter truncation tolerance (trtol 1) at 50 ps brought the clock close but left the sensor 0.2 mV away, and cost more than 25 ps. These runs were taken at typical only.
+
+## CPU time without the divider's toggles and bias
+
+Two blocks whose timing the bench never reads took most of its CPU time. In a 60 ns piece of the characterisation's clock deck at typical, the whole clock path took 34.5 CPU s, 18.3 s with clkdiv's input stage alone (the toggles out) and 23.9 s with ideal sources in place of bias. The bench now keeps `clkdiv_front` as the load on clkp and clkn and drives the comparator's clk100 from a pulse source with the divider's phase, high time and edges at each corner, read from runs with the whole clkdiv. The bias outputs are held at the levels of two operating points of the whole deck, at drv_en low and high, through bias's own output filters. The stand-ins draw the same mismatch numbers as the devices they replace, so a sample keeps its number. Each search also starts from a threshold estimated from the sensor output at its first code, which cut the decisions of mismatch sample 1 from 14 to 10.
+
+Run side by side with the earlier bench, at +8% input duty error on a machine shared with four to seven other simulations, the run without mismatch at typical took 182 against 325 CPU s and sample 1 took 185 against 389 s. Trims and residuals stayed within 0.13 ps: 10, 8 and 10 at typical, slow and fast with 5.61, 2.95 and 0.90 ps (5.65, 2.90 and 1.01 ps before), and trim 6 with 3.84 ps for sample 1 (3.71 ps before). Sample 9 now ends at trim 9 with 10.32 ps instead of trim 10 with 9.33 ps, because its half-step chop-high decision at code 2 sits at the comparator's threshold and flipped. The bench is still over 150 s a sample for samples whose comparator offset is a few LSB, since their second search steps out from the first trip.
