@@ -27,6 +27,9 @@ LANE_NIBBLES = 34      # two nibbles ahead of 128 bits of PRBS7
 LANE_CODES = {"dcc": 32, "ffe": 10, "c2": C2_CODE}
 # The lane's own 50 ps step reads CMOS kicks up to 44 mV high at fast; 20 ps reads within 0.1 mV of 10 ps
 LANE_STEP = 20e-12
+# The lane bench runs 8 clk400 periods past the end of its nibbles for its eye fit. The stress case stops
+# 2 periods past it, about 11 ns after the last zero crossing at the modulator at tt, slow and fast.
+LANE_TAIL_PERIODS = 2
 PARALLEL = 2
 
 # Devices of the drawn output stage (switching pairs, cascodes, tails, their gating and the C2 switches),
@@ -204,6 +207,15 @@ def _voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
+def save_line(pairs, extra=()):
+    """A .save card for the nodes of the pairs and the extra vectors, so that ngspice keeps no other vector."""
+    nodes = sorted({node for pair in pairs for node in pair if node != "0"})
+    vectors = [f"v({node})" for node in nodes] + list(extra)
+    if not vectors:
+        raise ValueError("nothing to save")
+    return ".save " + "\n+ ".join(" ".join(vectors[index:index + 8]) for index in range(0, len(vectors), 8))
+
+
 def control_lines(pairs):
     """ngspice lines that print the highest and lowest difference of each pair."""
     lines = []
@@ -297,6 +309,10 @@ def driver_cases(default_c2, prbs_bits=127):
             Case("vdd_absent", 0, ((0, 0),), 0, True, 800)]
 
 
+# The driver end starts from its DC operating point, so its first edge can come at 1 ns, a whole number of
+# the 50 ps largest step.
+DRIVER_START = 1e-9
+
 # A supply ramp of a few microseconds is slow against every time constant on vb and VG (under 0.2 us),
 # so it is simulated with long steps; a faster hot plug of vhv is not a case of this bench.
 VHV_RAMP = 2e-6
@@ -326,11 +342,11 @@ def _steps_pwl(steps, bit, vdd, edge):
     return _pwl(points)
 
 
-def driver_deck(settings, case, prbs, pairs_lines):
+def driver_deck(settings, case, prbs, pairs_lines, save=""):
     vdd, vhv = settings["vdd"], settings["vhv"]
     ui = 1e-9 / settings["bitrate_gbps"]
     edge = 100e-12
-    start = 10e-9
+    start = DRIVER_START
     bits = [0, 0] if case.vdd_absent else (prbs * (case.bits // len(prbs) + 1))[:case.bits]
     stop = start + (case.bits + 4) * ui
     analysis = f".options klu\n.tran {ui / 40 * 1e12:.3f}p {stop * 1e9:.4f}n 0 {ui / 25 * 1e12:.3f}p"
@@ -387,6 +403,7 @@ xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
 
 {characterise.MODULATOR}
 
+{save}
 {analysis}
 .control
 set num_threads=1
@@ -485,7 +502,7 @@ def _level_pwl(initial, changes, high, edge):
     return _pwl(points)
 
 
-def cells_deck(settings, bits, events, step, pairs_lines):
+def cells_deck(settings, bits, events, step, pairs_lines, save=""):
     vdd, vhv = settings["vdd"], settings["vhv"]
     ui = 1e-9 / settings["bitrate_gbps"]
     period = 2 * ui
@@ -583,6 +600,7 @@ rvgn vgn vb 24k
 * clock, with chop high, and falls once chop has fallen.
 .ic v(q)=0
 
+{save}
 .options klu
 .tran {step * 1e12:.3f}p {events.stop * period * 1e9:.4f}n 0 {step * 1e12:.3f}p
 .control
@@ -615,11 +633,24 @@ def decisions(text):
     return found["q_rise"], found["q_fall"]
 
 
-def lane_deck(settings, bits, codes, pairs_lines):
+def lane_stop(settings, bits):
+    """End of the lane case, LANE_TAIL_PERIODS clk400 periods past the end of its nibbles."""
+    times = lane.timing(settings, bits)
+    stop = times["first_edge"] + (len(bits) / 2 + LANE_TAIL_PERIODS) * times["period"]
+    if stop > times["stop"]:
+        raise ValueError(f"the lane case would run to {stop * 1e9:.4f} ns, past the lane's own {times['stop'] * 1e9:.4f} ns")
+    return stop
+
+
+def lane_deck(settings, bits, codes, pairs_lines, save=""):
     times = lane.timing(settings, bits)
     text = lane.deck(settings, bits, times, codes)
     step = f"{LANE_STEP * 1e12:.1f}p"
-    text, count = re.subn(r"^\.tran .*$", f".tran {step} {times['stop'] * 1e9:.4f}n 0 {step}", text, flags=re.MULTILINE)
+    stop = lane_stop(settings, bits)
+    tran = f".tran {step} {stop * 1e9:.4f}n 0 {step}"
+    if save:
+        tran = f"{save}\n{tran}"
+    text, count = re.subn(r"^\.tran .*$", lambda match: tran, text, flags=re.MULTILINE)
     if count != 1:
         raise ValueError(f"the lane deck has {count} .tran lines, expected one")
     head, end = text.rsplit(".endc", 1)
@@ -648,6 +679,10 @@ def _cell_devices(settings, deck_text):
 CELL_CASES = {"cmos_cells": 1.0, "cmos_cells_half": 0.5}
 
 
+# Vectors that the lane deck's own lines read after the run
+LANE_VECTORS = ["v(modp)", "v(modn)", "v(clk200)", "i(vhvs)", "i(vdds)"]
+
+
 def run_cases(settings, cases, with_lane, cell_cases=("cmos_cells",)):
     """Write and run every case; returns the worst of each kind, the forward peak, a report and the CPU seconds."""
     folder = settings["dir"]
@@ -656,12 +691,14 @@ def run_cases(settings, cases, with_lane, cell_cases=("cmos_cells",)):
     lane_bits = stimulus.prbs7_line_bits(LANE_NIBBLES, 0, 2)
 
     # DECKS
-    # Device lists come from the deck as written, so a new device is measured with no edit here.
+    # Device lists come from the deck as written, so a new device is measured with no edit here. Each deck
+    # saves only the nodes of its pairs and the vectors that its own lines read.
     decks = {}
     if with_lane:
         text = lane_deck(settings, lane_bits, LANE_CODES, [])
         pairs, found = quantities(_lane_devices(settings, text))
-        decks["lane_prbs7"] = (pairs, found, lane_deck(settings, lane_bits, LANE_CODES, control_lines(pairs)))
+        save = save_line(pairs, LANE_VECTORS)
+        decks["lane_prbs7"] = (pairs, found, lane_deck(settings, lane_bits, LANE_CODES, control_lines(pairs), save))
     if cell_cases:
         _, cell_stream = cell_bits(lane_bits)
         events = cell_events()
@@ -669,11 +706,12 @@ def run_cases(settings, cases, with_lane, cell_cases=("cmos_cells",)):
         step = CELL_STEP * CELL_CASES[name]
         text = cells_deck(settings, cell_stream, events, step, [])
         pairs, found = quantities(_cell_devices(settings, text))
-        decks[name] = (pairs, found, cells_deck(settings, cell_stream, events, step, control_lines(pairs)))
+        decks[name] = (pairs, found, cells_deck(settings, cell_stream, events, step, control_lines(pairs),
+                                                  save_line(pairs, ["v(q)"])))
     for case in cases:
         text = driver_deck(settings, case, prbs, [])
         pairs, found = quantities(_driver_devices(settings, text))
-        decks[case.name] = (pairs, found, driver_deck(settings, case, prbs, control_lines(pairs)))
+        decks[case.name] = (pairs, found, driver_deck(settings, case, prbs, control_lines(pairs), save_line(pairs)))
     for name, (_, _, text) in decks.items():
         (folder / f"{name}.sp").write_text(text)
 

@@ -196,7 +196,7 @@ xm out in 0 0 sg13_lv_nmos
     deck_top = "vin in 0 pwl(0 0 1n 1.25 2n -0.4 3n 0)\nvout out 0 pwl(0 3.0 1n 0.5 2n 3.5 3n 3.0)\nxdut in out stage\n"
     devices = stress.expand(stress.parse_subcircuits(netlist), stress.top_instances(deck_top, ["xdut"]))
     pairs, found = stress.quantities(devices)
-    deck = "peak test\n" + netlist + deck_top + ".tran 10p 3n\n.control\nrun\n"
+    deck = "peak test\n" + netlist + deck_top + stress.save_line(pairs) + "\n.tran 10p 3n\n.control\nrun\n"
     deck += "\n".join(stress.control_lines(pairs)) + "\n.endc\n.end\n"
     (tmp_path / "peak.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "peak.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -206,6 +206,32 @@ xm out in 0 0 sg13_lv_nmos
     assert worst["lv"][2] == "gd"
     assert worst["junction"][0] == pytest.approx(3.5, abs=1e-3)
     assert stress.forward_peak(found, values, "test")[0] == pytest.approx(-0.5, abs=1e-3)  # never forward
+
+    # A node left out of the save leaves a stale pair line, so the run must fail on ngspice's errors
+    (tmp_path / "peak.sp").write_text(deck.replace(stress.save_line(pairs), ".save v(in)"))
+    with pytest.raises(RuntimeError, match="ngspice failed on peak"):
+        stress.characterise.run_decks(tmp_path, ["peak"], output="{deck}.log", parallel=1)
+
+
+def test_save_line_holds_every_node_once_and_the_extras():
+    pairs = [("0", "b"), ("a", "b"), ("a", "c")]
+    assert stress.save_line(pairs, ["i(vdds)"]) == ".save v(a) v(b) v(c) i(vdds)"
+    many = stress.save_line([(f"n{index:02d}", "0") for index in range(10)])
+    assert many == ".save v(n00) v(n01) v(n02) v(n03) v(n04) v(n05) v(n06) v(n07)\n+ v(n08) v(n09)"
+    with pytest.raises(ValueError, match="nothing to save"):
+        stress.save_line([])
+
+
+def test_decks_put_the_save_ahead_of_the_analysis(monkeypatch):
+    settings = {"header": "h", "netlist": "n", "vdd": 1.2, "vhv": 4.0, "bitrate_gbps": 0.8}
+    for case in stress.driver_cases(0):
+        deck = stress.driver_deck(settings, case, [0, 1] * 64, [], ".save v(a)")
+        assert "\n.save v(a)\n.options klu\n.tran " in deck
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    bits = [index % 2 for index in range(40)]
+    deck = stress.lane_deck(LANE_SETTINGS, bits, stress.LANE_CODES, [], ".save v(a)\n+ v(b)")
+    assert "\n.save v(a)\n+ v(b)\n.tran 20.0p " in deck
+    assert ".save" not in stress.lane_deck(LANE_SETTINGS, bits, stress.LANE_CODES, [])
 
 
 # C2 SWEEP
@@ -440,9 +466,30 @@ def test_lane_case_runs_at_its_own_step(monkeypatch):
     assert len(tran) == 1
     fields = tran[0].split()
     assert fields[1] == fields[4] == "20.0p"
-    stop = stress.lane.timing(LANE_SETTINGS, bits)["stop"]
-    assert float(fields[2].rstrip("n")) == pytest.approx(stop * 1e9, abs=1e-4)
+    assert float(fields[2].rstrip("n")) == pytest.approx(stress.lane_stop(LANE_SETTINGS, bits) * 1e9, abs=1e-4)
     assert text.index("let stress_diff") < text.index("echo stress_done") < text.index(".endc")
+
+
+def test_lane_case_stops_two_periods_past_its_nibbles(monkeypatch):
+    # 40 bits from a first edge at 7.5 ns: ten nibbles over 50 ns, then two 2.5 ns periods
+    bits = [index % 2 for index in range(40)]
+    assert stress.lane_stop(LANE_SETTINGS, bits) == pytest.approx(62.5e-9, abs=1e-15)
+    assert stress.lane_stop(LANE_SETTINGS, bits) < stress.lane.timing(LANE_SETTINGS, bits)["stop"]
+    monkeypatch.setattr(stress, "LANE_TAIL_PERIODS", 9)
+    with pytest.raises(ValueError, match="past the lane's own"):
+        stress.lane_stop(LANE_SETTINGS, bits)
+
+
+def test_driver_end_starts_on_the_step_grid_with_its_first_edge():
+    settings = {"header": "h", "netlist": "n", "vdd": 1.2, "vhv": 4.0, "bitrate_gbps": 0.8}
+    case = stress.Case("ffe10_c2_7_to_0", 10, ((7, 0), (0, 4)), 0, False, 8)
+    deck = stress.driver_deck(settings, case, [1, 0, 0, 1], [])
+    main = next(line for line in deck.splitlines() if line.startswith("vmain "))
+    assert main.split()[3:7] == ["pwl(0.0000n", "0.0000", "1.0000n", "0.0000"]
+    # C2 written half a UI ahead of bit 4, stop 4 UI past bit 8
+    assert "5.3750n 1.2000 5.4750n 0.0000" in next(line for line in deck.splitlines() if line.startswith("vc2b0 "))
+    assert "\n.tran 31.250p 16.0000n 0 50.000p\n" in deck
+    assert (stress.DRIVER_START / 50e-12) == pytest.approx(round(stress.DRIVER_START / 50e-12), abs=1e-9)
 
 
 def test_lane_case_refuses_a_deck_without_one_tran_line(monkeypatch):

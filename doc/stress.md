@@ -13,11 +13,13 @@ The stress bench (`python3 -m kamrail.stress`) holds every device of the IP to i
 | drv_en_low | driver end | PRBS7 at FFE 10, drv_en falls after 48 bits and stays low for 48 more at full vhv | 50 ps |
 | vdd_absent | driver end | vdd and iref at 0, vhv ramps from 0 in 2 us and holds for 1 us | 5 ns |
 
-The lane case is the only one where clkbuf, dcc_adjust, duty_sense and bias see the data, so it keeps its 127 PRBS7 bits. It runs at FFE 10 with the nominal trim code because the stress rows carry no input duty error.
+The lane case is the only one where clkbuf, dcc_adjust, duty_sense and bias see the data, so it keeps its 127 PRBS7 bits. It runs at FFE 10 with the nominal trim code because the stress rows carry no input duty error. It stops 2 clk400 periods past the end of its nibbles (192.5 ns), where the lane bench runs 8 periods past them for its eye fit. Its last zero crossing at the modulator comes at 181.3, 181.4 and 181.2 ns at tt, slow and fast, so the case keeps about 11 ns of the line settling after it.
 
-The driver end takes the main and post streams at CML levels from the bench through 350 ohm, as mux21 drives the predriver, and the register bits through 200 ohm. FFE codes 0 and 10 bracket any trained code, so the bench needs no training.
+The driver end takes the main and post streams at CML levels from the bench through 350 ohm, as mux21 drives the predriver, and the register bits through 200 ohm. FFE codes 0 and 10 bracket any trained code, so the bench needs no training. The driver end starts from its DC operating point, and its first edge can come at 1 ns, a whole number of the 50 ps largest step.
 
 A supply ramp of a few microseconds is slow against every time constant on vb and VG (under 0.2 us), so the vdd-absent case is run with long steps. A faster hot plug of vhv is not a case of this bench. A 20 ns ramp, tried once at tt, left 3.99 V on the cascode of the bias replica and 3.90 V on the drv cascodes while VG was still low.
+
+The case's sg13_lv peak is still rising when it ends. Its device is xbias.xswrep, gate-drain, which creeps up through the hold. A run of the case's deck to 20 us, once at tt and once at fast, read it at 0.982, 1.003, 1.009 and 1.009 V at tt after 3, 5, 10 and 20 us, and 1.041, 1.064, 1.078 and 1.084 V at fast. The sg13_hv and junction peaks of the case did not move after 3 us. The 1 us hold therefore reads this device up to 43 mV low at fast, still far under the rating and under the other cases' worst, and it cannot be made shorter.
 
 ### CMOS cells
 
@@ -116,7 +118,58 @@ Before the CMOS case, the lane case's 20 ps step and KLU, the bench took 531 to 
 
 We checked KLU at fast by running every deck of one stress run at fast with and without `.options klu`, the two side by side so that both saw the same load. The decks took 793 s with KLU and 850 s without it, 7% less. The driver-end cases gained 9 to 15%, the CMOS case 3% and the lane case 0.3%. Every case's lv, hv and junction peaks agreed to 0.1 mV. The largest change of any device's peak was 0.02 mV in the lane and driver-end cases and 1.9 mV in the CMOS case (xmux_main.xdatep, 1.288 against 1.290 V), well below that case's worst device.
 
-We found no other saving that keeps every bit and every case. The lane case is set by its 127 bits and its step, and the driver-end cases by two full PRBS7 passes around the C2 write, 48 bits on either side of drv_en falling and the 2 us vhv ramp.
+### Run length
+
+The table above is from runs before the two cuts below, which keep every bit, every event and every case:
+
+- The lane case stops 2 clk400 periods past the end of its nibbles, 15 ns earlier than the lane bench's 8 periods. Its line is quiet by then: over the last 15 ns of the longer run at tt, the modulator's differential voltage moved by 7.6 mV.
+- The driver end starts at 1 ns instead of 10 ns. Before its first edge it sits at its DC operating point.
+
+We ran the bench with `signoff sim` at tt, slow and fast before and after the cuts, on the schematic cells with the extracted stage. Every figure that it prints, except the CPU seconds, is the same in both runs at every corner, and so is every entry of its stress.json. The worst of every device over all cases is the same as well, except two clkdiv devices at slow (xquarter.xt1p and xquarter.xqip, 1.1610 against 1.1609 V in the lane case), whose clock keeps running past the data. Within a case, the peaks that moved are:
+
+- The drain of xbias.xclr in the lane case (drain-source and drain junction), 1.144 against 1.130 V at tt, 1.047 against 1.027 V at slow and 1.232 against 1.223 V at fast. It is the 62 ns RC delay on drv_en in bias, which is still charging when either run ends. The driver-end cases start with it settled and give it vdd (1.200, 1.140 and 1.260 V), and the device's own worst, gate-source, did not move. The drain junction of xbias.xnand_nb, on the same delay, moved by at most 4 mV.
+- clkdiv's xquarter devices in the lane case at slow and fast, by at most 0.1 mV.
+- sg13_hv devices of the output stage in ffe0_c2_0_to_7 at tt, by at most 0.21 mV (xdrv_stage.x14 drain-source, 2.9998 against 3.0000 V), against the case's worst of 3.084 V. The case's other devices moved by 0.01 mV at most.
+- No peak of any other case moved by more than 0.002 mV. The decks of cmos_cells and vdd_absent did not change.
+
+To compare the CPU, we ran each changed deck of the tt run before and after side by side, one ngspice each, so that both saw the same load (a load average of 4.2 to 5.5 on the eight cores):
+
+| Case | Before | After |
+|---|---|---|
+| lane_prbs7 | 514 s | 486 s |
+| ffe0_c2_0_to_7 | 155 s | 152 s |
+| ffe10_c2_7_to_0 | 164 s | 162 s |
+| drv_en_low | 62 s | 59 s |
+
+The lane case now takes 10483 time points against 11299, the two C2 cases 2% fewer and drv_en_low 5% fewer.
+
+### Saved vectors
+
+ngspice keeps every node voltage and branch current of a deck at every time point unless the deck names what to save. Each deck therefore saves only the nodes of its pairs and the few vectors that its own lines read (q in the CMOS case, and in the lane case the modulator, clk200 and the two supply currents that the lane deck writes out). This changes no computed value. Run side by side with the same decks without the card, the lane case printed the same 1762 pair lines and wrote the same lane.dat, and ffe0_c2_0_to_7 and drv_en_low the same 1069 pair lines:
+
+| Case (tt, after the cuts above) | All vectors | Pair nodes only |
+|---|---|---|
+| lane_prbs7 | 499 s, 608 MB | 476 s, 139 MB |
+| ffe0_c2_0_to_7 | 141 s, 285 MB | 133 s, 73 MB |
+| drv_en_low | 63 s, 142 MB | 58 s, 61 MB |
+
+A node missing from the card makes ngspice print errors and leaves the previous pair's values in the log, so the bench fails such a run on those errors.
+
+With the card, the bench printed the same figures, the same pair lines of every case and the same stress.json at tt, slow and fast as without it (the runs of the cuts above). The whole bench took these CPU seconds in the `signoff sim` runs, which did not share the machine's load evenly, so only the side-by-side runs above compare:
+
+| Bench run | tt | slow | fast |
+|---|---|---|---|
+| before | 1138 s | 1092 s | 1021 s |
+| run length cut | 935 s | 938 s | 1195 s |
+| run length cut and saved vectors | 854 s | 880 s | 970 s |
+
+The other levers gave nothing or were not tried:
+
+- The peaks are read by `vecmax` and `vecmin` over every time point that ngspice accepts, since no deck sets `interp`. The print step therefore neither limits the peak detection nor costs time points (the CMOS case stores 7691 points over 30 ns at 4 ps).
+- The vdd-absent hold cannot be shortened, since its sg13_lv peak still rises at its end (see Cases). Read up to 2.5 us, half way through the hold, the tt run gives 333 of the case's 1069 node pairs a different highest or lowest value.
+- The lane case holds no quiet stretch at its start, where reset, the first nibble and drv_en come within 9 ns.
+- No step was made coarser, since a step change could move the peaks that the rows read, and none was tried.
+- No solver option was tried beyond the KLU comparison above.
 
 ## C2 default
 
