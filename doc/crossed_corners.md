@@ -109,7 +109,7 @@ The command bench `crossed` (`python3 -m kamrail.crossed`) runs the clock path a
 
 ### Circuit
 
-Each deck holds bias, dcc_adjust and clkbuf, with both mux21 instances (static 1010 data, drv_en high), clkdiv and duty_sense on clkbuf's outputs as in the lane. The bench clock is the lane's (400 MHz, 0.8 to 1.2 V a side through 50 ohm, 100 ps edges), and both sides sit at 1.0 V until the middle of the first high phase, so the sensor starts near its average. Chop and half are low. A copy of duty_sense with half high is fed from an ideal copy of clkp and clkn, so it does not load clkbuf. Both sensors start from the same operating point and see the same clock, so their difference is the half step.
+Each deck holds dcc_adjust and clkbuf, with both mux21 instances (static 1010 data, drv_en high) and duty_sense on clkbuf's outputs as in the lane, and the devices of bias that set vbn_clk and vbn_data (`bias_outputs` in `kamrail/characterise.py`, see the block characterisation note). The high deck runs the whole clkdiv, whose toggles ring vdd and add to clkbuf's swing at code 32, and holds it in reset from one period after the change to code 63. The low deck takes clkdiv_front. Run side by side, the earlier decks with the whole bias and clkdiv and these took 930 and 636 CPU s at the four crossings, with the ranges within 0.009%, the half step within 0.0004 LSB and the swing within 1.1 mV. The bench clock is the lane's (400 MHz, 0.8 to 1.2 V a side through 50 ohm, 100 ps edges), and both sides sit at 1.0 V until the middle of the first high phase, so the sensor starts near its average. Chop and half are low. A copy of duty_sense with half high is fed from an ideal copy of clkp and clkn, so it does not load clkbuf. Both sensors start from the same operating point and see the same clock, so their difference is the half step.
 
 Every crossing has two decks, and two decks run at a time, each on one thread.
 
