@@ -35,10 +35,10 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | Low-frequency swing, FFE off (swing deck) | at least 1.6 Vppd at slow | | 2.03 | | schematic, extracted stage | met |
 | Slice current (swing deck) | within 5% of 1.75 mA (plan) | | 1.776 mA | | schematic, extracted stage | met |
 | Even/odd after trim, -8% / +8% input duty (FFE at its reset value, 0) | at most 40 ps | 25.8 / 5.7 | 11.5 / 4.4 | 9.8 / 3.1 | schematic, extracted stage | met |
-| Even/odd after a transistor trim search, +8%, 10 mismatch samples (dcc bench) | at most 40 ps | 1.5 to 9.3 | | | schematic | met |
-| Sensor's zero against the crossings' zero, -8% / +8% (model bench, project's row) | within 0.15 LSB | +0.096 / -0.084 | +0.016 / +0.011 | +0.048 / -0.055 | schematic, extracted stage | met |
-| Model sensor's zero against the transistor sensor's, -8% / +8% (model bench, project's row) | at most 0.15 LSB | 0.003 / 0.016 | 0.005 / 0.018 | 0.003 / 0.006 | model and schematic | met |
-| Trained DCC code, -8% / 50% / +8% | | 55 / 32 / 9 | 56 / 32 / 8 | 54 / 32 / 10 | model | |
+| Even/odd after a transistor trim search, +8%, 10 mismatch samples (dcc bench) | at most 40 ps | 1.6 to 10.3 | | | schematic | met |
+| Sensor's zero against the crossings' zero, -8% / +8% (model bench, project's row) | within 0.15 LSB | +0.093 / -0.083 | +0.014 / +0.013 | +0.047 / -0.049 | schematic, extracted stage | met |
+| Model sensor's zero against the transistor sensor's, -8% / +8% (model bench, project's row) | at most 0.15 LSB | 0.003 / 0.016 | 0.005 / 0.018 | 0.003 / 0.005 | model and schematic | met |
+| Trained DCC code, -8% / 50% / +8% (model bench; the lane's own training, without the zero deck, gave 10 at tt and +8%) | | 55 / 32 / 9 | 56 / 32 / 8 | 54 / 32 / 10 | model | |
 | Total power, trained FFE code 2 | at most 400 mW at tt | 223 mW | 210 mW | 236 mW | schematic, extracted stage | met |
 | Peak sg13_lv terminal voltage, every device (stress bench) | at most 1.32 V | 1.307 | 1.269 | 1.325 | schematic, extracted stage | unmet at fast, listed with six attempts |
 | Peak sg13_hv terminal voltage, every device (stress bench) | at most 3.63 V | 3.231 | 3.084 | 3.366 | schematic, extracted stage | met |
@@ -48,25 +48,25 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | DRC (kit's KLayout deck) and LVS (Magic, netgen) of drv_stage | 0 errors, match | 0, match | | | layout | met |
 | De-emphasis at FFE code 0 / code 10, monotonic steps (ffe deck) | within 0.5 dB / at least 6 dB / at least 8 | 0.00 / 7.33 / 10 | 0.03 / 7.29 / 10 | -0.01 / 7.34 / 10 | schematic, extracted stage | met |
 | Model eye height, PRBS7, FFE swept 0 to 10 | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model | met at slow |
-| Model even/odd after training, -8% / +8% | at most 40 ps | 12.8 / 14.1 | 1.9 / 3.2 | 0.8 / 1.9 | model | met |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 13.3 / 14.2 | 1.7 / 3.1 | 0.9 / 1.8 | model | met |
 | Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.8% | model and lane | met |
 | Model eye at 1e-12, height / width, noise and jitter from .noise runs (estimate) | printed | 1.445 Vppd / 0.954 UI | 1.534 Vppd / 0.955 UI | 1.357 Vppd / 0.953 UI | model (lane runs at fast) | an estimate |
 | Noise at the modulator / random jitter at the mux clock (.noise runs) | printed | 0.43 mV / 0.60 ps | 0.29 mV / 0.71 ps | 0.44 mV / 0.50 ps | schematic, extracted stage | used by the estimate |
 | Logic bench: failures, cases, time-outs flagged, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 11, 3, 0 | | | RTL and model | met |
-| Bit errors at 1.0 Gb/s (stretch) | 0 at tt | 0 (FFE 3, eye 1.40 Vppd) | | | schematic, extracted stage; `signoff sim` of the lane on 8d951f3 | met |
+| Bit errors at 1.0 Gb/s (stretch) | 0 at tt | 0 (FFE 3, eye 1.40 Vppd) | | | schematic, extracted stage | met |
 | Logic through the stock OpenROAD flow: setup slack slow / fast, hold slack slow / fast, routing violations (flow bench, 5% derate) | no negative slack, 0 | 0.674 / 1.618 ns, 0.238 / 0.071 ns, 0 | | | routed logic | met |
 | Logic power (flow's report, default activity), slow / fast Liberty | added to the lane's power | 3.7 / 5.6 mW | | | routed logic | 227 mW in all at tt |
-| Crossed corners: trim range below / above code 32 (crossed bench, project's rows) | 11.5% to 13.5% | ss_cold 12.54 / 12.06, ff_hot 12.63 / 12.12, ff_wcs 12.95 / 12.48, ss_bcs 12.13 / 11.64 | | | schematic | met |
-| Crossed corners: half step (crossed bench) | 0.35 to 0.65 LSB | ss_cold 0.496, ff_hot 0.479, ff_wcs 0.482, ss_bcs 0.488 | | | schematic | met |
-| Crossed corners: clkbuf swing, smaller side (crossed bench) | at least 0.55 V | ss_cold 0.717, ff_hot 0.598, ff_wcs 0.781, ss_bcs 0.562 | | | schematic | met |
-| CPU of a lane run at 0.8 Gb/s (plan 480 s), 0% / +-8% | | 1027 / 891 to 915 s | 978 / 845 to 1026 s | 1075 / 969 to 977 s | | over the plan |
-| CPU of a model run (plan 120 s), 0% / +-8% | | 539 / 624 to 661 s | 487 / 632 to 645 s | 640 to 654 s (+-8% only) | | over the plan |
-| CPU of a stress run (plan 250 s) | | 1429 s | 1368 s | 1428 s | | over the plan |
-| CPU of a dcc sample (plan 150 s) | | 473 to 730 s | | | | over the plan |
-| CPU of the crossed bench (plan about 600 s) | | 1488 s | | | | over the plan |
-| CPU of the flow bench (plan 600 s) | | 570 s | | | | within the plan |
+| Crossed corners: trim range below / above code 32 (crossed bench, project's rows) | 11.5% to 13.5% | ss_cold 12.53 / 12.06, ff_hot 12.62 / 12.12, ff_wcs 12.95 / 12.48, ss_bcs 12.12 / 11.64 | | | schematic | met |
+| Crossed corners: half step (crossed bench) | 0.35 to 0.65 LSB | ss_cold 0.496, ff_hot 0.480, ff_wcs 0.482, ss_bcs 0.488 | | | schematic | met |
+| Crossed corners: clkbuf swing, smaller side (crossed bench) | at least 0.55 V | ss_cold 0.718, ff_hot 0.596, ff_wcs 0.780, ss_bcs 0.562 | | | schematic | met |
+| CPU of a lane run at 0.8 Gb/s (plan 480 s), 0% / +-8% | | 754 / 655 to 656 s | 728 / 627 to 753 s | 792 / 576 to 697 s | | over the plan |
+| CPU of a model run (plan 120 s), 0% / +-8% | | 273 / 310 s | 258 / 304 to 309 s | 289 to 291 s (+-8% only) | | over the plan |
+| CPU of a stress run (plan 250 s) | | 960 s | 920 s | 967 s | | over the plan |
+| CPU of a dcc sample (plan 150 s) | | 187 to 281 s | | | | over the plan |
+| CPU of the crossed bench (plan about 600 s) | | 680 s | | | | over the plan |
+| CPU of the flow bench (plan 600 s) | | 432 s | | | | within the plan |
 
-The figures are from the clean-clone `.ci/run` of commit ab7976b, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF OPEN on lv_stress alone, every fault caught, 757 unit tests passed). Its stretch row prbs_1g0 printed no figure there, because the characterisation's sensor fit read a comparator decision past the end of its deck at 1.0 Gb/s. Commits 92893d6 and 8d951f3 end the fit and the last mean window a quarter comparator period earlier, and one `signoff sim` of the lane at tt and 1.0 Gb/s on 8d951f3 gives the row's figure in this table: 0 bit errors with FFE 3 and a 1.40 Vppd eye, 864 CPU s. The later commits change documents only, and no clean-clone run was made on them. The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 75 minutes and 471 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes and 30 minutes and 200 CPU minutes in the run before. The command benches printed 443 CPU minutes of it (`kamrail/cpu_report.py`): lane 145 (nine runs), dcc 101, model 81, stress 70, crossed 25, flow 9, logic 2, and the two command benches rerun by faults 9. Most of the rise comes from this round's work. The characterisation's three clock decks (the drv_en-low sweep of all codes, the drv_en-high codes near the zero, and in the model bench at +-8% the sensor zero deck) take about 330 to 550 CPU s a run against about 90 s for the one clock deck before. The clock path with the DAC loop and the limiter sensor simulates more slowly, and the dcc bench needs a 25 ps step. The crossed bench and the .noise runs are new. The pending row ci_time gives the levers that remain.
+The figures are from the clean-clone `.ci/run` of commit f2811e6, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF OPEN on lv_stress alone, every fault caught, 830 unit tests passed). The later commits change documents only. The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 44 minutes and 280 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes, and 75 minutes and 471 CPU minutes in the run of ab7976b before. The command benches printed 265 CPU minutes of it (`kamrail/cpu_report.py`): lane 114, stress 47, model 39, dcc 39, crossed 11, flow 7, logic 1, and the two command benches rerun by faults 6. The characterisation's clock decks and the crossed bench now take only bias's vbn_clk and vbn_data devices and, where no divided clock is read, clkdiv's input stage (`doc/characterisation.md`). The dcc bench holds bias's outputs at the whole block's operating points and clocks its comparator from a source with the divider's timing (`doc/dcc_loop.md`). The stress bench simulates only the spans that it reads (`doc/stress.md`). The transistor lane deck, about 400 to 450 CPU s in each of the ten lane runs, is now the largest part. The pending row ci_time gives what each lever saved and what remains.
 
 The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round times the DCC loop out at slow, so drv_en stays low and row model_eye_height fails, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
 
@@ -116,7 +116,7 @@ make setup test    # the tests: everything that CI runs, ending in the verdicts,
 | `make blocks CORNER=tt` | runs the unit testbenches of the blocks at one corner, logs in `build/unit/`; CORNER may also be one of the crossed corners ss_cold, ff_hot, ff_wcs, ss_bcs and ff_hot_high |
 | `make c2-sweep` | runs the stress bench's driver end at every C2 code, FFE 0 and 10, at tt, slow and fast, and prints the C2 code with the most stress margin |
 
-`.ci/run` installs make and patch where they are missing, checks the tools and that ngspice's shared library loads (the dcc bench drives it from Python), installs the Python packages with `make setup`, runs `make test` and then prints the CPU of the whole run (bash's `times`). Every target that simulates the lane's cells builds the drawn stage first where it is missing. A whole run takes about 31 minutes on 8 cores.
+`.ci/run` installs make and patch where they are missing, checks the tools and that ngspice's shared library loads (the dcc bench drives it from Python), installs the Python packages with `make setup`, runs `make test` and then prints the CPU of the whole run (bash's `times`). Every target that simulates the lane's cells builds the drawn stage first where it is missing. A whole run took 44 minutes on 8 cores and 280 CPU minutes on the last clean clone.
 
 ## Layout of the tree
 

@@ -27,7 +27,7 @@ We changed these for the following reasons.
 
 ## Results
 
-Every figure is from the clean-clone `make test` run of commit ab7976b (both configurations), with the drawn stage simulated from its extraction and every other block from its schematic, unless the row says otherwise. ngspice devices are silent in transient, so error counts say how many bits were simulated and prove no low error rate.
+Every figure is from the clean-clone `make test` run of commit f2811e6 (both configurations), with the drawn stage simulated from its extraction and every other block from its schematic, unless the row says otherwise. ngspice devices are silent in transient, so error counts say how many bits were simulated and prove no low error rate.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
@@ -42,19 +42,19 @@ Every figure is from the clean-clone `make test` run of commit ab7976b (both con
 | Return loss of the stage alone with its pads | at least 12 dB | 18.4 | 17.4 | 18.3 | stage_rl, extracted stage |
 | De-emphasis at code 0 / highest code / monotonic steps | within 0.5 dB / at least 6 dB / at least 8 | 0.00 / 7.33 / 10 | 0.03 / 7.29 / 10 | -0.01 / 7.34 / 10 | ffe deck |
 | Even/odd after trim, -8% / +8% input duty, FFE at its reset value 0 | at most 40 ps | 25.8 / 5.7 | 11.5 / 4.4 | 9.8 / 3.1 | lane |
-| Even/odd after a transistor trim search, +8%, 10 mismatch samples | at most 40 ps | 1.5 to 9.3 | | | dcc bench, schematic |
-| Sensor's zero against the crossings' zero, -8% / +8% | within 0.15 LSB | +0.096 / -0.084 | +0.016 / +0.011 | +0.048 / -0.055 | model bench, schematic and extracted stage |
-| Model sensor's zero against the transistor sensor's, -8% / +8% | at most 0.15 LSB | 0.003 / 0.016 | 0.005 / 0.018 | 0.003 / 0.006 | model bench |
-| Trim range below / above code 32 at ss_cold, ff_hot, ff_wcs, ss_bcs | 11.5% to 13.5% | 12.54 / 12.06, 12.63 / 12.12, 12.95 / 12.48, 12.13 / 11.64 | | | crossed bench, schematic |
-| Half step at the four crossings | 0.35 to 0.65 LSB | 0.496, 0.479, 0.482, 0.488 | | | crossed bench, schematic |
-| clkbuf swing at the four crossings | at least 0.55 V | 0.717, 0.598, 0.781, 0.562 | | | crossed bench, schematic |
+| Even/odd after a transistor trim search, +8%, 10 mismatch samples | at most 40 ps | 1.6 to 10.3 | | | dcc bench, schematic |
+| Sensor's zero against the crossings' zero, -8% / +8% | within 0.15 LSB | +0.093 / -0.083 | +0.014 / +0.013 | +0.047 / -0.049 | model bench, schematic and extracted stage |
+| Model sensor's zero against the transistor sensor's, -8% / +8% | at most 0.15 LSB | 0.003 / 0.016 | 0.005 / 0.018 | 0.003 / 0.005 | model bench |
+| Trim range below / above code 32 at ss_cold, ff_hot, ff_wcs, ss_bcs | 11.5% to 13.5% | 12.53 / 12.06, 12.62 / 12.12, 12.95 / 12.48, 12.12 / 11.64 | | | crossed bench, schematic |
+| Half step at the four crossings | 0.35 to 0.65 LSB | 0.496, 0.480, 0.482, 0.488 | | | crossed bench, schematic |
+| clkbuf swing at the four crossings | at least 0.55 V | 0.718, 0.596, 0.780, 0.562 | | | crossed bench, schematic |
 | Total power, trained FFE code 2, lane | at most 400 mW at tt | 223 | 210 | 236 | lane |
 | Model eye height | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model |
-| Model even/odd after training, -8% / +8% | at most 40 ps | 12.8 / 14.1 | 1.9 / 3.2 | 0.8 / 1.9 | model |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 13.3 / 14.2 | 1.7 / 3.1 | 0.9 / 1.8 | model |
 | Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.8% | model and lane |
 | Model eye at 1e-12, height / width, noise and jitter from .noise runs | reported | 1.445 Vppd / 0.954 UI | 1.534 Vppd / 0.955 UI | 1.357 Vppd / 0.953 UI | model, an estimate (fast from the lane's model run) |
 | Logic bench failures, cases, flagged time-outs, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 11, 3, 0 | | | RTL and model |
-| Bit errors in 127 bits at 1.0 Gb/s (stretch) | 0 at tt | 0 | | | lane, one `signoff sim` run on 8d951f3, since the CI run's characterisation failed at 1.0 Gb/s |
+| Bit errors in 127 bits at 1.0 Gb/s (stretch) | 0 at tt | 0 (FFE 3, eye 1.40 Vppd) | | | lane |
 | DRC errors, LVS of drv_stage | 0, match | 0, match | | | layout |
 | Logic setup slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.674 / 1.618 | | | flow bench, routed logic |
 | Logic hold slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.238 / 0.071 | | | flow bench, routed logic |
@@ -107,18 +107,18 @@ At 1e-12 the bathtub at slow is 0.955 UI (1194 ps) wide at 0 V and the eye 1.534
 
 | Bench | Configuration | What it runs | Runs in CI | CPU a run |
 |---|---|---|---|---|
-| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 845 to 1075 s |
-| model | kamrail | characterisation, model and training, the model's eye, even/odd, sensor zeros and rate estimate | 8 | 487 to 661 s |
-| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run (20 ps step), the CMOS cells' case (4 ps) and four driver-end cases | 3 | 1368 to 1429 s |
-| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 473 to 730 s |
+| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 576 to 792 s |
+| model | kamrail | characterisation, model and training, the model's eye, even/odd, sensor zeros and rate estimate | 8 | 258 to 310 s |
+| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run (20 ps step), the CMOS cells' case (4 ps) and four driver-end cases | 3 | 920 to 967 s |
+| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 187 to 281 s |
 | rl | kamrail | return loss at the pads, driver on and off | 3 | 11 s |
 | ffe | kamrail | de-emphasis at codes 0 to 10 into the modulator | 3 | 168 s |
 | swing | kamrail | 64 ones and 64 zeros with FFE off, slice current | 1 | 41 s |
 | logic | kamrail | self-checking bench of the RTL around the model, reset test | 1 | 94 s |
-| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 570 s |
+| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 432 s |
 | stage_rl | drv_stage | return loss of the extracted stage alone with its pads | 3 | 8 s |
-| crossed | kamrail | clock path and sensor at the four crossed corners: trim range, half step, clkbuf swing | 1 | 1488 s |
+| crossed | kamrail | clock path and sensor at the four crossed corners: trim range, half step, clkbuf swing | 1 | 680 s |
 
-The lane, model, stress, dcc, crossed, logic and flow figures are from the clean-clone `make test` run of commit ab7976b, with about ten runs sharing eight cores. The deck benches were timed once each at tt on a busy machine before this round. The whole `.ci/run` took 75 minutes on 8 cores and 471 CPU minutes, against the aims of 30 minutes and 110 CPU minutes; the command benches printed 443 CPU minutes of it, the two fault reruns of command benches included (`kamrail/cpu_report.py`). The run before took 30 minutes and 200 CPU minutes. The rise comes from the characterisation's drv_en-low and drv_en-high clock decks and its sensor zero deck, the DAC loop and the limiter sensor in every clock path deck, the dcc bench's 25 ps step, the crossed bench and the .noise runs (`signoff/pending`, ci_time).
+The lane, model, stress, dcc, crossed, logic and flow figures are from the clean-clone `make test` run of commit f2811e6, with about ten runs sharing eight cores. The deck benches were timed once each at tt on a busy machine in an earlier round. The whole `.ci/run` took 44 minutes on 8 cores and 280 CPU minutes, against the aims of 30 minutes and 110 CPU minutes; the command benches printed 265 CPU minutes of it, the two fault reruns of command benches included (`kamrail/cpu_report.py`). The run of ab7976b took 75 minutes and 471 CPU minutes. The clock decks of the characterisation, the crossed bench and the dcc bench now leave out the blocks whose timing they do not read, with their levels held, and the stress bench simulates only the spans that it reads (`signoff/pending`, ci_time).
 
 Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors before this round (`doc/lane.md`). `make dcc-100` ran the dcc bench with 100 mismatch samples at typical before the limiter sensor and the DAC loop: every sample met the 40 ps row, with 28.9 ps at most and 12.7 ps on average (`doc/dcc_loop.md`). It now runs slow as well, and has not been run on this design (`signoff/pending`, dcc_100). `make mux-skew` ran 10 mismatch samples of the muxes and predrivers at slow: the main path's clock-edge even/odd has a mean of -0.78 ps and a standard deviation of 3.25 ps, 10.5 ps at mean plus three sigma against the 5 ps of the even/odd budget (`signoff/pending`, mux_skew_mismatch).
