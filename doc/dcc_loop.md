@@ -170,17 +170,17 @@ After the fourth search the bench sets the trim with chop and half low. It reads
 
 ### Results
 
-Without mismatch the dcc bench's transistor search and the model's training land on the same code or one apart, and the residual even/odd is a few picoseconds. The dcc figures are from one `signoff sim` run of the dcc bench at each corner with `--samples 0 --at duty_error=0.08`, the model's from one model bench run at each corner at +8% (schematic blocks, extracted output stage). CPU seconds are those of a machine shared with other jobs.
+Without mismatch the dcc bench's transistor search and the model's training land on the same code or one apart, and the residual even/odd is a few picoseconds. The dcc figures are from one `signoff sim` run of the present dcc bench at each corner with `--samples 0 --at duty_error=0.08`, the model's code and the crossings' zero from the model bench at +8% in the clean-clone CI run of f2811e6 (schematic blocks, extracted output stage). CPU seconds are those of a machine shared with four to seven other simulations.
 
 | Corner, +8%, no mismatch | dcc trips (0,0), (1,0), (0,1), (1,1) | dcc trim | Model's code | Zero of the crossings (code) | drv_en low (ps) | even_odd_ps | Decisions | Simulated (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9, 9, 9, 9 | 10 | 9 | 9.57 | +7.83 | 5.65 | 8 | 542 | 346 |
-| slow | 8, 8, 7, 7 | 8 | 8 | 7.99 | -1.04 | 2.90 | 10 | 723 | 455 |
-| fast | 9, 9, 9, 9 | 10 | 10 | 9.89 | +1.32 | 1.01 | 8 | 462 | 303 |
+| tt | 9, 9, 9, 9 | 10 | 9 | 9.57 | +7.84 | 5.61 | 8 | 542 | 123 |
+| slow | 7, 8, 7, 7 | 8 | 8 | 7.99 | -0.93 | 2.95 | 10 | 753 | 176 |
+| fast | 9, 9, 9, 9 | 10 | 10 | 9.89 | +1.44 | 0.90 | 8 | 462 | 118 |
 
 Before the limiter sensor the same bench left 15.23, 32.57 and 11.83 ps at tt, slow and fast, with the sensor's zero 0.6 to 1.2 LSB above the crossings' zero. At tt the zero lies at code 9.57, so codes 9 and 10 both lie within the loop's rounding, and the two searches round to either side of it. Raising drv_en moves the high phase by -2.2, -1.9 and -2.3 ps.
 
-The ten mismatch samples at typical are in CI, and their figures are in the README. The table above was taken with the earlier bench, which simulated the divider's toggles and bias and stepped out from every guess.
+The earlier bench, which simulated the divider's toggles and bias and stepped out from every guess, gave the same trims with 5.65, 2.90 and 1.01 ps, and trips 8, 8, 7, 7 at slow, where the chop-low decision at code 8 sits 0.04 mV from the threshold. The ten mismatch samples at typical are in CI, and their figures are in the README.
 
 Kamrail architecture (CPU budget) allows 150 CPU s a sample. Every run below shared the machine with four to seven other simulations, and the same deck took 124 s in one run and 182 s in another, so a figure compares only with those taken beside it. Without mismatch the present bench took 122 to 182 CPU s at tt (542 ns simulated), 161 to 176 s at slow (752 ns) and 105 to 118 s at fast (462 ns), and the earlier bench took 325 s at tt beside it. Mismatch sample 1 at tt took 185 s with 10 decisions (682 ns), and the earlier bench 389 s with 14 decisions (822 ns) beside it, with the same trips and trim (7, 4, 7, 4 and 6). Samples 8 and 9 took 219 and 208 s with 14 decisions each, where the earlier bench had needed 21 and 20 decisions in the last clean-clone CI run. Before the stand-ins were added the bench drew other samples. Nine of ten ran to the end in 124 to 284 CPU s with 8 to 16 decisions, and one timed out in its second search at code 0, as the earlier bench did on the same draw. A sample whose comparator offset is a few LSB still takes more than 150 s, because the first search cannot know that offset and steps out to it.
 
