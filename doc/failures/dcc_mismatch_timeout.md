@@ -1,0 +1,13 @@
+# DCC time-out under mismatch at +8% input duty
+
+## What was seen
+
+`make dcc-100` at typical with +8% input duty error, on the limiter sensor and the DAC loop, timed out in 13 of 100 mismatch samples (the dcc bench on schematic blocks, `build/signoff/dcc_100_tt`). In each of them a search reached code 0 with the decision still 1, so the RTL would flag a time-out and leave drv_en low. The earlier sensor and dcc_adjust timed out in none of 100 samples at typical. The ten samples that CI runs all ran to the end.
+
+## Cause
+
+Chop turns the sign of the comparator's offset and of the offset of the sensor's last two sections, so the chop-low and chop-high trips of a sample lie 2v apart around the zero. In the 87 samples that ran to the end they were 0 to 14 codes apart (mean 4.4). At +8% input the zero lies near code 9.5, so a sample whose offset is seven or eight codes, or a little less on a sample whose own duty shift moves the zero down, needs a trip below code 0 in one of its searches. The limiter sensor gives 3.25 mV a code at typical against 4.52 mV for the earlier sensor, so the same offset in millivolts covers about 40% more codes. The trim that the four trips give stays within 0.75 LSB of the zero whatever the offset, and the residual even/odd of the samples that ran (at most 18.98 ps) is lower than with the earlier sensor.
+
+## Fix
+
+Not made yet. The candidates are more gain in the sensor ahead of the chop switches (the limiter's swing into the first section), a smaller comparator offset (a larger StrongARM input pair or a preamplifier), or an RTL search that ends a chop search at the end of the range and still averages. Each must be checked with `make dcc-100` at typical and slow, and the sensor change with the sensor zero rows and the crossed bench.
