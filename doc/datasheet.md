@@ -121,4 +121,4 @@ At 1e-12 the bathtub at slow is 0.955 UI (1194 ps) wide at 0 V and the eye 1.534
 
 The lane, model, stress, dcc, crossed, logic and flow figures are from the clean-clone `make test` run of commit f2811e6, with about ten runs sharing eight cores. The deck benches were timed once each at tt on a busy machine in an earlier round. The whole `.ci/run` took 44 minutes on 8 cores and 280 CPU minutes, against the aims of 30 minutes and 110 CPU minutes; the command benches printed 265 CPU minutes of it, the two fault reruns of command benches included (`kamrail/cpu_report.py`). The run of ab7976b took 75 minutes and 471 CPU minutes. The clock decks of the characterisation, the crossed bench and the dcc bench now leave out the blocks whose timing they do not read, with their levels held, and the stress bench simulates only the spans that it reads (`signoff/pending`, ci_time).
 
-Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors before this round (`doc/lane.md`). `make dcc-100` ran the dcc bench with 100 mismatch samples at typical before the limiter sensor and the DAC loop: every sample met the 40 ps row, with 28.9 ps at most and 12.7 ps on average (`doc/dcc_loop.md`). It now runs slow as well, and has not been run on this design (`signoff/pending`, dcc_100). `make mux-skew` ran 10 mismatch samples of the muxes and predrivers at slow: the main path's clock-edge even/odd has a mean of -0.78 ps and a standard deviation of 3.25 ps, 10.5 ps at mean plus three sigma against the 5 ps of the even/odd budget (`signoff/pending`, mux_skew_mismatch).
+Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors before this round (`doc/lane.md`). `make dcc-100` ran the dcc bench with 100 mismatch samples at typical and at slow on this design: 13 samples at typical and 32 at slow timed out, because the offset that chop moves leaves one search without a trip at +8% input duty, and the samples that ran gave at most 18.98 and 19.46 ps (`doc/dcc_loop.md`, `signoff/pending`, dcc_100). Before the limiter sensor and the DAC loop, every sample at typical ran to the end, with 28.9 ps at most. `make mux-skew` ran 10 mismatch samples of the muxes and predrivers at slow: the main path's clock-edge even/odd has a mean of -0.78 ps and a standard deviation of 3.25 ps, 10.5 ps at mean plus three sigma against the 5 ps of the even/odd budget (`signoff/pending`, mux_skew_mismatch).

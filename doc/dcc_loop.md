@@ -188,16 +188,16 @@ Kamrail architecture (CPU budget) allows 150 CPU s a sample. Every run below sha
 
 `make dcc-100` runs the bench with 100 mismatch samples at +8% input duty error at typical and then at slow, outside CI (JOBS at a time, default 4), into `build/signoff/dcc_100_tt` and `dcc_100_slow`. signoff draws the samples at slow with the kit's ss and wcs mismatch sections. The target fails when either corner's run fails.
 
-At typical, with the limiter sensor, the DAC loop and the present bench (`make dcc-100 JOBS=8` on the code of commit f2811e6, schematic blocks, eight samples at a time), 13 of the 100 samples timed out, and the target failed. The other 87 met the row.
+With the limiter sensor, the DAC loop and the present bench (`make dcc-100 JOBS=8` on the code of commit f2811e6, schematic blocks, eight samples at a time), 13 of the 100 samples timed out at typical and 32 of 100 at slow, and the target failed at both corners. The others met the row.
 
-| Figure, typical, +8% | Present design (87 samples that ran to the end) | Earlier sensor and dcc_adjust (100 samples) |
-|---|---|---|
-| Samples whose search timed out | 13 of 100 (samples 11, 15, 16, 17, 19, 21, 22, 42, 55, 56, 74, 75, 87) | none |
-| Even/odd after the trim | 0.09 to 18.98 ps, mean 5.69 ps, standard deviation 3.86 ps | 0.05 to 28.91 ps, mean 12.7 ps, standard deviation 6.9 ps |
-| Samples over 40 ps | none | none |
-| Trim code | 3 to 16 (standard deviation 2.99) | 4 to 15 (standard deviation 2.45) |
-| Chop-low against chop-high trip, half low | 0 to 14 codes apart, mean 4.4 | |
-| Decisions | 8 to 18 | 13 to 24 |
-| CPU a sample | 131 to 278 s, mean 200 s | 220 to 467 s, mean 326 s |
+| Figure, +8% | Typical, present design | Slow, present design | Typical, earlier sensor and dcc_adjust |
+|---|---|---|---|
+| Samples whose search timed out | 13 of 100 (samples 11, 15, 16, 17, 19, 21, 22, 42, 55, 56, 74, 75, 87) | 32 of 100 | none of 100 |
+| Even/odd after the trim, samples that ran to the end | 0.09 to 18.98 ps, mean 5.69 ps, standard deviation 3.86 ps (87 samples) | 0.09 to 19.46 ps, mean 6.28 ps, standard deviation 4.51 ps (68 samples) | 0.05 to 28.91 ps, mean 12.7 ps, standard deviation 6.9 ps |
+| Samples over 40 ps | none | none | none |
+| Trim code | 3 to 16 (standard deviation 2.99) | 2 to 16 (standard deviation 3.37) | 4 to 15 (standard deviation 2.45) |
+| Chop-low against chop-high trip, half low | 0 to 14 codes apart, mean 4.4 | 0 to 14 codes apart, mean 4.8 | |
+| Decisions | 8 to 18 | 9 to 20 | 13 to 24 |
+| CPU a sample | 131 to 278 s, mean 200 s | 173 to 364 s, mean 247 s | 220 to 467 s, mean 326 s |
 
-Every timed-out sample reached code 0 in a search with the decision still 1, so the RTL would flag a DCC time-out and keep drv_en low. The cause is the offset that chop moves. Chop turns the sign of the comparator's offset and of the offset of the sensor's last two sections, so the chop-low and chop-high trips lie 2v apart around the zero. At +8% input duty the zero lies near code 9.5, and in the timed-out samples one of the two searches needed a trip below code 0. Samples 56 and 87 show it most plainly, with their chop-low trips at codes 12 and 16 and their chop-high searches reaching code 0. The present sensor gives 3.25 mV a code at typical against 4.52 mV for the earlier one, so the same offset in millivolts is about 40% more codes, and an offset of 20 to 25 mV now spans seven to eight codes. The trim itself stays exact whatever the offset, as shown above, as long as every trip exists. The residual even/odd of the samples that ran is lower than before, because the limiter sensor's zero lies at the crossings' zero. The fix lies in the sensor's gain ahead of the chop, the comparator's offset, or a search in the RTL that can end a chop search at the end of the range. None of these has been made or run (doc/failures/dcc_mismatch_timeout.md).
+Every timed-out sample reached code 0 in a search with the decision still 1, so the RTL would flag a DCC time-out and keep drv_en low. The cause is the offset that chop moves. Chop turns the sign of the comparator's offset and of the offset of the sensor's last two sections, so the chop-low and chop-high trips lie 2v apart around the zero. At +8% input duty the zero lies near code 9.5, and in the timed-out samples one of the two searches needed a trip below code 0. Samples 56 and 87 show it most plainly, with their chop-low trips at codes 12 and 16 and their chop-high searches reaching code 0. The present sensor gives 3.25 mV a code at typical and 2.55 mV at slow, against 4.52 mV for the earlier one at typical, so the same offset in millivolts is about 40% more codes, and an offset of 20 to 25 mV now spans seven to eight codes. The trim itself stays exact whatever the offset, as shown above, as long as every trip exists. The residual even/odd of the samples that ran is lower than before, because the limiter sensor's zero lies at the crossings' zero. The fix lies in the sensor's gain ahead of the chop, the comparator's offset, or a search in the RTL that can end a chop search at the end of the range. None of these has been made or run (doc/failures/dcc_mismatch_timeout.md).
