@@ -275,7 +275,7 @@ def draw_slice(layout):
             draw.via("Metal2", "Metal3", x, spans["d"][2])
             riser(draw, x, spans["d"][2], SLICE_TOP)
         outs[name] = picks
-    return cell, {"en": x_en, "enb": x_enb, "outs": outs}
+    return cell, {"en": x_en, "enb": x_enb, "vss": x_vss, "outs": outs}
 
 
 def top_via(draw, x, y, count=1):
@@ -299,10 +299,13 @@ def resistor(layout, kind, w, l):
 Y_OUT_LOW = (33.0, 45.0)      # outn over the array, and each side's own output bus
 Y_OUT_HIGH = (47.0, 59.0)     # outp over the array
 Y_VHV = (61.5, 66.5)
-Y_EN_MAIN, Y_ENB_MAIN = -1.5, -2.5
-Y_C2SW = (-4.0, -5.0, -6.0)
-Y_VB = -7.0
-Y_POST_PINS = -8.5
+# The control buses under the array alternate with vss shields. en_main and enb_main switch together as drv_en
+# changes, and side by side they held 31 fF between them, which pulled en_main about 64 mV below vss.
+Y_EN_MAIN, Y_ENB_MAIN = -1.5, -3.5
+Y_C2SW = (-5.5, -7.5, -9.5)
+Y_VB = -11.5
+Y_SHIELDS = (-2.5, -4.5, -6.5, -8.5, -10.5)
+Y_POST_PINS = -13.0
 Y_VG_SIDE = Y_VGN             # each side's own cascode gate line
 # 61.25 mA (35 slices of 1.75 mA) can flow in one arm. TopMetal1 is 21 mohm/sq at its high corner, and
 # each arm's bus is 12 um wide with its pin at the array's middle: 243 um from the pin to the farthest
@@ -497,6 +500,15 @@ def draw_stage(layout):
     # Switch gates and vb, shared by both sides
     for y in Y_C2SW + (Y_VB,):
         bus(draw, y, -105.0, right + 14.0 + 105.0)
+
+    # Shields: each slice's vss riser continues below the rail and ties every shield
+    for y in Y_SHIELDS:
+        bus(draw, y, -105.0, right + 14.0 + 105.0)
+    for k in range(slices):
+        x = k * PITCH + ports["vss"]
+        riser(draw, x, min(Y_SHIELDS), Y_RAIL)
+        for y in Y_SHIELDS:
+            draw.via("Metal3", "Metal4", x, y)
     # vss rail between the array and the right side
     draw.box("Metal1", right, Y_RAIL - 0.3, right + 14.0, Y_RAIL + 0.3)
     draw.box("Metal2", right, Y_RAIL - 0.3, right + 14.0, Y_RAIL + 0.3)
