@@ -415,6 +415,75 @@ echo stress_done
 """
 
 
+# STAGE WIRING
+
+UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _farads(field):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)f?", field)
+    if not match:
+        raise ValueError(f"garbled capacitance {field!r}")
+    return float(match.group(1)) * UNITS[match.group(2)]
+
+
+def wire_loads(text, cell, nets):
+    """Wire capacitance that an extracted cell holds on the named ports: {(net, other): farads}.
+
+    other is the node as the cell names it. A capacitor between two of the named nets is counted once,
+    under the first of them in the order given.
+    """
+    ports, capacitors, inside = None, [], False
+    for line in _logical_lines(text):
+        fields = line.split()
+        if fields[0] == ".subckt":
+            inside = fields[1] == cell
+            if inside:
+                ports = [field for field in fields[2:] if "=" not in field and field != "params:"]
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("c"):
+            if len(fields) < 4:
+                raise ValueError(f"capacitor with no value: {line!r}")
+            capacitors.append((fields[1], fields[2], _farads(fields[3])))
+    if ports is None:
+        raise ValueError(f"the netlist has no subcircuit {cell}")
+    missing = [net for net in nets if net not in ports]
+    if missing:
+        raise ValueError(f"{cell} has no port {', '.join(missing)}")
+
+    loads = {}
+    for a, b, farads in capacitors:
+        if a == b or farads < 0:
+            raise ValueError(f"capacitor of {farads} F from {a} to {b}")
+        for net, other in ((a, b), (b, a)):
+            if net in nets and not (other in nets and nets.index(other) < nets.index(net)):
+                loads[(net, other)] = loads.get((net, other), 0.0) + farads
+    bare = [net for net in nets if not any(key[0] == net or key[1] == net for key in loads)]
+    if bare:
+        raise ValueError(f"{cell} holds no wire capacitance on {', '.join(bare)}")
+    return loads
+
+
+def wire_load_lines(loads, ports, wiring, nets):
+    """Capacitors that put a cell's wire loads on the deck's nets.
+
+    ports and wiring give the cell's ports and the deck's nets on them. A port whose net the deck has keeps
+    its neighbour, and vss, the cell's inner nodes and nets that the deck lacks go to ground.
+    """
+    if len(ports) != len(wiring):
+        raise ValueError(f"{len(wiring)} nets for a cell with {len(ports)} ports")
+    on = dict(zip(ports, wiring))
+    lumped = {}
+    for (net, other), farads in loads.items():
+        node = on.get(other, "0")
+        node = node if node in nets else "0"
+        key = (on[net], node)
+        lumped[key] = lumped.get(key, 0.0) + farads
+    return [f"cwire_{net}_{'gnd' if node == '0' else node} {net} {node} {farads * 1e15:.4f}f"
+            for (net, node), farads in sorted(lumped.items())]
+
+
 # CMOS CELLS
 
 # tx_lane blocks that run on transistors in the CMOS case. The predrivers and the output stage are bench
@@ -426,6 +495,8 @@ STEP_TOLERANCE = 5e-3
 CELL_CODES = {"dcc": 0, "ffe": 5, "c2": C2_CODE}
 RESET_RELEASE = 0.75   # mid low phase, as in the lane, two periods earlier
 ENABLE_AT = 1.5
+# Wires of the drawn stage that the case carries, so that en_main is judged as the lane case judges it
+STAGE_WIRES = ["en_main", "enb_main"]
 
 
 class CellEvents(NamedTuple):
@@ -529,7 +600,13 @@ def cells_deck(settings, bits, events, step, pairs_lines, save=""):
         registers.append(register(f"c2b{bit}", (CELL_CODES["c2"] >> bit) & 1, changes))
     enable = _level_pwl(0, [(events.enable_on * period, 1), (events.enable_off * period, 0)], vdd, edge)
 
-    blocks = tx_lane_blocks((ROOT / "circuits/tx_lane.sp").read_text(), CELL_BLOCKS)
+    lane_text = (ROOT / "circuits/tx_lane.sp").read_text()
+    blocks = tx_lane_blocks(lane_text, CELL_BLOCKS)
+    nets = {field for line in blocks for field in line.split()[1:-1] if "=" not in field}
+    netlist = Path(settings["netlist"]).read_text()
+    stage_ports = parse_subcircuits(netlist)["drv_stage"][0]
+    stage_wiring = [field for field in tx_lane_blocks(lane_text, ["xdrv_stage"])[0].split()[1:-1] if "=" not in field]
+    wires = wire_load_lines(wire_loads(netlist, "drv_stage", STAGE_WIRES), stage_ports, stage_wiring, nets)
 
     stage_loads = [f"xload_en{index} vbn_drv en{index} vbn_drv 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u\n"
                    f"xload_enb{index} 0 enb{index} 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
@@ -593,6 +670,9 @@ xload_enb_main 0 enb_main 0 0 sg13_lv_nmos w=1u l=0.13u m=25 as=0.34p ad=0.34p p
 {chr(10).join(stage_loads)}
 rvgp vgp vb 24k  ; R2, with no drain current in R1
 rvgn vgn vb 24k
+
+* EXTRACTED WIRING OF THE MAIN ENABLES
+{chr(10).join(wires)}
 
 * COMPARATOR START
 * The sensor starts from the operating point of a static clock, low on clkp, which reads like the low duty of

@@ -350,7 +350,7 @@ def test_lane_blocks_keep_the_lane_wiring():
 
 def test_cells_deck_carries_every_block_klu_and_the_events(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    settings = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+    settings = {"header": tmp_path / "header.spice", "netlist": CASES / "stage_wiring.spice",
                 "vdd": 1.26, "vhv": 4.2, "bitrate_gbps": 0.8}
     events = stress.cell_events(2)
     deck = stress.cells_deck(settings, [1, 1, 1, 1, 0, 0, 0, 0], events, 2e-12, ["echo marker"])
@@ -363,6 +363,12 @@ def test_cells_deck_carries_every_block_klu_and_the_events(tmp_path, monkeypatch
     assert "meas tran q_rise" in deck and "fall=last" in deck
     # the sensor starts from the operating point, and only q is set
     assert "\n.ic v(q)=0\n" in deck and "v(xsense." not in deck
+    # the drawn stage's wiring of the main enables, on the nets that tx_lane gives its ports
+    assert "\ncwire_en_main_enb_main en_main enb_main 3.0000f\n" in deck
+    assert "\ncwire_en_main_vbn_drv en_main vbn_drv 4.0000f\n" in deck
+    assert "\ncwire_en_main_gnd en_main 0 20.8500f\n" in deck
+    assert "\ncwire_enb_main_sw0 enb_main sw0 7.0000f\n" in deck
+    assert "\ncwire_enb_main_gnd enb_main 0 10.0000f\n" in deck
 
 
 def test_driver_deck_uses_klu():
@@ -501,3 +507,64 @@ def test_lane_case_refuses_a_deck_without_one_tran_line(monkeypatch):
     monkeypatch.setattr(stress.lane, "deck", lambda *args: "title\n.control\n.endc\n.end\n")
     with pytest.raises(ValueError):
         stress.lane_deck(LANE_SETTINGS, bits, stress.LANE_CODES, [])
+
+
+# STAGE WIRING
+
+def _wiring():
+    return (CASES / "stage_wiring.spice").read_text()
+
+
+def test_wire_loads_sum_each_neighbour_once():
+    loads = stress.wire_loads(_wiring(), "drv_stage", ["en_main", "enb_main"])
+    assert loads.keys() == {("en_main", "enb_main"), ("en_main", "vss"), ("en_main", "net_3_1"), ("en_main", "vbn"),
+                            ("en_main", "outp"), ("enb_main", "vss"), ("enb_main", "sw0")}
+    assert loads[("en_main", "enb_main")] == pytest.approx(3e-15, rel=1e-9)
+    assert loads[("en_main", "vss")] == pytest.approx(20e-15, rel=1e-9)
+    assert loads[("en_main", "net_3_1")] == pytest.approx(0.75e-15, rel=1e-9)
+    assert loads[("enb_main", "vss")] == pytest.approx(10e-15, rel=1e-9)
+    assert loads[("enb_main", "sw0")] == pytest.approx(7e-15, rel=1e-9)
+    # the other subcircuit's 1 pF and the sw0 to sw1 capacitor are no part of either wire
+    assert sum(loads.values()) == pytest.approx(44.85e-15, rel=1e-9)
+
+
+def test_wire_loads_put_the_shared_capacitor_under_the_first_net():
+    loads = stress.wire_loads(_wiring(), "drv_stage", ["enb_main", "en_main"])
+    assert loads[("enb_main", "en_main")] == pytest.approx(3e-15, rel=1e-9)
+    assert ("en_main", "enb_main") not in loads
+    alone = stress.wire_loads(_wiring(), "drv_stage", ["en_main"])
+    assert alone[("en_main", "enb_main")] == pytest.approx(3e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("field, farads", [("2e-15", 2e-15), ("2f", 2e-15), ("0.002p", 2e-15), ("2ff", 2e-15),
+                                           (".5n", 0.5e-9), ("3", 3.0)])
+def test_capacitance_units(field, farads):
+    assert stress._farads(field) == pytest.approx(farads, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, nets, message", [
+    (".subckt other a b\nc1 a b 1f\n.ends other\n", ["a"], "no subcircuit drv_stage"),
+    (".subckt drv_stage a b\nc1 a b 1f\n.ends drv_stage\n", ["a", "c"], "no port c"),
+    (".subckt drv_stage a b c\nc1 a b 1f\n.ends drv_stage\n", ["c"], "no wire capacitance on c"),
+    (".subckt drv_stage a b\nc1 a b 1x\n.ends drv_stage\n", ["a"], "garbled capacitance"),
+    (".subckt drv_stage a b\nc1 a b\n.ends drv_stage\n", ["a"], "no value"),
+    (".subckt drv_stage a b\nc1 a b -1f\n.ends drv_stage\n", ["a"], "from a to b"),
+    (".subckt drv_stage a b\nc1 a a 1f\n.ends drv_stage\n", ["a"], "from a to a"),
+])
+def test_wire_loads_refuse_a_missing_or_garbled_extraction(text, nets, message):
+    with pytest.raises(ValueError, match=message):
+        stress.wire_loads(text, "drv_stage", nets)
+
+
+def test_wire_load_lines_map_ports_to_the_deck_nets():
+    loads = {("en_main", "enb_main"): 3e-15, ("en_main", "vss"): 20e-15, ("en_main", "net_3_1"): 0.75e-15,
+             ("en_main", "vbn"): 4e-15, ("en_main", "outp"): 0.1e-15, ("enb_main", "vss"): 10e-15}
+    ports = ["en_main", "enb_main", "vbn", "outp", "vss"]
+    wiring = ["en_main", "enb_main", "vbn_drv", "outp", "0"]
+    lines = stress.wire_load_lines(loads, ports, wiring, {"en_main", "enb_main", "vbn_drv", "0"})
+    assert lines == ["cwire_en_main_gnd en_main 0 20.8500f",
+                     "cwire_en_main_enb_main en_main enb_main 3.0000f",
+                     "cwire_en_main_vbn_drv en_main vbn_drv 4.0000f",
+                     "cwire_enb_main_gnd enb_main 0 10.0000f"]
+    with pytest.raises(ValueError, match="4 nets for a cell with 5 ports"):
+        stress.wire_load_lines(loads, ports, wiring[:4], {"en_main"})
