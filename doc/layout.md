@@ -16,10 +16,25 @@ Before drawing, the split alone was checked: the lane at typical (50% input duty
 | Tail | 35 fingers of 2 um at l=0.5u in three rows (12, 12, 11), the 35 bias units of the schematic's m=35 |
 | Array | one slice drawn once and stepped 35 times: slices 0 to 24 main, 25 to 34 post |
 | Side parts | one cell, placed at the left end for outn and vgn and mirrored at the right end for outp and vgp: four rppd legs (5 x 3.2 um, 180 ohm each), R1 (rhigh 0.5 x 54 um), R2 (0.5 x 7.3 um), seven C2 units (cmim 5.75 um) each with its hv switch (w=2u) and bleed (rhigh 0.5 x 80 um), and the 68 x 68 um VG capacitor |
-| Buses | Metal4 along the array for the two gate lines, vbn, vgn and vgp; Metal4 under the array for en_main, enb_main, sw0 to sw2 and vb; Metal3 pins for each post slice's en and enb; Metal1 and Metal2 vss rail along the foot with a second row of substrate ties above the tails |
+| Buses | Metal4 along the array for the two gate lines, vbn, vgn and vgp; Metal4 under the array for en_main, enb_main, sw0 to sw2 and vb, each pair separated by a vss shield; Metal3 pins for each post slice's en and enb; Metal1 and Metal2 vss rail along the foot with a second row of substrate ties above the tails |
 | Outputs | two risers from each cascode drain strap on Metal3 to a 12 um TopMetal1 bus for each arm; vhv on a 5 um TopMetal1 bus above them |
 
-The stage is 850 um by 75 um, 63,873 um2 (signoff's area figure). Every port is labelled on its metal in the top cell.
+The stage is 850 um by 79.5 um, 67,698 um2 (signoff's area figure). Every port is labelled on its metal in the top cell.
+
+**Control buses and shields.** The six control buses under the array are 0.4 um Metal4 wires on a 2 um pitch, and a 0.4 um vss shield runs midway between each pair of neighbours (en_main, enb_main, sw0, sw1, sw2 and vb, from the array down). Each slice's vss riser continues below the rail on Metal3 and ties every shield with a Via3, so the shields are held at 35 points along the array. Complementary control wires must not run side by side without a shield. When drv_en rises, enb_main falls while en_main's buffer is still switching, and without the shield the coupling between them pulled en_main about 64 mV below vss at fast, which set the sg13_lv stress peak. The post taps' en and enb are drawn on separate Metal3 risers and never run together.
+
+The extraction before and after the shields gives:
+
+| Net | Total before | Total after | To its neighbour before | To its neighbour after |
+|---|---|---|---|---|
+| en_main | 65.4 fF | 66.7 fF | 31.1 fF (enb_main) | 1.3 fF (enb_main) |
+| enb_main | 73.0 fF | 91.5 fF | 31.1 fF (en_main), 15.7 fF (sw0) | 1.3 fF (en_main), 0.01 fF (sw0) |
+| sw0 | 98.0 fF | 132.1 fF | 59.2 fF (sw1) | 0.2 fF (sw1) |
+| sw1 | 135.2 fF | 137.7 fF | 59.4 fF (sw2) | 0.4 fF (sw2) |
+| sw2 | 144.1 fF | 148.8 fF | 59.1 fF (vb) | 0.1 fF (vb) |
+| vb | 88.0 fF | 88.8 fF | 59.1 fF (sw2) | 0.1 fF (sw2) |
+
+The rest of en_main's load after the shields is 56.3 fF to vss, 5.5 fF to vbn (the pass devices' risers) and 3.6 fF to the tail gates. 1.3 fF remains to enb_main, about 0.05 fF a slice. The other nets of the stage did not move: the outputs, the VG lines, the four input lines and vhv carry the same wire capacitance as before to 0.01 fF, and the merged netlist still holds 259 devices. stage_rl gave 18.426, 17.413 and 18.347 dB at tt, slow and fast with and without the shields (`signoff run signoff/drv_stage.toml` after `make layout` on each tree), and DRC and LVS stayed clean.
 
 **The output bus.** One arm can carry all 35 slice currents, 61.25 mA. Extraction gives no resistance, so the bus is sized by hand: TopMetal1 is 21 mohm/sq at its high corner, each arm's bus is 12 um wide, and its pin is at the middle of the array, so the farthest slice's riser is 243 um away, 20.3 squares, 0.43 ohm, under the 0.5 ohm allowed. The script computes the figure and `make gds` prints it as out_bus_ohms.
 

@@ -7,7 +7,7 @@ The stress bench (`python3 -m kamrail.stress`) holds every device of the IP to i
 | Case | Circuit | Stimulus | Largest step |
 |---|---|---|---|
 | lane_prbs7 | the whole transistor lane, every block, pads, bond wires, trace and modulator | 136 bits from the logic (128 of PRBS7) from reset, drv_en rising, FFE 10, DCC code 32, C2 at its reset value | 20 ps |
-| cmos_cells | bias, dcc_adjust, clkbuf, clkdiv, duty_sense, strongarm, ser42, both mux21 and drv_ctrl, wired as in tx_lane, with the predrivers and the output stage as loads | 20 bits of the logic's PRBS7 from reset release, drv_en rising and falling, FFE and C2 writes, chop falling | 4 ps |
+| cmos_cells | bias, dcc_adjust, clkbuf, clkdiv, duty_sense, strongarm, ser42, both mux21 and drv_ctrl, wired as in tx_lane, with the predrivers and the output stage as loads and the drawn stage's wiring of en_main and enb_main | 20 bits of the logic's PRBS7 from reset release, drv_en rising and falling, FFE and C2 writes, chop falling | 4 ps |
 | ffe0_c2_0_to_7 | driver end: bias, both predrivers, drv_ctrl, the extracted drv_stage, both txpad, bond wires, trace and modulator | 127 bits of PRBS7 at C2 0, a C2 write to 7 between bits, 127 more bits, FFE 0 | 50 ps |
 | ffe10_c2_7_to_0 | driver end | the same at FFE 10, from C2 7 to 0 | 50 ps |
 | drv_en_low | driver end | PRBS7 at FFE 10, drv_en falls after 48 bits and stays low for 48 more at full vhv | 50 ps |
@@ -29,6 +29,7 @@ The blocks that the case leaves out are loads on the nets that they share with i
 
 - The predrivers are their input capacitance on the mux outputs (80 fF main, 30 fF post, the estimate of the unit testbenches) and their 315 tail units as one kit device on vbn_data. That device draws the predrivers' 16 mA from vdd and follows drv_en as the data path bias does.
 - The output stage is a copy of each slice's tail switch on the enable outputs (xpass on en, xoff on enb) and of each C2 switch on sw0 to sw2, with drain and source on the net that the switch connects when on. VG is held at vb through 24 kohm, R2 of the stage.
+- en_main and enb_main also carry the drawn stage's wire capacitance, so that the lane case and this case judge the same node. The bench reads every capacitor on the two ports of drv_stage from the netlist that it simulates and places it on the case's nets. A capacitor to another port of the stage goes to the net that tx_lane gives that port where the case has it (enb_main, vbn_drv, sw0 to sw2, enb0), and one to vss, to an inner node of the stage or to a net that the case lacks goes to ground. On the shielded stage this gives en_main 59.9 fF to ground, 5.5 fF to vbn_drv and 1.3 fF to enb_main, and enb_main 89.9 fF to ground. The bench fails when the netlist has no drv_stage or no wire capacitance on either port. The step record below was made before the wiring was added and has not been run again with it.
 
 The 400 MHz CML clock comes from the bench through 50 ohm into dcc_adjust, as in the lane. rst and drv_en come through the kit's logic cells, with the reset released in the clock's low phase as in the lane but two periods earlier. Four sg13g2_dfrbp_1 flops launch the logic's nibbles on clk200, and the register bits come through 200 ohm.
 
@@ -83,20 +84,31 @@ Each run simulated the schematic cells as they stood at its start, all on 21 Dec
 
 ## Results
 
-The figures below come from the `signoff run` of a clean-clone `make test` of commit ab7976b (limiter sensor, DAC loop, clkbuf at m=108), on the schematic blocks with the extracted stage (the CMOS case holds no part of the extracted stage). The sensor in the CMOS case now starts from its operating point, since the limiter has no resistive input whose capacitors could be preset. The run before gave 1.294, 1.259 and 1.325 V (lane case) and 1.294, 1.257 and 1.314 V (CMOS case) at tt, slow and fast, and the other cases as below.
+The figures below come from `signoff sim signoff/kamrail.toml stress` at each corner on commit fc75499, on the schematic blocks with the extracted stage, whose control buses are shielded, and with the stage's en_main and enb_main wiring in the CMOS case.
 
 | sg13_lv peak | tt | slow | fast |
 |---|---|---|---|
-| lane_prbs7 | 1.307 V, xmux_main.xdatep gs | 1.269 V, xmux_post.xdaten gs | 1.325 V, xdrv_ctrl.xenm_buf.xp ds |
-| cmos_cells | 1.262 V, xbias.xinv_en_n gs | 1.225 V, xdrv_ctrl.xenm_buf.xn ds | 1.316 V, xcompare.xhold_qp gs |
+| lane_prbs7 | 1.307 V, xmux_main.xdatep gs | 1.269 V, xmux_post.xdaten gs | 1.312 V, xcompare.xbuf_n.xn gs |
+| cmos_cells | 1.266 V, xdrv_ctrl.xenb5.xn gs | 1.219 V, xdrv_ctrl.xenb5.xn gs | 1.316 V, xcompare.xhold_qp gs |
 | ffe0_c2_0_to_7 | 1.228 V, xdrv_ctrl.xls0.xinv.xn ds | 1.171 V, the same | 1.283 V, the same |
 | ffe10_c2_7_to_0 | 1.225 V, xdrv_ctrl.xls0.xinv.xp ds | 1.171 V, the same | 1.278 V, the same |
-| drv_en_low | 1.224 V, xbias.xinv_enb_n ds | 1.164 V, xdrv_ctrl.xenm_buf.xn ds | 1.283 V, xbias.xinv_enb_n ds |
+| drv_en_low | 1.224 V, xbias.xinv_enb_n ds | 1.163 V, the same | 1.283 V, the same |
 | vdd_absent | 0.982 V, xbias.xswrep gd | 0.931 V, the same | 1.041 V, the same |
 
-The sg13_lv row is met at tt and slow and missed at fast by 4.5 mV, in the lane case. en_main, which a minimum inverter in drv_ctrl holds low, is kicked about 64 mV below vss as drv_en rises and enb_main falls under the 25 main tail pass gates, so the inverter's pmos sees 1.3245 V (1.3246 V before the limiter sensor and the DAC loop). The three changes tried on that buffer are in the note on the main enable kick. The next device of the lane case at fast is the strongarm's output buffer at 1.313 V.
+The sg13_lv row is met at every corner: 1.3066 V at tt, 1.2688 V at slow and 1.3156 V at fast, 4.4 mV under the rating. At fast the worst devices are the comparator's hold pmos in the CMOS case (xcompare.xhold_qp gate-source and xhold_qbp drain-source, 1.3156 V) and its output buffer in the lane case (1.312 V). en_main falls at most 4.3 mV below vss in the lane case and 6.2 mV in the CMOS case, and the main enable buffer sees 1.278 and 1.284 V.
 
-The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The largest junction voltage is the ESD diode from the pad to vss, 4.39 V at fast, which is the pad's own level with its overshoot. The failure notes on sg13_lv stress at fast, on floating stack nodes, on vdd ringing, on the three sizing attempts of the CMOS cells and on the main enable kick hold the attempts on this row.
+In the `signoff run` of a clean-clone `make test` of commit ab7976b, before the shields, the lane case read 1.325 V at fast on the pmos of the main enable buffer (xenm_buf.xp drain-source), because enb_main pulled en_main about 64 mV below vss through the 31 fF between their buses. The other figures of that run lie within 4 mV of the table above, except the CMOS case at slow, which read 1.225 V on xenm_buf.xn with the stand-in stage alone.
+
+The comparator's devices, which set the row at fast, read:
+
+| Comparator devices | Case | tt | slow | fast |
+|---|---|---|---|---|
+| hold pmos (xhold_qp gs, xhold_qbp ds) | cmos_cells | 1.257 V | 1.200 V | 1.316 V |
+| hold pmos | lane_prbs7 | 1.252 V | 1.197 V | 1.310 V |
+| output buffers (xbuf_n, xbuf_p, worst nmos gs) | cmos_cells | 1.247 V | 1.186 V | 1.311 V |
+| output buffers | lane_prbs7 | 1.249 V | 1.182 V | 1.312 V |
+
+The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The largest junction voltage is the ESD diode from the pad to vss, 4.38 V at fast, which is the pad's own level with its overshoot. The failure notes on sg13_lv stress at fast, on floating stack nodes, on vdd ringing, on the three sizing attempts of the CMOS cells and on the main enable kick hold the attempts on this row.
 
 The CMOS case on the cells before their resizing read 1.458 V at fast (xdrv_ctrl.xen5.xna drain-source, the node between two stacked nmos of an enable gate kicked below ground by an FFE write with drv_en low) and 1.390 V at tt, which no other case had met, since none writes FFE while running.
 

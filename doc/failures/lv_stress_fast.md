@@ -28,11 +28,11 @@ A 2 ps step is converged (1 ps moves no block's peak by more than 0.2 mV). The 5
 
 ## Lane case step and the main enable
 
-The lane case was then moved to a 20 ps step, which reads within 0.1 mV of 10 ps. At 20 ps its worst device is no longer in clkdiv but the main enable buffer of drv_ctrl, whose output en_main is kicked about 64 mV below vss as drv_en rises. Three buffer changes were tried and none was kept (`doc/failures/enable_kick.md`).
+The lane case was then moved to a 20 ps step, which reads within 0.1 mV of 10 ps. At 20 ps its worst device was no longer in clkdiv but the main enable buffer of drv_ctrl, whose output en_main was kicked about 64 mV below vss as drv_en rose. Three buffer changes were tried and none was kept. The kick came from the drawn stage: en_main's and enb_main's buses ran side by side under the array with 31 fF between them, and enb_main falls as drv_en rises. The stage now has a vss shield between them and between the other control buses, and the CMOS case carries the extracted wiring of both nets (`doc/failures/enable_kick.md`).
 
 ## Where the row stands
 
-The `signoff run` of a clean-clone `make test` (schematic blocks with the extracted stage) gave:
+Before the shields, the `signoff run` of a clean-clone `make test` (schematic blocks with the extracted stage) gave:
 
 | Peak sg13_lv voltage | tt | slow | fast |
 |---|---|---|---|
@@ -40,4 +40,12 @@ The `signoff run` of a clean-clone `make test` (schematic blocks with the extrac
 | CMOS cells, 4 ps step | 1.294 V | 1.257 V | 1.314 V |
 | Every case | 1.294 V | 1.259 V | 1.325 V |
 
-The row is still missed at fast, by 4.6 mV (1.3246 V), on the pmos of the main enable buffer in the lane case. Every other device of the lane case stays at or under 1.313 V at fast, and the CMOS case holds every device of the cells to 1.314 V. The aim of 20 mV past a rail is not met, since nodes reach 40 to 47 mV past vdd at fast.
+With the shields, `signoff sim signoff/kamrail.toml stress` at each corner on the same kind of netlist gave:
+
+| Peak sg13_lv voltage | tt | slow | fast |
+|---|---|---|---|
+| lane PRBS7, 20 ps step | 1.307 V | 1.269 V | 1.312 V |
+| CMOS cells, 4 ps step | 1.266 V | 1.219 V | 1.316 V |
+| Every case | 1.307 V | 1.269 V | 1.316 V |
+
+The row is met at every corner. At fast the margin is 4.4 mV (1.3156 V), set by the comparator's hold pmos in the CMOS case (xcompare.xhold_qp gate-source), with the comparator's output buffer next in the lane case at 1.312 V. The main enable buffer now reads 1.278 V in the lane case and 1.284 V in the CMOS case. The aim of 20 mV past a rail is not met. At fast the post enables enb5 to enb9 reach 55 mV past vdd in the CMOS case, the comparator's outputs reach 51 mV past vdd in the lane case, and its qb node falls 55 mV below vss in the CMOS case.
