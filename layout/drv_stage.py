@@ -299,8 +299,8 @@ def resistor(layout, kind, w, l):
 Y_OUT_LOW = (33.0, 45.0)      # outn over the array, and each side's own output bus
 Y_OUT_HIGH = (47.0, 59.0)     # outp over the array
 Y_VHV = (61.5, 66.5)
-# The control buses under the array alternate with vss shields. en_main and enb_main switch together as drv_en
-# changes, and side by side they held 31 fF between them, which pulled en_main about 64 mV below vss.
+# The control buses under the array alternate with vss shields. en_main and enb_main switch in opposite directions
+# at once when drv_en changes, and side by side they held 31 fF between them, which pulled en_main 64 mV below vss.
 Y_EN_MAIN, Y_ENB_MAIN = -1.5, -3.5
 Y_C2SW = (-5.5, -7.5, -9.5)
 Y_VB = -11.5
@@ -509,6 +509,7 @@ def draw_stage(layout):
         riser(draw, x, min(Y_SHIELDS), Y_RAIL)
         for y in Y_SHIELDS:
             draw.via("Metal3", "Metal4", x, y)
+
     # vss rail between the array and the right side
     draw.box("Metal1", right, Y_RAIL - 0.3, right + 14.0, Y_RAIL + 0.3)
     draw.box("Metal2", right, Y_RAIL - 0.3, right + 14.0, Y_RAIL + 0.3)
