@@ -50,7 +50,7 @@ $(STAGE): layout/drv_stage.py circuits/drv_stage.sp signoff/drv_stage.toml kamra
 # Pictures of the drawn stage from its GDS: the whole stage, and its first two slices
 layout-plot: $(STAGE)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py -rd gds=build/layout/drv_stage.gds -rd png=doc/img/drv_stage_layout.png -rd width=1800
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py -rd gds=build/layout/drv_stage.gds -rd png=doc/img/drv_slice_layout.png -rd box=-2,-9,30,68 -rd width=500
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py -rd gds=build/layout/drv_stage.gds -rd png=doc/img/drv_slice_layout.png -rd box=-2,-14,30,68 -rd width=500
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -74,4 +74,4 @@ The return loss is about 2 dB lower than with the estimated loads, because each 
 
 ![Two slices](img/drv_slice_layout.png)
 
-Both pictures are drawn from the GDS by `make layout-plot` (KLayout, the kit's layer colours): the whole stage, with the side parts at both ends and the array between, and the first two slices with their buses. They were drawn before the shields were added and do not show them.
+Both pictures are drawn from the GDS by `make layout-plot` (KLayout, the kit's layer colours): the whole stage, with the side parts at both ends and the array between, and the first two slices with their buses. They show the vss shields between the control buses under the array.
