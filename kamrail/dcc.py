@@ -163,15 +163,24 @@ def find_trip(decide, guess=None, hint=None):
     return low, order
 
 
-def trim_code(trips):
-    """The RTL's trim: (S + 5) >> 2 for S the sum of the four trips, each from 0 to 62."""
+def checked_trips(trips):
     trips = list(trips)
     if len(trips) != 4:
         raise ValueError(f"{len(trips)} trips, four needed")
     for trip in trips:
         if isinstance(trip, bool) or not isinstance(trip, (int, np.integer)) or not 0 <= trip <= CODES - 2:
             raise ValueError(f"trip {trip!r} is not a code from 0 to {CODES - 2}")
-    return (int(sum(trips)) + 5) >> 2
+    return [int(trip) for trip in trips]
+
+
+def trim_code(trips):
+    """The RTL's trim: (S + 5) >> 2 for S the sum of the four trips, each from 0 to 62."""
+    return (sum(checked_trips(trips)) + 5) >> 2
+
+
+def trip_margin(trips):
+    """Least distance in codes of any of the four trips from a trip at either end, (0, 1) or (62, 63)."""
+    return min(min(trip, CODES - 2 - trip) for trip in checked_trips(trips))
 
 
 def search_trips(decide, first_guess=None, reading=None, slope=None):
@@ -782,6 +791,7 @@ def main():
 
     for (chop, half), trip in zip(SEARCHES, trips):
         print(f"trip_chop{chop}_half{half} = {trip}")
+    print(f"trip_margin_codes = {trip_margin(trips)}")
     print(f"trim = {trim}")
     print(f"decisions = {len(bench.trace)}")
     print(f"high_minus_low_training_ps = {training * 1e12:.2f}")

@@ -271,6 +271,62 @@ def test_garbled_trips_raise(trips):
         dcc.trim_code(trips)
 
 
+@pytest.mark.parametrize("trips, margin", [([8, 11, 8, 11], 8), ([55, 56, 55, 55], 6), ([0, 9, 0, 9], 0),
+                                           ([53, 62, 53, 62], 0), ([3, 60, 30, 30], 2), ([60, 3, 30, 30], 2),
+                                           ([4, 57, 31, 31], 4), ([31, 31, 31, 31], 31), ([1, 61, 1, 61], 1)])
+def test_trip_margin(trips, margin):
+    assert dcc.trip_margin(trips) == margin
+
+
+@pytest.mark.parametrize("trips", [[8, 11, 8], [], [8, 11, 8, None], [8, 11, 8, 63], [8, 11, 8, -1],
+                                   [8, 11, 8, 11, 9], [8.0, 11, 8, 11]])
+def test_trip_margin_of_missing_or_garbled_trips_raises(trips):
+    with pytest.raises(ValueError):
+        dcc.trip_margin(trips)
+
+
+# MINUS EIGHT PERCENT
+
+def test_first_guess_at_minus_eight_percent_finds_the_trips():
+    for zero in (54.6, 56.0, 56.8):
+        for front, back, comparator in ((0.0, 0.0, 0.0), (0.4, -1.1, 2.6), (-0.7, 2.2, -3.1)):
+            decide, reading = sensor(zero, front, back, comparator, slope=2.55e-3)
+            plain, _ = dcc.search_trips(decide)
+            found, log = dcc.search_trips(decide, dcc.expected_code(-0.08), reading, 2.55e-3)
+            assert found == plain
+            assert log[0][2] == 53
+
+
+def test_sensor_output_rises_with_the_code_at_both_ends():
+    for zero in (8.0, 56.0):
+        decide, reading = sensor(zero, 0.0, 0.0, 0.0)
+        outputs = []
+        for code in (zero - 3, zero + 3):
+            decide(int(code), 0, 0, True)
+            outputs.append(reading())
+        assert outputs[1] > outputs[0]
+
+
+@pytest.mark.parametrize("zero, offset", [(63.2, 0.0), (58.0, 5.2), (58.0, -5.2), (62.7, 0.4)])
+def test_search_past_code_sixty_two_times_out_at_sixty_three(zero, offset):
+    calls = []
+
+    def decide(code, chop, half, fine):
+        calls.append((code, chop, half))
+        return loop(zero, offset)(code, chop, half, fine)
+
+    with pytest.raises(dcc.SearchTimeOut, match="0 at code 63"):
+        dcc.search_trips(decide, dcc.expected_code(-0.08))
+    code, chop, half = calls[-1]
+    assert loop(zero, offset)(63, chop, half, True) == 0
+
+
+def test_trip_at_sixty_two_is_valid_at_minus_eight_percent():
+    trips, _ = dcc.search_trips(loop(58.2, 4.6), dcc.expected_code(-0.08))
+    assert trips == [53, 62, 53, 62]
+    assert dcc.trip_margin(trips) == 0
+
+
 # SETTLE
 
 @pytest.mark.parametrize("jump, fine, expected", [(1, True, math.log(20)), (4, True, math.log(80)),
