@@ -4,6 +4,7 @@ module logic_tb;
 
     // CONSTANTS
     localparam real LSB            = 0.0038;     // duty per code of the default table
+    localparam real MV_PER_LSB     = 0.38 * 11.05;  // sensed mean per code of the default table
     localparam real RESIDUAL_LIMIT = 0.75 * LSB;
     localparam real UI             = 1.25;
     localparam int  TRAIN_LIMIT    = 20000;      // clk200 cycles allowed for one training
@@ -736,17 +737,17 @@ module logic_tb;
 
         // TIMEOUT
         write_register(ADDR_TIMEOUT, 8'd0);
-        expect_register(ADDR_TIMEOUT, 8'd6, "TIMEOUT write 0");
+        expect_register(ADDR_TIMEOUT, 8'd7, "TIMEOUT write 0");
         write_register(ADDR_TIMEOUT, 8'd9);
         expect_register(ADDR_TIMEOUT, 8'd9, "TIMEOUT write 9");
         write_register(ADDR_TIMEOUT, 8'd5);
-        expect_register(ADDR_TIMEOUT, 8'd6, "TIMEOUT write 5");
+        expect_register(ADDR_TIMEOUT, 8'd7, "TIMEOUT write 5");
         write_register(ADDR_TIMEOUT, 8'd12);
         expect_register(ADDR_TIMEOUT, 8'd12, "TIMEOUT write 12");
-        write_register(ADDR_TIMEOUT, 8'd6);
+        write_register(ADDR_TIMEOUT, 8'd7);
         write_register(ADDR_TIMEOUT, 8'd13);
         expect_register(ADDR_TIMEOUT, 8'd12, "TIMEOUT write 13");
-        write_register(ADDR_TIMEOUT, 8'd6);
+        write_register(ADDR_TIMEOUT, 8'd7);
         write_register(ADDR_TIMEOUT, 8'd255);
         expect_register(ADDR_TIMEOUT, 8'd12, "TIMEOUT write 255");
         write_register(ADDR_TIMEOUT, 8'd8);
@@ -858,17 +859,41 @@ module logic_tb;
         logic [7:0] status;
         int         spent;
 
+        // +90 mV is 21.4 LSB, so the searches need 156 decisions
         begin_case("10 decision limit");
-        set_duty(0.0, 60.0);
+        set_duty(0.0, 90.0);
         apply_reset();
-        write_register(ADDR_TIMEOUT, 8'd6);
+        write_register(ADDR_TIMEOUT, 8'd7);
         restart();
         wait_training(status, spent);
-        check(status === STATUS_TIMEOUT, $sformatf("STATUS %b with a limit of 64 decisions", status));
-        check(dut.dcc.decisions == 64, $sformatf("time-out after %0d decisions", dut.dcc.decisions));
-        $display("  +60 mV offset, TIMEOUT 6: STATUS %b after %0d decisions", status, dut.dcc.decisions);
+        check(status === STATUS_TIMEOUT, $sformatf("STATUS %b with a limit of 128 decisions", status));
+        check(dut.dcc.decisions == 128, $sformatf("time-out after %0d decisions", dut.dcc.decisions));
+        $display("  +90 mV offset, TIMEOUT 7: STATUS %b after %0d decisions", status, dut.dcc.decisions);
         write_register(ADDR_TIMEOUT, 8'd8);
-        train_and_check("+60 mV offset, TIMEOUT 8", 0.0, 60.0, START_RESTART);
+        train_and_check("+90 mV offset, TIMEOUT 8", 0.0, 90.0, START_RESTART);
+        check(monitor_decisions == 156, $sformatf("%0d decisions with TIMEOUT 8, 156 expected", monitor_decisions));
+        set_duty(0.0, 0.0);
+        end_case();
+    endtask
+
+    // The two parts are the worst of zeros within 5.1 LSB of codes 8 and 56
+    // and offsets within 4.5 LSB, the three-sigma region at slow, among the
+    // parts whose trips all lie in the range. The counts are the loop rule's.
+    task automatic case_smallest_limit();
+        begin_case("12 smallest decision limit");
+        set_duty(0.0, 0.0);
+        apply_reset();
+        write_register(ADDR_TIMEOUT, 8'd6);
+        expect_register(ADDR_TIMEOUT, 8'd7, "TIMEOUT write 6");
+
+        train_and_check("zero 5.95, offset +4.49 LSB, TIMEOUT 7", (32.0 - 5.95) * LSB, 4.49 * MV_PER_LSB,
+                        START_RESTART);
+        check(monitor_decisions == 65, $sformatf("%0d decisions at the +8%% end, 65 expected", monitor_decisions));
+        train_and_check("zero 58.25, offset -4.49 LSB, TIMEOUT 7", (32.0 - 58.25) * LSB, -4.49 * MV_PER_LSB,
+                        START_RESTART);
+        check(monitor_decisions == 63, $sformatf("%0d decisions at the -8%% end, 63 expected", monitor_decisions));
+
+        write_register(ADDR_TIMEOUT, 8'd8);
         set_duty(0.0, 0.0);
         end_case();
     endtask
@@ -966,6 +991,7 @@ module logic_tb;
             case_restart();
             case_reset_mid_search();
             case_decision_limit();
+            case_smallest_limit();
         end
         case_crossed_table();
 

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import resource
@@ -7,6 +8,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("failures", "cases", "timeouts_flagged", "reset_unknowns")
 TOP = "logic_tb"
@@ -15,6 +18,12 @@ CROSSED_TABLE = Path("benches") / "crossed_table.txt"
 
 FIGURE_LINE = re.compile(r"logic\.(\w+) = (\S+)")
 COUNT = re.compile(r"\d+")
+
+
+# DCC search rule of rtl/dcc_loop.sv
+START_CODE = 32
+LAST_TRIP = 62
+SEARCHES = ((0, 0), (1, 0), (0, 1), (1, 1))  # (chop, half) in the loop's order
 
 
 class BenchError(RuntimeError):
@@ -105,6 +114,59 @@ def run_bench(folder, root=ROOT, table=None, options=()):
     except BenchError as error:
         tail = "\n".join((ran.stdout + ran.stderr).splitlines()[-20:])
         raise BenchError(f"{error}\nlast lines of {log}:\n{tail}") from None
+
+
+# DECISION COUNT
+
+def search_decisions(zero, offset, half_step=0.5):
+    """Decisions of one training of dcc_loop for parts with a zero and an offset in LSB.
+
+    The offset favours decision 1 with chop low, so the threshold of a search
+    is zero - half_step * half - offset with chop low and zero - half_step *
+    half + offset with chop high, and its trip is the floor of that. A search
+    starts at its first code with no decision and steps one code a decision,
+    so it takes start - trip + 1 decisions going down and trip - start + 2
+    going up. Arrays broadcast. Returns the decisions, the trips (last axis of
+    four) and whether every trip lies in 0 to 62; decisions past a missing
+    trip are not counted and mean nothing.
+    """
+    zero, offset = np.broadcast_arrays(np.asarray(zero, dtype=float), np.asarray(offset, dtype=float))
+    if not (np.all(np.isfinite(zero)) and np.all(np.isfinite(offset)) and math.isfinite(half_step)):
+        raise ValueError("zero, offset and half step must be numbers")
+    start = np.full(zero.shape, START_CODE)
+    decisions = np.zeros(zero.shape, dtype=int)
+    trained = np.ones(zero.shape, dtype=bool)
+    trips = []
+    for chop, half in SEARCHES:
+        threshold = zero - half_step * half + (offset if chop else -offset)
+        trip = np.floor(threshold).astype(int)
+        decisions += np.where(start > threshold, start - trip + 1, trip - start + 2)
+        trained &= (trip >= 0) & (trip <= LAST_TRIP)
+        trips.append(trip)
+        start = trip
+    return decisions, np.stack(trips, axis=-1), trained
+
+
+def worst_decisions(centre, zero_spread, offset_spread, half_steps=(0.35, 0.5, 0.65), grid=0.01):
+    """Largest decision count of a part that trains, over zeros within centre +- zero_spread and offsets
+    within +- offset_spread (LSB). Returns the count, the zero, the offset and the half step of that part.
+    """
+    if not (zero_spread >= 0 and offset_spread >= 0 and grid > 0):
+        raise ValueError("spreads must not be negative and the grid must be positive")
+    zeros = centre + np.linspace(-zero_spread, zero_spread, int(round(2 * zero_spread / grid)) + 1)
+    offsets = np.linspace(-offset_spread, offset_spread, int(round(2 * offset_spread / grid)) + 1)
+    zero, offset = np.meshgrid(zeros, offsets, indexing="ij")
+    worst = None
+    for half_step in half_steps:
+        decisions, _, trained = search_decisions(zero, offset, half_step)
+        if not trained.any():
+            continue
+        index = np.unravel_index(np.argmax(np.where(trained, decisions, -1)), decisions.shape)
+        if worst is None or decisions[index] > worst[0]:
+            worst = (int(decisions[index]), float(zero[index]), float(offset[index]), half_step)
+    if worst is None:
+        raise ValueError("no part in the region trains")
+    return worst
 
 
 def cpu_seconds():

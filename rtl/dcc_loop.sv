@@ -8,7 +8,7 @@ module dcc_loop (
     input  logic       manual,
     input  logic [5:0] manual_code,
     input  logic [7:0] settle,         // clk100 cycles, at least 1
-    input  logic [3:0] timeout_log2,   // 6 to 12
+    input  logic [3:0] timeout_log2,   // 7 to 12
     input  logic       cmp_q,          // asynchronous
     output logic [5:0] code,
     output logic       chop,

@@ -32,7 +32,7 @@ module regs (
     localparam logic [7:0] FFE_MAX     = 8'd10;
     localparam logic [7:0] C2_MAX      = 8'd7;
     localparam logic [7:0] DCC_MAX     = 8'd63;
-    localparam logic [7:0] TIMEOUT_MIN = 8'd6;
+    localparam logic [7:0] TIMEOUT_MIN = 8'd7;    // a part at three sigma of zero and offset needs 65 decisions
     localparam logic [7:0] TIMEOUT_MAX = 8'd12;
 
     // WRITES
