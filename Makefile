@@ -5,7 +5,7 @@ CONFIG := signoff/kamrail.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup test build rtl channel gds layout layout-plot unit signoff pending eye bathtub training-plot blocks c2-sweep dcc-100 lane-1g0 flow clean
+.PHONY: setup test build rtl channel gds layout layout-plot unit signoff pending eye bathtub training-plot blocks c2-sweep dcc-100 dcc-fit lane-1g0 flow clean
 
 test: build unit signoff
 
@@ -100,18 +100,30 @@ training-plot: $(STAGE)
 	  "+8%" $(TRAIN_RUNS)/0.08/spec/model/tt_duty_error_0.08/trace.txt \
 	  "-8%" $(TRAIN_RUNS)/-0.08/spec/model/tt_duty_error_-0.08/trace.txt
 
-# Longer sweeps, outside CI: the dcc bench with 100 mismatch samples at +8% input duty at typical and at
-# slow, and the lane at 1.0 Gb/s at every corner. A sample or corner that misses its row leaves signoff
-# sim non-zero; the table of every figure is kept in the run folder's spec/table.md either way.
+# Longer sweeps, outside CI: the dcc bench with mismatch samples at +8% input duty at typical and at slow
+# (DCC_SAMPLES each) and at -8% at slow (DCC_SAMPLES_MINUS), each setting in its own run folder, and the
+# lane at 1.0 Gb/s at every corner. A sample that times out or misses its row leaves signoff sim non-zero,
+# and the target fails once every setting has run. Each dcc run folder keeps signoff's spec/table.md and
+# samples.md, the figures of every sample. dcc-fit fits zero and offset over the same folders.
 JOBS ?= 4
+DCC_SAMPLES ?= 100
+DCC_SAMPLES_MINUS ?= 30
+DCC_RUNS ?= build/signoff/dcc_100_tt_p8 build/signoff/dcc_100_slow_p8 build/signoff/dcc_100_slow_m8
 dcc-100: $(STAGE)
 	mkdir -p build
-	status=0; for corner in tt slow; do \
-	  rm -f build/dcc_100_$$corner.status; \
-	  { signoff sim $(CONFIG) dcc --corner $$corner --samples 100 -j $(JOBS) --out build/signoff/dcc_100_$$corner \
-	    || echo $$? > build/dcc_100_$$corner.status; } 2>&1 | tee build/dcc_100_$$corner.log; \
-	  test ! -f build/dcc_100_$$corner.status || status=1; \
+	status=0; \
+	for setting in "tt 0.08 $(DCC_SAMPLES) p8" "slow 0.08 $(DCC_SAMPLES) p8" "slow -0.08 $(DCC_SAMPLES_MINUS) m8"; do \
+	  set -- $$setting; run=dcc_100_$$1_$$4; \
+	  rm -f build/$$run.status; \
+	  { signoff sim $(CONFIG) dcc --corner $$1 --at duty_error=$$2 --samples $$3 -j $(JOBS) --out build/signoff/$$run \
+	    || echo $$? > build/$$run.status; } 2>&1 | tee build/$$run.log; \
+	  test ! -f build/$$run.status || status=1; \
+	  $(PYTHON) -m kamrail.dcc_fit --table build/signoff/$$run > build/signoff/$$run/samples.md || status=1; \
 	done; exit $$status
+
+dcc-fit:
+	for run in $(DCC_RUNS); do $(PYTHON) -m kamrail.dcc_fit $$run > $$run/fit.txt || { cat $$run/fit.txt; exit 1; }; \
+	  cat $$run/fit.txt; done
 
 lane-1g0: $(STAGE)
 	signoff sim $(CONFIG) lane --corner tt,slow,fast --at bitrate_gbps=1.0 --at duty_error=0 -j $(JOBS) --out build/signoff/lane_1g0 | tee build/lane_1g0.log
