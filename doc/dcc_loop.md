@@ -52,11 +52,23 @@ S = 38, so the zero must lie in [10.0, 10.5), which holds. The trim is (38 + 5) 
 ## Time-outs
 
 - A search that stands at code 0 with dec = 1, or at code 63 with dec = 0, cannot continue and ends in a time-out.
-- The training also times out when it has taken more than 2^TIMEOUT decisions in total (TIMEOUT is 6 to 12, default 8).
+- The training also times out when it has taken more than 2^TIMEOUT decisions in total (TIMEOUT is 7 to 12, default 8).
 - A trip at (0, 1) or (62, 63) is a valid trip.
 - On a time-out the sequencer flags a DCC time-out and keeps drv_en low.
 
-Over zeros from code 0.6 to 62.4 and offsets up to 3 LSB of either sign, the four searches take at most 56 decisions, so even the smallest limit (64) passes a healthy part. An input duty error of 15% lies beyond the trim range, which is 12.0% to 13.0% on either side at the three corners, so the first search reaches code 0 or 63 with the decision unchanged.
+A search that starts at code s and trips at k takes s - k + 1 decisions going down and k - s + 2 going up, since its first decision cannot end it. The count grows with the first trip's distance from code 32 and with the offset, because each later search crosses 2|v| codes. A part at slow with z = 8 and v = 5 LSB takes 30, 12, 12 and 12 decisions, 66 in all, which is more than the 64 of TIMEOUT = 6. The smallest setting is therefore 7 (128 decisions).
+
+We counted the decisions over the parts that the range lets train within three sigma of the spread aims at slow (sigma_z = 1.7 LSB, sigma_v = 1.5 LSB). That is zeros within 5.1 LSB of code 8 (+8%) or code 56 (-8%), offsets up to 4.5 LSB of either sign, and half steps from 0.35 to 0.65 LSB, on a 0.01 LSB grid.
+
+| Parts | Worst part | Trips | Decisions |
+|---|---|---|---|
+| +8%, zero within 5.1 LSB of code 8 | z = 4.85, v = +4.5, h = 0.35 | 0, 9, 0, 9 | 65 |
+| -8%, zero within 5.1 LSB of code 56 | z = 57.85, v = -4.5, h = 0.35 | 62, 53, 62, 53 | 63 |
+| every part whose four trips lie in the range | z = 31.35, v = +31.0, h = 0.35 | 0, 62, 0, 62 | 224 |
+
+TIMEOUT = 7 leaves about twice the worst count of that region, and the default of 8 (256 decisions) passes every part that can train at all. The counts come from `search_decisions` in `kamrail/logic.py`, which applies the rule above in closed form and is tested against a decision-by-decision model of the loop. The logic bench writes 6 to TIMEOUT, reads back 7, and trains the worst parts of the region at h = 0.5 with that limit (z = 5.95 and v = +4.49 LSB in 65 decisions, z = 58.25 and v = -4.49 LSB in 63).
+
+An input duty error of 15% lies beyond the trim range, which is 12.0% to 13.0% on either side at the three corners, so the first search reaches code 0 or 63 with the decision unchanged.
 
 ## Sensor timing
 
@@ -186,9 +198,27 @@ Kamrail architecture (CPU budget) allows 150 CPU s a sample. Every run below sha
 
 ### 100 mismatch samples
 
-`make dcc-100` runs the bench with 100 mismatch samples at +8% input duty error at typical and then at slow, outside CI (JOBS at a time, default 4), into `build/signoff/dcc_100_tt` and `dcc_100_slow`. signoff draws the samples at slow with the kit's ss and wcs mismatch sections. The target fails when either corner's run fails.
+`make dcc-100` runs the bench outside CI at three settings, one after the other, each into its own run folder under `build/signoff` (JOBS samples at a time, default 4).
 
-With the limiter sensor, the DAC loop and the present bench (`make dcc-100 JOBS=8` on the code of commit f2811e6, schematic blocks, eight samples at a time), 13 of the 100 samples timed out at typical and 32 of 100 at slow, and the target failed at both corners. The others met the row.
+| Run folder | Corner | Input duty error | Samples |
+|---|---|---|---|
+| dcc_100_tt_p8 | tt | +8% | 100 (DCC_SAMPLES) |
+| dcc_100_slow_p8 | slow | +8% | 100 (DCC_SAMPLES) |
+| dcc_100_slow_m8 | slow | -8% | 30 (DCC_SAMPLES_MINUS) |
+
+signoff draws the samples at slow with the kit's ss and wcs mismatch sections. A sample that times out or misses the row leaves its run non-zero, and the target fails after all three settings have run. Each run folder keeps signoff's `spec/table.md` and `samples.md`, which lists every sample's trips, estimated zero and offset, least trip distance from the end of the range (trip_margin_codes), trim, decisions, even/odd and CPU, or the code and sensor output at which a timed-out search stopped. The row even_odd_mismatch is set at +8%, so at -8% `samples.md` is the only table.
+
+#### Fit of zero and offset
+
+`make dcc-fit` runs `python3 -m kamrail.dcc_fit` on the same three folders and writes `fit.txt` into each. We write a = z - v for the chop-low threshold and b = z + v for the chop-high one. A trip k of a search with half high bounds its threshold to [k + h, k + 1 + h), and to [k, k + 1) with half low, so a part that trained gives a and b within half an LSB each. Their midpoints are the zero S/4 + 0.75 of the trim rule and the offset, half the chop-high trips less the chop-low ones. A search that stopped at code 0 with the decision 1 bounds its threshold below 0, one that stopped at code 63 with the decision 0 bounds it from 63 upwards, and a search after a time-out bounds nothing. A timed-out sample therefore enters the fit censored, with what its completed trips and its last search bound. Its outcomes are read from `decisions.txt` and checked against the trips in the sample's log.
+
+The tool fits a normal distribution of z and v (two means, two spreads and their correlation) by maximum likelihood, where each sample contributes the probability of its rectangle in a and b. Standard errors come from the curvature of the likelihood. From the fit it predicts the fraction of parts that time out at +8% (z - |v| - 0.5 < 0) and at -8% (z + |v| >= 63), and prints the predicted count beside the measured one with the binomial probability of a count as unlikely as the measured one. It also prints the fit of the trained samples alone. The sensor output at which a search stopped is listed in `samples.md` but not used in the fit, because the comparator's own offset does not show in it.
+
+The unit tests draw populations with a fixed seed, without time-outs and with about a fifth of the parts timed out at either end, for both signs of the correlation. The fit recovers every figure within three standard errors, while the trained samples alone miss at least one figure by more than four and predict under 60% of the measured time-outs. A missing, garbled or inconsistent sample file, a folder of mixed settings or an empty folder stops the tool, and a fit needs at least three trained samples.
+
+#### Earlier run
+
+With the limiter sensor, the DAC loop and the present bench (`make dcc-100 JOBS=8` in its earlier form, at +8% only, on the code of commit f2811e6, schematic blocks, eight samples at a time), 13 of the 100 samples timed out at typical and 32 of 100 at slow, and the target failed at both corners. The others met the row.
 
 | Figure, +8% | Typical, present design | Slow, present design | Typical, earlier sensor and dcc_adjust |
 |---|---|---|---|

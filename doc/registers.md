@@ -19,7 +19,7 @@ The register bus is a plain synchronous port on clk200 (addr[3:0], wdata[7:0], w
 | 1 | FFE | [3:0] post tap code, 0 to 10 | 0 | any value above 10 sets 10 |
 | 2 | C2 | [2:0] C2 code, 0 to 7 | 0 | any value above 7 sets 7 |
 | 3 | DCC | code in use when read, manual code (0 to 63) when written | manual 32 | any value above 63 sets 63 |
-| 4 | TIMEOUT | log2 of the decision limit, 6 to 12 | 8 | below 6 sets 6, above 12 sets 12 |
+| 4 | TIMEOUT | log2 of the decision limit, 7 to 12 | 8 | below 7 sets 7, above 12 sets 12 |
 | 5 | STATUS | [0] ready, [1] dcc_locked, [2] dcc_timeout, [3] training | 0 | read-only, writes are ignored |
 | 6 | SETTLE | clk100 cycles of settle after every code, chop or half change | 10 | 0 sets 1 |
 | 7 to 15 | unused | | | read 0, writes are ignored |
@@ -83,6 +83,8 @@ The logic bench (`benches/logic_tb.sv`, run by `python3 -m kamrail.logic`) check
 | 7. Reset in the middle of the third search | every output known and at its reset value right after rst_n falls, during reset and after release, then training from 32 to lock |
 | 8. PRBS7, PRBS31 and PRBS7 again on the line | the recurrences b[n] = b[n-6] ^ b[n-7] and b[n] = b[n-28] ^ b[n-31] hold over 320 and 400 bits, not all zero |
 | 9. Reset at power-up | no output unknown after rst_n falls and before any clock edge, nor after release |
-| 10. Decision limit with a +60 mV offset at 50% | time-out after exactly 64 decisions with TIMEOUT 6, lock after 107 decisions with TIMEOUT 8 |
+| 10. Decision limit with a +90 mV offset at 50% | time-out after exactly 128 decisions with TIMEOUT 7, lock after 156 decisions with TIMEOUT 8 |
+| 11. Trim table of the widest crossed corner (ff_wcs) at +15% | time-out flagged, search stopped at code 0, then lock after a restart at 50% |
+| 12. TIMEOUT written 6, then the worst parts within three sigma of zero and offset at slow, at both ends | reads 7, lock after 65 decisions (zero 5.95, offset +4.49 LSB) and 63 (zero 58.25, offset -4.49 LSB) |
 
-The figures are from the model with its default parameters, not from transistors. The bench prints logic.failures, logic.cases, logic.timeouts_flagged and logic.reset_unknowns, and the last run gave 0, 10, 2 and 0.
+The figures are from the model with its default parameters, not from transistors. The bench prints logic.failures, logic.cases, logic.timeouts_flagged and logic.reset_unknowns, and the last run gave 0, 12, 3 and 0.
