@@ -201,7 +201,7 @@ def estimates(outcomes):
 
 # BIVARIATE NORMAL OVER RECTANGLES
 
-LIMIT = 9.0                        # standard deviations; the mass beyond is below 1e-18
+LIMIT = 9.0                        # standard deviations, beyond which the mass is below 1e-18
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(48)
 ERFC_COEFFICIENTS = (-1.26551223, 1.00002368, 0.37409196, 0.09678418, -0.18628806, 0.27886807, -1.13520398,
                      1.48851587, -0.82215223, 0.17087277)
@@ -452,10 +452,15 @@ def report(run):
     lines.append(f"measured_timeouts = {sum(timed_out)} of {len(samples)}")
     lines.append(f"binomial_p = {binomial_p_value(sum(timed_out), len(samples), rate):.3f}")
 
-    if any(timed_out) and sum(not cut for cut in timed_out) >= 3:
-        naive = fit(bounds, leave_out=timed_out)
-        lines.append("trained samples alone: " + ", ".join(f"{name} {naive['figures'][name]:.3f}" for name in NAMES)
-                     + f", predicted time-outs {sum(time_out_rates(naive['theta'])) * len(samples):.1f}")
+    if any(timed_out):
+        try:
+            naive = fit(bounds, leave_out=timed_out)
+        except ValueError as error:
+            lines.append(f"trained samples alone: no fit, {error}")
+        else:
+            lines.append("trained samples alone: "
+                         + ", ".join(f"{name} {naive['figures'][name]:.3f}" for name in NAMES)
+                         + f", predicted time-outs {sum(time_out_rates(naive['theta'])) * len(samples):.1f}")
     return "\n".join(lines)
 
 
