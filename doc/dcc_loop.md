@@ -206,7 +206,7 @@ Kamrail architecture (CPU budget) allows 150 CPU s a sample. Every run below sha
 | dcc_100_slow_p8 | slow | +8% | 100 (DCC_SAMPLES) |
 | dcc_100_slow_m8 | slow | -8% | 30 (DCC_SAMPLES_MINUS) |
 
-signoff draws the samples at slow with the kit's ss and wcs mismatch sections. A sample that times out or misses the row leaves its run non-zero, and the target fails after all three settings have run. Each run folder keeps signoff's `spec/table.md` and `samples.md`, which lists every sample's trips, estimated zero and offset, least trip distance from the end of the range (trip_margin_codes), trim, decisions, even/odd and CPU, or the code and sensor output at which a timed-out search stopped. The row even_odd_mismatch is set at +8%, so at -8% `samples.md` is the only table.
+signoff draws the samples at slow with the kit's ss and wcs mismatch sections. A sample that times out or misses the row leaves its run non-zero, and the target fails after all three settings have run. Each run folder keeps signoff's `spec/table.md` and `samples.md`, which lists every sample's trips, estimated zero and offset, least trip distance from the end of the range (trip_margin_codes), trim, decisions, even/odd and CPU, or the code and sensor output at which a timed-out search stopped. signoff judges the row even_odd_mismatch at all three settings.
 
 #### Fit of zero and offset
 
