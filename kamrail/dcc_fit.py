@@ -110,7 +110,8 @@ def read_sample(folder):
         raise RunError(f"missing {log}")
     text = log.read_text()
     figures = read_figures(log)
-    outcomes = search_outcomes(read_decisions(folder / "decisions.txt"), folder.name)
+    rows = read_decisions(folder / "decisions.txt")
+    outcomes = search_outcomes(rows, folder.name)
     timed_out = any(TIME_OUT_LINE.match(line) for line in text.splitlines())
 
     trips = {}
@@ -129,7 +130,6 @@ def read_sample(folder):
         if len(outcomes) != 4 or [trips[search] for search in SEARCHES] != [value for _, value in outcomes]:
             raise RunError(f"{log}: trips {[trips[search] for search in SEARCHES]} differ from those of "
                            f"decisions.txt, {outcomes}")
-    rows = read_decisions(folder / "decisions.txt")
     figures.setdefault("decisions", float(len(rows)))
     figures.setdefault("cpu_seconds", rows[-1]["cpu_s"])
     return {"sample": int(match["sample"] or 0), "corner": match["corner"], "duty_error": float(match["error"]),
