@@ -15,7 +15,7 @@ We run four searches, one for each setting of chop and half, always in the same 
 
 - The decision is dec = q XOR chop. dec = 1 means the duty is above 50%, and the code steps down by one. dec = 0 steps it up by one.
 - The code moves one step per decision and never jumps, because every step also moves the logic's own clock edges.
-- Each decision is taken SETTLE clk100 cycles (register field, default 13) after the last change of code, chop or half.
+- Each decision is taken SETTLE clk100 cycles (register field, default 10) after the last change of code, chop or half.
 - A search ends at its trip, the lower code k of the first pair k, k+1 between which the decision changes.
 - With S the sum of the four trips, the trim is (S + 5) >> 2.
 
