@@ -201,3 +201,78 @@ With the limiter sensor, the DAC loop and the present bench (`make dcc-100 JOBS=
 | CPU a sample | 131 to 278 s, mean 200 s | 173 to 364 s, mean 247 s | 220 to 467 s, mean 326 s |
 
 Every timed-out sample reached code 0 in a search with the decision still 1, so the RTL would flag a DCC time-out and keep drv_en low. The cause is the offset that chop moves. Chop turns the sign of the comparator's offset and of the offset of the sensor's last two sections, so the chop-low and chop-high trips lie 2v apart around the zero. At +8% input duty the zero lies near code 9.5, and in the timed-out samples one of the two searches needed a trip below code 0. Samples 56 and 87 show it most plainly, with their chop-low trips at codes 12 and 16 and their chop-high searches reaching code 0. The present sensor gives 3.25 mV a code at typical and 2.55 mV at slow, against 4.52 mV for the earlier one at typical, so the same offset in millivolts is about 40% more codes, and an offset of 20 to 25 mV now spans seven to eight codes. The trim itself stays exact whatever the offset, as shown above, as long as every trip exists. The residual even/odd of the samples that ran is lower than before, because the limiter sensor's zero lies at the crossings' zero. The fix lies in the sensor's gain ahead of the chop, the comparator's offset, or a search in the RTL that can end a chop search at the end of the range. None of these has been made or run (doc/failures/dcc_mismatch_timeout.md).
+
+## Mismatch bench
+
+The mismatch bench (`python3 -m kamrail.mismatch`) measures the two spreads that decide whether a part can find all four trips at +-8% input duty: the offset v behind the chop swap and the shift z of the loop's zero, both in LSB. A part trains at +8% when z - |v| - 0.5 >= 0 and at -8% when z + |v| < 63 (Kamrail architecture, Range under mismatch). Its rows hold sigma_v at 1.5 LSB and sigma_z at 1.7 LSB at slow with +8% input duty error. It takes the same cell list as the dcc bench.
+
+### What it runs
+
+Each sample is two decks, loaded one after the other into one ngspice shared library.
+
+- The clock deck is the dcc bench's clock path at a fixed code: dcc_adjust, clkbuf, both mux21 and clkdiv_front as the load, and duty_sense, with bias's outputs from sources at bias's operating point with drv_en low. The code is the one nearest the zero that the plan's LSB gives for the input duty error (code 10 at +8%). The comparator is left out, because the deck reads only the sensor front. The bench reads the mux clock's duty from the crossings of clkp - clkn and the mean of the first section's outputs (midp - midn) over 4 periods.
+- The back deck holds duty_sense and strongarm. Sources hold midp and midn, the nodes just ahead of the chop swap, at the common level of the clock deck, so the swap, the buffer, the last section and the comparator see a difference that the bench sets. clk100 is the dcc bench's pulse source at the corner. A bisection over +-128 mV in 11 decisions finds the difference at which dec = q XOR chop turns from 0 to 1 with chop low. The chop-high search first tries 5 decisions within 1.5 mV of minus that trip and searches the whole span when the trip is not there. A decision is q 2 ns after a clk100 edge, once the last two sections have settled to within 80 uV after the last change.
+
+The run without mismatch gives the sensor gain G (mV an LSB, ahead of the swap) and the trim step (% an LSB) between the fixed code and two codes above it. With t0 and t1 the chop-low and chop-high trips, s the front output and d the duty at the fixed code, and the subscript n for the run without mismatch:
+
+| Figure | Definition |
+|---|---|
+| v | (t1 - t0) / 2G, positive when the offset favours dec = 1 with chop low |
+| z | ((t0 + t1) / 2 - (t0n + t1n) / 2 - (s - sn)) / G, the shift of the code at which the front output meets the chop-averaged trip |
+| z_clock | -(d - dn) / step, the part that the mux clock's duty carries |
+| z_sensor | z - z_clock, the limiter, the first section and the chop-averaged trip |
+
+The bench prints sigma_v_lsb, sigma_z_lsb, mean_v_lsb, mean_z_lsb, correlation_vz, mean_trip_distance_lsb (the mean of 2|v|), sigma_z_clock_lsb, sigma_z_sensor_lsb, the samples, the gain and step, each block's sigma_v_lsb_BLOCK and sigma_z_lsb_BLOCK, and cpu_seconds. `samples.txt` in the run folder lists every sample, and `back_*.txt` every decision.
+
+### How it draws
+
+signoff passes the corner's header without mismatch. The bench writes a copy in which each of the kit's sections is replaced by its mismatch section (mos_ss by mos_ss_mismatch, res_wcs by res_wcs_mismatch, cap_wcs by cap_wcs_mismatch, hbt_wcs by hbt_wcs_mismatch) and the diode section stays, since the kit has no mismatch section for it. A corner file or section that the bench does not know stops the run. The header's seed option is dropped, because ngspice takes it again at every deck it loads and `setseed` would have no effect. Each clock deck is loaded after `setseed N` with N from 1 to 25, and each back deck after `setseed 5000 + N`. With one seed for both, the back deck's devices would draw the numbers of the clock deck's first devices, which would tie v to dcc_adjust.
+
+For each block's share the bench writes a netlist copy with mm_ok=0 on every kit device of the bench's other cells and runs three more samples (seeds 101 to 103). The kit draws no number for a device with mm_ok=0, so a block alone carries other numbers than in the samples with every block drawn. A block that only one deck holds runs that deck alone, and the other deck's figures are those without mismatch. The clkbuf share includes both muxes and clkdiv_front. The bench's own bias filter devices carry mm_ok=0, and bias itself is not drawn, since sources stand in for its outputs.
+
+### Settling and CPU time
+
+The DAC loop of dcc_adjust needs about 180 ns to settle within 0.001% of duty from an operating point taken with the clock stopped, because its amplifier's 2 pF pole is the slowest in the clock path. The run without mismatch reads after 140 ns, and a reference run then takes its operating point with amp_zero, amp_out, vcell, loop_high and loop_low held at the levels that the first run read (.ic). Every sample starts from the same held levels and is read at the same time as the reference, 50 ns in, so only the sample's own shift of the loop settles. In two samples at slow whose duty moved by 0.85% and 3.2%, the difference to the reference read at 55 ns lay within 0.04 and 0.09 LSB of its value 150 ns later in duty, and within 0.06 LSB in the front output.
+
+The clock deck runs at a 50 ps largest step. The front output then scatters by about 0.15 mV (0.04 LSB) from one 8-period window to the next. The bench reads 4 periods. Between a run that read 8 and the present one, sigma_z_sensor rose from 0.19 to 0.24 LSB on the same seeds, which is noise well under the rows. The back deck runs at 100 ps, since it has no 400 MHz clock. At 200 ps it stopped with a time step too small at a change of chop (doc/failures/mismatch_bench.md).
+
+A sample takes about 10 CPU s at slow and the runs without mismatch about 30 s. The whole bench took 389 CPU s in the run below. The same code took 443 s in an earlier run beside more simulations, and a version with four samples a block took 604 s on a busier machine, so the 10 CPU minutes hold with little margin when the machine is full.
+
+### Results at slow
+
+One `signoff sim signoff/kamrail.toml mismatch --corner slow --out build/signoff/mismatch_slow` run on the code of commit 8986efb, at +8% input duty error (from the rows), on schematic blocks. An earlier run of the same settings gave every figure to the last printed digit. 25 samples give each sigma within about 14% at one sigma.
+
+| Figure | Value |
+|---|---|
+| sigma_v | 6.27 LSB (row: 1.5) |
+| sigma_z | 3.94 LSB (row: 1.7) |
+| mean v, mean z | -0.25 LSB, +0.35 LSB |
+| correlation of v and z | +0.05 |
+| sigma of z_clock, of z_sensor | 4.03 LSB, 0.24 LSB |
+| mean of twice the magnitude of v | 10.8 LSB |
+| sensor gain, trim step | 3.55 mV an LSB ahead of the swap, 0.380% an LSB at code 10 |
+| v without mismatch | 0.011 LSB |
+| CPU | 389 s |
+
+| Block drawn alone (3 samples) | sigma_v (LSB) | sigma_z (LSB) |
+|---|---|---|
+| dcc_adjust | 0 | 6.43 |
+| clkbuf, mux21 and clkdiv_front | 0 | 0.27 |
+| duty_sense | 1.32 | 0.10 |
+| strongarm | 3.53 | 0.13 |
+
+The present design misses both rows by a wide margin. The offset behind the swap comes almost all from the comparator (with four samples of strongarm alone, an earlier run of the bench gave 5.6 LSB, and one sample reached 13.5 LSB, about 48 mV ahead of the swap). The zero's spread comes almost all from dcc_adjust. Three samples a block give each share only roughly, within about a factor of 2.
+
+In one strongarm sample (seed 102) the comparator's threshold, read on the sensor output, lay 1.1 mV higher at chop high than at chop low, where the bisection came from above the threshold at chop high and from below at chop low. The chop-averaged trip then carries 0.2 LSB of it. We have not found whether the threshold follows chop or the comparator's earlier decisions. Neither this bench nor the dcc bench averages decisions.
+
+### Against the dcc bench
+
+The dcc bench's `make dcc-100` run at slow and +8% (commit f2811e6) timed out in 32 of 100 samples, and in the 68 that trained the chop-low and chop-high trips lay 0 to 14 codes apart (mean 4.8) and the trained code spread by 3.37 codes at one sigma.
+
+| Figure at slow, +8% | dcc-100 | This bench's 25 samples, zero at code 8.0 | Gaussian v and z with this bench's means, sigmas and correlation |
+|---|---|---|---|
+| Time-outs | 32 of 100 | 8 of 25 | 28.5% |
+| Trained code, sigma | 3.37 codes | 3.46 codes (17 samples) | 3.40 codes |
+| Chop-low against chop-high trip, samples that trained | 0 to 14, mean 4.8 | 3 to 19, mean 8.4 | mean 7.2 |
+
+The last two columns apply the four trips' floors and the trim rule of this note to the samples and to 400,000 Gaussian draws. The time-out rate and the spread of the trained code agree. The distance of the trips in the samples that trained does not: this bench gives about 1.5 to 1.75 times the dcc bench's mean. The time-outs censor the large offsets, so 4.8 codes among the trained samples is not 2 sigma_v, but the censoring accounts for only part of the gap. The cause is not found. Candidates are the forced static input of the back deck against the running sensor, the comparator's decision-dependent threshold, and the two benches' different draws (25 samples leave sigma_v within about 14%).

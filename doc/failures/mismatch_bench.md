@@ -2,17 +2,27 @@
 
 ## CPU time of the first version
 
-The first version of the mismatch bench read the clock deck 100 ns after an operating point with the bench clock stopped, at the dcc bench's 25 ps largest step, and ran the back deck at the same step with 11 decisions for each chop setting. At slow it took about 50 s of wall time a sample on a shared machine, against the 10 CPU minutes that the whole bench may take.
+The first version of the mismatch bench read the clock deck 100 ns after an operating point taken with the bench clock stopped, ran both decks at the dcc bench's 25 ps largest step, and searched each chop setting with 11 decisions over +-48 mV. At slow it took about 50 s of wall time a sample on a shared machine, so 25 samples and the shares would have taken far more than the 10 CPU minutes that the bench may take.
 
-At +8% input duty the DAC loop of dcc_adjust needs about 180 ns to settle from an operating point taken with the clock stopped, because its amplifier's 2 pF pole is the slowest in the clock path. At 100 ns the sensor front still lay 0.49 mV (0.14 LSB) from its final output in the run without mismatch.
+At +8% input duty the DAC loop of dcc_adjust needs about 180 ns to settle from an operating point with the clock stopped. At 100 ns the sensor front still lay 0.49 mV (0.14 LSB) from its final output in the run without mismatch.
 
 We made these changes.
 
-- The run without mismatch reads after 200 ns, and every sample takes its operating point with amp_zero and amp_out held at that run's levels (.ic), so only the sample's own shift of the loop settles. It is read after 80 ns.
-- The clock deck runs at a 50 ps largest step. There the front output scatters by about 0.15 mV (0.04 LSB) from one 8-period window to the next.
-- The back deck runs at a 100 ps largest step with 9 decisions for chop low, and the chop-high search first tries 5 decisions within 1.5 mV of minus the chop-low trip.
-- The comparator is left out of the clock deck, which reads only the sensor front.
+- A reference run without mismatch and every sample take their operating point with the DAC loop's nodes held at the levels of a long run, and both are read 50 ns in, so only the sample's own shift of the loop settles.
+- The clock deck runs at a 50 ps largest step, leaves the comparator out and reads 4 periods.
+- The back deck runs at a 100 ps largest step, and the chop-high search first tries 5 decisions within 1.5 mV of minus the chop-low trip.
+- The shares take three samples a block.
+
+The bench then took 389 to 443 CPU s at slow, and 604 s with four samples a block on a busier machine.
+
+## Span of the trip search
+
+With +-48 mV, one strongarm sample's trip lay at 47.6 mV, so a somewhat larger offset would have stopped the run. The span is now +-128 mV with 11 decisions (0.125 mV).
 
 ## Back deck at a 200 ps step
 
 With a 200 ps largest step the back deck of mismatch sample 1 at slow stopped with "timestep too small" at the change of chop. At 100 ps every sample ran.
+
+## Offset spreads against the rows
+
+The present design gives sigma_v = 6.27 LSB and sigma_z = 3.94 LSB at slow and +8% against rows of 1.5 and 1.7 LSB (doc/dcc_loop.md, Mismatch bench). No design change was tried here. Not fixed.
