@@ -15,7 +15,7 @@ from kamrail.dcc import (CLK100, EDGE_WINDOW, HORIZON, KIT_DRAWS, LOGIC_OHMS, Q_
 # The clock path and the sensor behind the swap are separate decks, so each draws from its own list of seeds. With
 # one seed, the back deck's devices would reuse the numbers of the clock path's first devices.
 TOTAL_SEEDS = tuple(range(1, 26))
-SHARE_SEEDS = tuple(range(101, 104))
+SHARE_SEEDS = tuple(range(101, 106))
 BACK_SEED_OFFSET = 5000
 
 # Kit model sections, by corner file
