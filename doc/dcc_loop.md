@@ -228,7 +228,7 @@ The bench prints sigma_v_lsb, sigma_z_lsb, mean_v_lsb, mean_z_lsb, correlation_v
 
 signoff passes the corner's header without mismatch. The bench writes a copy in which each of the kit's sections is replaced by its mismatch section (mos_ss by mos_ss_mismatch, res_wcs by res_wcs_mismatch, cap_wcs by cap_wcs_mismatch, hbt_wcs by hbt_wcs_mismatch) and the diode section stays, since the kit has no mismatch section for it. A corner file or section that the bench does not know stops the run. The header's seed option is dropped, because ngspice takes it again at every deck it loads and `setseed` would have no effect. Each clock deck is loaded after `setseed N` with N from 1 to 25, and each back deck after `setseed 5000 + N`. With one seed for both, the back deck's devices would draw the numbers of the clock deck's first devices, which would tie v to dcc_adjust.
 
-For each block's share the bench writes a netlist copy with mm_ok=0 on every kit device of the bench's other cells and runs three more samples (seeds 101 to 103). The kit draws no number for a device with mm_ok=0, so a block alone carries other numbers than in the samples with every block drawn. A block that only one deck holds runs that deck alone, and the other deck's figures are those without mismatch. The clkbuf share includes both muxes and clkdiv_front. The bench's own bias filter devices carry mm_ok=0, and bias itself is not drawn, since sources stand in for its outputs.
+For each block's share the bench writes a netlist copy with mm_ok=0 on every kit device of the bench's other cells and runs five more samples (seeds 101 to 105). The kit draws no number for a device with mm_ok=0, so a block alone carries other numbers than in the samples with every block drawn. A block that only one deck holds runs that deck alone, and the other deck's figures are those without mismatch. The clkbuf share includes both muxes and clkdiv_front. The bench's own bias filter devices carry mm_ok=0, and bias itself is not drawn, since sources stand in for its outputs.
 
 ### Settling and CPU time
 
@@ -236,11 +236,11 @@ The DAC loop of dcc_adjust needs about 180 ns to settle within 0.001% of duty fr
 
 The clock deck runs at a 50 ps largest step. The front output then scatters by about 0.15 mV (0.04 LSB) from one 8-period window to the next. The bench reads 4 periods. Between a run that read 8 and the present one, sigma_z_sensor rose from 0.19 to 0.24 LSB on the same seeds, which is noise well under the rows. The back deck runs at 100 ps, since it has no 400 MHz clock. At 200 ps it stopped with a time step too small at a change of chop (doc/failures/mismatch_bench.md).
 
-A sample takes about 10 CPU s at slow and the runs without mismatch about 30 s. The whole bench took 389 CPU s in the run below. The same code took 443 s in an earlier run beside more simulations, and a version with four samples a block took 604 s on a busier machine, so the 10 CPU minutes hold with little margin when the machine is full.
+A sample takes about 10 CPU s at slow and the runs without mismatch about 30 s. The whole bench took 402 CPU s in the run below. With three samples a block the same bench took 389 s in one run and 443 s in another beside more simulations, and a version with four samples a block and longer waits took 604 s on a busier machine, so the 10 CPU minutes hold with little margin when the machine is full.
 
 ### Results at slow
 
-One `signoff sim signoff/kamrail.toml mismatch --corner slow --out build/signoff/mismatch_slow` run on the code of commit 8986efb, at +8% input duty error (from the rows), on schematic blocks. An earlier run of the same settings gave every figure to the last printed digit. 25 samples give each sigma within about 14% at one sigma.
+One `signoff sim signoff/kamrail.toml mismatch --corner slow --at duty_error=0.08` run on the code of commit f6994f7, at the rows' +8% input duty error, on schematic blocks. Earlier runs with the same settings and fewer samples a block gave the same totals to the last printed digit. 25 samples give each sigma within about 14% at one sigma.
 
 | Figure | Value |
 |---|---|
@@ -252,16 +252,18 @@ One `signoff sim signoff/kamrail.toml mismatch --corner slow --out build/signoff
 | mean of twice the magnitude of v | 10.8 LSB |
 | sensor gain, trim step | 3.55 mV an LSB ahead of the swap, 0.380% an LSB at code 10 |
 | v without mismatch | 0.011 LSB |
-| CPU | 389 s |
+| CPU | 402 s |
 
-| Block drawn alone (3 samples) | sigma_v (LSB) | sigma_z (LSB) |
+| Block drawn alone (5 samples) | sigma_v (LSB) | sigma_z (LSB) |
 |---|---|---|
-| dcc_adjust | 0 | 6.43 |
-| clkbuf, mux21 and clkdiv_front | 0 | 0.27 |
-| duty_sense | 1.32 | 0.10 |
-| strongarm | 3.53 | 0.13 |
+| dcc_adjust | 0 | 5.88 |
+| clkbuf, mux21 and clkdiv_front | 0 | 0.37 |
+| duty_sense | 1.06 | 0.17 |
+| strongarm | 6.68 | 0.10 |
 
-The present design misses both rows by a wide margin. The offset behind the swap comes almost all from the comparator (with four samples of strongarm alone, an earlier run of the bench gave 5.6 LSB, and one sample reached 13.5 LSB, about 48 mV ahead of the swap). The zero's spread comes almost all from dcc_adjust. Three samples a block give each share only roughly, within about a factor of 2.
+The present design misses both rows by a wide margin. The offset behind the swap comes almost all from the comparator (one sample of strongarm alone reached 13.5 LSB, about 48 mV ahead of the swap), and the zero's spread almost all from dcc_adjust. Five samples a block give each share only roughly. At -8% they gave 2.30 LSB for dcc_adjust while the clock path's part of the total was 4.39 LSB, and three samples a block had given 0.90 LSB there.
+
+The same bench at -8% (`--at duty_error=-0.08`, code 53, the same commit) gave sigma_v = 6.23 LSB, sigma_z = 4.26 LSB, a mean z of -1.02 LSB and a correlation of +0.34 in 410 CPU s. With the zero at code 56.1 from its run without mismatch, 10 of the 25 samples would time out at -8% by the trip rule of this note. The rows are judged at +8%, where the dcc-100 run gives figures to compare.
 
 In one strongarm sample (seed 102) the comparator's threshold, read on the sensor output, lay 1.1 mV higher at chop high than at chop low, where the bisection came from above the threshold at chop high and from below at chop low. The chop-averaged trip then carries 0.2 LSB of it. We have not found whether the threshold follows chop or the comparator's earlier decisions. Neither this bench nor the dcc bench averages decisions.
 

@@ -11,9 +11,13 @@ We made these changes.
 - A reference run without mismatch and every sample take their operating point with the DAC loop's nodes held at the levels of a long run, and both are read 50 ns in, so only the sample's own shift of the loop settles.
 - The clock deck runs at a 50 ps largest step, leaves the comparator out and reads 4 periods.
 - The back deck runs at a 100 ps largest step, and the chop-high search first tries 5 decisions within 1.5 mV of minus the chop-low trip.
-- The shares take three samples a block.
+- The shares took three samples a block.
 
-The bench then took 389 to 443 CPU s at slow, and 604 s with four samples a block on a busier machine.
+The bench then took 389 to 443 CPU s at slow, and 604 s with four samples a block and longer waits on a busier machine.
+
+## Shares from three samples
+
+With three samples a block, a run at slow and -8% gave dcc_adjust a share of 0.90 LSB of the zero's spread, while the clock path's part of the total was 4.39 LSB and no other block of the clock path reached 0.3 LSB. The shares could not name the block that dominates, so they now take five samples a block. The bench took 402 CPU s at slow and +8% with them. At -8% five samples gave dcc_adjust 2.30 LSB, still about half of the clock path's part, so the shares remain rough. Not fixed within the CPU budget.
 
 ## Span of the trip search
 
