@@ -216,6 +216,24 @@ The tool fits a normal distribution of z and v (two means, two spreads and their
 
 The unit tests draw populations with a fixed seed, without time-outs and with about a fifth of the parts timed out at either end, for both signs of the correlation. The fit recovers every figure within three standard errors, while the trained samples alone miss at least one figure by more than four and predict under 60% of the measured time-outs. A missing, garbled or inconsistent sample file, a folder of mixed settings or an empty folder stops the tool, and a fit needs at least three trained samples.
 
+#### Fit on the design before the mismatch sizing
+
+We ran the slow +8% setting again on the design of the earlier run below (`signoff sim signoff/kamrail.toml dcc --corner slow --samples 100 --at duty_error=0.08 -j 3` on commit c74cefc, schematic blocks) and fitted it with `python3 -m kamrail.dcc_fit`. The run reproduced the earlier one exactly: 32 of 100 samples timed out at code 0, and the 68 that trained gave the same 0.09 to 19.46 ps.
+
+| Figure (slow, +8%) | Fit with the time-outs censored | Fit of the 68 trained samples alone |
+|---|---|---|
+| Mean zero z | 6.82 +- 0.47 codes | 8.73 codes |
+| Mean offset v | +0.46 +- 0.47 LSB | +0.96 LSB |
+| sigma_z | 4.26 +- 0.39 LSB | 3.32 LSB |
+| sigma_v | 4.24 +- 0.39 LSB | 2.76 LSB |
+| Correlation of z and v | +0.12 +- 0.12 | +0.01 |
+| Predicted time-outs at +8% | 27.1 of 100 (+- 4.0) | 6.1 of 100 |
+| Measured time-outs | 32 of 100 (binomial probability 0.26) | 32 of 100 |
+
+The censored fit predicts the measured count, so two Gaussian spreads with a small correlation describe the population. The term that the fit of the trained parts missed is the censoring itself: the parts with the largest offsets are the ones that time out, so the trained parts alone understate both spreads by a quarter to a third. The mean zero of the population lies 1.2 codes below the zero without mismatch (7.99), which the distance to the end of the range must also carry.
+
+The rows of the mismatch bench follow from this fit. With the fit's mean zero and correlation, spreads of 1.5 and 1.7 LSB still give 0.5% of time-outs at +8%, and 1.40 and 1.58 LSB give 0.30%. The rows therefore hold sigma_v at 1.40 LSB and sigma_z at 1.58 LSB, the smaller of these and the plan's 1.5 and 1.7. At -8% the zero lies near code 56 with 7.0 codes to the end, and the same spreads give under 0.3% there.
+
 #### Earlier run
 
 With the limiter sensor, the DAC loop and the present bench (`make dcc-100 JOBS=8` in its earlier form, at +8% only, on the code of commit f2811e6, schematic blocks, eight samples at a time), 13 of the 100 samples timed out at typical and 32 of 100 at slow, and the target failed at both corners. The others met the row.
@@ -234,7 +252,7 @@ Every timed-out sample reached code 0 in a search with the decision still 1, so 
 
 ## Mismatch bench
 
-The mismatch bench (`python3 -m kamrail.mismatch`) measures the two spreads that decide whether a part can find all four trips at +-8% input duty: the offset v behind the chop swap and the shift z of the loop's zero, both in LSB. A part trains at +8% when z - |v| - 0.5 >= 0 and at -8% when z + |v| < 63 (Kamrail architecture, Range under mismatch). Its rows hold sigma_v at 1.5 LSB and sigma_z at 1.7 LSB at slow with +8% input duty error. It takes the same cell list as the dcc bench.
+The mismatch bench (`python3 -m kamrail.mismatch`) measures the two spreads that decide whether a part can find all four trips at +-8% input duty: the offset v behind the chop swap and the shift z of the loop's zero, both in LSB. A part trains at +8% when z - |v| - 0.5 >= 0 and at -8% when z + |v| < 63 (Kamrail architecture, Range under mismatch). Its rows hold sigma_v at 1.40 LSB and sigma_z at 1.58 LSB at slow with +8% input duty error (Fit on the design before the mismatch sizing, above). It takes the same cell list as the dcc bench.
 
 ### What it runs
 
@@ -274,8 +292,8 @@ One `signoff sim signoff/kamrail.toml mismatch --corner slow --at duty_error=0.0
 
 | Figure | Value |
 |---|---|
-| sigma_v | 6.27 LSB (row: 1.5) |
-| sigma_z | 3.94 LSB (row: 1.7) |
+| sigma_v | 6.27 LSB (row: 1.40) |
+| sigma_z | 3.94 LSB (row: 1.58) |
 | mean v, mean z | -0.25 LSB, +0.35 LSB |
 | correlation of v and z | +0.05 |
 | sigma of z_clock, of z_sensor | 4.03 LSB, 0.24 LSB |
