@@ -7,10 +7,19 @@ xinv_half_p halfb half vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xinv_half_n halfb half vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * LOCAL BIAS
-* The subcircuit has no bias input, so the limiter and buffer tails mirror a resistor-fed diode.
+* The subcircuit has no bias input. A threshold-referenced loop sets xref_m1's gate-source voltage across xref_r,
+* so the tail currents follow a threshold over an rppd and the limiter swing over its rppd load stays within about
+* 10% across corners, where a resistor-fed diode lost 20% at slow with vdd less a threshold.
 * Every clock crossing kicks nbias through the gate-drain capacitance of the limiter tail, and without the
 * capacitor the rectified kick moved the sensor's zero by about 0.2 LSB.
-xbias_r vdd nbias vss rppd w=0.5u l=68u  ; 20 uA at tt
+xref_m1 refgate refsrc vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xref_m2 refdrain refgate refsrc vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; wide, so refgate leaves headroom for xref_p2 at slow
+xref_r refsrc vss vss rppd w=0.5u l=86u  ; 45k, 9 uA at tt
+xref_p1 refdrain refdrain vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xref_p2 refgate refdrain vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xref_p3 nbias refdrain vdd vdd sg13_lv_pmos w=4u l=1u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 18 uA into the diode
+* The loop also holds with no current, so a weak device pulls refgate up at power-on. It adds well under 1% to xref_m1.
+xref_start refgate vss vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xbias_d nbias nbias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbias_c nbias vss cap_cmim w=30u l=30u  ; 1.35 pF
 
@@ -20,8 +29,8 @@ xbias_c nbias vss cap_cmim w=30u l=30u  ; 1.35 pF
 * the higher gate, and the two high levels differ by 7 to 10 mV after the trim, so the tail is a current source.
 xlim_p limn clkp limtail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=1.6p ad=1.5p ps=20u pd=18u  ; 8 um2 for 2 mV offset sigma, fingered for a small tail node
 xlim_n limp clkn limtail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=1.6p ad=1.5p ps=20u pd=18u
-xlim_tail limtail nbias vss vss sg13_lv_nmos w=2u l=1u m=13 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.26 mA
-xlim_rp vdd limp vss rppd w=10u l=77u  ; 2k, 0.52 V swing, 770 um2 because its mismatch is not chopped
+xlim_tail limtail nbias vss vss sg13_lv_nmos w=2u l=1u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.27 mA
+xlim_rp vdd limp vss rppd w=10u l=77u  ; 2k, 0.54 V swing at tt, 770 um2 because its mismatch is not chopped
 xlim_rn vdd limn vss rppd w=10u l=77u
 xc0p limp vss cap_cmim w=43u l=43u  ; 2.8 pF, 5.6 ns with the load
 xc0n limn vss cap_cmim w=43u l=43u
@@ -37,8 +46,8 @@ xsw_hn hn vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 * FIRST SECTION
 xr1p limp midp vss rppd w=0.5u l=34.5u  ; 18k, nine times the load to keep the first two poles apart
 xr1n limn midn vss rppd w=0.5u l=34.5u
-xc1p midp vss cap_cmim w=11u l=11u  ; 0.18 pF, 0.23 pF with the swap and buffer gates
-xc1n midn vss cap_cmim w=11u l=11u
+xc1p midp vss cap_cmim w=9u l=9u  ; 0.12 pF, 0.23 pF with the swap and buffer gates
+xc1n midn vss cap_cmim w=9u l=9u
 
 * CHOP SWAP
 * The swap sits behind the first section. At the limiter outputs a change of chop would reverse tens of millivolts of
@@ -52,21 +61,21 @@ xtg_np midn inp chop chopb vdd vss duty_sense_tg
 * The buffer isolates the last two sections from the first two, so that the four poles stay close together. An RC ladder
 * without it spreads them and needed about 75 ns to settle at the slow passives. Its offset lies behind the swap and is
 * chopped out. The stage inverts, so each input drives the opposite output.
-xbuf_tail buftail nbias vss vss sg13_lv_nmos w=2u l=1u m=19 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.38 mA
-xbuf_p innern inp bufsp vss sg13_lv_nmos w=16u l=0.25u as=4.8p ad=4.8p ps=32.6u pd=32.6u
-xbuf_n innerp inn bufsn vss sg13_lv_nmos w=16u l=0.25u as=4.8p ad=4.8p ps=32.6u pd=32.6u
-xbuf_sp bufsp buftail vss rppd w=2u l=7.7u  ; 1k, gain near 0.85
-xbuf_sn bufsn buftail vss rppd w=2u l=7.7u
-xbuf_rp vdd innerp vss rppd w=2u l=10.4u  ; 1.34k, output near 0.95 V for the comparator
-xbuf_rn vdd innern vss rppd w=2u l=10.4u
+xbuf_tail buftail nbias vss vss sg13_lv_nmos w=2u l=1u m=19 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.34 mA
+xbuf_p innern inp bufsp vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u  ; 16 um2, 1 mV offset sigma
+xbuf_n innerp inn bufsn vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+xbuf_sp bufsp buftail vss rppd w=6u l=23u  ; 1k, gain near 0.85
+xbuf_sn bufsn buftail vss rppd w=6u l=23u
+xbuf_rp vdd innerp vss rppd w=6u l=31.2u  ; 1.34k, output near 0.95 V for the comparator, 187 um2 for 0.3% mismatch
+xbuf_rn vdd innern vss rppd w=6u l=31.2u
 xc2p innerp vss cap_cmim w=48u l=48u  ; 3.5 pF, 4.6 ns
 xc2n innern vss cap_cmim w=48u l=48u
 
 * LAST SECTION
 xr3p innerp avgp vss rppd w=1u l=26.5u  ; 6.9k
 xr3n innern avgn vss rppd w=1u l=26.5u
-xc3p avgp vss cap_cmim w=20u l=20u  ; 0.6 pF, large against the comparator's kickback
-xc3n avgn vss cap_cmim w=20u l=20u
+xc3p avgp vss cap_cmim w=19u l=19u  ; 0.54 pF, 0.65 pF with the comparator
+xc3n avgn vss cap_cmim w=19u l=19u
 
 cw_avgp avgp vss 20f  ; 100 um to the comparator
 cw_avgn avgn vss 20f

@@ -1,15 +1,31 @@
 .subckt strongarm inp inn clk q vdd vss
 
+* LOCAL BIAS
+xbias_r vdd nbias vss rppd w=0.5u l=68u  ; 20 uA at tt
+xbias_d nbias nbias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias_c nbias vss cap_cmim w=10u l=10u  ; 0.15 pF
+
+* PREAMPLIFIER
+* A static pair takes the input, so the StrongARM's clocked pair kicks only the preamplifier outputs. A clocked pair of
+* 16 um2 on the inputs kicked the sensor's last section by 9 mV. The gain of 3 to 5 divides the latch offset.
+xamp_tail amptail nbias vss vss sg13_lv_nmos w=2u l=1u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 60 uA at tt
+xamp_p ampn inp amptail vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; 16 um2, 1.4 mV offset sigma for the pair
+xamp_n ampp inn amptail vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+xamp_rp vdd ampp vss rppd w=2u l=57u  ; 7.4k, outputs near 0.98 V at tt
+xamp_rn vdd ampn vss rppd w=2u l=57u
+xamp_cp ampp vss cap_cmim w=6u l=6u  ; 54 fF, holds the outputs against the kick of the clocked pair
+xamp_cn ampn vss cap_cmim w=6u l=6u
+
 * INPUT PAIR AND TAIL
 xtail tail clk vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; slow integration for gain
-xinp dp inp tail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4 mV sigma, chopped out
-xinn dn inn tail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xinp dp ampp tail vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xinn dn ampn tail vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * LATCH
-xlnp outn outp dp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlnn outp outn dn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlpp outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlpn outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlnp outn outp dp vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 um2, its offset reaches the pair undivided
+xlnn outp outn dn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlpp outn outp vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlpn outp outn vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LATCH LOADS
 * When one output is precharged from low, the latch devices couple its edge into the other output, which only
