@@ -7,9 +7,9 @@ xinv_half_p halfb half vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xinv_half_n halfb half vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * LOCAL BIAS
-* The subcircuit has no bias input. A threshold-referenced loop sets xref_m1's gate-source voltage across xref_r,
-* so the tail currents follow a threshold over an rppd and the limiter swing over its rppd load stays within about
-* 10% across corners, where a resistor-fed diode lost 20% at slow with vdd less a threshold.
+* The subcircuit has no bias input. xref_m1's gate-source voltage across xref_r sets the current, so the limiter swing
+* on its rppd load follows a threshold rather than vdd. It moves about 10% between slow and fast, against 25% with the
+* earlier resistor-fed diode, which lifts the sensor gain at slow.
 * Every clock crossing kicks nbias through the gate-drain capacitance of the limiter tail, and without the
 * capacitor the rectified kick moved the sensor's zero by about 0.2 LSB.
 xref_m1 refgate refsrc vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -37,9 +37,9 @@ vchop chop 0 pwl(0 0 755n 0 755.1n {vdd})
 vhalf half 0 pwl(0 0 555n 0 555.1n {vdd} 955n {vdd} 955.1n 0)
 
 * SENSOR WITH ITS COMPARATOR
-* Every filter node starts near its settled level to avoid a long initial step. The limiter swings about 0.52 V
+* Every filter node starts near its settled level to avoid a long initial step. The limiter swings about 0.54 V
 * at tt, and the buffer output sits near 0.95 V with a gain near one.
-.ic v(xsense.limp)={vdd-0.52*(1-duty)} v(xsense.midp)={vdd-0.52*(1-duty)} v(xsense.limn)={vdd-0.52*duty} v(xsense.midn)={vdd-0.52*duty}
+.ic v(xsense.limp)={vdd-0.54*(1-duty)} v(xsense.midp)={vdd-0.54*(1-duty)} v(xsense.limn)={vdd-0.54*duty} v(xsense.midn)={vdd-0.54*duty}
 .ic v(xsense.innerp)={0.95+0.52*(duty-0.5)} v(avgp)={0.95+0.52*(duty-0.5)} v(xsense.innern)={0.95-0.52*(duty-0.5)} v(avgn)={0.95-0.52*(duty-0.5)}
 xsense clkp clkn chop half avgp avgn vdd vss duty_sense
 xload avgp avgn clk100 q_load vdd vss strongarm
@@ -170,6 +170,13 @@ foreach ts 89n 99n 189n 199n 289n 299n 389n 399n 489n 499n 589n 599n 689n 699n 7
   echo decision at $ts input $&vin q $&qd
 end
 
+* DECISION TIME
+* q is read at half vdd on its first fall and its second rise, against the clk100 edge that started each decision.
+meas tran q_fall when v(q)={vdd/2} fall=1
+meas tran q_rise when v(q)={vdd/2} rise=2
+let decide_fall = q_fall - (5n + 10n*floor((q_fall - 5n)/10n))
+let decide_rise = q_rise - (5n + 10n*floor((q_rise - 5n)/10n))
+
 * SUMMARY
 let level_45 = $level_45
 let level_55 = $level_55
@@ -188,6 +195,8 @@ echo sensor before and after the chop change then its error 100 ns after the cha
 print chop_before*1e3 chop_after*1e3 chop_error*1e3
 echo comparator decisions right at +-1 mV out of 16
 print right
+echo decision time from the clk100 edge to q at half vdd, falling and rising (ns)
+print decide_fall*1e9 decide_rise*1e9
 rusage time
 .endc
 .end

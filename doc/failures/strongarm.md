@@ -3,3 +3,25 @@
 The first comparator drove its NAND SR latch straight from the latch outputs and repeated its last decision for inputs up to 5 mV of the other sign. The input load of a NAND gate depends on the state of its other input, so the side that had just won carried the lighter load and won again. A strong tail (w=4u) made it worse by collapsing both input drains within 50 ps, before the input difference had built up. Equal inverters now sit between the latch outputs and a NOR SR latch, and the tail was cut to w=1u l=0.26u. The unit bench then resolved every one of 16 decisions at +-1 mV.
 
 The figures are from `benches/unit/sense_tb.sp` on the schematic.
+
+## Offset behind the chop swap
+
+The dcc bench's time-outs under mismatch (`doc/failures/dcc_mismatch_timeout.md`) come from the offset behind the chop swap, and the comparator held most of it. We measured it with a scratch Monte Carlo deck at slow (kit mismatch libraries, mos_ss_mismatch with res_wcs_mismatch and cap_wcs_mismatch, fixed seeds 1 to 20 or 30). The comparator's inputs were driven through the sensor's last section by a slow differential ramp, once in each polarity, and the offset is half the difference of the two trip points. Switching a device's mismatch off (mm_ok=0) gave the share of each group.
+
+| Comparator at slow | Offset sigma at its input |
+|---|---|
+| 4u/0.26u input pair and 2u/0.13u latch, every device | 11.3 mV |
+| input pair alone | 5.3 mV |
+| every device except the input pair | 11.1 mV |
+
+The latch nmos, at 0.26 um2 each, reach the input almost undivided, because the weak tail gives the input pair little gain before the latch takes over.
+
+## Larger clocked input pair
+
+We first enlarged the clocked devices alone. A 16u/1u input pair with a 8u/0.5u latch nmos and a 4u/0.5u latch pmos gave 3.8 mV at slow over 20 seeds, and its latch nmos alone still 2.4 mV. A 32u/0.5u pair gave 4.7 mV, worse than the longer pair of the same area. In sense_tb at fast, however, the 16 um2 pair kicked the sensor's last section by 180 mV in common mode each time the tail switched, and its differential part left 10 mV of sampled ripple against 0.1 mV. At slow half of the 16 decisions at +-1 mV went the wrong way.
+
+The comparator now has a static preamplifier (16u/1u pair, 60 uA from a local resistor-fed diode, 7.4k rppd loads) ahead of a StrongARM with a 4u/0.5u input pair and a 4u/0.5u latch nmos. The clocked pair then kicks only the preamplifier outputs.
+
+## Preamplifier outputs without load
+
+The first preamplifier had no capacitors at its outputs. The clocked pair's kick at those outputs reached the sensor through the preamplifier's gate-drain capacitance, and sense_tb at slow read 0.109 mV of sampled ripple and settled a one-LSB step in 50.3 ns, because the preamplifier's gates added to the last section. Each output now carries 54 fF, and the sensor's last capacitor was cut from 0.6 to 0.54 pF. The same bench then gave 0.057 mV and 49.0 ns at slow and 0.088 mV and 33.7 ns at fast.
