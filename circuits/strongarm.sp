@@ -1,18 +1,18 @@
 .subckt strongarm inp inn clk q vdd vss
 
 * LOCAL BIAS
-xbias_r vdd nbias vss rppd w=0.5u l=68u  ; 20 uA at tt
+xbias_r vdd nbias vss rppd w=0.5u l=68u  ; 20 uA at tt, only the gain follows it
 xbias_d nbias nbias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbias_c nbias vss cap_cmim w=10u l=10u  ; 0.15 pF
 
 * PREAMPLIFIER
-* A static pair takes the input, so the StrongARM's clocked pair kicks only the preamplifier outputs. A clocked pair of
-* 16 um2 on the inputs kicked the sensor's last section by 9 mV. The gain of 3 to 5 divides the latch offset.
+* A static pair takes the input, so the clocked pair kicks only the preamplifier outputs. A clocked pair of 16 um2 on
+* the inputs kicked the sensor's last section by 9 mV. The preamplifier's gain divides the offset of the clocked stages.
 xamp_tail amptail nbias vss vss sg13_lv_nmos w=2u l=1u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 60 uA at tt
 xamp_p ampn inp amptail vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; 16 um2, 1.4 mV offset sigma for the pair
 xamp_n ampp inn amptail vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-xamp_rp vdd ampp vss rppd w=2u l=57u  ; 7.4k, outputs near 0.98 V at tt
-xamp_rn vdd ampn vss rppd w=2u l=57u
+xamp_rp vdd ampp vss rppd w=2u l=85u  ; 11k, gain near 4 with outputs near 0.87 V at tt
+xamp_rn vdd ampn vss rppd w=2u l=85u
 xamp_cp ampp vss cap_cmim w=6u l=6u  ; 54 fF, holds the outputs against the kick of the clocked pair
 xamp_cn ampn vss cap_cmim w=6u l=6u
 
@@ -22,16 +22,17 @@ xinp dp ampp tail vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xinn dn ampn tail vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * LATCH
-xlnp outn outp dp vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 um2, its offset reaches the pair undivided
-xlnn outp outn dn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlpp outn outp vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlpn outp outn vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlnp outn outp dp vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; long for offset, narrow to limit the kick on the held output
+xlnn outp outn dn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlpp outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlpn outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LATCH LOADS
-* When one output is precharged from low, the latch devices couple its edge into the other output, which only
-* the small precharge device holds. The loads take that charge and slow the regeneration a little.
-xload_p outp vss cap_cmim w=1.6u l=1.6u  ; 4 fF
-xload_n outn vss cap_cmim w=1.6u l=1.6u  ; 4 fF
+* When one output is precharged from low, the gate-channel capacitance of the other side's latch nmos couples its
+* edge into the held output, which only the small precharge device holds. The loads take that charge and slow the
+* regeneration a little. A 4u/0.5u latch nmos with 4 fF lifted the held output 94 mV past vdd at fast.
+xload_p outp vss cap_cmim w=5.2u l=5.2u  ; 40 fF
+xload_n outn vss cap_cmim w=5.2u l=5.2u  ; 40 fF
 
 * PRECHARGE
 * dp and dn are left to charge through the latch nmos to a threshold below vdd. Pulled to vdd, they lift
@@ -46,8 +47,8 @@ xbuf_n set outn vdd vss strongarm_inv
 
 * SR LATCH
 * set and setb pull one side of a weak cross-coupled pair low. The pmos stack of a NOR latch would float and be kicked past vdd.
-xload_set set vss cap_cmim w=2.6u l=2.6u  ; 10 fF, slows the edges of set and setb, which kicked q and qb below vss
-xload_setb setb vss cap_cmim w=2.6u l=2.6u  ; 10 fF
+xload_set set vss cap_cmim w=3.7u l=3.7u  ; 20 fF, slows the edges of set and setb, which kicked q and qb below vss
+xload_setb setb vss cap_cmim w=3.7u l=3.7u  ; 20 fF
 xset_q q setb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; overrides the latch pmos
 xset_qb qb set vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhold_qn q qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

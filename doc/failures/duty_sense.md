@@ -66,3 +66,24 @@ With about 0.1 pF on the last node the sensor read 0.21 mV of sampled ripple at 
 The half step was set by an rhigh resistor against the rppd of the first section, and the ratio of the two moved with temperature and process from 92 to 174, so the half step left 0.35 to 0.65 LSB at three crossed corners. The step now lifts the p-side limiter output through a string of 32 rppd segments (8k each, w=0.5u), 128 times the 2k limiter load, which is also rppd. The step is then the limiter swing times the ratio of two rppd values and holds 0.5 LSB whatever the sheet resistance and the swing. Only the trim step, which sets the LSB, moves it.
 
 With these changes sense_tb settles a one-LSB step to 0.05 LSB in 40.5 ns at tt, 49.3 ns at slow and 32.7 ns at fast, and in at most 49.3 ns at any of the seven corners. The sampled ripple is at most 0.090 mV (fast), and the half step is 0.50 to 0.51 of the bench's one-LSB step (0.389% of duty) at every corner. The sensor and comparator figures are from `benches/unit/sense_tb.sp` on the schematic.
+
+## Offset behind the chop swap
+
+With 100 mismatch samples at +8% input duty the dcc bench timed out in 13 at typical and 32 at slow (`doc/failures/dcc_mismatch_timeout.md`). The chop swap sits behind the first section, so the offset of the buffer, its resistors and the comparator moves the chop-low and chop-high trips 2v apart. We measured v with a scratch Monte Carlo deck at slow: the sensor from its first section on (the limiter and the first section without mismatch, both clock inputs at one DC level), the comparator on its output, and a slow differential ramp at the first section's input once at each chop setting. v is half the difference of the two trip points, in LSB of the first section's input (the sensor's one-LSB step over the buffer's DC gain). The buffer's share came from operating points of the same deck with only its devices drawn, and the comparator's from a deck of the comparator alone behind the last section.
+
+| Share at slow, in mV at the first section's input | Before | Now |
+|---|---|---|
+| Buffer pair (16u/0.25u, now 32u/0.5u) | 3.5 | 1.65 |
+| Buffer rppd loads and source resistors (2u wide, now 6u) | 2.1 | 0.69 |
+| Comparator, referred through the buffer's gain | 15.3 | 4.05 |
+| One-LSB step at the first section's input | 3.6 | 4.48 |
+
+Before the change the comparator alone amounted to about 4.2 LSB at slow, and the shares give about 4.4 LSB together. The buffer and comparator shares use 30 and 20 seeds, so each is known to about 15%.
+
+## Limiter gain at slow
+
+The limiter's tail mirrored a diode fed by an rppd from vdd, so its swing followed vdd less a threshold over the ratio of two rppd values. It was 0.46 V at slow and 0.58 V at fast, and the sensor gave 2.66 mV an LSB at slow against 4.03 mV at fast. Raising the swing at every corner was not possible, because the sampled ripple at fast (0.082 mV of the 0.090 mV came from the clock) scales with the gain and the settling at slow (49.3 ns) leaves no room for more filtering. The bias is now a threshold-referenced loop, which puts one threshold across an rppd, so the limiter swing moves about 10% between the corners and is highest at slow.
+
+## Buffer with less degeneration
+
+With the new bias we first cut the buffer's source resistors from 1k to 0.75k for more gain behind the swap. The sensor then gave 10.68 mV/% at slow and 11.89 mV/% at fast (4.62 mV an LSB), and with the comparator's clock held off the sampled ripple at fast was 0.098 mV, all of it from the clock. The source resistors are back at 1k.
