@@ -25,3 +25,16 @@ The comparator now has a static preamplifier (16u/1u pair, 60 uA from a local re
 ## Preamplifier outputs without load
 
 The first preamplifier had no capacitors at its outputs. The clocked pair's kick at those outputs reached the sensor through the preamplifier's gate-drain capacitance, and sense_tb at slow read 0.109 mV of sampled ripple and settled a one-LSB step in 50.3 ns, because the preamplifier's gates added to the last section. Each output now carries 54 fF, and the sensor's last capacitor was cut from 0.6 to 0.54 pF. The same bench then gave 0.057 mV and 49.0 ns at slow and 0.088 mV and 33.7 ns at fast.
+
+## Latch outputs past vdd with the larger latch
+
+The preamplifier's first StrongARM had a 4u/0.5u latch nmos, a 2u/0.5u latch pmos and 4 fF on each latch output. The stress bench at fast then read 1.359 V gate-source on the output inverter's nmos (lane case) and 1.351 V on its pmos (CMOS case), against 1.312 and 1.316 V for the earlier comparator. When one output is precharged from low, the gate-channel capacitance of the other side's latch nmos, now eight times larger, couples that edge into the held output. A scratch deck of the comparator alone at fast with an ideal supply and +-2 mV inputs gave these peaks:
+
+| Latch nmos, latch pmos, latch output load, set load | Latch output above vdd | qb below vss |
+|---|---|---|
+| 2u/0.13u, 2u/0.13u, 4 fF, 10 fF (earlier comparator) | 52 mV | 39 mV |
+| 4u/0.5u, 2u/0.5u, 4 fF, 10 fF | 94 mV | 7 mV |
+| 4u/0.5u, 2u/0.13u, 40 fF, 10 fF | 53 mV | 30 mV |
+| 2u/0.5u, 2u/0.13u, 40 fF, 20 fF | 36 mV | 25 mV |
+
+The last row is the comparator now, with the preamplifier's loads raised to 11k to win back the offset that the narrower latch nmos gives up.
