@@ -30,7 +30,7 @@ xbias_c nbias vss cap_cmim w=30u l=30u  ; 1.35 pF
 xlim_p limn clkp limtail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=1.6p ad=1.5p ps=20u pd=18u  ; 8 um2 for 2 mV offset sigma, fingered for a small tail node
 xlim_n limp clkn limtail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=1.6p ad=1.5p ps=20u pd=18u
 xlim_tail limtail nbias vss vss sg13_lv_nmos w=2u l=1u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.27 mA
-xlim_rp vdd limp vss rppd w=10u l=77u  ; 2k, 0.54 V swing at tt, 770 um2 because its mismatch is not chopped
+xlim_rp vdd limp vss rppd w=10u l=77u  ; 2k, 0.55 V swing at tt, 770 um2 because its mismatch is not chopped
 xlim_rn vdd limn vss rppd w=10u l=77u
 xc0p limp vss cap_cmim w=43u l=43u  ; 2.8 pF, 5.6 ns with the load
 xc0n limn vss cap_cmim w=43u l=43u
@@ -46,7 +46,7 @@ xsw_hn hn vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 * FIRST SECTION
 xr1p limp midp vss rppd w=0.5u l=34.5u  ; 18k, nine times the load to keep the first two poles apart
 xr1n limn midn vss rppd w=0.5u l=34.5u
-xc1p midp vss cap_cmim w=9u l=9u  ; 0.12 pF, 0.23 pF with the swap and buffer gates
+xc1p midp vss cap_cmim w=9u l=9u  ; 0.12 pF, cut by the added gate capacitance of the larger buffer pair
 xc1n midn vss cap_cmim w=9u l=9u
 
 * CHOP SWAP
@@ -74,7 +74,7 @@ xc2n innern vss cap_cmim w=48u l=48u
 * LAST SECTION
 xr3p innerp avgp vss rppd w=1u l=26.5u  ; 6.9k
 xr3n innern avgn vss rppd w=1u l=26.5u
-xc3p avgp vss cap_cmim w=19u l=19u  ; 0.54 pF, 0.65 pF with the comparator
+xc3p avgp vss cap_cmim w=19u l=19u  ; 0.54 pF, cut by the preamplifier gates to hold the settling at slow
 xc3n avgn vss cap_cmim w=19u l=19u
 
 cw_avgp avgp vss 20f  ; 100 um to the comparator

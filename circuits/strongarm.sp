@@ -11,15 +11,20 @@ xbias_c nbias vss cap_cmim w=10u l=10u  ; 0.15 pF
 xamp_tail amptail nbias vss vss sg13_lv_nmos w=2u l=1u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 60 uA at tt
 xamp_p ampn inp amptail vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; 16 um2, 1.4 mV offset sigma for the pair
 xamp_n ampp inn amptail vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-xamp_rp vdd ampp vss rppd w=2u l=85u  ; 11k, gain near 4 with outputs near 0.87 V at tt
+xamp_rp vdd ampp vss rppd w=2u l=85u  ; 11k, gain near 4 with outputs near 0.86 V at tt
 xamp_rn vdd ampn vss rppd w=2u l=85u
-xamp_cp ampp vss cap_cmim w=6u l=6u  ; 54 fF, holds the outputs against the kick of the clocked pair
-xamp_cn ampn vss cap_cmim w=6u l=6u
+xamp_cp ampp vss cap_cmim w=3.7u l=3.7u  ; 20 fF, holds the outputs against the kick of the clocked pair
+xamp_cn ampn vss cap_cmim w=3.7u l=3.7u
+* The latch's kick at the preamplifier outputs returned through the pair's gate-drain capacitance and left the inputs
+* 2 to 3 uV off a 2k source 4.5 ns later, past the characterisation's limit. Each input also sees the opposite output
+* through a capacitor near that gate-drain capacitance, which cancels most of it.
+xneut_p inp ampp cap_cmim w=2.2u l=2.2u  ; 7 fF
+xneut_n inn ampn cap_cmim w=2.2u l=2.2u
 
 * INPUT PAIR AND TAIL
 xtail tail clk vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; slow integration for gain
-xinp dp ampp tail vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xinn dn ampn tail vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xinp dp ampp tail vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; small, its kick is what reaches the inputs
+xinn dn ampn tail vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LATCH
 xlnp outn outp dp vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; long for offset, narrow to limit the kick on the held output
