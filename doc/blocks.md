@@ -101,11 +101,41 @@ ser42 assumes that clk200 at ser42 lags clk200 at the launching flip-flops by no
 | vbn_rep within 2 mV after vdd is up | 0.16 us | 0.70 us | 0.05 us |
 | vb, loaded by R1 and R2 | 1.875 V | 1.783 V | 1.971 V |
 | Bias current, iref included | 1.00 mA | 0.99 mA | 1.03 mA |
-| Sensor gain (limiter behind a 0.6 V bench clock) | 8.56 mV/% | 6.97 mV/% | 10.34 mV/% |
-| LSB (gain times a trim step of 0.38 to 0.41%) | 3.25 to 3.51 mV | 2.65 to 2.86 mV | 3.93 to 4.24 mV |
-| Half step | 1.67 mV (0.48 to 0.51 LSB) | 1.36 mV (0.48 to 0.51 LSB) | 2.02 mV (0.48 to 0.51 LSB) |
-| Sampled ripple at 50% | 0.037 mV | 0.025 mV | 0.090 mV |
-| One-LSB step to 0.05 LSB | 40.5 ns | 49.3 ns | 32.7 ns |
+| Sensor gain (limiter behind a 0.6 V bench clock) | 9.27 mV/% | 8.83 mV/% | 9.69 mV/% |
+| One-LSB step (0.389% of duty) | 3.59 mV | 3.43 mV | 3.79 mV |
+| LSB (gain times a trim step of 0.38 to 0.41%) | 3.52 to 3.80 mV | 3.36 to 3.62 mV | 3.68 to 3.97 mV |
+| Half step | 1.81 mV (0.50 LSB) | 1.72 mV (0.50 LSB) | 1.89 mV (0.50 LSB) |
+| Sampled ripple at 50% | TT_RIPPLE mV | 0.016 mV | 0.074 mV |
+| One-LSB step to 0.05 LSB | TT_SETTLE ns | 48.8 ns | 33.4 ns |
 | Comparator decisions at +-1 mV | 16 of 16 | 16 of 16 | 16 of 16 |
+| Comparator decision, clk100 edge to q at half vdd, +-1 mV | TT_DECIDE ns | 2.9 to 3.1 ns | 1.0 to 1.1 ns |
 
-The replica and its two amplifiers double the bias current against the plan's 0.5 mA. vbn_drv is valid about 0.7 us after vdd is up at slow, which training covers long before drv_en rises, and the sequencer's bias wait of 640 ns is ten times what vbn_drv needs after drv_en. The sensor averages the switched tail current of a limiter on the mux clock rather than the clock voltage, so the clock's unequal levels and edges after the trim do not reach the average. Its four poles (the limiter load, one rppd and cap_cmim section, a buffer behind the chop swap, and a last section) lie at 7.1, 6.7, 3.4 and 3.0 ns at typical. The half step comes from an rppd string 128 times the limiter load, ahead of the swap. The limiter, its bias and the buffer draw about 0.66 mA (`doc/failures/duty_sense.md`). The ripple is read where the comparator samples, over the last 4 ns of its precharge half-cycles, because its kickback while it decides lifts the whole-waveform figure to 0.88 to 1.32 mV. A one-LSB step settles within 50 ns at every corner, and SETTLE defaults to 10 clk100 cycles. The comparator's latch outputs carry 4 fF each and set and setb 10 fF each, which keep q, qb and the latch outputs within about 50 mV of the rails at fast (`doc/failures/kick_timing.md`). The sensor and comparator figures are from sense_tb with the limiter sensor, and the bias figures from bias_tb before the comparator loads.
+The replica and its two amplifiers double the bias current against the plan's 0.5 mA. vbn_drv is valid about 0.7 us after vdd is up at slow, which training covers long before drv_en rises, and the sequencer's bias wait of 640 ns is ten times what vbn_drv needs after drv_en. The sensor and comparator figures are from sense_tb, and the bias figures from bias_tb before the comparator loads.
+
+The sensor averages the switched tail current of a limiter on the mux clock rather than the clock voltage, so the clock's unequal levels and edges after the trim do not reach the average. Its four poles (the limiter load, one rppd and cap_cmim section, a buffer behind the chop swap, and a last section) stay close together, so a one-LSB step settles within 50 ns at every corner, and SETTLE defaults to 10 clk100 cycles. The half step comes from an rppd string 128 times the limiter load, ahead of the swap. The ripple is read where the comparator samples, over the last 4 ns of its precharge half-cycles, because its kickback while it decides lifts the whole-waveform figure.
+
+The sensor has no bias input, and a threshold-referenced loop inside it sets the limiter and buffer tails. One threshold lies across an rppd, so the limiter swing over its rppd load (0.55 V at typical) moves about 10% between slow and fast and is highest at slow. The earlier resistor-fed diode made the swing follow vdd less a threshold and left the slow gain 34% below fast. The gain at fast is held where it was, because the sampled ripple there is almost all 400 MHz clock and scales with the gain. The threshold is lowest at ff_hot, which now has the lowest gain: the crossed bench gives 7.16 mV/% there, 9.20 at ss_bcs, 9.53 at ff_wcs and 10.67 at ss_cold, with the half step at 0.479 to 0.495 LSB. The limiter, the bias loop and the buffer draw about 0.65 mA, and the comparator's preamplifier and bias about 0.08 mA (operating point at typical).
+
+The comparator is a static preamplifier ahead of a StrongARM latch and an SR latch. The preamplifier (16u/1u pair, 60 uA, 11k rppd loads, gain near 4) keeps the clocked pair's kick off the sensor's last section and divides the offset of the clocked stages. A 7 fF cap_cmim from each input to the opposite preamplifier output cancels most of the pair's gate-drain capacitance, so what is left of the latch kick at the inputs has decayed before the next decision. The latch outputs carry 40 fF each and set and setb 20 fF each, which keep the latch outputs within 41 mV of vdd and q and qb within 23 mV of vss at fast with an ideal supply (`doc/failures/strongarm.md`). In the stress bench at fast no comparator or sensor device exceeds 1.300 V (1.294 V on the hold pmos in the CMOS case, 1.299 V on the output inverter in the lane case).
+
+### Offset behind the chop swap
+
+Chop cancels the offset behind the swap in the trim but not in the searches, so it is held by device size and by the gain ahead of the swap. The devices behind the swap are sized for it:
+
+| Device | Size | Reason |
+|---|---|---|
+| Buffer pair | 32u/0.5u, four fingers | 16 um2 for about 1 mV of threshold sigma, same W/L as before for the same headroom |
+| Buffer loads and source resistors | rppd 6u wide, 187 and 138 um2 | rppd mismatch falls with the square root of the area |
+| Comparator preamplifier pair | 16u/1u, two fingers | static, so its size adds no kick, 1.4 mV sigma for the pair |
+| StrongARM input pair and latch nmos | 2u/0.5u each | longer than before for offset, narrow to keep the kick and the latch outputs' overshoot down |
+
+We measure v, the offset behind the swap, with a Monte Carlo deck at slow (kit mismatch libraries, mos_ss_mismatch with res_wcs_mismatch and cap_wcs_mismatch, fixed seeds). It holds the sensor from its first section on and the comparator, with the limiter and first section free of mismatch. A slow differential ramp at the first section's input is run once at each chop setting, and v is half the difference of the two trip points, in LSB at the first section's input (the one-LSB step over the buffer's DC gain of 0.766 at slow, 4.48 mV).
+
+| Offset sigma at slow, at the first section's input | Before | Now |
+|---|---|---|
+| Whole chain (FINAL_SEEDS) | about 15.8 mV, 4.4 LSB (sum of the shares) | FINAL_MV mV, FINAL_LSB LSB |
+| Buffer pair (30 seeds, operating points) | 3.5 mV | 1.65 mV |
+| Buffer resistors (30 seeds, operating points) | 2.1 mV | 0.69 mV |
+| Comparator behind the buffer's gain (20 seeds) | 15.3 mV | COMP_MV mV |
+
+The shares are taken with every other device's mismatch switched off (mm_ok=0), and each is known to about 15%. The chop swap and the last section carry no DC current and give no share. The limiter and its loads lie ahead of the swap and count in the sensor's zero instead. They are unchanged (8 um2 pair, 770 um2 loads).
