@@ -11,7 +11,7 @@ xbias_c nbias vss cap_cmim w=10u l=10u  ; 0.15 pF
 xamp_tail amptail nbias vss vss sg13_lv_nmos w=2u l=1u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 60 uA at tt
 xamp_p ampn inp amptail vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; 16 um2, 1.4 mV offset sigma for the pair
 xamp_n ampp inn amptail vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-xamp_rp vdd ampp vss rppd w=2u l=85u  ; 11k, gain near 4 with outputs near 0.86 V at tt
+xamp_rp vdd ampp vss rppd w=2u l=85u  ; 11k, gain 3.2 at slow to 5.1 at fast, outputs near 0.86 V at tt
 xamp_rn vdd ampn vss rppd w=2u l=85u
 xamp_cp ampp vss cap_cmim w=3.7u l=3.7u  ; 20 fF, holds the outputs against the kick of the clocked pair
 xamp_cn ampn vss cap_cmim w=3.7u l=3.7u

@@ -102,21 +102,21 @@ ser42 assumes that clk200 at ser42 lags clk200 at the launching flip-flops by no
 | vb, loaded by R1 and R2 | 1.875 V | 1.783 V | 1.971 V |
 | Bias current, iref included | 1.00 mA | 0.99 mA | 1.03 mA |
 | Sensor gain (limiter behind a 0.6 V bench clock) | 9.27 mV/% | 8.83 mV/% | 9.69 mV/% |
-| One-LSB step (0.389% of duty) | 3.59 mV | 3.43 mV | 3.79 mV |
+| One-LSB step (0.389% of duty) | 3.59 mV | 3.43 mV | 3.80 mV |
 | LSB (gain times a trim step of 0.38 to 0.41%) | 3.52 to 3.80 mV | 3.36 to 3.62 mV | 3.68 to 3.97 mV |
 | Half step | 1.81 mV (0.50 LSB) | 1.72 mV (0.50 LSB) | 1.89 mV (0.50 LSB) |
-| Sampled ripple at 50% | TT_RIPPLE mV | 0.016 mV | 0.074 mV |
-| One-LSB step to 0.05 LSB | TT_SETTLE ns | 48.8 ns | 33.4 ns |
+| Sampled ripple at 50% | 0.033 mV | 0.016 mV | 0.074 mV |
+| One-LSB step to 0.05 LSB | 40.8 ns | 48.8 ns | 33.4 ns |
 | Comparator decisions at +-1 mV | 16 of 16 | 16 of 16 | 16 of 16 |
-| Comparator decision, clk100 edge to q at half vdd, +-1 mV | TT_DECIDE ns | 2.9 to 3.1 ns | 1.0 to 1.1 ns |
+| Comparator decision, clk100 edge to q at half vdd, +-1 mV | 1.7 to 1.8 ns | 2.9 to 3.1 ns | 1.0 to 1.1 ns |
 
 The replica and its two amplifiers double the bias current against the plan's 0.5 mA. vbn_drv is valid about 0.7 us after vdd is up at slow, which training covers long before drv_en rises, and the sequencer's bias wait of 640 ns is ten times what vbn_drv needs after drv_en. The sensor and comparator figures are from sense_tb, and the bias figures from bias_tb before the comparator loads.
 
 The sensor averages the switched tail current of a limiter on the mux clock rather than the clock voltage, so the clock's unequal levels and edges after the trim do not reach the average. Its four poles (the limiter load, one rppd and cap_cmim section, a buffer behind the chop swap, and a last section) stay close together, so a one-LSB step settles within 50 ns at every corner, and SETTLE defaults to 10 clk100 cycles. The half step comes from an rppd string 128 times the limiter load, ahead of the swap. The ripple is read where the comparator samples, over the last 4 ns of its precharge half-cycles, because its kickback while it decides lifts the whole-waveform figure.
 
-The sensor has no bias input, and a threshold-referenced loop inside it sets the limiter and buffer tails. One threshold lies across an rppd, so the limiter swing over its rppd load (0.55 V at typical) moves about 10% between slow and fast and is highest at slow. The earlier resistor-fed diode made the swing follow vdd less a threshold and left the slow gain 34% below fast. The gain at fast is held where it was, because the sampled ripple there is almost all 400 MHz clock and scales with the gain. The threshold is lowest at ff_hot, which now has the lowest gain: the crossed bench gives 7.16 mV/% there, 9.20 at ss_bcs, 9.53 at ff_wcs and 10.67 at ss_cold, with the half step at 0.479 to 0.495 LSB. The limiter, the bias loop and the buffer draw about 0.65 mA, and the comparator's preamplifier and bias about 0.08 mA (operating point at typical).
+The sensor has no bias input, and a threshold-referenced loop inside it sets the limiter and buffer tails. One threshold lies across an rppd, so the limiter swing over its rppd load (0.55 V at typical) moves about 10% between slow and fast and is highest at slow. The earlier resistor-fed diode made the swing follow vdd less a threshold and left the slow gain 34% below fast. The gain at fast is held where it was, because the sampled ripple there is almost all 400 MHz clock and scales with the gain. The threshold is lowest at ff_hot, which now has the lowest gain: the crossed bench gives 7.16 mV/% there, 9.20 at ss_bcs, 9.53 at ff_wcs and 10.67 at ss_cold, with the half step at 0.479 to 0.495 LSB. The loop also holds with no current, so a weak pmos pulls it up at power-on, and nbias passes 0.3 V 0.52 to 0.67 us into a 1 us vdd ramp at tt, slow and ss_cold. The limiter, the bias loop and the buffer draw about 0.65 mA, and the comparator's preamplifier and bias about 0.08 mA (end of that run at typical). The model bench at tt and +8% input gives a sensor zero 0.082 LSB below the crossings' zero and 0.015 LSB from the model's.
 
-The comparator is a static preamplifier ahead of a StrongARM latch and an SR latch. The preamplifier (16u/1u pair, 60 uA, 11k rppd loads, gain near 4) keeps the clocked pair's kick off the sensor's last section and divides the offset of the clocked stages. A 7 fF cap_cmim from each input to the opposite preamplifier output cancels most of the pair's gate-drain capacitance, so what is left of the latch kick at the inputs has decayed before the next decision. The latch outputs carry 40 fF each and set and setb 20 fF each, which keep the latch outputs within 41 mV of vdd and q and qb within 23 mV of vss at fast with an ideal supply (`doc/failures/strongarm.md`). In the stress bench at fast no comparator or sensor device exceeds 1.300 V (1.294 V on the hold pmos in the CMOS case, 1.299 V on the output inverter in the lane case).
+The comparator is a static preamplifier ahead of a StrongARM latch and an SR latch. The preamplifier (16u/1u pair, 60 uA, 11k rppd loads, gain 4.1 at typical, 3.2 at slow and 5.1 at fast) keeps the clocked pair's kick off the sensor's last section and divides the offset of the clocked stages. A 7 fF cap_cmim from each input to the opposite preamplifier output cancels most of the pair's gate-drain capacitance, so what is left of the latch kick at the inputs has decayed before the next decision. The latch outputs carry 40 fF each and set and setb 20 fF each, which keep the latch outputs within 41 mV of vdd and q and qb within 23 mV of vss at fast with an ideal supply (`doc/failures/strongarm.md`). In the stress bench at fast the comparator's highest device reads 1.303 V (output inverter, gate-source, lane case) and 1.297 V in the CMOS case, where the hold pmos reads 1.292 V. No sensor device exceeds 1.286 V.
 
 ### Offset behind the chop swap
 
@@ -133,9 +133,9 @@ We measure v, the offset behind the swap, with a Monte Carlo deck at slow (kit m
 
 | Offset sigma at slow, at the first section's input | Before | Now |
 |---|---|---|
-| Whole chain (FINAL_SEEDS) | about 15.8 mV, 4.4 LSB (sum of the shares) | FINAL_MV mV, FINAL_LSB LSB |
+| Whole chain (30 seeds, trip points) | about 15.8 mV, 4.4 LSB (sum of the shares) | 4.50 mV, 1.00 LSB |
 | Buffer pair (30 seeds, operating points) | 3.5 mV | 1.65 mV |
 | Buffer resistors (30 seeds, operating points) | 2.1 mV | 0.69 mV |
-| Comparator behind the buffer's gain (20 seeds) | 15.3 mV | COMP_MV mV |
+| Comparator behind the buffer's gain (20 seeds) | 15.3 mV | 4.32 mV |
 
-The shares are taken with every other device's mismatch switched off (mm_ok=0), and each is known to about 15%. The chop swap and the last section carry no DC current and give no share. The limiter and its loads lie ahead of the swap and count in the sensor's zero instead. They are unchanged (8 um2 pair, 770 um2 loads).
+The whole chain uses seeds 201 to 230, and its largest sample is 9.5 mV (2.1 LSB). The shares are taken with every other device's mismatch switched off (mm_ok=0), and each is known to about 15%. The chop swap and the last section carry no DC current and give no share. The limiter and its loads lie ahead of the swap and count in the sensor's zero instead. They are unchanged (8 um2 pair, 770 um2 loads).

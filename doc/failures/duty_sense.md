@@ -75,10 +75,10 @@ With 100 mismatch samples at +8% input duty the dcc bench timed out in 13 at typ
 |---|---|---|
 | Buffer pair (16u/0.25u, now 32u/0.5u) | 3.5 | 1.65 |
 | Buffer rppd loads and source resistors (2u wide, now 6u) | 2.1 | 0.69 |
-| Comparator, referred through the buffer's gain | 15.3 | 4.05 |
+| Comparator, referred through the buffer's gain | 15.3 | 4.32 |
 | One-LSB step at the first section's input | 3.6 | 4.48 |
 
-Before the change the comparator alone amounted to about 4.2 LSB at slow, and the shares give about 4.4 LSB together. The buffer and comparator shares use 30 and 20 seeds, so each is known to about 15%.
+Before the change the comparator alone amounted to about 4.2 LSB at slow, and the shares give about 4.4 LSB together. The buffer and comparator shares use 30 and 20 seeds, so each is known to about 15%. The whole chain of the present design gives 4.50 mV over seeds 201 to 230, which is 1.00 LSB at slow against the aim of 1.5 LSB, and its largest sample is 9.5 mV (2.1 LSB). The fixes are in the sections below and in the strongarm failure note.
 
 ## Limiter gain at slow
 
