@@ -114,7 +114,14 @@ The replica and its two amplifiers double the bias current against the plan's 0.
 
 The sensor averages the switched tail current of a limiter on the mux clock rather than the clock voltage, so the clock's unequal levels and edges after the trim do not reach the average. Its four poles (the limiter load, one rppd and cap_cmim section, a buffer behind the chop swap, and a last section) stay close together, so a one-LSB step settles within 50 ns at every corner, and SETTLE defaults to 10 clk100 cycles. The half step comes from an rppd string 128 times the limiter load, ahead of the swap. The ripple is read where the comparator samples, over the last 4 ns of its precharge half-cycles, because its kickback while it decides lifts the whole-waveform figure.
 
-The sensor has no bias input, and a threshold-referenced loop inside it sets the limiter and buffer tails. One threshold lies across an rppd, so the limiter swing over its rppd load (0.55 V at typical) moves about 10% between slow and fast and is highest at slow. The earlier resistor-fed diode made the swing follow vdd less a threshold and left the slow gain 34% below fast. The gain at fast is held where it was, because the sampled ripple there is almost all 400 MHz clock and scales with the gain. The threshold is lowest at ff_hot, which now has the lowest gain: the crossed bench gives 7.16 mV/% there, 9.20 at ss_bcs, 9.53 at ff_wcs and 10.67 at ss_cold, with the half step at 0.479 to 0.495 LSB. The loop also holds with no current, so a weak pmos pulls it up at power-on, and nbias passes 0.3 V 0.52 to 0.67 us into a 1 us vdd ramp at tt, slow and ss_cold. The limiter, the bias loop and the buffer draw about 0.65 mA, and the comparator's preamplifier and bias about 0.08 mA (end of that run at typical). The model bench at tt and +8% input gives a sensor zero 0.082 LSB below the crossings' zero and 0.015 LSB from the model's.
+The sensor has no bias input, and a threshold-referenced loop inside it sets the limiter and buffer tails. One threshold lies across an rppd, so the limiter swing over its rppd load (0.55 V at typical) moves about 10% between slow and fast and is highest at slow. The earlier resistor-fed diode made the swing follow vdd less a threshold and left the slow gain 34% below fast. The gain at fast is held where it was, because the sampled ripple there is almost all 400 MHz clock and scales with the gain. The threshold is lowest at ff_hot, which now has the lowest gain: the crossed bench gives 7.16 mV/% there, 9.20 at ss_bcs, 9.53 at ff_wcs and 10.67 at ss_cold, with the half step at 0.479 to 0.495 LSB. The loop also holds with no current, so a weak pmos pulls it up at power-on, and nbias passes 0.3 V 0.52 to 0.67 us into a 1 us vdd ramp at tt, slow and ss_cold. The limiter, the bias loop and the buffer draw about 0.65 mA, and the comparator's preamplifier and bias about 0.08 mA (end of that run at typical). The model bench gives the sensor's zero against the crossings' zero and against the model's zero as follows (schematic blocks, extracted output stage):
+
+| Model bench run | Sensor zero less crossings' zero | Sensor zero against model |
+|---|---|---|
+| tt, +8% | -0.082 LSB | 0.015 LSB |
+| slow, +8% | +0.067 LSB | 0.021 LSB |
+| tt, -8% | +0.090 LSB | 0.003 LSB |
+| slow, -8% | -0.037 LSB | 0.004 LSB |
 
 The comparator is a static preamplifier ahead of a StrongARM latch and an SR latch. The preamplifier (16u/1u pair, 60 uA, 11k rppd loads, gain 4.1 at typical, 3.2 at slow and 5.1 at fast) keeps the clocked pair's kick off the sensor's last section and divides the offset of the clocked stages. A 7 fF cap_cmim from each input to the opposite preamplifier output cancels most of the pair's gate-drain capacitance, so what is left of the latch kick at the inputs has decayed before the next decision. The latch outputs carry 40 fF each and set and setb 20 fF each, which keep the latch outputs within 41 mV of vdd and q and qb within 23 mV of vss at fast with an ideal supply (`doc/failures/strongarm.md`). In the stress bench at fast the comparator's highest device reads 1.303 V (output inverter, gate-source, lane case) and 1.297 V in the CMOS case, where the hold pmos reads 1.292 V. No sensor device exceeds 1.286 V.
 

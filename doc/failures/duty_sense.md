@@ -69,7 +69,7 @@ With these changes sense_tb settles a one-LSB step to 0.05 LSB in 40.5 ns at tt,
 
 ## Offset behind the chop swap
 
-With 100 mismatch samples at +8% input duty the dcc bench timed out in 13 at typical and 32 at slow (`doc/failures/dcc_mismatch_timeout.md`). The chop swap sits behind the first section, so the offset of the buffer, its resistors and the comparator moves the chop-low and chop-high trips 2v apart. We measured v with a scratch Monte Carlo deck at slow: the sensor from its first section on (the limiter and the first section without mismatch, both clock inputs at one DC level), the comparator on its output, and a slow differential ramp at the first section's input once at each chop setting. v is half the difference of the two trip points, in LSB of the first section's input (the sensor's one-LSB step over the buffer's DC gain). The buffer's share came from operating points of the same deck with only its devices drawn, and the comparator's from a deck of the comparator alone behind the last section.
+With 100 mismatch samples at +8% input duty the dcc bench timed out in 13 at typical and 32 at slow (`doc/failures/dcc_mismatch_timeout.md`). The chop swap sits behind the first section, so the offset of the buffer, its resistors and the comparator moves the chop-low and chop-high trips 2v apart. We measured v with a scratch Monte Carlo deck at slow: the sensor from its first section on (the limiter and the first section without mismatch, both clock inputs at one DC level), the comparator on its output, and a slow differential ramp at the first section's input once at each chop setting. v is half the difference of the two trip points, in LSB of the first section's input (the sensor's one-LSB step over the buffer's DC gain). The buffer's share came from operating points of the same deck with only its devices' mismatch drawn, and the comparator's from a deck of the comparator alone behind the last section.
 
 | Share at slow, in mV at the first section's input | Before | Now |
 |---|---|---|
@@ -82,7 +82,7 @@ Before the change the comparator alone amounted to about 4.2 LSB at slow, and th
 
 ## Limiter gain at slow
 
-The limiter's tail mirrored a diode fed by an rppd from vdd, so its swing followed vdd less a threshold over the ratio of two rppd values. It was 0.46 V at slow and 0.58 V at fast, and the sensor gave 2.66 mV an LSB at slow against 4.03 mV at fast. Raising the swing at every corner was not possible, because the sampled ripple at fast (0.082 mV of the 0.090 mV came from the clock) scales with the gain and the settling at slow (49.3 ns) leaves no room for more filtering. The bias is now a threshold-referenced loop, which puts one threshold across an rppd, so the limiter swing moves about 10% between the corners and is highest at slow.
+The limiter's tail mirrored a diode fed by an rppd from vdd, so its swing followed vdd less a threshold over the ratio of two rppd values. By the bias diode's operating points it was about 0.46 V at slow and 0.58 V at fast, and the sensor gave 2.66 mV an LSB at slow against 4.03 mV at fast. Raising the swing at every corner was not possible, because the sampled ripple at fast (0.082 mV of the 0.090 mV came from the clock) scales with the gain and the settling at slow (49.3 ns) leaves no room for more filtering. The bias is now a threshold-referenced loop, which puts one threshold across an rppd, so the limiter swing moves about 10% between the corners and is highest at slow.
 
 ## Buffer with less degeneration
 
