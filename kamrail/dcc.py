@@ -52,7 +52,7 @@ SENSOR_SLOPE = {"tt": 3.25e-3, "slow": 2.55e-3, "fast": 3.95e-3}
 PLAN_LSB = 0.0038          # duty an LSB in the plan; it only places the first search's starting code
 
 # Decisions
-Q_DELAY = 2e-9             # q is read this long after the clk100 rising edge; it settles within 0.7 ns
+Q_DELAY = 4e-9             # q is read this long after the clk100 rising edge; it settles within 3.1 ns at slow
 EDGE_WINDOW = 1e-9         # a clk100 edge must lie this close to its predicted time
 
 # Final clock
