@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, the first runs of the stress bench added S3 and S4, and a reading of the whole built lane against the specification added R10 to R17 and the minor points m15 to m19. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, the first runs of the stress bench added S3 and S4, a reading of the whole built lane against the specification added R10 to R17 and the minor points m15 to m19, and a reading of the limiter sensor and the DAC loop as built, with their 100-sample runs, added R18, R20 to R22 and the minor points m20 to m24. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,48 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - Each step is chosen by halving it on transistors at each corner.
      - The CMOS case's 4 ps (``make stress-step``) and the lane case's 20 ps in ``doc/stress.md``, and each characterisation deck's step in ``doc/characterisation.md``.
+   * - R18
+     - ``make dcc-100`` at +8% input: 13 of 100 mismatch samples time out at typical and 32 of 100 at slow, each with a search at code 0 and the decision still 1. Chop moves the offset behind the swap (comparator 4u/0.26u, sensor buffer 16u/0.25u and its resistors), so the chop-low and chop-high trips lie up to 14 codes apart, while the zero lies 8 to 9.5 codes from the end of the range. The plan counted that offset only where chopping cancels it.
+     - serious
+     - A range budget under mismatch (Kamrail architecture, Range under mismatch). The sensor's bias follows a threshold, so the limiter's swing no longer falls at slow. The buffer pair is 32u/0.5u with wide rppd loads, and the comparator has a static 16u/1u preamplifier ahead of a 2u/0.5u clocked pair (``doc/failures/strongarm.md``, ``doc/failures/duty_sense.md``). The range stays, so +-15% still times out.
+     - Rows sigma_v and sigma_z of the mismatch bench at slow; ``make dcc-100`` at three settings and ``make dcc-fit``. The clock path's share of sigma_z is not yet mended in the main line (``signoff/pending``).
+   * - R20
+     - The extracted stage holds 31 fF from en_main to enb_main of en_main's 65 fF of wire capacitance, so as drv_en rises enb_main pulls en_main about 64 mV below vss, and the enable buffer's pmos reaches 1.3245 V at fast. The tail-gate path that the failure note blamed gives 1 to 6 mV.
+     - serious
+     - vss shields between en_main, enb_main, the three C2 switch buses and vb under the array, tied down at every slice (``doc/layout.md``). The stress bench's CMOS case carries the extracted stage's en_main and enb_main wiring, read from the simulated netlist, so both cases judge the same node. The comparator's hold pmos and output buffer, the next devices, were mended with its resizing.
+     - Row lv_stress at tt, slow and fast; ``signoff/drv_stage.toml`` (DRC, LVS, stage_rl) on the shielded stage.
+   * - R21
+     - At -8% the highest threshold z + |v| must stay below 63, and at slow that end leaves 7 LSB against 7.5 at +8%. Independent spreads fitted to the trained samples predict 2.6% and 9.7% of time-outs where 13% and 32% were measured, and ten samples with a least trip distance of 2 codes pass a design with five times the target spreads two times in three.
+     - serious
+     - Both end conditions; a fit of zero and offset over every sample with the time-outs censored, which predicts 27 of 100 time-outs at slow where 32 were measured (the missing term was the censoring); a mismatch bench in CI at slow whose rows hold the spreads at the values that the fit gives 0.3% of time-outs; ``make dcc-100`` at +8% at typical and slow and at -8% at slow.
+     - Rows sigma_v and sigma_z; ``make dcc-fit`` (``doc/dcc_loop.md``, Fit on the design before the mismatch sizing). ``make dcc-100`` on the sized design is not run yet (``signoff/pending``, dcc_100).
+   * - R22
+     - dcc_adjust's sharpening pair at four times the area adds 17 to 22 fF to each 0.44 pF ramp node while the replica keeps its own, so the range at ff_wcs passes -13.5%; a clkbuf pair at four times the area behind the same 1.5 kohm slows its edge about 2.5 times.
+     - moderate
+     - An enlarged pair's added capacitance goes into the replica or off the ramp's MIM capacitor, and a stage that drives an enlarged pair scales its current and resistor. The crossed bench is rerun after each change.
+     - The crossed bench's range and half-step rows. A dcc_adjust with larger pairs and replicas at one fifth of the ramp stage held every crossed row and cut the clock path's share of sigma_z at slow from 4.0 to 1.45 LSB, but moved the sensor's zero to -0.185 LSB at tt against the row's 0.15 (``doc/failures/clock_path_mismatch.md``).
+   * - m20
+     - The smallest TIMEOUT setting (64 decisions) fails a healthy part: at slow with z = 8 and v = 5 the four searches take 66 decisions.
+     - minor
+     - The floor is 7 (128 decisions). The worst part within three sigma of the spread rows takes 65 decisions at +8% and 63 at -8%.
+     - Logic bench case 12, which writes 6, reads 7 back and trains both three-sigma parts within the limit (row logic_failures).
+   * - m21
+     - One time-out in 100 samples passes a design at three times the aim 74% of the time.
+     - minor
+     - ``make dcc-100`` confirms, and the spread rows judge.
+     - Rows sigma_v and sigma_z.
+   * - m22
+     - An amplifier ahead of the chop swap adds an unchopped offset that moves the sensor's zero.
+     - minor
+     - Gain ahead of the swap comes from the limiter's own swing, whose bias now follows a threshold; the comparator's preamplifier sits behind the swap.
+     - Row sensor_zero_offset; the mismatch bench's sigma_z_sensor share.
+   * - m23
+     - The range loop's replica sharpening pair and its 1u/1u amplifier each move the zero by about half a code at one sigma at +-8%.
+     - minor
+     - On the list of devices to enlarge.
+     - The mismatch bench's dcc_adjust share of sigma_z.
+   * - m24
+     - The plan's text described the earlier three-section sensor at 4.2 mV an LSB.
+     - minor
+     - The plan gives the limiter sensor's 2.5 to 4.0 mV.
+     - The sensor's gain in ``doc/blocks.md`` from sense_tb at each corner.

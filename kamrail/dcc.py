@@ -46,7 +46,7 @@ START_JUMP = CODES         # the sensor starts at the clock's mid level, tens of
 
 # Rise of the sensor output avgp - avgn a code with chop low, read at the trip pairs in runs of this bench without
 # mismatch at +8 %; it only chooses the codes that a search tries first
-SENSOR_SLOPE = {"tt": 3.25e-3, "slow": 2.55e-3, "fast": 3.95e-3}
+SENSOR_SLOPE = {"tt": 3.50e-3, "slow": 3.23e-3, "fast": 3.62e-3}
 
 # Search
 PLAN_LSB = 0.0038          # duty an LSB in the plan; it only places the first search's starting code

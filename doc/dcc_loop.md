@@ -159,7 +159,7 @@ A fine decision at typical takes about 50 ns (the wait and the next clk100 edge)
 
 The searches run in the RTL's order. The first starts at the code nearest the zero that the plan's 0.38% LSB gives for the input duty error (code 10 at +8%), and steps away from it as the later searches do from their guesses. Each later search starts at a guess (the first trip for the second search, and the trip of the earlier search with the same chop for the last two) and steps away from it by 1, 2, 4 and more codes until the decision changes, then bisects.
 
-With mismatch the four trips can lie more than ten codes apart, because chop turns the sign of the comparator's offset and of the offset of the sensor's last two sections. Stepping out then takes most of a sample's decisions. The bench therefore also reads the sensor output avgp - avgn at the clk100 edge of each decision. After the first decision of a search, the output and its slope per code at the corner (3.25, 2.55 and 3.95 mV a code at tt, slow and fast, read from runs without mismatch) give the code at which the output crosses zero. The comparator's own offset does not show in the output. It is taken as the first trip plus a half code less the output's zero at the first trip's pair, with the sign that chop gives it, and as zero in the first search. The search tries the two codes around this estimate first, the one nearer the guess before the other, and steps out from there by 1, 2, 4 and more codes when they do not hold the change of decision. The estimate chooses which codes are tried, never a trip. Unit tests check on a model with offsets ahead of and behind the chop and in the comparator that the trips equal those of the plain search, also with a slope twice too large or of the wrong sign.
+With mismatch the four trips can lie more than ten codes apart, because chop turns the sign of the comparator's offset and of the offset of the sensor's last two sections. Stepping out then takes most of a sample's decisions. The bench therefore also reads the sensor output avgp - avgn at the clk100 edge of each decision. After the first decision of a search, the output and its slope per code at the corner (3.50, 3.23 and 3.62 mV a code at tt, slow and fast, read at the trip pairs of runs without mismatch on the present sensor) give the code at which the output crosses zero. The comparator's own offset does not show in the output. It is taken as the first trip plus a half code less the output's zero at the first trip's pair, with the sign that chop gives it, and as zero in the first search. The search tries the two codes around this estimate first, the one nearer the guess before the other, and steps out from there by 1, 2, 4 and more codes when they do not hold the change of decision. The estimate chooses which codes are tried, never a trip. Unit tests check on a model with offsets ahead of and behind the chop and in the comparator that the trips equal those of the plain search, also with a slope twice too large or of the wrong sign.
 
 A decision is coarse only when its code lies at least two codes from the guess, from the estimate and from both ends of the bracket. Such a code ends more than one code from the threshold unless it becomes one of the trip pair, so 0.8 LSB left of a step cannot turn it. Both codes of the pair are decided fine before a search ends, again if their first decision was coarse. A search that finds decision 1 at code 0, or 0 at code 63, raises a time-out and the run fails.
 
