@@ -1,16 +1,17 @@
 .subckt dcc_adjust inp inn outp outn code0 code1 code2 code3 code4 code5 vbn vdd vss
 
 * RAMP STAGE
-Xramp_p rn inp ramp_tail vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; fully switched by 0.4 V
-Xramp_n rp inn ramp_tail vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+Xramp_p rn inp ramp_tail vss sg13_lv_nmos w=16u l=0.26u as=4.8p ad=4.8p ps=32.6u pd=32.6u  ; wide for a low overdrive, so an offset barely moves the split
+Xramp_n rp inn ramp_tail vss sg13_lv_nmos w=16u l=0.26u as=4.8p ad=4.8p ps=32.6u pd=32.6u
 Xramp_tail ramp_tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=10 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 500 uA
-Xramp_rp vdd rp vss rppd w=2u l=5.9u  ; 800 ohm, 0.4 V swing
-Xramp_rn vdd rn vss rppd w=2u l=5.9u
-Xramp_cp rp vss cap_cmim w=16u l=16u  ; tau near 350 ps
-Xramp_cn rn vss cap_cmim w=16u l=16u
+Xramp_rp vdd rp vss rppd w=4u l=11.8u  ; 800 ohm, 0.4 V swing, four times the area for matching
+Xramp_rn vdd rn vss rppd w=4u l=11.8u
+* The larger sharpening and ramp pairs load each node, so the MIM capacitor is smaller than the bare RC needs.
+Xramp_cp rp vss cap_cmim w=14.65u l=14.65u  ; 322 fF, tau near 350 ps
+Xramp_cn rn vss cap_cmim w=14.65u l=14.65u
 
 * DAC LOOP
-* Each replica holds six cells on its own rn, near full scale, and the second one takes the clock inverted.
+* Each replica holds twelve cells on its own rn, near full scale, and the second one takes the clock inverted.
 * Summed, their steered currents carry the sum of the two duty shifts and not the input duty. The loop sets the
 * cell current that holds each shift at 2/13 of the period, so the range follows the period and not the RC corner.
 Xrep_rise inp inn loop_high loop_low vcell vbn vdd vss dcc_adjust_replica
@@ -47,8 +48,8 @@ Xfilter_high vdd loop_high cap_cmim w=19.4u l=19.4u  ; 0.57 pF, 5.5 ns with its 
 Xfilter_low vdd loop_low cap_cmim w=14.1u l=14.1u  ; 0.3 pF, the same 5.5 ns
 
 * LOOP AMPLIFIER
-Xamp_high amp_out loop_high amp_tail vss sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; strong inversion, fast slew at a low gm
-Xamp_low amp_mirror loop_low amp_tail vss sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xamp_high amp_out loop_high amp_tail vss sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; strong inversion, area for a 2 mV offset
+Xamp_low amp_mirror loop_low amp_tail vss sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Xamp_tail amp_tail vbn vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; about 25 uA
 Xamp_pdio amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; wide, leaves the input pair 0.3 V
 Xamp_pmir amp_out amp_mirror vdd vdd sg13_lv_pmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
@@ -73,18 +74,18 @@ Xbalance_cell balance_src vcell vss vss sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p p
 Xbalance_switch rp vdd balance_src vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * SHARPENING STAGE
-Xsharp_p sn rp sharp_tail vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-Xsharp_n sp rn sharp_tail vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-Xsharp_tail sharp_tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=6 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 300 uA
-Xsharp_rp vdd sp vss rppd w=1u l=7.3u  ; 2 kohm, 0.6 V swing
-Xsharp_rn vdd sn vss rppd w=1u l=7.3u
+Xsharp_p sn rp sharp_tail vss sg13_lv_nmos w=12u l=0.39u as=3.6p ad=3.6p ps=24.6u pd=24.6u  ; nine times the area, it reads the slow ramp
+Xsharp_n sp rn sharp_tail vss sg13_lv_nmos w=12u l=0.39u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+Xsharp_tail sharp_tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=12 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 600 uA, drives the larger output pair
+Xsharp_rp vdd sp vss rppd w=3u l=11.1u  ; 1 kohm, 0.6 V swing
+Xsharp_rn vdd sn vss rppd w=3u l=11.1u
 
 * OUTPUT STAGE
-Xout_p outn sp out_tail vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-Xout_n outp sn out_tail vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+Xout_p outn sp out_tail vss sg13_lv_nmos w=8u l=0.26u as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; four times the area
+Xout_n outp sn out_tail vss sg13_lv_nmos w=8u l=0.26u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 Xout_tail out_tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 400 uA
-Xout_rp vdd outp vss rppd w=1u l=5.5u  ; 1.5 kohm, 0.6 V swing
-Xout_rn vdd outn vss rppd w=1u l=5.5u
+Xout_rp vdd outp vss rppd w=2u l=11u  ; 1.5 kohm, 0.6 V swing, area for matching
+Xout_rn vdd outn vss rppd w=2u l=11u
 cw_outp outp vss 10f  ; 50 um to clkbuf
 cw_outn outn vss 10f
 
@@ -101,21 +102,23 @@ Xsw_op op codeb src vss sg13_lv_nmos w=0.5u l=0.13u m=cells as=0.15p ad=0.15p ps
 .subckt dcc_adjust_replica inp inn high low vcell vbn vdd vss
 
 * RAMP STAGE AND CELLS
-Xramp_p rn inp ramp_tail vss sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u  ; one tenth of the ramp stage
-Xramp_n rp inn ramp_tail vss sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-Xramp_tail ramp_tail vbn vss vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 50 uA
-Xramp_rp vdd rp vss rppd w=2u l=59u  ; 8k, ten times the ramp load
-Xramp_rn vdd rn vss rppd w=2u l=59u
-Xramp_cp rp vss cap_cmim w=5.06u l=5.06u  ; 38.4 fF, tau as in the ramp stage
-Xramp_cn rn vss cap_cmim w=5.06u l=5.06u
-Xcell src vcell vss vss sg13_lv_nmos w=1u l=1u m=6 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; 6 cells, as 60 in the ramp stage
-Xsw_on rn vdd src vss sg13_lv_nmos w=0.5u l=0.13u m=6 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xsw_off rp vss src vss sg13_lv_nmos w=0.5u l=0.13u m=6 as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; off, loads rp as in the DAC
+* One fifth of the ramp stage rather than one tenth, so that the sharpening pair can grow with its share of the node.
+Xramp_p rn inp ramp_tail vss sg13_lv_nmos w=3.2u l=0.26u as=0.96p ad=0.96p ps=6.6u pd=6.6u  ; one fifth of the ramp stage
+Xramp_n rp inn ramp_tail vss sg13_lv_nmos w=3.2u l=0.26u as=0.96p ad=0.96p ps=6.6u pd=6.6u
+Xramp_tail ramp_tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 100 uA
+Xramp_rp vdd rp vss rppd w=2u l=29.1u  ; 3.8k, five times the ramp load
+Xramp_rn vdd rn vss rppd w=2u l=29.1u
+* Set together with the ramp stage's MIM, with the larger pairs in place, for the range at typical.
+Xramp_cp rp vss cap_cmim w=7.22u l=7.22u  ; 78 fF
+Xramp_cn rn vss cap_cmim w=7.22u l=7.22u
+Xcell src vcell vss vss sg13_lv_nmos w=1u l=1u m=12 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; 12 cells, as 60 in the ramp stage
+Xsw_on rn vdd src vss sg13_lv_nmos w=0.5u l=0.13u m=12 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsw_off rp vss src vss sg13_lv_nmos w=0.5u l=0.13u m=12 as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; off, loads rp as in the DAC
 
 * SHARPENING STAGE
 * The outputs sit 0.15 V under vdd, so that the steering pair below keeps its tail in saturation.
-Xsharp_p sn rp sharp_tail vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; wide, so the crossing alone sets the steering
-Xsharp_n sp rn sharp_tail vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xsharp_p sn rp sharp_tail vss sg13_lv_nmos w=4.8u l=0.39u as=1.44p ad=1.44p ps=10.2u pd=10.2u  ; wide, so the crossing alone sets the steering, and long for matching
+Xsharp_n sp rn sharp_tail vss sg13_lv_nmos w=4.8u l=0.39u as=1.44p ad=1.44p ps=10.2u pd=10.2u
 Xsharp_tail sharp_tail vbn vss vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 50 uA
 Xsharp_shift vdd sharp_top vss rppd w=2u l=22u  ; 3k, 0.15 V
 Xsharp_rp sharp_top sp vss rppd w=2u l=88.5u  ; 12k, 0.6 V swing
