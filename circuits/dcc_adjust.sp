@@ -7,7 +7,7 @@ Xramp_tail ramp_tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=10 as=0.6p ad=0.6p p
 Xramp_rp vdd rp vss rppd w=4u l=11.8u  ; 800 ohm, 0.4 V swing, four times the area for matching
 Xramp_rn vdd rn vss rppd w=4u l=11.8u
 * The larger sharpening and ramp pairs load each node, so the MIM capacitor is smaller than the bare RC needs.
-Xramp_cp rp vss cap_cmim w=14.65u l=14.65u  ; 322 fF, tau near 350 ps
+Xramp_cp rp vss cap_cmim w=14.65u l=14.65u  ; 322 fF
 Xramp_cn rn vss cap_cmim w=14.65u l=14.65u
 
 * DAC LOOP
@@ -102,7 +102,7 @@ Xsw_op op codeb src vss sg13_lv_nmos w=0.5u l=0.13u m=cells as=0.15p ad=0.15p ps
 .subckt dcc_adjust_replica inp inn high low vcell vbn vdd vss
 
 * RAMP STAGE AND CELLS
-* One fifth of the ramp stage rather than one tenth, so that the sharpening pair can grow with its share of the node.
+* At one fifth of the ramp stage, so that the sharpening pair can be large and still load the node as the main one does.
 Xramp_p rn inp ramp_tail vss sg13_lv_nmos w=3.2u l=0.26u as=0.96p ad=0.96p ps=6.6u pd=6.6u  ; one fifth of the ramp stage
 Xramp_n rp inn ramp_tail vss sg13_lv_nmos w=3.2u l=0.26u as=0.96p ad=0.96p ps=6.6u pd=6.6u
 Xramp_tail ramp_tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 100 uA

@@ -53,20 +53,32 @@ The predriver cell is instanced with m=25 and m=10. ngspice replaces a device m 
 
 ## Clock path (dcc_adjust, clkbuf)
 
-dcc_adjust slows the clock edges on purpose (800 ohm rppd with 384 fF cap_cmim, about 350 ps) and shifts their crossing with a 64-cell current DAC, then restores them to CML. A loop sets the whole DAC current. Two one-tenth replicas of the ramp stage, each with six cells and its own sharpening stage, steer currents into loads in the ratio 9 to 17, and an amplifier balances them when each replica shifts its duty by 2/13 of the period. The second replica takes the clock inverted, so the input's duty cancels. The range therefore follows the clock period rather than the resistor and capacitor corners (`doc/failures/dac_loop.md`). clkbuf's tail is m=108 (about 5.4 mA), so that it swings at least 0.55 V a side with the bcs loads at 95 °C.
+dcc_adjust slows the clock edges on purpose (800 ohm rppd with 322 fF of cap_cmim and the capacitance of the pairs on each node) and shifts their crossing with a 64-cell current DAC, then restores them to CML. A loop sets the whole DAC current. Two replicas of the ramp stage at one fifth of its current, each with twelve cells and its own sharpening stage, steer currents into loads in the ratio 9 to 17, and an amplifier balances them when each replica shifts its duty by 2/13 of the period. The second replica takes the clock inverted, so the input's duty cancels. The range therefore follows the clock period rather than the resistor and capacitor corners (`doc/failures/dac_loop.md`). clkbuf's tail is m=108 (about 5.4 mA), so that it swings at least 0.55 V a side with the bcs loads at 95 °C.
+
+The pairs that read a slow edge are large, because their threshold offsets turn into time and move the part's zero. The sharpening pair is 12u/0.39u, the ramp pair 16u/0.26u, the output pair 8u/0.26u and the loop amplifier's pair 2u/2u, and each replica's sharpening pair is 4.8u/0.39u. The sharpening stage runs at 600 uA into 1 kohm, so that its edge into the larger output pair keeps its time. The MIM capacitors of the ramp stage and of the replicas were set together in clk_tb at typical, so that the range holds with the added gate capacitance (`doc/failures/clock_path_mismatch.md`).
 
 | Figure (clk_tb: all 64 codes in one transient, real mux21 x2, duty_sense and clkdiv as loads) | tt | slow | fast |
 |---|---|---|---|
-| Trim range from code 32 | -12.78 / +12.31% | -12.33 / +11.90% | -12.82 / +12.33% |
-| Mean step (smallest to largest) | 0.398% (0.368 to 0.456) | 0.385% (0.366 to 0.420) | 0.399% (0.360 to 0.488) |
+| Trim range from code 32 | -12.68 / +12.21% | -12.26 / +11.82% | -12.64 / +12.14% |
+| Mean step (smallest to largest) | 0.395% (0.368 to 0.452) | 0.382% (0.360 to 0.416) | 0.393% (0.352 to 0.480) |
+| Mean step as high time | 9.87 ps | 9.56 ps | 9.83 ps |
 | Monotonic | yes | yes | yes |
-| Output duty at code 32, 50% input | 49.99% | 49.99% | 49.99% |
-| Output duty at code 32, 58% / 42% input | 58.55 / 41.45% | 58.94 / 41.06% | 58.30 / 41.70% |
-| dcc_adjust supply current | 1.60 mA | 1.45 mA | 1.71 mA |
-| clkbuf 20-80% differential edge at code 32 | 230 ps | 286 ps | 205 ps |
-| clkbuf swing, each side (tail m=108) | 0.693 V | 0.696 V | 0.656 V |
+| Output duty at code 32, 50% input | 50.00% | 50.00% | 50.00% |
+| Output duty at code 32, 58% / 42% input | 58.48 / 41.52% | 58.78 / 41.22% | 58.24 / 41.76% |
+| Code of the zero at +8% / -8% input | 9.8 / 54.2 | 8.5 / 55.5 | 9.9 / 54.1 |
+| dcc_adjust supply current | 2.14 mA | 1.99 mA | 2.28 mA |
+| clkbuf supply current | 4.90 mA | 4.38 mA | 5.17 mA |
+| clkbuf 20-80% differential edge at code 32 | 210 ps | 264 ps | 182 ps |
+| clkbuf swing, each side | 0.696 V | 0.704 V | 0.658 V |
 
-The crossed corners note gives the same figures at the four crossings. The clkbuf swing is from clk_tb runs with the new clkbuf and the earlier dcc_adjust, the other rows from runs with the DAC loop.
+The zeros are read from the sweep at 50% input, shifted by what code 32 gives at 58% and 42% input. With the earlier pairs the same reading gave 9.8 / 54.2, 8.3 / 55.7 and 10.2 / 53.8, so no zero moved by more than 0.3 code. dcc_adjust draws 0.54 mA more than with the earlier pairs (1.60, 1.45 and 1.71 mA), mostly in the sharpening stage and the replicas. The crossed corners note gives the same figures at the four crossings.
+
+| Figure (clock path under mismatch, slow, +8% input, code 8, 30 seeds) | Earlier pairs | Present pairs |
+|---|---|---|
+| Duty at code 8, one sigma | 1.552% | 0.553% |
+| In LSB at the slow mean step | 4.03 | 1.45 |
+
+These come from a copy of the clock path as the dcc bench wires it (dcc_adjust, clkbuf, both mux21 with drv_en low, duty_sense and clkdiv_front) with the kit's mismatch sections at slow, on the schematic. Each sample ran 150 ns and the duty is the mean of periods 48 to 57. The deck is not kept as a bench, and the shares of each block and pair are in `doc/failures/clock_path_mismatch.md`. The sensor's own unchopped offset is not part of these figures.
 
 ## Divider and serializer (clkdiv, ser42)
 

@@ -45,20 +45,21 @@ The mux swing stays above 0.55 V and the edges under 150 ps. The predriver swing
 
 ## Clock path (clk_tb)
 
-These runs are with the DAC loop of dcc_adjust and the clkbuf tail at m=108, at all seven corners.
+These runs are with the DAC loop of dcc_adjust, its larger pairs and the replicas at one fifth of the ramp stage, and the clkbuf tail at m=108, at all seven corners. Each is clk_tb alone, with the header and paths that `make blocks CORNER=NAME` gives it.
 
 | Figure | tt | slow | fast | ss_cold | ff_hot | ff_wcs | ss_bcs |
 |---|---|---|---|---|---|---|---|
-| Trim range from code 32 (%) | -12.78 / +12.31 | -12.33 / +11.90 | -12.82 / +12.33 | -12.64 / +12.20 | -12.71 / +12.22 | -13.04 / +12.59 | -12.26 / +11.80 |
-| Mean step, smallest to largest (%) | 0.398 (0.368 to 0.456) | 0.385 (0.366 to 0.420) | 0.399 (0.360 to 0.488) | 0.394 (0.368 to 0.432) | 0.396 (0.358 to 0.480) | 0.407 (0.380 to 0.448) | 0.382 (0.344 to 0.450) |
+| Trim range from code 32 (%) | -12.68 / +12.21 | -12.26 / +11.82 | -12.64 / +12.14 | -12.18 / +11.73 | -12.80 / +12.29 | -12.98 / +12.50 | -12.48 / +12.00 |
+| Mean step, smallest to largest (%) | 0.395 (0.368 to 0.452) | 0.382 (0.360 to 0.416) | 0.393 (0.352 to 0.480) | 0.380 (0.356 to 0.428) | 0.398 (0.356 to 0.488) | 0.404 (0.380 to 0.465) | 0.388 (0.352 to 0.464) |
 | Monotonic | yes | yes | yes | yes | yes | yes | yes |
-| Duty at code 32, 50% input (%) | 49.99 | 49.99 | 49.99 | 49.99 | 49.99 | 49.99 | 49.99 |
-| Duty at code 32, 58% / 42% input (%) | 58.55 / 41.45 | 58.94 / 41.06 | 58.30 / 41.70 | 58.99 / 41.01 | 58.28 / 41.72 | 58.92 / 41.08 | 58.32 / 41.68 |
-| dcc_adjust supply current (mA) | 1.60 | 1.45 | 1.71 | 1.47 | 1.66 | 1.63 | 1.53 |
-| clkbuf 20-80% edge, differential (ps) | 230 | 286 | 205 | 220 | 259 | 197 | 290 |
-| clkbuf swing, each side, tail m=108 (V) | 0.693 | 0.696 | 0.656 | 0.722 | 0.594 | 0.778 | 0.563 |
+| Duty at code 32, 50% input (%) | 50.00 | 50.00 | 50.00 | 50.00 | 50.00 | 50.00 | 50.00 |
+| Duty at code 32, 58% / 42% input (%) | 58.48 / 41.52 | 58.78 / 41.22 | 58.24 / 41.76 | 58.85 / 41.15 | 58.21 / 41.79 | 58.83 / 41.18 | 58.26 / 41.74 |
+| dcc_adjust supply current (mA) | 2.14 | 1.99 | 2.28 | 2.01 | 2.21 | 2.18 | 2.09 |
+| clkbuf supply current (mA) | 4.90 | 4.38 | 5.17 | 4.53 | 4.96 | 5.05 | 4.57 |
+| clkbuf 20-80% edge, differential (ps) | 210 | 264 | 182 | 200 | 253 | 181 | 278 |
+| clkbuf swing, each side (V) | 0.696 | 0.704 | 0.658 | 0.725 | 0.600 | 0.780 | 0.579 |
 
-The trim range lies within +-11.5% to +-13.5% at every corner, and the mean step spans 0.382 to 0.407% (0.333 to 0.474% before the loop). At tt with +8% input the range is -12.63 / +12.36% about the 58.55% of code 32, against -12.78 / +12.31% at 50% input, so the input duty does not move it. The loop settles within 0.5 mV of its final DAC bias 243 ns after vdd is up at slow, long before the first decision. Its clock-locked ripple of 1.7 mV peak to peak on the DAC bias moves the duty at a fixed code by 0.0002% over 1 us at tt. dcc_adjust draws 0.17 to 0.25 mA more than before. The clkbuf swing row is from clk_tb runs with the new clkbuf and the old dcc_adjust, and the other rows from runs with the old clkbuf; clkbuf's tail does not enter the range.
+The trim range lies within +-11.5% to +-13.5% at every corner, and the mean step spans 0.380 to 0.404%. The least margin is the high side at ss_cold (11.73%), which fell from 12.20% with the earlier pairs, while ss_bcs rose from 11.80% to 12.00%. The edges at clkbuf are 6 to 23 ps faster than before at every corner, and dcc_adjust draws 0.54 to 0.57 mA more.
 
 ## Divider and serializer (div_tb)
 
@@ -139,18 +140,18 @@ Note that the LSB here comes from the sensor's own gain on the clock that clkbuf
 
 ### Results
 
-The table gives one run with `signoff sim` on the schematic blocks with the range loop in dcc_adjust, the clkbuf tail at 5.4 mA and the limiter sensor, and in brackets one run on the blocks before those changes.
+The table gives one run of `signoff sim signoff/kamrail.toml crossed --corner tt` on the schematic blocks with the larger pairs of dcc_adjust (commit 5ed6230), and in brackets the run on the blocks with the range loop and the earlier pairs.
 
 | Figure | ss_cold | ff_hot | ff_wcs | ss_bcs |
 |---|---|---|---|---|
-| Trim range below / above code 32 (%) | 12.54 / 12.06 (11.28 / 10.87) | 12.63 / 12.12 (11.82 / 11.37) | 12.95 / 12.48 (15.12 / 14.54) | 12.13 / 11.64 (10.62 / 10.22) |
-| Mean step (%) | 0.390 (0.352) | 0.393 (0.368) | 0.404 (0.471) | 0.377 (0.331) |
-| Sensor gain (mV/%), LSB (mV) | 7.44, 2.91 (13.04, 4.59) | 7.77, 3.05 (13.08, 4.82) | 10.82, 4.37 (14.26, 6.71) | 6.59, 2.49 (12.86, 4.25) |
-| Half step (mV, LSB) | 1.44, 0.50 (1.79, 0.39) | 1.46, 0.48 (3.15, 0.66) | 2.10, 0.48 (2.02, 0.30) | 1.21, 0.49 (2.92, 0.69) |
-| clkbuf swing, smaller side (V) | 0.717 (0.661) | 0.598 (0.562) | 0.781 (0.724) | 0.562 (0.525) |
-| CPU of the two decks (s) | 370 (232) | 305 (206) | 323 (182) | 333 (155) |
+| Trim range below / above code 32 (%) | 12.18 / 11.73 (12.54 / 12.06) | 12.77 / 12.26 (12.63 / 12.12) | 12.98 / 12.50 (12.95 / 12.48) | 12.41 / 11.92 (12.13 / 11.64) |
+| Mean step (%) | 0.380 (0.390) | 0.397 (0.393) | 0.404 (0.404) | 0.386 (0.377) |
+| Sensor gain (mV/%), LSB (mV) | 7.43, 2.82 (7.44, 2.91) | 7.74, 3.08 (7.77, 3.05) | 10.84, 4.38 (10.82, 4.37) | 6.54, 2.52 (6.59, 2.49) |
+| Half step (mV, LSB) | 1.44, 0.51 (1.44, 0.50) | 1.46, 0.48 (1.46, 0.48) | 2.11, 0.48 (2.10, 0.48) | 1.22, 0.48 (1.21, 0.49) |
+| clkbuf swing, smaller side (V) | 0.721 (0.717) | 0.602 (0.598) | 0.782 (0.781) | 0.579 (0.562) |
+| CPU of the two decks (s) | 144 (370) | 152 (305) | 159 (323) | 136 (333) |
 
-Every row is met with the new blocks, the least margins being the high side at ss_bcs (11.64%) and the swing at ss_bcs (0.562 V). Before the changes ten of the sixteen rows missed. Those earlier ranges agree with clk_tb within 0.1% and the swing within 1 mV, and the earlier sensor, whose first resistor loads clkbuf, read its half step through the copy about 3% low (140 ohm against its 5.2 kohm first section). The runs took 1334 and 777 CPU seconds on a machine shared with other jobs.
+Every row is met. The least margins are the high side at ss_cold (11.73%) and the swing at ss_bcs (0.579 V). The ranges agree with clk_tb within 0.1%. The CPU figures are not comparable between the two runs, which ran on a machine with different loads (594 CPU s in all, 298 s of wall time, against 1334 s).
 
 ### Time-out at +15% on the widest crossing
 
@@ -167,3 +168,4 @@ Every row is met with the new blocks, the least margins being the high side at s
 
 - drv_tb, cml_tb, div_tb and bias_tb were not run again at the crossings after the DAC loop, the limiter sensor and the clkbuf tail, except cml_tb and div_tb at slow for the clkbuf tail.
 - The lane, the swing deck and the model were not run at the crossings, and no bench carried mismatch there.
+- `make crossed-table` was not run again after the larger pairs of dcc_adjust, so `benches/crossed_table.txt` and the time-out margin above are from the earlier pairs.

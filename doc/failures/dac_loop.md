@@ -10,4 +10,6 @@ The trim range of dcc_adjust scales with the ramp's RC product times the DAC cur
 
 In version 1 the ff_wcs range was 1.22 times the tt range, the same ratio as without a loop. The single pair, 0.5 um wide at 25 uA, switches only gradually across the replica's ±0.4 V ramp, so its mean current follows the ramp's DC offset (DAC current times R, with no C in it) as well as the crossing time. The mirror's two drains also sat 0.1 V apart at tt and 0.2 V at ff_wcs, which moved the current ratio with the corner. Version 2 kept the mirror, and the replica's sharpened duty still moved from 61.2% at tt to 63.0% at ff_wcs while the loop held its steered mean.
 
-Version 3 fixes both causes. The amplifier holds the two load nodes within about 5 mV of each other, so the ratio comes from 26 equal rppd segments alone. The wider pairs and the larger swing make the steering abrupt, so the steered mean reads the crossing. At code 0 the replica's sharpened duty was then 64.23% at tt and 64.28% at ff_wcs against the 64.29% that the 5 to 9 ratio of that run sets. The first amplifier of version 3 had a 2 um PMOS mirror that needed 0.81 V of gate drive and left its input pair 26 mV of drain voltage, so it sat at its rail. The mirror is now 8 um wide. With version 3 and a 9 to 17 ratio, clk_tb gives a range between -12.26 / +11.80% (ss_bcs) and -13.04 / +12.59% (ff_wcs) at the seven corners.
+Version 3 fixes both causes. The amplifier holds the two load nodes within about 5 mV of each other, so the ratio comes from 26 equal rppd segments alone. The wider pairs and the larger swing make the steering abrupt, so the steered mean reads the crossing. At code 0 the replica's sharpened duty was then 64.23% at tt and 64.28% at ff_wcs against the 64.29% that the 5 to 9 ratio of that run sets. The first amplifier of version 3 had a 2 um PMOS mirror that needed 0.81 V of gate drive and left its input pair 26 mV of drain voltage, so it sat at its rail. The mirror is now 8 um wide. With version 3 and a 9 to 17 ratio, clk_tb gave a range between -12.26 / +11.80% (ss_bcs) and -13.04 / +12.59% (ff_wcs) at the seven corners.
+
+The replicas are now one fifth of the ramp stage (100 uA, 3.8 kohm, twelve cells) with a 4.8u/0.39u sharpening pair, because their offsets scale the whole range and moved the zero at code 8 by about 1.2 LSB each (`clock_path_mismatch.md`). A first choice of their MIM capacitors from an estimate of the added gate capacitance gave -16.66 / +15.97% at tt. With 78 fF set in clk_tb at typical the range lies between -12.18 / +11.73% (ss_cold) and -12.98 / +12.50% (ff_wcs) at the seven corners.
