@@ -55,7 +55,7 @@ The predriver cell is instanced with m=25 and m=10. ngspice replaces a device m 
 
 dcc_adjust slows the clock edges on purpose (800 ohm rppd with 322 fF of cap_cmim and the capacitance of the pairs on each node) and shifts their crossing with a 64-cell current DAC, then restores them to CML. A loop sets the whole DAC current. Two replicas of the ramp stage at one fifth of its current, each with twelve cells and its own sharpening stage, steer currents into loads in the ratio 9 to 17, and an amplifier balances them when each replica shifts its duty by 2/13 of the period. The second replica takes the clock inverted, so the input's duty cancels. The range therefore follows the clock period rather than the resistor and capacitor corners (`doc/failures/dac_loop.md`). clkbuf's tail is m=108 (about 5.4 mA), so that it swings at least 0.55 V a side with the bcs loads at 95 °C.
 
-The pairs that read a slow edge are large, because their threshold offsets turn into time and move the part's zero. The sharpening pair is 12u/0.39u, the ramp pair 16u/0.26u, the output pair 8u/0.26u and the loop amplifier's pair 2u/2u, and each replica's sharpening pair is 4.8u/0.39u. The sharpening stage runs at 600 uA into 1 kohm, so that its edge into the larger output pair keeps its time. The MIM capacitors of the ramp stage and of the replicas were set together in clk_tb at typical, so that the range holds with the added gate capacitance (`doc/failures/clock_path_mismatch.md`).
+The pairs that read a slow edge are large, because their threshold offsets turn into time and move the part's zero. The sharpening pair is 12u/0.39u, the ramp pair 16u/0.26u, the output pair 8u/0.26u and the loop amplifier's pair 2u/2u, and each replica's sharpening pair is 4.8u/0.39u. The sharpening stage runs at twice its earlier current into half the load (600 uA into 1 kohm), because it drives the larger output pair. The MIM capacitors of the ramp stage and of the replicas were set together in clk_tb at typical, so that the range holds with the added gate capacitance (`doc/failures/clock_path_mismatch.md`).
 
 | Figure (clk_tb: all 64 codes in one transient, real mux21 x2, duty_sense and clkdiv as loads) | tt | slow | fast |
 |---|---|---|---|
