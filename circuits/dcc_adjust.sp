@@ -6,7 +6,7 @@ Xramp_n rp inn ramp_tail vss sg13_lv_nmos w=16u l=0.26u as=4.8p ad=4.8p ps=32.6u
 Xramp_tail ramp_tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=10 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 500 uA
 Xramp_rp vdd rp vss rppd w=4u l=11.8u  ; 800 ohm, 0.4 V swing, four times the area for matching
 Xramp_rn vdd rn vss rppd w=4u l=11.8u
-* The larger sharpening and ramp pairs load each node, so the MIM capacitor is smaller than the bare RC needs.
+* Set together with the replicas' MIM, with the larger pairs in place, for the range at typical.
 Xramp_cp rp vss cap_cmim w=14.65u l=14.65u  ; 322 fF
 Xramp_cn rn vss cap_cmim w=14.65u l=14.65u
 
@@ -102,14 +102,13 @@ Xsw_op op codeb src vss sg13_lv_nmos w=0.5u l=0.13u m=cells as=0.15p ad=0.15p ps
 .subckt dcc_adjust_replica inp inn high low vcell vbn vdd vss
 
 * RAMP STAGE AND CELLS
-* At one fifth of the ramp stage, so that the sharpening pair can be large and still load the node as the main one does.
+* At one fifth of the ramp stage, so that its pairs can be large against the node's capacitance.
 Xramp_p rn inp ramp_tail vss sg13_lv_nmos w=3.2u l=0.26u as=0.96p ad=0.96p ps=6.6u pd=6.6u  ; one fifth of the ramp stage
 Xramp_n rp inn ramp_tail vss sg13_lv_nmos w=3.2u l=0.26u as=0.96p ad=0.96p ps=6.6u pd=6.6u
 Xramp_tail ramp_tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 100 uA
 Xramp_rp vdd rp vss rppd w=2u l=29.1u  ; 3.8k, five times the ramp load
 Xramp_rn vdd rn vss rppd w=2u l=29.1u
-* Set together with the ramp stage's MIM, with the larger pairs in place, for the range at typical.
-Xramp_cp rp vss cap_cmim w=7.22u l=7.22u  ; 78 fF
+Xramp_cp rp vss cap_cmim w=7.22u l=7.22u  ; 78 fF, set with the ramp stage's MIM
 Xramp_cn rn vss cap_cmim w=7.22u l=7.22u
 Xcell src vcell vss vss sg13_lv_nmos w=1u l=1u m=12 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; 12 cells, as 60 in the ramp stage
 Xsw_on rn vdd src vss sg13_lv_nmos w=0.5u l=0.13u m=12 as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -46,3 +46,7 @@ In attempt 1 the range followed the estimate of the capacitance poorly. It moved
 In attempt 3 the amplifier's 4u/4u pair added its gate capacitance to the 0.3 pF filter on the low load node, which slowed the loop. Attempt 4 took twice the sharpening stage's current and moved the spread only from 1.45 to 1.43 LSB. The same seeds gave duties that correlated at 0.993 with attempt 2, so the spread that remains lies in devices that attempts 3 and 4 did not change. At the same time the range at ss_cold fell below 11.5% above code 32, and attempt 2 was kept.
 
 In attempt 2 the pairs' threshold offsets account for 1.09 LSB of 1.45, so about 0.95 LSB comes from the rest. The kit also draws length and width mismatch of 2 nm and 4 nm at one sigma that does not scale with area, which a gate offset does not model and which weighs most on 0.13 um devices (the replica steering pairs, clkbuf and the DAC switches). clkbuf alone gives 0.39 LSB where its pair's threshold offset gives 0.23 LSB, which points the same way. That is the next place to look. The clock path's share stays near 1.45 LSB against the aim of 1.4, and it is not fixed further.
+
+## Training without mismatch
+
+The dcc bench ran once at +8% input with the kept sizes and no mismatch (`signoff sim signoff/kamrail.toml dcc --samples 0 --at duty_error=0.08`, schematic blocks). At tt the trips are 9, 9, 8, 8, the trim 9 and the even/odd 14.51 ps (5.61 ps with trim 10 before), and at slow the trips are 8, 8, 7, 7, the trim 8 and the even/odd 7.29 ps (2.95 ps before). Both lie within the rule's 0.75 LSB. At tt the zero now falls on the other side of the rounding, since the trim with drv_en low is 12.2 ps (0.62 LSB) under the zero. The model bench and `make dcc-100` were not run on these sizes.
