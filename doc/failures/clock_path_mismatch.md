@@ -49,4 +49,8 @@ In attempt 2 the pairs' threshold offsets account for 1.09 LSB of 1.45, so about
 
 ## Training without mismatch
 
-The dcc bench ran once at +8% input with the kept sizes and no mismatch (`signoff sim signoff/kamrail.toml dcc --samples 0 --at duty_error=0.08`, schematic blocks). At tt the trips are 9, 9, 8, 8, the trim 9 and the even/odd 14.51 ps (5.61 ps with trim 10 before), and at slow the trips are 8, 8, 7, 7, the trim 8 and the even/odd 7.29 ps (2.95 ps before). Both lie within the rule's 0.75 LSB. At tt the zero now falls on the other side of the rounding, since the trim with drv_en low is 12.2 ps (0.62 LSB) under the zero. The model bench and `make dcc-100` were not run on these sizes.
+The dcc bench ran once at +8% input with the kept sizes and no mismatch (`signoff sim signoff/kamrail.toml dcc --samples 0 --at duty_error=0.08`, schematic blocks). At tt the trips are 9, 9, 8, 8, the trim 9 and the even/odd 14.51 ps (5.61 ps with trim 10 before), and at slow the trips are 8, 8, 7, 7, the trim 8 and the even/odd 7.29 ps (2.95 ps before). Both lie within the rule's 0.75 LSB. At tt the zero now falls on the other side of the rounding, since the trim with drv_en low is 12.2 ps (0.62 LSB) under the zero. `make dcc-100` was not run on these sizes.
+
+## Sensor zero against the crossings, not fixed
+
+The model bench at +8% input (`signoff sim signoff/kamrail.toml model --at duty_error=0.08`, schematic blocks) puts the sensor's zero 0.184 LSB under the crossings' zero at tt (code 9.399 against 9.582), past the row's 0.15 LSB, and 0.140 LSB under it at slow (8.125 against 8.265). The same bench on the earlier dcc_adjust, run beside it at tt, gave 0.083 LSB (9.489 against 9.572), so the larger pairs moved the sensor's zero by about 0.10 LSB while the crossings' zero stayed within 0.01 code. The model's own sensor still follows the transistor sensor within 0.006 LSB at tt and 0.020 LSB at slow. The clock that the larger pairs give reaches clkbuf with edges 6 to 23 ps faster, and the limiter's mean reads the shape of the two edges as well as their crossing, which is the likely path. The fast corner was not run.
