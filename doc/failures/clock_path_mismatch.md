@@ -53,4 +53,4 @@ The dcc bench ran once at +8% input with the kept sizes and no mismatch (`signof
 
 ## Sensor zero against the crossings, not fixed
 
-The model bench at +8% input (`signoff sim signoff/kamrail.toml model --at duty_error=0.08`, schematic blocks) puts the sensor's zero 0.184 LSB under the crossings' zero at tt (code 9.399 against 9.582), past the row's 0.15 LSB, and 0.140 LSB under it at slow (8.125 against 8.265). The same bench on the earlier dcc_adjust, run beside it at tt, gave 0.083 LSB (9.489 against 9.572), so the larger pairs moved the sensor's zero by about 0.10 LSB while the crossings' zero stayed within 0.01 code. The model's own sensor still follows the transistor sensor within 0.006 LSB at tt and 0.020 LSB at slow. The clock that the larger pairs give reaches clkbuf with edges 6 to 23 ps faster, and the limiter's mean reads the shape of the two edges as well as their crossing, which is the likely path. The fast corner was not run.
+The model bench at +8% input (`signoff sim signoff/kamrail.toml model --at duty_error=0.08`, schematic blocks) puts the sensor's zero 0.184 LSB under the crossings' zero at tt (code 9.399 against 9.582), past the row's 0.15 LSB, 0.140 LSB under it at slow (8.125 against 8.265) and 0.157 LSB under it at fast (9.597 against 9.755). The same bench on the earlier dcc_adjust, run beside it at tt, gave 0.083 LSB (9.489 against 9.572), so the larger pairs moved the sensor's zero by about 0.10 LSB while the crossings' zero stayed within 0.01 code. The model's own sensor still follows the transistor sensor within 0.006 to 0.020 LSB. The clock that the larger pairs give reaches clkbuf with edges 6 to 23 ps faster, and the limiter's mean reads the shape of the two edges as well as their crossing, which is the likely path.
