@@ -27,8 +27,11 @@ xbias_c nbias vss cap_cmim w=30u l=30u  ; 1.35 pF
 * The sensor averages the limiter's switched tail current rather than the clock voltage, so the unequal high and low
 * levels and edge shapes that the trim leaves on the mux clock do not reach the average. A resistor tail would follow
 * the higher gate, and the two high levels differ by 7 to 10 mV after the trim, so the tail is a current source.
-xlim_p limn clkp limtail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=1.6p ad=1.5p ps=20u pd=18u  ; 8 um2 for 2 mV offset sigma, fingered for a small tail node
-xlim_n limp clkn limtail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=1.6p ad=1.5p ps=20u pd=18u
+* The pair is kept small. Its gate and junction charge, moved at every clock edge, lands on the side that conducts at
+* that moment, so with unequal rising and falling edges it reads as duty. At 16u/0.5u the sensor's zero lay 0.18 LSB
+* under the crossings' zero. A pair offset moves the duty through the steep clock edge, so 4 mV costs about 0.1 LSB.
+xlim_p limn clkp limtail vss sg13_lv_nmos w=8u l=0.25u ng=2 as=0.8p ad=0.75p ps=10u pd=9u  ; W/L of 32 keeps the full switching
+xlim_n limp clkn limtail vss sg13_lv_nmos w=8u l=0.25u ng=2 as=0.8p ad=0.75p ps=10u pd=9u
 xlim_tail limtail nbias vss vss sg13_lv_nmos w=2u l=1u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.27 mA
 xlim_rp vdd limp vss rppd w=10u l=77u  ; 2k, 0.55 V swing at tt, 770 um2 because its mismatch is not chopped
 xlim_rn vdd limn vss rppd w=10u l=77u
