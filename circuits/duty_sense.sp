@@ -29,7 +29,8 @@ xbias_c nbias vss cap_cmim w=30u l=30u  ; 1.35 pF
 * the higher gate, and the two high levels differ by 7 to 10 mV after the trim, so the tail is a current source.
 * The pair is kept small. Its gate and junction charge, moved at every clock edge, lands on the side that conducts at
 * that moment, so with unequal rising and falling edges it reads as duty. At 16u/0.5u the sensor's zero lay 0.18 LSB
-* under the crossings' zero. A pair offset moves the duty through the steep clock edge, so 4 mV costs about 0.1 LSB.
+* under the crossings' zero. An offset of the pair reaches the duty through the steep clock edge at about 0.05 LSB a mV,
+* so its 3.9 mV sigma stays small against the spread of the clock path.
 xlim_p limn clkp limtail vss sg13_lv_nmos w=8u l=0.25u ng=2 as=0.8p ad=0.75p ps=10u pd=9u  ; W/L of 32 keeps the full switching
 xlim_n limp clkn limtail vss sg13_lv_nmos w=8u l=0.25u ng=2 as=0.8p ad=0.75p ps=10u pd=9u
 xlim_tail limtail nbias vss vss sg13_lv_nmos w=2u l=1u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.27 mA
