@@ -51,6 +51,8 @@ In attempt 2 the pairs' threshold offsets account for 1.09 LSB of 1.45, so about
 
 The dcc bench ran once at +8% input with the kept sizes and no mismatch (`signoff sim signoff/kamrail.toml dcc --samples 0 --at duty_error=0.08`, schematic blocks). At tt the trips are 9, 9, 8, 8, the trim 9 and the even/odd 14.51 ps (5.61 ps with trim 10 before), and at slow the trips are 8, 8, 7, 7, the trim 8 and the even/odd 7.29 ps (2.95 ps before). Both lie within the rule's 0.75 LSB. At tt the zero now falls on the other side of the rounding, since the trim with drv_en low is 12.2 ps (0.62 LSB) under the zero. `make dcc-100` was not run on these sizes.
 
-## Sensor zero against the crossings, not fixed
+## Sensor zero against the crossings
 
 The model bench at +8% input (`signoff sim signoff/kamrail.toml model --at duty_error=0.08`, schematic blocks) puts the sensor's zero 0.184 LSB under the crossings' zero at tt (code 9.399 against 9.582), past the row's 0.15 LSB, 0.140 LSB under it at slow (8.125 against 8.265) and 0.157 LSB under it at fast (9.597 against 9.755). The same bench on the earlier dcc_adjust, run beside it at tt, gave 0.083 LSB (9.489 against 9.572), so the larger pairs moved the sensor's zero by about 0.10 LSB while the crossings' zero stayed within 0.01 code. The model's own sensor still follows the transistor sensor within 0.006 to 0.020 LSB. The clock that the larger pairs give reaches clkbuf with edges 6 to 23 ps faster, and the limiter's mean reads the shape of the two edges as well as their crossing, which is the likely path.
+
+The cause lay in the limiter pair's own charge at the faster edges and not in the levels. The pair was made smaller, and the model bench now gives -0.092 LSB at tt and -0.089 LSB at fast (duty_sense failure note, Zero against the crossings with the larger dcc_adjust pairs).

@@ -87,3 +87,39 @@ The limiter's tail mirrored a diode fed by an rppd from vdd, so its swing follow
 ## Buffer with less degeneration
 
 With the new bias we first cut the buffer's source resistors from 1k to 0.75k for more gain behind the swap. The sensor then gave 10.68 mV/% at slow and 11.89 mV/% at fast (4.62 mV an LSB), and with the comparator's clock held off the sampled ripple at fast was 0.098 mV, all of it from the clock. The source resistors are back at 1k.
+
+## Zero against the crossings with the larger dcc_adjust pairs
+
+With the larger dcc_adjust pairs the model bench put the sensor's zero 0.185 LSB under the crossings' zero at tt and 0.196 LSB under it at fast (+8% input duty), past the row's 0.15 LSB. The crossings' zero stayed within 0.02 code, so only the sensor's reading had moved.
+
+We held the characterisation's clock deck at codes 9 and 10 for 200 ns and read the last 16 periods, once with the earlier dcc_adjust and once with the present one (tt, schematic). The deck gives -0.105 and -0.183 LSB, close to the bench. The present dcc_adjust gives edges 19 to 36 ps faster at clkbuf's output (20 to 80%, 234 ps rising and 181 ps falling against 270 and 200 ps), with the rising edge still the slower one. We then drove the sensor alone from the recorded clkp and clkn to split the causes.
+
+- Holding vdd ideal changed the offset by 0.001 LSB, and holding the common mode constant by 0.02 LSB.
+- A static limiter (tanh of the recorded difference, with a linear range of 0.05 to 0.4 V) left at most 0.04 LSB.
+- The offset followed the size of the pair. It was -0.35 LSB with the pair at 32u/0.5u (in the clock deck) and fell with the width and with the gate area, while the pair's W/L, and with it the linear range, mattered little.
+- Twice and three times the tail current (load and capacitor scaled to keep the swing and the pole) gave -0.120 and -0.103 LSB.
+
+So the fault lies in the charge that the pair's gates and junctions take and give back at every edge, which the tail node hands to whichever side conducts at that moment. With unequal rising and falling edges this does not cancel over a period, and faster edges make it larger.
+
+| Limiter pair, sensor driven from the recorded clock (tt) | Offset (LSB) | Gain (mV a code) |
+|---|---|---|
+| 16u/0.5u, ng=4 | -0.181 | 4.53 |
+| 16u/0.25u | -0.119 | 4.53 |
+| 16u/0.13u | -0.104 | 4.47 |
+| 8u/0.5u | -0.124 | 4.44 |
+| 8u/0.25u, ng=2, kept | -0.089 | 4.47 |
+| 4u/0.25u | -0.085 | 4.35 |
+| 4u/2u | -0.081 | 3.35 |
+
+The pair is now 8u/0.25u, at the same W/L and so the same switching, and a quarter of the gate area. The 4u/2u pair came close but no longer switched fully on the clock's swing, which cost a quarter of the gain. Below about 0.09 LSB the offset no longer fell with the pair, and its sign follows the input duty error, so what remains comes from elsewhere in the sensor and was not pursued.
+
+| Model bench, +8% input unless noted | Sensor against crossings (LSB) | Model against transistor (LSB) |
+|---|---|---|
+| tt | -0.092 | 0.005 |
+| tt, -8% input | +0.092 | 0.000 |
+| fast | -0.089 | 0.005 |
+| slow | +0.015 | 0.018 |
+
+The pair's offset sigma rises from 1.95 to 3.9 mV. It is not chopped, and it moves the duty that the sensor reads through the slope of the clock at its crossings, about 0.046 LSB a mV at tt (4.0 and 5.4 V/ns), so about 0.18 LSB at one sigma. Added in root-sum-square to the clock path's 1.45 LSB it gives about 1.46 LSB. The mismatch bench was not run on this change.
+
+sense_tb at slow gives a gain of 8.71 mV/%, a one-LSB step of 3.39 mV, settling to 0.05 LSB in 48.8 ns, 0.016 mV of sampled ripple, a half step of 0.50 LSB and 16 of 16 comparator decisions at +-1 mV. The model bench figures are from `signoff sim` with the model bench (schematic blocks and the extracted output stage). The clock deck and the driven sensor were scratch decks and are not kept.
