@@ -118,8 +118,9 @@ The pair is now 8u/0.25u, at the same W/L and so the same switching, and a quart
 | tt | -0.092 | 0.005 |
 | tt, -8% input | +0.092 | 0.000 |
 | fast | -0.089 | 0.005 |
+| fast, -8% input | +0.090 | 0.001 |
 | slow | +0.015 | 0.018 |
 
-The pair's offset sigma rises from 1.95 to 3.9 mV. It is not chopped, and it moves the duty that the sensor reads through the slope of the clock at its crossings, about 0.046 LSB a mV at tt (4.0 and 5.4 V/ns), so about 0.18 LSB at one sigma. Added in root-sum-square to the clock path's 1.45 LSB it gives about 1.46 LSB. The mismatch bench was not run on this change.
+The pair's offset sigma rises from 1.95 to 3.9 mV. It is not chopped, and it moves the duty that the sensor reads through the slope of the clock at its crossings, about 0.046 LSB a mV at tt (4.0 and 5.4 V/ns), so about 0.18 LSB at one sigma at tt, where the earlier pair gave 0.09 LSB. Added in root-sum-square to the clock path's 1.45 LSB it gives about 1.46 LSB. The slope at slow and the mismatch bench were not run on this change.
 
-sense_tb at slow gives a gain of 8.71 mV/%, a one-LSB step of 3.39 mV, settling to 0.05 LSB in 48.8 ns, 0.016 mV of sampled ripple, a half step of 0.50 LSB and 16 of 16 comparator decisions at +-1 mV. The model bench figures are from `signoff sim` with the model bench (schematic blocks and the extracted output stage). The clock deck and the driven sensor were scratch decks and are not kept.
+sense_tb at slow gives a gain of 8.71 mV/%, a one-LSB step of 3.39 mV, settling to 0.05 LSB in 48.8 ns, 0.016 mV of sampled ripple, a half step of 0.50 LSB and 16 of 16 comparator decisions at +-1 mV. At tt and fast it gives 9.13 and 9.53 mV/%, 0.032 and 0.073 mV of ripple and settling in 40.6 and 33.4 ns. The gain is 1.4 to 1.7% under that of the earlier pair at the three corners. The model bench figures are from `signoff sim` with the model bench (schematic blocks and the extracted output stage). The clock deck and the driven sensor were scratch decks and are not kept.
