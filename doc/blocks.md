@@ -113,27 +113,28 @@ ser42 assumes that clk200 at ser42 lags clk200 at the launching flip-flops by no
 | vbn_rep within 2 mV after vdd is up | 0.16 us | 0.70 us | 0.05 us |
 | vb, loaded by R1 and R2 | 1.875 V | 1.783 V | 1.971 V |
 | Bias current, iref included | 1.00 mA | 0.99 mA | 1.03 mA |
-| Sensor gain (limiter behind a 0.6 V bench clock) | 9.27 mV/% | 8.83 mV/% | 9.69 mV/% |
-| One-LSB step (0.389% of duty) | 3.59 mV | 3.43 mV | 3.80 mV |
+| Sensor gain (limiter behind a 0.6 V bench clock) | 9.13 mV/% | 8.71 mV/% | 9.53 mV/% |
+| One-LSB step (0.389% of duty) | 3.56 mV | 3.39 mV | 3.72 mV |
 | LSB (gain times a trim step of 0.38 to 0.41%) | 3.52 to 3.80 mV | 3.36 to 3.62 mV | 3.68 to 3.97 mV |
 | Half step | 1.81 mV (0.50 LSB) | 1.72 mV (0.50 LSB) | 1.89 mV (0.50 LSB) |
-| Sampled ripple at 50% | 0.033 mV | 0.016 mV | 0.074 mV |
-| One-LSB step to 0.05 LSB | 40.8 ns | 48.8 ns | 33.4 ns |
+| Sampled ripple at 50% | 0.032 mV | 0.016 mV | 0.073 mV |
+| One-LSB step to 0.05 LSB | 40.6 ns | 48.8 ns | 33.4 ns |
 | Comparator decisions at +-1 mV | 16 of 16 | 16 of 16 | 16 of 16 |
 | Comparator decision, clk100 edge to q at half vdd, +-1 mV | 1.7 to 1.8 ns | 2.9 to 3.1 ns | 1.0 to 1.1 ns |
 
 The replica and its two amplifiers double the bias current against the plan's 0.5 mA. vbn_drv is valid about 0.7 us after vdd is up at slow, which training covers long before drv_en rises, and the sequencer's bias wait of 640 ns is ten times what vbn_drv needs after drv_en. The sensor and comparator figures are from sense_tb, and the bias figures from bias_tb before the comparator loads.
 
-The sensor averages the switched tail current of a limiter on the mux clock rather than the clock voltage, so the clock's unequal levels and edges after the trim do not reach the average. Its four poles (the limiter load, one rppd and cap_cmim section, a buffer behind the chop swap, and a last section) stay close together, so a one-LSB step settles within 50 ns at every corner, and SETTLE defaults to 10 clk100 cycles. The half step comes from an rppd string 128 times the limiter load, ahead of the swap. The ripple is read where the comparator samples, over the last 4 ns of its precharge half-cycles, because its kickback while it decides lifts the whole-waveform figure.
+The sensor averages the switched tail current of a limiter on the mux clock rather than the clock voltage, so the clock's unequal levels after the trim do not reach the average. Its limiter pair is 8u/0.25u, because the charge that each edge moves through a larger pair's gate and junction capacitance read the edges' shapes as duty (`doc/failures/duty_sense.md`). Its four poles (the limiter load, one rppd and cap_cmim section, a buffer behind the chop swap, and a last section) stay close together, so a one-LSB step settles within 50 ns at every corner, and SETTLE defaults to 10 clk100 cycles. The half step comes from an rppd string 128 times the limiter load, ahead of the swap. The ripple is read where the comparator samples, over the last 4 ns of its precharge half-cycles, because its kickback while it decides lifts the whole-waveform figure.
 
 The sensor has no bias input, and a threshold-referenced loop inside it sets the limiter and buffer tails. One threshold lies across an rppd, so the limiter swing over its rppd load (0.55 V at typical) moves about 10% between slow and fast and is highest at slow. The earlier resistor-fed diode made the swing follow vdd less a threshold and left the slow gain 34% below fast. The gain at fast is held where it was, because the sampled ripple there is almost all 400 MHz clock and scales with the gain. The threshold is lowest at ff_hot, which now has the lowest gain: the crossed bench gives 7.16 mV/% there, 9.20 at ss_bcs, 9.53 at ff_wcs and 10.67 at ss_cold, with the half step at 0.479 to 0.495 LSB. The loop also holds with no current, so a weak pmos pulls it up at power-on, and nbias passes 0.3 V 0.52 to 0.67 us into a 1 us vdd ramp at tt, slow and ss_cold. The limiter, the bias loop and the buffer draw about 0.65 mA, and the comparator's preamplifier and bias about 0.08 mA (end of that run at typical). The model bench gives the sensor's zero against the crossings' zero and against the model's zero as follows (schematic blocks, extracted output stage):
 
 | Model bench run | Sensor zero less crossings' zero | Sensor zero against model |
 |---|---|---|
-| tt, +8% | -0.082 LSB | 0.015 LSB |
-| slow, +8% | +0.067 LSB | 0.021 LSB |
-| tt, -8% | +0.090 LSB | 0.003 LSB |
-| slow, -8% | -0.037 LSB | 0.004 LSB |
+| tt, +8% | -0.092 LSB | 0.005 LSB |
+| slow, +8% | +0.015 LSB | 0.018 LSB |
+| fast, +8% | -0.089 LSB | 0.005 LSB |
+| tt, -8% | +0.092 LSB | 0.000 LSB |
+| fast, -8% | +0.090 LSB | 0.001 LSB |
 
 The comparator is a static preamplifier ahead of a StrongARM latch and an SR latch. The preamplifier (16u/1u pair, 60 uA, 11k rppd loads, gain 4.1 at typical, 3.2 at slow and 5.1 at fast) keeps the clocked pair's kick off the sensor's last section and divides the offset of the clocked stages. A 7 fF cap_cmim from each input to the opposite preamplifier output cancels most of the pair's gate-drain capacitance, so what is left of the latch kick at the inputs has decayed before the next decision. The latch outputs carry 40 fF each and set and setb 20 fF each, which keep the latch outputs within 41 mV of vdd and q and qb within 23 mV of vss at fast with an ideal supply (`doc/failures/strongarm.md`). In the stress bench at fast the comparator's highest device reads 1.303 V (output inverter, gate-source, lane case) and 1.297 V in the CMOS case, where the hold pmos reads 1.292 V. No sensor device exceeds 1.286 V.
 

@@ -72,21 +72,21 @@ An input duty error of 15% lies beyond the trim range, which is 12.0% to 13.0% o
 
 ## Sensor timing
 
-The sensor settles a one-LSB step to within 0.05 LSB in 40.5 ns at tt, 49.3 ns at slow and 32.7 ns at fast, and in at most 49.3 ns at the four crossed corners. A change of chop leaves under 0.001 mV after 100 ns. These figures are from the sensor unit testbench on the schematic. SETTLE defaults to 10 clk100 cycles, twice the slowest settling.
+The sensor settles a one-LSB step to within 0.05 LSB in 40.6 ns at tt, 48.8 ns at slow and 33.4 ns at fast (sense_tb on the present sensor). The four crossed corners were last read at most 49.3 ns on the sensor before its resizing for mismatch. A change of chop leaves under 0.001 mV after 100 ns. These figures are from the sensor unit testbench on the schematic. SETTLE defaults to 10 clk100 cycles, twice the slowest settling.
 
 ## Where the sensor's zero lies
 
 An averaging sensor balances the mean of what it averages. The mux clock's mean is not zero where its crossings give 50% duty, because dcc_adjust trims by slowing one edge and clkbuf restores it only in part, which leaves the clock's high and low levels and its two edges unequal. In a deck of the clock path with +8% input duty and drv_en low, the zero of the clock's mean lay 0.63, 1.13 and 0.60 LSB above the crossings' zero at tt, slow and fast. Most of that came from the levels (-4.2, -9.6 and -2.0 mV of the -3.4, -6.6 and -3.1 mV mean at the crossings' zero), the rest from the edges. A sensor that averaged the clock voltage therefore left 15 ps of even/odd at tt and 33 ps at slow without mismatch.
 
-The sensor now averages the switched tail current of a limiter on the mux clock. The current depends only on which side of the crossing the clock lies, so neither the levels nor the edge shapes reach the average. The model's sensor reads the mean of the limiter outputs at each code, taken on transistors by the characterisation with drv_en low, and the characterisation compares the two zeros (Kamrail block characterisation note).
+The sensor now averages the switched tail current of a limiter on the mux clock. The current depends only on which side of the crossing the clock lies, so the levels do not reach the average. The edges still reach it through the charge that each edge moves through the limiter pair's gate and junction capacitance. With the larger dcc_adjust pairs, whose edges into clkbuf are faster and less equal, a 16u/0.5u pair put the zero 0.19 LSB below the crossings' zero at tt and fast. The pair is therefore 8u/0.25u, a quarter of the gate area at the same W/L (doc/failures/duty_sense.md). The model's sensor reads the mean of the limiter outputs at each code, taken on transistors by the characterisation with drv_en low, and the characterisation compares the two zeros (Kamrail block characterisation note).
 
 | Corner, +8% input | Transistor sensor's zero (code) | Model sensor's zero | Crossings' zero | Sensor against crossings (LSB) | Model against transistor (LSB) |
 |---|---|---|---|---|---|
-| tt | 9.489 | 9.473 | 9.573 | -0.084 | 0.016 |
-| slow | 8.005 | 7.987 | 7.994 | +0.011 | 0.018 |
-| fast | 9.837 | 9.831 | 9.892 | -0.055 | 0.006 |
+| tt | 9.475 | 9.470 | 9.568 | -0.092 | 0.005 |
+| slow | 8.242 | 8.224 | 8.227 | +0.015 | 0.018 |
+| fast | 9.621 | 9.616 | 9.710 | -0.089 | 0.005 |
 
-These are from one model bench run at each corner (`signoff sim` with `--at duty_error=0.08`, schematic blocks and the extracted output stage). The rows sensor_zero_offset and sensor_zero_model hold them within 0.15 LSB at +-8% at every corner.
+These are from one model bench run at each corner (`signoff sim` with `--at duty_error=0.08`, schematic blocks and the extracted output stage) on the present sensor, comparator and dcc_adjust, before the clean-clone run that the README gives. The rows sensor_zero_offset and sensor_zero_model hold them within 0.15 LSB at +-8% at every corner.
 
 ## Verification
 

@@ -10,4 +10,9 @@ Chop turns the sign of the comparator's offset and of the offset of the sensor's
 
 ## Fix
 
-Not made yet. The candidates are more gain in the sensor ahead of the chop switches (the limiter's swing into the first section), a smaller comparator offset (a larger StrongARM input pair or a preamplifier), or an RTL search that ends a chop search at the end of the range and still averages. Each must be checked with `make dcc-100` at typical and slow, and the sensor change with the sensor zero rows and the crossed bench.
+A censored fit of the same slow run (`doc/dcc_loop.md`, Fit on the design before the mismatch sizing) gives 4.2 LSB of spread in both the offset behind the swap and the zero, and predicts 27 of the 32 time-outs. We sized both down:
+
+- The comparator has a static preamplifier ahead of a smaller clocked pair, the sensor's buffer pair is 32u/0.5u with wide rppd loads, and the sensor's bias follows a threshold, so the limiter's swing and the gain ahead of the swap no longer fall at slow (`doc/failures/strongarm.md`, `doc/failures/duty_sense.md`). The mismatch bench at slow gives sigma_v 0.85 LSB on this sensor with the earlier dcc_adjust, from 6.3 LSB.
+- dcc_adjust's sharpening, ramp, output and loop amplifier pairs are larger, with replicas at one fifth of the ramp stage, which cuts the clock path's share of the zero's spread at slow from 4.0 to about 1.45 LSB in a scratch Monte Carlo run (`doc/failures/clock_path_mismatch.md`).
+
+`make dcc-100` has not been run on the sized design, so the time-out count that it gives is not known yet.
