@@ -52,7 +52,9 @@ SENSOR_SLOPE = {"tt": 3.50e-3, "slow": 3.23e-3, "fast": 3.62e-3}
 PLAN_LSB = 0.0038          # duty an LSB in the plan; it only places the first search's starting code
 
 # Decisions
-Q_DELAY = 4e-9             # q is read this long after the clk100 rising edge; it settles within 3.1 ns at slow
+# q is read late in the clk100 period, which the SR latch holds it through: the comparator settles within 3.1 ns
+# at slow, but takes longer within tens of microvolts of its threshold
+Q_DELAY = 8e-9             # after the clk100 rising edge
 EDGE_WINDOW = 1e-9         # a clk100 edge must lie this close to its predicted time
 
 # Final clock

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from waveforms import trapezoid_clock
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -16,15 +17,7 @@ UI = PERIOD / 2
 
 def clock(duty, periods=6, edge=200e-12, delay=0.3e-9, grid=7e-12):
     """Trapezoid clock of +-0.3 V, rising through 0 at delay + k * PERIOD."""
-    corners_t, corners_v = [0.0], [-0.3]
-    for k in range(periods):
-        rise = delay + k * PERIOD
-        fall = rise + duty * PERIOD
-        corners_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
-        corners_v += [-0.3, 0.3, 0.3, -0.3]
-    stop = delay + periods * PERIOD
-    t = np.union1d(corners_t, np.arange(0, stop, grid))
-    return t, np.interp(t, corners_t, corners_v)
+    return trapezoid_clock(duty, periods, edge, delay, grid, PERIOD)
 
 
 def alternating(levels_per_ui, shift, edge=300e-12, offset=None, grid=5e-12):

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from waveforms import trapezoid_clock
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -32,15 +33,7 @@ def loop(zero, offset_lsb, half_step=0.5):
 
 def clock(duty, periods=12, edge=150e-12, delay=0.4e-9, grid=5e-12):
     """Trapezoid clock of +-0.3 V that rises through 0 at delay + k * PERIOD."""
-    corners_t, corners_v = [0.0], [-0.3]
-    for k in range(periods):
-        rise = delay + k * PERIOD
-        fall = rise + duty * PERIOD
-        corners_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
-        corners_v += [-0.3, 0.3, 0.3, -0.3]
-    stop = delay + periods * PERIOD
-    t = np.union1d(corners_t, np.arange(0, stop, grid))
-    return t, np.interp(t, corners_t, corners_v)
+    return trapezoid_clock(duty, periods, edge, delay, grid, PERIOD)
 
 
 # ONE SEARCH

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from waveforms import trapezoid_clock
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -383,14 +384,7 @@ def test_back_gain_check():
 
 def readings(duty, sense_mv, periods=14, edge=150e-12, delay=0.4e-9, grid=5e-12, swap=False):
     """Vectors of a clock of the given duty and a sensor front whose difference has a ripple about sense_mv."""
-    corners_t, corners_v = [0.0], [-0.3]
-    for k in range(periods):
-        rise = delay + k * PERIOD
-        fall = rise + duty * PERIOD
-        corners_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
-        corners_v += [-0.3, 0.3, 0.3, -0.3]
-    t = np.union1d(corners_t, np.arange(0, delay + periods * PERIOD, grid))
-    clock = np.interp(t, corners_t, corners_v)
+    t, clock = trapezoid_clock(duty, periods, edge, delay, grid, PERIOD)
     if swap:
         clock = -clock
     ripple = 2e-3 * np.sin(2 * np.pi * (t - delay) / PERIOD)

@@ -140,7 +140,7 @@ A fresh transient for every decision would cost far too much. The bench therefor
 
 ### Decisions
 
-A decision is q read 4 ns after a rising edge of clk100 (with the preamplifier ahead of the latch, q settles within 1.8 ns at tt and 3.1 ns at slow), XOR chop. The SR latch holds q until the next rising edge. The bench uses the last decision before the next change, not a majority of several.
+A decision is q read 8 ns after a rising edge of clk100, XOR chop. With the preamplifier ahead of the latch, q settles within 1.8 ns at tt and 3.1 ns at slow, but an input within tens of microvolts of the threshold takes longer, and the SR latch holds q until the next rising edge. The bench uses the last decision before the next change, not a majority of several.
 
 After a change the bench waits for the sensor and then takes the next clk100 edge. The wait is the time in which a step of J LSB comes within 0.05 LSB (fine) or 0.8 LSB (coarse) of its final value, with the four sections fitted to the characterisation's sensor deck at the corner. A change of chop or half counts as a one-LSB step, and the start as a 64-LSB step.
 
@@ -259,7 +259,7 @@ The mismatch bench (`python3 -m kamrail.mismatch`) measures the two spreads that
 Each sample is two decks, loaded one after the other into one ngspice shared library.
 
 - The clock deck is the dcc bench's clock path at a fixed code: dcc_adjust, clkbuf, both mux21 and clkdiv_front as the load, and duty_sense, with bias's outputs from sources at bias's operating point with drv_en low. The code is the one nearest the zero that the plan's LSB gives for the input duty error (code 10 at +8%). The comparator is left out, because the deck reads only the sensor front. The bench reads the mux clock's duty from the crossings of clkp - clkn and the mean of the first section's outputs (midp - midn) over 4 periods.
-- The back deck holds duty_sense and strongarm. Sources hold midp and midn, the nodes just ahead of the chop swap, at the common level of the clock deck, so the swap, the buffer, the last section and the comparator see a difference that the bench sets. clk100 is the dcc bench's pulse source at the corner. A bisection over +-128 mV in 11 decisions finds the difference at which dec = q XOR chop turns from 0 to 1 with chop low. The chop-high search first tries 5 decisions within 1.5 mV of minus that trip and searches the whole span when the trip is not there. A decision is q 4 ns after a clk100 edge, as in the dcc bench, once the last two sections have settled to within 80 uV after the last change.
+- The back deck holds duty_sense and strongarm. Sources hold midp and midn, the nodes just ahead of the chop swap, at the common level of the clock deck, so the swap, the buffer, the last section and the comparator see a difference that the bench sets. clk100 is the dcc bench's pulse source at the corner. A bisection over +-128 mV in 11 decisions finds the difference at which dec = q XOR chop turns from 0 to 1 with chop low. The chop-high search first tries 5 decisions within 1.5 mV of minus that trip and searches the whole span when the trip is not there. A decision is q 8 ns after a clk100 edge, as in the dcc bench, once the last two sections have settled to within 80 uV after the last change.
 
 The run without mismatch gives the sensor gain G (mV an LSB, ahead of the swap) and the trim step (% an LSB) between the fixed code and two codes above it. With t0 and t1 the chop-low and chop-high trips, s the front output and d the duty at the fixed code, and the subscript n for the run without mismatch:
 
