@@ -288,36 +288,36 @@ A sample takes about 10 CPU s at slow and the runs without mismatch about 30 s. 
 
 ### Results at slow
 
-One `signoff sim signoff/kamrail.toml mismatch --corner slow --at duty_error=0.08` run on the code of commit f6994f7, at the rows' +8% input duty error, on schematic blocks. Earlier runs with the same settings and fewer samples a block gave the same totals to the last printed digit. 25 samples give each sigma within about 14% at one sigma.
+One `signoff sim signoff/kamrail.toml mismatch --corner slow` run at the rows' +8% input duty error on commit c0433bd (the sensor and comparator sized for the offset behind the swap, the larger dcc_adjust pairs, q read 8 ns after the clk100 edge), schematic blocks, beside the same bench on the design before that sizing (commit f6994f7). 25 samples give each sigma within about 14% at one sigma.
 
-| Figure | Value |
-|---|---|
-| sigma_v | 6.27 LSB (row: 1.40) |
-| sigma_z | 3.94 LSB (row: 1.58) |
-| mean v, mean z | -0.25 LSB, +0.35 LSB |
-| correlation of v and z | +0.05 |
-| sigma of z_clock, of z_sensor | 4.03 LSB, 0.24 LSB |
-| mean of twice the magnitude of v | 10.8 LSB |
-| sensor gain, trim step | 3.55 mV an LSB ahead of the swap, 0.380% an LSB at code 10 |
-| v without mismatch | 0.011 LSB |
-| CPU | 402 s |
-
-| Block drawn alone (5 samples) | sigma_v (LSB) | sigma_z (LSB) |
+| Figure | Sized design (c0433bd) | Earlier design (f6994f7) |
 |---|---|---|
-| dcc_adjust | 0 | 5.88 |
-| clkbuf, mux21 and clkdiv_front | 0 | 0.37 |
-| duty_sense | 1.06 | 0.17 |
-| strongarm | 6.68 | 0.10 |
+| sigma_v (row: 1.40) | 0.86 LSB | 6.27 LSB |
+| sigma_z (row: 1.58) | 1.30 LSB | 3.94 LSB |
+| mean v, mean z | -0.08 LSB, -0.03 LSB | -0.25 LSB, +0.35 LSB |
+| correlation of v and z | +0.15 | +0.05 |
+| sigma of z_clock, of z_sensor | 1.32 LSB, 0.31 LSB | 4.03 LSB, 0.24 LSB |
+| mean of twice the magnitude of v | 1.38 LSB | 10.8 LSB |
+| sensor gain, trim step | 4.30 mV an LSB ahead of the swap, 0.376% an LSB at code 10 | 3.55 mV, 0.380% |
+| v without mismatch | 0.009 LSB | 0.011 LSB |
+| CPU | 529 s | 402 s |
 
-The present design misses both rows by a wide margin. The offset behind the swap comes almost all from the comparator (one sample of strongarm alone reached 13.5 LSB, about 48 mV ahead of the swap), and the zero's spread almost all from dcc_adjust. Five samples a block give each share only roughly. At -8% they gave 2.30 LSB for dcc_adjust while the clock path's part of the total was 4.39 LSB, and three samples a block had given 0.90 LSB there.
+| Block drawn alone (5 samples) | sigma_v, sized (LSB) | sigma_z, sized (LSB) | sigma_v, earlier (LSB) | sigma_z, earlier (LSB) |
+|---|---|---|---|---|
+| dcc_adjust | 0 | 1.76 | 0 | 5.88 |
+| clkbuf, mux21 and clkdiv_front | 0 | 0.32 | 0 | 0.37 |
+| duty_sense | 0.50 | 0.18 | 1.06 | 0.17 |
+| strongarm | 0.44 | 0.02 | 6.68 | 0.10 |
 
-The same bench at -8% (`--at duty_error=-0.08`, code 53, the same commit) gave sigma_v = 6.23 LSB, sigma_z = 4.26 LSB, a mean z of -1.02 LSB and a correlation of +0.34 in 410 CPU s. With the zero at code 56.1 from its run without mismatch, 10 of the 25 samples would time out at -8% by the trip rule of this note. The rows are judged at +8%, where the dcc-100 run gives figures to compare.
+Both rows are met on the sized design. The earlier comparator carried almost all of the offset behind the swap (one sample of strongarm alone reached 13.5 LSB, about 48 mV ahead of the swap), and the earlier dcc_adjust almost all of the zero's spread. Five samples a block give each share only roughly, so dcc_adjust's 1.76 LSB alone against the clock path's 1.32 in the whole run is within their scatter. A sample takes about 10 CPU s at slow, and the bench's 529 s leave little of its 600 s when the machine is full.
 
-In one strongarm sample (seed 102) the comparator's threshold, read on the sensor output, lay 1.1 mV higher at chop high than at chop low, where the bisection came from above the threshold at chop high and from below at chop low. The chop-averaged trip then carries 0.2 LSB of it. We have not found whether the threshold follows chop or the comparator's earlier decisions. Neither this bench nor the dcc bench averages decisions.
+On the earlier design the same bench at -8% (`--at duty_error=-0.08`, code 53) gave sigma_v = 6.23 LSB, sigma_z = 4.26 LSB, a mean z of -1.02 LSB and a correlation of +0.34 in 410 CPU s. It was not run at -8% on the sized design. The rows are judged at +8%, where the dcc-100 runs give figures to compare.
+
+In one strongarm sample of the earlier design (seed 102) the comparator's threshold, read on the sensor output, lay 1.1 mV higher at chop high than at chop low, where the bisection came from above the threshold at chop high and from below at chop low. The chop-averaged trip then carries 0.2 LSB of it. We have not found whether the threshold follows chop or the comparator's earlier decisions. Neither this bench nor the dcc bench averages decisions.
 
 ### Against the dcc bench
 
-The dcc bench's `make dcc-100` run at slow and +8% (commit f2811e6) timed out in 32 of 100 samples, and in the 68 that trained the chop-low and chop-high trips lay 0 to 14 codes apart (mean 4.8) and the trained code spread by 3.37 codes at one sigma.
+These figures are of the earlier design. The dcc bench's `make dcc-100` run at slow and +8% (commit f2811e6) timed out in 32 of 100 samples, and in the 68 that trained the chop-low and chop-high trips lay 0 to 14 codes apart (mean 4.8) and the trained code spread by 3.37 codes at one sigma.
 
 | Figure at slow, +8% | dcc-100 | This bench's 25 samples, zero at code 8.0 | Gaussian v and z with this bench's means, sigmas and correlation |
 |---|---|---|---|
@@ -325,4 +325,4 @@ The dcc bench's `make dcc-100` run at slow and +8% (commit f2811e6) timed out in
 | Trained code, sigma | 3.37 codes | 3.46 codes (17 samples) | 3.40 codes |
 | Chop-low against chop-high trip, samples that trained | 0 to 14, mean 4.8 | 3 to 19, mean 8.4 | mean 7.2 |
 
-The last two columns apply the four trips' floors and the trim rule of this note to the samples and to 400,000 Gaussian draws. The time-out rate and the spread of the trained code agree. The distance of the trips in the samples that trained does not: this bench gives about 1.5 to 1.75 times the dcc bench's mean. The time-outs censor the large offsets, so 4.8 codes among the trained samples is not 2 sigma_v, but the censoring accounts for only part of the gap. The cause is not found. Candidates are the forced static input of the back deck against the running sensor, the comparator's decision-dependent threshold, and the two benches' different draws (25 samples leave sigma_v within about 14%).
+The last two columns apply the four trips' floors and the trim rule of this note to the samples and to 400,000 Gaussian draws. The time-out rate and the spread of the trained code agree. The distance of the trips in the samples that trained does not: this bench gives about 1.5 to 1.75 times the dcc bench's mean. The time-outs censor the large offsets, so 4.8 codes among the trained samples is not 2 sigma_v, but the censoring accounts for only part of the gap. The censored fit of the rerun of that setting (Fit on the design before the mismatch sizing, above) gives sigma_v = 4.24 +- 0.39 LSB against this bench's 6.27 LSB, which points the same way. The cause is not found. Candidates are the forced static input of the back deck against the running sensor, the comparator's decision-dependent threshold, and the two benches' different draws (25 samples leave sigma_v within about 14%).
