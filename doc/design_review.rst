@@ -216,7 +216,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - ``make dcc-100`` at +8% input: 13 of 100 mismatch samples time out at typical and 32 of 100 at slow, each with a search at code 0 and the decision still 1. Chop moves the offset behind the swap (comparator 4u/0.26u, sensor buffer 16u/0.25u and its resistors), so the chop-low and chop-high trips lie up to 14 codes apart, while the zero lies 8 to 9.5 codes from the end of the range. The plan counted that offset only where chopping cancels it.
      - serious
      - A range budget under mismatch (Kamrail architecture, Range under mismatch). The sensor's bias follows a threshold, so the limiter's swing no longer falls at slow. The buffer pair is 32u/0.5u with wide rppd loads, and the comparator has a static 16u/1u preamplifier ahead of a 2u/0.5u clocked pair (``doc/failures/strongarm.md``, ``doc/failures/duty_sense.md``). The range stays, so +-15% still times out.
-     - Rows sigma_v and sigma_z of the mismatch bench at slow; ``make dcc-100`` at three settings and ``make dcc-fit``. The clock path's share of sigma_z is not yet mended in the main line (``signoff/pending``).
+     - Rows sigma_v and sigma_z of the mismatch bench at slow; ``make dcc-100`` at three settings and ``make dcc-fit``, not yet run on the sized design (``signoff/pending``, dcc_100).
    * - R20
      - The extracted stage holds 31 fF from en_main to enb_main of en_main's 65 fF of wire capacitance, so as drv_en rises enb_main pulls en_main about 64 mV below vss, and the enable buffer's pmos reaches 1.3245 V at fast. The tail-gate path that the failure note blamed gives 1 to 6 mV.
      - serious
@@ -231,7 +231,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - dcc_adjust's sharpening pair at four times the area adds 17 to 22 fF to each 0.44 pF ramp node while the replica keeps its own, so the range at ff_wcs passes -13.5%; a clkbuf pair at four times the area behind the same 1.5 kohm slows its edge about 2.5 times.
      - moderate
      - An enlarged pair's added capacitance goes into the replica or off the ramp's MIM capacitor, and a stage that drives an enlarged pair scales its current and resistor. The crossed bench is rerun after each change.
-     - The crossed bench's range and half-step rows. A dcc_adjust with larger pairs and replicas at one fifth of the ramp stage held every crossed row and cut the clock path's share of sigma_z at slow from 4.0 to 1.45 LSB, but moved the sensor's zero to -0.185 LSB at tt against the row's 0.15 (``doc/failures/clock_path_mismatch.md``).
+     - The crossed bench's range and half-step rows and row sigma_z. dcc_adjust has larger sharpening, ramp, output and loop amplifier pairs with replicas at one fifth of the ramp stage and the ramp MIM set for the range, and every crossed row holds. Its faster edges moved the sensor's zero to -0.185 LSB at tt through the limiter pair's own edge charge, so the limiter pair is 8u/0.25u (``doc/failures/clock_path_mismatch.md``, ``doc/failures/duty_sense.md``).
    * - m20
      - The smallest TIMEOUT setting (64 decisions) fails a healthy part: at slow with z = 8 and v = 5 the four searches take 66 decisions.
      - minor
