@@ -43,6 +43,9 @@ SENSOR_TAUS = {"tt": (8.670e-9, 3.878e-9, 3.873e-9, 3.869e-9), "slow": (10.104e-
 FINE_LSB = 0.05
 COARSE_LSB = 0.8
 START_JUMP = CODES         # the sensor starts at the clock's mid level, tens of LSB from its average
+# The range loop of dcc_adjust rings for about 130 ns at tt and 200 ns at slow after the operating point, which is
+# taken with the clock stopped, so no decision comes earlier
+START_SETTLE = 200e-9
 
 # Rise of the sensor output avgp - avgn a code with chop low, read at the trip pairs in runs of this bench without
 # mismatch at +8 %; it only chooses the codes that a search tries first
@@ -272,6 +275,13 @@ def next_edge(ready, phase, word_period):
     if not word_period > 0:
         raise ValueError("the word period must be positive")
     return phase + math.ceil((ready - phase) / word_period) * word_period
+
+
+def ready_time(now, changed_at, settle):
+    """Earliest time of the next decision: the sensor settled after the last change, and never before START_SETTLE."""
+    if not (math.isfinite(now) and math.isfinite(changed_at) and math.isfinite(settle)) or settle < 0:
+        raise ValueError("the times must be finite and the settle time not negative")
+    return max(now, changed_at + settle, START_SETTLE)
 
 
 def read_q(t, q, when, vdd):
@@ -721,7 +731,7 @@ class Bench:
         jump = self._apply(code, chop, half)
         if jump and self.started:
             self.changed_at, self.jump = self.now, jump
-        ready = max(self.now, self.changed_at + settle_time(self.jump, self.corner, fine))
+        ready = ready_time(self.now, self.changed_at, settle_time(self.jump, self.corner, fine))
         predicted = next_edge(ready, CLK100[self.corner][0], self.word_period)
         if self.now < predicted + Q_DELAY:
             self._run_to(predicted + Q_DELAY + EDGE_WINDOW)

@@ -669,3 +669,22 @@ def test_bias_levels_of_a_deck_that_fails_raise(tmp_path):
     settings = dict(SETTINGS, header=str(tmp_path / "missing_header.spice"), netlist=str(tmp_path / "missing.spice"))
     with pytest.raises(RuntimeError, match="ngspice failed on bias"):
         dcc.bias_levels(settings, 10, PERIOD, tmp_path)
+
+
+# FIRST DECISION
+
+def test_first_decision_waits_for_the_range_loop():
+    assert dcc.ready_time(0.0, 0.0, 77e-9) == pytest.approx(200e-9)
+    assert dcc.ready_time(0.0, 0.0, 250e-9) == pytest.approx(250e-9)
+
+
+def test_later_decisions_wait_for_the_sensor_alone():
+    assert dcc.ready_time(300e-9, 300e-9, 41e-9) == pytest.approx(341e-9)
+    assert dcc.ready_time(400e-9, 300e-9, 41e-9) == pytest.approx(400e-9)
+
+
+@pytest.mark.parametrize("now, changed_at, settle", [(float("nan"), 0.0, 1e-9), (0.0, float("inf"), 1e-9),
+                                                     (0.0, 0.0, -1e-9)])
+def test_ready_time_rejects_bad_input(now, changed_at, settle):
+    with pytest.raises(ValueError):
+        dcc.ready_time(now, changed_at, settle)

@@ -153,7 +153,7 @@ After a change the bench waits for the sensor and then takes the next clk100 edg
 | Coarse wait at slow (ns) | 14 | 25 | 34 | 42 | 50 | 64 |
 | Coarse wait at fast (ns) | 9 | 17 | 23 | 28 | 33 | 43 |
 
-A fine decision at typical takes about 50 ns (the wait and the next clk100 edge), so a sample needs at least about 550 ns of simulated time. The start is kept, because in the last 10 ns before the first decision the sensor output still moved by 0.06 mV at tt, 0.7 mV in mismatch sample 1 at tt and 2.0 mV at fast (runs at +8%).
+A fine decision at typical takes about 50 ns (the wait and the next clk100 edge), so a sample needs at least about 550 ns of simulated time. No decision comes before 200 ns. The operating point is taken with the clock stopped, and the range loop of the larger dcc_adjust then rings for about 130 ns at tt and 200 ns at slow: at code 10 and +8% the sensor output read -0.10 mV at 80 ns against its settled 1.79 mV at tt, and 6.72 mV at 100 ns against 5.85 mV at slow, so a first decision at 79 ns gave a chop-low trip two codes from the half-step search's. The start is also kept, because in the last 10 ns before the first decision the sensor output still moved by 0.06 mV at tt, 0.7 mV in mismatch sample 1 at tt and 2.0 mV at fast (runs at +8%).
 
 ### Search
 
