@@ -52,3 +52,11 @@ At 50 ps the high-low difference is 2.0 ps and the sensor 0.4 mV (about 0.1 LSB)
 Two blocks whose timing the bench never reads took most of its CPU time. In a 60 ns piece of the characterisation's clock deck at typical, the whole clock path took 34.5 CPU s, 18.3 s with clkdiv's input stage alone (the toggles out) and 23.9 s with ideal sources in place of bias. The bench now keeps `clkdiv_front` as the load on clkp and clkn and drives the comparator's clk100 from a pulse source with the divider's phase, high time and edges at each corner, read from runs with the whole clkdiv. The bias outputs are held at the levels of two operating points of the whole deck, at drv_en low and high, through bias's own output filters. The stand-ins draw the same mismatch numbers as the devices they replace, so a sample keeps its number. Each search also starts from a threshold estimated from the sensor output at its first code, which cut the decisions of mismatch sample 1 from 14 to 10.
 
 Run side by side with the earlier bench, at +8% input duty error on a machine shared with four to seven other simulations, the run without mismatch at typical took 182 against 325 CPU s and sample 1 took 185 against 389 s. Trims and residuals stayed within 0.13 ps: 10, 8 and 10 at typical, slow and fast with 5.61, 2.95 and 0.90 ps (5.65, 2.90 and 1.01 ps before), and trim 6 with 3.84 ps for sample 1 (3.71 ps before). Sample 9 now ends at trim 9 with 10.32 ps instead of trim 10 with 9.33 ps, because its half-step chop-high decision at code 2 sits at the comparator's threshold and flipped. The bench is still over 150 s a sample for samples whose comparator offset is a few LSB, since their second search steps out from the first trip.
+
+## First decision before the range loop settled
+
+With the larger dcc_adjust pairs the dcc bench at tt and +8% without mismatch gave trips 10, 9, 8, 9: the chop-low search with the half step low tripped two codes above the one with it high, where the rule allows at most one. Its first decision, at code 10 and 79 ns, read the sensor output at -0.12 mV where the same code read about 1.79 mV later in the run.
+
+The cause is the start. The operating point is taken with the clock stopped, and dcc_adjust's range loop then rings before it holds the DAC current: in the same deck held at code 10, the output read 5.90 mV at 60 ns, -0.10 mV at 80 ns and 1.79 mV from 130 ns on at tt, and at slow it settled to 5.85 mV only near 200 ns. The earlier dcc_adjust had settled before the first decision.
+
+The bench now takes no decision before 200 ns. The same run then gave trips 9, 9, 9, 8 and trim 10 with 6.22 ps, with the first decision at 209 ns reading 1.84 mV.
