@@ -182,15 +182,17 @@ After the fourth search the bench sets the trim with chop and half low. It reads
 
 ### Results
 
-Without mismatch the dcc bench's transistor search and the model's training land on the same code or one apart, and the residual even/odd is a few picoseconds. The dcc figures are from one `signoff sim` run of the present dcc bench at each corner with `--samples 0 --at duty_error=0.08`, the model's code and the crossings' zero from the model bench at +8% in the clean-clone CI run of f2811e6 (schematic blocks, extracted output stage). CPU seconds are those of a machine shared with four to seven other simulations.
+Without mismatch the dcc bench's transistor search and the model's training land on the same code or one apart, and the residual even/odd is a few picoseconds. The dcc figures are from one `signoff sim` run of the dcc bench at each corner with `--samples 0 --at duty_error=0.08` on commit d343e87 (the sensor and comparator sized for mismatch, the larger dcc_adjust pairs, no decision before 200 ns), and the crossings' zero from model bench runs at +8% on the same circuits (schematic blocks, extracted output stage). CPU seconds are those of a machine shared with up to ten other simulations.
 
-| Corner, +8%, no mismatch | dcc trips (0,0), (1,0), (0,1), (1,1) | dcc trim | Model's code | Zero of the crossings (code) | drv_en low (ps) | even_odd_ps | Decisions | Simulated (ns) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 9, 9, 9, 9 | 10 | 9 | 9.57 | +7.84 | 5.61 | 8 | 542 | 123 |
-| slow | 7, 8, 7, 7 | 8 | 8 | 7.99 | -0.93 | 2.95 | 10 | 753 | 176 |
-| fast | 9, 9, 9, 9 | 10 | 10 | 9.89 | +1.44 | 0.90 | 8 | 462 | 118 |
+| Corner, +8%, no mismatch | dcc trips (0,0), (1,0), (0,1), (1,1) | dcc trim | Zero of the crossings (code) | drv_en low (ps) | even_odd_ps | Decisions | Simulated (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9, 9, 9, 8 | 10 | 9.57 | +8.30 | 6.22 | 8 | 748 | 119 |
+| slow | 8, 8, 7, 7 | 8 | 8.23 | -4.54 | 6.57 | 9 | 809 | 113 |
+| fast | 9, 9, 9, 9 | 10 | 9.71 | +4.83 | 3.06 | 8 | 678 | 93 |
 
-Before the limiter sensor the same bench left 15.23, 32.57 and 11.83 ps at tt, slow and fast, with the sensor's zero 0.6 to 1.2 LSB above the crossings' zero. At tt the zero lies at code 9.57, so codes 9 and 10 both lie within the loop's rounding, and the two searches round to either side of it. Raising drv_en moves the high phase by -2.2, -1.9 and -2.3 ps.
+The trims lie within the loop's rounding of the crossings' zero at every corner (0.43, 0.23 and 0.29 LSB). The design before the mismatch sizing gave trims 10, 8 and 10 with 5.61, 2.95 and 0.90 ps.
+
+Before the limiter sensor the same bench left 15.23, 32.57 and 11.83 ps at tt, slow and fast, with the sensor's zero 0.6 to 1.2 LSB above the crossings' zero. At tt the zero lies at code 9.57, so codes 9 and 10 both lie within the loop's rounding, and the two searches round to either side of it. Raising drv_en moved the high phase by -2.2, -1.9 and -2.3 ps on that design, and by -2.1, -2.0 and -1.8 ps on the sized one.
 
 The earlier bench, which simulated the divider's toggles and bias and stepped out from every guess, gave the same trims with 5.65, 2.90 and 1.01 ps, and trips 8, 8, 7, 7 at slow, where the chop-low decision at code 8 sits 0.04 mV from the threshold. The ten mismatch samples at typical are in CI, and their figures are in the README.
 
