@@ -939,6 +939,11 @@ def fit_sections(t, v, steps, start, stop, groups=None, count=SENSE_SECTIONS, eq
     return np.sort(_expand(logs, count))[::-1], sizes, misfit
 
 
+# q is read late in the comparator period, which the SR latch holds it through, because near its threshold the
+# comparator takes longer than its 3.1 ns at slow
+DECISION_READ = 0.8
+
+
 def kickback_groups(t, start, stop, first_edge, clock_period, q, vdd, bins=100):
     """One group for each phase bin of the comparator clock and each pair of successive decisions.
 
@@ -953,7 +958,7 @@ def kickback_groups(t, start, stop, first_edge, clock_period, q, vdd, bins=100):
         raise ValueError("the fit starts before the second comparator decision")
     phase = np.minimum(((times - first_edge) / clock_period - cycle) * bins, bins - 1).astype(int)
     edges = first_edge + clock_period * np.arange(cycle.min() - 1, cycle.max() + 1)
-    decided = decisions(t, q, edges + clock_period / 4, vdd)
+    decided = decisions(t, q, edges + DECISION_READ * clock_period, vdd)
     now = decided[cycle - cycle.min() + 1]
     before = decided[cycle - cycle.min()]
     return (2 * before + now) * bins + phase
@@ -982,9 +987,9 @@ def sense_figures(t, sensed, clock, q, timing, vdd):
     # The fit starts shortly before the half step, once the start from the mid level has settled
     lead = math.floor((timing["half_on"] - SENSE_BASELINE - timing["clock100"]) / timing["clock100_period"])
     start = timing["clock100"] + max(lead, 2) * timing["clock100_period"]
-    # The fit ends a quarter comparator period early, so the decision that groups its last samples lies
-    # inside the waveform whatever the bit rate
-    end = timing["stop"] - timing["clock100_period"] / 4
+    # The fit ends early, so the decision that groups its last samples is read inside the waveform whatever
+    # the bit rate
+    end = timing["stop"] - DECISION_READ * timing["clock100_period"]
     groups = kickback_groups(t, start, end, timing["clock100"], timing["clock100_period"], q, vdd)
     taus, sizes, misfit = fit_sections(t, sensed, steps, start, end, groups, SENSE_SECTIONS, SENSE_EQUAL_SECTIONS)
     segment = timing["stop"] - timing["high_on"]
