@@ -218,6 +218,25 @@ The tool fits a normal distribution of z and v (two means, two spreads and their
 
 The unit tests draw populations with a fixed seed, without time-outs and with about a fifth of the parts timed out at either end, for both signs of the correlation. The fit recovers every figure within three standard errors, while the trained samples alone miss at least one figure by more than four and predict under 60% of the measured time-outs. A missing, garbled or inconsistent sample file, a folder of mixed settings or an empty folder stops the tool, and a fit needs at least three trained samples.
 
+#### Runs on the sized design
+
+Only the slow -8% setting has been run on the design sized for mismatch (`signoff sim signoff/kamrail.toml dcc --corner slow --at duty_error=-0.08 --samples 30 -j 2` on commit 76d3364, the same circuits and bench as the clean-clone run of the README, schematic blocks), followed by `python3 -m kamrail.dcc_fit`. The +8% settings at typical and slow have not been run on it yet.
+
+| Figure, slow, -8%, 30 samples | Value |
+|---|---|
+| Samples whose search timed out | none of 30 |
+| Least trip distance from the end of the range | 5 to 10 codes |
+| Even/odd after the trim | 0.03 to 19.28 ps, mean 7.39 ps, standard deviation 5.42 ps |
+| Trim code | 52 to 58 (standard deviation 1.23) |
+| Chop-low against chop-high trip, half low | 0 to 4 codes apart, mean 1.6 |
+| Decisions | 8 to 12 |
+| CPU a sample | 105 to 144 s, mean 121 s (two samples at a time beside a clean-clone CI run) |
+| Fit: mean zero, mean offset | 55.31 +- 0.22 codes, +0.01 +- 0.17 LSB |
+| Fit: sigma_z, sigma_v, correlation | 1.23 +- 0.16 LSB, 0.92 +- 0.12 LSB, -0.05 +- 0.18 |
+| Predicted time-outs | 0.0 of 30 |
+
+The fitted spreads agree with the mismatch bench's 1.30 and 0.86 LSB at +8%. With them and the fitted mean zero, 7.7 codes from the end of the range, a time-out at -8% lies about five sigma away.
+
 #### Fit on the design before the mismatch sizing
 
 We ran the slow +8% setting again on the design of the earlier run below (`signoff sim signoff/kamrail.toml dcc --corner slow --samples 100 --at duty_error=0.08 -j 3` on commit c74cefc, schematic blocks) and fitted it with `python3 -m kamrail.dcc_fit`. The run reproduced the earlier one exactly: 32 of 100 samples timed out at code 0, and the 68 that trained gave the same 0.09 to 19.46 ps.
