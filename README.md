@@ -84,7 +84,7 @@ The eye is from a `signoff sim` run of the lane at typical with 50% input duty o
 
 The drawn stage (850 um by 79.5 um) from its GDS, by `make layout-plot`: the side parts of each arm at the ends and the 35 slices between. Its floorplan, the output bus sizing (0.43 ohm from the pin to the farthest slice) and the merged extraction are in `doc/layout.md`.
 
-The datasheet (`doc/datasheet.md`) sets Kamrail beside the 65 nm design, gives every row at every corner with the run it comes from, and carries the reflection and swing budget of `kamrail/budget.py`. `signoff/pending` lists the unmet lv stress row and the figures of the plan that the design misses (the CPU of each bench, the CI time, the mux and predriver skew under mismatch, and the DCC time-outs of the 100-sample dcc runs, 13 at typical and 32 at slow). The logic's flow is described in `doc/flow.md`. The block figures from the unit testbenches are in `doc/blocks.md`, the characterisation in `doc/characterisation.md`, the model in `doc/model.md`, the registers in `doc/registers.md`, the DCC loop and its transistor bench in `doc/dcc_loop.md`, and the trace's loss in `doc/img/channel_loss.png`.
+The datasheet (`doc/datasheet.md`) sets Kamrail beside the 65 nm design, gives every row at every corner with the run it comes from, and carries the reflection and swing budget of `kamrail/budget.py`. `signoff/pending` lists the figures of the plan that the design misses or that are not run yet (the CPU of the model and stress benches, the CI time, the mux and predriver skew under mismatch, the +8% settings of `make dcc-100` on the sized design, and the predriver and mux layouts). The logic's flow is described in `doc/flow.md`. The block figures from the unit testbenches are in `doc/blocks.md`, the characterisation in `doc/characterisation.md`, the model in `doc/model.md`, the registers in `doc/registers.md`, the DCC loop and its transistor bench in `doc/dcc_loop.md`, and the trace's loss in `doc/img/channel_loss.png`.
 
 ## Tools
 
@@ -109,7 +109,7 @@ make setup test    # the tests: everything that CI runs, ending in the verdicts,
 | `make eye EYE_CORNER=slow` | the same at slow, into `doc/img/eye_slow.png` |
 | `make bathtub` | runs the model bench at slow and draws the bathtub of its statistical eye into `doc/img/bathtub_slow.png` |
 | `make flow` | runs the logic through the stock OpenROAD flow into `build/flow` and prints its slack, violations, power and cells |
-| `make dcc-100`, `make lane-1g0` | the longer sweeps, outside CI: the dcc bench with 100 mismatch samples at typical and then at slow, and the lane at 1.0 Gb/s at every corner (results in `doc/dcc_loop.md` and `doc/lane.md`) |
+| `make dcc-100`, `make dcc-fit`, `make lane-1g0` | the longer sweeps, outside CI: the dcc bench with mismatch samples at +8% at typical and at slow (100 each) and at -8% at slow (30), each with a table of every sample; the censored fit of zero and offset over those runs, with the time-outs it predicts; and the lane at 1.0 Gb/s at every corner (results in `doc/dcc_loop.md` and `doc/lane.md`) |
 | `make mux-skew` | 10 mismatch samples at slow of the muxes and predrivers (`signoff/mux_skew.toml`, outside CI), and a summary of their even/odd skew |
 | `make crossed-table` | regenerates `benches/crossed_table.txt`, the widest crossed corner's trim table at +15% input duty, for the logic bench's time-out case |
 | `make training-plot` | runs the model bench at typical with +-8% input duty error and draws the DCC training trace into `doc/img/training_tt.png` |
@@ -128,7 +128,7 @@ make setup test    # the tests: everything that CI runs, ending in the verdicts,
 | `flow/` | the stock OpenROAD flow's configuration, SDC and run script for the logic |
 | `rtl/` | synthesisable SystemVerilog: ser84, prbs, regs, dcc_loop, sequencer and the top tx_logic |
 | `model/` | the real-number model, one SystemVerilog module for each analog block |
-| `kamrail/` | the lane, model, logic, stress, dcc and crossed benches, the mux skew post script, the .noise runs of the rate estimate, the rl and ffe post scripts, the flow bench, the CPU report of a signoff run, the reflection and swing budget, the finger merge of the extraction, the characterisation, the rate estimate, the measurements, the stimulus, the trace model and the plots |
+| `kamrail/` | the lane, model, logic, stress, dcc, mismatch and crossed benches, the censored fit of the dcc runs, the mux skew post script, the .noise runs of the rate estimate, the rl and ffe post scripts, the flow bench, the CPU report of a signoff run, the reflection and swing budget, the finger merge of the extraction, the characterisation, the rate estimate, the measurements, the stimulus, the trace model and the plots |
 | `signoff/` | the two configurations of CI (the lane's and the drawn stage's), the mux skew run's configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, block ports and figures, the drawn stage, the logic flow, registers, the DCC loop, the model, the characterisation, device stress, the crossed corners, design review findings and notes on design failures |
 | `tests/` | unit tests of the measurements, the characterisation, the rate estimate, the model, the logic bench, the PRBS and the trace; own inputs in `cases/`, planted faults in `faults/` |
