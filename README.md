@@ -34,45 +34,47 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | Eye width at the modulator (at 0 V) | at least 0.70 UI at slow | 0.97 | 0.97 | 0.97 | schematic, extracted stage | met at slow |
 | Low-frequency swing, FFE off (swing deck) | at least 1.6 Vppd at slow | | 2.03 | | schematic, extracted stage | met |
 | Slice current (swing deck) | within 5% of 1.75 mA (plan) | | 1.776 mA | | schematic, extracted stage | met |
-| Even/odd after trim, -8% / +8% input duty (FFE at its reset value, 0) | at most 40 ps | 25.8 / 5.7 | 11.5 / 4.4 | 9.8 / 3.1 | schematic, extracted stage | met |
-| Even/odd after a transistor trim search, +8%, 10 mismatch samples (dcc bench) | at most 40 ps | 1.6 to 10.3 | | | schematic | met |
-| Sensor's zero against the crossings' zero, -8% / +8% (model bench, project's row) | within 0.15 LSB | +0.093 / -0.083 | +0.014 / +0.013 | +0.047 / -0.049 | schematic, extracted stage | met |
-| Model sensor's zero against the transistor sensor's, -8% / +8% (model bench, project's row) | at most 0.15 LSB | 0.003 / 0.016 | 0.005 / 0.018 | 0.003 / 0.005 | model and schematic | met |
-| Trained DCC code, -8% / 50% / +8% (model bench; the lane's own training, without the zero deck, gave 10 at tt and +8%) | | 55 / 32 / 9 | 56 / 32 / 8 | 54 / 32 / 10 | model | |
-| Total power, trained FFE code 2 | at most 400 mW at tt | 223 mW | 210 mW | 236 mW | schematic, extracted stage | met |
-| Peak sg13_lv terminal voltage, every device (stress bench) | at most 1.32 V | 1.307 | 1.269 | 1.325 | schematic, extracted stage | unmet at fast, listed with six attempts |
-| Peak sg13_hv terminal voltage, every device (stress bench) | at most 3.63 V | 3.231 | 3.084 | 3.366 | schematic, extracted stage | met |
-| Peak junction voltage, every device (stress bench) | reported | 4.17 | 3.99 | 4.39 | schematic, extracted stage | reported (ESD diode to vss at the pad) |
+| Even/odd after trim, -8% / +8% input duty (FFE at its reset value, 0) | at most 40 ps | 22.1 / 10.6 | 13.4 / 8.8 | 3.6 / 6.4 | schematic, extracted stage | met |
+| Even/odd after a transistor trim search, +8%, 10 mismatch samples (dcc bench) | at most 40 ps | 0.4 to 14.4 | | | schematic | met |
+| Spread of the offset behind the chop swap / of the loop's zero, 25 mismatch samples at +8% (mismatch bench, project's rows) | at most 1.40 / 1.58 LSB | | 0.86 / 1.30 LSB | | schematic | met |
+| Sensor's zero against the crossings' zero, -8% / +8% (model bench, project's row) | within 0.15 LSB | +0.092 / -0.092 | +0.003 / +0.015 | +0.090 / -0.089 | schematic, extracted stage | met |
+| Model sensor's zero against the transistor sensor's, -8% / +8% (model bench, project's row) | at most 0.15 LSB | 0.000 / 0.005 | 0.002 / 0.018 | 0.001 / 0.005 | model and schematic | met |
+| Trained DCC code, -8% / 50% / +8% (model bench) | | 55 / 32 / 9 | 56 / 32 / 8 | 54 / 32 / 10 | model | |
+| Total power, trained FFE code 2 | at most 400 mW at tt | 224 mW | 211 mW | 237 mW | schematic, extracted stage | met |
+| Peak sg13_lv terminal voltage, every device (stress bench) | at most 1.32 V | 1.3075 | 1.2699 | 1.3143 | schematic, extracted stage | met |
+| Peak sg13_hv terminal voltage, every device (stress bench) | at most 3.63 V | 3.231 | 3.084 | 3.367 | schematic, extracted stage | met |
+| Peak junction voltage, every device (stress bench) | reported | 4.16 | 3.99 | 4.38 | schematic, extracted stage | reported (ESD diode to vss at the pad) |
 | Differential return loss at the pads, 10 to 800 MHz, driver on and off (rl deck) | at least 12 dB | 18.5 dB | 17.3 dB | 18.4 dB | schematic, extracted stage | met |
 | Return loss of the extracted stage alone with its pads, driver on (stage_rl, `signoff/drv_stage.toml`) | at least 12 dB | 18.4 dB | 17.4 dB | 18.3 dB | extracted stage | met |
 | DRC (kit's KLayout deck) and LVS (Magic, netgen) of drv_stage | 0 errors, match | 0, match | | | layout | met |
 | De-emphasis at FFE code 0 / code 10, monotonic steps (ffe deck) | within 0.5 dB / at least 6 dB / at least 8 | 0.00 / 7.33 / 10 | 0.03 / 7.29 / 10 | -0.01 / 7.34 / 10 | schematic, extracted stage | met |
 | Model eye height, PRBS7, FFE swept 0 to 10 | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model | met at slow |
-| Model even/odd after training, -8% / +8% | at most 40 ps | 13.3 / 14.2 | 1.7 / 3.1 | 0.9 / 1.8 | model | met |
-| Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.8% | model and lane | met |
-| Model eye at 1e-12, height / width, noise and jitter from .noise runs (estimate) | printed | 1.445 Vppd / 0.954 UI | 1.534 Vppd / 0.955 UI | 1.357 Vppd / 0.953 UI | model (lane runs at fast) | an estimate |
-| Noise at the modulator / random jitter at the mux clock (.noise runs) | printed | 0.43 mV / 0.60 ps | 0.29 mV / 0.71 ps | 0.44 mV / 0.50 ps | schematic, extracted stage | used by the estimate |
-| Logic bench: failures, cases, time-outs flagged, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 11, 3, 0 | | | RTL and model | met |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 13.3 / 14.2 | 5.3 / 7.0 | 5.2 / 2.3 | model | met |
+| Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.9% | model and lane | met |
+| Model eye at 1e-12, height / width, noise and jitter from .noise runs (estimate) | printed | 1.445 Vppd / 0.955 UI | 1.535 Vppd / 0.956 UI | 1.357 Vppd / 0.953 UI | model (lane runs at fast) | an estimate |
+| Noise at the modulator / random jitter at the mux clock (.noise runs) | printed | 0.43 mV / 0.49 ps | 0.29 mV / 0.54 ps | 0.44 mV / 0.45 ps | schematic, extracted stage | used by the estimate |
+| Logic bench: failures, cases, time-outs flagged, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 12, 3, 0 | | | RTL and model | met |
 | Bit errors at 1.0 Gb/s (stretch) | 0 at tt | 0 (FFE 3, eye 1.40 Vppd) | | | schematic, extracted stage | met |
-| Logic through the stock OpenROAD flow: setup slack slow / fast, hold slack slow / fast, routing violations (flow bench, 5% derate) | no negative slack, 0 | 0.674 / 1.618 ns, 0.238 / 0.071 ns, 0 | | | routed logic | met |
-| Logic power (flow's report, default activity), slow / fast Liberty | added to the lane's power | 3.7 / 5.6 mW | | | routed logic | 227 mW in all at tt |
-| Crossed corners: trim range below / above code 32 (crossed bench, project's rows) | 11.5% to 13.5% | ss_cold 12.53 / 12.06, ff_hot 12.62 / 12.12, ff_wcs 12.95 / 12.48, ss_bcs 12.12 / 11.64 | | | schematic | met |
-| Crossed corners: half step (crossed bench) | 0.35 to 0.65 LSB | ss_cold 0.496, ff_hot 0.480, ff_wcs 0.482, ss_bcs 0.488 | | | schematic | met |
-| Crossed corners: clkbuf swing, smaller side (crossed bench) | at least 0.55 V | ss_cold 0.718, ff_hot 0.596, ff_wcs 0.780, ss_bcs 0.562 | | | schematic | met |
-| CPU of a lane run at 0.8 Gb/s (plan 480 s), 0% / +-8% | | 754 / 655 to 656 s | 728 / 627 to 753 s | 792 / 576 to 697 s | | over the plan |
-| CPU of a model run (plan 120 s), 0% / +-8% | | 273 / 310 s | 258 / 304 to 309 s | 289 to 291 s (+-8% only) | | over the plan |
-| CPU of a stress run (plan 250 s) | | 960 s | 920 s | 967 s | | over the plan |
-| CPU of a dcc sample (plan 150 s) | | 187 to 281 s | | | | over the plan |
-| CPU of the crossed bench (plan about 600 s) | | 680 s | | | | over the plan |
-| CPU of the flow bench (plan 600 s) | | 432 s | | | | within the plan |
+| Logic through the stock OpenROAD flow: setup slack slow / fast, hold slack slow / fast, routing violations (flow bench, 5% derate) | no negative slack, 0 | 0.648 / 1.604 ns, 0.227 / 0.067 ns, 0 | | | routed logic | met |
+| Logic power (flow's report, default activity) | added to the lane's power | 5.9 mW | | | routed logic | 230 mW in all at tt |
+| Crossed corners: trim range below / above code 32 (crossed bench, project's rows) | 11.5% to 13.5% | ss_cold 12.17 / 11.72, ff_hot 12.74 / 12.23, ff_wcs 12.96 / 12.49, ss_bcs 12.38 / 11.90 | | | schematic | met |
+| Crossed corners: half step (crossed bench) | 0.35 to 0.65 LSB | ss_cold 0.510, ff_hot 0.474, ff_wcs 0.480, ss_bcs 0.479 | | | schematic | met |
+| Crossed corners: clkbuf swing, smaller side (crossed bench) | at least 0.55 V | ss_cold 0.721, ff_hot 0.602, ff_wcs 0.783, ss_bcs 0.579 | | | schematic | met |
+| CPU of a lane run at 0.8 Gb/s (plan 480 s), 0% / +-8% | | 340 / 296 to 303 s | 346 / 265 to 288 s | 345 / 306 to 319 s | | within the plan |
+| CPU of a model run (plan 120 s), 0% / +-8% | | 119 / 132 to 140 s | 106 / 133 to 134 s | 136 to 137 s (+-8% only) | | over the plan at +-8% |
+| CPU of a stress run (plan 250 s) | | 464 s | 454 s | 456 s | | over the plan |
+| CPU of a dcc sample (plan 150 s) | | 94 to 117 s | | | | within the plan |
+| CPU of the crossed bench (plan about 600 s) | | 327 s | | | | within the plan |
+| CPU of the flow bench (plan 600 s) | | 224 s | | | | within the plan |
+| CPU of the mismatch bench (at most 600 s) | | | 491 s | | | within the aim |
 
-The figures are from the clean-clone `.ci/run` of commit f2811e6, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF OPEN on lv_stress alone, every fault caught, 830 unit tests passed). The later commits change documents only. The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 44 minutes and 280 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes, and 75 minutes and 471 CPU minutes in the run of ab7976b before. The command benches printed 265 CPU minutes of it (`kamrail/cpu_report.py`): lane 114, stress 47, model 39, dcc 39, crossed 11, flow 7, logic 1, and the two command benches rerun by faults 6. The characterisation's clock decks and the crossed bench now take only bias's vbn_clk and vbn_data devices and, where no divided clock is read, clkdiv's input stage (`doc/characterisation.md`). The dcc bench holds bias's outputs at the whole block's operating points and clocks its comparator from a source with the divider's timing (`doc/dcc_loop.md`). The stress bench simulates only the spans that it reads (`doc/stress.md`). The transistor lane deck, about 400 to 450 CPU s in each of the ten lane runs, is now the largest part. The pending row ci_time gives what each lever saved and what remains.
+The figures are from the clean-clone `.ci/run` of commit b84b1e2, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF PASS, every fault caught, 1016 unit tests passed). The later commits change documents and the pending list only. The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 27 minutes and 138 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes, where the run of f2811e6 took 44 minutes and 280 CPU minutes. The command benches printed 130 CPU minutes of it (`kamrail/cpu_report.py`): lane 52, stress 23, model 17, dcc 18, mismatch 8, crossed 5, flow 4, the two fault reruns 2.5 and logic 1. The lane and model runs took about half the CPU time of the run of f2811e6 with the same decks, and the dcc samples about 40% less with the same search. The causes (the resized comparator and clock path, the machine's load) were not separated. The new mismatch bench adds about 8 CPU minutes. The pending row ci_time gives what remains.
 
 The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round times the DCC loop out at slow, so drv_en stays low and row model_eye_height fails, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
 
-Against the run before, the sensor's zero moved onto the crossings' zero. The dcc bench without mismatch leaves 5.7, 2.9 and 1.0 ps at tt, slow and fast, where it left 15.2, 32.6 and 11.8 ps, and its ten mismatch samples give 1.5 to 9.3 ps against 3.7 to 17.8 ps (`doc/dcc_loop.md`). The lane's even/odd at -8% and +8% moved from 14.9 / 8.8, 18.4 / 12.9 and 21.1 / 13.9 ps (tt, slow, fast) to 25.8 / 5.7, 11.5 / 4.4 and 9.8 / 3.1 ps. At tt and -8% the zero lies at code 54.5 and the trained code is 55, so half an LSB of rounding stands in that figure. The lane at tt and 1.0 Gb/s was not part of the CI run (see above).
+Against the run before, the offset behind the chop swap and the spread of the loop's zero were sized for mismatch. The comparator has a static preamplifier ahead of a smaller clocked pair, the sensor's buffer pair and resistors are larger, and the sensor's bias follows a threshold, so the gain ahead of the swap no longer falls at slow. dcc_adjust's sharpening, ramp, output and loop amplifier pairs are larger, with replicas at one fifth of the ramp stage. The mismatch bench at slow gives sigma_v = 0.86 LSB and sigma_z = 1.30 LSB against the rows' 1.40 and 1.58 LSB, where the earlier design gave 6.27 and 3.94 LSB (`doc/dcc_loop.md`). The rows come from a censored fit of a 100-sample dcc run at slow on the earlier design, which predicted 27 of its 32 time-outs. On the sized design, 30 samples at slow and -8% trained with no time-out and 5 to 10 codes of trip margin, and the +8% settings of `make dcc-100` are not run yet (`signoff/pending`, dcc_100). The ten dcc samples of the CI run give 0.4 to 14.4 ps with 6 to 11 codes of trip margin in 94 to 117 CPU s each. TIMEOUT's floor is 7 (128 decisions), since the worst part within three sigma of the rows takes 65 decisions.
 
-The lv stress row is met at tt (1.307 V) and slow (1.269 V) and missed at fast by 4.5 mV. With the CMOS cells resized against gate-drain kicks (`doc/failures/kick_timing.md`), the stress bench's case for those cells holds every device to 1.316 V at fast at a converged 4 ps step (1.314 V before the limiter sensor and the DAC loop). The lane case, now at a converged 20 ps step, reads 1.3245 V on the main enable buffer in drv_ctrl, whose output is kicked about 64 mV below vss as drv_en rises (`doc/failures/enable_kick.md`). The six attempts on this row are summed up in `doc/failures/lv_stress_fast.md`, and the stress bench, its cases and steps and the C2 choice are described in `doc/stress.md`. The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are run in CI by the crossed bench, whose trim range, half step and clkbuf swing rows are met at all four (`doc/crossed_corners.md`).
+The lv stress row is met at every corner: 1.3075 V at tt, 1.2699 V at slow and 1.3143 V at fast, 5.7 mV inside the limit. The drawn stage now has vss shields between en_main, enb_main, the C2 switch buses and vb under the array, which took en_main's coupling to enb_main from 31 fF to 1.3 fF, so drv_en rising no longer kicks en_main 64 mV below vss (`doc/failures/enable_kick.md`). The stress bench's case of the CMOS cells carries the extracted stage's en_main and enb_main wiring, so both cases judge the same node. The comparator's hold pmos and output buffer, the next devices, were mended with its resizing, and the worst device at fast is now a ser42 output nmos in both cases (`doc/stress.md`). The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are run in CI by the crossed bench, whose trim range, half step and clkbuf swing rows are met at all four (`doc/crossed_corners.md`).
 
 ![Lane eye at typical](doc/img/eye_tt.png)
 

@@ -27,40 +27,41 @@ We changed these for the following reasons.
 
 ## Results
 
-Every figure is from the clean-clone `make test` run of commit f2811e6 (both configurations), with the drawn stage simulated from its extraction and every other block from its schematic, unless the row says otherwise. ngspice devices are silent in transient, so error counts say how many bits were simulated and prove no low error rate.
+Every figure is from the clean-clone `make test` run of commit b84b1e2 (both configurations), with the drawn stage simulated from its extraction and every other block from its schematic, unless the row says otherwise. ngspice devices are silent in transient, so error counts say how many bits were simulated and prove no low error rate.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
 | Bit errors in 127 bits of PRBS7 at 0.8 Gb/s, input duty 50% / -8% / +8% | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | lane, schematic and extracted stage |
-| Eye height at the modulator | at least 0.9 Vppd at slow | 1.48 | 1.58 | 1.39 | lane |
+| Eye height at the modulator | at least 0.9 Vppd at slow | 1.48 | 1.58 | 1.38 | lane |
 | Eye width at the modulator | at least 0.70 UI at slow | 0.97 | 0.97 | 0.97 | lane |
 | Low-frequency swing, FFE off | at least 1.6 Vppd at slow | | 2.03 | | swing deck |
-| Peak sg13_lv voltage, any device | at most 1.32 V | 1.307 | 1.269 | 1.325 | stress bench, unmet at fast |
-| Peak sg13_hv voltage, any device | at most 3.63 V | 3.231 | 3.084 | 3.366 | stress bench |
-| Peak junction voltage, reported | | 4.17 | 3.99 | 4.39 | stress bench |
+| Peak sg13_lv voltage, any device | at most 1.32 V | 1.3075 | 1.2699 | 1.3143 | stress bench |
+| Peak sg13_hv voltage, any device | at most 3.63 V | 3.231 | 3.084 | 3.367 | stress bench |
+| Peak junction voltage, reported | | 4.16 | 3.99 | 4.38 | stress bench |
 | Return loss at the pad, 10 to 800 MHz, driver on and off | at least 12 dB | 18.5 | 17.3 | 18.4 | rl deck |
 | Return loss of the stage alone with its pads | at least 12 dB | 18.4 | 17.4 | 18.3 | stage_rl, extracted stage |
 | De-emphasis at code 0 / highest code / monotonic steps | within 0.5 dB / at least 6 dB / at least 8 | 0.00 / 7.33 / 10 | 0.03 / 7.29 / 10 | -0.01 / 7.34 / 10 | ffe deck |
-| Even/odd after trim, -8% / +8% input duty, FFE at its reset value 0 | at most 40 ps | 25.8 / 5.7 | 11.5 / 4.4 | 9.8 / 3.1 | lane |
-| Even/odd after a transistor trim search, +8%, 10 mismatch samples | at most 40 ps | 1.6 to 10.3 | | | dcc bench, schematic |
-| Sensor's zero against the crossings' zero, -8% / +8% | within 0.15 LSB | +0.093 / -0.083 | +0.014 / +0.013 | +0.047 / -0.049 | model bench, schematic and extracted stage |
-| Model sensor's zero against the transistor sensor's, -8% / +8% | at most 0.15 LSB | 0.003 / 0.016 | 0.005 / 0.018 | 0.003 / 0.005 | model bench |
-| Trim range below / above code 32 at ss_cold, ff_hot, ff_wcs, ss_bcs | 11.5% to 13.5% | 12.53 / 12.06, 12.62 / 12.12, 12.95 / 12.48, 12.12 / 11.64 | | | crossed bench, schematic |
-| Half step at the four crossings | 0.35 to 0.65 LSB | 0.496, 0.480, 0.482, 0.488 | | | crossed bench, schematic |
-| clkbuf swing at the four crossings | at least 0.55 V | 0.718, 0.596, 0.780, 0.562 | | | crossed bench, schematic |
-| Total power, trained FFE code 2, lane | at most 400 mW at tt | 223 | 210 | 236 | lane |
+| Even/odd after trim, -8% / +8% input duty, FFE at its reset value 0 | at most 40 ps | 22.1 / 10.6 | 13.4 / 8.8 | 3.6 / 6.4 | lane |
+| Even/odd after a transistor trim search, +8%, 10 mismatch samples | at most 40 ps | 0.4 to 14.4 | | | dcc bench, schematic |
+| Spread of the offset behind the chop swap / of the loop's zero, 25 mismatch samples at +8% | at most 1.40 / 1.58 LSB | | 0.86 / 1.30 | | mismatch bench, schematic |
+| Sensor's zero against the crossings' zero, -8% / +8% | within 0.15 LSB | +0.092 / -0.092 | +0.003 / +0.015 | +0.090 / -0.089 | model bench, schematic and extracted stage |
+| Model sensor's zero against the transistor sensor's, -8% / +8% | at most 0.15 LSB | 0.000 / 0.005 | 0.002 / 0.018 | 0.001 / 0.005 | model bench |
+| Trim range below / above code 32 at ss_cold, ff_hot, ff_wcs, ss_bcs | 11.5% to 13.5% | 12.17 / 11.72, 12.74 / 12.23, 12.96 / 12.49, 12.38 / 11.90 | | | crossed bench, schematic |
+| Half step at the four crossings | 0.35 to 0.65 LSB | 0.510, 0.474, 0.480, 0.479 | | | crossed bench, schematic |
+| clkbuf swing at the four crossings | at least 0.55 V | 0.721, 0.602, 0.783, 0.579 | | | crossed bench, schematic |
+| Total power, trained FFE code 2, lane | at most 400 mW at tt | 224 | 211 | 237 | lane |
 | Model eye height | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model |
-| Model even/odd after training, -8% / +8% | at most 40 ps | 13.3 / 14.2 | 1.7 / 3.1 | 0.9 / 1.8 | model |
-| Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.8% | model and lane |
-| Model eye at 1e-12, height / width, noise and jitter from .noise runs | reported | 1.445 Vppd / 0.954 UI | 1.534 Vppd / 0.955 UI | 1.357 Vppd / 0.953 UI | model, an estimate (fast from the lane's model run) |
-| Logic bench failures, cases, flagged time-outs, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 11, 3, 0 | | | RTL and model |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 13.3 / 14.2 | 5.3 / 7.0 | 5.2 / 2.3 | model |
+| Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.9% | model and lane |
+| Model eye at 1e-12, height / width, noise and jitter from .noise runs | reported | 1.445 Vppd / 0.955 UI | 1.535 Vppd / 0.956 UI | 1.357 Vppd / 0.953 UI | model, an estimate (fast from the lane's model run) |
+| Logic bench failures, cases, flagged time-outs, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 12, 3, 0 | | | RTL and model |
 | Bit errors in 127 bits at 1.0 Gb/s (stretch) | 0 at tt | 0 (FFE 3, eye 1.40 Vppd) | | | lane |
 | DRC errors, LVS of drv_stage | 0, match | 0, match | | | layout |
-| Logic setup slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.674 / 1.618 | | | flow bench, routed logic |
-| Logic hold slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.238 / 0.071 | | | flow bench, routed logic |
+| Logic setup slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.648 / 1.604 | | | flow bench, routed logic |
+| Logic hold slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.227 / 0.067 | | | flow bench, routed logic |
 | Routing violations, DRC and antenna | 0 | 0 | | | flow bench, routed logic |
 
-The lv stress row is unmet at fast, at 1.3245 V against 1.32 V, with six recorded attempts (`doc/failures/lv_stress_fast.md`). The CMOS cells were resized against gate-drain kicks, and their own stress case holds every device to 1.314 V at fast at a converged 4 ps step. What remains is the main enable buffer of drv_ctrl, whose output is kicked about 64 mV below vss as drv_en rises (`doc/failures/enable_kick.md`). The even/odd of the +-8% lane runs moved against the run before because those runs now use FFE code 0 and the resized cells (from 15.9 / 9.2, 15.5 / 10.8 and 15.5 / 10.5 ps at tt, slow and fast).
+The lv stress row is met at every corner, 5.7 mV inside the limit at fast, since vss shields in the drawn stage took en_main's coupling to enb_main from 31 fF to 1.3 fF (`doc/failures/enable_kick.md`). The comparator and sensor were sized for mismatch, and dcc_adjust's pairs enlarged, so the mismatch bench's spreads at slow fell from 6.27 and 3.94 LSB to 0.86 and 1.30 LSB (`doc/dcc_loop.md`).
 
 ## Reflection and swing budget
 
@@ -76,7 +77,7 @@ The budget reads 0.8 to 1.3 dB below the benches. It lumps every capacitance at 
 
 ## Power
 
-The lane's power row counts both supplies over the checked bits with the trained FFE code (2 at every corner): 221 mW at tt, 209 mW at slow and 235 mW at fast. vhv feeds the die and the modulator's terminations, so the drive current is counted once, at 4.0 V. The lane stands kit flip-flops and tie cells in for the logic and leaves them out, so the logic's power is taken from the flow's report (`doc/flow.md`): 3.7 mW with the slow Liberty and 5.6 mW with the fast, at the flow's default switching activity. The total at typical is then about 227 mW against the 400 mW row. The logic's figure is above the 2 mW that the plan allowed, about half of it in the flip-flops' internal power and a quarter in the clock tree.
+The lane's power row counts both supplies over the checked bits with the trained FFE code (2 at every corner): 224 mW at tt, 211 mW at slow and 237 mW at fast in the clean-clone run of b84b1e2. vhv feeds the die and the modulator's terminations, so the drive current is counted once, at 4.0 V. The lane stands kit flip-flops and tie cells in for the logic and leaves them out, so the logic's power is taken from the flow's report (`doc/flow.md`): 5.9 mW in the run of b84b1e2 (3.7 mW with the slow Liberty and 5.6 mW with the fast in an earlier run), at the flow's default switching activity. The total at typical is then about 230 mW against the 400 mW row. The logic's figure is above the 2 mW that the plan allowed, about half of it in the flip-flops' internal power and a quarter in the clock tree.
 
 ## Plots
 
@@ -89,7 +90,7 @@ The lane's power row counts both supplies over the checked bits with the trained
 | `img/training_tt.png` | `make training-plot` | the model at tt with +8% and -8% input duty error |
 | `img/drv_stage_layout.png` | `make layout-plot` | the drawn stage's GDS |
 
-At 1e-12 the bathtub at slow is 0.955 UI (1194 ps) wide at 0 V and the eye 1.534 Vppd high, with 0.285 mV rms of noise at the modulator, 0.71 ps rms of random jitter and 0.31 ps of deterministic jitter from the residual even/odd. The channel plot was made when the trace model last changed, which CI checks by rebuilding the trace deck. The eye at slow was made before the limiter sensor and the DAC loop. The others were made on this tree: the eye at tt from `signoff sim` of the lane at tt, which is what `make eye` runs, the bathtub and the training trace by their make targets.
+At 1e-12 the bathtub at slow is 0.955 UI (1194 ps) wide at 0 V and the eye 1.534 Vppd high, with 0.285 mV rms of noise at the modulator, 0.71 ps rms of random jitter and 0.31 ps of deterministic jitter from the residual even/odd. The channel plot was made when the trace model last changed, which CI checks by rebuilding the trace deck. The eye at slow was made before the limiter sensor and the DAC loop. The others were made in earlier rounds, before the mismatch sizing of the sensor, comparator and dcc_adjust: the eye at tt from `signoff sim` of the lane at tt, which is what `make eye` runs, the bathtub and the training trace by their make targets.
 
 ![Channel loss](img/channel_loss.png)
 
@@ -107,18 +108,19 @@ At 1e-12 the bathtub at slow is 0.955 UI (1194 ps) wide at 0 V and the eye 1.534
 
 | Bench | Configuration | What it runs | Runs in CI | CPU a run |
 |---|---|---|---|---|
-| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 576 to 792 s |
-| model | kamrail | characterisation, model and training, the model's eye, even/odd, sensor zeros and rate estimate | 8 | 258 to 310 s |
-| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run (20 ps step), the CMOS cells' case (4 ps) and four driver-end cases | 3 | 920 to 967 s |
-| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 187 to 281 s |
+| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 265 to 346 s |
+| model | kamrail | characterisation, model and training, the model's eye, even/odd, sensor zeros and rate estimate | 8 | 106 to 140 s |
+| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run (20 ps step), the CMOS cells' case (4 ps) with the stage's enable wiring, and four driver-end cases | 3 | 454 to 464 s |
+| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 94 to 117 s |
+| mismatch | kamrail | offset behind the chop swap and shift of the loop's zero over 25 mismatch samples at slow, with each block's share | 1 | 491 s |
 | rl | kamrail | return loss at the pads, driver on and off | 3 | 11 s |
 | ffe | kamrail | de-emphasis at codes 0 to 10 into the modulator | 3 | 168 s |
 | swing | kamrail | 64 ones and 64 zeros with FFE off, slice current | 1 | 41 s |
-| logic | kamrail | self-checking bench of the RTL around the model, reset test | 1 | 94 s |
-| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 432 s |
+| logic | kamrail | self-checking bench of the RTL around the model, reset test | 1 | 36 s |
+| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 224 s |
 | stage_rl | drv_stage | return loss of the extracted stage alone with its pads | 3 | 8 s |
-| crossed | kamrail | clock path and sensor at the four crossed corners: trim range, half step, clkbuf swing | 1 | 680 s |
+| crossed | kamrail | clock path and sensor at the four crossed corners: trim range, half step, clkbuf swing | 1 | 327 s |
 
-The lane, model, stress, dcc, crossed, logic and flow figures are from the clean-clone `make test` run of commit f2811e6, with about ten runs sharing eight cores. The deck benches were timed once each at tt on a busy machine in an earlier round. The whole `.ci/run` took 44 minutes on 8 cores and 280 CPU minutes, against the aims of 30 minutes and 110 CPU minutes; the command benches printed 265 CPU minutes of it, the two fault reruns of command benches included (`kamrail/cpu_report.py`). The run of ab7976b took 75 minutes and 471 CPU minutes. The clock decks of the characterisation, the crossed bench and the dcc bench now leave out the blocks whose timing they do not read, with their levels held, and the stress bench simulates only the spans that it reads (`signoff/pending`, ci_time).
+The lane, model, stress, dcc, mismatch, crossed, logic and flow figures are from the clean-clone `make test` run of commit b84b1e2. The deck benches were timed once each at tt on a busy machine in an earlier round. The whole `.ci/run` took 27 minutes on 8 cores and 138 CPU minutes, against the aims of 30 minutes and 110 CPU minutes; the command benches printed 130 CPU minutes of it, the fault reruns of command benches included (`kamrail/cpu_report.py`). The run of f2811e6 took 44 minutes and 280 CPU minutes (`signoff/pending`, ci_time).
 
-Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors before this round (`doc/lane.md`). `make dcc-100` ran the dcc bench with 100 mismatch samples at typical and at slow on this design: 13 samples at typical and 32 at slow timed out, because the offset that chop moves leaves one search without a trip at +8% input duty, and the samples that ran gave at most 18.98 and 19.46 ps (`doc/dcc_loop.md`, `signoff/pending`, dcc_100). Before the limiter sensor and the DAC loop, every sample at typical ran to the end, with 28.9 ps at most. `make mux-skew` ran 10 mismatch samples of the muxes and predrivers at slow: the main path's clock-edge even/odd has a mean of -0.78 ps and a standard deviation of 3.25 ps, 10.5 ps at mean plus three sigma against the 5 ps of the even/odd budget (`signoff/pending`, mux_skew_mismatch).
+Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors in an earlier round (`doc/lane.md`). `make dcc-100` on the design before the mismatch sizing timed out in 13 of 100 samples at typical and 32 at slow at +8% input duty, because the offset that chop moves left one search without a trip. On the sized design its slow -8% setting trained all 30 samples with 5 to 10 codes of trip margin, and the +8% settings are not run yet (`doc/dcc_loop.md`, `signoff/pending`, dcc_100). `make mux-skew` ran 10 mismatch samples of the muxes and predrivers at slow: the main path's clock-edge even/odd has a mean of -0.78 ps and a standard deviation of 3.25 ps, 10.5 ps at mean plus three sigma against the 5 ps of the even/odd budget (`signoff/pending`, mux_skew_mismatch).
