@@ -95,7 +95,7 @@ The figures below come from `signoff sim signoff/kamrail.toml stress` at each co
 | drv_en_low | 1.224 V, xbias.xinv_enb_n ds | 1.163 V, the same | 1.283 V, the same |
 | vdd_absent | 0.982 V, xbias.xswrep gd | 0.931 V, the same | 1.041 V, the same |
 
-The sg13_lv row is met at every corner: 1.3066 V at tt, 1.2688 V at slow and 1.3156 V at fast, 4.4 mV under the rating. At fast the worst devices are the comparator's hold pmos in the CMOS case (xcompare.xhold_qp gate-source and xhold_qbp drain-source, 1.3156 V) and its output buffer in the lane case (1.312 V). en_main falls at most 4.3 mV below vss in the lane case and 6.2 mV in the CMOS case, and the main enable buffer sees 1.278 and 1.284 V.
+The sg13_lv row is met at every corner. With the shields on the earlier comparator it read 1.3066 V at tt, 1.2688 V at slow and 1.3156 V at fast, where the worst devices were the comparator's hold pmos in the CMOS case (xcompare.xhold_qp gate-source and xhold_qbp drain-source, 1.3156 V) and its output buffer in the lane case (1.312 V). With the comparator resized for mismatch the clean-clone run of b84b1e2 gives 1.3075, 1.2699 and 1.3143 V, 5.7 mV under the rating at fast, on a ser42 output nmos in both cases (xser.xmob2.xn and xser.xpeb2.xn, drain-source). en_main falls at most 4.3 mV below vss in the lane case and 6.2 mV in the CMOS case, and the main enable buffer sees 1.278 and 1.284 V.
 
 In the `signoff run` of a clean-clone `make test` of commit ab7976b, before the shields, the lane case read 1.325 V at fast on the pmos of the main enable buffer (xenm_buf.xp drain-source), because enb_main pulled en_main about 64 mV below vss through the 31 fF between their buses. The other figures of that run lie within 4 mV of the table above, except the CMOS case at slow, which read 1.225 V on xenm_buf.xn with the stand-in stage alone.
 

@@ -48,4 +48,4 @@ With the shields, `signoff sim signoff/kamrail.toml stress` at each corner on th
 | CMOS cells, 4 ps step | 1.266 V | 1.219 V | 1.316 V |
 | Every case | 1.307 V | 1.269 V | 1.316 V |
 
-The row is met at every corner. At fast the margin is 4.4 mV (1.3156 V), set by the comparator's hold pmos in the CMOS case (xcompare.xhold_qp gate-source), with the comparator's output buffer next in the lane case at 1.312 V. The main enable buffer now reads 1.278 V in the lane case and 1.284 V in the CMOS case. The aim of 20 mV past a rail is not met. At fast the post enables enb5 to enb9 reach 55 mV past vdd in the CMOS case, the comparator's outputs reach 51 mV past vdd in the lane case, and its qb node falls 55 mV below vss in the CMOS case.
+The row is met at every corner. With the shields alone the margin at fast was 4.4 mV (1.3156 V), set by the comparator's hold pmos in the CMOS case (xcompare.xhold_qp gate-source), with the comparator's output buffer next in the lane case at 1.312 V. With the comparator resized for mismatch (a preamplifier ahead of the latch, heavier latch and set loads) its highest device reads 1.303 V, and the clean-clone run of b84b1e2 gives 1.3075, 1.2699 and 1.3143 V at tt, slow and fast, 5.7 mV inside the limit at fast, on a ser42 output nmos (xser.xmob2.xn in the lane case, xser.xpeb2.xn in the CMOS case, drain-source). The main enable buffer now reads 1.278 V in the lane case and 1.284 V in the CMOS case. The aim of 20 mV past a rail is not met. At fast the post enables enb5 to enb9 reach 55 mV past vdd in the CMOS case, the comparator's outputs reach 51 mV past vdd in the lane case, and its qb node falls 55 mV below vss in the CMOS case.
