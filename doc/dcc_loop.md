@@ -220,22 +220,22 @@ The unit tests draw populations with a fixed seed, without time-outs and with ab
 
 #### Runs on the sized design
 
-Only the slow -8% setting has been run on the design sized for mismatch (`signoff sim signoff/kamrail.toml dcc --corner slow --at duty_error=-0.08 --samples 30 -j 2` on commit 76d3364, the same circuits and bench as the clean-clone run of the README, schematic blocks), followed by `python3 -m kamrail.dcc_fit`. The +8% settings at typical and slow have not been run on it yet.
+Two of the three settings have been run on the design sized for mismatch, each by `signoff sim signoff/kamrail.toml dcc` with the target's corner, input duty error and sample count on commit 76d3364 (the same circuits and bench as the clean-clone run of the README, schematic blocks), followed by `python3 -m kamrail.dcc_fit`. The typical +8% setting has not been run on it yet.
 
-| Figure, slow, -8%, 30 samples | Value |
-|---|---|
-| Samples whose search timed out | none of 30 |
-| Least trip distance from the end of the range | 5 to 10 codes |
-| Even/odd after the trim | 0.03 to 19.28 ps, mean 7.39 ps, standard deviation 5.42 ps |
-| Trim code | 52 to 58 (standard deviation 1.23) |
-| Chop-low against chop-high trip, half low | 0 to 4 codes apart, mean 1.6 |
-| Decisions | 8 to 12 |
-| CPU a sample | 105 to 144 s, mean 121 s (two samples at a time beside a clean-clone CI run) |
-| Fit: mean zero, mean offset | 55.31 +- 0.22 codes, +0.01 +- 0.17 LSB |
-| Fit: sigma_z, sigma_v, correlation | 1.23 +- 0.16 LSB, 0.92 +- 0.12 LSB, -0.05 +- 0.18 |
-| Predicted time-outs | 0.0 of 30 |
+| Figure | slow, +8%, 100 samples | slow, -8%, 30 samples |
+|---|---|---|
+| Samples whose search timed out | none of 100 (32 before the sizing) | none of 30 |
+| Least trip distance from the end of the range | 2 to 9 codes | 5 to 10 codes |
+| Even/odd after the trim | 0.20 to 25.12 ps, mean 7.29 ps, standard deviation 4.95 ps | 0.03 to 19.28 ps, mean 7.39 ps, standard deviation 5.42 ps |
+| Trim code | 4 to 11 (standard deviation 1.27) | 52 to 58 (standard deviation 1.23) |
+| Chop-low against chop-high trip, half low | 0 to 4 codes apart, mean 1.4 | 0 to 4 codes apart, mean 1.6 |
+| Decisions | 8 to 13 | 8 to 12 |
+| CPU a sample | 88 to 133 s, mean 109 s (eight at a time) | 105 to 144 s, mean 121 s (two at a time beside a clean-clone CI run) |
+| Fit: mean zero, mean offset | 8.00 +- 0.13 codes, +0.00 +- 0.09 LSB | 55.31 +- 0.22 codes, +0.01 +- 0.17 LSB |
+| Fit: sigma_z, sigma_v, correlation | 1.27 +- 0.09 LSB, 0.85 +- 0.06 LSB, +0.05 +- 0.10 | 1.23 +- 0.16 LSB, 0.92 +- 0.12 LSB, -0.05 +- 0.18 |
+| Predicted time-outs | 0.0 of 100 | 0.0 of 30 |
 
-The fitted spreads agree with the mismatch bench's 1.30 and 0.86 LSB at +8%. With them and the fitted mean zero, 7.7 codes from the end of the range, a time-out at -8% lies about five sigma away.
+The fitted spreads agree with the mismatch bench's 1.30 and 0.86 LSB at +8%. With them, the fitted mean zeros lie 7.5 codes (+8%, with the half step) and 7.7 codes (-8%) from the ends of the range, so a time-out lies about five sigma away at either end.
 
 #### Fit on the design before the mismatch sizing
 
