@@ -27,3 +27,12 @@ The half step was the size that the fit of all three steps gave to the first one
 ### Fix
 
 The half step is now read as the change of the settled output, each level the mean over two clk100 periods before the next change, and the deck starts it 100 ns in. The same tt run then gives 1.60 mV. The known-answer test of the synthetic sensor holds the half step to 0.2%.
+
+## Comparator read before it decided
+
+With the comparator's static preamplifier, q settles within 1.8 ns of the clk100 edge at tt and 3.1 ns at slow, and longer within tens of microvolts of the threshold. Three readers took q earlier than that:
+
+- The mismatch bench, which reads q as the dcc bench does (2 ns), stopped at slow with q at 0.72 V, and at 0.89 V after the read moved to 4 ns, both in the bisection's last steps near the trip.
+- The characterisation's sensor fit groups samples by the decisions read a quarter period (2.5 ns) after each edge. With the planted chop-inverted sensor the comparator sat near its threshold at slow, q was between the rails, and the model run stopped with an error, so the fault could not fail model_eye_height and the first clean-clone run of the sized design failed on it.
+
+The SR latch holds q until the next rising edge, so every reader now takes it 8 ns after the edge (the dcc and mismatch benches' Q_DELAY, and 0.8 of the period in the characterisation, whose sensor fit ends that much before the deck). With the fault applied the model run at slow then timed out with an eye of 0, and without it the model at slow gave the same figures as before.
