@@ -78,7 +78,7 @@ The lv stress row is met at every corner: 1.3075 V at tt, 1.2699 V at slow and 1
 
 ![Lane eye at typical](doc/img/eye_tt.png)
 
-The eye is from a `signoff sim` run of the lane at typical with 50% input duty on commit ab7976b, which is what `make eye` runs (schematic blocks and the extracted stage, trained codes, C2 at 0), drawn by `kamrail/eyeplot.py`. The training trace below is from `make training-plot`, the model at typical with +8% and -8% input duty error, whose parameters come from the schematic blocks and the extracted stage, run on commit ab7976b. The eye at slow and the model's bathtub are in the datasheet.
+The eye is from a `signoff sim` run of the lane at typical with 50% input duty on commit 08e9a3f (`make setup eye` on a fresh clone), which is what `make eye` runs (schematic blocks and the extracted stage, trained codes, C2 at 0), drawn by `kamrail/eyeplot.py`. The training trace below is from `make training-plot`, the model at typical with +8% and -8% input duty error, whose parameters come from the schematic blocks and the extracted stage, run on commit ab7976b. The eye at slow and the model's bathtub are in the datasheet.
 
 ![DCC training at typical](doc/img/training_tt.png)
 
