@@ -156,7 +156,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Slow corner, +8%, no mismatch: the dcc bench's transistor search leaves 32.6 ps of even/odd where the model's code gives 8.5 ps, because the sensor balances the clock's mean and not its crossings (-3.7 mV at the crossings' zero at typical).
      - serious
      - The sensor averages the switched tail current of a limiter on the mux clock instead of the clock voltage, so the unequal levels and edges that the trim leaves do not reach the average (``doc/failures/duty_sense.md``). The model's sensor reads the clock's mean table, taken on transistors with drv_en low.
-     - Rows sensor_zero_offset and sensor_zero_model of ``signoff/kamrail.toml``, printed by the model bench at +-8% at every corner; the dcc bench at tt, slow and fast without mismatch beside the model's code in ``doc/dcc_loop.md``. The 100 mismatch samples at slow are not run (``signoff/pending``, dcc_100).
+     - Rows sensor_zero_offset and sensor_zero_model of ``signoff/kamrail.toml``, printed by the model bench at +-8% at every corner; the dcc bench at tt, slow and fast without mismatch beside the model's code in ``doc/dcc_loop.md``. ``make dcc-100`` on the sized design: no time-out in 100 samples at typical and +8%, 100 at slow and +8% and 30 at slow and -8% (``doc/dcc_loop.md``).
    * - R12
      - ff with wcs passives at 1.26 V and -40 C (clk_tb): the trim range is -15.2% and +14.7%, and at ss with bcs passives -10.7% and +10.3%. The half step is 0.30 LSB and 0.83 LSB there, outside 0.5 LSB within 30%.
      - serious
@@ -216,7 +216,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - ``make dcc-100`` at +8% input: 13 of 100 mismatch samples time out at typical and 32 of 100 at slow, each with a search at code 0 and the decision still 1. Chop moves the offset behind the swap (comparator 4u/0.26u, sensor buffer 16u/0.25u and its resistors), so the chop-low and chop-high trips lie up to 14 codes apart, while the zero lies 8 to 9.5 codes from the end of the range. The plan counted that offset only where chopping cancels it.
      - serious
      - A range budget under mismatch (Kamrail architecture, Range under mismatch). The sensor's bias follows a threshold, so the limiter's swing no longer falls at slow. The buffer pair is 32u/0.5u with wide rppd loads, and the comparator has a static 16u/1u preamplifier ahead of a 2u/0.5u clocked pair (``doc/failures/strongarm.md``, ``doc/failures/duty_sense.md``). The range stays, so +-15% still times out.
-     - Rows sigma_v and sigma_z of the mismatch bench at slow; ``make dcc-100`` at three settings and ``make dcc-fit``, not yet run on the sized design (``signoff/pending``, dcc_100).
+     - Rows sigma_v and sigma_z of the mismatch bench at slow; ``make dcc-100`` at three settings and ``make dcc-fit``: on the sized design no sample of 230 timed out, with trip margins of 2 to 11 codes (``doc/dcc_loop.md``, Runs on the sized design).
    * - R20
      - The extracted stage holds 31 fF from en_main to enb_main of en_main's 65 fF of wire capacitance, so as drv_en rises enb_main pulls en_main about 64 mV below vss, and the enable buffer's pmos reaches 1.3245 V at fast. The tail-gate path that the failure note blamed gives 1 to 6 mV.
      - serious
@@ -226,7 +226,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - At -8% the highest threshold z + |v| must stay below 63, and at slow that end leaves 7 LSB against 7.5 at +8%. Independent spreads fitted to the trained samples predict 2.6% and 9.7% of time-outs where 13% and 32% were measured, and ten samples with a least trip distance of 2 codes pass a design with five times the target spreads two times in three.
      - serious
      - Both end conditions; a fit of zero and offset over every sample with the time-outs censored, which predicts 27 of 100 time-outs at slow where 32 were measured (the missing term was the censoring); a mismatch bench in CI at slow whose rows hold the spreads at the values that the fit gives 0.3% of time-outs; ``make dcc-100`` at +8% at typical and slow and at -8% at slow.
-     - Rows sigma_v and sigma_z; ``make dcc-fit`` (``doc/dcc_loop.md``, Fit on the design before the mismatch sizing). ``make dcc-100`` on the sized design is not run yet (``signoff/pending``, dcc_100).
+     - Rows sigma_v and sigma_z; ``make dcc-fit`` (``doc/dcc_loop.md``, Fit on the design before the mismatch sizing). ``make dcc-100`` on the sized design, whose censored fits give sigma_z 1.11 to 1.27 LSB and sigma_v 0.71 to 0.92 LSB at its three settings (``doc/dcc_loop.md``, Runs on the sized design).
    * - R22
      - dcc_adjust's sharpening pair at four times the area adds 17 to 22 fF to each 0.44 pF ramp node while the replica keeps its own, so the range at ff_wcs passes -13.5%; a clkbuf pair at four times the area behind the same 1.5 kohm slows its edge about 2.5 times.
      - moderate

@@ -72,7 +72,7 @@ The figures are from the clean-clone `.ci/run` of commit b84b1e2, which was gree
 
 The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round times the DCC loop out at slow, so drv_en stays low and row model_eye_height fails, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
 
-Against the run before, the offset behind the chop swap and the spread of the loop's zero were sized for mismatch. The comparator has a static preamplifier ahead of a smaller clocked pair, the sensor's buffer pair and resistors are larger, and the sensor's bias follows a threshold, so the gain ahead of the swap no longer falls at slow. dcc_adjust's sharpening, ramp, output and loop amplifier pairs are larger, with replicas at one fifth of the ramp stage. The mismatch bench at slow gives sigma_v = 0.86 LSB and sigma_z = 1.30 LSB against the rows' 1.40 and 1.58 LSB, where the earlier design gave 6.27 and 3.94 LSB (`doc/dcc_loop.md`). The rows come from a censored fit of a 100-sample dcc run at slow on the earlier design, which predicted 27 of its 32 time-outs. On the sized design, `make dcc-100` at slow trained every sample, 100 of 100 at +8% (32 timed out before) and 30 of 30 at -8%, with trip margins of 2 to 10 codes, and its censored fits agree with the mismatch bench. Its typical +8% setting is not run yet (`signoff/pending`, dcc_100). The ten dcc samples of the CI run give 0.4 to 14.4 ps with 6 to 11 codes of trip margin in 94 to 117 CPU s each. TIMEOUT's floor is 7 (128 decisions), since the worst part within three sigma of the rows takes 65 decisions.
+Against the run before, the offset behind the chop swap and the spread of the loop's zero were sized for mismatch. The comparator has a static preamplifier ahead of a smaller clocked pair, the sensor's buffer pair and resistors are larger, and the sensor's bias follows a threshold, so the gain ahead of the swap no longer falls at slow. dcc_adjust's sharpening, ramp, output and loop amplifier pairs are larger, with replicas at one fifth of the ramp stage. The mismatch bench at slow gives sigma_v = 0.86 LSB and sigma_z = 1.30 LSB against the rows' 1.40 and 1.58 LSB, where the earlier design gave 6.27 and 3.94 LSB (`doc/dcc_loop.md`). The rows come from a censored fit of a 100-sample dcc run at slow on the earlier design, which predicted 27 of its 32 time-outs. On the sized design, `make dcc-100` trained every sample: 100 of 100 at typical and +8% (13 timed out before), 100 of 100 at slow and +8% (32 before) and 30 of 30 at slow and -8%, with trip margins of 2 to 11 codes, and its censored fits agree with the mismatch bench. The ten dcc samples of the CI run give 0.4 to 14.4 ps with 6 to 11 codes of trip margin in 94 to 117 CPU s each. TIMEOUT's floor is 7 (128 decisions), since the worst part within three sigma of the rows takes 65 decisions.
 
 The lv stress row is met at every corner: 1.3075 V at tt, 1.2699 V at slow and 1.3143 V at fast, 5.7 mV inside the limit. The drawn stage now has vss shields between en_main, enb_main, the C2 switch buses and vb under the array, which took en_main's coupling to enb_main from 31 fF to 1.3 fF, so drv_en rising no longer kicks en_main 64 mV below vss (`doc/failures/enable_kick.md`). The stress bench's case of the CMOS cells carries the extracted stage's en_main and enb_main wiring, so both cases judge the same node. The comparator's hold pmos and output buffer, the next devices, were mended with its resizing, and the worst device at fast is now a ser42 output nmos in both cases (`doc/stress.md`). The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are run in CI by the crossed bench, whose trim range, half step and clkbuf swing rows are met at all four (`doc/crossed_corners.md`).
 
@@ -86,7 +86,7 @@ The eye is from a `signoff sim` run of the lane at typical with 50% input duty o
 
 The drawn stage (850 um by 79.5 um) from its GDS, by `make layout-plot`: the side parts of each arm at the ends and the 35 slices between. Its floorplan, the output bus sizing (0.43 ohm from the pin to the farthest slice) and the merged extraction are in `doc/layout.md`.
 
-The datasheet (`doc/datasheet.md`) sets Kamrail beside the 65 nm design, gives every row at every corner with the run it comes from, and carries the reflection and swing budget of `kamrail/budget.py`. `signoff/pending` lists the figures of the plan that the design misses or that are not run yet (the CPU of the model and stress benches, the CI time, the mux and predriver skew under mismatch, the typical +8% setting of `make dcc-100` on the sized design, and the predriver and mux layouts). The logic's flow is described in `doc/flow.md`. The block figures from the unit testbenches are in `doc/blocks.md`, the characterisation in `doc/characterisation.md`, the model in `doc/model.md`, the registers in `doc/registers.md`, the DCC loop and its transistor bench in `doc/dcc_loop.md`, and the trace's loss in `doc/img/channel_loss.png`.
+The datasheet (`doc/datasheet.md`) sets Kamrail beside the 65 nm design, gives every row at every corner with the run it comes from, and carries the reflection and swing budget of `kamrail/budget.py`. `signoff/pending` lists the figures of the plan that the design misses or that are not run yet (the CPU of the model and stress benches, the CI time, the mux and predriver skew under mismatch, and the predriver and mux layouts). The logic's flow is described in `doc/flow.md`. The block figures from the unit testbenches are in `doc/blocks.md`, the characterisation in `doc/characterisation.md`, the model in `doc/model.md`, the registers in `doc/registers.md`, the DCC loop and its transistor bench in `doc/dcc_loop.md`, and the trace's loss in `doc/img/channel_loss.png`.
 
 ## Tools
 

@@ -123,4 +123,4 @@ At 1e-12 the bathtub at slow is 0.955 UI (1194 ps) wide at 0 V and the eye 1.534
 
 The lane, model, stress, dcc, mismatch, crossed, logic and flow figures are from the clean-clone `make test` run of commit b84b1e2. The deck benches were timed once each at tt on a busy machine in an earlier round. The whole `.ci/run` took 27 minutes on 8 cores and 138 CPU minutes, against the aims of 30 minutes and 110 CPU minutes; the command benches printed 130 CPU minutes of it, the fault reruns of command benches included (`kamrail/cpu_report.py`). The run of f2811e6 took 44 minutes and 280 CPU minutes (`signoff/pending`, ci_time).
 
-Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors in an earlier round (`doc/lane.md`). `make dcc-100` on the design before the mismatch sizing timed out in 13 of 100 samples at typical and 32 at slow at +8% input duty, because the offset that chop moves left one search without a trip. On the sized design its slow settings trained every sample, 100 at +8% and 30 at -8%, with 2 to 10 codes of trip margin, and the typical +8% setting is not run yet (`doc/dcc_loop.md`, `signoff/pending`, dcc_100). `make mux-skew` ran 10 mismatch samples of the muxes and predrivers at slow: the main path's clock-edge even/odd has a mean of -0.78 ps and a standard deviation of 3.25 ps, 10.5 ps at mean plus three sigma against the 5 ps of the even/odd budget (`signoff/pending`, mux_skew_mismatch).
+Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors in an earlier round (`doc/lane.md`). `make dcc-100` on the design before the mismatch sizing timed out in 13 of 100 samples at typical and 32 at slow at +8% input duty, because the offset that chop moves left one search without a trip. On the sized design every sample trained at all three settings, 100 at typical and +8%, 100 at slow and +8% and 30 at slow and -8%, with 2 to 11 codes of trip margin (`doc/dcc_loop.md`). `make mux-skew` ran 10 mismatch samples of the muxes and predrivers at slow: the main path's clock-edge even/odd has a mean of -0.78 ps and a standard deviation of 3.25 ps, 10.5 ps at mean plus three sigma against the 5 ps of the even/odd budget (`signoff/pending`, mux_skew_mismatch).

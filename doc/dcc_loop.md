@@ -220,22 +220,22 @@ The unit tests draw populations with a fixed seed, without time-outs and with ab
 
 #### Runs on the sized design
 
-Two of the three settings have been run on the design sized for mismatch, each by `signoff sim signoff/kamrail.toml dcc` with the target's corner, input duty error and sample count on commit 76d3364 (the same circuits and bench as the clean-clone run of the README, schematic blocks), followed by `python3 -m kamrail.dcc_fit`. The typical +8% setting has not been run on it yet.
+All three settings have been run on the design sized for mismatch, each by `signoff sim signoff/kamrail.toml dcc` with the target's corner, input duty error and sample count, followed by `python3 -m kamrail.dcc_fit`. The slow settings ran on commit 76d3364 and the typical one on commit 28c4b4f, with the same circuits and bench as the clean-clone run of the README (schematic blocks). None of the 230 samples timed out.
 
-| Figure | slow, +8%, 100 samples | slow, -8%, 30 samples |
-|---|---|---|
-| Samples whose search timed out | none of 100 (32 before the sizing) | none of 30 |
-| Least trip distance from the end of the range | 2 to 9 codes | 5 to 10 codes |
-| Even/odd after the trim | 0.20 to 25.12 ps, mean 7.29 ps, standard deviation 4.95 ps | 0.03 to 19.28 ps, mean 7.39 ps, standard deviation 5.42 ps |
-| Trim code | 4 to 11 (standard deviation 1.27) | 52 to 58 (standard deviation 1.23) |
-| Chop-low against chop-high trip, half low | 0 to 4 codes apart, mean 1.4 | 0 to 4 codes apart, mean 1.6 |
-| Decisions | 8 to 13 | 8 to 12 |
-| CPU a sample | 88 to 133 s, mean 109 s (eight at a time) | 105 to 144 s, mean 121 s (two at a time beside a clean-clone CI run) |
-| Fit: mean zero, mean offset | 8.00 +- 0.13 codes, +0.00 +- 0.09 LSB | 55.31 +- 0.22 codes, +0.01 +- 0.17 LSB |
-| Fit: sigma_z, sigma_v, correlation | 1.27 +- 0.09 LSB, 0.85 +- 0.06 LSB, +0.05 +- 0.10 | 1.23 +- 0.16 LSB, 0.92 +- 0.12 LSB, -0.05 +- 0.18 |
-| Predicted time-outs | 0.0 of 100 | 0.0 of 30 |
+| Figure | typical, +8%, 100 samples | slow, +8%, 100 samples | slow, -8%, 30 samples |
+|---|---|---|---|
+| Samples whose search timed out | none of 100 (13 before the sizing) | none of 100 (32 before the sizing) | none of 30 |
+| Least trip distance from the end of the range | 4 to 11 codes | 2 to 9 codes | 5 to 10 codes |
+| Even/odd after the trim | 0.18 to 21.45 ps, mean 6.36 ps, standard deviation 4.53 ps | 0.20 to 25.12 ps, mean 7.29 ps, standard deviation 4.95 ps | 0.03 to 19.28 ps, mean 7.39 ps, standard deviation 5.42 ps |
+| Trim code | 6 to 13 (standard deviation 1.15) | 4 to 11 (standard deviation 1.27) | 52 to 58 (standard deviation 1.23) |
+| Chop-low against chop-high trip, half low | 0 to 4 codes apart, mean 1.2 | 0 to 4 codes apart, mean 1.4 | 0 to 4 codes apart, mean 1.6 |
+| Decisions | 8 to 12 | 8 to 13 | 8 to 12 |
+| CPU a sample | 107 to 159 s, mean 125 s (eight at a time beside other runs) | 88 to 133 s, mean 109 s (eight at a time) | 105 to 144 s, mean 121 s (two at a time beside a clean-clone CI run) |
+| Fit: mean zero, mean offset | 9.31 +- 0.11 codes, +0.01 +- 0.07 LSB | 8.00 +- 0.13 codes, +0.00 +- 0.09 LSB | 55.31 +- 0.22 codes, +0.01 +- 0.17 LSB |
+| Fit: sigma_z, sigma_v, correlation | 1.11 +- 0.08 LSB, 0.71 +- 0.05 LSB, +0.10 +- 0.10 | 1.27 +- 0.09 LSB, 0.85 +- 0.06 LSB, +0.05 +- 0.10 | 1.23 +- 0.16 LSB, 0.92 +- 0.12 LSB, -0.05 +- 0.18 |
+| Predicted time-outs | 0.0 of 100 | 0.0 of 100 | 0.0 of 30 |
 
-The fitted spreads agree with the mismatch bench's 1.30 and 0.86 LSB at +8%. With them, the fitted mean zeros lie 7.5 codes (+8%, with the half step) and 7.7 codes (-8%) from the ends of the range, so a time-out lies about five sigma away at either end.
+At typical the zero lies further from code 0 than at slow (9.3 against 8.0 codes) and both spreads are smaller, so the least trip distance is larger. The fitted spreads at slow agree with the mismatch bench's 1.30 and 0.86 LSB at +8%. With them, the fitted mean zeros lie 7.5 codes (+8%, with the half step) and 7.7 codes (-8%) from the ends of the range, so a time-out lies about five sigma away at either end.
 
 #### Fit on the design before the mismatch sizing
 
