@@ -243,6 +243,7 @@ module train_tb;
         $display("train.dcc_code = %0d", value);
         $display("train.decisions = %0d", decisions);
         $display("train.even_odd_ps = %.3f", even_odd_ps < 0.0 ? -even_odd_ps : even_odd_ps);
+        $display("train.even_odd_signed_ps = %.3f", even_odd_ps);
 
         // FFE sweep
         // After a time-out drv_en stays low, so there is no eye to sweep, and a parameter file

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kamrail import measure
+from kamrail.measure import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -621,19 +622,6 @@ def _covers(t, start, stop, what):
     if start < t[0] or stop > t[-1]:
         raise ValueError(f"{what} from {start:.6g} s to {stop:.6g} s is not inside the waveform "
                          f"({t[0]:.6g} s to {t[-1]:.6g} s)")
-
-
-def crossings(t, v, start, stop):
-    """Zero crossings of v in [start, stop): times and directions (+1 rising, -1 falling)."""
-    t, v = measure.check_waveform(t, v)
-    _covers(t, start, stop, "window")
-    high = v > 0
-    edges = np.flatnonzero(high[:-1] != high[1:])
-    before, after = v[edges], v[edges + 1]
-    times = t[edges] + (t[edges + 1] - t[edges]) * before / (before - after)
-    directions = np.where(high[edges + 1], 1, -1)
-    inside = (times >= start) & (times < stop)
-    return times[inside], directions[inside]
 
 
 # CLOCK

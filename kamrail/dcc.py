@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kamrail import characterise, measure
-from kamrail.characterise import crossings, prepare_folder, run_decks, settings_from_environment
+from kamrail.characterise import prepare_folder, run_decks, settings_from_environment
 from kamrail.model import cpu_seconds
 
 CODES = 64
@@ -263,7 +263,7 @@ def settle_time(jump, corner, fine=True):
 
 def rising_edge(t, clock, near, window, vdd):
     """Time of the single rising crossing of clock through vdd / 2 within window of near."""
-    times, directions = crossings(t, np.asarray(clock, dtype=float) - vdd / 2, near - window, near + window)
+    times, directions = measure.crossings(t, np.asarray(clock, dtype=float) - vdd / 2, near - window, near + window)
     rises = times[directions > 0]
     if rises.size != 1:
         raise ValueError(f"{rises.size} rising clk100 crossings within {window * 1e9:.2f} ns of {near * 1e9:.3f} ns")
@@ -293,33 +293,6 @@ def read_q(t, q, when, vdd):
     if 0.2 * vdd < level < 0.8 * vdd:
         raise ValueError(f"q is {level:.3f} V at {when * 1e9:.3f} ns, between the rails")
     return int(level > vdd / 2)
-
-
-def high_minus_low(t, v, start, stop, period):
-    """Mean high phase less mean low phase of a differential clock in [start, stop), in s.
-
-    The high phase is where v > 0. Only whole periods from the first rising
-    crossing count, at least three, and each must be within 10 % of period.
-    """
-    if not period > 0:
-        raise ValueError("period must be positive")
-    times, directions = crossings(t, v, start, stop)
-    first = np.flatnonzero(directions > 0)
-    if first.size == 0:
-        raise ValueError("no rising crossing in the window")
-    times, directions = times[first[0]:], directions[first[0]:]
-    if np.any(directions[1:] == directions[:-1]):
-        raise ValueError("the clock's crossings do not alternate")
-    count = (times.size - 1) // 2
-    if count < 3:
-        raise ValueError(f"{count} whole periods in the window, at least three needed")
-    rises = times[0:2 * count + 1:2]
-    falls = times[1:2 * count:2]
-    if np.any(np.abs(np.diff(rises) - period) > 0.1 * period):
-        raise ValueError("a clock period is more than 10 % from its nominal length")
-    high = falls - rises[:-1]
-    low = rises[1:] - falls
-    return float(np.mean(high - low))
 
 
 # NGSPICE SHARED LIBRARY
@@ -755,7 +728,7 @@ class Bench:
         self._run_to(stop)
         t = self.spice.vector("time")
         clock = self.spice.vector("v(clkp)") - self.spice.vector("v(clkn)")
-        return high_minus_low(t, clock, start, stop, self.period)
+        return measure.high_minus_low(t, clock, start, stop, self.period)
 
     def finish(self, code):
         """Mux clock at the trim with chop and half low, first with drv_en low as in training, then high."""

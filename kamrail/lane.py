@@ -171,7 +171,10 @@ def main():
     fit = measure.align(t, v, ui, bits, first, last, times["first_edge"], times["first_edge"] + 24 * ui)
     opening = measure.eye(t, v, ui, bits, fit.t0, first, last)
     height, width = opening.eye_height_vppd, opening.eye_width_ui
-    even_odd = measure.even_odd(t, v, ui, opening.centre, pattern_first, pattern_last)
+    # mux21 passes ser42's me, the even line bits (d0, d2), while clkp is above clkn, so even is the high phase
+    signed = measure.even_minus_odd(t, v, ui, opening.centre, pattern_first, pattern_last)
+    fitted = measure.prbs_even_minus_odd(t, v, ui, opening.centre, bits, first, last)
+    crossings_zero = model.crossings_zero_code(characterise.read_params(folder / "model_params.txt"))
     window = (fit.t0 + (first - 0.5) * ui, fit.t0 + (last + 0.5) * ui)
     power = measure.power_mw(t, [(settings["vhv"], wave["ivhv"]), (settings["vdd"], wave["ivdd"])], *window)
 
@@ -184,7 +187,11 @@ def main():
     print(f"bits_checked = {fit.checked}")
     print(f"eye_height_vppd = {height:.4f}")
     print(f"eye_width_ui = {width:.4f}")
-    print(f"even_odd_ps = {even_odd:.2f}")
+    print(f"even_odd_ps = {abs(signed):.2f}")
+    print(f"even_odd_signed_ps = {signed:.2f}")
+    print(f"even_odd_prbs_signed_ps = {fitted.even_minus_odd_ps:.2f}")
+    print(f"even_odd_prbs_standard_error_ps = {fitted.standard_error_ps:.2f}")
+    print(f"crossings_zero_code = {crossings_zero:.3f}")
     print(f"power_mw = {power:.2f}")
     print(f"latency_ns = {(fit.t0 - times['first_edge']) * 1e9:.3f}")
     print(f"c2_code = {codes['c2']}")

@@ -115,6 +115,21 @@ def _sample(t, v, times):
     return np.interp(times, t, v)
 
 
+def crossings(t, v, start, stop):
+    """Zero crossings of v in [start, stop): times and directions (+1 rising, -1 falling)."""
+    t, v = check_waveform(t, v)
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window from {start:.6g} s to {stop:.6g} s is not inside the waveform "
+                         f"({t[0]:.6g} s to {t[-1]:.6g} s)")
+    high = v > 0
+    edges = np.flatnonzero(high[:-1] != high[1:])
+    before, after = v[edges], v[edges + 1]
+    times = t[edges] + (t[edges + 1] - t[edges]) * before / (before - after)
+    directions = np.where(high[edges + 1], 1, -1)
+    inside = (times >= start) & (times < stop)
+    return times[inside], directions[inside]
+
+
 # ALIGNMENT
 
 def align(t, v, ui, sent, first, last, t_lo, t_hi):
@@ -178,10 +193,39 @@ def eye(t, v, ui, sent, t0, first, last):
     return Eye(float(run.max()), float(width), float(t0 + (phases[start] + phases[stop]) / 2))
 
 
+# CLOCK
+
+def high_minus_low(t, v, start, stop, period):
+    """Mean high phase less mean low phase of a differential clock in [start, stop), in s.
+
+    The high phase is where v > 0. Only whole periods from the first rising
+    crossing count, at least three, and each must be within 10 % of period.
+    """
+    if not period > 0:
+        raise ValueError("period must be positive")
+    times, directions = crossings(t, v, start, stop)
+    first = np.flatnonzero(directions > 0)
+    if first.size == 0:
+        raise ValueError("no rising crossing in the window")
+    times, directions = times[first[0]:], directions[first[0]:]
+    if np.any(directions[1:] == directions[:-1]):
+        raise ValueError("the clock's crossings do not alternate")
+    count = (times.size - 1) // 2
+    if count < 3:
+        raise ValueError(f"{count} whole periods in the window, at least three needed")
+    rises = times[0:2 * count + 1:2]
+    falls = times[1:2 * count:2]
+    if np.any(np.abs(np.diff(rises) - period) > 0.1 * period):
+        raise ValueError("a clock period is more than 10 % from its nominal length")
+    high = falls - rises[:-1]
+    low = rises[1:] - falls
+    return float(np.mean(high - low))
+
+
 # EVEN AND ODD UIS
 
-def even_odd(t, v, ui, t0, first, last):
-    """Even/odd UI mismatch in ps on a 1010 segment of bits first..last.
+def even_minus_odd(t, v, ui, t0, first, last):
+    """Mean even UI less mean odd UI in ps on a 1010 segment of bits first..last.
 
     Bit i is an even UI when i is even. Every boundary of the segment must
     show exactly one zero crossing within half a UI of its nominal time.
@@ -216,7 +260,67 @@ def even_odd(t, v, ui, t0, first, last):
     indices = np.arange(first + 1, last)
     even = durations[indices % 2 == 0]
     odd = durations[indices % 2 == 1]
-    return float(abs(even.mean() - odd.mean()) * 1e12)
+    return float((even.mean() - odd.mean()) * 1e12)
+
+
+class ParityFit(NamedTuple):
+    even_minus_odd_ps: float
+    standard_error_ps: float
+    crossings: int
+    residual_ps: float   # rms of the crossings about the fit
+
+
+def prbs_even_minus_odd(t, v, ui, t0, sent, first, last, before=6, after=1, least=32):
+    """Mean even UI less mean odd UI in ps, fitted over the zero crossings of bits first..last.
+
+    Each boundary n | n + 1 where the bits change must show exactly one
+    crossing, and no other boundary any. Its time less t0 + (n + 0.5) ui is
+    fitted by least squares to a constant, the crossing's direction d, the
+    bits n - before .. n - 1 and n + 2 .. n + 1 + after each as d (2 b - 1),
+    and a parity term of +E/4 where the crossing ends an even UI and -E/4
+    where it ends an odd one, so that E is the even less odd UI length.
+    The channel's tail reaches several bits back, so the default takes six.
+    """
+    t, v = check_waveform(t, v)
+    bits = _bits(sent, first, last)
+    sent = np.asarray(sent).astype(int)
+    if first < before or last + after >= sent.size:
+        raise ValueError(f"bits {first - before}..{last + after} around the crossings are not all in the "
+                         f"{sent.size} bits sent")
+    if not ui > 0:
+        raise ValueError("ui must be positive")
+
+    # CROSSINGS ON THEIR BOUNDARIES
+    times, directions = crossings(t, v, t0 + first * ui, t0 + last * ui)
+    boundaries = np.floor((times - t0) / ui).astype(int)
+    changes = first + np.flatnonzero(bits[1:] != bits[:-1])
+    if boundaries.size != changes.size or np.any(boundaries != changes):
+        found = set(boundaries.tolist())
+        extra = sorted(found - set(changes.tolist()))
+        missing = sorted(set(changes.tolist()) - found)
+        raise ValueError(f"{boundaries.size} zero crossings for {changes.size} bit changes "
+                         f"(missing after bits {missing[:5]}, unexpected after bits {extra[:5]})")
+    if np.any(directions != 2 * sent[boundaries + 1] - 1):
+        raise ValueError("a zero crossing goes the other way from its bits")
+    if boundaries.size < least:
+        raise ValueError(f"{boundaries.size} zero crossings, at least {least} needed")
+
+    # LEAST SQUARES
+    offsets = np.concatenate((np.arange(-before, 0), np.arange(2, 2 + after)))
+    columns = [np.ones(boundaries.size), np.where(boundaries % 2 == 0, 0.25, -0.25), directions.astype(float)]
+    columns += [directions * (2 * sent[boundaries + offset] - 1) for offset in offsets]
+    matrix = np.column_stack(columns)
+    if boundaries.size <= matrix.shape[1]:
+        raise ValueError(f"{boundaries.size} zero crossings for {matrix.shape[1]} terms")
+    lateness = times - (t0 + (boundaries + 0.5) * ui)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, lateness, rcond=None)
+    if rank < matrix.shape[1]:
+        raise ValueError("the bits do not tell parity, direction and their neighbours apart")
+    residual = lateness - matrix @ solution
+    variance = np.sum(residual ** 2) / (boundaries.size - matrix.shape[1])
+    error = math.sqrt(variance * np.linalg.inv(matrix.T @ matrix)[1, 1])
+    return ParityFit(float(solution[1] * 1e12), error * 1e12, int(boundaries.size),
+                     float(np.sqrt(np.mean(residual ** 2)) * 1e12))
 
 
 # POWER

@@ -8,8 +8,9 @@ import numpy as np
 
 from kamrail import characterise, dcc
 from kamrail.dcc import (CLK100, EDGE_WINDOW, HORIZON, KIT_DRAWS, LOGIC_OHMS, Q_DELAY, SENSOR_TAUS, Ngspice,
-                         SimulationError, cpu_seconds, crossings, expected_code, high_minus_low, next_edge,
-                         prepare_folder, read_q, rising_edge, settings_from_environment)
+                         SimulationError, cpu_seconds, expected_code, next_edge, prepare_folder, read_q, rising_edge,
+                         settings_from_environment)
+from kamrail.measure import crossings, high_minus_low
 
 # SEEDS
 # The clock path and the sensor behind the swap are separate decks, so each draws from its own list of seeds. With

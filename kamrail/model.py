@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 FFE_CODES = 11
 TRAIN_KEYS = {"status": int, "timed_out": int, "dcc_code": int, "decisions": int, "even_odd_ps": float,
-              "ffe_swept": int, "ffe_code": int, "eye_height_vppd": float}
+              "even_odd_signed_ps": float, "ffe_swept": int, "ffe_code": int, "eye_height_vppd": float}
 SWEEP_KEYS = ("ffe_code", "eye_height_vppd")
 
 # Statistical eye from the .noise runs, all estimates; a rate below 1e-40 is printed as -40
@@ -81,6 +81,9 @@ def parse_train_log(text):
         raise ValueError(f"training log has eyes for FFE codes {sorted(eyes)}, expected 0 to {FFE_CODES - 1}")
     if done != 1:
         raise ValueError("training log does not end with train.done exactly once")
+    if abs(abs(found["even_odd_signed_ps"]) - found["even_odd_ps"]) > 0.0015:
+        raise ValueError(f"even_odd_ps {found['even_odd_ps']} is not the magnitude of "
+                         f"even_odd_signed_ps {found['even_odd_signed_ps']}")
     if swept:
         if eyes[found["ffe_code"]] != max(eyes.values()):
             raise ValueError(f"FFE code {found['ffe_code']} is not the one with the largest eye")
@@ -172,12 +175,24 @@ def print_model(figures, prefix=""):
         lines += [f"{key} = {rate[key]:{form}}" for key, form in RATE_LINES]
     elif figures["pulses"] and figures["timed_out"]:
         lines.append("eye_height_vppd = 0.0000")
-    lines += [f"even_odd_ps = {figures['even_odd_ps']:.2f}", f"dcc_code = {figures['dcc_code']}",
+    lines += [f"even_odd_ps = {figures['even_odd_ps']:.2f}",
+              f"even_odd_signed_ps = {figures['even_odd_signed_ps']:.2f}", f"dcc_code = {figures['dcc_code']}",
               f"decisions = {figures['decisions']}", f"timed_out = {figures['timed_out']}"]
     if figures["zeros"] is not None:
         lines += [f"{key} = {figures['zeros'][key]:.3f}" for key in characterise.ZERO_KEYS]
     for line in lines:
         print(prefix + line)
+
+
+def crossings_zero_code(params):
+    """Fractional code at which the mux clock's drv_en-high duty table of a parameter file crosses 50 %."""
+    first = int(params["duty_high_first"])
+    table = params["duty_table_high"]
+    try:
+        return first + characterise.zero_code([duty - 0.5 for duty in table])
+    except ValueError:
+        raise ValueError(f"the duty with drv_en high does not cross 50 % within codes {first} to "
+                         f"{first + len(table) - 1} ({', '.join(f'{duty:.4f}' for duty in table)})") from None
 
 
 def cpu_seconds():

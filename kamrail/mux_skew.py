@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 from kamrail import measure
-from kamrail.dcc import high_minus_low
 
 PERIOD = 2.5e-9
 WINDOWS = ((3.5e-9, 21.0e-9), (23.5e-9, 41.5e-9))  # main carries 1010 in the first and 0101 in the second
@@ -25,7 +24,7 @@ def even_minus_odd(t, v, start, stop, even_high, period=PERIOD):
     The even UI is the high phase when even_high is true and the low phase
     otherwise.
     """
-    difference = high_minus_low(t, v, start, stop, period)
+    difference = measure.high_minus_low(t, v, start, stop, period)
     return difference if even_high else -difference
 
 
@@ -54,7 +53,7 @@ def path_figures(t, v, clock, even_high_first, windows=WINDOWS, period=PERIOD):
     readings = []
     for index, (start, stop) in enumerate(windows):
         even_high = even_high_first if index == 0 else not even_high_first
-        pins = high_minus_low(t, clock, start, stop, period)
+        pins = measure.high_minus_low(t, clock, start, stop, period)
         readings.append((even_minus_odd(t, v, start, stop, even_high, period) - pins, even_high))
     return dict(zip(FIGURES, split(readings)))
 
@@ -64,7 +63,7 @@ def run_figures(path):
     names = ["vclk"] + [signal for signal, _ in PATHS.values()]
     data = measure.read_wrdata(path, names)
     t, clock = data["t"], data["vclk"]
-    figures = {f"clock_high_minus_low_{index + 1}_ps": high_minus_low(t, clock, *window, PERIOD) * 1e12
+    figures = {f"clock_high_minus_low_{index + 1}_ps": measure.high_minus_low(t, clock, *window, PERIOD) * 1e12
                for index, window in enumerate(WINDOWS)}
     for name, (signal, even_high) in PATHS.items():
         for key, value in path_figures(t, data[signal], clock, even_high).items():

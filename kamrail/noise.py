@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kamrail import characterise
+from kamrail import characterise, measure
 from kamrail.characterise import (DATA_OHMS, EDGE, MODULATOR, MUX_CLOCK_OHMS, MUX_CLOCK_SWING, OUTPUT_END, _includes,
                                   _ns, _supplies, _tie)
 
@@ -338,7 +338,7 @@ def rms(frequency, density, low, high):
 def edge_slopes(t, v, start, stop, window=SLOPE_WINDOW):
     """Slope (V/s, signed) of v at each zero crossing in [start, stop), from a straight line through every
     sample within window of the crossing."""
-    times, directions = characterise.crossings(t, v, start, stop)
+    times, directions = measure.crossings(t, v, start, stop)
     if times.size == 0:
         raise ValueError("no clock crossing in the window")
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)

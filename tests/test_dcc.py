@@ -4,11 +4,10 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from waveforms import trapezoid_clock
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kamrail import dcc  # noqa: E402
+from kamrail import dcc, measure  # noqa: E402
 
 PERIOD = 2.5e-9
 MV_PER_LSB = 4.52
@@ -29,11 +28,6 @@ def loop(zero, offset_lsb, half_step=0.5):
         offset = -offset_lsb if chop else offset_lsb
         return int(code - zero + half_step * half + offset > 0)
     return decide
-
-
-def clock(duty, periods=12, edge=150e-12, delay=0.4e-9, grid=5e-12):
-    """Trapezoid clock of +-0.3 V that rises through 0 at delay + k * PERIOD."""
-    return trapezoid_clock(duty, periods, edge, delay, grid, PERIOD)
 
 
 # ONE SEARCH
@@ -352,61 +346,6 @@ def test_settle_rejects_bad_input(jump, corner):
         dcc.settle_time(jump, corner)
 
 
-# EVEN AND ODD
-
-@pytest.mark.parametrize("duty, expected", [(0.58, 400e-12), (0.42, -400e-12), (0.5, 0.0), (0.505, 25e-12)])
-def test_high_minus_low_known_answer(duty, expected):
-    t, v = clock(duty)
-    assert dcc.high_minus_low(t, v, 1e-9, 11 * PERIOD, PERIOD) == pytest.approx(expected, abs=0.5e-12)
-
-
-def test_swapped_polarity_reads_the_other_sign():
-    t, v = clock(0.58)
-    assert dcc.high_minus_low(t, -v, 1e-9, 11 * PERIOD, PERIOD) == pytest.approx(-400e-12, abs=0.5e-12)
-
-
-def test_window_starting_in_a_high_phase_counts_whole_periods():
-    t, v = clock(0.58)
-    start = 0.4e-9 + 2 * PERIOD + 0.3 * PERIOD
-    assert dcc.high_minus_low(t, v, start, start + 6 * PERIOD, PERIOD) == pytest.approx(400e-12, abs=0.5e-12)
-
-
-def test_too_few_periods_raise():
-    t, v = clock(0.58)
-    with pytest.raises(ValueError, match="whole periods"):
-        dcc.high_minus_low(t, v, 1e-9, 1e-9 + 2.5 * PERIOD, PERIOD)
-
-
-def test_wrong_period_raises():
-    t, v = clock(0.58)
-    with pytest.raises(ValueError, match="nominal"):
-        dcc.high_minus_low(t, v, 1e-9, 11 * PERIOD, 2 * PERIOD)
-
-
-def test_glitch_raises():
-    t, v = clock(0.58)
-    glitch = (t > 6.0e-9) & (t < 6.05e-9)
-    v = np.where(glitch, -0.3, v)
-    with pytest.raises(ValueError):
-        dcc.high_minus_low(t, v, 1e-9, 11 * PERIOD, PERIOD)
-
-
-def test_garbled_waveform_raises():
-    t, v = clock(0.58)
-    bad = v.copy()
-    bad[100] = np.nan
-    with pytest.raises(ValueError):
-        dcc.high_minus_low(t, bad, 1e-9, 11 * PERIOD, PERIOD)
-    with pytest.raises(ValueError):
-        dcc.high_minus_low(t[::-1], v, 1e-9, 11 * PERIOD, PERIOD)
-    with pytest.raises(ValueError):
-        dcc.high_minus_low(t, v[:-1], 1e-9, 11 * PERIOD, PERIOD)
-    with pytest.raises(ValueError):
-        dcc.high_minus_low(t, v, 1e-9, 40 * PERIOD, PERIOD)
-    with pytest.raises(ValueError):
-        dcc.high_minus_low(t, np.full_like(v, 0.3), 1e-9, 11 * PERIOD, PERIOD)
-
-
 # DECISIONS
 
 def word_clock(vdd=1.2, edges=(10e-9, 20e-9, 30e-9)):
@@ -497,7 +436,7 @@ def pulse_wave(line, stop, grid=5e-12):
 def test_comparator_clock_has_the_divider_timing(corner):
     phase, high, rise, fall = dcc.CLK100[corner]
     t, clk = pulse_wave(dcc.comparator_clock(corner, 1.2, PERIOD), 60e-9, grid=1e-12)
-    times, directions = dcc.crossings(t, clk - 0.6, 0, 55e-9)
+    times, directions = measure.crossings(t, clk - 0.6, 0, 55e-9)
     rises, falls = times[directions > 0], times[directions < 0]
     assert rises == pytest.approx(phase + 4 * PERIOD * np.arange(rises.size), abs=2e-12)
     assert rises.size == 5

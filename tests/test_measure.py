@@ -3,13 +3,16 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from waveforms import trapezoid_clock
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kamrail.measure import align, even_odd, eye, power_mw, read_wrdata  # noqa: E402
+from kamrail.measure import (align, crossings, even_minus_odd, eye, high_minus_low, power_mw,  # noqa: E402
+                             prbs_even_minus_odd, read_wrdata)
 
 UI = 1.25e-9
 STEP = UI / 32
+PERIOD = 2 * UI
 
 
 def prbs7(count):
@@ -257,6 +260,87 @@ def test_eye_needs_ones_and_zeros():
         eye(t, v, UI, [1] * 20, UI / 2, 1, 18)
 
 
+# CROSSINGS
+
+def test_crossings_known_answer():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([-1.0, 1.0, 3.0, -1.0, -1.0, 1.0])
+    times, directions = crossings(t, v, 0.0, 5.0)
+    assert times == pytest.approx([0.5, 2.75, 4.5])
+    assert list(directions) == [1, -1, 1]
+    times, directions = crossings(t, v, 1.0, 4.5)
+    assert times == pytest.approx([2.75]) and list(directions) == [-1]
+
+
+def test_crossings_window_outside_the_waveform_fails():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError, match="not inside"):
+        crossings(t, np.sin(9 * t), -0.1, 1.0)
+    with pytest.raises(ValueError):
+        crossings(t, np.sin(9 * t)[:-1], 0.0, 1.0)
+
+
+# CLOCK
+
+def clock(duty, periods=12, edge=150e-12, delay=0.4e-9, grid=5e-12):
+    """Trapezoid clock of +-0.3 V that rises through 0 at delay + k * PERIOD."""
+    return trapezoid_clock(duty, periods, edge, delay, grid, PERIOD)
+
+
+
+@pytest.mark.parametrize("duty, expected", [(0.58, 400e-12), (0.42, -400e-12), (0.5, 0.0), (0.505, 25e-12)])
+def test_high_minus_low_known_answer(duty, expected):
+    t, v = clock(duty)
+    assert high_minus_low(t, v, 1e-9, 11 * PERIOD, PERIOD) == pytest.approx(expected, abs=0.5e-12)
+
+
+def test_high_minus_low_swapped_polarity_reads_the_other_sign():
+    t, v = clock(0.58)
+    assert high_minus_low(t, -v, 1e-9, 11 * PERIOD, PERIOD) == pytest.approx(-400e-12, abs=0.5e-12)
+
+
+def test_high_minus_low_window_starting_in_a_high_phase_counts_whole_periods():
+    t, v = clock(0.58)
+    start = 0.4e-9 + 2 * PERIOD + 0.3 * PERIOD
+    assert high_minus_low(t, v, start, start + 6 * PERIOD, PERIOD) == pytest.approx(400e-12, abs=0.5e-12)
+
+
+def test_high_minus_low_too_few_periods_raise():
+    t, v = clock(0.58)
+    with pytest.raises(ValueError, match="whole periods"):
+        high_minus_low(t, v, 1e-9, 1e-9 + 2.5 * PERIOD, PERIOD)
+
+
+def test_high_minus_low_wrong_period_raises():
+    t, v = clock(0.58)
+    with pytest.raises(ValueError, match="nominal"):
+        high_minus_low(t, v, 1e-9, 11 * PERIOD, 2 * PERIOD)
+
+
+def test_high_minus_low_glitch_raises():
+    t, v = clock(0.58)
+    glitch = (t > 6.0e-9) & (t < 6.05e-9)
+    v = np.where(glitch, -0.3, v)
+    with pytest.raises(ValueError):
+        high_minus_low(t, v, 1e-9, 11 * PERIOD, PERIOD)
+
+
+def test_high_minus_low_garbled_waveform_raises():
+    t, v = clock(0.58)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        high_minus_low(t, bad, 1e-9, 11 * PERIOD, PERIOD)
+    with pytest.raises(ValueError):
+        high_minus_low(t[::-1], v, 1e-9, 11 * PERIOD, PERIOD)
+    with pytest.raises(ValueError):
+        high_minus_low(t, v[:-1], 1e-9, 11 * PERIOD, PERIOD)
+    with pytest.raises(ValueError):
+        high_minus_low(t, v, 1e-9, 40 * PERIOD, PERIOD)
+    with pytest.raises(ValueError):
+        high_minus_low(t, np.full_like(v, 0.3), 1e-9, 11 * PERIOD, PERIOD)
+
+
 # EVEN AND ODD UIS
 
 def segment(first, length):
@@ -265,42 +349,197 @@ def segment(first, length):
 
 @pytest.mark.parametrize("first", [40, 41])
 @pytest.mark.parametrize("shift", [17e-12, -17e-12])
-def test_even_odd_known_answer(first, shift):
+def test_even_minus_odd_known_answer(first, shift):
+    # Odd boundaries late by shift lengthen every even UI and shorten every odd one.
     sent = segment(first, 32)
     assert sent[first:first + 4] == [1, 0, 1, 0]
     t, v = nrz(levels_of(sent, 0.3, -0.3), edge=0.3 * UI, shift=shift, delay=1.1e-9)
-    result = even_odd(t, v, UI, 1.1e-9 + UI / 2, first, first + 31)
-    assert result == pytest.approx(34.0, abs=0.01)
+    result = even_minus_odd(t, v, UI, 1.1e-9 + UI / 2, first, first + 31)
+    assert result == pytest.approx(2 * shift * 1e12, abs=0.01)
 
 
-def test_even_odd_without_distortion_is_zero():
+def test_even_minus_odd_without_distortion_is_zero():
     sent = segment(40, 32)
     t, v = nrz(levels_of(sent), edge=0.4 * UI)
-    assert even_odd(t, v, UI, UI / 2, 40, 71) == pytest.approx(0.0, abs=0.01)
+    assert even_minus_odd(t, v, UI, UI / 2, 40, 71) == pytest.approx(0.0, abs=0.01)
 
 
-def test_even_odd_missing_crossing_fails():
+def test_even_minus_odd_missing_crossing_fails():
     sent = segment(40, 32)
     sent[55] = sent[54]
     t, v = nrz(levels_of(sent), edge=0.3 * UI)
     with pytest.raises(ValueError, match="crossings"):
-        even_odd(t, v, UI, UI / 2, 40, 71)
+        even_minus_odd(t, v, UI, UI / 2, 40, 71)
 
 
-def test_even_odd_extra_crossing_fails():
+def test_even_minus_odd_extra_crossing_fails():
     sent = segment(40, 32)
     t, v = flip(*nrz(levels_of(sent), edge=0.3 * UI), 50.45 * UI, 50.55 * UI)
     with pytest.raises(ValueError, match="crossings"):
-        even_odd(t, v, UI, UI / 2, 40, 71)
+        even_minus_odd(t, v, UI, UI / 2, 40, 71)
 
 
-def test_even_odd_rejects_short_or_outside_segment():
+def test_even_minus_odd_rejects_short_or_outside_segment():
     sent = segment(40, 32)
     t, v = nrz(levels_of(sent), edge=0.3 * UI)
     with pytest.raises(ValueError):
-        even_odd(t, v, UI, UI / 2, 40, 42)
+        even_minus_odd(t, v, UI, UI / 2, 40, 42)
     with pytest.raises(ValueError):
-        even_odd(t, v, UI, UI / 2, 70, 100)
+        even_minus_odd(t, v, UI, UI / 2, 70, 100)
+
+
+# EVEN AND ODD UIS FITTED OVER PRBS CROSSINGS
+
+def placed_nrz(sent, lateness, edge=0.2 * UI, grid=UI / 61, seed=3):
+    """Bit i centred at (i + 0.5) UI with +-0.6 V levels; boundary n | n + 1 at (n + 1) UI + lateness[n]."""
+    bounds = np.arange(1, len(sent)) * UI + np.asarray(lateness[:len(sent) - 1])
+    corners_t, corners_v = [0.0], [0.6 if sent[0] else -0.6]
+    for n, bound in enumerate(bounds):
+        corners_t += [bound - edge / 2, bound + edge / 2]
+        corners_v += [0.6 if sent[n] else -0.6, 0.6 if sent[n + 1] else -0.6]
+    end = len(sent) * UI
+    corners_t.append(end)
+    corners_v.append(corners_v[-1])
+    rng = np.random.default_rng(seed)
+    times = np.cumsum(rng.uniform(0.2, 1.8, size=int(2 * end / grid)) * grid)
+    t = np.union1d(corners_t, times[times < end])
+    return t, np.interp(t, corners_t, corners_v)
+
+
+def lateness_of(sent, even_minus_odd_s, isi_s=None, rise_s=0.0, constant_s=0.0):
+    """Boundary lateness n | n + 1 with a known even/odd, a rise-fall offset and ISI, {offset from n: seconds}."""
+    sent = np.asarray(sent)
+    lateness = np.zeros(sent.size)
+    for n in range(8, sent.size - 2):
+        direction = 2 * sent[n + 1] - 1
+        parity = 0.25 if n % 2 == 0 else -0.25
+        isi = sum(weight * (2 * sent[n + offset] - 1) for offset, weight in (isi_s or {}).items())
+        lateness[n] = constant_s + parity * even_minus_odd_s + direction * (rise_s + isi)
+    return lateness
+
+
+def prbs_stream(count=180):
+    return prbs7(count)
+
+
+@pytest.mark.parametrize("even_minus_odd_ps", [12.0, -12.0, 0.0])
+def test_prbs_fit_known_answer_with_isi(even_minus_odd_ps):
+    sent = prbs_stream()
+    lateness = lateness_of(sent, even_minus_odd_ps * 1e-12, isi_s={-6: -2e-12, -2: -4e-12, -1: -15e-12, 2: 3e-12},
+                           rise_s=6e-12, constant_s=9e-12)
+    t, v = placed_nrz(sent, lateness)
+    fit = prbs_even_minus_odd(t, v, UI, UI / 2, sent, 40, 166)
+    assert fit.even_minus_odd_ps == pytest.approx(even_minus_odd_ps, abs=0.05)
+    assert fit.crossings == int(np.count_nonzero(np.diff(sent[40:167])))
+    assert fit.residual_ps < 0.05 and fit.standard_error_ps < 0.05
+
+
+def test_prbs_fit_separates_parity_from_isi():
+    # Strong ISI alone gives no even/odd, where the crossings' plain parity means read one.
+    sent = prbs_stream()
+    lateness = lateness_of(sent, 0.0, isi_s={-3: -5e-12, -2: -8e-12, -1: -30e-12, 2: 5e-12})
+    t, v = placed_nrz(sent, lateness)
+    assert prbs_even_minus_odd(t, v, UI, UI / 2, sent, 40, 166).even_minus_odd_ps == pytest.approx(0.0, abs=0.05)
+    changes = 40 + np.flatnonzero(np.diff(sent[40:167]))
+    late = lateness[changes]
+    plain = 2 * (late[changes % 2 == 0].mean() - late[changes % 2 == 1].mean()) * 1e12
+    assert abs(plain) > 1.0
+
+
+def low_pass_nrz(sent, even_minus_odd_s, tau, offset=0.0, step=UI / 50):
+    """NRZ with even UIs longer by even_minus_odd_s, through a first-order low pass, plus a baseline offset.
+
+    The response to each edge is exact, so the crossings carry no grid error.
+    """
+    levels = np.where(np.asarray(sent) == 1, 0.6, -0.6)
+    bounds = np.arange(1, levels.size) * UI + np.where(np.arange(1, levels.size) % 2 == 1, even_minus_odd_s / 2, 0.0)
+    t = np.arange(0, levels.size * UI, step)
+    v = np.full(t.size, levels[0] + offset)
+    for bound, jump in zip(bounds, np.diff(levels)):
+        after = t > bound
+        v[after] += jump * (1 - np.exp(-(t[after] - bound) / tau))
+    return t, v
+
+
+@pytest.mark.parametrize("even_minus_odd_ps", [10.0, -10.0])
+def test_prbs_fit_through_a_low_pass_and_a_baseline_offset(even_minus_odd_ps):
+    # The low pass delays every crossing by about 0.69 tau, which t0 leaves in the constant term.
+    sent = prbs_stream()
+    tau = 0.35 * UI
+    t, v = low_pass_nrz(sent, even_minus_odd_ps * 1e-12, tau, offset=0.03)
+    fit = prbs_even_minus_odd(t, v, UI, UI / 2 + 0.69 * tau, sent, 40, 166)
+    assert fit.even_minus_odd_ps == pytest.approx(even_minus_odd_ps, abs=0.1 * abs(even_minus_odd_ps))
+    assert 0 < fit.standard_error_ps < 0.5
+
+
+def test_prbs_fit_needs_more_crossings_than_terms():
+    sent = prbs_stream()
+    t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
+    with pytest.raises(ValueError, match="terms"):
+        prbs_even_minus_odd(t, v, UI, UI / 2, sent, 40, 70, before=14, after=1, least=4)
+
+
+def test_prbs_fit_bit_order_is_not_searched():
+    # Bits one place late swap every parity, so the figure changes sign.
+    sent = prbs_stream()
+    t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
+    late = prbs_even_minus_odd(t + UI, v, UI, UI / 2, [0] + list(sent[:-1]), 41, 167)
+    assert late.even_minus_odd_ps == pytest.approx(-12.0, abs=0.05)
+
+
+def test_prbs_fit_too_few_crossings_fails():
+    sent = prbs_stream()
+    t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
+    with pytest.raises(ValueError, match="at least 32"):
+        prbs_even_minus_odd(t, v, UI, UI / 2, sent, 40, 90)
+
+
+def test_prbs_fit_on_a_1010_segment_fails():
+    # Every crossing of 1010 has the parity of its direction, so the two cannot be told apart.
+    sent = [0] * 10 + [1 - i % 2 for i in range(80)] + [0] * 4
+    t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
+    with pytest.raises(ValueError, match="apart"):
+        prbs_even_minus_odd(t, v, UI, UI / 2, sent, 10, 89)
+
+
+def test_prbs_fit_missing_or_extra_crossing_fails():
+    sent = prbs_stream()
+    t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
+    changes = 40 + np.flatnonzero(np.diff(sent[40:167]))
+    steady = 40 + np.flatnonzero(np.diff(sent[40:167]) == 0)
+    glitched = flip(t, v, (steady[3] + 0.9) * UI, (steady[3] + 1.1) * UI)
+    with pytest.raises(ValueError, match="crossings"):
+        prbs_even_minus_odd(*glitched, UI, UI / 2, sent, 40, 166)
+    wrong = list(sent)
+    wrong[changes[5] + 1] = wrong[changes[5]]
+    with pytest.raises(ValueError, match="crossings"):
+        prbs_even_minus_odd(t, v, UI, UI / 2, wrong, 40, 166)
+
+
+def test_prbs_fit_inverted_waveform_fails():
+    sent = prbs_stream()
+    t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
+    with pytest.raises(ValueError, match="other way"):
+        prbs_even_minus_odd(t, -v, UI, UI / 2, sent, 40, 166)
+
+
+def test_prbs_fit_garbled_input_fails():
+    sent = prbs_stream()
+    t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
+    bad = v.copy()
+    bad[500] = np.nan
+    with pytest.raises(ValueError):
+        prbs_even_minus_odd(t, bad, UI, UI / 2, sent, 40, 166)
+    with pytest.raises(ValueError):
+        prbs_even_minus_odd(t, v[:-1], UI, UI / 2, sent, 40, 166)
+    with pytest.raises(ValueError):
+        prbs_even_minus_odd(t, v, UI, UI / 2, [2 if bit else 0 for bit in sent], 40, 166)
+    with pytest.raises(ValueError):
+        prbs_even_minus_odd(t, v, UI, UI / 2, sent, 1, 166)
+    with pytest.raises(ValueError):
+        prbs_even_minus_odd(t, v, UI, UI / 2, sent, 40, 179)
+    with pytest.raises(ValueError, match="not inside"):
+        prbs_even_minus_odd(t, v, UI, UI / 2 + 40 * UI, sent, 40, 166)
 
 
 # POWER

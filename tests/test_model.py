@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -369,6 +370,7 @@ def test_training_bench(tmp_path):
     # The zero lies at code 32 - 0.08 / LSB = 10.95
     assert int(figures["train.dcc_code"]) == 11
     assert float(figures["train.even_odd_ps"]) <= 0.75 * 2 * LSB * PERIOD_PS
+    assert abs(float(figures["train.even_odd_signed_ps"])) == float(figures["train.even_odd_ps"])
 
     eyes = [float(line.split()[3]) for line in lines if line.startswith("train.ffe_eye FFE")]
     assert len(eyes) == 11
@@ -399,6 +401,31 @@ def corner_params(path, pulses=None, mean_offset_mv=0.0, drv_en_step=0.0, high_f
     return write_params(path, **keys)
 
 
+# CROSSINGS' ZERO
+
+@pytest.mark.parametrize("step", [0.0, 0.001, -0.002])
+def test_crossings_zero_from_the_drv_en_high_table(step):
+    from kamrail.model import crossings_zero_code
+    # The drv_en-low table crosses 50 % at code 32 - 0.08 / LSB = 10.947, and drv_en moves it by step / LSB
+    low = np.array([0.58 + (code - 32) * LSB for code in range(64)])
+    params = {"duty_table": low, "duty_high_first": 8, "duty_table_high": low[8:14] + step}
+    assert crossings_zero_code(params) == pytest.approx(32 - (0.08 + step) / LSB, abs=1e-4)
+
+
+def test_crossings_zero_of_a_falling_table():
+    from kamrail.model import crossings_zero_code
+    params = {"duty_high_first": 20, "duty_table_high": [0.51, 0.506, 0.502, 0.498, 0.494, 0.49]}
+    assert crossings_zero_code(params) == pytest.approx(22.5)
+
+
+@pytest.mark.parametrize("table", [[0.49, 0.492, 0.494, 0.496, 0.497, 0.499], [0.51, 0.52, 0.53, 0.54, 0.55, 0.56],
+                                   [0.49, 0.51, 0.49, 0.51, 0.49, 0.51], [0.49, float("nan"), 0.5, 0.51, 0.52, 0.53]])
+def test_crossings_zero_outside_the_table_fails(table):
+    from kamrail.model import crossings_zero_code
+    with pytest.raises(ValueError, match="does not cross 50 %"):
+        crossings_zero_code({"duty_high_first": 20, "duty_table_high": table})
+
+
 def train_lines(output):
     lines = [line for line in output.splitlines() if line.startswith("train.")]
     return lines, dict(line.split(" = ") for line in lines if " = " in line)
@@ -426,6 +453,8 @@ def test_training_follows_the_mean_table(tmp_path, offset_mv, code):
     assert int(figures["train.dcc_code"]) == code
     duty = 0.58 + (code - 32) * LSB + 0.001
     assert float(figures["train.even_odd_ps"]) == pytest.approx(abs(2 * duty - 1) * PERIOD_PS, abs=2e-3)
+    # A duty above 50 % makes the high phase, and so the even UI, the longer
+    assert float(figures["train.even_odd_signed_ps"]) == pytest.approx((2 * duty - 1) * PERIOD_PS, abs=2e-3)
 
 
 def test_training_that_ends_outside_the_drv_en_high_table_stops(tmp_path):

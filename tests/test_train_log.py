@@ -13,7 +13,8 @@ EYES = [0.80, 0.86, 0.91, 0.95, 0.97, 0.99, 0.98, 0.94, 0.90, 0.85, 0.80]
 def log(eyes=EYES, best=5, timed_out=0, swept=None, extra=(), drop=()):
     swept = int(not timed_out) if swept is None else swept
     lines = ["VCD info: ignored", "train.status = 3", f"train.timed_out = {timed_out}", "train.dcc_code = 11",
-             "train.decisions = 29", "train.even_odd_ps = 1.250", f"train.ffe_swept = {swept}"]
+             "train.decisions = 29", "train.even_odd_ps = 1.250", "train.even_odd_signed_ps = -1.250",
+             f"train.ffe_swept = {swept}"]
     if swept:
         lines += [f"train.ffe_eye FFE {code} {eye:.6f}" for code, eye in enumerate(eyes)]
         lines += [f"train.ffe_code = {best}", f"train.eye_height_vppd = {eyes[best]:.6f}"]
@@ -29,6 +30,7 @@ def test_figures():
     assert figures["ffe_code"] == 5
     assert figures["eye_height_vppd"] == pytest.approx(0.99)
     assert figures["even_odd_ps"] == pytest.approx(1.25)
+    assert figures["even_odd_signed_ps"] == pytest.approx(-1.25)
     assert figures["ffe_eyes"][0] == pytest.approx(0.80) and figures["ffe_eyes"][10] == pytest.approx(0.80)
 
 
@@ -75,7 +77,8 @@ def test_best_code_must_hold_the_largest_eye():
 # MISSING AND GARBLED
 
 @pytest.mark.parametrize("drop", ["train.dcc_code", "train.timed_out", "train.done", "train.ffe_eye FFE 7",
-                                  "train.ffe_code", "train.even_odd_ps", "train.ffe_swept"])
+                                  "train.ffe_code", "train.even_odd_ps", "train.even_odd_signed_ps",
+                                  "train.ffe_swept"])
 def test_missing_line(drop):
     with pytest.raises(ValueError):
         parse_train_log(log(drop=(drop,)))
@@ -87,6 +90,18 @@ def test_missing_line(drop):
 def test_garbled_or_repeated_line(extra):
     with pytest.raises(ValueError):
         parse_train_log(log(extra=(extra,)))
+
+
+@pytest.mark.parametrize("signed", ["1.350", "-1.150", "0.000"])
+def test_signed_even_odd_must_match_the_magnitude(signed):
+    text = log().replace("train.even_odd_signed_ps = -1.250", f"train.even_odd_signed_ps = {signed}")
+    with pytest.raises(ValueError, match="magnitude"):
+        parse_train_log(text)
+
+
+def test_signed_even_odd_of_either_sign():
+    text = log().replace("train.even_odd_signed_ps = -1.250", "train.even_odd_signed_ps = 1.250")
+    assert parse_train_log(text)["even_odd_signed_ps"] == pytest.approx(1.25)
 
 
 def test_sweep_after_time_out_is_refused():
@@ -135,7 +150,8 @@ def test_trace_missing_or_empty(tmp_path):
 
 def figures(**changes):
     from kamrail.characterise import ZERO_KEYS
-    base = {"timed_out": 0, "ffe_swept": 1, "pulses": True, "eye_height_vppd": 1.25, "ffe_code": 3, "even_odd_ps": 7.5, "dcc_code": 9, "decisions": 30,
+    base = {"timed_out": 0, "ffe_swept": 1, "pulses": True, "eye_height_vppd": 1.25, "ffe_code": 3, "even_odd_ps": 7.5,
+            "even_odd_signed_ps": -7.5, "dcc_code": 9, "decisions": 30,
             "zeros": {key: 0.125 for key in ZERO_KEYS},
             "rate": {"eye_height_1e12_vppd": 1.2, "eye_width_1e12_ui": 0.95, "noise_mv": 0.43, "jitter_ps": 0.59,
                      "dj_ps": 0.23, "clock_noise_mv": 2.2, "clock_slope_mv_per_ps": 3.7, "ber_log10": -40.0,
@@ -154,6 +170,7 @@ def test_swept_run_prints_its_eye(capsys):
     lines = printed(capsys, figures(), prefix="model_")
     assert lines["model_eye_height_vppd"] == "1.2500" and lines["model_ffe_code"] == "3"
     assert lines["model_even_odd_ps"] == "7.50" and lines["model_timed_out"] == "0"
+    assert lines["model_even_odd_signed_ps"] == "-7.50" and lines["model_dcc_code"] == "9"
 
 
 def test_time_out_prints_a_closed_eye(capsys):
