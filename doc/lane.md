@@ -19,8 +19,12 @@ The lane bench (`python3 -m kamrail.lane`, bench `lane` in `signoff/kamrail.toml
 | eye_height_vppd | largest inner opening (smallest 1 less largest 0 of v(modp) - v(modn)) over the phases of the open run around t0, on the same 127 bits |
 | eye_width_ui | length of the run of phases with an open eye around t0, at 0 V, in steps of UI/64 |
 | even_odd_ps | difference of the mean even and odd UI lengths between the zero crossings of the 1010 segment, read around the eye centre |
+| even_odd_signed_ps | the same difference with its sign, mean even UI less mean odd UI; mux21 passes ser42's me output, which carries the even line bits (d0 and d2 of each nibble), while clkp is above clkn, so a positive figure means that the clock's high phase is the longer, as in the dcc bench's high_minus_low_ps |
+| even_odd_prbs_signed_ps | even less odd UI length fitted over the zero crossings of the 127 checked bits (below), same sign |
+| even_odd_prbs_standard_error_ps | standard error of that fit's parity term |
+| crossings_zero_code | code at which the mux clock's duty with drv_en high crosses 50%, interpolated in the characterisation's drv_en-high table (six codes around the model's sensor zero), so it costs no simulation |
 | power_mw | mean power from the vhv and vdd sources over the 127 checked bits; vhv feeds the die and the modulator terminations, so the drive current is counted once at 4.0 V |
-| model_* | the model bench's figures of the same run (eye height, even/odd, rate estimate, trained codes) |
+| model_* | the model bench's figures of the same run (eye height, even/odd as a magnitude and signed, rate estimate, trained DCC and FFE codes) |
 | c2_code, ffe_code | the register codes that the lane ran with |
 | eye_height_error_pct | \|model eye height - lane eye height\| / lane eye height, in %, printed only where the model has an eye (0% duty error) |
 | cpu_seconds | CPU time of the characterisation, the training, the stream testbench and the lane |
@@ -53,6 +57,31 @@ We then put the segment behind a longer run of PRBS7 bits, where the clock path 
 | 40, then 164 bits of 1010 read on bits 174 to 201 | 232 to 266 ns | 2.28 ps | 22.72 ps | 400 to 419 s |
 
 Each row is a lane deck run by hand at tt with the netlists of the clean-clone run of ab7976b (schematic blocks, extracted drv_stage), FFE 0 and C2 0, two decks at a time on a loaded machine. The whole stream reproduces that run's figures (5.7 and 25.8 ps). At slow and +8% (DCC 8) and at fast and -8% (DCC 54), the 88-bit stream read 2.47 and 11.92 ps, where the whole stream of the same run read 4.38 and 9.83 ps, so the error takes either sign. No shorter stream can end its PRBS part where the whole stream does, because the sequence repeats every 127 bits and the stream grows in nibbles of four bits, so 172 bits (127 + 45) is the shortest that ends at the same place. The runs at +-8% therefore keep the whole stream, and the segment keeps its place behind the PRBS bits.
+
+## Even/odd fitted over the PRBS crossings
+
+The 1010 segment turns the baseline offset that the PRBS bits leave into even/odd (above), so the lane also reads even/odd from the PRBS bits themselves. Every boundary of the 127 checked bits where the bits change must show exactly one zero crossing (63 of them in PRBS7), and no other boundary may show one. Each crossing's time less its nominal boundary is fitted by least squares to a constant, the crossing's direction, the six bits before the boundary and the one after it (each signed by the direction), and a parity term. The parity term is +E/4 where the crossing ends an even UI and -E/4 where it ends an odd one, so E is the even less odd UI length, printed as even_odd_prbs_signed_ps. The direction term takes up a baseline offset and unequal rising and falling edges, which move the two kinds of crossing apart. The fit is printed and not judged.
+
+The channel's tail reaches several bits back. Over the nine runs below, two bits before the boundary leave an rms residual of 4.1 to 5.7 ps, and the figure moves by 1.8 to 2.5 ps from two bits to four but by only 0.1 to 0.2 ps from four to six, where the residual is 1.5 to 2.3 ps. The bit after the boundary moves it by under 0.01 ps. Seven bits before cannot be told apart from the others in PRBS7, because the fit loses rank. With ten terms and 63 crossings the standard error of E is 0.9 to 1.3 ps. It is only a guide, since the residual is unmodelled ISI rather than noise.
+
+We read the clean-clone CI run of commit b84b1e2 (schematic blocks, extracted drv_stage) again with the present measurement, from the lane.dat and lane.json of each run, without simulating anything. The model's signed figure is (2 duty - 1) period + skew from the run's own parameter file at the trained code, taken from the drv_en-high table as in the training bench. Its magnitude equals the printed model_even_odd_ps in every run. The last column is the fit less the model, which holds the data path's own even/odd beyond the sensor point and what the model's clock misses.
+
+| Run | even_odd_ps | even_odd_signed_ps | even_odd_prbs_signed_ps | model_even_odd_signed_ps | model_dcc_code | crossings_zero_code | Fit less model |
+|---|---|---|---|---|---|---|---|
+| tt, 0% | 4.10 | +4.10 | +1.49 ± 1.07 | -0.23 | 32 | 32.02 | +1.72 |
+| slow, 0% | 2.73 | +2.73 | +1.57 ± 0.86 | -0.62 | 32 | 32.03 | +2.19 |
+| fast, 0% | 3.35 | +3.35 | +1.82 ± 1.00 | -1.07 | 32 | 32.01 | +2.90 |
+| tt, -8% | 22.05 | +22.05 | +16.96 ± 1.28 | +13.27 | 55 | 54.33 | +3.69 |
+| slow, -8% | 13.43 | +13.43 | +9.23 ± 1.25 | +5.27 | 56 | 55.72 | +3.96 |
+| fast, -8% | 3.57 | +3.57 | -0.01 ± 1.33 | -5.15 | 54 | 54.21 | +5.15 |
+| tt, +8% | 10.56 | +10.56 | +6.18 ± 1.28 | +5.74 | 10 | 9.71 | +0.44 |
+| slow, +8% | 8.79 | -8.79 | -5.06 ± 1.15 | -6.97 | 8 | 8.35 | +1.91 |
+| fast, +8% | 6.35 | +6.35 | +2.02 ± 1.31 | +2.34 | 10 | 9.84 | -0.32 |
+| tt, 0%, 1.0 Gb/s | 0.53 | +0.53 | -0.13 ± 1.06 | -0.33 | 32 | 32.02 | +0.20 |
+
+All figures are in ps except the codes. At 0% input the clock is not trimmed (code 32 lies within 0.03 LSB of the crossings' zero), and the fit lies 1.7 to 2.9 ps above the model at 0.8 Gb/s, which is the data path's own share. The model's skew term, taken from the characterisation's mux and predriver deck at 50%, gives -0.8 to +0.1 ps there. At +-8% the fit less the model ranges from -0.3 to +5.2 ps. Less the 0% share of the same corner, it is +1.8 to +2.3 ps at -8% and -0.3 to -3.2 ps at +8%, so the model's clock misses part of the trimmed clock with a sign that follows the end of the range. In every run the 1010 segment reads further from zero than the fit, by 0.4 to 5.1 ps.
+
+An earlier reading of the clean-clone run of commit ab7976b fitted 1.1, 6.3, 18.9 and 3.5 ps at slow 0%, slow -8%, tt -8% and tt +8%, where that run's lane printed 2.7, 11.5, 25.8 and 5.7 ps. The run above printed 2.73, 13.43, 22.05 and 10.56 ps at the same settings, and the fit follows it (1.57, 9.23, 16.96 and 6.18 ps), 1.2 to 5.1 ps below the printed figure against 1.6 to 6.9 ps then.
 
 ## Bring-up
 

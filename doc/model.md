@@ -98,6 +98,7 @@ The bench releases reset and lets the sequencer train. It polls STATUS over the 
 | train.dcc_code = N | DCC register |
 | train.decisions = N | decisions of the loop from reset |
 | train.even_odd_ps = X | absolute even/odd of the clock path after training |
+| train.even_odd_signed_ps = X | the same with its sign, even UI less odd UI, which is the clock's high phase less its low phase |
 | train.ffe_swept = 0 or 1 | 1 when the FFE sweep below ran |
 | train.ffe_eye FFE k X | eye height in V at FFE code k (11 lines) |
 | train.ffe_code = N | chosen FFE code |
@@ -108,15 +109,15 @@ The trace has one line per decision, `time_ns search chop half code q dec`, wher
 
 The figures below come from the model on its defaults, with no parameter file. Each run with the FFE sweep took 3 to 5 CPU seconds on a shared machine, and a run that times out about 1 s.
 
-| Case | dcc_code | decisions | even_odd_ps | ffe_code | eye (V) |
+| Case | dcc_code | decisions | even_odd_signed_ps | ffe_code | eye (V) |
 |---|---|---|---|---|---|
-| +8% | 11 | 29 | 1.0 | 5 | 0.960 |
-| -8% | 53 | 29 | 1.0 | 5 | 0.960 |
-| +8%, +10 mV offset | 11 | 44 | 1.0 | 5 | 0.960 |
-| +8%, -10 mV offset | 11 | 37 | 1.0 | 5 | 0.960 |
-| -8%, 1.0 Gb/s | 53 | 29 | 0.8 | 5 | 0.960 |
-| +15% | 0, time-out (STATUS 4) | 33 | 142 | | |
-| -15% | 63, time-out (STATUS 4) | 32 | 161 | | |
+| +8% | 11 | 29 | +1.0 | 5 | 0.960 |
+| -8% | 53 | 29 | -1.0 | 5 | 0.960 |
+| +8%, +10 mV offset | 11 | 44 | +1.0 | 5 | 0.960 |
+| +8%, -10 mV offset | 11 | 37 | +1.0 | 5 | 0.960 |
+| -8%, 1.0 Gb/s | 53 | 29 | -0.8 | 5 | 0.960 |
+| +15% | 0, time-out (STATUS 4) | 33 | +142 | | |
+| -15% | 63, time-out (STATUS 4) | 32 | -161 | | |
 
 ## What runs when
 
@@ -124,11 +125,11 @@ Every lane and model run characterises the blocks again and trains the logic, si
 
 | Run | Rows judged | Decks | FFE code | Model figures printed |
 |---|---|---|---|---|
-| model, 0% (tt, slow) | model_ber (tt), model_eye_height (slow) | clock_low, pulse_main, pulse_post, sense, compare, then clock_high; after training noise_data, noise_clock and slope_clock | swept, largest model eye | eye, eye at 1e-12, noise and jitter, rate estimate, FFE, even/odd, DCC code |
-| model, +-8% | model_even_odd, sensor_zero_offset, sensor_zero_model | clock_low, skew, sense, compare, then zero and clock_high | not swept | even/odd, DCC code, sensor zeros |
+| model, 0% (tt, slow) | model_ber (tt), model_eye_height (slow) | clock_low, pulse_main, pulse_post, sense, compare, then clock_high; after training noise_data, noise_clock and slope_clock | swept, largest model eye | eye, eye at 1e-12, noise and jitter, rate estimate, FFE, even/odd (magnitude and signed), DCC code |
+| model, +-8% | model_even_odd, sensor_zero_offset, sensor_zero_model | clock_low, skew, sense, compare, then zero and clock_high | not swept | even/odd (magnitude and signed), DCC code, sensor zeros |
 | lane, 0% | every lane row except even_odd and prbs_1g0 | as model at 0% | swept | as model at 0% |
 | lane, 0%, 1.0 Gb/s (tt) | prbs_1g0 | as model at 0% | swept | as model at 0% |
-| lane, +-8% | even_odd | as model at +-8%, without the zero deck | 0, the register's reset value | even/odd, DCC code |
+| lane, +-8% | even_odd | as model at +-8%, without the zero deck | 0, the register's reset value | even/odd (magnitude and signed), DCC code |
 
 The lane at 1.0 Gb/s is judged on its bit errors alone. It still sweeps FFE, because the chip runs there with the trained code. The lane note gives the transistor run's own figures.
 
@@ -211,5 +212,5 @@ The noise at the modulator is mostly the bias's flicker below 10 MHz, carried by
 - a missing key, garbled numbers, a repeated key and an absent file, each of which must stop the run;
 - the training bench at +8%, and without its duty error;
 - the training bench with a whole corner file without pulses (no sweep, code 11) and with two-tap pulses (sweep, code 3);
-- the training bench with the mean table 4 LSB above and below the duty's zero, which must train codes 15 and 7 with the even/odd of the drv_en-high table there, and with a drv_en-high table that misses the trained code, which must stop;
+- the training bench with the mean table 4 LSB above and below the duty's zero, which must train codes 15 and 7 with the even/odd of the drv_en-high table there (signed positive at code 15, where the duty is above 50%, and negative at code 7), and with a drv_en-high table that misses the trained code, which must stop;
 - a driver with a file that has no pulses, which must stop when `measure` rises, and files with part of the pulse keys, which must stop at once.
