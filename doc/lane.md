@@ -62,7 +62,7 @@ Each row is a lane deck run by hand at tt with the netlists of the clean-clone r
 
 The 1010 segment turns the baseline offset that the PRBS bits leave into even/odd (above), so the lane also reads even/odd from the PRBS bits themselves. Every boundary of the 127 checked bits where the bits change must show exactly one zero crossing (63 of them in PRBS7), and no other boundary may show one. Each crossing's time less its nominal boundary is fitted by least squares to a constant, the crossing's direction, the six bits before the boundary and the one after it (each signed by the direction), and a parity term. The parity term is +E/4 where the crossing ends an even UI and -E/4 where it ends an odd one, so E is the even less odd UI length, printed as even_odd_prbs_signed_ps. The direction term takes up a baseline offset and unequal rising and falling edges, which move the two kinds of crossing apart. The fit is printed and not judged.
 
-The channel's tail reaches several bits back. Over the nine runs below, two bits before the boundary leave an rms residual of 4.1 to 5.7 ps, and the figure moves by 1.8 to 2.5 ps from two bits to four but by only 0.1 to 0.2 ps from four to six, where the residual is 1.5 to 2.3 ps. The bit after the boundary moves it by under 0.01 ps. Seven bits before cannot be told apart from the others in PRBS7, because the fit loses rank. With ten terms and 63 crossings the standard error of E is 0.9 to 1.3 ps. It is only a guide, since the residual is unmodelled ISI rather than noise.
+The channel's tail reaches several bits back. Over the ten runs below, two bits before the boundary leave an rms residual of 4.1 to 5.7 ps, and the figure moves by 1.8 to 2.5 ps from two bits to four but by only 0.1 to 0.2 ps from four to six, where the residual is 1.5 to 2.3 ps. The bit after the boundary moves it by under 0.01 ps. Seven bits before cannot be told apart from the others in PRBS7, because the fit loses rank. With ten terms and 63 crossings the standard error of E is 0.9 to 1.3 ps. It is only a guide, since the residual is unmodelled ISI rather than noise.
 
 We read the clean-clone CI run of commit b84b1e2 (schematic blocks, extracted drv_stage) again with the present measurement, from the lane.dat and lane.json of each run, without simulating anything. The model's signed figure is (2 duty - 1) period + skew from the run's own parameter file at the trained code, taken from the drv_en-high table as in the training bench. Its magnitude equals the printed model_even_odd_ps in every run. The last column is the fit less the model, which holds the data path's own even/odd beyond the sensor point and what the model's clock misses.
 
