@@ -287,7 +287,6 @@ def clock(duty, periods=12, edge=150e-12, delay=0.4e-9, grid=5e-12):
     return trapezoid_clock(duty, periods, edge, delay, grid, PERIOD)
 
 
-
 @pytest.mark.parametrize("duty, expected", [(0.58, 400e-12), (0.42, -400e-12), (0.5, 0.0), (0.505, 25e-12)])
 def test_high_minus_low_known_answer(duty, expected):
     t, v = clock(duty)
@@ -418,13 +417,9 @@ def lateness_of(sent, even_minus_odd_s, isi_s=None, rise_s=0.0, constant_s=0.0):
     return lateness
 
 
-def prbs_stream(count=180):
-    return prbs7(count)
-
-
 @pytest.mark.parametrize("even_minus_odd_ps", [12.0, -12.0, 0.0])
 def test_prbs_fit_known_answer_with_isi(even_minus_odd_ps):
-    sent = prbs_stream()
+    sent = prbs7(180)
     lateness = lateness_of(sent, even_minus_odd_ps * 1e-12, isi_s={-6: -2e-12, -2: -4e-12, -1: -15e-12, 2: 3e-12},
                            rise_s=6e-12, constant_s=9e-12)
     t, v = placed_nrz(sent, lateness)
@@ -436,7 +431,7 @@ def test_prbs_fit_known_answer_with_isi(even_minus_odd_ps):
 
 def test_prbs_fit_separates_parity_from_isi():
     # Strong ISI alone gives no even/odd, where the crossings' plain parity means read one.
-    sent = prbs_stream()
+    sent = prbs7(180)
     lateness = lateness_of(sent, 0.0, isi_s={-3: -5e-12, -2: -8e-12, -1: -30e-12, 2: 5e-12})
     t, v = placed_nrz(sent, lateness)
     assert prbs_even_minus_odd(t, v, UI, UI / 2, sent, 40, 166).even_minus_odd_ps == pytest.approx(0.0, abs=0.05)
@@ -464,7 +459,7 @@ def low_pass_nrz(sent, even_minus_odd_s, tau, offset=0.0, step=UI / 50):
 @pytest.mark.parametrize("even_minus_odd_ps", [10.0, -10.0])
 def test_prbs_fit_through_a_low_pass_and_a_baseline_offset(even_minus_odd_ps):
     # The low pass delays every crossing by about 0.69 tau, which t0 leaves in the constant term.
-    sent = prbs_stream()
+    sent = prbs7(180)
     tau = 0.35 * UI
     t, v = low_pass_nrz(sent, even_minus_odd_ps * 1e-12, tau, offset=0.03)
     fit = prbs_even_minus_odd(t, v, UI, UI / 2 + 0.69 * tau, sent, 40, 166)
@@ -473,7 +468,7 @@ def test_prbs_fit_through_a_low_pass_and_a_baseline_offset(even_minus_odd_ps):
 
 
 def test_prbs_fit_needs_more_crossings_than_terms():
-    sent = prbs_stream()
+    sent = prbs7(180)
     t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
     with pytest.raises(ValueError, match="terms"):
         prbs_even_minus_odd(t, v, UI, UI / 2, sent, 40, 70, before=14, after=1, least=4)
@@ -481,14 +476,14 @@ def test_prbs_fit_needs_more_crossings_than_terms():
 
 def test_prbs_fit_bit_order_is_not_searched():
     # Bits one place late swap every parity, so the figure changes sign.
-    sent = prbs_stream()
+    sent = prbs7(180)
     t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
     late = prbs_even_minus_odd(t + UI, v, UI, UI / 2, [0] + list(sent[:-1]), 41, 167)
     assert late.even_minus_odd_ps == pytest.approx(-12.0, abs=0.05)
 
 
 def test_prbs_fit_too_few_crossings_fails():
-    sent = prbs_stream()
+    sent = prbs7(180)
     t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
     with pytest.raises(ValueError, match="at least 32"):
         prbs_even_minus_odd(t, v, UI, UI / 2, sent, 40, 90)
@@ -503,7 +498,7 @@ def test_prbs_fit_on_a_1010_segment_fails():
 
 
 def test_prbs_fit_missing_or_extra_crossing_fails():
-    sent = prbs_stream()
+    sent = prbs7(180)
     t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
     changes = 40 + np.flatnonzero(np.diff(sent[40:167]))
     steady = 40 + np.flatnonzero(np.diff(sent[40:167]) == 0)
@@ -517,14 +512,14 @@ def test_prbs_fit_missing_or_extra_crossing_fails():
 
 
 def test_prbs_fit_inverted_waveform_fails():
-    sent = prbs_stream()
+    sent = prbs7(180)
     t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
     with pytest.raises(ValueError, match="other way"):
         prbs_even_minus_odd(t, -v, UI, UI / 2, sent, 40, 166)
 
 
 def test_prbs_fit_garbled_input_fails():
-    sent = prbs_stream()
+    sent = prbs7(180)
     t, v = placed_nrz(sent, lateness_of(sent, 12e-12))
     bad = v.copy()
     bad[500] = np.nan
