@@ -81,6 +81,8 @@ We read the clean-clone CI run of commit b84b1e2 (schematic blocks, extracted dr
 
 All figures are in ps except the codes. At 0% input the clock is not trimmed (code 32 lies within 0.03 LSB of the crossings' zero), and the fit lies 1.7 to 2.9 ps above the model at 0.8 Gb/s, which is the data path's own share. The model's skew term, taken from the characterisation's mux and predriver deck at 50%, gives -0.8 to +0.1 ps there. At +-8% the fit less the model ranges from -0.3 to +5.2 ps. Less the 0% share of the same corner, it is +1.8 to +2.3 ps at -8% and -0.3 to -3.2 ps at +8%, so the model's clock misses part of the trimmed clock with a sign that follows the end of the range. In every run the 1010 segment reads further from zero than the fit, by 0.4 to 5.1 ps.
 
+Two runs of `signoff sim signoff/kamrail.toml lane --corner tt --at duty_error=0.08` and `--at duty_error=-0.08 --at bitrate_gbps=0.8` on the code of commit b47eb26 printed every figure above. Their bit errors, eye, even_odd_ps, power and model figures equal those of the clean-clone run, and their new figures equal the reading in the table. They took 334.6 and 348.5 CPU s.
+
 An earlier reading of the clean-clone run of commit ab7976b fitted 1.1, 6.3, 18.9 and 3.5 ps at slow 0%, slow -8%, tt -8% and tt +8%, where that run's lane printed 2.7, 11.5, 25.8 and 5.7 ps. The run above printed 2.73, 13.43, 22.05 and 10.56 ps at the same settings, and the fit follows it (1.57, 9.23, 16.96 and 6.18 ps), 1.2 to 5.1 ps below the printed figure against 1.6 to 6.9 ps then.
 
 ## Bring-up
