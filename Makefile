@@ -141,6 +141,19 @@ mux-skew: $(STAGE)
 	$(PYTHON) -m kamrail.mux_skew --summary $(SKEW_RUN) 10 || status=1; \
 	exit $$status
 
+# Even/odd budget with its measured lines from run folders of signoff: the lane and model runs at +-8%, the
+# dcc bench's samples, the mux-skew run and the lane mismatch run. An absent folder reads "not run" and a garbled
+# or inconsistent one fails. Without the mux-skew folder, the figure that signoff/pending records is used.
+.PHONY: evenodd-budget
+EVENODD_LANE ?= build/signoff/kamrail
+EVENODD_MODEL ?= build/signoff/kamrail
+EVENODD_DCC ?= build/signoff/kamrail $(DCC_RUNS)
+EVENODD_MUX_SKEW ?= $(SKEW_RUN)
+EVENODD_LANE_MISMATCH ?= build/signoff/lane_mismatch
+evenodd-budget:
+	$(PYTHON) -m kamrail.evenodd_budget --lane $(EVENODD_LANE) --model $(EVENODD_MODEL) --dcc $(EVENODD_DCC) \
+	  --mux-skew $(EVENODD_MUX_SKEW) --pending signoff/pending --lane-mismatch $(EVENODD_LANE_MISMATCH)
+
 # Trim table of the widest crossed corner at +15% input duty, for the logic bench's time-out case. This run
 # prints none of the crossed bench's rows, so signoff sim's exit status is not used: the table must be
 # written afresh instead, and only then replaces benches/crossed_table.txt.
