@@ -367,7 +367,7 @@ MISMATCH_BOUND = re.compile(r"- even_odd_ps mean plus three sigma: (?P<mean>[\d.
 
 
 def mismatch_summary(run, label):
-    """Worst and mean + 3 sigma of the lane mismatch run's even/odd by corner; None without its summary."""
+    """Cell text, worst and mean + 3 sigma of the lane mismatch run's even/odd by corner; None without its summary."""
     path = Path(run) / "summary.md"
     if not path.is_file():
         return None
@@ -397,8 +397,9 @@ def mismatch_summary(run, label):
     bound_duty = max(sections, key=lambda duty: sections[duty]["bound"][0])
     worst, match = sections[worst_duty]["worst"]
     bound = sections[bound_duty]["bound"][0]
-    return {corner: f"worst {worst:.1f} ({worst_duty * 100:+.0f}%, {match['sample']}), mean + 3 sigma {bound:.1f} "
-                    f"({bound_duty * 100:+.0f}%), {len(names)} samples, {label}"}
+    text = (f"worst {worst:.1f} ({percent(worst_duty)}, {match['sample']}), mean + 3 sigma {bound:.1f} "
+            f"({percent(bound_duty)}), {len(names)} samples, {label}")
+    return {corner: (text, worst, bound)}
 
 
 # TABLE
@@ -497,9 +498,14 @@ def budget_table(entries, runs_by_corner, mismatch):
     rows.append(f"| Total, fixed lines added, 3 sigma lines root-sum-squared (limit {LIMIT_PS:.0f}) | | "
                 f"{fixed_budget:.0f} + {spread_budget:.1f} = {fixed_budget + spread_budget:.1f} | " +
                 " | ".join(totals) + " |")
-    cells = [mismatch.get(corner, NOT_RUN) for corner in CORNERS]
+    cells = [mismatch[corner][0] if corner in mismatch else NOT_RUN for corner in CORNERS]
+    if mismatch:
+        corner = max(mismatch, key=lambda name: max(mismatch[name][1:]))
+        cells.append(f"worst {mismatch[corner][1]:.1f}, mean + 3 sigma {mismatch[corner][2]:.1f} ({corner})")
+    else:
+        cells.append(NOT_RUN)
     rows.append(f"| Lane with mismatch samples, even_odd_ps | worst, mean + 3 sigma | {LIMIT_PS:.1f} | " +
-                " | ".join(cells) + " | |")
+                " | ".join(cells) + " |")
     return "\n".join(rows) + "\n"
 
 
