@@ -63,6 +63,39 @@ Every figure is from the clean-clone `make test` run of commit b84b1e2 (both con
 
 The lv stress row is met at every corner, 5.7 mV inside the limit at fast, since vss shields in the drawn stage took en_main's coupling to enb_main from 31 fF to 1.3 fF (`doc/failures/enable_kick.md`). The comparator and sensor were sized for mismatch, and dcc_adjust's pairs enlarged, so the mismatch bench's spreads at slow fell from 6.27 and 3.94 LSB to 0.86 and 1.30 LSB (`doc/dcc_loop.md`).
 
+## Even/odd budget
+
+The even/odd after the trim is budgeted in Kamrail architecture (Clocking and duty correction) as fixed lines, which are added, and three-sigma lines, which are root-sum-squared, against the 40 ps row. The table sets each line's measured figure in ps beside its budget at each corner, and each cell names its run folder. A fixed line gives the worst of the runs at -8% and +8% with its sign, and a three-sigma line gives |mean| + 3 sigma of its samples. The last column takes each line's largest figure over the corners, so its total may add lines of different corners. The clock path's 8.5 ps is the clkbuf and sensor resistor line (8 ps) and the comparator and ripple line (3 ps) root-sum-squared.
+
+- **Rounding, sensor's zero, drv_en step.** These come from the model bench. The rounding is the drv_en-low duty table's even/odd, (2 duty - 1) period, at the trained code. The sensor's zero is sensor_zero_offset_lsb at the table's step a code, and the drv_en step is the drv_en-high less the drv_en-low duty at the trained code.
+- **Lane against the model.** The lane's signed even/odd fitted over its PRBS crossings less the model's signed even/odd at the code that the lane's own model run trained. The lane runs below predate the lane's signed lines, so both are computed from the run's files ("computed" in the cell).
+- **Clock path under mismatch.** Each dcc sample's high_minus_low_ps (drv_en high) less its own rounding, the table's even/odd at the trim less that at the zero S/4 + 0.75 of its four trips, with the model bench's table at the same corner and input duty error. The trips place the zero within 0.25 LSB either way, which adds about 2.9 ps at one sigma, and the mean holds the drv_en step and the sensor's zero, which the fixed lines count as well.
+- **Mux and predriver, lane with mismatch.** The main path's clock-edge even/odd in the summary of `make mux-skew`, and the worst and mean + 3 sigma of even_odd_ps in the lane mismatch run's summary.
+
+The table is the output of `make evenodd-budget` on the clean-clone CI run of commit b84b1e2 (`build/signoff/kamrail`) and the `make dcc-100` run at typical and +8% of commit 28c4b4f (`build/signoff/dcc_100_tt_p8`), whose samples 1 to 10 are the ten of CI. The dcc-100 runs at slow and the mux-skew run are not on this machine, so the clock path has no figure at slow and the mux and predriver line is the figure that `signoff/pending` records. The lane with mismatch has not been run.
+
+| Line | Kind | Budget | tt | slow | fast | Worst corner |
+|---|---|---|---|---|---|---|
+| Loop's rounding, trained code against the crossings' zero | fixed | 15.0 | -11.4 (+8%, code 9, -0.57 LSB, kamrail/model/tt_duty_error_0.08) | -4.3 (+8%, code 8, -0.23 LSB, kamrail/model/slow_duty_error_0.08) | -6.1 (-8%, code 54, -0.30 LSB, kamrail/model/fast_duty_error_-0.08) | -11.4 (tt) |
+| Sensor's zero against the crossings' zero | fixed | 3.0 | +1.9 (-8%, +0.092 LSB, kamrail/model/tt_duty_error_-0.08) | +0.3 (+8%, +0.015 LSB, kamrail/model/slow_duty_error_0.08) | +1.8 (-8%, +0.090 LSB, kamrail/model/fast_duty_error_-0.08) | +1.9 (tt) |
+| drv_en raised after training | fixed | 4.0 | +3.1 (-8%, code 55, kamrail/model/tt_duty_error_-0.08) | -2.6 (+8%, code 8, kamrail/model/slow_duty_error_0.08) | -2.4 (+8%, code 10, kamrail/model/fast_duty_error_0.08) | +3.1 (tt) |
+| Lane against the model at the trained code | fixed | 5.0 | +3.7 (-8%, code 55, computed, kamrail/lane/tt_duty_error_-0.08) | +4.0 (-8%, code 56, computed, kamrail/lane/slow_duty_error_-0.08) | +5.1 (-8%, code 54, computed, kamrail/lane/fast_duty_error_-0.08) | +5.1 (fast) |
+| Clock path under mismatch, each sample's rounding taken out | 3 sigma | 8.5 | 19.9 (+8%, 100 samples, mean -3.65, sigma 5.41, dcc_100_tt_p8/dcc); 14.8 (+8%, 10 samples, mean -2.75, sigma 4.02, kamrail/dcc) | not run | not run | 19.9 (tt) |
+| Mux and predriver skew under mismatch | 3 sigma | 5.0 | not run | 10.5 (10 samples, main path, mean -0.78, sigma 3.25, recorded in signoff/pending, mux_skew_mismatch) | not run | 10.5 (slow) |
+| Total, fixed lines added, 3 sigma lines root-sum-squared (limit 40) | | 27 + 9.9 = 36.9 | at least 20.0 + 19.9 = 39.9, without mux and predriver | at least 11.1 + 10.5 = 21.6, without clock path | at least 15.4 + 0.0 = 15.4, without clock path, mux and predriver | 21.5 + 22.5 = 44.0 |
+| Lane with mismatch samples, even_odd_ps | worst, mean + 3 sigma | 40.0 | not run | not run | not run | not run |
+
+- kamrail: build/signoff/kamrail
+- dcc_100_tt_p8: build/signoff/dcc_100_tt_p8
+- build/signoff/dcc_100_slow_p8: not run
+- build/signoff/dcc_100_slow_m8: not run
+- build/signoff/mux_skew: not run
+- build/signoff/lane_mismatch: not run
+- the mux-skew run is not on this machine, so the mux and predriver line is the figure that signoff/pending records
+- computed: the lane printed no signed figures, so its PRBS fit was taken from lane.dat and lane.json with the lane's own fit, and the model's signed even/odd from the drv_en-high table at the trained code
+
+The budget does not close. The fixed lines add to 21.5 ps of their 27 ps, with the lane against the model at +5.1 ps at fast and -8%. The clock path under mismatch gives 19.9 ps at typical against 8.5 ps and the mux and predrivers 10.5 ps at slow against 5 ps, so the worst-corner total is 44.0 ps. The model's skew term (-0.96 to +0.04 ps) lies in no line. At typical and +8% the model bench trained code 9 and the lane's model run code 10, because the lane leaves out the zero deck and its table's readings at codes 9 and 10 lie 0.15 mV lower, which moves the half-high searches' trips from 8 to 9. At code 10 the rounding would read +8.5 ps.
+
 ## Reflection and swing budget
 
 `python3 -m kamrail.budget` computes the return loss of one arm seen from the 45 ohm line, the termination in parallel with the pad's capacitance, as a scikit-rf one-port over 10 to 800 MHz, and the low-frequency swing from the main tap's current and the arm's load. The pad capacitance is the sum of the ESD diodes at the pad's bias (216 fF), the pad (80 fF), the run to the pad (20 fF), the stage's extracted wiring (200 fF to vss, vhv and VG, and the 62 fF coupling to the other arm counted twice in the odd mode), 35 cascode drains (about 15 fF each) and the C2 bank at code 0 with R1 (50 fF), 1.22 pF in all. The termination follows rppd's sheet resistance (260, 286 and 234 ohm/sq at tt, slow and fast). The swing takes 25 slices of 1.75 mA with 5% of mirror error against the corner and 5% of trace loss.
