@@ -2,7 +2,6 @@ import argparse
 import json
 import math
 import re
-import sys
 from pathlib import Path
 from typing import NamedTuple
 
@@ -16,8 +15,8 @@ BITRATE_GBPS = 0.8
 LIMIT_PS = 40.0
 NOT_RUN = "not run"
 
-# Budget lines in ps (Kamrail architecture, Clocking and duty correction); the clock path's line holds the
-# clkbuf and sensor resistor line (8 ps) and the comparator and ripple line (3 ps) root-sum-squared
+# Budget lines in ps (Kamrail architecture, Clocking and duty correction). The clock path's line holds the
+# clkbuf and sensor resistor line (8 ps) and the comparator and ripple line (3 ps), root-sum-squared.
 FIXED, SPREAD = "fixed", "3 sigma"
 LINES = (
     ("rounding", FIXED, 15.0, "Loop's rounding, trained code against the crossings' zero"),
@@ -27,8 +26,6 @@ LINES = (
     ("clock", SPREAD, math.hypot(8.0, 3.0), "Clock path under mismatch, each sample's rounding taken out"),
     ("mux", SPREAD, 5.0, "Mux and predriver skew under mismatch"),
 )
-TITLES = {key: title for key, _, _, title in LINES}
-
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 RUN_NAME = re.compile(r"(?P<corner>[a-z]+)(?P<settings>(_(bitrate_gbps|duty_error)_-?\d+(\.\d+)?)*)")
 SETTING = re.compile(r"_(bitrate_gbps|duty_error)_(-?\d+(?:\.\d+)?)")
@@ -136,7 +133,7 @@ def high_duty(params, code, where):
 
 
 def model_signed_ps(params, code, where):
-    """The model's even/odd at a code, (2 duty - 1) period + skew with the drv_en-high duty, as the clock path model gives it."""
+    """The model's even/odd at a code: (2 duty - 1) period + skew, with the drv_en-high duty."""
     return (2 * high_duty(params, code, where) - 1) * params["period_ps"] + params["skew_ps"]
 
 
@@ -156,7 +153,8 @@ def ps_per_code(params, code):
 
 def check_magnitude(signed, printed, what, where):
     if abs(abs(signed) - printed) > 0.006:
-        raise InputError(f"{where}: {what} {signed:+.3f} ps from the parameter file is not the printed {printed:.2f} ps")
+        raise InputError(f"{where}: {what} {signed:+.3f} ps from the parameter file is not the printed "
+                         f"{printed:.2f} ps")
 
 
 # MODEL BENCH: ROUNDING, SENSOR ZERO, DRV_EN STEP
@@ -221,16 +219,7 @@ def lane_line(folder, corner, duty, source):
     model = model_signed_ps(params, code, log)
     check_magnitude(model, printed["model_even_odd_ps"], "the model's even/odd", log)
 
-    given = [name for name in signed_names if name in printed]
-    if len(given) == len(signed_names):
-        if abs(model - printed["model_even_odd_signed_ps"]) > 0.006:
-            raise InputError(f"{log}: model_even_odd_signed_ps {printed['model_even_odd_signed_ps']:+.2f} is not the "
-                             f"table's {model:+.3f}")
-        return Entry(printed["even_odd_prbs_signed_ps"] - printed["model_even_odd_signed_ps"], duty,
-                     f"code {code}, printed", source)
-    if given:
-        raise InputError(f"{log}: {given[0]} is printed without the other signed figure")
-
+    # The lane runs the code that its own model run trained, which its summary records
     lane_json = Path(folder) / "lane.json"
     if lane_json.is_file():
         try:
@@ -240,6 +229,16 @@ def lane_line(folder, corner, duty, source):
             raise InputError(f"{lane_json}: garbled ({error})") from None
         if ran != code:
             raise InputError(f"{lane_json}: the lane ran DCC code {ran}, the model trained {code}")
+
+    given = [name for name in signed_names if name in printed]
+    if len(given) == len(signed_names):
+        if abs(model - printed["model_even_odd_signed_ps"]) > 0.006:
+            raise InputError(f"{log}: model_even_odd_signed_ps {printed['model_even_odd_signed_ps']:+.2f} is not the "
+                             f"table's {model:+.3f}")
+        return Entry(printed["even_odd_prbs_signed_ps"] - printed["model_even_odd_signed_ps"], duty,
+                     f"code {code}, printed", source)
+    if given:
+        raise InputError(f"{log}: {given[0]} is printed without the other signed figure")
     return Entry(lane_fit_ps(folder) - model, duty, f"code {code}, computed", source)
 
 
@@ -337,11 +336,12 @@ def mux_line(run, label):
 
 
 RECORDED = re.compile(r"(?P<samples>\d+) samples at (?P<corner>[a-z]+).*?\|mean\| \+ 3 sigma of (?P<bound>[\d.]+) ps "
-                      r"for the main path's clock-edge even/odd \(mean (?P<mean>-?[\d.]+) ps, sigma (?P<sigma>[\d.]+) ps\)")
+                      r"for the main path's clock-edge even/odd "
+                      r"\(mean (?P<mean>-?[\d.]+) ps, sigma (?P<sigma>[\d.]+) ps\)")
 
 
 def recorded_mux_line(pending, key="mux_skew_mismatch"):
-    """The mux-skew figure as its pending row records it, for a run whose folder is not at hand; None without the row."""
+    """The mux-skew figure that its pending row records, for a run whose folder is not at hand; None without the row."""
     path = Path(pending)
     if not path.is_file():
         raise InputError(f"{path}: no such file")
@@ -515,11 +515,11 @@ def labels_of(paths):
     """Short name of each run folder, its last component; two folders of one name are refused."""
     labels = {}
     for path in paths:
-        label = Path(path).name
-        if label in labels and Path(labels[label]).resolve() != Path(path).resolve():
-            raise InputError(f"run folders {labels[label]} and {path} have the same name")
-        labels[label] = path
-    return {path: Path(path).name for path in paths}
+        same = [other for other in labels if labels[other] == Path(path).name]
+        if same and Path(same[0]).resolve() != Path(path).resolve():
+            raise InputError(f"run folders {same[0]} and {path} have the same name")
+        labels[path] = Path(path).name
+    return labels
 
 
 def budget(lane, model, dccs=(), mux=None, pending=None, mismatch=None):
@@ -582,7 +582,8 @@ def main(argv=None):
     parser.add_argument("--model", help="signoff run folder that holds spec/model")
     parser.add_argument("--dcc", nargs="*", default=[], help="signoff run folders that hold spec/dcc samples")
     parser.add_argument("--mux-skew", help="make mux-skew run folder, with its summary.txt")
-    parser.add_argument("--pending", help="pending file whose mux_skew_mismatch row stands in for an absent mux-skew run")
+    parser.add_argument("--pending", help="pending file whose mux_skew_mismatch row stands in for an absent "
+                                           "mux-skew run")
     parser.add_argument("--lane-mismatch", help="lane mismatch run folder, with its summary.md")
     args = parser.parse_args(argv)
     try:

@@ -131,7 +131,8 @@ def test_spread_line_takes_the_larger_run():
     rows = rows_of(budget_table(entries, {}, {}))
     cell = rows["Clock path under mismatch, each sample's rounding taken out"]
     assert cell[2].startswith("9.0 (+8%, 100 samples, b); 4.0")
-    assert rows["Total, fixed lines added, 3 sigma lines root-sum-squared (limit 40)"][2].startswith("at least 0.0 + 9.0")
+    total = rows["Total, fixed lines added, 3 sigma lines root-sum-squared (limit 40)"]
+    assert total[2].startswith("at least 0.0 + 9.0")
 
 
 def test_one_duty_not_run(run):
@@ -297,8 +298,9 @@ def test_timed_out_dcc_sample_fails(run):
     # A search that stopped at code 0 with the decision 1, and no trips printed
     folder = run / "spec/dcc/tt_duty_error_0.08_sample_1"
     (folder / "command.log").write_text("SearchTimeOut: search (0, 0) reached code 0\n")
-    (folder / "decisions.txt").write_text("chop half code fine jump changed_ns edge_ns q dec output_mv cpu_s\n"
-                                          "0 0 1 1 1 0.000 50.000 1 1 2.000 0.0\n0 0 0 1 1 60.000 110.000 1 1 1.000 6.0\n")
+    rows = ["chop half code fine jump changed_ns edge_ns q dec output_mv cpu_s",
+            "0 0 1 1 1 0.000 50.000 1 1 2.000 0.0", "0 0 0 1 1 60.000 110.000 1 1 1.000 6.0"]
+    (folder / "decisions.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(InputError, match="timed out"):
         budget(run, run, [run])
 
