@@ -126,8 +126,10 @@ def test_worst_corner_in_both_orders(order):
     assert rows["Loop's rounding, trained code against the crossings' zero"][5] == f"-6.0 ({order[1]})"
 
 
-def test_spread_line_takes_the_larger_run():
-    entries = {("clock", "tt"): [Entry(4.0, 0.08, "10 samples", "a"), Entry(9.0, 0.08, "100 samples", "b")]}
+@pytest.mark.parametrize("reverse", [False, True])
+def test_spread_line_takes_the_larger_run(reverse):
+    runs = [Entry(4.0, 0.08, "10 samples", "a"), Entry(9.0, 0.08, "100 samples", "b")]
+    entries = {("clock", "tt"): runs[::-1] if reverse else runs}
     rows = rows_of(budget_table(entries, {}, {}))
     cell = rows["Clock path under mismatch, each sample's rounding taken out"]
     assert cell[2].startswith("9.0 (+8%, 100 samples, b); 4.0")
