@@ -94,7 +94,7 @@ The table is the output of `make evenodd-budget` on the clean-clone CI run of co
 - the mux-skew run is not on this machine, so the mux and predriver line is the figure that signoff/pending records
 - computed: the lane printed no signed figures, so its PRBS fit was taken from lane.dat and lane.json with the lane's own fit, and the model's signed even/odd from the drv_en-high table at the trained code
 
-The budget does not close. The fixed lines add to 21.5 ps of their 27 ps, with the lane against the model at +5.1 ps at fast and -8%. The clock path under mismatch gives 19.9 ps at typical against 8.5 ps and the mux and predrivers 10.5 ps at slow against 5 ps, so the worst-corner total is 44.0 ps. The model's skew term (-0.96 to +0.04 ps) lies in no line. At typical and +8% the model bench trained code 9 and the lane's model run code 10, because the lane leaves out the zero deck and its table's readings at codes 9 and 10 lie 0.15 mV lower, which moves the half-high searches' trips from 8 to 9. At code 10 the rounding would read +8.5 ps.
+The budget does not close. The fixed lines add to 21.5 ps of their 27 ps, with the lane against the model at +5.1 ps at fast and -8%. The clock path under mismatch gives 19.9 ps at typical against 8.5 ps and the mux and predrivers 10.5 ps at slow against 5 ps, so the worst-corner total is 44.0 ps. The model's skew term (-0.96 to +0.04 ps) lies in no line. At typical and +8% the model bench trained code 9 and the lane's model run code 10, because the lane leaves out the zero deck, so its mean table keeps the sweep's readings at codes 9 and 10, 0.15 mV below the settled ones, and the half-high searches trip at 9 in place of 8. At code 10 the rounding would read +8.5 ps.
 
 ## Reflection and swing budget
 
