@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kamrail import measure
+from kamrail import draws, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -17,7 +17,18 @@ UI_SAMPLES = 32
 PULSE_UIS = 32
 PULSE_LENGTH = UI_SAMPLES * PULSE_UIS
 CODES = 64
-PARALLEL = 4
+
+
+def deck_jobs(text):
+    """Decks run at once: 4, or the count that a run of many samples side by side sets in KAMRAIL_DECK_JOBS."""
+    if text is None:
+        return 4
+    if not text.strip().isdigit() or int(text) < 1:
+        raise ValueError(f"KAMRAIL_DECK_JOBS is {text!r}, not a count of 1 or more")
+    return int(text)
+
+
+PARALLEL = deck_jobs(os.environ.get("KAMRAIL_DECK_JOBS"))
 
 
 def register_reset(field, path=ROOT / "rtl/regs.sv"):
@@ -1280,17 +1291,24 @@ def characterise(settings, folder, pulses=True, zeros=True):
     corner = _corner(settings)
     prepare_folder(folder)
 
+    # A mismatch sample's decks hold bias itself, not copies of its output devices, and list the IP's blocks as
+    # the lane deck does, so that every device draws its numbers of the lane deck
+    drawn = draws.draws_mismatch(Path(settings["header"]).read_text())
+
+    def write(name, text):
+        (folder / f"{name}.sp").write_text(draws.laid_out(settings, text))
+
     # DECKS
     sweep = clock_timing(settings, sweep_codes(settings))
     sense = sense_timing(settings)
     levels = compare_levels()
     data = ["pulse_main", "pulse_post"] if pulses else ["skew"]
     timings = {name: pulse_timing(settings, name) for name in data}
-    (folder / "clock_low.sp").write_text(clock_deck(settings, sweep, 0, "clock_low"))
+    write("clock_low", clock_deck(settings, sweep, 0, "clock_low", full_bias=drawn))
     for name in data:
-        (folder / f"{name}.sp").write_text(pulse_deck(settings, timings[name], name))
-    (folder / "sense.sp").write_text(sense_deck(settings, sense))
-    (folder / "compare.sp").write_text(compare_deck(settings, levels))
+        write(name, pulse_deck(settings, timings[name], name))
+    write("sense", sense_deck(settings, sense))
+    write("compare", compare_deck(settings, levels))
     seconds = run_decks(folder, ["clock_low", "sense", *data, "compare"])
 
     # CLOCK WITH DRV_EN LOW
@@ -1334,9 +1352,9 @@ def characterise(settings, folder, pulses=True, zeros=True):
     zero = zero_timing(settings, code, sensor["taus"])
     lowest = high_first(code)
     high = clock_timing(settings, range(lowest, lowest + HIGH_CODES), settle=HIGH_SETTLE)
-    (folder / "clock_high.sp").write_text(clock_deck(settings, high, 1, "clock_high"))
+    write("clock_high", clock_deck(settings, high, 1, "clock_high", full_bias=drawn))
     if zeros:
-        (folder / "zero.sp").write_text(zero_deck(settings, zero))
+        write("zero", zero_deck(settings, zero, full_bias=drawn))
     seconds.update(run_decks(folder, ["zero", "clock_high"] if zeros else ["clock_high"]))
 
     wave = measure.read_wrdata(folder / "clock_high.dat", ["dclk"])

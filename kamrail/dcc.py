@@ -9,6 +9,7 @@ import numpy as np
 
 from kamrail import characterise, measure
 from kamrail.characterise import crossings, prepare_folder, run_decks, settings_from_environment
+from kamrail.draws import DRAW_BLOCKS, KIT_DRAWS, draw_cells, draw_stand_ins, mismatch_draws, subcircuits  # noqa: F401
 from kamrail.model import cpu_seconds
 
 CODES = 64
@@ -25,13 +26,6 @@ SYNCHRONISER_FARADS = 3e-15
 # 160 ns at code 10)
 CLK100 = {"tt": (9.059e-9, 5.052e-9, 183e-12, 172e-12), "slow": (9.520e-9, 5.085e-9, 255e-12, 247e-12),
           "fast": (8.745e-9, 5.033e-9, 131e-12, 131e-12)}
-
-# Mismatch draws of the kit's devices, one subcircuit instance each. ngspice evaluates the agauss calls in every
-# branch of the kit's MOSFET subcircuit, six branches of four. Each count was matched in an operating point deck
-# against instances that draw one number each.
-KIT_DRAWS = {"sg13_lv_nmos": 24, "sg13_lv_pmos": 24, "sg13_hv_nmos": 24, "sg13_hv_pmos": 24, "cap_cmim": 2,
-             "rppd": 3, "rhigh": 3, "rsil": 3}
-DRAW_BLOCKS = (50, 10, 1)  # numbers drawn by one instance of each stand-in subcircuit
 
 # Bias outputs
 BIAS_OUTPUTS = ("vbn_clk", "vbn_data")
@@ -436,68 +430,10 @@ def clock_source(name, period, duty, high, low):
     return f"v{name} {name}_src 0 pwl({text}) r={_ns(period)}\nr{name} {name}_src {name} 50"
 
 
-def subcircuits(text):
-    """Instance lines of every .subckt in a netlist, by name, without inline comments."""
-    cells = {}
-    name = None
-    for line in text.splitlines():
-        line = re.split(r"[;$]", line, maxsplit=1)[0]
-        fields = line.split()
-        if not fields:
-            continue
-        word = fields[0].lower()
-        if word == ".subckt":
-            name = fields[1]
-            cells[name] = []
-        elif word == ".ends":
-            name = None
-        elif name is not None and word.startswith("x"):
-            cells[name].append(line)
-    return cells
-
-
-def mismatch_draws(cells, cell):
-    """Numbers the kit's mismatch models draw for one instance of cell; a device of unknown count raises."""
-    if cell not in cells:
-        raise ValueError(f"no subcircuit {cell} in the netlist")
-    total = 0
-    for line in cells[cell]:
-        fields = [field for field in re.sub(r"\{[^}]*\}", "0", line).split() if "=" not in field]
-        model = fields[-1]
-        if model in KIT_DRAWS:
-            total += KIT_DRAWS[model]
-        elif model in cells:
-            total += mismatch_draws(cells, model)
-        else:
-            raise ValueError(f"{cell}: no mismatch draw count for {model} in '{line.strip()}'")
-    return total
-
-
 def left_out_draws(netlist_text):
     """Mismatch draws of bias and of clkdiv without clkdiv_front, the blocks that the search deck leaves out."""
     cells = subcircuits(netlist_text)
     return mismatch_draws(cells, "bias"), mismatch_draws(cells, "clkdiv") - mismatch_draws(cells, "clkdiv_front")
-
-
-def draw_cells():
-    """Stand-in subcircuits, each drawing its size in numbers into a 1 Mohm resistor that nothing else touches."""
-    text = []
-    for size in DRAW_BLOCKS:
-        params = "".join(f".param draw{index} = agauss(0, 1, 1)\n" for index in range(size))
-        total = " + ".join(f"draw{index}" for index in range(size))
-        text.append(f".subckt dcc_draws{size} node\n{params}rdraw node 0 {{1e6 + 0 * ({total})}}\n.ends dcc_draws{size}")
-    return "\n".join(text)
-
-
-def draw_stand_ins(name, count):
-    """Instances of the stand-ins that draw count numbers in all."""
-    if count < 0:
-        raise ValueError(f"{count} draws")
-    lines = []
-    for size in DRAW_BLOCKS:
-        number, count = divmod(count, size)
-        lines += [f"x{name}_{size}_{index} draws dcc_draws{size}" for index in range(number)]
-    return "\n".join(lines)
 
 
 def comparator_clock(corner, vdd, period):

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kamrail import characterise, measure, model, stimulus
+from kamrail import characterise, draws, measure, model, stimulus
 from kamrail.characterise import C2_CODE, register_reset
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -152,7 +152,8 @@ def main():
     # TRANSISTOR LANE
     bits = stimulus.prbs7_line_bits(PRBS_NIBBLES, PATTERN_NIBBLES, TAIL_NIBBLES)
     times = timing(settings, bits)
-    (folder / "lane.sp").write_text(deck(settings, bits, times, codes))
+    # In a mismatch sample tx_lane goes ahead of the bench's flip-flops and cells, as in the characterisation's decks
+    (folder / "lane.sp").write_text(draws.laid_out(settings, deck(settings, bits, times, codes)))
 
     done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "lane.log").write_text(done.stdout + done.stderr)

@@ -737,6 +737,13 @@ DECK_SETTINGS = {"header": "/h.spice", "netlist": "/n.spice", "vdd": 1.2, "vhv":
                  "bitrate_gbps": 0.8}
 
 
+def run_settings(folder):
+    """DECK_SETTINGS at tt with a header of the kit's typical sections, which draws no mismatch."""
+    header = Path(folder) / "h.spice"
+    header.write_text(".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n")
+    return dict(DECK_SETTINGS, corner="tt", header=header)
+
+
 def pwl_changes(deck, source):
     """(time in s, new level) of each ramp of a PWL source in a deck."""
     line = next(line for line in deck.splitlines() if line.startswith(source + " "))
@@ -906,9 +913,8 @@ def test_characterise_runs_the_decks_that_the_run_needs(tmp_path, monkeypatch, p
         raise Ran(names)
 
     monkeypatch.setattr(char, "run_decks", fake)
-    settings = dict(DECK_SETTINGS, corner="tt")
     with pytest.raises(Ran) as ran:
-        char.characterise(settings, tmp_path, pulses)
+        char.characterise(run_settings(tmp_path), tmp_path, pulses)
     assert ran.value.args[0] == decks
     assert sorted(path.stem for path in tmp_path.glob("*.sp")) == sorted(decks)
 
@@ -922,7 +928,7 @@ def test_characterise_refuses_a_clock_record_without_its_mean_or_with_garbage(tm
 
     monkeypatch.setattr(char, "run_decks", fake)
     with pytest.raises(ValueError, match="clock|finite|number"):
-        char.characterise(dict(DECK_SETTINGS, corner="tt"), tmp_path, False)
+        char.characterise(run_settings(tmp_path), tmp_path, False)
 
 
 # RUNS
