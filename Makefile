@@ -203,3 +203,23 @@ stress-step: $(STAGE)
 
 clean:
 	rm -rf build
+
+# The whole lane with mismatch, outside CI: LANE_MM_SAMPLES samples at slow at -8% and at +8% input duty, every
+# block on transistors, each sample characterised and trained on its own draw (signoff/lane_mismatch.toml), JOBS
+# samples at a time. Every characterisation deck of each sample is then checked to draw each device's numbers of
+# the sample's lane deck, and the summary lists every sample with the worst and the mean plus three sigma of
+# even/odd against the 40 ps row. A failed sample or check, a deck that draws otherwise, bit errors or a miss of
+# the row fail the target once every step has run.
+.PHONY: lane-mismatch
+LANE_MM_SAMPLES ?= 10
+LANE_MM_RUN ?= build/signoff/lane_mismatch
+lane-mismatch: $(STAGE)
+	mkdir -p $(dir $(LANE_MM_RUN))
+	status=0; \
+	signoff sim signoff/lane_mismatch.toml lane_mismatch --samples $(LANE_MM_SAMPLES) -j $(JOBS) --out $(LANE_MM_RUN) \
+	  > $(LANE_MM_RUN).log 2>&1 || { status=1; tail -20 $(LANE_MM_RUN).log; }; \
+	ls -d $(LANE_MM_RUN)/spec/lane_mismatch/*/ | xargs -P $(JOBS) -n 1 $(PYTHON) -m kamrail.draws \
+	  > $(LANE_MM_RUN)_draws.log 2>&1 || status=1; \
+	cat $(LANE_MM_RUN)_draws.log; \
+	$(PYTHON) -m kamrail.lane_mismatch $(LANE_MM_RUN) $(LANE_MM_SAMPLES) -0.08,0.08 || status=1; \
+	exit $$status

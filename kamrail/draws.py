@@ -376,9 +376,13 @@ def check_folder(folder, lane_text=None):
 def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: python3 -m kamrail.draws RUN_FOLDER")
-    lines = check_folder(sys.argv[1])
-    (Path(sys.argv[1]) / "draws.txt").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    folder = Path(sys.argv[1])
+    try:
+        lines = check_folder(folder)
+    except (ValueError, RuntimeError) as error:
+        raise SystemExit(f"{folder}: {error}") from None
+    (folder / "draws.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(f"{folder.name}: {line}" for line in lines))
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ from waveforms import trapezoid_clock
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kamrail import characterise as char  # noqa: E402
+from kamrail import draws  # noqa: E402
 
 PERIOD = 2.5e-9
 UI = PERIOD / 2
@@ -973,3 +974,47 @@ def test_register_reset_reads_the_rtl(tmp_path):
     rtl.write_text("c2 <= 3'd6;\nc2 <= 3'd2;\n")
     with pytest.raises(ValueError, match="2 reset"):
         char.register_reset("c2", rtl)
+
+
+# MISMATCH SAMPLES
+
+@pytest.mark.parametrize("text, jobs", [(None, 4), ("1", 1), ("8", 8)])
+def test_deck_jobs(text, jobs):
+    assert char.deck_jobs(text) == jobs
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", ""])
+def test_deck_jobs_refuses_a_count_that_is_not_one_or_more(text):
+    with pytest.raises(ValueError, match="KAMRAIL_DECK_JOBS"):
+        char.deck_jobs(text)
+
+
+def test_a_mismatch_sample_lists_the_blocks_as_the_lane_deck(tmp_path, monkeypatch):
+    class Ran(Exception):
+        pass
+
+    def fake(folder, names, **options):
+        raise Ran(names)
+
+    root = Path(char.ROOT)
+    header = tmp_path / "h.spice"
+    header.write_text(".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch\n"
+                      ".option seed=3\n")
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("\n".join(path.read_text() for path in sorted((root / "circuits").glob("*.sp"))))
+    monkeypatch.setattr(char, "run_decks", fake)
+    with pytest.raises(Ran):
+        char.characterise(dict(DECK_SETTINGS, corner="tt", header=header, netlist=netlist), tmp_path, False)
+
+    def blocks(name):
+        found = draws.top_instances((tmp_path / f"{name}.sp").read_text())
+        return [item["name"] for item in found if not item["cell"].startswith("dcc_draws")]
+
+    # bias itself, not copies of its output devices, and clkdiv_front at clkdiv's place
+    assert blocks("clock_low") == ["xbias", "xdcc", "xclkbuf", "xclkdiv", "xsense", "xmux_main", "xmux_post"]
+    assert blocks("sense") == ["xsense", "xcompare"]
+    assert blocks("compare") == ["xcompare"]
+    assert blocks("skew")[:9] == ["xbias", "xmux_main", "xmux_post", "xpre_main", "xpre_post", "xdrv_ctrl",
+                                  "xdrv_stage", "xpadp", "xpadn"]
+    compare = (tmp_path / "compare.sp").read_text()
+    assert compare.index("xdraw_bias_50_0 ") < compare.index("xdraw_sense_") < compare.index("xcompare ")

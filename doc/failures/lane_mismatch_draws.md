@@ -1,0 +1,5 @@
+# Lane with mismatch: decks that drew another part
+
+A lane run with a mismatch header characterises its blocks in decks of their own before the lane deck runs. ngspice draws each kit device's mismatch numbers in the order of the expanded netlist, and every deck that loads the header starts again from the same seed, so a device draws the numbers of its position in each deck. The characterisation's decks hold fewer blocks than the lane and list them in another order, and the lane deck puts the bench's flip-flops and tie cells behind tx_lane only by chance of its text. The comparator deck of the last clean-clone run, loaded with a slow mismatch header and seed 1, gave all 23 MOSFETs of strongarm other threshold shifts and mobility factors than the lane deck of the same header, so the model would have been trained on another chip than the lane ran.
+
+Fixed: when the header draws mismatch, every characterisation deck and the lane deck list the IP's blocks first and in tx_lane's order, with stand-ins that draw as many numbers for the blocks a deck leaves out (Lane bench note, Runs with mismatch). The same comparison then found every MOSFET of every deck equal to the lane deck's in two samples at slow and -8%. A stand-in one number short or long is caught by the same check (unit test on a small netlist).
