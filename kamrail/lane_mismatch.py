@@ -3,7 +3,9 @@ import re
 import sys
 from pathlib import Path
 
-from kamrail.mux_skew import FIGURE_LINE, sample_order, statistics
+import numpy as np
+
+from kamrail.mux_skew import FIGURE_LINE, sample_order
 
 LIMIT_PS = 40.0
 CHECKED_BITS = 127
@@ -72,6 +74,17 @@ def worst(rows, name, key=abs):
         if best is None or key(row[name]) > key(best[1]):
             best = (sample, row[name])
     return best
+
+
+def statistics(values):
+    """Mean, sample standard deviation, and the mean's magnitude plus three of them; two values or more."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError(f"{values.size} values, at least two needed for a spread")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values must be finite")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma
 
 
 def verdict(value, limit=LIMIT_PS):

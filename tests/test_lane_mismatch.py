@@ -165,3 +165,11 @@ def test_stray_folder_raises(tmp_path):
     (tmp_path / "spec/lane_mismatch/slow_duty_error_-0.08").mkdir()
     with pytest.raises(ValueError, match="not a sample folder"):
         lane_mismatch.sample_logs(tmp_path)
+
+
+def test_statistics_known_answer_and_a_single_value():
+    assert lane_mismatch.statistics([-1.0, -3.0]) == pytest.approx((-2.0, 2 ** 0.5, 2.0 + 3 * 2 ** 0.5))
+    with pytest.raises(ValueError, match="two"):
+        lane_mismatch.statistics([5.0])
+    with pytest.raises(ValueError, match="finite"):
+        lane_mismatch.statistics([5.0, float("inf")])

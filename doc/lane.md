@@ -74,3 +74,62 @@ The lane was first closed with behavioural stand-ins for every block and an idea
 | CPU | 438 s | 405 s | 456 s |
 
 Every corner is error-free, and the eye keeps 0.39 to 0.59 Vppd above the 0.9 Vppd of the 0.8 Gb/s row.
+
+## Runs with mismatch
+
+`make lane-mismatch JOBS=8` runs the lane with 10 mismatch samples at slow at -8% and at +8% input duty error, outside CI. It runs the lane bench under the name lane_mismatch (`signoff/lane_mismatch.toml`), whose three stretch rows are the only ones that run it, so no plain run comes with the samples. signoff gives sample N a header with the kit's mismatch sections (mos_ss_mismatch, res_wcs_mismatch, cap_wcs_mismatch, hbt_wcs_mismatch) and `.option seed=N`, for N from 1 to 10 at both settings. Each sample then does what a lane run does: it characterises the blocks on transistors with its own draw, trains the RTL around that model, and runs the transistor lane with the DCC code that this training found, as the chip trains itself. Every block is on transistors, with the extracted drv_stage. A sample runs one characterisation deck at a time (KAMRAIL_DECK_JOBS=1), so JOBS samples keep JOBS ngspice processes busy.
+
+### Drawing the same part in every deck
+
+ngspice draws each kit device's mismatch numbers as it expands the netlist, in the netlist's order, and every deck that loads the header starts from the same seed. A MOSFET draws 24 numbers, a cap_cmim 2, an rppd, rhigh or rsil 3, and the ESD diodes none. The characterisation's decks hold fewer blocks than the lane and list them in another order, so as written a device draws other numbers in each deck and the model is trained on another part than the lane runs (failure note, Lane with mismatch: decks that drew another part). When the header draws mismatch, `kamrail.draws` therefore rewrites every characterisation deck and the lane deck before it runs:
+
+- The IP's blocks come first, right after the includes, in the order of tx_lane.
+- A block that the deck leaves out is stood in for by subcircuits that draw as many numbers into 1 Mohm resistors on a node of their own, as in the dcc bench. Blocks after the deck's last one are left out.
+- The clock decks hold clkdiv_front in the place of clkdiv. It is clkdiv's first block, so stand-ins draw the rest of clkdiv's numbers right after it.
+- The bench's own devices follow the IP's. In the lane deck, tx_lane goes ahead of the flip-flops, buffers and tie cells of the stimulus.
+- The clock decks hold bias itself, where runs without mismatch hold copies of its output devices, so that the sample's bias reaches the model. This takes the two clock decks from about 51 to 86 CPU s at slow.
+
+A block that is instanced twice (mux21, predrv, txpad) draws for each instance. The m=25 and m=10 of the predrivers scale their spread but not their count of numbers. The counts come from the netlist, and a device that is not in the count table stops the run.
+
+Runs without mismatch write their decks unchanged. The 18 decks of three runs of the last clean-clone CI run (lane at tt and at slow and -8%, model at tt and +8%), written again from the same settings, are those of the run byte for byte. The model bench at tt and +8% (`signoff sim signoff/kamrail.toml model --corner tt --at duty_error=0.08` on commit 2fff6bb) gave the run's model parameters, zeros, training trace and printed figures exactly.
+
+Sample N of this run is not sample N of the dcc bench or of the mismatch bench, whose decks draw in orders of their own.
+
+### Check of the draws
+
+`python3 -m kamrail.draws FOLDER` loads the lane deck and every characterisation deck of a sample's folder in ngspice without an analysis, and prints the threshold shift (delvto) and mobility factor (factuo) that every MOSFET of the IP has drawn. Each device of a characterisation deck must carry exactly the numbers of the same device in the lane deck. The target runs the check on every sample and writes `draws.txt` into its folder. The unit tests show on a small netlist that a deck one draw off is caught, and that a device biased alike carries the same drain current in the lane deck and in a deck of its own.
+
+| Deck | MOSFETs of the IP compared |
+|---|---|
+| lane | 753, the reference |
+| clock_low, clock_high | 195 each |
+| sense | 50 |
+| compare | 23 |
+| skew | 443 |
+
+Both samples of the runs below passed at every deck.
+
+### Summary
+
+`python3 -m kamrail.lane_mismatch RUN SAMPLES DUTY_ERRORS` writes `summary.md` into the run folder. It lists every sample with its bit errors, bits checked, even/odd, the model's even/odd and DCC code, and CPU. For each setting it gives the bit errors of all samples and the worst even/odd and its mean plus three sigma against the 40 ps of the even_odd row. Where the lane prints signed even/odd (even_odd_signed_ps, even_odd_prbs_signed_ps), the summary lists them and gives their worst and their magnitude of the mean plus three sigma. A missing or garbled sample, a sample that prints only some of the signed figures, bit errors or a miss of the row fail the target, after every step has run. signoff's own `spec/table.md` in the run folder holds the three stretch rows.
+
+### Results
+
+The 20 samples of `make lane-mismatch` have not been run yet.
+
+| Figure, slow | -8% input duty | +8% input duty |
+|---|---|---|
+| Samples | | |
+| Bit errors in 127 bits, all samples | | |
+| Even/odd, worst sample | | |
+| Even/odd, mean and sigma | | |
+| Even/odd, mean plus three sigma | | |
+| Trained DCC codes | | |
+| CPU a sample | | |
+
+Two samples at each setting were run while the target was built, by `signoff sim signoff/lane_mismatch.toml lane_mismatch --corner slow --at duty_error=-0.08 --samples 2 -j 1` (and 0.08) on commit 2fff6bb, beside other simulations on the same machine.
+
+| Sample, slow | Input duty | Model even/odd | DCC code | Lane even/odd | Bit errors | CPU |
+|---|---|---|---|---|---|---|
+| 1 | -8% | 7.55 ps | 56 | 17.63 ps | 0 | 328.3 s |
+| 2 | -8% | 1.01 ps | 56 | 11.92 ps | 0 | 337.6 s |
