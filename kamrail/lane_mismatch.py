@@ -142,9 +142,9 @@ def summary(runs, expected, duties):
         for name in signed:
             sample, largest = worst(rows, name)
             mean, sigma, bound = statistics([row[name] for _, row in rows])
-            checks.append((bound <= LIMIT_PS, f"{name}: worst {largest:+.2f} ps ({sample}), mean {mean:+.2f} ps, "
+            checks.append((max(abs(largest), bound) <= LIMIT_PS, f"{name}: worst {largest:+.2f} ps ({sample}), mean {mean:+.2f} ps, "
                            f"sigma {sigma:.2f} ps, |mean| plus three sigma {bound:.2f} ps against {LIMIT_PS:.0f} ps, "
-                           f"{verdict(bound)}"))
+                           f"{verdict(max(abs(largest), bound))}"))
         for held, line in checks:
             passed &= held
             lines.append(f"- {line}")

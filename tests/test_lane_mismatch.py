@@ -173,3 +173,13 @@ def test_statistics_known_answer_and_a_single_value():
         lane_mismatch.statistics([5.0])
     with pytest.raises(ValueError, match="finite"):
         lane_mismatch.statistics([5.0, float("inf")])
+
+
+def test_summary_misses_the_row_on_the_signed_figures_alone(tmp_path):
+    # Magnitudes as printed meet the row, and the signed figures spread over both signs
+    write_run(tmp_path, [12.0, 10.0, 14.0], signed=[-30.0, 30.0, -39.0])
+    text, passed = run_summary(tmp_path)
+    assert not passed
+    assert "even_odd_ps mean plus three sigma: 12.00 + 3 x 2.00 = 18.00 ps against 40 ps, met" in text
+    assert "even_odd_signed_ps: worst -39.00 ps (slow_duty_error_-0.08_sample_3)" in text
+    assert text.count("missed") == 2  # both signed figures
