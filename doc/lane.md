@@ -127,9 +127,11 @@ The 20 samples of `make lane-mismatch` have not been run yet.
 | Trained DCC codes | | |
 | CPU a sample | | |
 
-Two samples at each setting were run while the target was built, by `signoff sim signoff/lane_mismatch.toml lane_mismatch --corner slow --at duty_error=-0.08 --samples 2 -j 1` (and 0.08) on commit 2fff6bb, beside other simulations on the same machine.
+Two samples at each setting were run while the target was built, by `signoff sim signoff/lane_mismatch.toml lane_mismatch --corner slow --at duty_error=-0.08 --samples 2 -j 1` on commit 2fff6bb and the same with `duty_error=0.08` on commit 5ba39e1 (the same decks), beside other simulations on the same machine. Every sample trained without a time-out, and the draw check passed at every deck. `make lane-mismatch LANE_MM_SAMPLES=2 JOBS=1` on commit 130893f then ran the whole target on the same four samples in 27 minutes and gave every figure below again exactly, with 321 to 373 CPU s a sample.
 
 | Sample, slow | Input duty | Model even/odd | DCC code | Lane even/odd | Bit errors | CPU |
 |---|---|---|---|---|---|---|
 | 1 | -8% | 7.55 ps | 56 | 17.63 ps | 0 | 328.3 s |
 | 2 | -8% | 1.01 ps | 56 | 11.92 ps | 0 | 337.6 s |
+| 1 | +8% | 16.44 ps | 7 | 19.55 ps | 0 | 322.0 s |
+| 2 | +8% | 8.17 ps | 10 | 13.13 ps | 0 | 347.2 s |
