@@ -9,8 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 LANE_CELL = "tx_lane"
 LANE_NETLIST = ROOT / "circuits/tx_lane.sp"
 
-# Decks of a lane run that hold blocks of the IP, besides the lane deck itself
-CHARACTERISATION_DECKS = ("clock_low", "clock_high", "zero", "sense", "compare", "skew", "pulse_main", "pulse_post")
 SHOWN = ("delvto", "factuo")  # per-device draws of the kit's MOSFETs, as ngspice holds them after loading
 NO_ANALYSIS = "Error: incomplete or empty netlist"
 MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -350,7 +348,7 @@ def draws_of(deck_text, lane_text, netlist_text, folder):
 
 
 def check_folder(folder, lane_text=None):
-    """Draws of every characterisation deck in a lane run's folder against the lane deck's; a line a deck."""
+    """Draws of every other deck in a lane run's folder against the lane deck's; a line a deck."""
     folder = Path(folder)
     lane_text = lane_text or LANE_NETLIST.read_text()
     header, netlist, lane_deck = folder / "header.spice", folder / "cells.spice", folder / "lane.sp"
@@ -360,7 +358,8 @@ def check_folder(folder, lane_text=None):
     if not draws_mismatch(header.read_text()):
         raise ValueError(f"{header} draws no mismatch, so there is nothing to compare")
     netlist_text = netlist.read_text()
-    decks = [name for name in CHARACTERISATION_DECKS if (folder / f"{name}.sp").is_file()]
+    # Every other deck of the folder must hold blocks of the IP, so a deck added later is checked too
+    decks = sorted(path.stem for path in folder.glob("*.sp") if path.name != lane_deck.name)
     if not decks:
         raise ValueError(f"{folder}: no characterisation deck")
     with tempfile.TemporaryDirectory(dir=folder) as scratch:

@@ -97,7 +97,7 @@ Sample N of this run is not sample N of the dcc bench or of the mismatch bench, 
 
 ### Check of the draws
 
-`python3 -m kamrail.draws FOLDER` loads the lane deck and every characterisation deck of a sample's folder in ngspice without an analysis, and prints the threshold shift (delvto) and mobility factor (factuo) that every MOSFET of the IP has drawn. Each device of a characterisation deck must carry exactly the numbers of the same device in the lane deck. The target runs the check on every sample and writes `draws.txt` into its folder. The unit tests show on a small netlist that a deck one draw off is caught, and that a device biased alike carries the same drain current in the lane deck and in a deck of its own.
+`python3 -m kamrail.draws FOLDER` loads the lane deck and every other deck of a sample's folder (the characterisation's) in ngspice without an analysis, and prints the threshold shift (delvto) and mobility factor (factuo) that every MOSFET of the IP has drawn. Each device of the IP in another deck must carry exactly the numbers of the same device in the lane deck, and a deck that holds none fails the check. The target runs the check on every sample and writes `draws.txt` into its folder. The unit tests show on a small netlist that a deck one draw off is caught, and that a device biased alike carries the same drain current in the lane deck and in a deck of its own.
 
 | Deck | MOSFETs of the IP compared |
 |---|---|
