@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from kamrail import characterise, dcc
-from kamrail.dcc import (CLK100, EDGE_WINDOW, HORIZON, KIT_DRAWS, LOGIC_OHMS, Q_DELAY, SENSOR_TAUS, Ngspice,
+from kamrail.draws import KIT_DRAWS
+from kamrail.dcc import (CLK100, EDGE_WINDOW, HORIZON, LOGIC_OHMS, Q_DELAY, SENSOR_TAUS, Ngspice,
                          SimulationError, cpu_seconds, expected_code, next_edge, prepare_folder, read_q, rising_edge,
                          settings_from_environment)
 from kamrail.measure import crossings, high_minus_low

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kamrail import dcc, measure  # noqa: E402
+from kamrail import dcc, draws, measure  # noqa: E402
 
 PERIOD = 2.5e-9
 MV_PER_LSB = 4.52
@@ -559,17 +559,17 @@ def drawn(text):
 
 
 def test_mismatch_draws_known_answer():
-    cells = dcc.subcircuits(NETLIST)
-    assert dcc.mismatch_draws(cells, "leaf") == 24 + 2
-    assert dcc.mismatch_draws(cells, "top") == 3 + 2 * 26 + 24
+    cells = draws.subcircuits(NETLIST)
+    assert draws.mismatch_draws(cells, "leaf") == 24 + 2
+    assert draws.mismatch_draws(cells, "top") == 3 + 2 * 26 + 24
 
 
 def test_mismatch_draws_of_an_unknown_device_or_cell_raise():
-    cells = dcc.subcircuits(NETLIST.replace("cap_cmim", "cap_nokit"))
+    cells = draws.subcircuits(NETLIST.replace("cap_cmim", "cap_nokit"))
     with pytest.raises(ValueError, match="cap_nokit"):
-        dcc.mismatch_draws(cells, "top")
+        draws.mismatch_draws(cells, "top")
     with pytest.raises(ValueError, match="no subcircuit"):
-        dcc.mismatch_draws(dcc.subcircuits(NETLIST), "bias")
+        draws.mismatch_draws(draws.subcircuits(NETLIST), "bias")
 
 
 def test_left_out_draws_subtract_the_front():
@@ -581,12 +581,12 @@ def test_left_out_draws_subtract_the_front():
 
 @pytest.mark.parametrize("count", [0, 1, 9, 10, 49, 50, 1643, 1268])
 def test_stand_ins_draw_the_count(count):
-    assert drawn(dcc.draw_stand_ins("bias_draw", count)) == count
+    assert drawn(draws.draw_stand_ins("bias_draw", count)) == count
 
 
 def test_stand_in_cells_draw_their_size():
-    text = dcc.draw_cells()
-    for size in dcc.DRAW_BLOCKS:
+    text = draws.draw_cells()
+    for size in draws.DRAW_BLOCKS:
         body = text.split(f".subckt dcc_draws{size} node")[1].split(".ends")[0]
         assert body.count("agauss(0, 1, 1)") == size
         assert all(f"draw{index}" in body.split("rdraw")[1] for index in range(size))
@@ -594,7 +594,7 @@ def test_stand_in_cells_draw_their_size():
 
 def test_negative_draws_raise():
     with pytest.raises(ValueError):
-        dcc.draw_stand_ins("bias_draw", -1)
+        draws.draw_stand_ins("bias_draw", -1)
 
 
 def test_bias_deck_reads_both_enable_levels():

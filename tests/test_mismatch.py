@@ -9,7 +9,7 @@ from waveforms import trapezoid_clock
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kamrail import dcc, mismatch  # noqa: E402
+from kamrail import dcc, draws, mismatch  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
@@ -96,7 +96,7 @@ def kit_devices(text):
             cell = words[1]
         elif words[0] == ".ends":
             cell = None
-        elif words[0].lower().startswith("x") and set(words) & set(dcc.KIT_DRAWS):
+        elif words[0].lower().startswith("x") and set(words) & set(draws.KIT_DRAWS):
             found.append((cell, words[0], "mm_ok=0" in words))
     return found
 
