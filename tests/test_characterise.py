@@ -795,6 +795,27 @@ def test_clock_deck_holds_drv_en_and_steps_each_code(drv_en):
     assert timing["windows"] - timing["starts"] == pytest.approx([(char.CLOCK_HOLD - 1) * PERIOD] * 64)
     sensed_p, sensed_n = char.sensed_nodes("clkp", "clkn")
     assert f"let clock = v({sensed_p}) - v({sensed_n})" in deck
+    assert (char.RUNNING_LOADS in deck) == bool(drv_en)
+
+
+def _instances(path, names):
+    """Instance lines of path by name, split into fields, with vss renamed 0 and end-of-line comments cut."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split(";")[0].split("$")[0].split()
+        if fields and fields[0] in names:
+            found[fields[0]] = ["0" if field == "vss" else field for field in fields]
+    return found
+
+
+def test_running_loads_copy_the_lane():
+    lines = [line.split() for line in char.RUNNING_LOADS.splitlines() if line and not line.startswith("*")]
+    names = [fields[0] for fields in lines]
+    assert names == ["xpre_main", "xpre_post", "xdecap_vdd", "xdamp_vdd", "xdecap_vdd_damp"]
+    lane = _instances(char.ROOT / "circuits/tx_lane.sp", names[:2])
+    ctrl = _instances(char.ROOT / "circuits/drv_ctrl.sp", names[2:])
+    for fields in lines:
+        assert fields == (lane.get(fields[0]) or ctrl[fields[0]])
 
 
 @pytest.mark.parametrize("duty_error, first", [(0.08, 63), (0.0, 0), (-0.08, 0)])
