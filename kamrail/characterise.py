@@ -85,14 +85,11 @@ NOMINAL_STEP = 0.0038      # duty per code of the plan, to guess where the zero 
 HIGH_CODES = 6             # codes taken with drv_en high, around the zero where training ends
 HIGH_BELOW = 2             # of them below the code under the model's zero
 
-# With drv_en high the muxes drive the predrivers, and drv_ctrl's decoupling holds vdd. Without them the
-# drv_en-high deck gave the lane's clock even/odd at a trimmed code 1.4 ps short (tt, code 10). The driver
-# stage on the predriver outputs moved it by under 0.3 ps and is left out for its CPU time.
-RUNNING_LOADS = """* PREDRIVERS ON THE MUX OUTPUTS
-xpre_main mainp mainn gmp gmn vbn_data vdd 0 predrv m=25
-xpre_post postp postn gpp gpn vbn_data vdd 0 predrv m=10
-
-* VDD DECOUPLING OF DRV_CTRL
+# drv_ctrl's decoupling on the lane's vdd. Without it the vdd bond wire rings with the clock path's own edge
+# currents, and the drv_en-high deck gave the clock's even/odd at the trained code 0.8 to 1.2 ps short of the
+# lane's at +8% and 0.3 to 0.4 ps long at -8%. The predrivers on the mux outputs would move it by another 0.1 to
+# 0.5 ps, and are left out because they add about a tenth to the deck's CPU time.
+VDD_DECOUPLING = """* VDD DECOUPLING OF DRV_CTRL
 xdecap_vdd vdd 0 cap_cmim w=60u l=60u m=4
 xdamp_vdd vdd vdd_damp 0 rppd w=40u l=0.5u m=2
 xdecap_vdd_damp vdd_damp 0 cap_cmim w=60u l=60u m=20"""
@@ -395,12 +392,12 @@ def _clock_path(settings, timing, drv_en, chop_changes=(), full_bias=False, divi
 def clock_deck(settings, timing, drv_en, name, full_bias=False, divider=False):
     """The clock path through its codes with drv_en held: the mux clock and the clock that the sensor averages.
 
-    With drv_en high the deck also carries RUNNING_LOADS, what the running
-    data path adds to the clock path in the lane.
+    With drv_en high, the state whose duty sets even/odd, the deck also
+    carries drv_ctrl's decoupling on vdd.
     """
     sensed_p, sensed_n = sensed_nodes("clkp", "clkn")
     probes = ["let dclk = v(clkp) - v(clkn)", f"let clock = v({sensed_p}) - v({sensed_n})"]
-    loads = f"\n{RUNNING_LOADS}\n" if drv_en else ""
+    loads = f"\n{VDD_DECOUPLING}\n" if drv_en else ""
     return f"""kamrail characterisation: clock path against code, drv_en {'high' if drv_en else 'low'}
 {_includes(settings)}
 

@@ -795,7 +795,7 @@ def test_clock_deck_holds_drv_en_and_steps_each_code(drv_en):
     assert timing["windows"] - timing["starts"] == pytest.approx([(char.CLOCK_HOLD - 1) * PERIOD] * 64)
     sensed_p, sensed_n = char.sensed_nodes("clkp", "clkn")
     assert f"let clock = v({sensed_p}) - v({sensed_n})" in deck
-    assert (char.RUNNING_LOADS in deck) == bool(drv_en)
+    assert (char.VDD_DECOUPLING in deck) == bool(drv_en)
 
 
 def _instances(path, names):
@@ -808,14 +808,12 @@ def _instances(path, names):
     return found
 
 
-def test_running_loads_copy_the_lane():
-    lines = [line.split() for line in char.RUNNING_LOADS.splitlines() if line and not line.startswith("*")]
+def test_vdd_decoupling_copies_drv_ctrl():
+    lines = [line.split() for line in char.VDD_DECOUPLING.splitlines() if line and not line.startswith("*")]
     names = [fields[0] for fields in lines]
-    assert names == ["xpre_main", "xpre_post", "xdecap_vdd", "xdamp_vdd", "xdecap_vdd_damp"]
-    lane = _instances(char.ROOT / "circuits/tx_lane.sp", names[:2])
-    ctrl = _instances(char.ROOT / "circuits/drv_ctrl.sp", names[2:])
-    for fields in lines:
-        assert fields == (lane.get(fields[0]) or ctrl[fields[0]])
+    assert names == ["xdecap_vdd", "xdamp_vdd", "xdecap_vdd_damp"]
+    ctrl = _instances(char.ROOT / "circuits/drv_ctrl.sp", names)
+    assert [ctrl[name] for name in names] == lines
 
 
 @pytest.mark.parametrize("duty_error, first", [(0.08, 63), (0.0, 0), (-0.08, 0)])
