@@ -23,7 +23,7 @@ Three things, each measured on its own.
 - Loads that the clock deck left out. With drv_en high the muxes drive the predrivers, and drv_ctrl holds vdd with 22 pF and 108 pF behind 2.5 ohm, where the clock deck had a bare 1 nH bond wire. At code 10 (tt) the decoupling moved the clock by +0.8 ps and the predrivers by another +0.4 to +0.6 ps. The whole bias block and clkdiv in place of their lean stand-ins moved it by +0.1 ps, ser42 on the lane's clocks by -0.6 ps, and the driver stage, pads and channel by about -0.3 ps.
 - The data path's response to the trimmed clock. dcc_adjust slows one edge and clkbuf restores it only in part, so at code 10 the clock's rising edge takes 109 ps for 0.4 V and its falling edge 86 ps (tt). The mux and predriver turn this into even/odd of their own, of the sign of the trim, which skew_ps cannot see because the skew deck's clock has equal edges. The lane's mux inputs replayed into the data path alone gave its output within 0.3 ps (tt, +8%). With the deck's symmetric clock in place of the lane's, the data path's share was +0.7 ps, and with the clock of the drv_en-high deck -1.9 ps, against the lane's -3.3 ps at the 50 ps step.
 
-Nothing else that we tried moved the clock by more than a few tenths of a picosecond. The model takes its table at the trained code itself, with no interpolation, and the lane runs the same code. The drv_en-high deck holds its first code for 45 periods, and its clock drifted by 0.3 ps over the next 300 ns, away from the trim. At slow the lane's clock is still settling during the PRBS bits (up to 2.3 ps from its value on the 1010 segment), which the row does not read.
+Nothing else that we tried moved the clock by more than 0.6 ps. The model takes its table at the trained code itself, with no interpolation, and the lane runs the same code. The drv_en-high deck holds its first code for 45 periods, and at tt its clock drifted by 0.3 ps over the next 300 ns, away from the trim. At slow 40 periods in place of 45 moved the table at the trained code by up to 1.0 ps, so 45 periods may still leave a few tenths there. At slow the lane's clock is still settling during the PRBS bits (up to 2.3 ps from its value on the 1010 segment), which the row does not read.
 
 ## Fix
 
@@ -42,4 +42,15 @@ Against the lane at the 35 ps step the model's clock now lies within 0.76 ps of 
 
 Not fixed: the data path's share at the trimmed codes. In the lane at 35 ps it is +1.4, -1.1, +4.2, -3.5, +2.5 and -1.8 ps (output less clock, in the order of the table), where skew_ps is -1.0 to 0. The model's even/odd therefore still misses the lane's by +1.3, -0.5, +5.0, -2.7, +3.2 and -0.1 ps, where before the clock's miss took up part of it (+1.0, +0.3, +4.6, -1.5, +2.8 and +0.7 ps). Against the CI lane at 50 ps it misses by +3.0, -0.1, +4.0, -3.7, +6.1 and -0.5 ps (before +2.6, +0.7, +3.6, -2.5, +5.7 and +0.3 ps).
 
-A skew deck whose mux clock replays the drv_en-high deck's clock (before the fix) at the trained code was tried by hand at tt and fast -8%. Its data path's share was +1.2 ps at both, where the lane's is +1.4 and +2.5 ps at the 35 ps step (+3.9 and +5.6 ps at 50 ps). The same deck with linear ramps at the measured edge rates of that clock gave +2.3 and +0.5 ps. Neither was adopted. The replay is the nearer, and its next test is against the lane at 35 ps at all six settings, with the replayed clock from the deck as it is now. The lane's largest step is not changed here, because a 35 ps step costs the lane about a fifth more CPU time.
+A skew deck whose mux clock replays the drv_en-high deck's clock at the trained code, through 1 ohm, was tried by hand at all six settings, with the drv_en-high deck as it is now. Its data path's share (output less the replayed clock at the mux pins) came out as below, against the lane's at 35 ps.
+
+| Setting, trained code | Replayed skew deck | Lane at 35 ps | Model with it, less lane at 35 ps |
+|---|---|---|---|
+| tt -8%, 55 | +1.34 | +1.41 | -0.03 |
+| tt +8%, 10 | -2.50 | -1.12 | -2.05 |
+| slow -8%, 56 | +4.30 | +4.24 | -0.62 |
+| slow +8%, 8 | -4.43 | -3.49 | -1.59 |
+| fast -8%, 54 | +1.22 | +2.45 | -0.97 |
+| fast +8%, 10 | -1.51 | -1.81 | -0.45 |
+
+With it the model would meet the lane at 35 ps within 2.1 ps at every setting. It was not adopted, because the replayed clock's PWL corners force ngspice's steps: the skew deck took 5532 time points and 48.7 CPU s against 1060 and 18.6 s with its own clock (tt, -8%, the two run side by side). The same deck with linear ramps at the measured edge rates of the clock gave +2.3 and +0.5 ps at tt and fast -8% and was dropped as well. A replay with fewer corners, loose away from the crossings, is the next thing to try. The lane's largest step is not changed here. At 35 ps the six lane decks took 282 to 299 s of wall time against 218 to 269 s at 50 ps, not side by side, so about a fifth more, and no CPU time has been found to pay for it.
