@@ -85,10 +85,10 @@ NOMINAL_STEP = 0.0038      # duty per code of the plan, to guess where the zero 
 HIGH_CODES = 6             # codes taken with drv_en high, around the zero where training ends
 HIGH_BELOW = 2             # of them below the code under the model's zero
 
-# drv_ctrl's decoupling on the lane's vdd. Without it the vdd bond wire rings with the clock path's own edge
-# currents, and the drv_en-high deck gave the clock's even/odd at the trained code 0.8 to 1.2 ps short of the
-# lane's at +8% and 0.3 to 0.4 ps long at -8%. The predrivers on the mux outputs would move it by another 0.1 to
-# 0.5 ps, and are left out because they add about a tenth to the deck's CPU time.
+# drv_ctrl's decoupling on the lane's vdd. Without it, on the bare vdd bond wire, the drv_en-high deck's even/odd
+# at the trained code lies 0.8 to 1.2 ps lower at +8% and 0.3 to 0.4 ps higher at -8%, away from the lane's. The
+# predrivers on the mux outputs would move it by another 0.1 to 0.5 ps, and are left out because they add about
+# a tenth to the deck's CPU time.
 VDD_DECOUPLING = """* VDD DECOUPLING OF DRV_CTRL
 xdecap_vdd vdd 0 cap_cmim w=60u l=60u m=4
 xdamp_vdd vdd vdd_damp 0 rppd w=40u l=0.5u m=2

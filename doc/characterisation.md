@@ -25,7 +25,7 @@ The mux clock of the pulse and sensor decks stands in for clkbuf. Each side swin
 
 The chip trains with drv_en low and runs with it high. Raising drv_en turns on the mux tails, which load clkbuf and move the mux clock's duty, so the clock is taken in both states. clock_low gives the drv_en-low duty, which places the crossings' zero, and the mean of the clock that the sensor averages, which the model's sensor reads. clock_high gives the drv_en-high duty, which sets even/odd once training has ended. Training ends within about 0.8 LSB of the sensor's zero (see the DCC loop note), so clock_high takes only the six codes from k - 2 to k + 3, where k is the code below the zero of clock_low's mean. It starts with drv_en already high, so no bias has to settle, and holds its first code for 45 periods. With the operating point at the first code, the start still moved the duty by 1.3 ps at the first code and 0.5 ps at the last after only eight periods, against 0.41 ps and 0.13 ps after 60, both compared with a sweep of all codes that carries its own lag of about 0.3 ps (tt, +8%, clock_high alone). Not all of this start is the sensor's. With the operating point at code 32, the zero deck's clock mean at code 54 (-8%) was still 0.5 mV from its final value 45 ns after the start.
 
-In the lane drv_ctrl holds vdd with 22 pF of cap_cmim and 108 pF behind 2.5 ohm, where the clock decks had a bare 1 nH bond wire that rings with the clock path's own edge currents. clock_high, whose duty sets even/odd, carries that decoupling as drv_ctrl wires it (a unit test compares the lines with `circuits/drv_ctrl.sp`). At the trained code it moves the deck's even/odd by +0.8 to +1.2 ps at +8% and by -0.3 to -0.4 ps at -8%, toward the lane's, since the slowed edge of dcc_adjust feels vdd. The model's clock is then within 0.8 ps of the clock that the lane's muxes see, in the lane run at a 35 ps step at the three corners and +-8% (failure note "Model clock against the lane at the trained code"). The predrivers on the mux outputs would move it by another 0.1 to 0.5 ps, but they add about a tenth to the deck's CPU time and are left out. What the model still leaves out is the data path's own response to the trimmed clock, whose edges are unequal, so that the skew deck's symmetric clock cannot show it (up to 4.3 ps against that lane). The drv_en-low decks place the trim and are left as they were, so the trained codes and the sensor zeros do not move. The decoupling is on vdd while the chip trains too, and what it does to the drv_en-low tables has not been measured.
+In the lane drv_ctrl holds vdd with 22 pF of cap_cmim and 108 pF behind 2.5 ohm, where the clock decks had the bare 1 nH bond wire. clock_high, whose duty sets even/odd, carries that decoupling as drv_ctrl wires it (a unit test compares the lines with `circuits/drv_ctrl.sp`). At the trained code it moves the deck's even/odd by +0.8 to +1.2 ps at +8% and by -0.3 to -0.4 ps at -8%, toward the lane's, since the slowed edge of dcc_adjust feels vdd. The model's clock is then within 0.8 ps of the clock that the lane's muxes see, in the lane run at a 35 ps step at the three corners and +-8% (failure note "Model clock against the lane at the trained code"). The predrivers on the mux outputs would move it by another 0.1 to 0.5 ps, but they add about a tenth to the deck's CPU time and are left out. What the model still leaves out is the data path's own response to the trimmed clock, whose edges are unequal, so that the skew deck's symmetric clock cannot show it (up to 4.3 ps against that lane). The drv_en-low decks place the trim and are left as they were, so the trained codes and the sensor zeros do not move. The decoupling is on vdd while the chip trains too, and what it does to the drv_en-low tables has not been measured.
 
 Each code is held for two bench periods. The code changes 0.03 periods ahead of a rising edge of the bench clock. The first period lets the path settle, and the second is the measurement window. The window must hold exactly one rising and one falling crossing of v(clkp) - v(clkn). The duty is (t_fall - t_rise) modulo the period, over the period, whichever edge comes first. The crossings stay at least 0.12 periods (300 ps) from the window's edges at all three corners. The mean is the average of the sensed clock over the same window. Both muxes carry a static 1010 pattern, so their outputs switch on every clock edge. Both sides of the bench clock sit at its mid level until the middle of the high phase before the first edge, and the operating point is taken at code 32, where dcc_adjust is balanced, so clkbuf's outputs and the sensor start near their averages. The first code follows just ahead of the first edge and is held for forty periods more, in which dcc_adjust's DAC loop settles from the operating point (about 100 ns). At any other code the operating point leaves clkbuf switched to one side, and in the zero deck at code 54 the sensor then started 0.5 V from its average.
 
