@@ -97,6 +97,15 @@ NOMINAL_STEP = 0.0038      # duty per code of the plan, to guess where the zero 
 HIGH_CODES = 6             # codes taken with drv_en high, around the zero where training ends
 HIGH_BELOW = 2             # of them below the code under the model's zero
 
+# drv_ctrl's decoupling on the lane's vdd. Without it, on the bare vdd bond wire, the drv_en-high deck's even/odd
+# at the trained code lies 0.8 to 1.2 ps lower at +8% and 0.3 to 0.4 ps higher at -8%, away from the lane's. The
+# predrivers on the mux outputs would move it by another 0.1 to 0.5 ps, and are left out because they add about
+# a tenth to the deck's CPU time.
+VDD_DECOUPLING = """* VDD DECOUPLING OF DRV_CTRL
+xdecap_vdd vdd 0 cap_cmim w=60u l=60u m=4
+xdamp_vdd vdd vdd_damp 0 rppd w=40u l=0.5u m=2
+xdecap_vdd_damp vdd_damp 0 cap_cmim w=60u l=60u m=20"""
+
 # Duty sensor: its section count, and the nodes whose mean it balances ({p} and {n} are its clock inputs)
 SENSE_SECTIONS = 4
 SENSE_EQUAL_SECTIONS = False   # one time constant for all sections, for equal sections that do not load each other
@@ -393,14 +402,19 @@ def _clock_path(settings, timing, drv_en, chop_changes=(), full_bias=False, divi
 
 
 def clock_deck(settings, timing, drv_en, name, full_bias=False, divider=False):
-    """The clock path through its codes with drv_en held: the mux clock and the clock that the sensor averages."""
+    """The clock path through its codes with drv_en held: the mux clock and the clock that the sensor averages.
+
+    With drv_en high, the state whose duty sets even/odd, the deck also
+    carries drv_ctrl's decoupling on vdd.
+    """
     sensed_p, sensed_n = sensed_nodes("clkp", "clkn")
     probes = ["let dclk = v(clkp) - v(clkn)", f"let clock = v({sensed_p}) - v({sensed_n})"]
+    loads = f"\n{VDD_DECOUPLING}\n" if drv_en else ""
     return f"""kamrail characterisation: clock path against code, drv_en {'high' if drv_en else 'low'}
 {_includes(settings)}
 
 {_clock_path(settings, timing, drv_en, full_bias=full_bias, divider=divider)}
-
+{loads}
 {_control(probes, timing["stop"], *STEPS["clock"], ["dclk", "clock"], name + ".dat")}"""
 
 
