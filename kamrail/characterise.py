@@ -134,6 +134,7 @@ ZERO_WINDOW = 2            # clk100 periods read at the end of each setting
 # Comparator deck
 CMP_STEP = 0.1e-3
 CMP_SPAN = 2e-3
+CMP_SPAN_MISMATCH = 10e-3  # five sigma of the comparator's offset in a mismatch sample at slow
 CMP_PERIOD = 10e-9
 CMP_OHMS = 2000
 CMP_SETTLE_FARADS = 0.25e-12
@@ -597,9 +598,11 @@ xcompare avgp avgn clk100 q vdd 0 strongarm
           *STEPS["sense"], ["sensed", "clock", "v(q)"], "sense.dat")}"""
 
 
-def compare_levels():
-    """Differential input of each decision: a staircase up, then down."""
-    count = int(round(CMP_SPAN / CMP_STEP))
+def compare_levels(span=CMP_SPAN):
+    """Differential input of each decision: a staircase up, then down, to +-span."""
+    if not span >= 2 * CMP_STEP:
+        raise ValueError(f"a staircase span of {span} V holds too few steps")
+    count = int(round(span / CMP_STEP))
     up = [CMP_STEP * index for index in range(-count, count + 1)]
     return up + up[::-1]
 
@@ -1303,7 +1306,8 @@ def characterise(settings, folder, pulses=True, zeros=True):
     # DECKS
     sweep = clock_timing(settings, sweep_codes(settings))
     sense = sense_timing(settings)
-    levels = compare_levels()
+    # A mismatch sample's offset reaches +-4 mV at slow, past the nominal staircase, so its staircase is wider
+    levels = compare_levels(CMP_SPAN_MISMATCH if drawn else CMP_SPAN)
     data = ["pulse_main", "pulse_post"] if pulses else ["skew"]
     timings = {name: pulse_timing(settings, name) for name in data}
     write("clock_low", clock_deck(settings, sweep, 0, "clock_low", full_bias=drawn))

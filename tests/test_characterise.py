@@ -1037,3 +1037,23 @@ def test_a_mismatch_sample_lists_the_blocks_as_the_lane_deck(tmp_path, monkeypat
                                   "xdrv_stage", "xpadp", "xpadn"]
     compare = (tmp_path / "compare.sp").read_text()
     assert compare.index("xdraw_bias_50_0 ") < compare.index("xdraw_sense_") < compare.index("xcompare ")
+
+
+def test_compare_staircase_spans_the_nominal_and_the_mismatch_offsets():
+    nominal = char.compare_levels()
+    assert len(nominal) == 82
+    assert max(nominal) == pytest.approx(2e-3) and min(nominal) == pytest.approx(-2e-3)
+    wide = char.compare_levels(char.CMP_SPAN_MISMATCH)
+    assert len(wide) == 402
+    assert max(wide) == pytest.approx(10e-3) and wide[:201] == wide[201:][::-1]
+
+
+def test_wide_staircase_finds_an_offset_past_the_nominal_span():
+    levels = np.array(char.compare_levels(char.CMP_SPAN_MISMATCH))
+    offset, hysteresis = char.comparator_offset(levels, (levels + 4.05e-3 > 0).astype(int))
+    assert offset == pytest.approx(4.0e-3, abs=0.06e-3) and hysteresis == pytest.approx(0.0)
+    with pytest.raises(ValueError, match="one flip"):
+        nominal = np.array(char.compare_levels())
+        char.comparator_offset(nominal, (nominal + 4.05e-3 > 0).astype(int))
+    with pytest.raises(ValueError, match="too few steps"):
+        char.compare_levels(0.1e-3)
