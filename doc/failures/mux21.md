@@ -3,3 +3,57 @@
 The first mux21 had 16 um clock and data devices and gave 0.55 V of swing at typical, with 1.69 mA of its 2 mA tail. Its output low level sits only about 0.6 V above ground, and the data, clock and tail devices must all fit below it, so the tail was pushed near the linear region at 0.21 V. The clock and data devices are now 48 um, so both work in triode with about 0.1 V across each when on, and the tail node sits at 0.37 V typical and 0.28 V slow. The load was raised to about 350 ohm so the swing stays above 0.55 V with bcs resistors. The swing is now 0.63 V fast, 0.67 V typical and 0.69 V slow.
 
 The figures are from `benches/unit/cml_tb.sp` on the schematic.
+
+# Mux even/odd skew under mismatch
+
+## What was seen
+
+`make mux-skew` (10 mismatch samples at slow, schematic muxes and predrivers, extracted output stage) gave the main path's clock-edge even/odd a mean of -0.78 ps and a sigma of 3.25 ps, 10.5 ps at |mean| + 3 sigma, and 10.3 ps for the post path, against the 5 ps line of the even/odd budget (Kamrail architecture, Clocking and duty correction). The worst reading on a 1010 segment of either phase was 13.6 and 14.7 ps.
+
+## Cause
+
+We drew mismatch in one device group at a time, on copies of the mux_skew deck with mm_ok=0 on every other kit device (the method of the mismatch bench), and read the same figures. The clock-edge skew s is the mean of the two phases' readings and the ones-minus-zeros term p is half their difference, as the bench splits them.
+
+| Group with mismatch alone (48u/0.13u clock and data pairs) | Seeds | s sigma, main / post | p sigma, main / post |
+|---|---|---|---|
+| mux clock pair | 1 to 8 | 2.53 / 4.29 ps | 0.03 / 0.02 ps |
+| mux data pairs | 1 to 6 | 0.20 / 0.10 ps | 0.23 / 0.34 ps |
+| predrv | 1 to 6 | 0.09 / 0.07 ps | 2.49 / 2.38 ps |
+| bias, drv_ctrl, drv_stage, txpad | 1 to 6 | 0.01 / 0.02 ps | 0.06 / 0.03 ps |
+
+The clock pair carries the even/odd skew, and the predriver and the mux loads carry p, which does not depend on the clock phase. Edits without mismatch give the sensitivities. A 5 mV source in series with xclke's gate moves s by -5.6 ps, so s follows the clock pair's offset at 1.1 ps a mV, which is four times the offset over the 3.8 mV/ps slope of the differential clock at the pins. A clock device 2 nm longer moves s by +2.0 ps at l=0.13u and by under 0.2 ps at l=0.26u. The kit draws that length mismatch (2 nm at one sigma) once for a device whatever its area, so at 0.13 um it weighed as much as the threshold offset of the 6.2 um2 pair.
+
+The clock pair's gate area sets the mux clock load on clkbuf, so its threshold share falls only as the square root of that load. A larger clock pair also makes s follow the data pairs more. Their thresholds set the levels of the even and odd nodes, under the clock pair's drains, and a 5 mV offset in xdatep moved s by -0.43 ps with the 48u/0.13u clock pair and by -1.04 ps with a 96u/0.26u one. With that pair the data pairs alone gave 0.89 / 0.47 ps of s sigma (seeds 1 to 9) against the clock pair's 1.05 / 1.44 ps.
+
+| Clock pair (data 48u/0.13u), no mismatch | Clock load a mux | s a mV at xclke | s a mV at xdatep | s a nm of xclke length |
+|---|---|---|---|---|
+| 48u/0.13u | 68 fF | 1.10 ps | 0.085 ps | 1.04 ps |
+| 72u/0.26u | 173 fF | 1.13 ps | 0.166 ps | 0.09 ps |
+| 96u/0.26u | 228 fF | 1.18 ps | 0.204 ps | 0.13 ps |
+| 48u/0.39u | 173 fF | 1.09 ps | 0.153 ps | 0.19 ps |
+| 40u/0.5u | 185 fF | 1.13 ps | 0.156 ps | 0.26 ps |
+
+The clock load is the charge that the bench's 140 ohm source delivers over one rising edge of clkp, over the edge's swing, for each of the two muxes.
+
+## Attempts
+
+Every run is `make mux-skew JOBS=3` at slow with the same ten seeds, on the schematic muxes and predrivers. The figures are |mean| + 3 sigma.
+
+| Attempt | Change | s main | s post | Worst main / post | Result |
+|---|---|---|---|---|---|
+| 0 | none (48u/0.13u clock and data pairs) | 10.5 ps | 10.3 ps | 13.6 / 14.7 ps | the starting point |
+| 1 | clock pair 72u/0.26u | 6.37 ps | 5.08 ps | 11.55 / 12.85 ps | missed, 2.5 times the clock load |
+| 2 | clock pair 96u/0.26u | 6.03 ps | 5.01 ps | 11.83 / 13.57 ps | missed, the data pairs' share grew |
+| 3, kept | clock pair 96u/0.26u, data pairs 48u/0.26u | 5.50 ps | 3.93 ps | 12.07 / 14.09 ps | main missed by 0.5 ps, post met |
+
+In attempts 1 and 2 the samples moved little, because the data pairs' share grew as the clock pair's fell. Attempt 3 takes the data pairs' threshold offset down by the square root of 2 at the same width, so their gate-drain overlap, which the cross capacitors cancel, is unchanged. The sensitivities predict 1.33 ps of s sigma for attempt 3 (1.26 ps from the clock pair, 0.42 ps from the data pairs), where the ten seeds give 1.81 ps for the main path and 1.25 ps for the post path, because the main mux's clock pair draws large offsets in these seeds. A larger clock pair would cut the main path's figure further only with more than four times the original clock load on clkbuf, and the data pairs could grow only with a stronger ser42 driver. A faster clock edge at the mux pins would cut both shares. The main path's 5 ps is therefore not met, and its best figure is attempt 3's 5.50 ps.
+
+Attempt 3 keeps the mux's swing and the predriver's edges in cml_tb (`benches/unit/cml_tb.sp`, schematic). The clock to predriver delay grows by 37 to 40 ps.
+
+| cml_tb | tt | slow | fast |
+|---|---|---|---|
+| mux21 swing, before / attempt 3 | 0.668 / 0.705 V | 0.691 / 0.714 V | 0.632 / 0.681 V |
+| 20-80% rise / fall at the switch gates, before | 112 / 121 ps | 126 / 139 ps | 104 / 114 ps |
+| 20-80% rise / fall at the switch gates, attempt 3 | 115 / 124 ps | 130 / 143 ps | 106 / 117 ps |
+| Clock crossing to predrv crossing, before / attempt 3 | 176 / 213 ps | 194 / 233 ps | 164 / 201 ps |
+| Highest mux output, before / attempt 3 | 1.206 / 1.212 V | 1.147 / 1.151 V | 1.268 / 1.273 V |
