@@ -4,18 +4,16 @@
 xtail tail vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u  ; 2 mA, 40 bias units
 
 * CLOCK PAIR
-* The pair's offset turns into even/odd at 1.1 ps a mV, so it is sized for matching against the load it puts on clkbuf
-* (228 fF a mux, 68 fF at 48u/0.13u). At 0.26 um the kit's length mismatch, which does not scale with area, no longer counts.
-xclke even clkp tail vss sg13_lv_nmos w=96u l=0.26u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u  ; 25 um2, 0.78 mV sigma, W/L kept for tail headroom
-xclko odd clkn tail vss sg13_lv_nmos w=96u l=0.26u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u  ; matched to even side
+* The pair's offset turns into even/odd at 1.1 ps a mV. A larger pair (72u or 96u at 0.26u) matched better, but in the
+* lane the data gate xdatep then reached 1.35 and 1.38 V gate-source at fast, past the sg13_lv limit.
+xclke even clkp tail vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; triode when on, leaves tail headroom
+xclko odd clkn tail vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; matched to even side
 
 * DATA PAIRS
-* Each on data gate's threshold sets the level of its half's node under the clock pair, which moves the clock pair's
-* crossing. The longer gate cuts that offset by the square root of 2 at the same width and overlap capacitance.
-xdatep outn dep even vss sg13_lv_nmos w=48u l=0.26u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; CMOS gate, 0.12 V drop at 2 mA
-xdaten outp den even vss sg13_lv_nmos w=48u l=0.26u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; CMOS gate, 0.12 V drop at 2 mA
-xdatop outn dop odd vss sg13_lv_nmos w=48u l=0.26u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; CMOS gate, 0.12 V drop at 2 mA
-xdaton outp don odd vss sg13_lv_nmos w=48u l=0.26u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; CMOS gate, 0.12 V drop at 2 mA
+xdatep outn dep even vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; CMOS gate, 0.1 V drop at 2 mA
+xdaten outp den even vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; CMOS gate, 0.1 V drop at 2 mA
+xdatop outn dop odd vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; CMOS gate, 0.1 V drop at 2 mA
+xdaton outp don odd vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; CMOS gate, 0.1 V drop at 2 mA
 
 * CROSS CAPACITORS
 * Each output takes the complement of every data gate that drives it through a capacitor near the off device's

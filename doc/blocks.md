@@ -41,23 +41,15 @@ txpad holds diodevdd_2kv and diodevss_2kv at m=5 (216 fF at 3.25 V, ac run at tt
 
 | Figure (cml_tb: 0.8 Gb/s CMOS data, 400 MHz clock, predrv m=25 into 25 stand-in switch pairs) | tt | slow | fast |
 |---|---|---|---|
-| mux21 swing, single-ended | 0.71 V | 0.71 V | 0.68 V |
-| predrv swing, single-ended | 0.60 V | 0.63 V | 0.57 V |
-| 20-80% rise / fall at the switch gates | 115 / 124 ps | 130 / 143 ps | 106 / 117 ps |
-| Clock crossing to predrv output crossing | 213 ps | 233 ps | 201 ps |
-| mux21 / predrv m=25 supply current | 1.90 / 10.5 mA | 1.78 / 9.84 mA | 1.99 / 11.0 mA |
+| mux21 swing, single-ended | 0.67 V | 0.69 V | 0.63 V |
+| predrv swing, single-ended | 0.61 V | 0.63 V | 0.57 V |
+| 20-80% rise / fall at the switch gates | 112 / 121 ps | 126 / 139 ps | 104 / 114 ps |
+| Clock crossing to predrv output crossing | 176 ps | 194 ps | 164 ps |
+| mux21 / predrv m=25 supply current | 1.87 / 10.5 mA | 1.76 / 9.85 mA | 1.95 / 11.0 mA |
 
 Each mux21 output takes a 17 fF cap_cmim from the complement of each data gate that drives it. The capacitor is close to the off data device's gate-drain capacitance (18 fF at fast), so the two edges of a data pair cancel on the output. Without it a CMOS data edge kicked the outputs up to 99 mV past vdd at fast (`doc/failures/kick_gate_loads.md`). The figures above are with the capacitors, from cml_tb at each corner. They moved the edges at the switch gates by at most 1 ps and the clock-to-output delay by 3 to 4 ps.
 
-The mux's clock pair (96u/0.26u) and data pairs (48u/0.26u) are sized for matching, because the clock pair's offset turns into even/odd at 1.1 ps a mV and each data gate's threshold moves the clock pair's crossing through the level of its half's node. At 0.13 um the kit's length mismatch, which it draws once a device whatever its area, weighed as much as the threshold offset. The larger clock pair loads each clkbuf output with 228 fF a mux where the earlier 48u/0.13u pair put 68 fF, as read in the mux skew bench at slow. The cml_tb figures above are on these sizes. Before them the swing was 0.67, 0.69 and 0.63 V, the edges 112 / 121, 126 / 139 and 104 / 114 ps, and the clock to predriver delay 176, 194 and 164 ps (`doc/failures/mux21.md`, Mux even/odd skew under mismatch).
-
-| Figure (`make mux-skew`: muxes, predrivers and the extracted output stage, 50% clock, 10 mismatch samples at slow) | Before | Present |
-|---|---|---|
-| Main path clock-edge even/odd, mean / sigma / \|mean\| + 3 sigma | -0.78 / 3.25 / 10.5 ps | -0.06 / 1.81 / 5.50 ps |
-| Post path clock-edge even/odd, \|mean\| + 3 sigma | 10.3 ps | 3.93 ps |
-| Worst reading on a 1010 segment, main / post, \|mean\| + 3 sigma | 13.6 / 14.7 ps | 12.07 / 14.09 ps |
-
-The main path still misses the 5 ps of the even/odd budget by 0.5 ps in these ten seeds. Thirty seeds of the same bench (`signoff sim signoff/mux_skew.toml mux_skew --corner slow --samples 30`) give 4.97 ps for the main path (mean -0.26 ps, sigma 1.57 ps) and 3.69 ps for the post path. The worst reading is mostly the ones-minus-zeros term, which the predriver's pairs and loads and the mux's loads carry and which does not depend on the clock phase.
+Under mismatch the muxes and predrivers miss the 5 ps of the even/odd budget. `make mux-skew` (10 samples at slow) gives the main path's clock-edge even/odd a mean of -0.77 ps and a sigma of 3.26 ps, 10.55 ps at |mean| + 3 sigma, and 10.33 ps for the post path. The mux clock pair carries that skew, at 1.1 ps a mV of its offset, and half of its share at 0.13 um is the kit's length mismatch. A larger clock pair (72u or 96u at 0.26u, in one attempt with 0.26 um data pairs) brought the main path's figure to 5.5 to 6.4 ps and the post path's to 3.9 to 5.1 ps, but in the lane each lifted a data gate's gate-source past the sg13_lv limit at fast, so the sizes above stay (mux21 failure note, Mux even/odd skew under mismatch). The predriver and the mux loads carry the ones-minus-zeros term of a 1010 segment, which does not depend on the clock phase.
 
 The predriver cell is instanced with m=25 and m=10. ngspice replaces a device m inside a cell that is itself instanced with m, so the predriver and mux hold no device m and are drawn with fingers.
 
@@ -69,19 +61,19 @@ The pairs that read a slow edge are large, because their threshold offsets turn 
 
 | Figure (clk_tb: all 64 codes in one transient, real mux21 x2, duty_sense and clkdiv as loads) | tt | slow | fast |
 |---|---|---|---|
-| Trim range from code 32 | -12.84 / +12.36% | -12.48 / +12.03% | -12.77 / +12.27% |
-| Mean step (smallest to largest) | 0.400% (0.372 to 0.456) | 0.389% (0.364 to 0.428) | 0.397% (0.356 to 0.485) |
-| Mean step as high time | 10.00 ps | 9.72 ps | 9.94 ps |
+| Trim range from code 32 | -12.68 / +12.21% | -12.26 / +11.82% | -12.64 / +12.14% |
+| Mean step (smallest to largest) | 0.395% (0.368 to 0.452) | 0.382% (0.360 to 0.416) | 0.393% (0.352 to 0.480) |
+| Mean step as high time | 9.87 ps | 9.56 ps | 9.83 ps |
 | Monotonic | yes | yes | yes |
 | Output duty at code 32, 50% input | 50.00% | 50.00% | 50.00% |
-| Output duty at code 32, 58% / 42% input | 58.50 / 41.50% | 58.80 / 41.20% | 58.25 / 41.75% |
-| Code of the zero at +8% / -8% input | 10.0 / 54.1 | 8.8 / 55.2 | 10.1 / 53.9 |
+| Output duty at code 32, 58% / 42% input | 58.48 / 41.52% | 58.78 / 41.22% | 58.24 / 41.76% |
+| Code of the zero at +8% / -8% input | 9.8 / 54.2 | 8.5 / 55.5 | 9.9 / 54.1 |
 | dcc_adjust supply current | 2.14 mA | 1.99 mA | 2.28 mA |
 | clkbuf supply current | 4.90 mA | 4.38 mA | 5.17 mA |
-| clkbuf 20-80% differential edge at code 32 | 238 ps | 295 ps | 208 ps |
-| clkbuf swing, each side | 0.694 V | 0.701 V | 0.657 V |
+| clkbuf 20-80% differential edge at code 32 | 210 ps | 264 ps | 182 ps |
+| clkbuf swing, each side | 0.696 V | 0.704 V | 0.658 V |
 
-The table is on the mux sized for matching, whose clock pair loads clkbuf with 160 fF more a mux. Before it the range was -12.68 / +12.21%, -12.26 / +11.82% and -12.64 / +12.14%, the clkbuf edge 210, 264 and 182 ps and the zeros 9.8 / 54.2, 8.5 / 55.5 and 9.9 / 54.1 at tt, slow and fast. The zeros are read from the sweep at 50% input, shifted by what code 32 gives at 58% and 42% input. With the earlier dcc_adjust pairs the same reading gave 9.8 / 54.2, 8.3 / 55.7 and 10.2 / 53.8, so no zero moved by more than 0.3 code. dcc_adjust draws 0.54 mA more than with the earlier pairs (1.60, 1.45 and 1.71 mA), mostly in the sharpening stage and the replicas. The crossed corners note gives the same figures at the four crossings, taken with the earlier mux.
+The zeros are read from the sweep at 50% input, shifted by what code 32 gives at 58% and 42% input. With the earlier pairs the same reading gave 9.8 / 54.2, 8.3 / 55.7 and 10.2 / 53.8, so no zero moved by more than 0.3 code. dcc_adjust draws 0.54 mA more than with the earlier pairs (1.60, 1.45 and 1.71 mA), mostly in the sharpening stage and the replicas. The crossed corners note gives the same figures at the four crossings.
 
 | Figure (clock path under mismatch, slow, +8% input, code 8, 30 seeds) | Earlier pairs | Present pairs |
 |---|---|---|

@@ -19,7 +19,7 @@ We drew mismatch in one device group at a time, on copies of the mux_skew deck w
 | mux clock pair | 1 to 8 | 2.53 / 4.29 ps | 0.03 / 0.02 ps |
 | mux data pairs | 1 to 6 | 0.20 / 0.10 ps | 0.23 / 0.34 ps |
 | predrv | 1 to 6 | 0.09 / 0.07 ps | 2.49 / 2.38 ps |
-| bias, drv_ctrl, drv_stage, txpad | 1 to 6 | 0.01 / 0.02 ps | 0.06 / 0.03 ps |
+| bias, drv_ctrl, drv_stage, txpad | 1 to 6 | 0.05 / 0.04 ps | 0.03 / 0.03 ps |
 
 The clock pair carries the even/odd skew, and the predriver and the mux loads carry p, which does not depend on the clock phase. Edits without mismatch give the sensitivities. A 5 mV source in series with xclke's gate moves s by -5.6 ps, so s follows the clock pair's offset at 1.1 ps a mV, which is four times the offset over the 3.8 mV/ps slope of the differential clock at the pins. A clock device 2 nm longer moves s by +2.0 ps at l=0.13u and by under 0.2 ps at l=0.26u. The kit draws that length mismatch (2 nm at one sigma) once for a device whatever its area, so at 0.13 um it weighed as much as the threshold offset of the 6.2 um2 pair.
 
@@ -37,23 +37,22 @@ The clock load is the charge that the bench's 140 ohm source delivers over one r
 
 ## Attempts
 
-Every run is `make mux-skew JOBS=3` at slow with the same ten seeds, on the schematic muxes and predrivers. The figures are |mean| + 3 sigma.
+Every run is `make mux-skew JOBS=3` at slow with the same ten seeds, on the schematic muxes and predrivers. The figures are |mean| + 3 sigma. The stress bench ran at fast on each changed design (`signoff sim signoff/kamrail.toml stress --corner fast`), where the row's margin was 5.7 mV.
 
-| Attempt | Change | s main | s post | Worst main / post | Result |
-|---|---|---|---|---|---|
-| 0 | none (48u/0.13u clock and data pairs) | 10.5 ps | 10.3 ps | 13.6 / 14.7 ps | the starting point |
-| 1 | clock pair 72u/0.26u | 6.37 ps | 5.08 ps | 11.55 / 12.85 ps | missed, 2.5 times the clock load |
-| 2 | clock pair 96u/0.26u | 6.03 ps | 5.01 ps | 11.83 / 13.57 ps | missed, the data pairs' share grew |
-| 3, kept | clock pair 96u/0.26u, data pairs 48u/0.26u | 5.50 ps | 3.93 ps | 12.07 / 14.09 ps | main missed by 0.5 ps, post met |
+| Attempt | Change | s main | s post | Worst main / post | Highest sg13_lv figure at fast | Result |
+|---|---|---|---|---|---|---|
+| 0 | none (48u/0.13u clock and data pairs) | 10.55 ps | 10.33 ps | 13.55 / 14.72 ps | 1.314 V (ser42 output driver, drain-source, clean-clone CI run) | the starting point, kept |
+| 1 | clock pair 72u/0.26u | 6.37 ps | 5.08 ps | 11.55 / 12.85 ps | 1.346 V (xdatep, gate-source, lane case) | missed both |
+| 2 | clock pair 96u/0.26u | 6.03 ps | 5.01 ps | 11.83 / 13.57 ps | 1.378 V (xdatep, gate-source, lane case) | missed both |
+| 3 | clock pair 96u/0.26u, data pairs 48u/0.26u | 5.50 ps | 3.93 ps | 12.07 / 14.09 ps | 1.405 V (xdatep, gate-source, lane case) | main missed by 0.5 ps, stress missed |
 
-In attempts 1 and 2 the samples moved little, because the data pairs' share grew as the clock pair's fell. Attempt 3 takes the data pairs' threshold offset down by the square root of 2 at the same width, so their gate-drain overlap, which the cross capacitors cancel, is unchanged. The sensitivities predict 1.33 ps of s sigma for attempt 3 (1.26 ps from the clock pair, 0.42 ps from the data pairs), where the ten seeds give 1.81 ps for the main path and 1.25 ps for the post path, because the main mux's clock pair draws large offsets in these seeds. A larger clock pair would cut the main path's figure further only with more than four times the original clock load on clkbuf, and the data pairs could grow only with a stronger ser42 driver. A faster clock edge at the mux pins would cut both shares. The main path's 5 ps is therefore not met, and its best figure is attempt 3's 5.50 ps.
+In attempts 1 and 2 the samples moved little, because the data pairs' share grew as the clock pair's fell. Attempt 3 took the data pairs' threshold offset down by the square root of 2 at the same width and overlap capacitance. The sensitivities predict 1.33 ps of s sigma for attempt 3 (1.26 ps from the clock pair, 0.42 ps from the data pairs), where the ten seeds give 1.81 ps for the main path and 1.25 ps for the post path. Thirty seeds of attempt 3 (`signoff sim signoff/mux_skew.toml mux_skew --corner slow --samples 30`) give 4.97 ps for the main path (mean -0.26 ps, sigma 1.57 ps) and 3.69 ps for the post path, so the ten seeds draw large offsets in the main mux's clock pair.
 
-Attempt 3 keeps the mux's swing and the predriver's edges in cml_tb (`benches/unit/cml_tb.sp`, schematic). The clock to predriver delay grows by 37 to 40 ps.
+Every larger clock pair lifted the gate-source of the main mux's data gate xdatep in the stress bench's lane case at fast past 1.32 V, to 1.346 V at 72u/0.26u and 1.378 V at 96u/0.26u, where the highest device of that case had been at 1.314 V. In the case of the CMOS cells the highest figure stayed at 1.317 V (ser42's output driver) with either clock pair, and with the 0.26 um data pairs of attempt 3 it rose to 1.381 V there. The cause of the rise was not traced. No attempt is kept, and the 5 ps is not met. The best figure that holds every other row is the starting point's 10.55 ps (main) and 10.33 ps (post).
 
-| cml_tb | tt | slow | fast |
-|---|---|---|---|
-| mux21 swing, before / attempt 3 | 0.668 / 0.705 V | 0.691 / 0.714 V | 0.632 / 0.681 V |
-| 20-80% rise / fall at the switch gates, before | 112 / 121 ps | 126 / 139 ps | 104 / 114 ps |
-| 20-80% rise / fall at the switch gates, attempt 3 | 115 / 124 ps | 130 / 143 ps | 106 / 117 ps |
-| Clock crossing to predrv crossing, before / attempt 3 | 176 / 213 ps | 194 / 233 ps | 164 / 201 ps |
-| Highest mux output, before / attempt 3 | 1.206 / 1.212 V | 1.147 / 1.151 V | 1.268 / 1.273 V |
+Attempt 3 held the other checks that were run on it. The crossed bench at tt met every row, with the range above code 32 at ss_cold 11.785% (11.717% before) and below code 32 at ff_hot 13.097% (12.741% before). The lane at slow and 0% gave 0 errors in 127 bits, an eye of 1.578 Vppd and 0.984 UI (1.577 Vppd and 0.969 UI in the clean-clone CI run of the starting point) and 210.96 mW, and at tt 0 errors, 1.484 Vppd and 223.67 mW (1.483 Vppd and 223.59 mW before). In cml_tb the mux swing rose to 0.705, 0.714 and 0.681 V at tt, slow and fast, the edges at the switch gates slowed by 2 to 4 ps to at most 143 ps, and the clock to predriver delay grew by 37 to 40 ps. In clk_tb (`benches/unit/clk_tb.sp`) the larger clock load slowed clkbuf's edge from 210, 264 and 182 ps to 238, 295 and 208 ps and widened the range by about 0.2%. These runs are on the schematic blocks with the extracted output stage, and the lane at fast was not run on any attempt.
+
+What is left:
+- The clock pair's share falls only as the square root of its gate area, which is its load on clkbuf. A faster clock edge at the mux pins would cut the clock pair's and the data pairs' shares together.
+- The data pairs' share needs a larger data pair, which ser42's output drivers would have to drive, and attempt 3 shows the stress that the present drivers then reach.
+- The rise in xdatep's gate-source with the clock pair's size must be understood and removed at its cause (for example a neutralising capacitor for the clock pair's coupling onto the even and odd nodes) before a larger clock pair can be kept.
