@@ -4,8 +4,9 @@
 xtail tail vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u  ; 2 mA, 40 bias units
 
 * CLOCK PAIR
-* The pair's offset turns into even/odd at 1.1 ps a mV. A larger pair (72u or 96u at 0.26u) matched better, but in the
-* lane the data gate xdatep then reached 1.35 and 1.38 V gate-source at fast, past the sg13_lv limit.
+* The pair's offset turns into even/odd at 1.1 ps a mV. A larger pair (72u or 96u at 0.26u) matched better, but while
+* drv_en holds the tail off its gate capacitance pumps the floating even and odd nodes up to 1.35 and 1.38 V at fast,
+* past the sg13_lv limit across the data gates.
 xclke even clkp tail vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; triode when on, leaves tail headroom
 xclko odd clkn tail vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; matched to even side
 

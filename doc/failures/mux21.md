@@ -48,11 +48,11 @@ Every run is `make mux-skew JOBS=3` at slow with the same ten seeds, on the sche
 
 In attempts 1 and 2 the samples moved little, because the data pairs' share grew as the clock pair's fell. Attempt 3 took the data pairs' threshold offset down by the square root of 2 at the same width and overlap capacitance. The sensitivities predict 1.33 ps of s sigma for attempt 3 (1.26 ps from the clock pair, 0.42 ps from the data pairs), where the ten seeds give 1.81 ps for the main path and 1.25 ps for the post path. Thirty seeds of attempt 3 (`signoff sim signoff/mux_skew.toml mux_skew --corner slow --samples 30`) give 4.97 ps for the main path (mean -0.26 ps, sigma 1.57 ps) and 3.69 ps for the post path, so the ten seeds draw large offsets in the main mux's clock pair.
 
-Every larger clock pair lifted the gate-source of the main mux's data gate xdatep in the stress bench's lane case at fast past 1.32 V, to 1.346 V at 72u/0.26u and 1.378 V at 96u/0.26u, where the highest device of that case had been at 1.314 V. In the case of the CMOS cells the highest figure stayed at 1.317 V (ser42's output driver) with either clock pair, and with the 0.26 um data pairs of attempt 3 it rose to 1.381 V there. The cause of the rise was not traced. No attempt is kept, and the 5 ps is not met. The best figure that holds every other row is the starting point's 10.55 ps (main) and 10.33 ps (post).
+Every larger clock pair lifted the gate-source of the main mux's data gate xdatep in the stress bench's lane case at fast past 1.32 V, to 1.346 V at 72u/0.26u and 1.378 V at 96u/0.26u, where the highest device of that case had been at 1.314 V. In the case of the CMOS cells the highest figure stayed at 1.317 V (ser42's output driver) with either clock pair, and with the 0.26 um data pairs of attempt 3 it rose to 1.381 V there. A copy of attempt 2's lane deck from the stress bench, saving the mux nodes, shows where it comes from. While drv_en is low the mux tail is off (its node sits at 1.06 V) and the even and odd nodes float, yet the clock keeps running. Each time clkp rises, the clock pair's gate capacitance lifts the floating even node to 1.377 V, above the 1.26 V supply, while me is low, so xdatep holds 1.377 V from its raised source terminal to its gate. This repeats every clock period for as long as drv_en stays low, which in the chip is all of training. A larger clock pair couples more of the clock's swing onto that node. No attempt is kept, and the 5 ps is not met. The best figure that holds every other row is the starting point's 10.55 ps (main) and 10.33 ps (post).
 
 Attempt 3 held the other checks that were run on it. The crossed bench at tt met every row, with the range above code 32 at ss_cold 11.785% (11.717% before) and below code 32 at ff_hot 13.097% (12.741% before). The lane at slow and 0% gave 0 errors in 127 bits, an eye of 1.578 Vppd and 0.984 UI (1.577 Vppd and 0.969 UI in the clean-clone CI run of the starting point) and 210.96 mW, and at tt 0 errors, 1.484 Vppd and 223.67 mW (1.483 Vppd and 223.59 mW before). In cml_tb the mux swing rose to 0.705, 0.714 and 0.681 V at tt, slow and fast, the edges at the switch gates slowed by 2 to 4 ps to at most 143 ps, and the clock to predriver delay grew by 37 to 40 ps. In clk_tb (`benches/unit/clk_tb.sp`) the larger clock load slowed clkbuf's edge from 210, 264 and 182 ps to 238, 295 and 208 ps and widened the range by about 0.2%. These runs are on the schematic blocks with the extracted output stage, and the lane at fast was not run on any attempt.
 
 What is left:
 - The clock pair's share falls only as the square root of its gate area, which is its load on clkbuf. A faster clock edge at the mux pins would cut the clock pair's and the data pairs' shares together.
 - The data pairs' share needs a larger data pair, which ser42's output drivers would have to drive, and attempt 3 shows the stress that the present drivers then reach.
-- The rise in xdatep's gate-source with the clock pair's size must be understood and removed at its cause (for example a neutralising capacitor for the clock pair's coupling onto the even and odd nodes) before a larger clock pair can be kept.
+- The even and odd nodes must be held below vdd while the mux tail is off (for example a small tail current that drv_en does not gate, or a weak clamp on those nodes) before a larger clock pair can be kept. The stress bench at fast then judges the same case again.
