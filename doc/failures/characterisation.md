@@ -36,3 +36,17 @@ With the comparator's static preamplifier, q settles within 1.8 ns of the clk100
 - The characterisation's sensor fit groups samples by the decisions read a quarter period (2.5 ns) after each edge. With the planted chop-inverted sensor the comparator sat near its threshold at slow, q was between the rails, and the model run stopped with an error, so the fault could not fail model_eye_height and the first clean-clone run of the sized design failed on it.
 
 The SR latch holds q until the next rising edge, so every reader now takes it 8 ns after the edge (the dcc and mismatch benches' Q_DELAY, and 0.8 of the period in the characterisation, whose sensor fit ends that much before the deck). With the fault applied the model run at slow then timed out with an eye of 0, and without it the model at slow gave the same figures as before.
+
+## Comparator staircase under mismatch
+
+### What failed
+
+The first `make lane-mismatch` (commit d0ca32a, 10 samples at slow at each of -8% and +8%, five at a time) lost 9 of its 20 samples before the lane ran. In each, the characterisation stopped with "decisions along the staircase do not go from all 0 to all 1 in one flip".
+
+### Cause
+
+The comparator deck steps its input from -2 mV to +2 mV and back, which holds the comparator's offset without mismatch. The samples that trained read offsets of -1.7 to +1.6 mV, so the spread at slow is near 2 mV at one sigma, and the failed samples lay past the staircase's end.
+
+### Fix
+
+A mismatch sample's staircase reaches +-10 mV at the same 0.1 mV step (402 decisions against 82). Runs without mismatch keep their deck. Three samples at slow and -8% (`signoff sim signoff/lane_mismatch.toml lane_mismatch --corner slow --at duty_error=-0.08 --samples 3`, commit 2c40091), sample 3 among them, then trained and ran.
