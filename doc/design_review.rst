@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, the first runs of the stress bench added S3 and S4, a reading of the whole built lane against the specification added R10 to R17 and the minor points m15 to m19, and a reading of the limiter sensor and the DAC loop as built, with their 100-sample runs, added R18, R20 to R22 and the minor points m20 to m24. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, the first runs of the stress bench added S3 and S4, a reading of the whole built lane against the specification added R10 to R17 and the minor points m15 to m19, and a reading of the limiter sensor and the DAC loop as built, with their 100-sample runs, added R18, R20 to R22 and the minor points m20 to m24, and a reading of the lane's even/odd against its budget added R19 and R23. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -217,13 +217,18 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - A range budget under mismatch (Kamrail architecture, Range under mismatch). The sensor's bias follows a threshold, so the limiter's swing no longer falls at slow. The buffer pair is 32u/0.5u with wide rppd loads, and the comparator has a static 16u/1u preamplifier ahead of a 2u/0.5u clocked pair (``doc/failures/strongarm.md``, ``doc/failures/duty_sense.md``). The range stays, so +-15% still times out.
      - Rows sigma_v and sigma_z of the mismatch bench at slow; ``make dcc-100`` at three settings and ``make dcc-fit``: on the sized design no sample of 230 timed out, with trip margins of 2 to 11 codes (``doc/dcc_loop.md``, Runs on the sized design).
+   * - R19
+     - The lane's even/odd is read on a 1010 segment that follows the PRBS run, whose baseline offset the segment turns into even/odd at 1.0 to 1.5 ps a millivolt, and the even/odd budget was never closed with measured lines. The muxes and predrivers under mismatch give 10.5 to 14.7 ps at three sigma against the budget's 5 ps, and no bench ran the lane with mismatch.
+     - moderate
+     - The row keeps the segment's figure, and the lane prints beside it a least-squares fit of parity and of six bits of intersymbol interference over the checked PRBS7 crossings (``doc/lane.md``), which reads 1.2 to 5.1 ps lower in the clean-clone CI run of b84b1e2. ``make lane-mismatch`` runs the whole lane with mismatch samples at slow and +-8%, every characterisation deck drawing the lane deck's numbers (``doc/lane.md``, Runs with mismatch). The mux clock pair carries the mux skew (1.1 ps a millivolt), and larger pairs lifted a floating node past the sg13_lv limit while the mux tail is off (``doc/failures/mux21.md``).
+     - ``make lane-mismatch`` and ``make mux-skew``; the datasheet's even/odd budget table. The mux and predriver line is still missed (``signoff/pending``, mux_skew_mismatch).
    * - R20
      - The extracted stage holds 31 fF from en_main to enb_main of en_main's 65 fF of wire capacitance, so as drv_en rises enb_main pulls en_main about 64 mV below vss, and the enable buffer's pmos reaches 1.3245 V at fast. The tail-gate path that the failure note blamed gives 1 to 6 mV.
      - serious
      - vss shields between en_main, enb_main, the three C2 switch buses and vb under the array, tied down at every slice (``doc/layout.md``). The stress bench's CMOS case carries the extracted stage's en_main and enb_main wiring, read from the simulated netlist, so both cases judge the same node. The comparator's hold pmos and output buffer, the next devices, were mended with its resizing.
      - Row lv_stress at tt, slow and fast; ``signoff/drv_stage.toml`` (DRC, LVS, stage_rl) on the shielded stage.
    * - R21
-     - At -8% the highest threshold z + |v| must stay below 63, and at slow that end leaves 7 LSB against 7.5 at +8%. Independent spreads fitted to the trained samples predict 2.6% and 9.7% of time-outs where 13% and 32% were measured, and ten samples with a least trip distance of 2 codes pass a design with five times the target spreads two times in three.
+     - At -8% the highest threshold ``z + |v|`` must stay below 63, and at slow that end leaves 7 LSB against 7.5 at +8%. Independent spreads fitted to the trained samples predict 2.6% and 9.7% of time-outs where 13% and 32% were measured, and ten samples with a least trip distance of 2 codes pass a design with five times the target spreads two times in three.
      - serious
      - Both end conditions; a fit of zero and offset over every sample with the time-outs censored, which predicts 27 of 100 time-outs at slow where 32 were measured (the missing term was the censoring); a mismatch bench in CI at slow whose rows hold the spreads at the values that the fit gives 0.3% of time-outs; ``make dcc-100`` at +8% at typical and slow and at -8% at slow.
      - Rows sigma_v and sigma_z; ``make dcc-fit`` (``doc/dcc_loop.md``, Fit on the design before the mismatch sizing). ``make dcc-100`` on the sized design, whose censored fits give sigma_z 1.11 to 1.27 LSB and sigma_v 0.71 to 0.92 LSB at its three settings (``doc/dcc_loop.md``, Runs on the sized design).
@@ -232,6 +237,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - moderate
      - An enlarged pair's added capacitance goes into the replica or off the ramp's MIM capacitor, and a stage that drives an enlarged pair scales its current and resistor. The crossed bench is rerun after each change.
      - The crossed bench's range and half-step rows and row sigma_z. dcc_adjust has larger sharpening, ramp, output and loop amplifier pairs with replicas at one fifth of the ramp stage and the ramp MIM set for the range, and every crossed row holds. Its faster edges moved the sensor's zero to -0.185 LSB at tt through the limiter pair's own edge charge, so the limiter pair is 8u/0.25u (``doc/failures/clock_path_mismatch.md``, ``doc/failures/duty_sense.md``).
+   * - R23
+     - The lane and the model printed even/odd magnitudes, which change sign with the loop's rounding and cannot be subtracted, so the data path's share came out anywhere from -3 to +11 ps. Signed fits gave the lane 5 to 8 ps away from the model's clock at the trained code at +-8%, a line that the budget did not have.
+     - moderate
+     - The lane and the model print signed even/odd (high phase less low phase), and the lane prints the model's trained code and the crossings' zero of its own run; the measurement lives in one module, shared by the lane, dcc, mismatch and mux_skew benches. Read at the mux inputs, the model's clock missed drv_ctrl's vdd decoupling, which the drv_en-high clock deck now carries, so the model's clock lies within 0.8 ps of the lane's at all six +-8% settings (``doc/failures/model_clock_miss.md``). The rest is the data path's response to the trimmed clock's unequal edges, which the skew deck's equal ramps do not show.
+     - The lane's printed signed figures at every corner; the datasheet's budget table from ``make evenodd-budget``. The lane still departs from the model by up to 5.0 ps at slow and -8% (``signoff/pending``, even_odd_model_lane).
    * - m20
      - The smallest TIMEOUT setting (64 decisions) fails a healthy part: at slow with z = 8 and v = 5 the four searches take 66 decisions.
      - minor
