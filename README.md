@@ -113,6 +113,8 @@ make setup test    # the tests: everything that CI runs, ending in the verdicts,
 | `make flow` | runs the logic through the stock OpenROAD flow into `build/flow` and prints its slack, violations, power and cells |
 | `make dcc-100`, `make dcc-fit`, `make lane-1g0` | the longer sweeps, outside CI: the dcc bench with mismatch samples at +8% at typical and at slow (100 each) and at -8% at slow (30), each with a table of every sample; the censored fit of zero and offset over those runs, with the time-outs it predicts; and the lane at 1.0 Gb/s at every corner (results in `doc/dcc_loop.md` and `doc/lane.md`) |
 | `make mux-skew` | 10 mismatch samples at slow of the muxes and predrivers (`signoff/mux_skew.toml`, outside CI), and a summary of their even/odd skew |
+| `make lane-mismatch` | the whole transistor lane with 10 mismatch samples at slow at -8% and at +8% input duty (`signoff/lane_mismatch.toml`, outside CI), each sample characterised and trained on its own model, a check that every deck drew the lane deck's numbers, and a summary of bit errors and even/odd against the 40 ps row |
+| `make evenodd-budget` | the datasheet's even/odd budget table, each line measured at tt, slow and fast from given lane, model, dcc, mux-skew and lane-mismatch run folders |
 | `make crossed-table` | regenerates `benches/crossed_table.txt`, the widest crossed corner's trim table at +15% input duty, for the logic bench's time-out case |
 | `make training-plot` | runs the model bench at typical with +-8% input duty error and draws the DCC training trace into `doc/img/training_tt.png` |
 | `make blocks CORNER=tt` | runs the unit testbenches of the blocks at one corner, logs in `build/unit/`; CORNER may also be one of the crossed corners ss_cold, ff_hot, ff_wcs, ss_bcs and ff_hot_high |
