@@ -134,6 +134,7 @@ ZERO_WINDOW = 2            # clk100 periods read at the end of each setting
 # Comparator deck
 CMP_STEP = 0.1e-3
 CMP_SPAN = 2e-3
+CMP_TRIP_BAND = 3  # steps of mixed decisions allowed at the threshold
 CMP_SPAN_MISMATCH = 10e-3  # five sigma of the comparator's offset in a mismatch sample at slow
 CMP_PERIOD = 10e-9
 CMP_OHMS = 2000
@@ -1091,10 +1092,15 @@ def decisions(t, q, times, vdd):
 
 
 def _trip(levels, decided):
-    if np.any(np.diff(decided) < 0) or decided[0] != 0 or decided[-1] != 1:
-        raise ValueError("decisions along the staircase do not go from all 0 to all 1 in one flip")
-    flip = int(np.argmax(decided))
-    return (levels[flip - 1] + levels[flip]) / 2
+    # A mismatch sample can decide 1, 0, 1 on neighbouring steps at its threshold, so the trip is the middle of
+    # the band from the first 1 to the last 0, and that band may hold at most CMP_TRIP_BAND steps
+    if decided[0] != 0 or decided[-1] != 1:
+        raise ValueError("decisions along the staircase do not go from all 0 to all 1")
+    first_one = int(np.argmax(decided))
+    last_zero = decided.size - 1 - int(np.argmax(decided[::-1] == 0))
+    if last_zero - first_one + 1 > CMP_TRIP_BAND:
+        raise ValueError(f"decisions along the staircase flip more than once outside a band of {CMP_TRIP_BAND} steps")
+    return (levels[first_one] + levels[last_zero]) / 2
 
 
 def comparator_offset(levels, decided):

@@ -1052,8 +1052,33 @@ def test_wide_staircase_finds_an_offset_past_the_nominal_span():
     levels = np.array(char.compare_levels(char.CMP_SPAN_MISMATCH))
     offset, hysteresis = char.comparator_offset(levels, (levels + 4.05e-3 > 0).astype(int))
     assert offset == pytest.approx(4.0e-3, abs=0.06e-3) and hysteresis == pytest.approx(0.0)
-    with pytest.raises(ValueError, match="one flip"):
+    with pytest.raises(ValueError, match="from all 0 to all 1"):
         nominal = np.array(char.compare_levels())
         char.comparator_offset(nominal, (nominal + 4.05e-3 > 0).astype(int))
     with pytest.raises(ValueError, match="too few steps"):
         char.compare_levels(0.1e-3)
+
+
+@pytest.mark.parametrize("band", [[1, 0], [1, 0, 0], [1, 0, 1]])
+def test_mixed_decisions_at_the_threshold_give_the_middle_of_their_band(band):
+    levels = np.array(char.compare_levels(char.CMP_SPAN_MISMATCH))
+    half = levels.size // 2
+    rising = (levels[:half] > 1.75e-3).astype(int)
+    first = int(np.argmax(rising))
+    rising[first:first + len(band)] = band
+    decided = np.concatenate((rising, rising[::-1]))
+    offset, hysteresis = char.comparator_offset(levels, decided)
+    last_zero = first + len(band) - 1 - band[::-1].index(0)
+    assert offset == pytest.approx(-(levels[first] + levels[last_zero]) / 2, abs=1e-12)
+    assert hysteresis == pytest.approx(0.0, abs=1e-12)
+
+
+def test_mixed_decisions_past_the_band_raise():
+    levels = np.array(char.compare_levels())
+    decided = (levels > 0).astype(int)
+    half = levels.size // 2
+    first = int(np.argmax(decided[:half]))
+    decided[first + char.CMP_TRIP_BAND] = 0
+    decided[-1 - first - char.CMP_TRIP_BAND] = 0
+    with pytest.raises(ValueError, match="band of 3 steps"):
+        char.comparator_offset(levels, decided)
