@@ -50,3 +50,5 @@ The comparator deck steps its input from -2 mV to +2 mV and back, which holds th
 ### Fix
 
 A mismatch sample's staircase reaches +-10 mV at the same 0.1 mV step (402 decisions against 82). Runs without mismatch keep their deck. Three samples at slow and -8% (`signoff sim signoff/lane_mismatch.toml lane_mismatch --corner slow --at duty_error=-0.08 --samples 3`, commit 2c40091), sample 3 among them, then trained and ran.
+
+The next run of the target (commit 152cd55, five at a time) trained 19 of its 20 samples. In sample 4 at -8% the comparator decided 1 at +1.8 mV, 0 at +1.9 mV and 1 from +2.0 mV on, alike on the rising and the falling half of the staircase, so the decision is not monotonic within 0.1 mV of its threshold in that sample. The trip is now the middle of the band from the first 1 to the last 0, which may hold at most three steps (0.3 mV, about 0.1 LSB); a wider band still stops the run. A monotonic staircase gives the trip as before, so runs without mismatch keep their figures.
