@@ -64,7 +64,7 @@ The hold did its part, but two other limits showed up.
 - With the 0.26 um data pairs of attempt 3 (4a), ser42's output driver of peb reaches 1.373 V drain-source in the lane case and 1.377 V in the case of the CMOS cells, with drv_en high. When the clock turns its side off, the even node rises from 0.49 to 0.88 V, and the on data device's gate-source capacitance, twice that of a 0.13 um device, kicks its CMOS gate to 1.377 V. The 1.381 V that attempt 3 met in the case of the CMOS cells is likely the same kick. With 48u/0.13u data pairs (4b) the same driver reads 1.314 V there.
 - With 36u/0.18u data pairs (4d, the gate area of 48u/0.13u at a longer length, to take off the kit's length mismatch), xdatep reads 1.343 V gate-source in the lane case at 0.5 ns, at the first rising clock edge after the operating point, with drv_en low. The even node starts from 1.15 V at the operating point, where clkp is low and only the data device with its gate at vdd reaches the node, and the edge kicks it to 1.344 V before the clock device turns on. The smaller data pair leaves less capacitance on that node to damp the kick. Once the clock has run for a cycle the even and odd nodes peak at 1.10 V while drv_en is low. ser42's peb driver reads 1.325 V in the case of the CMOS cells.
 
-Attempt 4d is the only one that met the 5 ps for both paths, but its mux-skew run had 17 fF cross capacitors, and its stress run had 13 fF ones (matched to the narrower pair's gate-drain capacitance). In cml_tb the cross capacitors moved the mux output peak at fast by 1 mV. A larger clock pair at 48u/0.13u data pairs gains little (4b to 4c), because the data pairs' share grows as the clock pair's falls. Attempt 4b holds lv_stress at fast with 3.7 mV to spare, short of the 5 mV aimed at, and its 5.20 ps is the best main-path figure of a design that holds that row. Thirty seeds of 4b (`signoff sim signoff/mux_skew.toml mux_skew --corner slow --samples 30`) give 5.47 ps for the main path (mean -0.42 ps, sigma 1.68 ps) and 3.47 ps for the post path, so its ten seeds do not flatter it.
+Attempt 4d is the only one that met the 5 ps for both paths, but its mux-skew run had 17 fF cross capacitors, and its stress run had 13 fF ones (matched to the narrower pair's gate-drain capacitance). In cml_tb the cross capacitors moved the mux output peak at fast by 1 mV. A larger clock pair at 48u/0.13u data pairs gains little (4b to 4c), because the data pairs' share grows as the clock pair's falls. Attempt 4b holds lv_stress at fast with 3.7 mV to spare, short of the 5 mV aimed at, and its 5.20 ps is the best main-path figure of a design that holds that row. Thirty seeds of 4b (`signoff sim signoff/mux_skew.toml mux_skew --corner slow --samples 30`) give 5.47 ps for the main path (mean -0.42 ps, sigma 1.68 ps) and 3.47 ps for the post path, so its ten seeds read the main path slightly low.
 
 No part of attempt 4 is kept, and the mux is back to its 48u/0.13u pairs without the hold. The crossed bench, the lane and the dcc bench were not run on any part of attempt 4. The unit bench gave these figures (cml_tb, schematic):
 
