@@ -49,7 +49,7 @@ txpad holds diodevdd_2kv and diodevss_2kv at m=5 (216 fF at 3.25 V, ac run at tt
 
 Each mux21 output takes a 17 fF cap_cmim from the complement of each data gate that drives it. The capacitor is close to the off data device's gate-drain capacitance (18 fF at fast), so the two edges of a data pair cancel on the output. Without it a CMOS data edge kicked the outputs up to 99 mV past vdd at fast (`doc/failures/kick_gate_loads.md`). The figures above are with the capacitors, from cml_tb at each corner. They moved the edges at the switch gates by at most 1 ps and the clock-to-output delay by 3 to 4 ps.
 
-Under mismatch the muxes and predrivers miss the 5 ps of the even/odd budget. `make mux-skew` (10 samples at slow) gives the main path's clock-edge even/odd a mean of -0.77 ps and a sigma of 3.26 ps, 10.55 ps at |mean| + 3 sigma, and 10.33 ps for the post path. The mux clock pair carries that skew, at 1.1 ps a mV of its offset, and half of its share at 0.13 um is the kit's length mismatch. A larger clock pair (72u or 96u at 0.26u, in one attempt with 0.26 um data pairs) brought the main path's figure to 5.5 to 6.4 ps and the post path's to 3.9 to 5.1 ps, but while drv_en holds the mux tail off each pumped the floating node under the data pairs past the sg13_lv limit at fast, so the sizes above stay (mux21 failure note, Mux even/odd skew under mismatch). A pmos on the tail, turned on by vbn at vss, held those nodes at 1.10 V, but a 0.26 um data pair then kicked ser42's data outputs past the limit through its gate-source capacitance, and a 36u/0.18u pair let the first clock edge after the operating point lift the even node to 1.34 V. With 48u/0.13u data pairs and a 128u/0.26u clock pair the main path gave 5.2 ps. The predriver and the mux loads carry the ones-minus-zeros term of a 1010 segment, which does not depend on the clock phase.
+Under mismatch the muxes and predrivers miss the 5 ps of the even/odd budget. `make mux-skew` (10 samples at slow) gives the main path's clock-edge even/odd a mean of -0.77 ps and a sigma of 3.26 ps, 10.55 ps at |mean| + 3 sigma, and 10.33 ps for the post path. The mux clock pair carries that skew, at 1.1 ps a mV of its offset, and half of its share at 0.13 um is the kit's length mismatch. A larger clock pair (72u or 96u at 0.26u, in one attempt with 0.26 um data pairs) brought the main path's figure to 5.5 to 6.4 ps and the post path's to 3.9 to 5.1 ps, but while drv_en holds the mux tail off each pumped the floating node under the data pairs past the sg13_lv limit at fast, so the sizes above stay (mux21 failure note, Mux even/odd skew under mismatch). A pmos on the tail, turned on by vbn at vss, held those nodes at 1.10 V, but a 0.26 um data pair then kicked ser42's data outputs past the limit through its gate-source capacitance, and a 36u/0.18u pair let the first clock edge after the operating point lift the even node to 1.34 V. With 48u/0.13u data pairs, the hold and a 128u/0.26u clock pair the main path gave 5.2 ps at ten seeds and 5.5 ps at thirty, so the sizes above stay without the hold. The predriver and the mux loads carry the ones-minus-zeros term of a 1010 segment, which does not depend on the clock phase.
 
 The predriver cell is instanced with m=25 and m=10. ngspice replaces a device m inside a cell that is itself instanced with m, so the predriver and mux hold no device m and are drawn with fingers.
 
