@@ -26,7 +26,6 @@ LINES = (
     ("clock", SPREAD, math.hypot(8.0, 3.0), "Clock path under mismatch, each sample's rounding taken out"),
     ("mux", SPREAD, 5.0, "Mux and predriver skew under mismatch"),
 )
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 RUN_NAME = re.compile(r"(?P<corner>[a-z]+)(?P<settings>(_(bitrate_gbps|duty_error)_-?\d+(\.\d+)?)*)")
 SETTING = re.compile(r"_(bitrate_gbps|duty_error)_(-?\d+(?:\.\d+)?)")
 SAMPLE_NAME = re.compile(r"(?P<corner>[a-z]+)(_(bitrate_gbps|duty_error)_-?\d+(\.\d+)?)*_sample_\d+")
@@ -46,32 +45,10 @@ class Entry(NamedTuple):
 # FIGURE LOGS
 
 def read_log(path, required, optional=()):
-    """Figures of a "name = value" log: every required one and any optional one, each once and a finite number."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
-    wanted = set(required) | set(optional)
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        match = FIGURE_LINE.match(line)
-        name = match.group(1) if match else line.partition("=")[0].strip()
-        if name not in wanted:
-            continue
-        if not match:
-            raise InputError(f"{path}:{number}: unparsed line {line.strip()!r}")
-        if name in found:
-            raise InputError(f"{path}:{number}: {name} is printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise InputError(f"{path}:{number}: {name} = {match.group(2)!r} is not a number") from None
-        if not math.isfinite(value):
-            raise InputError(f"{path}:{number}: {name} is {value}")
-        found[name] = value
-    missing = [name for name in required if name not in found]
-    if missing:
-        raise InputError(f"{path}: no {', '.join(missing)}")
-    return found
+    try:
+        return measure.read_figures(path, required, optional)
+    except ValueError as error:
+        raise InputError(str(error)) from None
 
 
 def whole(value, name, path):
@@ -244,15 +221,6 @@ def lane_line(folder, corner, duty, source):
 
 # DCC BENCH SAMPLES
 
-def statistics(values):
-    """Mean, sample standard deviation and |mean| + 3 sigma; at least three values."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
-        raise InputError(f"{values.size} finite values, at least three needed")
-    mean, sigma = float(values.mean()), float(values.std(ddof=1))
-    return mean, sigma, abs(mean) + 3 * sigma
-
-
 def dcc_residuals(samples, params):
     """Each sample's even/odd with drv_en high less its own rounding, in ps.
 
@@ -288,7 +256,10 @@ def dcc_line(run, models, label):
     if (corner, duty) not in models:
         raise InputError(f"{run}: no model bench run at {corner} and {duty:+g} for the duty table")
     params = checked_params(models[(corner, duty)], corner, duty)
-    mean, sigma, bound = statistics(dcc_residuals(samples, params))
+    try:
+        mean, sigma, bound = measure.spread(dcc_residuals(samples, params))
+    except ValueError as error:
+        raise InputError(f"{run}: {error}") from None
     return corner, Entry(bound, duty, f"{len(samples)} samples, mean {mean:+.2f}, sigma {sigma:.2f}", label)
 
 

@@ -1,11 +1,9 @@
-import math
 import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from kamrail.mux_skew import FIGURE_LINE, sample_order
+from kamrail import measure
+from kamrail.mux_skew import sample_order
 
 LIMIT_PS = 40.0
 CHECKED_BITS = 127
@@ -22,30 +20,7 @@ def read_sample(path):
     A missing, repeated or unparsed figure of either list raises, and so
     does a log that prints only one of the signed figures.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    wanted = REQUIRED + SIGNED
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        name = match.group(1) if match else line.split("=")[0].strip()
-        if name not in wanted:
-            continue
-        if not match:
-            raise ValueError(f"{path}: unparsed line {line!r}")
-        if name in found:
-            raise ValueError(f"{path}: {name} is printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"{path}: {name} = {match.group(2)!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}: {name} is {value}")
-        found[name] = value
-    missing = [name for name in REQUIRED if name not in found]
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
+    found = measure.read_figures(path, REQUIRED, SIGNED)
     signed = [name for name in SIGNED if name in found]
     if signed and len(signed) != len(SIGNED):
         raise ValueError(f"{path}: {', '.join(signed)} without the other signed figures")
@@ -74,17 +49,6 @@ def worst(rows, name, key=abs):
         if best is None or key(row[name]) > key(best[1]):
             best = (sample, row[name])
     return best
-
-
-def statistics(values):
-    """Mean, sample standard deviation, and the mean's magnitude plus three of them; two values or more."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 2:
-        raise ValueError(f"{values.size} values, at least two needed for a spread")
-    if not np.all(np.isfinite(values)):
-        raise ValueError("values must be finite")
-    mean, sigma = float(values.mean()), float(values.std(ddof=1))
-    return mean, sigma, abs(mean) + 3 * sigma
 
 
 def verdict(value, limit=LIMIT_PS):
@@ -132,7 +96,7 @@ def summary(runs, expected, duties):
         errors = sum(int(row["bit_errors"]) for _, row in rows)
         short = [sample for sample, row in rows if row["bits_checked"] < CHECKED_BITS]
         sample, largest = worst(rows, "even_odd_ps")
-        mean, sigma, bound = statistics([row["even_odd_ps"] for _, row in rows])
+        mean, sigma, bound = measure.spread([row["even_odd_ps"] for _, row in rows], least=2)
         checks = [(errors == 0 and not short, f"bit errors: {errors} in all samples"
                    + (f", fewer than {CHECKED_BITS} bits checked in {', '.join(short)}" if short else "")),
                   (largest <= LIMIT_PS, f"even_odd_ps worst: {largest:.2f} ps ({sample}) against {LIMIT_PS:.0f} ps, "
@@ -141,7 +105,7 @@ def summary(runs, expected, duties):
                    f"{bound:.2f} ps against {LIMIT_PS:.0f} ps, {verdict(bound)}")]
         for name in signed:
             sample, largest = worst(rows, name)
-            mean, sigma, bound = statistics([row[name] for _, row in rows])
+            mean, sigma, bound = measure.spread([row[name] for _, row in rows], least=2)
             checks.append((max(abs(largest), bound) <= LIMIT_PS, f"{name}: worst {largest:+.2f} ps ({sample}), mean {mean:+.2f} ps, "
                            f"sigma {sigma:.2f} ps, |mean| plus three sigma {bound:.2f} ps against {LIMIT_PS:.0f} ps, "
                            f"{verdict(max(abs(largest), bound))}"))

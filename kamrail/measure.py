@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -363,3 +364,50 @@ def relative_error_pct(estimate, reference):
     if values[1] <= 0:
         raise ValueError(f"the reference must be positive, not {values[1]}")
     return abs(values[0] - values[1]) / values[1] * 100
+
+
+# FIGURE LOGS
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(path, required, optional=()):
+    """Figures of a "name = value" log: every required one and any optional one, each once and a finite number."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    wanted = set(required) | set(optional)
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = FIGURE_LINE.match(line)
+        name = match.group(1) if match else line.partition("=")[0].strip()
+        if name not in wanted:
+            continue
+        if not match:
+            raise ValueError(f"{path}:{number}: unparsed line {line.strip()!r}")
+        if name in found:
+            raise ValueError(f"{path}:{number}: {name} is printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {name} = {match.group(2)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: {name} is {value}")
+        found[name] = value
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+# SPREAD OF SAMPLES
+
+def spread(values, least=3):
+    """Mean, sample standard deviation and |mean| + 3 sigma of at least `least` finite values."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise ValueError(f"{values.size} values, at least {least} needed for a spread")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values must be finite")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma

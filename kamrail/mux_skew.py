@@ -4,8 +4,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from kamrail import measure
 
 PERIOD = 2.5e-9
@@ -94,46 +92,6 @@ def deck_seconds(path):
 
 # SUMMARY OF THE SAMPLES
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-def read_figures(path, names):
-    """The named figures from a log of "name = value" lines; a missing, repeated or unparsed one raises."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise ValueError(f"{path}: {name} is printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{path}: {name} = {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}: {name} is {value}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
-    return found
-
-
-def statistics(values):
-    """Mean, sample standard deviation, and the mean's magnitude plus three of them; at least three values."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 3:
-        raise ValueError(f"{values.size} values, at least three needed")
-    if not np.all(np.isfinite(values)):
-        raise ValueError("values must be finite")
-    mean, sigma = float(values.mean()), float(values.std(ddof=1))
-    return mean, sigma, abs(mean) + 3 * sigma
-
-
 def sample_order(log):
     """Sort key of a sample's log: its folder's name, with a trailing sample number compared as a number."""
     name = Path(log).parent.name
@@ -147,14 +105,14 @@ def summary(logs, expected):
     if len(logs) != expected:
         raise ValueError(f"{len(logs)} sample logs, {expected} expected")
     names = [f"{path}_{figure}" for path in ("main", "post") for figure in FIGURES]
-    rows = [read_figures(log, names + ["cpu_seconds"]) for log in logs]
+    rows = [measure.read_figures(log, names + ["cpu_seconds"]) for log in logs]
     lines = ["sample " + " ".join(names) + " cpu_seconds"]
     lines += [f"{Path(log).parent.name} " + " ".join(f"{row[name]:.2f}" for name in names) + f" {row['cpu_seconds']:.1f}"
               for log, row in zip(logs, rows)]
     lines.append("")
     lines.append("figure mean sigma abs_mean_plus_3sigma")
     for name in names:
-        mean, sigma, bound = statistics([row[name] for row in rows])
+        mean, sigma, bound = measure.spread([row[name] for row in rows])
         lines.append(f"{name} {mean:.2f} {sigma:.2f} {bound:.2f}")
     return "\n".join(lines) + "\n"
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from waveforms import prbs7
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -161,15 +162,6 @@ def test_mismatch_folder_without_summary_reads_not_run(run, tmp_path):
 
 # COMPUTED LANE FIGURES
 
-def prbs7(count):
-    state, bits = 0x7F, []
-    for _ in range(count):
-        bit = ((state >> 5) ^ (state >> 6)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
-
-
 def write_lane(folder, even_minus_odd_ps, code=55):
     """lane.dat and lane.json of a PRBS7 stream whose even UIs are longer by even_minus_odd_ps, with linear edges."""
     bits = prbs7(216)
@@ -292,7 +284,7 @@ def test_dcc_without_its_model_run_fails(run):
 
 def test_dcc_with_two_samples_fails(run):
     shutil.rmtree(run / "spec/dcc/tt_duty_error_0.08_sample_3")
-    with pytest.raises(InputError, match="at least three"):
+    with pytest.raises(InputError, match="at least 3"):
         budget(run, run, [run])
 
 

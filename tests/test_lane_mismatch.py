@@ -167,14 +167,6 @@ def test_stray_folder_raises(tmp_path):
         lane_mismatch.sample_logs(tmp_path)
 
 
-def test_statistics_known_answer_and_a_single_value():
-    assert lane_mismatch.statistics([-1.0, -3.0]) == pytest.approx((-2.0, 2 ** 0.5, 2.0 + 3 * 2 ** 0.5))
-    with pytest.raises(ValueError, match="two"):
-        lane_mismatch.statistics([5.0])
-    with pytest.raises(ValueError, match="finite"):
-        lane_mismatch.statistics([5.0, float("inf")])
-
-
 def test_summary_misses_the_row_on_the_signed_figures_alone(tmp_path):
     # Magnitudes as printed meet the row, and the signed figures spread over both signs
     write_run(tmp_path, [12.0, 10.0, 14.0], signed=[-30.0, 30.0, -39.0])

@@ -1,27 +1,20 @@
+import math
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
-from waveforms import trapezoid_clock
+from waveforms import prbs7, trapezoid_clock
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from kamrail import measure  # noqa: E402
 from kamrail.measure import (align, crossings, even_minus_odd, eye, high_minus_low, power_mw,  # noqa: E402
                              prbs_even_minus_odd, read_wrdata)
 
 UI = 1.25e-9
 STEP = UI / 32
 PERIOD = 2 * UI
-
-
-def prbs7(count):
-    state, bits = 0x7F, []
-    for _ in range(count):
-        bit = ((state >> 5) ^ (state >> 6)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
 
 
 def nrz(levels, edge, shift=0.0, delay=0.0, grid=UI / 97, seed=1):
@@ -588,3 +581,46 @@ def test_relative_error_bad_input(estimate, reference):
     from kamrail.measure import relative_error_pct
     with pytest.raises(ValueError):
         relative_error_pct(estimate, reference)
+
+
+# SPREAD OF SAMPLES
+
+def test_spread_known_answer():
+    mean, sigma, bound = measure.spread([1.0, 2.0, 3.0, 4.0])
+    assert mean == pytest.approx(2.5)
+    assert sigma == pytest.approx(math.sqrt(5 / 3))
+    assert bound == pytest.approx(2.5 + 3 * math.sqrt(5 / 3))
+
+
+def test_spread_of_a_negative_mean_takes_its_magnitude():
+    assert measure.spread([-1.0, -3.0], least=2) == pytest.approx((-2.0, 2 ** 0.5, 2.0 + 3 * 2 ** 0.5))
+    assert measure.spread([-1.0, -2.0, -3.0, -4.0])[2] == pytest.approx(2.5 + 3 * math.sqrt(5 / 3))
+
+
+@pytest.mark.parametrize("values, least, message", [([1.0, 2.0], 3, "at least 3"), ([5.0], 2, "at least 2"),
+                                                    ([1.0, 2.0, math.inf], 3, "finite"),
+                                                    ([[1.0, 2.0, 3.0]], 3, "at least 3")])
+def test_spread_rejects_too_few_or_bad_values(values, least, message):
+    with pytest.raises(ValueError, match=message):
+        measure.spread(values, least=least)
+
+
+# FIGURE LOGS
+
+def test_read_figures_takes_required_and_optional_figures(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("note = text\neven_odd_ps = 12.5\nother: 3\nmodel_dcc_code = 55\n")
+    assert measure.read_figures(log, ["even_odd_ps"], ["model_dcc_code", "absent"]) == {
+        "even_odd_ps": 12.5, "model_dcc_code": 55.0}
+
+
+@pytest.mark.parametrize("text, message", [("", "no even_odd_ps"), ("even_odd_ps = 1\neven_odd_ps = 2\n", "twice"),
+                                           ("even_odd_ps = high\n", "not a number"),
+                                           ("even_odd_ps = nan\n", "is nan"), ("even_odd_ps = 1 2\n", "unparsed")])
+def test_read_figures_refuses_missing_repeated_or_garbled_figures(tmp_path, text, message):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        measure.read_figures(log, ["even_odd_ps"])
+    with pytest.raises(ValueError, match="no such file"):
+        measure.read_figures(tmp_path / "absent.log", ["even_odd_ps"])

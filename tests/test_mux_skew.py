@@ -182,23 +182,6 @@ def test_deck_seconds_missing_or_garbled_raises(tmp_path, text):
         mux_skew.deck_seconds(tmp_path / "missing.log")
 
 
-def test_statistics_known_answer():
-    mean, sigma, bound = mux_skew.statistics([1.0, 2.0, 3.0, 4.0])
-    assert mean == pytest.approx(2.5)
-    assert sigma == pytest.approx(math.sqrt(5 / 3))
-    assert bound == pytest.approx(2.5 + 3 * math.sqrt(5 / 3))
-
-
-@pytest.mark.parametrize("values", [[1.0, 2.0], [1.0, 2.0, math.inf], [[1.0, 2.0, 3.0]]])
-def test_statistics_rejects_bad_input(values):
-    with pytest.raises(ValueError):
-        mux_skew.statistics(values)
-
-
-def test_statistics_of_a_negative_mean():
-    assert mux_skew.statistics([-1.0, -2.0, -3.0, -4.0])[2] == pytest.approx(2.5 + 3 * math.sqrt(5 / 3))
-
-
 def test_summary_of_three_samples(tmp_path):
     logs = []
     for index, main in zip((2, 10, 1), (3.0, 5.0, 1.0)):

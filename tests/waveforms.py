@@ -11,3 +11,12 @@ def trapezoid_clock(duty, periods, edge, delay, grid, period=2.5e-9):
         corners_v += [-0.3, 0.3, 0.3, -0.3]
     t = np.union1d(corners_t, np.arange(0, delay + periods * period, grid))
     return t, np.interp(t, corners_t, corners_v)
+
+
+def prbs7(count):
+    state, bits = 0x7F, []
+    for _ in range(count):
+        bit = ((state >> 5) ^ (state >> 6)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
