@@ -58,6 +58,8 @@ We then put the segment behind a longer run of PRBS7 bits, where the clock path 
 
 Each row is a lane deck run by hand at tt with the netlists of the clean-clone run of ab7976b (schematic blocks, extracted drv_stage), FFE 0 and C2 0, two decks at a time on a loaded machine. The whole stream reproduces that run's figures (5.7 and 25.8 ps). At slow and +8% (DCC 8) and at fast and -8% (DCC 54), the 88-bit stream read 2.47 and 11.92 ps, where the whole stream of the same run read 4.38 and 9.83 ps, so the error takes either sign. No shorter stream can end its PRBS part where the whole stream does, because the sequence repeats every 127 bits and the stream grows in nibbles of four bits, so 172 bits (127 + 45) is the shortest that ends at the same place. The runs at +-8% therefore keep the whole stream, and the segment keeps its place behind the PRBS bits.
 
+The lane deck runs at a largest step of 50 ps, where the characterisation's clock decks run at 35 ps. A clock deck held at the trained code at tt and +8% read +7.15 ps at 50 ps against +5.73 ps at 35 ps and +5.82 ps at 17.5 ps, and the lane's output at fast and -8% moved from +0.57 ps at 50 ps to -2.34 ps at 35 ps (failure note, Model clock against the lane at the trained code). The coarser step misreads dcc_adjust's slowed edge, so the lane's even/odd at +-8% carries up to about 3 ps of step error. At 35 ps the +-8% lane decks took about a fifth more time, which the CI budget does not hold, so the step stays.
+
 ## Even/odd fitted over the PRBS crossings
 
 The 1010 segment turns the baseline offset that the PRBS bits leave into even/odd (above), so the lane also reads even/odd from the PRBS bits themselves. Every boundary of the 127 checked bits where the bits change must show exactly one zero crossing (63 of them in PRBS7), and no other boundary may show one. Each crossing's time less its nominal boundary is fitted by least squares to a constant, the crossing's direction, the six bits before the boundary and the one after it (each signed by the direction), and a parity term. The parity term is +E/4 where the crossing ends an even UI and -E/4 where it ends an odd one, so E is the even less odd UI length, printed as even_odd_prbs_signed_ps. The direction term takes up a baseline offset and unequal rising and falling edges, which move the two kinds of crossing apart. The fit is printed and not judged.
