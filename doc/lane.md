@@ -148,17 +148,39 @@ Both samples of the runs below passed at every deck.
 
 ### Results
 
-The 20 samples of `make lane-mismatch` have not been run yet.
+`make lane-mismatch JOBS=5` on commit a3f1a91 (schematic blocks, extracted drv_stage), beside a clean-clone CI run on the same machine, ran 10 samples at slow at each input duty error. The draw check passed at every deck of every sample. Nineteen samples trained, ran the lane and printed every figure. In sample 9 at +8% the model trained (code 7), but the lane deck's operating point failed ("timestep too small" at an ESD diode of the p pad), so the target failed (failure note, Lane deck operating point with KLU). The same deck without `.options klu`, run by hand, completed. Its figures are in the table below, read with the lane's own measurements, and marked.
 
 | Figure, slow | -8% input duty | +8% input duty |
 |---|---|---|
-| Samples | | |
-| Bit errors in 127 bits, all samples | | |
-| Even/odd, worst sample | | |
-| Even/odd, mean and sigma | | |
-| Even/odd, mean plus three sigma | | |
-| Trained DCC codes | | |
-| CPU a sample | | |
+| Samples that ran the lane | 10 of 10 | 9 of 10, and sample 9 by hand without KLU |
+| Bit errors in 127 bits, all samples | 0 | 0 |
+| even_odd_ps (the row's figure), worst sample | 25.11 ps (sample 9) | 19.55 ps (sample 1) |
+| even_odd_ps, mean and sigma | 12.88 ps, 7.41 ps | 8.49 ps, 6.49 ps |
+| even_odd_ps, mean plus three sigma | 35.10 ps | 27.95 ps |
+| Signed 1010 figure, \|mean\| plus three sigma | 35.10 ps | 34.34 ps |
+| PRBS-fitted figure, worst and \|mean\| plus three sigma | 21.68 ps, 25.33 ps | 16.09 ps, 24.86 ps |
+| Model's even/odd at the trained code, \|mean\| plus three sigma | 23.30 ps | 30.08 ps |
+| PRBS fit less the model | -3.08 to +7.67 ps, mean +3.43 ps | -6.14 to +3.31 ps, mean +0.09 ps |
+| Trained DCC codes | 52 to 58 | 6 to 12 |
+| Lowest eye height | 1.374 Vppd | 1.370 Vppd |
+| CPU a sample | 376 to 476 s | 431 to 682 s |
+
+| Sample | Code, -8% | Crossings' zero | Model, signed | Lane 1010, signed | Lane PRBS fit | Code, +8% | Crossings' zero | Model, signed | Lane 1010, signed | Lane PRBS fit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 56 | 55.88 | +7.14 | +17.63 | +7.78 | 7 | 6.36 | +17.54 | +19.55 | +16.09 |
+| 2 | 56 | 56.50 | +0.65 | +11.92 | +2.53 | 10 | 10.07 | +9.24 | +13.13 | +7.02 |
+| 3 | 56 | 55.69 | +6.07 | +17.67 | +2.99 | 12 | 11.22 | +16.09 | +17.93 | +9.95 |
+| 4 | 56 | 56.42 | -3.55 | +2.94 | +1.30 | 8 | 8.20 | +0.69 | -2.12 | +2.55 |
+| 5 | 52 | 51.86 | +1.99 | +15.47 | +7.09 | 8 | 8.38 | -8.91 | -7.60 | -9.01 |
+| 6 | 54 | 54.40 | +4.22 | +16.06 | +8.36 | 7 | 7.16 | +8.54 | +9.50 | +9.56 |
+| 7 | 54 | 54.72 | -7.81 | +6.38 | -2.39 | 6 | 6.44 | -3.00 | +0.59 | +0.31 |
+| 8 | 56 | 55.88 | -6.82 | +1.16 | +0.85 | 10 | 9.71 | -3.07 | -4.19 | +0.08 |
+| 9 | 58 | 57.14 | +16.15 | +25.11 | +21.68 | 7 | 7.16 | -2.10 | -5.05 (by hand, no KLU) | +0.18 (by hand) |
+| 10 | 55 | 54.66 | +1.68 | +14.45 | +3.86 | 7 | 6.62 | +2.51 | +5.21 | +1.67 |
+
+Even/odd in ps, signed high phase less low phase. Every sample meets the 40 ps row, and mean plus three sigma is 35.1 ps at -8% and 27.9 ps at +8% on the row's figure. Ten samples place three sigma only roughly, so these are estimates. At -8% the 1010 segment reads 1 to 15 ps above the PRBS fit, mostly from the baseline that the PRBS bits leave (above), so the row's figure is the pessimistic one. The trained code lies within 0.9 LSB of the sample's crossings' zero in every sample. The CPU figures are high against the lane runs of CI because the machine ran a CI run at the same time.
+
+Two earlier runs of the target failed in the characterisation's comparator staircase (failure note, Comparator staircase under mismatch): on commit d0ca32a 9 of 20 samples stopped there, and on commit 152cd55, with the wider staircase, samples 4 at both duty errors, while sample 9 at +8% failed as above. The 17 samples of the second run that ran printed the same figures as the table above, so the lane's mismatch runs repeat exactly.
 
 Two samples at each setting were run while the target was built, by `signoff sim signoff/lane_mismatch.toml lane_mismatch --corner slow --at duty_error=-0.08 --samples 2 -j 1` on commit 2fff6bb and the same with `duty_error=0.08` on commit 5ba39e1 (the same decks), beside other simulations on the same machine. Every sample trained without a time-out, and the draw check passed at every deck. `make lane-mismatch LANE_MM_SAMPLES=2 JOBS=1` on commit 130893f then ran the whole target on the same four samples in 27 minutes and gave every figure below again exactly, with 321 to 373 CPU s a sample.
 
