@@ -36,6 +36,7 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | Slice current (swing deck) | within 5% of 1.75 mA (plan) | | 1.776 mA | | schematic, extracted stage | met |
 | Even/odd after trim, -8% / +8% input duty (FFE at its reset value, 0) | at most 40 ps | 22.1 / 10.6 | 13.4 / 8.8 | 3.6 / 6.4 | schematic, extracted stage | met |
 | Even/odd after a transistor trim search, +8%, 10 mismatch samples (dcc bench) | at most 40 ps | 0.4 to 14.4 | | | schematic | met |
+| Even/odd of the whole lane, 10 mismatch samples each trained on its own model, -8% / +8%: worst, mean + 3 sigma (`make lane-mismatch`, commit a3f1a91, outside CI) | at most 40 ps | | 25.1 / 19.6, 35.1 / 27.9 | | schematic, extracted stage | met in 19 samples run by the target and one by hand (`doc/lane.md`) |
 | Spread of the offset behind the chop swap / of the loop's zero, 25 mismatch samples at +8% (mismatch bench, project's rows) | at most 1.40 / 1.58 LSB | | 0.86 / 1.30 LSB | | schematic | met |
 | Sensor's zero against the crossings' zero, -8% / +8% (model bench, project's row) | within 0.15 LSB | +0.092 / -0.092 | +0.003 / +0.015 | +0.090 / -0.089 | schematic, extracted stage | met |
 | Model sensor's zero against the transistor sensor's, -8% / +8% (model bench, project's row) | at most 0.15 LSB | 0.000 / 0.005 | 0.002 / 0.018 | 0.001 / 0.005 | model and schematic | met |
@@ -49,7 +50,7 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | DRC (kit's KLayout deck) and LVS (Magic, netgen) of drv_stage | 0 errors, match | 0, match | | | layout | met |
 | De-emphasis at FFE code 0 / code 10, monotonic steps (ffe deck) | within 0.5 dB / at least 6 dB / at least 8 | 0.00 / 7.33 / 10 | 0.03 / 7.29 / 10 | -0.01 / 7.34 / 10 | schematic, extracted stage | met |
 | Model eye height, PRBS7, FFE swept 0 to 10 | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model | met at slow |
-| Model even/odd after training, -8% / +8% | at most 40 ps | 13.3 / 14.2 | 5.3 / 7.0 | 5.2 / 2.3 | model | met |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 12.9 / 13.4 | 4.8 / 5.8 | 5.5 / 3.1 | model | met |
 | Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.9% | model and lane | met |
 | Model eye at 1e-12, height / width, noise and jitter from .noise runs (estimate) | printed | 1.445 Vppd / 0.955 UI | 1.535 Vppd / 0.956 UI | 1.357 Vppd / 0.953 UI | model (lane runs at fast) | an estimate |
 | Noise at the modulator / random jitter at the mux clock (.noise runs) | printed | 0.43 mV / 0.49 ps | 0.29 mV / 0.54 ps | 0.44 mV / 0.45 ps | schematic, extracted stage | used by the estimate |
@@ -68,7 +69,9 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | CPU of the flow bench (plan 600 s) | | 224 s | | | | within the plan |
 | CPU of the mismatch bench (at most 600 s) | | | 491 s | | | within the aim |
 
-The figures are from the clean-clone `.ci/run` of commit b84b1e2, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF PASS, every fault caught, 1016 unit tests passed). The later commits change documents and the pending list only. The CPU figures were taken with about ten runs sharing the machine's eight cores. The whole `.ci/run` took 27 minutes and 138 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes, where the run of f2811e6 took 44 minutes and 280 CPU minutes. The command benches printed 130 CPU minutes of it (`kamrail/cpu_report.py`): lane 52, stress 23, model 17, dcc 18, mismatch 8, crossed 5, flow 4, the two fault reruns 2.5 and logic 1. The lane and model runs took about half the CPU time of the run of f2811e6 with the same decks, and the dcc samples about 40% less with the same search. The causes (the resized comparator and clock path, the machine's load) were not separated. The new mismatch bench adds about 8 CPU minutes. The pending row ci_time gives what remains.
+The figures are from the clean-clone `.ci/run` of commit a08ff41, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF PASS, every fault caught, 1172 unit tests passed). The later commits change documents and the pending list only. The lane, stress, dcc, mismatch and crossed figures equal those of the run of b84b1e2, and the model's even/odd moved by up to 0.8 ps, because its drv_en-high clock deck now carries drv_ctrl's vdd decoupling. The CPU figures are those of the run of b84b1e2, taken with about ten runs sharing the machine's eight cores: the run of a08ff41 shared them with a five-job lane mismatch run and took 50 minutes and 213 CPU minutes, while the model bench at tt and +8% on commits 28c4b4f and a08ff41, run side by side, took 200.1 and 174.3 CPU s. The whole `.ci/run` of b84b1e2 took 27 minutes and 138 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes, where the run of f2811e6 took 44 minutes and 280 CPU minutes. The command benches printed 130 CPU minutes of it (`kamrail/cpu_report.py`): lane 52, stress 23, model 17, dcc 18, mismatch 8, crossed 5, flow 4, the two fault reruns 2.5 and logic 1. The lane and model runs took about half the CPU time of the run of f2811e6 with the same decks, and the dcc samples about 40% less with the same search. The causes (the resized comparator and clock path, the machine's load) were not separated. The new mismatch bench adds about 8 CPU minutes. The pending row ci_time gives what remains.
+
+The lane and the model print even/odd signed (high phase less low phase), the lane also a fit over its PRBS crossings, the model's trained code and the crossings' zero, and `make evenodd-budget` sets each line of the even/odd budget beside its measured figure in the datasheet. The budget does not close with measured lines: the clock path under mismatch (19.9 ps at typical against 8.5 ps), the muxes and predrivers under mismatch (10.6 ps at slow against 5 ps, four sizing attempts, each of those under 5.2 ps broke lv_stress at fast) and the lane against the model (+5.5 ps at fast and -8% against 5 ps) miss their lines (`signoff/pending`). The row itself holds on the whole lane with mismatch, at most 35.1 ps at mean plus three sigma.
 
 The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round times the DCC loop out at slow, so drv_en stays low and row model_eye_height fails, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
 

@@ -27,7 +27,7 @@ We changed these for the following reasons.
 
 ## Results
 
-Every figure is from the clean-clone `make test` run of commit b84b1e2 (both configurations), with the drawn stage simulated from its extraction and every other block from its schematic, unless the row says otherwise. ngspice devices are silent in transient, so error counts say how many bits were simulated and prove no low error rate.
+Every figure is from the clean-clone `make test` run of commit a08ff41 (both configurations), with the drawn stage simulated from its extraction and every other block from its schematic, unless the row says otherwise. ngspice devices are silent in transient, so error counts say how many bits were simulated and prove no low error rate.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure is from the clean-clone `make test` run of commit b84b1e2 (both con
 | clkbuf swing at the four crossings | at least 0.55 V | 0.721, 0.602, 0.783, 0.579 | | | crossed bench, schematic |
 | Total power, trained FFE code 2, lane | at most 400 mW at tt | 224 | 211 | 237 | lane |
 | Model eye height | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model |
-| Model even/odd after training, -8% / +8% | at most 40 ps | 13.3 / 14.2 | 5.3 / 7.0 | 5.2 / 2.3 | model |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 12.9 / 13.4 | 4.8 / 5.8 | 5.5 / 3.1 | model |
 | Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.9% | model and lane |
 | Model eye at 1e-12, height / width, noise and jitter from .noise runs | reported | 1.445 Vppd / 0.955 UI | 1.535 Vppd / 0.956 UI | 1.357 Vppd / 0.953 UI | model, an estimate (fast from the lane's model run) |
 | Logic bench failures, cases, flagged time-outs, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 12, 3, 0 | | | RTL and model |
@@ -68,33 +68,36 @@ The lv stress row is met at every corner, 5.7 mV inside the limit at fast, since
 The even/odd after the trim is budgeted in Kamrail architecture (Clocking and duty correction) as fixed lines, which are added, and three-sigma lines, which are root-sum-squared, against the 40 ps row. The table sets each line's measured figure in ps beside its budget at each corner, and each cell names its run folder. A fixed line gives the worst of the runs at -8% and +8% with its sign, and a three-sigma line gives |mean| + 3 sigma of its samples. The last column takes each line's largest figure over the corners, so its total may add lines of different corners. The clock path's 8.5 ps is the clkbuf and sensor resistor line (8 ps) and the comparator and ripple line (3 ps) root-sum-squared.
 
 - **Rounding, sensor's zero, drv_en step.** These come from the model bench. The rounding is the drv_en-low duty table's even/odd, (2 duty - 1) period, at the trained code. The sensor's zero is sensor_zero_offset_lsb at the table's step a code, and the drv_en step is the drv_en-high less the drv_en-low duty at the trained code.
-- **Lane against the model.** The lane's signed even/odd fitted over its PRBS crossings less the model's signed even/odd at the code that the lane's own model run trained. The lane runs below predate the lane's signed lines, so both are computed from the run's files ("computed" in the cell).
+- **Lane against the model.** The lane's signed even/odd fitted over its PRBS crossings less the model's signed even/odd at the code that the lane's own model run trained. The lane prints both ("printed" in the cell). For a lane run made before it printed them, the generator computes both from the run's files and says "computed".
 - **Clock path under mismatch.** Each dcc sample's high_minus_low_ps (drv_en high) less its own rounding, the table's even/odd at the trim less that at the zero S/4 + 0.75 of its four trips, with the model bench's table at the same corner and input duty error. The trips place the zero within 0.25 LSB either way, which adds about 2.9 ps at one sigma, and the mean holds the drv_en step and the sensor's zero, which the fixed lines count as well.
 - **Mux and predriver, lane with mismatch.** The main path's clock-edge even/odd in the summary of `make mux-skew`, and the worst and mean + 3 sigma of even_odd_ps in the lane mismatch run's summary.
 
-The table is the output of `make evenodd-budget` on the clean-clone CI run of commit b84b1e2 (`build/signoff/kamrail`) and the `make dcc-100` run at typical and +8% of commit 28c4b4f (`build/signoff/dcc_100_tt_p8`), whose samples 1 to 10 are the ten of CI. The dcc-100 runs at slow and the mux-skew run are not on this machine, so the clock path has no figure at slow and the mux and predriver line is the figure that `signoff/pending` records. The lane with mismatch has not been run.
+The table is the output of `make evenodd-budget` on the clean-clone CI run of commit a08ff41 (`build/signoff/kamrail`, schematic blocks with the extracted drv_stage), the `make dcc-100` run at typical and +8% of commit 28c4b4f (`build/signoff/dcc_100_tt_p8`, schematic; the clock path is the same in both), whose samples 1 to 10 are the ten of CI, and `make mux-skew` on commit 722e268 (`build/signoff/mux_skew`, the same circuits). The dcc-100 runs at slow are not on this machine, so the clock path has no figure at slow or fast. The lane's signed figures are printed by the lane itself.
 
 | Line | Kind | Budget | tt | slow | fast | Worst corner |
 |---|---|---|---|---|---|---|
 | Loop's rounding, trained code against the crossings' zero | fixed | 15.0 | -11.4 (+8%, code 9, -0.57 LSB, kamrail/model/tt_duty_error_0.08) | -4.3 (+8%, code 8, -0.23 LSB, kamrail/model/slow_duty_error_0.08) | -6.1 (-8%, code 54, -0.30 LSB, kamrail/model/fast_duty_error_-0.08) | -11.4 (tt) |
 | Sensor's zero against the crossings' zero | fixed | 3.0 | +1.9 (-8%, +0.092 LSB, kamrail/model/tt_duty_error_-0.08) | +0.3 (+8%, +0.015 LSB, kamrail/model/slow_duty_error_0.08) | +1.8 (-8%, +0.090 LSB, kamrail/model/fast_duty_error_-0.08) | +1.9 (tt) |
-| drv_en raised after training | fixed | 4.0 | +3.1 (-8%, code 55, kamrail/model/tt_duty_error_-0.08) | -2.6 (+8%, code 8, kamrail/model/slow_duty_error_0.08) | -2.4 (+8%, code 10, kamrail/model/fast_duty_error_0.08) | +3.1 (tt) |
-| Lane against the model at the trained code | fixed | 5.0 | +3.7 (-8%, code 55, computed, kamrail/lane/tt_duty_error_-0.08) | +4.0 (-8%, code 56, computed, kamrail/lane/slow_duty_error_-0.08) | +5.1 (-8%, code 54, computed, kamrail/lane/fast_duty_error_-0.08) | +5.1 (fast) |
+| drv_en raised after training | fixed | 4.0 | +2.7 (-8%, code 55, kamrail/model/tt_duty_error_-0.08) | +1.5 (-8%, code 56, kamrail/model/slow_duty_error_-0.08) | -1.6 (+8%, code 10, kamrail/model/fast_duty_error_0.08) | +2.7 (tt) |
+| Lane against the model at the trained code | fixed | 5.0 | +4.1 (-8%, code 55, printed, kamrail/lane/tt_duty_error_-0.08) | +4.4 (-8%, code 56, printed, kamrail/lane/slow_duty_error_-0.08) | +5.5 (-8%, code 54, printed, kamrail/lane/fast_duty_error_-0.08) | +5.5 (fast) |
 | Clock path under mismatch, each sample's rounding taken out | 3 sigma | 8.5 | 19.9 (+8%, 100 samples, mean -3.65, sigma 5.41, dcc_100_tt_p8/dcc); 14.8 (+8%, 10 samples, mean -2.75, sigma 4.02, kamrail/dcc) | not run | not run | 19.9 (tt) |
-| Mux and predriver skew under mismatch | 3 sigma | 5.0 | not run | 10.5 (10 samples, main path, mean -0.78, sigma 3.25, recorded in signoff/pending, mux_skew_mismatch) | not run | 10.5 (slow) |
-| Total, fixed lines added, 3 sigma lines root-sum-squared (limit 40) | | 27 + 9.9 = 36.9 | at least 20.0 + 19.9 = 39.9, without mux and predriver | at least 11.1 + 10.5 = 21.6, without clock path | at least 15.4 + 0.0 = 15.4, without clock path, mux and predriver | 21.5 + 22.5 = 44.0 |
+| Mux and predriver skew under mismatch | 3 sigma | 5.0 | not run | 10.6 (10 samples, main path, mean -0.77, sigma 3.26, mux_skew) | not run | 10.6 (slow) |
+| Total, fixed lines added, 3 sigma lines root-sum-squared (limit 40) | | 27 + 9.9 = 36.9 | at least 20.0 + 19.9 = 39.9, without mux and predriver | at least 10.4 + 10.6 = 20.9, without clock path | at least 15.0 + 0.0 = 15.0, without clock path, mux and predriver | 21.5 + 22.5 = 44.0 |
 | Lane with mismatch samples, even_odd_ps | worst, mean + 3 sigma | 40.0 | not run | not run | not run | not run |
 
 - kamrail: build/signoff/kamrail
 - dcc_100_tt_p8: build/signoff/dcc_100_tt_p8
 - build/signoff/dcc_100_slow_p8: not run
 - build/signoff/dcc_100_slow_m8: not run
-- build/signoff/mux_skew: not run
-- build/signoff/lane_mismatch: not run
-- the mux-skew run is not on this machine, so the mux and predriver line is the figure that signoff/pending records
-- computed: the lane printed no signed figures, so its PRBS fit was taken from lane.dat and lane.json with the lane's own fit, and the model's signed even/odd from the drv_en-high table at the trained code
+- mux_skew: build/signoff/mux_skew
+- lane_mismatch: build/signoff/lane_mismatch
+- lane_mismatch holds no summary.md, so the lane with mismatch is not run
 
-The budget does not close. The fixed lines add to 21.5 ps of their 27 ps, with the lane against the model at +5.1 ps at fast and -8%. The clock path under mismatch gives 19.9 ps at typical against 8.5 ps and the mux and predrivers 10.5 ps at slow against 5 ps, so the worst-corner total is 44.0 ps. The model's skew term (-0.96 to +0.04 ps) lies in no line. At typical and +8% the model bench trained code 9 and the lane's model run code 10, because the lane leaves out the zero deck, so its mean table keeps the sweep's readings at codes 9 and 10, 0.15 mV below the settled ones, and the half-high searches trip at 9 in place of 8. At code 10 the rounding would read +8.5 ps.
+The budget does not close. The fixed lines add to 21.5 ps of their 27 ps, with the lane against the model at +5.5 ps at fast and -8% against its 5 ps. The clock path under mismatch gives 19.9 ps at typical against 8.5 ps and the mux and predrivers 10.6 ps at slow against 5 ps, so the worst-corner total is 44.0 ps (`signoff/pending`, evenodd_budget, even_odd_model_lane, mux_skew_mismatch). The model's skew term (-0.96 to +0.04 ps) lies in no line.
+
+The row itself is judged on the whole lane with mismatch. `make lane-mismatch` on commit a3f1a91 ran 10 samples at slow at each of -8% and +8%, each trained on its own model (`doc/lane.md`, Runs with mismatch). Its target wrote no summary, because the lane deck of sample 9 at +8% failed its operating point with KLU, so the generator prints "not run" in the last row. Read from the sample logs, with that sample run by hand without KLU, the row's figure gives a worst of 25.11 ps and a mean plus three sigma of 35.10 ps at -8%, and 19.55 ps and 27.95 ps at +8%, with no bit errors, inside the 40 ps although the budget's lines add to more. The budget's lines are worst cases taken at different corners and settings, and the lane's samples are ten.
+
+At typical and +8% the model bench trained code 9 and the lane's own model run code 10, because the lane leaves out the zero deck, so its mean table keeps the sweep's readings at codes 9 and 10, 0.15 mV below the settled ones, and the half-high searches trip at 9 in place of 8. At code 10 the rounding would read +8.5 ps.
 
 ## Reflection and swing budget
 
@@ -110,7 +113,7 @@ The budget reads 0.8 to 1.3 dB below the benches. It lumps every capacitance at 
 
 ## Power
 
-The lane's power row counts both supplies over the checked bits with the trained FFE code (2 at every corner): 224 mW at tt, 211 mW at slow and 237 mW at fast in the clean-clone run of b84b1e2. vhv feeds the die and the modulator's terminations, so the drive current is counted once, at 4.0 V. The lane stands kit flip-flops and tie cells in for the logic and leaves them out, so the logic's power is taken from the flow's report (`doc/flow.md`): 5.9 mW in the run of b84b1e2 (3.7 mW with the slow Liberty and 5.6 mW with the fast in an earlier run), at the flow's default switching activity. The total at typical is then about 230 mW against the 400 mW row. The logic's figure is above the 2 mW that the plan allowed, about half of it in the flip-flops' internal power and a quarter in the clock tree.
+The lane's power row counts both supplies over the checked bits with the trained FFE code (2 at every corner): 224 mW at tt, 211 mW at slow and 237 mW at fast in the clean-clone run of a08ff41. vhv feeds the die and the modulator's terminations, so the drive current is counted once, at 4.0 V. The lane stands kit flip-flops and tie cells in for the logic and leaves them out, so the logic's power is taken from the flow's report (`doc/flow.md`): 5.9 mW in the run of b84b1e2 (3.7 mW with the slow Liberty and 5.6 mW with the fast in an earlier run), at the flow's default switching activity. The total at typical is then about 230 mW against the 400 mW row. The logic's figure is above the 2 mW that the plan allowed, about half of it in the flip-flops' internal power and a quarter in the clock tree.
 
 ## Plots
 
@@ -154,6 +157,6 @@ At 1e-12 the bathtub at slow is 0.955 UI (1194 ps) wide at 0 V and the eye 1.534
 | stage_rl | drv_stage | return loss of the extracted stage alone with its pads | 3 | 8 s |
 | crossed | kamrail | clock path and sensor at the four crossed corners: trim range, half step, clkbuf swing | 1 | 327 s |
 
-The lane, model, stress, dcc, mismatch, crossed, logic and flow figures are from the clean-clone `make test` run of commit b84b1e2. The deck benches were timed once each at tt on a busy machine in an earlier round. The whole `.ci/run` took 27 minutes on 8 cores and 138 CPU minutes, against the aims of 30 minutes and 110 CPU minutes; the command benches printed 130 CPU minutes of it, the fault reruns of command benches included (`kamrail/cpu_report.py`). The run of f2811e6 took 44 minutes and 280 CPU minutes (`signoff/pending`, ci_time).
+The CPU figures of the table are from the clean-clone `make test` run of commit b84b1e2, taken with about ten runs sharing the eight cores; the circuits and decks of the CI benches are the same since, but for the decoupling in the drv_en-high clock deck. The run of a08ff41 shared the machine with a five-job lane mismatch run and printed 201 CPU minutes for its benches, its lane runs 437 to 545 s against 265 to 346 s, and the whole `.ci/run` took 50 minutes and 213 CPU minutes. The model bench at tt and +8% on commits 28c4b4f (the circuits and benches of b84b1e2) and a08ff41, run side by side, took 200.1 and 174.3 CPU s, so the CI benches did not grow. The deck benches were timed once each at tt on a busy machine in an earlier round. The whole `.ci/run` of b84b1e2 took 27 minutes on 8 cores and 138 CPU minutes, against the aims of 30 minutes and 110 CPU minutes; the command benches printed 130 CPU minutes of it, the fault reruns of command benches included (`kamrail/cpu_report.py`). The run of f2811e6 took 44 minutes and 280 CPU minutes (`signoff/pending`, ci_time).
 
 Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors in an earlier round (`doc/lane.md`). `make dcc-100` on the design before the mismatch sizing timed out in 13 of 100 samples at typical and 32 at slow at +8% input duty, because the offset that chop moves left one search without a trip. On the sized design every sample trained at all three settings, 100 at typical and +8%, 100 at slow and +8% and 30 at slow and -8%, with 2 to 11 codes of trip margin (`doc/dcc_loop.md`). `make mux-skew` ran 10 mismatch samples of the muxes and predrivers at slow: the main path's clock-edge even/odd has a mean of -0.78 ps and a standard deviation of 3.25 ps, 10.5 ps at mean plus three sigma against the 5 ps of the even/odd budget (`signoff/pending`, mux_skew_mismatch).
