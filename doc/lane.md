@@ -66,24 +66,24 @@ The 1010 segment turns the baseline offset that the PRBS bits leave into even/od
 
 The channel's tail reaches several bits back. Over the ten runs below, two bits before the boundary leave an rms residual of 4.1 to 5.7 ps, and the figure moves by 1.8 to 2.5 ps from two bits to four but by only 0.1 to 0.2 ps from four to six, where the residual is 1.5 to 2.3 ps. The bit after the boundary moves it by under 0.01 ps. Seven bits before cannot be told apart from the others in PRBS7, because the fit loses rank. With ten terms and 63 crossings the standard error of E is 0.9 to 1.3 ps. It is only a guide, since the residual is unmodelled ISI rather than noise.
 
-We read the clean-clone CI run of commit b84b1e2 (schematic blocks, extracted drv_stage) again with the present measurement, from the lane.dat and lane.json of each run, without simulating anything. The model's signed figure is (2 duty - 1) period + skew from the run's own parameter file at the trained code, taken from the drv_en-high table as in the training bench. Its magnitude equals the printed model_even_odd_ps in every run. The last column is the fit less the model, which holds the data path's own even/odd beyond the sensor point and what the model's clock misses.
+Every figure of the table below is printed by the lane runs of the clean-clone CI run of commit a08ff41 (schematic blocks, extracted drv_stage). The model's signed figure is (2 duty - 1) period + skew at the trained code, from the drv_en-high table as in the training bench. The last column is the fit less the model, which holds the data path's own even/odd beyond the sensor point and what the model's clock misses.
 
 | Run | even_odd_ps | even_odd_signed_ps | even_odd_prbs_signed_ps | model_even_odd_signed_ps | model_dcc_code | crossings_zero_code | Fit less model |
 |---|---|---|---|---|---|---|---|
-| tt, 0% | 4.10 | +4.10 | +1.49 ± 1.07 | -0.23 | 32 | 32.02 | +1.72 |
-| slow, 0% | 2.73 | +2.73 | +1.57 ± 0.86 | -0.62 | 32 | 32.03 | +2.19 |
-| fast, 0% | 3.35 | +3.35 | +1.82 ± 1.00 | -1.07 | 32 | 32.01 | +2.90 |
-| tt, -8% | 22.05 | +22.05 | +16.96 ± 1.28 | +13.27 | 55 | 54.33 | +3.69 |
-| slow, -8% | 13.43 | +13.43 | +9.23 ± 1.25 | +5.27 | 56 | 55.72 | +3.96 |
-| fast, -8% | 3.57 | +3.57 | -0.01 ± 1.33 | -5.15 | 54 | 54.21 | +5.15 |
-| tt, +8% | 10.56 | +10.56 | +6.18 ± 1.28 | +5.74 | 10 | 9.71 | +0.44 |
-| slow, +8% | 8.79 | -8.79 | -5.06 ± 1.15 | -6.97 | 8 | 8.35 | +1.91 |
-| fast, +8% | 6.35 | +6.35 | +2.02 ± 1.31 | +2.34 | 10 | 9.84 | -0.32 |
-| tt, 0%, 1.0 Gb/s | 0.53 | +0.53 | -0.13 ± 1.06 | -0.33 | 32 | 32.02 | +0.20 |
+| tt, 0% | 4.10 | +4.10 | +1.49 ± 1.07 | +0.07 | 32 | 32.00 | +1.42 |
+| slow, 0% | 2.73 | +2.73 | +1.57 ± 0.86 | -0.15 | 32 | 32.00 | +1.72 |
+| fast, 0% | 3.35 | +3.35 | +1.82 ± 1.00 | -0.81 | 32 | 32.00 | +2.63 |
+| tt, -8% | 22.05 | +22.05 | +16.96 ± 1.28 | +12.91 | 55 | 54.35 | +4.05 |
+| slow, -8% | 13.43 | +13.43 | +9.23 ± 1.25 | +4.84 | 56 | 55.74 | +4.39 |
+| fast, -8% | 3.57 | +3.57 | -0.01 ± 1.33 | -5.49 | 54 | 54.23 | +5.48 |
+| tt, +8% | 10.56 | +10.56 | +6.18 ± 1.28 | +6.51 | 10 | 9.67 | -0.33 |
+| slow, +8% | 8.79 | -8.79 | -5.06 ± 1.15 | -5.77 | 8 | 8.29 | +0.71 |
+| fast, +8% | 6.35 | +6.35 | +2.02 ± 1.31 | +3.13 | 10 | 9.80 | -1.11 |
+| tt, 0%, 1.0 Gb/s | 0.53 | +0.53 | -0.13 ± 1.06 | -0.06 | 32 | 32.00 | -0.07 |
 
-All figures are in ps except the codes. At 0% input the clock is not trimmed (code 32 lies within 0.03 LSB of the crossings' zero), and the fit lies 1.7 to 2.9 ps above the model at 0.8 Gb/s, which is the data path's own share. The model's skew term, taken from the characterisation's mux and predriver deck at 50%, gives -0.8 to +0.1 ps there. At +-8% the fit less the model ranges from -0.3 to +5.2 ps. Less the 0% share of the same corner, it is +1.8 to +2.3 ps at -8% and -0.3 to -3.2 ps at +8%, so the model's clock misses part of the trimmed clock with a sign that follows the end of the range. In every run the 1010 segment reads further from zero than the fit, by 0.4 to 5.1 ps.
+All figures are in ps except the codes. At 0% input the clock is not trimmed (code 32 lies on the crossings' zero), and the fit lies 1.4 to 2.6 ps above the model at 0.8 Gb/s, which is the data path's own share. At +-8% the fit less the model ranges from -1.1 to +5.5 ps, positive at -8% and near zero or negative at +8%. The model's clock agrees with the lane's clock at the mux inputs within 0.8 ps, so most of the difference is the data path's response to the trimmed clock's unequal edges (failure note, Model clock against the lane at the trained code). The lane runs printed the same lane figures as the run of b84b1e2; the model's moved by up to 0.8 ps with the decoupling in its drv_en-high clock deck. In every run the 1010 segment reads further from zero than the fit, by 0.4 to 5.1 ps.
 
-Two runs of `signoff sim signoff/kamrail.toml lane --corner tt --at duty_error=0.08` and `--at duty_error=-0.08 --at bitrate_gbps=0.8` on the code of commit b47eb26 printed every figure above. Their bit errors, eye, even_odd_ps, power and model figures equal those of the clean-clone run, and their new figures equal the reading in the table. They took 334.6 and 348.5 CPU s.
+Two runs of `signoff sim signoff/kamrail.toml lane --corner tt --at duty_error=0.08` and `--at duty_error=-0.08 --at bitrate_gbps=0.8` on commit b47eb26, before the decoupling, first printed these figures. Their lane figures equal those above, and their model figures those of the run of b84b1e2 (+5.74 and +13.27 ps). They took 334.6 and 348.5 CPU s.
 
 An earlier reading of the clean-clone run of commit ab7976b fitted 1.1, 6.3, 18.9 and 3.5 ps at slow 0%, slow -8%, tt -8% and tt +8%, where that run's lane printed 2.7, 11.5, 25.8 and 5.7 ps. The run above printed 2.73, 13.43, 22.05 and 10.56 ps at the same settings, and the fit follows it (1.57, 9.23, 16.96 and 6.18 ps), 1.2 to 5.1 ps below the printed figure against 1.6 to 6.9 ps then.
 
