@@ -127,6 +127,31 @@ wrdata lane.dat vdiff ivhv ivdd v(clk200)
 """
 
 
+def run_lane(folder, name):
+    """Runs name.sp in folder into lane.log; the error lines, or an empty list where ngspice ran through."""
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "lane.log").write_text(done.stdout + done.stderr)
+    failed = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    if done.returncode != 0 and not failed:
+        failed = [f"ngspice exited with {done.returncode}"]
+    return failed
+
+
+def operating_point_failed(errors):
+    """Whether ngspice's error lines say that the transient's operating point was not found."""
+    return any("operating point could not be simulated" in line.lower() for line in errors)
+
+
+def without_klu(text):
+    """The deck with its .options klu line taken out; a deck without exactly one such line raises."""
+    lines = text.splitlines(keepends=True)
+    found = [index for index, line in enumerate(lines) if line.strip().lower() == ".options klu"]
+    if len(found) != 1:
+        raise ValueError(f"the deck holds {len(found)} '.options klu' lines, not one")
+    del lines[found[0]]
+    return "".join(lines)
+
+
 def timing(settings, bits):
     ui = 1e-9 / settings["bitrate_gbps"]
     period = 2 * ui
@@ -155,12 +180,16 @@ def main():
     # In a mismatch sample tx_lane goes ahead of the bench's flip-flops and cells, as in the characterisation's decks
     (folder / "lane.sp").write_text(draws.laid_out(settings, deck(settings, bits, times, codes)))
 
-    done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "lane.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
-    if done.returncode != 0 or failed:
+    failed = run_lane(folder, "lane")
+    if failed and operating_point_failed(failed):
+        # KLU lost the operating point of one mismatch sample that the default solver finds, so that deck runs again
+        # without it; a run that passes with KLU never comes here
+        (folder / "lane_sparse.sp").write_text(without_klu((folder / "lane.sp").read_text()))
+        print("lane: the operating point failed with KLU, so the deck runs again without it", file=sys.stderr)
+        failed = run_lane(folder, "lane_sparse")
+    if failed:
         print("\n".join(failed[:10]), file=sys.stderr)
-        raise SystemExit(f"lane: ngspice failed (exit {done.returncode}); see {folder / 'lane.log'}")
+        raise SystemExit(f"lane: ngspice failed; see {folder / 'lane.log'}")
 
     wave = measure.read_wrdata(folder / "lane.dat", ["vdiff", "ivhv", "ivdd"])
     t, v, ui = wave["t"], wave["vdiff"], times["ui"]
