@@ -221,7 +221,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The lane's even/odd is read on a 1010 segment that follows the PRBS run, whose baseline offset the segment turns into even/odd at 1.0 to 1.5 ps a millivolt, and the even/odd budget was never closed with measured lines. The muxes and predrivers under mismatch give 10.5 to 14.7 ps at three sigma against the budget's 5 ps, and no bench ran the lane with mismatch.
      - moderate
      - The row keeps the segment's figure, and the lane prints beside it a least-squares fit of parity and of six bits of intersymbol interference over the checked PRBS7 crossings (``doc/lane.md``), which reads 1.2 to 5.1 ps lower in the clean-clone CI run of b84b1e2. ``make lane-mismatch`` runs the whole lane with mismatch samples at slow and +-8%, every characterisation deck drawing the lane deck's numbers (``doc/lane.md``, Runs with mismatch). The mux clock pair carries the mux skew (1.1 ps a millivolt), and larger pairs lifted a floating node past the sg13_lv limit while the mux tail is off (``doc/failures/mux21.md``).
-     - ``make lane-mismatch``: 10 samples at slow at each of -8% and +8% give 35.1 and 27.9 ps at mean plus three sigma with no bit errors (one lane deck lost its operating point with KLU and was run by hand, ``doc/lane.md``). ``make mux-skew`` and the datasheet's even/odd budget table; the mux and predriver line is still missed after four attempts (``signoff/pending``, mux_skew_mismatch).
+     - ``make lane-mismatch``: 10 samples at slow at each of -8% and +8% give 35.1 and 27.9 ps at mean plus three sigma with no bit errors (one lane deck lost its operating point with KLU, and the bench now reruns such a deck without it, ``doc/lane.md``). ``make mux-skew`` and the datasheet's even/odd budget table; the mux and predriver line is still missed after four attempts (``signoff/pending``, mux_skew_mismatch).
    * - R20
      - The extracted stage holds 31 fF from en_main to enb_main of en_main's 65 fF of wire capacitance, so as drv_en rises enb_main pulls en_main about 64 mV below vss, and the enable buffer's pmos reaches 1.3245 V at fast. The tail-gate path that the failure note blamed gives 1 to 6 mV.
      - serious

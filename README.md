@@ -36,7 +36,7 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | Slice current (swing deck) | within 5% of 1.75 mA (plan) | | 1.776 mA | | schematic, extracted stage | met |
 | Even/odd after trim, -8% / +8% input duty (FFE at its reset value, 0) | at most 40 ps | 22.1 / 10.6 | 13.4 / 8.8 | 3.6 / 6.4 | schematic, extracted stage | met |
 | Even/odd after a transistor trim search, +8%, 10 mismatch samples (dcc bench) | at most 40 ps | 0.4 to 14.4 | | | schematic | met |
-| Even/odd of the whole lane, 10 mismatch samples each trained on its own model, -8% / +8%: worst, mean + 3 sigma (`make lane-mismatch`, commit a3f1a91, outside CI) | at most 40 ps | | 25.1 / 19.6, 35.1 / 27.9 | | schematic, extracted stage | met in 19 samples run by the target and one by hand (`doc/lane.md`) |
+| Even/odd of the whole lane, 10 mismatch samples each trained on its own model, -8% / +8%: worst, mean + 3 sigma (`make lane-mismatch`, commit a3f1a91, outside CI) | at most 40 ps | | 25.1 / 19.6, 35.1 / 27.9 | | schematic, extracted stage | met; one sample's lane deck lost its operating point with KLU in the target and ran again without it (`doc/lane.md`) |
 | Spread of the offset behind the chop swap / of the loop's zero, 25 mismatch samples at +8% (mismatch bench, project's rows) | at most 1.40 / 1.58 LSB | | 0.86 / 1.30 LSB | | schematic | met |
 | Sensor's zero against the crossings' zero, -8% / +8% (model bench, project's row) | within 0.15 LSB | +0.092 / -0.092 | +0.003 / +0.015 | +0.090 / -0.089 | schematic, extracted stage | met |
 | Model sensor's zero against the transistor sensor's, -8% / +8% (model bench, project's row) | at most 0.15 LSB | 0.000 / 0.005 | 0.002 / 0.018 | 0.001 / 0.005 | model and schematic | met |

@@ -95,7 +95,7 @@ The table is the output of `make evenodd-budget` on the clean-clone CI run of co
 
 The budget does not close. The fixed lines add to 21.5 ps of their 27 ps, with the lane against the model at +5.5 ps at fast and -8% against its 5 ps. The clock path under mismatch gives 19.9 ps at typical against 8.5 ps and the mux and predrivers 10.6 ps at slow against 5 ps, so the worst-corner total is 44.0 ps (`signoff/pending`, evenodd_budget, even_odd_model_lane, mux_skew_mismatch). The model's skew term (-0.96 to +0.04 ps) lies in no line.
 
-The row itself is judged on the whole lane with mismatch. `make lane-mismatch` on commit a3f1a91 ran 10 samples at slow at each of -8% and +8%, each trained on its own model (`doc/lane.md`, Runs with mismatch). Its target wrote no summary, because the lane deck of sample 9 at +8% failed its operating point with KLU, so the generator prints "not run" in the last row. Read from the sample logs, with that sample run by hand without KLU, the row's figure gives a worst of 25.11 ps and a mean plus three sigma of 35.10 ps at -8%, and 19.55 ps and 27.95 ps at +8%, with no bit errors, inside the 40 ps although the budget's lines add to more. The budget's lines are worst cases taken at different corners and settings, and the lane's samples are ten.
+The row itself is judged on the whole lane with mismatch. `make lane-mismatch` on commit a3f1a91 ran 10 samples at slow at each of -8% and +8%, each trained on its own model (`doc/lane.md`, Runs with mismatch). Its target wrote no summary, because the lane deck of sample 9 at +8% failed its operating point with KLU, so the generator prints "not run" in the last row. The lane bench now reruns such a deck without KLU. Read from the sample logs, with that sample's rerun, the row's figure gives a worst of 25.11 ps and a mean plus three sigma of 35.10 ps at -8%, and 19.55 ps and 27.95 ps at +8%, with no bit errors, inside the 40 ps although the budget's lines add to more. The budget's lines are worst cases taken at different corners and settings, and the lane's samples are ten.
 
 At typical and +8% the model bench trained code 9 and the lane's own model run code 10, because the lane leaves out the zero deck, so its mean table keeps the sweep's readings at codes 9 and 10, 0.15 mV below the settled ones, and the half-high searches trip at 9 in place of 8. At code 10 the rounding would read +8.5 ps.
 

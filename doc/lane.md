@@ -148,11 +148,11 @@ Both samples of the runs below passed at every deck.
 
 ### Results
 
-`make lane-mismatch JOBS=5` on commit a3f1a91 (schematic blocks, extracted drv_stage), beside a clean-clone CI run on the same machine, ran 10 samples at slow at each input duty error. The draw check passed at every deck of every sample. Nineteen samples trained, ran the lane and printed every figure. In sample 9 at +8% the model trained (code 7), but the lane deck's operating point failed ("timestep too small" at an ESD diode of the p pad), so the target failed (failure note, Lane deck operating point with KLU). The same deck without `.options klu`, run by hand, completed. Its figures are in the table below, read with the lane's own measurements, and marked.
+`make lane-mismatch JOBS=5` on commit a3f1a91 (schematic blocks, extracted drv_stage), beside a clean-clone CI run on the same machine, ran 10 samples at slow at each input duty error. The draw check passed at every deck of every sample. Nineteen samples trained, ran the lane and printed every figure. In sample 9 at +8% the model trained (code 7), but the lane deck's operating point failed with KLU ("timestep too small" at an ESD diode of the p pad), so the target failed (failure note, Lane deck operating point with KLU). The lane bench now runs such a deck again without KLU. Run on that sample's header and netlist, it printed the figures marked in the table below.
 
 | Figure, slow | -8% input duty | +8% input duty |
 |---|---|---|
-| Samples that ran the lane | 10 of 10 | 9 of 10, and sample 9 by hand without KLU |
+| Samples that ran the lane | 10 of 10 | 9 of 10 in the target, and sample 9 again without KLU |
 | Bit errors in 127 bits, all samples | 0 | 0 |
 | even_odd_ps (the row's figure), worst sample | 25.11 ps (sample 9) | 19.55 ps (sample 1) |
 | even_odd_ps, mean and sigma | 12.88 ps, 7.41 ps | 8.49 ps, 6.49 ps |
@@ -175,7 +175,7 @@ Both samples of the runs below passed at every deck.
 | 6 | 54 | 54.40 | +4.22 | +16.06 | +8.36 | 7 | 7.16 | +8.54 | +9.50 | +9.56 |
 | 7 | 54 | 54.72 | -7.81 | +6.38 | -2.39 | 6 | 6.44 | -3.00 | +0.59 | +0.31 |
 | 8 | 56 | 55.88 | -6.82 | +1.16 | +0.85 | 10 | 9.71 | -3.07 | -4.19 | +0.08 |
-| 9 | 58 | 57.14 | +16.15 | +25.11 | +21.68 | 7 | 7.16 | -2.10 | -5.05 (by hand, no KLU) | +0.18 (by hand) |
+| 9 | 58 | 57.14 | +16.15 | +25.11 | +21.68 | 7 | 7.16 | -2.10 | -5.05 (without KLU) | +0.18 (without KLU) |
 | 10 | 55 | 54.66 | +1.68 | +14.45 | +3.86 | 7 | 6.62 | +2.51 | +5.21 | +1.67 |
 
 Even/odd in ps, signed high phase less low phase. Every sample meets the 40 ps row, and mean plus three sigma is 35.1 ps at -8% and 27.9 ps at +8% on the row's figure. Ten samples place three sigma only roughly, so these are estimates. At -8% the 1010 segment reads 1 to 15 ps above the PRBS fit, mostly from the baseline that the PRBS bits leave (above), so the row's figure is the pessimistic one. The trained code lies within 0.9 LSB of the sample's crossings' zero in every sample. The CPU figures are high against the lane runs of CI because the machine ran a CI run at the same time.

@@ -6,4 +6,4 @@ Fixed: when the header draws mismatch, every characterisation deck and the lane 
 
 ## Lane deck operating point with KLU
 
-In `make lane-mismatch` on commits 152cd55 and a3f1a91, sample 9 at slow and +8% trained on its model (DCC code 7), but the lane deck stopped at its operating point with "timestep too small", naming an ESD diode of the p pad (d.xlane.xpadp.xesd_up). The same deck with more iterations and steps for the operating point (`itl1=1000 itl6=500 gminsteps=100 srcsteps=100`) failed again. Without `.options klu` it ran through, and gave 0 bit errors, a 1.457 Vppd eye and -5.05 ps of even/odd on the 1010 segment. Not fixed in the bench: the lane deck keeps KLU, which saves about a sixth of its CPU in every run, and a sample whose operating point fails with it is reported as failed. A rerun of the deck without KLU when the operating point fails would close it.
+In `make lane-mismatch` on commits 152cd55 and a3f1a91, sample 9 at slow and +8% trained on its model (DCC code 7), but the lane deck stopped at its operating point with "timestep too small", naming an ESD diode of the p pad (d.xlane.xpadp.xesd_up). The same deck with more iterations and steps for the operating point (`itl1=1000 itl6=500 gminsteps=100 srcsteps=100`) failed again. Without `.options klu` it ran through, and gave 0 bit errors, a 1.457 Vppd eye and -5.05 ps of even/odd on the 1010 segment. The lane bench now runs the deck again without `.options klu` when ngspice says that the operating point could not be simulated, and reads ngspice's errors from both of its outputs, since that message goes to the error output. A deck that runs with KLU never reruns, so the CI runs keep KLU, which saves about a sixth of the lane deck's CPU. The bench of commit 4bcdadc, run on sample 9's header and netlist with the environment that signoff gives it, trained code 7 again, reran the deck without KLU and printed the figures above (433.6 CPU s). The whole target has not been run again since.
