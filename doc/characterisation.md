@@ -118,7 +118,7 @@ All codes count in LSBs. The characterisation writes these lines to `characteris
 
 ### Comparator
 
-The inputs step every 10 ns from -2 mV to +2 mV and back in 0.1 mV steps, about a common mode of vdd - 0.325 V, through 2 kohm with 0.25 pF to ground. q is read 4 ns after each rising clk edge. Each half of the staircase must flip exactly once. cmp_vos_mv is minus the mean of the two trip points, to a resolution of 0.05 mV, and half their difference is kept as hysteresis. This deck runs at a relative tolerance of 1e-4, because at the default some decisions within 0.5 mV of zero came out wrong.
+The inputs step every 10 ns from -2 mV to +2 mV and back in 0.1 mV steps (+-10 mV in a mismatch sample, whose offset reaches about 4 mV at slow), about a common mode of vdd - 0.325 V, through 2 kohm with 0.25 pF to ground. q is read 4 ns after each rising clk edge. Each half of the staircase must go from all 0 to all 1, with at most three steps of mixed decisions at the threshold, and the trip is the middle of that band. cmp_vos_mv is minus the mean of the two trip points, to a resolution of 0.05 mV, and half their difference is kept as hysteresis. This deck runs at a relative tolerance of 1e-4, because at the default some decisions within 0.5 mV of zero came out wrong.
 
 ## Time steps
 
