@@ -241,7 +241,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The lane and the model printed even/odd magnitudes, which change sign with the loop's rounding and cannot be subtracted, so the data path's share came out anywhere from -3 to +11 ps. Signed fits gave the lane 5 to 8 ps away from the model's clock at the trained code at +-8%, a line that the budget did not have.
      - moderate
      - The lane and the model print signed even/odd (high phase less low phase), and the lane prints the model's trained code and the crossings' zero of its own run; the measurement lives in one module, shared by the lane, dcc, mismatch and mux_skew benches. Read at the mux inputs, the model's clock missed drv_ctrl's vdd decoupling, which the drv_en-high clock deck now carries, so the model's clock lies within 0.8 ps of the lane's at all six +-8% settings (``doc/failures/model_clock_miss.md``). The rest is the data path's response to the trimmed clock's unequal edges, which the skew deck's equal ramps do not show.
-     - The lane's printed signed figures at every corner; the datasheet's budget table from ``make evenodd-budget``. The lane's PRBS fit still departs from the model by up to +5.5 ps (fast, -8%, clean-clone run of a08ff41; ``signoff/pending``, even_odd_model_lane).
+     - The lane's printed signed figures at every corner; the datasheet's budget table from ``make evenodd-budget``. The lane's PRBS fit still departs from the model by up to +5.5 ps (fast, -8%, clean-clone run of 4bcdadc; ``signoff/pending``, even_odd_model_lane).
    * - m20
      - The smallest TIMEOUT setting (64 decisions) fails a healthy part: at slow with z = 8 and v = 5 the four searches take 66 decisions.
      - minor

@@ -27,7 +27,7 @@ We changed these for the following reasons.
 
 ## Results
 
-Every figure is from the clean-clone `make test` run of commit a08ff41 (both configurations), with the drawn stage simulated from its extraction and every other block from its schematic, unless the row says otherwise. ngspice devices are silent in transient, so error counts say how many bits were simulated and prove no low error rate.
+Every figure is from the clean-clone `make test` run of commit 4bcdadc (both configurations), with the drawn stage simulated from its extraction and every other block from its schematic, unless the row says otherwise. ngspice devices are silent in transient, so error counts say how many bits were simulated and prove no low error rate.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The even/odd after the trim is budgeted in Kamrail architecture (Clocking and du
 - **Clock path under mismatch.** Each dcc sample's high_minus_low_ps (drv_en high) less its own rounding, the table's even/odd at the trim less that at the zero S/4 + 0.75 of its four trips, with the model bench's table at the same corner and input duty error. The trips place the zero within 0.25 LSB either way, which adds about 2.9 ps at one sigma, and the mean holds the drv_en step and the sensor's zero, which the fixed lines count as well.
 - **Mux and predriver, lane with mismatch.** The main path's clock-edge even/odd in the summary of `make mux-skew`, and the worst and mean + 3 sigma of even_odd_ps in the lane mismatch run's summary.
 
-The table is the output of `make evenodd-budget` on the clean-clone CI run of commit a08ff41 (`build/signoff/kamrail`, schematic blocks with the extracted drv_stage), the `make dcc-100` run at typical and +8% of commit 28c4b4f (`build/signoff/dcc_100_tt_p8`, schematic; the clock path is the same in both), whose samples 1 to 10 are the ten of CI, and `make mux-skew` on commit 722e268 (`build/signoff/mux_skew`, the same circuits). The dcc-100 runs at slow are not on this machine, so the clock path has no figure at slow or fast. The lane's signed figures are printed by the lane itself.
+The table is the output of `make evenodd-budget` on the clean-clone CI run of commit 4bcdadc (`build/signoff/kamrail`, schematic blocks with the extracted drv_stage), the `make dcc-100` run at typical and +8% of commit 28c4b4f (`build/signoff/dcc_100_tt_p8`, schematic; the clock path is the same in both), whose samples 1 to 10 are the ten of CI, and `make mux-skew` on commit 722e268 (`build/signoff/mux_skew`, the same circuits). The dcc-100 runs at slow are not on this machine, so the clock path has no figure at slow or fast. The lane's signed figures are printed by the lane itself.
 
 | Line | Kind | Budget | tt | slow | fast | Worst corner |
 |---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The budget reads 0.8 to 1.3 dB below the benches. It lumps every capacitance at 
 
 ## Power
 
-The lane's power row counts both supplies over the checked bits with the trained FFE code (2 at every corner): 224 mW at tt, 211 mW at slow and 237 mW at fast in the clean-clone run of a08ff41. vhv feeds the die and the modulator's terminations, so the drive current is counted once, at 4.0 V. The lane stands kit flip-flops and tie cells in for the logic and leaves them out, so the logic's power is taken from the flow's report (`doc/flow.md`): 5.9 mW in the run of b84b1e2 (3.7 mW with the slow Liberty and 5.6 mW with the fast in an earlier run), at the flow's default switching activity. The total at typical is then about 230 mW against the 400 mW row. The logic's figure is above the 2 mW that the plan allowed, about half of it in the flip-flops' internal power and a quarter in the clock tree.
+The lane's power row counts both supplies over the checked bits with the trained FFE code (2 at every corner): 224 mW at tt, 211 mW at slow and 237 mW at fast in the clean-clone run of 4bcdadc. vhv feeds the die and the modulator's terminations, so the drive current is counted once, at 4.0 V. The lane stands kit flip-flops and tie cells in for the logic and leaves them out, so the logic's power is taken from the flow's report (`doc/flow.md`): 5.9 mW in the run of b84b1e2 (3.7 mW with the slow Liberty and 5.6 mW with the fast in an earlier run), at the flow's default switching activity. The total at typical is then about 230 mW against the 400 mW row. The logic's figure is above the 2 mW that the plan allowed, about half of it in the flip-flops' internal power and a quarter in the clock tree.
 
 ## Plots
 
@@ -157,6 +157,6 @@ At 1e-12 the bathtub at slow is 0.955 UI (1194 ps) wide at 0 V and the eye 1.534
 | stage_rl | drv_stage | return loss of the extracted stage alone with its pads | 3 | 8 s |
 | crossed | kamrail | clock path and sensor at the four crossed corners: trim range, half step, clkbuf swing | 1 | 327 s |
 
-The CPU figures of the table are from the clean-clone `make test` run of commit b84b1e2, taken with about ten runs sharing the eight cores; the circuits and decks of the CI benches are the same since, but for the decoupling in the drv_en-high clock deck. The run of a08ff41 shared the machine with a five-job lane mismatch run and printed 201 CPU minutes for its benches, its lane runs 437 to 545 s against 265 to 346 s, and the whole `.ci/run` took 50 minutes and 213 CPU minutes. The model bench at tt and +8% on commits 28c4b4f (the circuits and benches of b84b1e2) and a08ff41, run side by side, took 200.1 and 174.3 CPU s, so the CI benches did not grow. The deck benches were timed once each at tt on a busy machine in an earlier round. The whole `.ci/run` of b84b1e2 took 27 minutes on 8 cores and 138 CPU minutes, against the aims of 30 minutes and 110 CPU minutes; the command benches printed 130 CPU minutes of it, the fault reruns of command benches included (`kamrail/cpu_report.py`). The run of f2811e6 took 44 minutes and 280 CPU minutes (`signoff/pending`, ci_time).
+The CPU figures of the table are from the clean-clone `make test` run of commit b84b1e2, taken with about ten runs sharing the eight cores; the circuits and decks of the CI benches are the same since, but for the decoupling in the drv_en-high clock deck. The run of 4bcdadc took 32 minutes and 170 CPU minutes, and its benches printed 160 CPU minutes (lane runs 329 to 445 s against 265 to 346 s), about a fifth more in every bench, the unchanged dcc, mismatch, crossed, flow and logic benches too. The model bench at tt and +8% on commits 28c4b4f (the circuits and benches of b84b1e2) and a08ff41, run side by side, took 200.1 and 174.3 CPU s, so the CI benches did not grow, and the rise is the machine's. The deck benches were timed once each at tt on a busy machine in an earlier round. The whole `.ci/run` of b84b1e2 took 27 minutes on 8 cores and 138 CPU minutes, against the aims of 30 minutes and 110 CPU minutes; the command benches printed 130 CPU minutes of it, the fault reruns of command benches included (`kamrail/cpu_report.py`). The run of f2811e6 took 44 minutes and 280 CPU minutes (`signoff/pending`, ci_time).
 
 Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors in an earlier round (`doc/lane.md`). `make dcc-100` on the design before the mismatch sizing timed out in 13 of 100 samples at typical and 32 at slow at +8% input duty, because the offset that chop moves left one search without a trip. On the sized design every sample trained at all three settings, 100 at typical and +8%, 100 at slow and +8% and 30 at slow and -8%, with 2 to 11 codes of trip margin (`doc/dcc_loop.md`). `make mux-skew` ran 10 mismatch samples of the muxes and predrivers at slow: the main path's clock-edge even/odd has a mean of -0.78 ps and a standard deviation of 3.25 ps, 10.5 ps at mean plus three sigma against the 5 ps of the even/odd budget (`signoff/pending`, mux_skew_mismatch).

@@ -66,7 +66,7 @@ The 1010 segment turns the baseline offset that the PRBS bits leave into even/od
 
 The channel's tail reaches several bits back. Over the ten runs below, two bits before the boundary leave an rms residual of 4.1 to 5.7 ps, and the figure moves by 1.8 to 2.5 ps from two bits to four but by only 0.1 to 0.2 ps from four to six, where the residual is 1.5 to 2.3 ps. The bit after the boundary moves it by under 0.01 ps. Seven bits before cannot be told apart from the others in PRBS7, because the fit loses rank. With ten terms and 63 crossings the standard error of E is 0.9 to 1.3 ps. It is only a guide, since the residual is unmodelled ISI rather than noise.
 
-Every figure of the table below is printed by the lane runs of the clean-clone CI run of commit a08ff41 (schematic blocks, extracted drv_stage). The model's signed figure is (2 duty - 1) period + skew at the trained code, from the drv_en-high table as in the training bench. The last column is the fit less the model, which holds the data path's own even/odd beyond the sensor point and what the model's clock misses.
+Every figure of the table below is printed by the lane runs of the clean-clone CI runs of commits a08ff41 and 4bcdadc, which printed the same figures (schematic blocks, extracted drv_stage). The model's signed figure is (2 duty - 1) period + skew at the trained code, from the drv_en-high table as in the training bench. The last column is the fit less the model, which holds the data path's own even/odd beyond the sensor point and what the model's clock misses.
 
 | Run | even_odd_ps | even_odd_signed_ps | even_odd_prbs_signed_ps | model_even_odd_signed_ps | model_dcc_code | crossings_zero_code | Fit less model |
 |---|---|---|---|---|---|---|---|
