@@ -115,8 +115,7 @@ def mismatch_draws(cells, cell):
         raise ValueError(f"no subcircuit {cell} in the netlist")
     total = 0
     for line in cells[cell]:
-        fields = [field for field in re.sub(r"\{[^}]*\}", "0", line).split() if "=" not in field]
-        model = fields[-1]
+        model = _cell_of(line)
         if model in KIT_DRAWS:
             total += KIT_DRAWS[model]
         elif model in UNDRAWN:

@@ -130,9 +130,9 @@ wrdata lane.dat vdiff ivhv ivdd v(clk200)
 def run_lane(folder, name):
     """Runs name.sp in folder into lane.log; the error lines, or an empty list where ngspice ran through."""
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "lane.log").write_text(done.stdout + done.stderr)
-    lines = (done.stdout + done.stderr).splitlines()
-    failed = [line for line in lines if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    output = done.stdout + done.stderr
+    (folder / "lane.log").write_text(output)
+    failed = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
     if done.returncode != 0 and not failed:
         failed = [f"ngspice exited with {done.returncode}"]
     return failed
