@@ -58,7 +58,7 @@ We then put the segment behind a longer run of PRBS7 bits, where the clock path 
 
 Each row is a lane deck run by hand at tt with the netlists of the clean-clone run of ab7976b (schematic blocks, extracted drv_stage), FFE 0 and C2 0, two decks at a time on a loaded machine. The whole stream reproduces that run's figures (5.7 and 25.8 ps). At slow and +8% (DCC 8) and at fast and -8% (DCC 54), the 88-bit stream read 2.47 and 11.92 ps, where the whole stream of the same run read 4.38 and 9.83 ps, so the error takes either sign. No shorter stream can end its PRBS part where the whole stream does, because the sequence repeats every 127 bits and the stream grows in nibbles of four bits, so 172 bits (127 + 45) is the shortest that ends at the same place. The runs at +-8% therefore keep the whole stream, and the segment keeps its place behind the PRBS bits.
 
-The lane deck runs at a largest step of 50 ps, where the characterisation's clock decks run at 35 ps. A clock deck held at the trained code at tt and +8% read +7.15 ps at 50 ps against +5.73 ps at 35 ps and +5.82 ps at 17.5 ps, and the lane's output at fast and -8% moved from +0.57 ps at 50 ps to -2.34 ps at 35 ps (failure note, Model clock against the lane at the trained code). The coarser step misreads dcc_adjust's slowed edge, so the lane's even/odd at +-8% carries up to about 3 ps of step error. At 35 ps the +-8% lane decks took about a fifth more time, which the CI budget does not hold, so the step stays.
+The lane deck runs at a largest step of 50 ps, where the characterisation's clock decks run at 35 ps. A drv_en-high clock deck held at the trained code at tt and +8% (schematic, on the netlists of the clean-clone run of b84b1e2) read +7.15 ps at 50 ps against +5.73 ps at 35 ps and +5.82 ps at 17.5 ps, and the lane's output at fast and -8% moved from +0.57 ps at 50 ps to -2.34 ps at 35 ps (failure note, Model clock against the lane at the trained code). The coarser step misreads dcc_adjust's slowed edge, so the lane's even/odd at +-8% carries up to about 3 ps of step error. At 35 ps the +-8% lane decks took about a fifth more time, which the CI budget does not hold, so the step stays.
 
 ## Even/odd fitted over the PRBS crossings
 
