@@ -69,7 +69,7 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | CPU of the flow bench (plan 600 s) | | 224 s | | | | within the plan |
 | CPU of the mismatch bench (at most 600 s) | | | 491 s | | | within the aim |
 
-The figures are from the clean-clone `.ci/run` of commit 4bcdadc, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF PASS, every fault caught, 1176 unit tests passed). The later commits change documents only. The lane, stress, dcc, mismatch and crossed figures equal those of the run of b84b1e2, and the model's even/odd moved by up to 0.8 ps, because its drv_en-high clock deck now carries drv_ctrl's vdd decoupling. The CPU figures in the table are those of the run of b84b1e2, taken with about ten runs sharing the machine's eight cores. The run of 4bcdadc took 32 minutes and 170 CPU minutes, its benches 160 (lane 64, stress 27, model 21, dcc 21, mismatch 10, crossed 7, flow 5): every bench took about a fifth more than in the run of b84b1e2, the dcc, mismatch, crossed, flow and logic benches too, whose code and decks did not change, and the model bench at tt and +8% on commits 28c4b4f and a08ff41, run side by side, took 200.1 and 174.3 CPU s, so the rise is the machine's and not the design's. The whole `.ci/run` of b84b1e2 took 27 minutes and 138 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes, where the run of f2811e6 took 44 minutes and 280 CPU minutes. The command benches printed 130 CPU minutes of it (`kamrail/cpu_report.py`): lane 52, stress 23, model 17, dcc 18, mismatch 8, crossed 5, flow 4, the two fault reruns 2.5 and logic 1. The lane and model runs took about half the CPU time of the run of f2811e6 with the same decks, and the dcc samples about 40% less with the same search. The causes (the resized comparator and clock path, the machine's load) were not separated. The new mismatch bench adds about 8 CPU minutes. The pending row ci_time gives what remains.
+The figures are from the clean-clone `.ci/run` of commit 4bcdadc, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF PASS, every fault caught, 1176 unit tests passed). The later commits change documents, and one tidies two helpers (the draw count's cell name, the lane bench's ngspice output) without a change of behaviour, checked by the unit tests. The lane, stress, dcc, mismatch and crossed figures equal those of the run of b84b1e2, and the model's even/odd moved by up to 0.8 ps, because its drv_en-high clock deck now carries drv_ctrl's vdd decoupling. The CPU figures in the table are those of the run of b84b1e2, taken with about ten runs sharing the machine's eight cores. The run of 4bcdadc took 32 minutes and 170 CPU minutes, its benches 160 (lane 64, stress 27, model 21, dcc 21, mismatch 10, crossed 7, flow 5): every bench took about a fifth more than in the run of b84b1e2, the dcc, mismatch, crossed, flow and logic benches too, whose code and decks did not change, and the model bench at tt and +8% on commits 28c4b4f and a08ff41, run side by side, took 200.1 and 174.3 CPU s, so the rise is the machine's and not the design's. The whole `.ci/run` of b84b1e2 took 27 minutes and 138 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes, where the run of f2811e6 took 44 minutes and 280 CPU minutes. The command benches printed 130 CPU minutes of it (`kamrail/cpu_report.py`): lane 52, stress 23, model 17, dcc 18, mismatch 8, crossed 5, flow 4, the two fault reruns 2.5 and logic 1. The lane and model runs took about half the CPU time of the run of f2811e6 with the same decks, and the dcc samples about 40% less with the same search. The causes (the resized comparator and clock path, the machine's load) were not separated. The new mismatch bench adds about 8 CPU minutes. The pending row ci_time gives what remains.
 
 The lane and the model print even/odd signed (high phase less low phase), the lane also a fit over its PRBS crossings, the model's trained code and the crossings' zero, and `make evenodd-budget` sets each line of the even/odd budget beside its measured figure in the datasheet. The budget does not close with measured lines (`make evenodd-budget` on the clean-clone run of 4bcdadc and the dcc-100 and mux-skew runs it names, schematic blocks with the extracted stage): the clock path under mismatch (19.9 ps at typical against 8.5 ps), the muxes and predrivers under mismatch (10.6 ps at slow against 5 ps, four sizing attempts, each of those under 5.2 ps broke lv_stress at fast) and the lane against the model (+5.5 ps at fast and -8% against 5 ps) miss their lines (`signoff/pending`). The row itself holds on the whole lane with mismatch, at most 35.1 ps at mean plus three sigma (`make lane-mismatch` on commit a3f1a91, schematic blocks with the extracted stage, `doc/lane.md`).
 
