@@ -200,15 +200,17 @@ c2-sweep: $(STAGE)
 	done
 	$(PYTHON) -m kamrail.stress --summary $(C2_SWEEP)
 
-# The CMOS cells' stress case at its step and at half of it, at each corner. The summary fails when
-# halving moves any device's peak by more than 5 mV.
+# The short stress cases (the CMOS cells and the DCC code steps, or those named in STRESS_STEP_CASES) at
+# their steps and at half of them, at each corner. The summary fails when halving moves any device's peak
+# by more than 5 mV.
+STRESS_STEP_CASES ?= all
 STRESS_STEP := build/signoff/stress_step
 STRESS_STEP_LOG := build/stress_step.log
 stress-step: $(STAGE)
 	mkdir -p $(STRESS_STEP)
 	for corner in tt slow fast; do \
 	  rm -rf $(STRESS_STEP)/$$corner; \
-	  KAMRAIL_STRESS_STEP=1 signoff sim $(CONFIG) stress --corner $$corner --out $(STRESS_STEP)/$$corner > $(STRESS_STEP)_$$corner.log 2>&1; \
+	  KAMRAIL_STRESS_STEP=$(STRESS_STEP_CASES) signoff sim $(CONFIG) stress --corner $$corner --out $(STRESS_STEP)/$$corner > $(STRESS_STEP)_$$corner.log 2>&1; \
 	  test -f $(STRESS_STEP)/$$corner/spec/stress/$$corner/stress.json || { cat $(STRESS_STEP)_$$corner.log; exit 1; }; \
 	done
 	status=0; $(PYTHON) -m kamrail.stress --step-summary $(STRESS_STEP) > $(STRESS_STEP_LOG) || status=$$?; \

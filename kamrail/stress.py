@@ -573,14 +573,85 @@ def _level_pwl(initial, changes, high, edge):
     return _pwl(points)
 
 
-def cells_deck(settings, bits, events, step, pairs_lines, save=""):
+PREDRIVER_LOADS = """* PREDRIVER LOADS
+* Input pairs of predrv m=25 and m=10 as estimated in the unit testbenches, and their 315 tail units on
+* vbn_data, whose current follows drv_en as the data path bias does.
+cpre_mainp mainp 0 80f
+cpre_mainn mainn 0 80f
+cpre_postp postp 0 30f
+cpre_postn postn 0 30f
+xpre_tails vdd vbn_data 0 0 sg13_lv_nmos w=2u l=0.5u m=315 as=0.68p ad=0.68p ps=4.68u pd=4.68u"""
+
+
+def driver_loads(settings, lane_text, blocks):
+    """The predrivers and the output stage as loads on the nets that they share with the given tx_lane blocks,
+    with the drawn stage's wiring of en_main and enb_main."""
+    nets = {field for line in blocks for field in line.split()[1:-1] if "=" not in field}
+    netlist = Path(settings["netlist"]).read_text()
+    stage_ports = parse_subcircuits(netlist)["drv_stage"][0]
+    stage_wiring = [field for field in tx_lane_blocks(lane_text, ["xdrv_stage"])[0].split()[1:-1] if "=" not in field]
+    wires = wire_load_lines(wire_loads(netlist, "drv_stage", STAGE_WIRES), stage_ports, stage_wiring, nets)
+
+    stage_loads = [f"xload_en{index} vbn_drv en{index} vbn_drv 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u\n"
+                   f"xload_enb{index} 0 enb{index} 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+                   for index in range(10)]
+    for bit, units in enumerate((1, 2, 4)):
+        for side in "pn":
+            stage_loads.append(f"xload_sw{bit}{side} vg{side} sw{bit} vg{side} 0 sg13_hv_nmos w=2u l=0.45u m={units} "
+                               "as=0.68p ad=0.68p ps=4.68u pd=4.68u")
+
+    return f"""{PREDRIVER_LOADS}
+
+* OUTPUT STAGE LOADS
+* The slices' tail switches hang on the enable outputs and the C2 switches on sw0 to sw2. Each copy has
+* its drain and source on the net that the switch connects when on.
+xload_en_main vbn_drv en_main vbn_drv 0 sg13_lv_nmos w=8u l=0.13u m=25 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xload_enb_main 0 enb_main 0 0 sg13_lv_nmos w=1u l=0.13u m=25 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+{chr(10).join(stage_loads)}
+rvgp vgp vb 24k  ; R2, with no drain current in R1
+rvgn vgn vb 24k
+
+* EXTRACTED WIRING OF THE MAIN ENABLES
+{chr(10).join(wires)}"""
+
+
+def bench_head(settings, enable):
+    """Supplies through the lane's bond wires, the 400 MHz CML clock at 50 % through 50 ohm a side, and reset
+    and drv_en through the kit's logic cells, with the reset released in the clock's low phase."""
     vdd, vhv = settings["vdd"], settings["vhv"]
-    ui = 1e-9 / settings["bitrate_gbps"]
-    period = 2 * ui
+    period = 2e-9 / settings["bitrate_gbps"]
     edge = 100e-12
     high = 0.5 * period - edge
-    first_edge = (RESET_RELEASE + 0.25) * period
     release = RESET_RELEASE * period
+    return f"""* SUPPLIES AND BOND WIRES
+vhvs vhv_board 0 {vhv}
+vdds vdd_board 0 {vdd}
+vlogs vlog 0 {vdd}
+lbond_vhv vhv_board vhv 1n
+lbond_vdd vdd_board vdd 1n
+iref vdd_board iref 100u
+
+* CLOCK, 50 OHM A SIDE
+vckp ckp_src 0 pulse(0.8 1.2 0 {edge} {edge} {high} {period})
+vckn ckn_src 0 pulse(1.2 0.8 0 {edge} {edge} {high} {period})
+rckp ckp_src ckp 50
+rckn ckn_src ckn 50
+
+* RESET AND ENABLE THROUGH LOGIC CELLS
+vrst rst_src 0 pwl(0 0 {release * 1e9:.4f}n 0 {(release + edge) * 1e9:.4f}n {vdd})
+rrst rst_src rst_in 200
+xrst_buf rst_n rst_in vlog 0 sg13g2_buf_2
+xrst_inv rst rst_n vlog 0 sg13g2_inv_1
+ven en_src 0 pwl({enable})
+ren en_src en_in 200
+xen_buf drv_en en_in vlog 0 sg13g2_buf_2"""
+
+
+def cells_deck(settings, bits, events, step, pairs_lines, save=""):
+    vdd = settings["vdd"]
+    period = 2e-9 / settings["bitrate_gbps"]
+    edge = 100e-12
+    first_edge = (RESET_RELEASE + 0.25) * period
     stdcell = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     threshold = vdd / 2
 
@@ -602,47 +673,14 @@ def cells_deck(settings, bits, events, step, pairs_lines, save=""):
 
     lane_text = (ROOT / "circuits/tx_lane.sp").read_text()
     blocks = tx_lane_blocks(lane_text, CELL_BLOCKS)
-    nets = {field for line in blocks for field in line.split()[1:-1] if "=" not in field}
-    netlist = Path(settings["netlist"]).read_text()
-    stage_ports = parse_subcircuits(netlist)["drv_stage"][0]
-    stage_wiring = [field for field in tx_lane_blocks(lane_text, ["xdrv_stage"])[0].split()[1:-1] if "=" not in field]
-    wires = wire_load_lines(wire_loads(netlist, "drv_stage", STAGE_WIRES), stage_ports, stage_wiring, nets)
-
-    stage_loads = [f"xload_en{index} vbn_drv en{index} vbn_drv 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u\n"
-                   f"xload_enb{index} 0 enb{index} 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
-                   for index in range(10)]
-    for bit, units in enumerate((1, 2, 4)):
-        for side in "pn":
-            stage_loads.append(f"xload_sw{bit}{side} vg{side} sw{bit} vg{side} 0 sg13_hv_nmos w=2u l=0.45u m={units} "
-                               "as=0.68p ad=0.68p ps=4.68u pd=4.68u")
+    loads = driver_loads(settings, lane_text, blocks)
 
     return f"""kamrail CMOS cells stress
 .include "{settings['header']}"
 .include "{settings['netlist']}"
 .include "{stdcell}"
 
-* SUPPLIES AND BOND WIRES
-vhvs vhv_board 0 {vhv}
-vdds vdd_board 0 {vdd}
-vlogs vlog 0 {vdd}
-lbond_vhv vhv_board vhv 1n
-lbond_vdd vdd_board vdd 1n
-iref vdd_board iref 100u
-
-* CLOCK, 50 OHM A SIDE
-vckp ckp_src 0 pulse(0.8 1.2 0 {edge} {edge} {high} {period})
-vckn ckn_src 0 pulse(1.2 0.8 0 {edge} {edge} {high} {period})
-rckp ckp_src ckp 50
-rckn ckn_src ckn 50
-
-* RESET AND ENABLE THROUGH LOGIC CELLS
-vrst rst_src 0 pwl(0 0 {release * 1e9:.4f}n 0 {(release + edge) * 1e9:.4f}n {vdd})
-rrst rst_src rst_in 200
-xrst_buf rst_n rst_in vlog 0 sg13g2_buf_2
-xrst_inv rst rst_n vlog 0 sg13g2_inv_1
-ven en_src 0 pwl({enable})
-ren en_src en_in 200
-xen_buf drv_en en_in vlog 0 sg13g2_buf_2
+{bench_head(settings, enable)}
 
 * REGISTER BITS THROUGH 200 OHM
 {chr(10).join(registers)}
@@ -653,26 +691,7 @@ xen_buf drv_en en_in vlog 0 sg13g2_buf_2
 * CELLS AS TX_LANE WIRES THEM
 {chr(10).join(blocks)}
 
-* PREDRIVER LOADS
-* Input pairs of predrv m=25 and m=10 as estimated in the unit testbenches, and their 315 tail units on
-* vbn_data, whose current follows drv_en as the data path bias does.
-cpre_mainp mainp 0 80f
-cpre_mainn mainn 0 80f
-cpre_postp postp 0 30f
-cpre_postn postn 0 30f
-xpre_tails vdd vbn_data 0 0 sg13_lv_nmos w=2u l=0.5u m=315 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* OUTPUT STAGE LOADS
-* The slices' tail switches hang on the enable outputs and the C2 switches on sw0 to sw2. Each copy has
-* its drain and source on the net that the switch connects when on.
-xload_en_main vbn_drv en_main vbn_drv 0 sg13_lv_nmos w=8u l=0.13u m=25 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xload_enb_main 0 enb_main 0 0 sg13_lv_nmos w=1u l=0.13u m=25 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-{chr(10).join(stage_loads)}
-rvgp vgp vb 24k  ; R2, with no drain current in R1
-rvgn vgn vb 24k
-
-* EXTRACTED WIRING OF THE MAIN ENABLES
-{chr(10).join(wires)}
+{loads}
 
 * COMPARATOR START
 * The sensor starts from the operating point of a static clock, low on clkp, which reads like the low duty of
@@ -711,6 +730,89 @@ def decisions(text):
     if found["q_fall"] <= found["q_rise"]:
         raise ValueError(f"the comparator output fell last at {found['q_fall']:.4g} s, before it rose at {found['q_rise']:.4g} s")
     return found["q_rise"], found["q_fall"]
+
+
+# DCC CODE STEPS
+
+# tx_lane blocks of the code-step case: the trim DAC with its bias and every load of clkbuf. drv_en stays
+# low, as while the loop trains, so drv_ctrl is left out but for its vdd decoupling.
+CODE_BLOCKS = ["xbias", "xdcc", "xclkbuf", "xclkdiv", "xsense", "xmux_main", "xmux_post"]
+# One code a clk200 cycle from the reset code, as the loop moves it; 32 to 31 and back switch all six bits
+CODE_STEPS = (32, 31, 30, 31, 32, 33)
+CODE_STEP = 2e-12
+# Static mux data, a 1010 pattern on both muxes (me, meb, mo, mob and the post copies)
+CODE_MUX_DATA = {"me": 1, "meb": 0, "mo": 0, "mob": 1, "pe": 1, "peb": 0, "po": 0, "pob": 1}
+
+
+def code_flops(steps, period, first_edge, vdd, edge):
+    """Kit flip-flops on clk200 that launch one code a cycle, from steps[0] at reset.
+
+    Each D is set up half a cycle ahead of its launch edge. A bit that resets high comes from Q_N with its D
+    inverted, since the kit's flip-flops reset low.
+    """
+    if not steps or any(not 0 <= code <= 63 for code in steps):
+        raise ValueError(f"codes {steps}: need at least one, each from 0 to 63")
+    if any(abs(later - earlier) != 1 for earlier, later in zip(steps, steps[1:])):
+        raise ValueError(f"codes {steps}: the loop moves one step a cycle")
+    lines = []
+    for bit in range(6):
+        inverted = (steps[0] >> bit) & 1
+        changes = [(first_edge + (count - 0.5) * 2 * period, ((code >> bit) & 1) ^ inverted)
+                   for count, code in enumerate(steps[1:], start=1)]
+        q, q_n = (f"code{bit}_q", f"code{bit}") if inverted else (f"code{bit}", f"code{bit}_qn")
+        lines += [f"vcode_d{bit} code{bit}_src 0 pwl({_level_pwl(0, changes, vdd, edge)})",
+                  f"rcode_d{bit} code{bit}_src code{bit}_d 200",
+                  f"xcode_flop{bit} {q} {q_n} clk200 code{bit}_d rst_n vlog 0 sg13g2_dfrbp_1"]
+    return "\n".join(lines)
+
+
+def code_stop(steps, period):
+    """End of the code-step case, one clk200 cycle past its last launch edge."""
+    return (RESET_RELEASE + 0.25) * period + len(steps) * 2 * period
+
+
+def code_deck(settings, steps, step, pairs_lines, save=""):
+    vdd = settings["vdd"]
+    period = 2e-9 / settings["bitrate_gbps"]
+    edge = 100e-12
+    first_edge = (RESET_RELEASE + 0.25) * period
+    stdcell = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+    registers = [f"v{net} {net}_src 0 {level * vdd}\nr{net} {net}_src {net} 200"
+                 for net, level in [("chop", 0), ("half", 0), *CODE_MUX_DATA.items()]]
+    blocks = tx_lane_blocks((ROOT / "circuits/tx_lane.sp").read_text(), CODE_BLOCKS)
+
+    return f"""kamrail DCC code steps stress
+.include "{settings['header']}"
+.include "{settings['netlist']}"
+.include "{stdcell}"
+
+{bench_head(settings, "0 0")}
+
+* SENSOR CONTROLS AND MUX DATA THROUGH 200 OHM
+{chr(10).join(registers)}
+
+* DCC CODE FROM THE LOGIC'S REGISTER
+{code_flops(steps, period, first_edge, vdd, edge)}
+
+* CELLS AS TX_LANE WIRES THEM
+{chr(10).join(blocks)}
+
+{PREDRIVER_LOADS}
+
+{characterise.VDD_DECOUPLING}
+
+{save}
+.options klu
+.tran {step * 1e12:.3f}p {code_stop(steps, period) * 1e9:.4f}n 0 {step * 1e12:.3f}p
+.control
+set num_threads=1
+run
+{chr(10).join(pairs_lines)}
+echo stress_done
+.endc
+.end
+"""
 
 
 def lane_stop(settings, bits):
@@ -755,15 +857,49 @@ def _cell_devices(settings, deck_text):
     return expand(circuits, top_instances(deck_text, CELL_BLOCKS))
 
 
-# The CMOS case at its step, and at half of it for the step check
-CELL_CASES = {"cmos_cells": 1.0, "cmos_cells_half": 0.5}
+def _code_devices(settings, deck_text):
+    circuits = parse_subcircuits(Path(settings["netlist"]).read_text())
+    return expand(circuits, top_instances(deck_text, CODE_BLOCKS))
+
+
+# Short cases on the CMOS cells, each with its devices and its largest step. The step check runs each also
+# at half of its step, under the name with HALF appended.
+SHORT_CASES = {"cmos_cells": (_cell_devices, CELL_STEP), "dcc_code_steps": (_code_devices, CODE_STEP)}
+HALF = "_half"
+
+
+def short_case(name):
+    """Base case, device reader and largest step of a short case's name."""
+    base = name[:-len(HALF)] if name.endswith(HALF) else name
+    if base not in SHORT_CASES:
+        raise ValueError(f"no short case {name}")
+    devices_of, step = SHORT_CASES[base]
+    return base, devices_of, step / 2 if base != name else step
+
+
+def short_deck(settings, name):
+    """Pairs, quantities and deck of a short case, the deck saving only what it reads."""
+    base, devices_of, step = short_case(name)
+    if base == "cmos_cells":
+        _, stream = cell_bits(stimulus.prbs7_line_bits(LANE_NIBBLES, 0, 2))
+        events = cell_events()
+
+        def write(lines, save=""):
+            return cells_deck(settings, stream, events, step, lines, save)
+        extra = ["v(q)"]
+    else:
+        def write(lines, save=""):
+            return code_deck(settings, CODE_STEPS, step, lines, save)
+        extra = []
+    pairs, found = quantities(devices_of(settings, write([])))
+    return pairs, found, write(control_lines(pairs), save_line(pairs, extra))
 
 
 # Vectors that the lane deck's own lines read after the run
 LANE_VECTORS = ["v(modp)", "v(modn)", "v(clk200)", "i(vhvs)", "i(vdds)"]
 
 
-def run_cases(settings, cases, with_lane, cell_cases=("cmos_cells",)):
+def run_cases(settings, cases, with_lane, short_cases=tuple(SHORT_CASES)):
     """Write and run every case; returns the worst of each kind, the forward peak, a report and the CPU seconds."""
     folder = settings["dir"]
     characterise.prepare_folder(folder)
@@ -779,15 +915,8 @@ def run_cases(settings, cases, with_lane, cell_cases=("cmos_cells",)):
         pairs, found = quantities(_lane_devices(settings, text))
         save = save_line(pairs, LANE_VECTORS)
         decks["lane_prbs7"] = (pairs, found, lane_deck(settings, lane_bits, LANE_CODES, control_lines(pairs), save))
-    if cell_cases:
-        _, cell_stream = cell_bits(lane_bits)
-        events = cell_events()
-    for name in cell_cases:
-        step = CELL_STEP * CELL_CASES[name]
-        text = cells_deck(settings, cell_stream, events, step, [])
-        pairs, found = quantities(_cell_devices(settings, text))
-        decks[name] = (pairs, found, cells_deck(settings, cell_stream, events, step, control_lines(pairs),
-                                                  save_line(pairs, ["v(q)"])))
+    for name in short_cases:
+        decks[name] = short_deck(settings, name)
     for case in cases:
         text = driver_deck(settings, case, prbs, [])
         pairs, found = quantities(_driver_devices(settings, text))
@@ -815,9 +944,11 @@ def run_cases(settings, cases, with_lane, cell_cases=("cmos_cells",)):
         report[name] = {"devices": len({quantity.device for quantity in found}), "cpu_seconds": seconds[name],
                         **{kind: list(value) for kind, value in worst.items()},
                         **{f"stage_{kind}": list(value) for kind, value in stage.items()}}
-        if name in CELL_CASES:
-            report[name]["step_ps"] = CELL_STEP * CELL_CASES[name] * 1e12
-            report[name]["comparator_ns"] = [when * 1e9 for when in decisions(log)]
+        if name in short_cases:
+            base, _, step = short_case(name)
+            report[name]["step_ps"] = step * 1e12
+            if base == "cmos_cells":
+                report[name]["comparator_ns"] = [when * 1e9 for when in decisions(log)]
     (folder / "stress.json").write_text(json.dumps(report, indent=1))
     return totals, forward, report, sum(seconds.values())
 
@@ -864,9 +995,9 @@ def finished_case(run_folder, name, devices_of):
     return found, read_pairs(log.read_text(errors="replace"), len(pairs))
 
 
-def cell_case_peaks(run_folder, name):
-    """Device peaks of a finished CMOS case."""
-    return device_peaks(*finished_case(run_folder, name, _cell_devices))
+def short_case_peaks(run_folder, name):
+    """Device peaks of a finished short case."""
+    return device_peaks(*finished_case(run_folder, name, short_case(name)[1]))
 
 
 def deck_step(text):
@@ -892,23 +1023,32 @@ def step_summary(folder):
         raise ValueError(f"no step check runs under {folder}")
     passed = True
     for run_folder in runs:
-        coarse = cell_case_peaks(run_folder, "cmos_cells")
-        fine = cell_case_peaks(run_folder, "cmos_cells_half")
-        step = deck_step((run_folder / "cmos_cells.sp").read_text())
-        half_step = deck_step((run_folder / "cmos_cells_half.sp").read_text())
-        if abs(half_step - step / 2) > 1e-15:
-            raise ValueError(f"{run_folder}: steps of {step * 1e12:g} and {half_step * 1e12:g} ps, not a halving")
-        change, device, before, after = step_change(coarse, fine)
-        for kind in ("lv", "hv"):
-            volts, worst, label = kind_peak(coarse, kind)
-            half, worst_half, label_half = kind_peak(fine, kind)
-            print(f"{run_folder.name} {kind} peak: {volts:.4f} V at {worst} {label} with a {step * 1e12:g} ps step, "
-                  f"{half:.4f} V at {worst_half} {label_half} with {half_step * 1e12:g} ps")
-        verdict = "within" if change <= STEP_TOLERANCE else "beyond"
-        print(f"{run_folder.name} largest change of a device peak: {1e3 * change:.1f} mV at {device} "
-              f"({before:.4f} to {after:.4f} V), {verdict} {1e3 * STEP_TOLERANCE:g} mV")
-        passed &= change <= STEP_TOLERANCE
+        bases = [base for base in SHORT_CASES if (run_folder / f"{base}.sp").is_file()]
+        if not bases:
+            raise ValueError(f"{run_folder}: no short case")
+        for base in bases:
+            passed &= _step_check(run_folder, base)
     return passed
+
+
+def _step_check(run_folder, base):
+    coarse = short_case_peaks(run_folder, base)
+    fine = short_case_peaks(run_folder, base + HALF)
+    step = deck_step((run_folder / f"{base}.sp").read_text())
+    half_step = deck_step((run_folder / f"{base}{HALF}.sp").read_text())
+    if abs(half_step - step / 2) > 1e-15:
+        raise ValueError(f"{run_folder}: steps of {step * 1e12:g} and {half_step * 1e12:g} ps, not a halving")
+    change, device, before, after = step_change(coarse, fine)
+    label = f"{run_folder.name} {base}"
+    for kind in ("lv", "hv"):
+        volts, worst, quantity = kind_peak(coarse, kind)
+        half, worst_half, quantity_half = kind_peak(fine, kind)
+        print(f"{label} {kind} peak: {volts:.4f} V at {worst} {quantity} with a {step * 1e12:g} ps step, "
+              f"{half:.4f} V at {worst_half} {quantity_half} with {half_step * 1e12:g} ps")
+    verdict = "within" if change <= STEP_TOLERANCE else "beyond"
+    print(f"{label} largest change of a device peak: {1e3 * change:.1f} mV at {device} "
+          f"({before:.4f} to {after:.4f} V), {verdict} {1e3 * STEP_TOLERANCE:g} mV")
+    return change <= STEP_TOLERANCE
 
 
 def c2_margins(reports):
@@ -973,9 +1113,14 @@ def summary(folder):
 
 def main():
     settings = model.settings_from_environment()
-    if os.environ.get("KAMRAIL_STRESS_STEP"):
-        # Step check for the CMOS case, outside CI
-        _, _, report, seconds = run_cases(settings, [], with_lane=False, cell_cases=tuple(CELL_CASES))
+    chosen = os.environ.get("KAMRAIL_STRESS_STEP")
+    if chosen:
+        # Step check of the short cases, outside CI: all of them, or those named
+        bases = list(SHORT_CASES) if chosen == "all" else chosen.split(",")
+        names = [name for base in bases for name in (base, base + HALF)]
+        for name in names:
+            short_case(name)
+        _, _, report, seconds = run_cases(settings, [], with_lane=False, short_cases=names)
         for name, entry in report.items():
             print(f"{name}_lv_peak_v = {entry['lv'][0]:.4f}")
             print(f"{name}_hv_peak_v = {entry['hv'][0]:.4f}")
@@ -986,7 +1131,7 @@ def main():
     if sweep:
         # Design sweep for the C2 default, outside CI: every code at FFE 0 and 10
         cases = [Case(f"ffe{ffe}_c2_{code}", ffe, ((code, 0),), 0, False, 127) for code in range(8) for ffe in (0, 10)]
-        totals, forward, report, seconds = run_cases(settings, cases, with_lane=False, cell_cases=())
+        totals, forward, report, seconds = run_cases(settings, cases, with_lane=False, short_cases=())
     else:
         totals, forward, report, seconds = run_cases(settings, driver_cases(C2_CODE), with_lane=True)
 

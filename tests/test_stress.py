@@ -447,8 +447,22 @@ def test_step_summary_without_runs_fails(tmp_path):
         stress.step_summary(tmp_path)
     run = tmp_path / "tt/spec/stress/tt"
     run.mkdir(parents=True)
+    with pytest.raises(ValueError, match="no short case"):
+        stress.step_summary(tmp_path)
+    # a case at its step without its run at half the step
+    (run / "dcc_code_steps.sp").write_text(".tran 2.000p 32.5n 0 2.000p\n")
     with pytest.raises(ValueError, match="no such file"):
         stress.step_summary(tmp_path)
+
+
+def test_short_case_names_give_the_step_and_its_half():
+    assert stress.short_case("cmos_cells")[::2] == ("cmos_cells", stress.CELL_STEP)
+    assert stress.short_case("cmos_cells_half")[::2] == ("cmos_cells", stress.CELL_STEP / 2)
+    assert stress.short_case("dcc_code_steps")[::2] == ("dcc_code_steps", stress.CODE_STEP)
+    assert stress.short_case("dcc_code_steps_half")[::2] == ("dcc_code_steps", stress.CODE_STEP / 2)
+    for name in ("lane_prbs7", "dcc_code_steps_quarter", "_half", "1"):
+        with pytest.raises(ValueError, match="no short case"):
+            stress.short_case(name)
 
 
 def test_deck_step_reads_the_largest_step():
@@ -568,3 +582,65 @@ def test_wire_load_lines_map_ports_to_the_deck_nets():
                      "cwire_enb_main_gnd enb_main 0 10.0000f"]
     with pytest.raises(ValueError, match="4 nets for a cell with 5 ports"):
         stress.wire_load_lines(loads, ports, wiring[:4], {"en_main"})
+
+
+# DCC CODE STEPS
+
+def _pwl_levels(line):
+    """Levels of a PWL source line after each corner point, as (time in ns, volts)."""
+    body = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(body[index][:-1]), float(body[index + 1])) for index in range(0, len(body), 2)]
+
+
+def test_code_flops_launch_one_code_a_cycle_with_the_high_reset_bit_from_q_n():
+    lines = stress.code_flops((32, 31, 30, 31), 2.5e-9, 2.5e-9, 1.2, 100e-12).splitlines()
+    flops = [line for line in lines if line.startswith("xcode_flop")]
+    assert len(flops) == 6 and all("clk200" in line and "rst_n" in line for line in flops)
+    # bits 0 to 4 reset low and come from Q; bit 5 resets high and comes from Q_N
+    assert flops[0].split()[1:5] == ["code0", "code0_qn", "clk200", "code0_d"]
+    assert flops[5].split()[1:5] == ["code5_q", "code5", "clk200", "code5_d"]
+    sources = {line.split()[0]: line for line in lines if line.startswith("vcode_d")}
+    # D is set up half a clk200 cycle (2.5 ns) ahead of each launch edge at 7.5, 12.5 and 17.5 ns
+    assert _pwl_levels(sources["vcode_d0"]) == [(0.0, 0.0), (5.0, 0.0), (5.1, 1.2), (10.0, 1.2), (10.1, 0.0),
+                                                (15.0, 0.0), (15.1, 1.2)]
+    assert _pwl_levels(sources["vcode_d1"]) == [(0.0, 0.0), (5.0, 0.0), (5.1, 1.2)]
+    # bit 5 falls on 32 to 31 and stays low, so its inverted D rises once
+    assert _pwl_levels(sources["vcode_d5"]) == [(0.0, 0.0), (5.0, 0.0), (5.1, 1.2)]
+    # a code that resets low in every bit takes every bit from Q
+    assert "xcode_flop5 code5 code5_qn" in stress.code_flops((0, 1), 2.5e-9, 2.5e-9, 1.2, 100e-12)
+
+
+@pytest.mark.parametrize("steps, message", [((32, 30), "one step a cycle"), ((32, 32), "one step a cycle"),
+                                            ((), "at least one"), ((63, 64), "from 0 to 63"),
+                                            ((0, -1), "from 0 to 63")])
+def test_code_flops_refuse_jumps_and_codes_out_of_range(steps, message):
+    with pytest.raises(ValueError, match=message):
+        stress.code_flops(steps, 2.5e-9, 2.5e-9, 1.2, 100e-12)
+
+
+def test_code_steps_switch_all_six_bits_both_ways():
+    steps = stress.CODE_STEPS
+    assert steps[0] == 32
+    for bit in range(6):
+        levels = [(code >> bit) & 1 for code in steps]
+        pairs = set(zip(levels, levels[1:]))
+        assert (0, 1) in pairs and (1, 0) in pairs, f"bit {bit}"
+    changed = [bin(earlier ^ later).count("1") for earlier, later in zip(steps, steps[1:])]
+    assert changed.count(6) >= 2
+
+
+def test_code_deck_carries_the_clock_path_its_loads_and_the_flops(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    settings = {"header": tmp_path / "header.spice", "netlist": CASES / "stage_wiring.spice",
+                "vdd": 1.26, "vhv": 4.2, "bitrate_gbps": 0.8}
+    deck = stress.code_deck(settings, (32, 31, 32), 2e-12, ["echo marker"], ".save v(vdd)")
+    assert [name for name, _, _ in stress.top_instances(deck, stress.CODE_BLOCKS)] == stress.CODE_BLOCKS
+    assert "xdrv_ctrl" not in deck and "xser" not in deck
+    # the flops launch on the divider's clk200, three codes from a release at 0.75 periods: stop at 17.5 ns
+    assert deck.count("sg13g2_dfrbp_1") == 6
+    assert "\n.save v(vdd)\n.options klu\n.tran 2.000p 17.5000n 0 2.000p\n" in deck
+    assert "echo marker\necho stress_done" in deck
+    # drv_en held low, the lane's vdd decoupling, and the predrivers as loads on the mux outputs
+    assert "ven en_src 0 pwl(0 0)" in deck
+    assert stress.characterise.VDD_DECOUPLING in deck and stress.PREDRIVER_LOADS in deck
+    assert stress.code_stop((32, 31, 32), 2.5e-9) == pytest.approx(17.5e-9)
