@@ -62,12 +62,12 @@ Xmaster vcell amp_out master_src vdd sg13_lv_pmos w=16u l=1u as=4.8p ad=4.8p ps=
 Xdac_ndio vcell vcell vss vss sg13_lv_nmos w=1u l=1u m=5 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; five cells, about 10 uA
 
 * DAC BITS
-Xbit0 rn rp code0 vcell vdd vss dcc_adjust_bit cells=1
-Xbit1 rn rp code1 vcell vdd vss dcc_adjust_bit cells=2
-Xbit2 rn rp code2 vcell vdd vss dcc_adjust_bit cells=4
-Xbit3 rn rp code3 vcell vdd vss dcc_adjust_bit cells=8
-Xbit4 rn rp code4 vcell vdd vss dcc_adjust_bit cells=16
-Xbit5 rn rp code5 vcell vdd vss dcc_adjust_bit cells=32
+Xbit0 rn rp code0 vcell vdd vss dcc_adjust_bit cells=1 drive=1
+Xbit1 rn rp code1 vcell vdd vss dcc_adjust_bit cells=2 drive=1
+Xbit2 rn rp code2 vcell vdd vss dcc_adjust_bit cells=4 drive=1
+Xbit3 rn rp code3 vcell vdd vss dcc_adjust_bit cells=8 drive=2  ; inverter units, one for every four switches above bit 2
+Xbit4 rn rp code4 vcell vdd vss dcc_adjust_bit cells=16 drive=4
+Xbit5 rn rp code5 vcell vdd vss dcc_adjust_bit cells=32 drive=8
 
 * One cell always on rp, so that code 32 puts 32 cells on each side.
 Xbalance_cell balance_src vcell vss vss sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -91,9 +91,17 @@ cw_outn outn vss 10f
 
 .ends dcc_adjust
 
-.subckt dcc_adjust_bit on op code vcell vdd vss cells=1
-Xinv_n codeb code vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xinv_p codeb code vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+.subckt dcc_adjust_bit on op code vcell vdd vss cells=1 drive=1
+
+* CODE INVERTER
+* The logic's flops switch code in about 30 ps, and the inverter's gate-drain capacitance couples that edge
+* onto codeb before the inverter answers. Both nodes carry 20 fF, so the kick stays within 30 mV of the rails.
+Xcode_load code vss cap_cmim w=3.65u l=3.65u  ; 20 fF
+Xinv_n codeb code vss vss sg13_lv_nmos w=0.5u l=0.13u m=drive as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xinv_p codeb code vdd vdd sg13_lv_pmos w=1u l=0.13u m=drive as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xcodeb_load codeb vss cap_cmim w=3.65u l=3.65u  ; 20 fF
+
+* CELL AND SWITCHES
 Xcell src vcell vss vss sg13_lv_nmos w=1u l=1u m=cells as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; current set by the DAC loop
 Xsw_on on code src vss sg13_lv_nmos w=0.5u l=0.13u m=cells as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xsw_op op codeb src vss sg13_lv_nmos w=0.5u l=0.13u m=cells as=0.15p ad=0.15p ps=1.6u pd=1.6u
