@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, the first runs of the stress bench added S3 and S4, a reading of the whole built lane against the specification added R10 to R17 and the minor points m15 to m19, and a reading of the limiter sensor and the DAC loop as built, with their 100-sample runs, added R18, R20 to R22 and the minor points m20 to m24, and a reading of the lane's even/odd against its budget added R19 and R23. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, the first runs of the stress bench added S3 and S4, a reading of the whole built lane against the specification added R10 to R17 and the minor points m15 to m19, and a reading of the limiter sensor and the DAC loop as built, with their 100-sample runs, added R18, R20 to R22 and the minor points m20 to m24, a reading of the lane's even/odd against its budget added R19 and R23, and a stress case that steps the DCC code added R24. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - moderate
      - The lane and the model print signed even/odd (high phase less low phase), and the lane prints the model's trained code and the crossings' zero of its own run; the measurement lives in one module, shared by the lane, dcc, mismatch and mux_skew benches. Read at the mux inputs, the model's clock missed drv_ctrl's vdd decoupling, which the drv_en-high clock deck now carries, so the model's clock lies within 0.8 ps of the lane's at all six +-8% settings (``doc/failures/model_clock_miss.md``). The rest is the data path's response to the trimmed clock's unequal edges, which the skew deck's equal ramps do not show.
      - The lane's printed signed figures at every corner; the datasheet's budget table from ``make evenodd-budget``. The lane's PRBS fit still departs from the model by up to +5.5 ps (fast, -8%, clean-clone run of 4bcdadc; ``signoff/pending``, even_odd_model_lane).
+   * - R24
+     - The logic's code steps kicked dcc_adjust's lightly loaded code inverters over 100 mV past the rails, 1.377 V at fast.
+     - moderate
+     - 20 fF on code and codeb, inverters scaled with the switches.
+     - Stress case dcc_code_steps, row lv_stress.
    * - m20
      - The smallest TIMEOUT setting (64 decisions) fails a healthy part: at slow with z = 8 and v = 5 the four searches take 66 decisions.
      - minor

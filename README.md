@@ -122,6 +122,7 @@ make setup test    # the tests: everything that CI runs, ending in the verdicts,
 | `make training-plot` | runs the model bench at typical with +-8% input duty error and draws the DCC training trace into `doc/img/training_tt.png` |
 | `make blocks CORNER=tt` | runs the unit testbenches of the blocks at one corner, logs in `build/unit/`; CORNER may also be one of the crossed corners ss_cold, ff_hot, ff_wcs, ss_bcs and ff_hot_high |
 | `make c2-sweep` | runs the stress bench's driver end at every C2 code, FFE 0 and 10, at tt, slow and fast, and prints the C2 code with the most stress margin |
+| `make stress-step` | runs the stress bench's short cases (the CMOS cells and the DCC code steps) at their step and at half of it at tt, slow and fast, and fails when halving moves a device's peak by more than 5 mV |
 
 `.ci/run` installs make and patch where they are missing, checks the tools and that ngspice's shared library loads (the dcc bench drives it from Python), installs the Python packages with `make setup`, runs `make test` and then prints the CPU of the whole run (bash's `times`). Every target that simulates the lane's cells builds the drawn stage first where it is missing. A whole run took 44 minutes on 8 cores and 280 CPU minutes on the last clean clone.
 

@@ -24,16 +24,18 @@ The drv_tb figures above were taken before the vdd decoupling and the wider pass
 
 | Figure (stress bench, every device, worst case of the run) | tt | slow | fast |
 |---|---|---|---|
-| Peak sg13_lv terminal voltage, lane PRBS7 (20 ps step) | 1.294 V (mux21 xdatep, gate-source) | 1.259 V (mux21 xdaten, gate-source) | 1.325 V (drv_ctrl xenm_buf pmos, drain-source) |
-| Peak sg13_lv terminal voltage, CMOS cells (4 ps step) | 1.294 V (mux21 xdatep, gate-source) | 1.257 V (mux21 xdaten, gate-source) | 1.314 V (strongarm xbuf_n nmos, gate-source) |
+| Peak sg13_lv terminal voltage, lane PRBS7 (20 ps step) | 1.307 V (mux21 xdaten, gate-source) | 1.270 V (mux21 xdatep, gate-source) | 1.314 V (ser42 xmob2 nmos, drain-source) |
+| Peak sg13_lv terminal voltage, CMOS cells (4 ps step) | 1.266 V (drv_ctrl xenb5 nmos, gate-source) | 1.219 V (the same) | 1.314 V (ser42 xpeb2 nmos, drain-source) |
+| Peak sg13_lv terminal voltage, DCC code steps (2 ps step) | 1.306 V (mux21 xdaten, gate-source) | 1.270 V (the same) | 1.305 V (clkdiv xf1an, drain-source) |
+| Peak sg13_lv terminal voltage of dcc_adjust, DCC code steps | 1.226 V | 1.169 V | 1.287 V |
 | Peak sg13_lv terminal voltage, driver end, C2 0 to 7 at FFE 0 / FFE 10 | 1.228 / 1.225 V | 1.171 / 1.171 V | 1.283 / 1.278 V |
-| Peak sg13_lv terminal voltage, drv_en falling | 1.224 V | 1.164 V | 1.283 V |
-| Peak sg13_hv terminal voltage, lane, CMOS cells and driver end under PRBS7 | 3.139 V (level shifter clamp) | 3.084 V (post cascode) | 3.245 V (level shifter clamp) |
+| Peak sg13_lv terminal voltage, drv_en falling | 1.224 V | 1.163 V | 1.283 V |
+| Peak sg13_hv terminal voltage, lane, CMOS cells and driver end under PRBS7 | 3.132 V (level shifter clamp) | 3.084 V (post cascode) | 3.247 V (level shifter clamp) |
 | Peak sg13_hv terminal voltage, vdd absent during a 2 us vhv ramp | 3.231 V (post cascode) | 3.080 V | 3.366 V |
-| Peak of the drawn stage's own devices, sg13_lv / sg13_hv, every case | 1.234 / 3.231 V | 1.171 / 3.084 V | 1.291 / 3.366 V |
-| Peak junction voltage (ESD diode to vss at a pad) | 4.17 V | 3.99 V | 4.39 V |
+| Peak of the drawn stage's own devices, sg13_lv / sg13_hv, every case | 1.204 / 3.231 V | 1.144 / 3.084 V | 1.264 / 3.366 V |
+| Peak junction voltage (ESD diode to vss at a pad) | 4.16 V | 3.99 V | 4.38 V |
 
-The two lv rows of the lane and CMOS cases come from the `signoff run` of a clean-clone `make test`, the other stress rows from `signoff sim signoff/kamrail.toml stress --corner NAME` at each corner on the same cells before the lane case's step was changed; all are the extracted drv_stage with every other block from its schematic. The bench measures every device of the lane, of the CMOS cells and of the driver end (713, 438 and 433 devices), read from the netlist, and is described in `doc/stress.md`. The row of the drawn stage's own devices is from the earlier `signoff run` of `make test`, since no device of the stage changed. The lv row is unmet at fast in the lane case, on the main enable buffer of drv_ctrl (`doc/failures/enable_kick.md`). At a converged step the cells stay at or under 1.314 V at fast, but their nodes still reach 40 to 47 mV past vdd (`doc/failures/lv_stress_fast.md`). In the drawn stage the highest sg13_lv figure is the gate-source of a disabled post slice's xoff switch (its gate at vdd), and the highest sg13_hv figure is the drain-source of a post cascode, while vhv ramps with vdd absent at tt and fast and as drv_en falls at slow. The C2 sweep of `make c2-sweep`, run on the schematic stage before it was drawn, kept the switching pairs under 1.23 V and the cascodes under 3.10 V at every corner and C2 code; it was not run again on the extracted stage.
+The stress figures come from `signoff sim signoff/kamrail.toml stress` at each corner on commit b1ad81a, on the extracted drv_stage with every other block from its schematic. The bench measures every device of the lane, of the CMOS cells, of the code-step case and of the driver end (757, 482, 247 and 433 devices), read from the netlist, and is described in `doc/stress.md`. The lv row is met at every corner, 5.7 mV under the rating at fast on a ser42 output nmos in the lane case. The code inverters of dcc_adjust read 1.377 V at fast while the code stepped, before each code input and inverter output carried 20 fF (`doc/failures/dcc_code_kick.md`). At a converged step the cells' nodes still reach 40 to 47 mV past vdd (`doc/failures/lv_stress_fast.md`). In the drawn stage the highest sg13_lv figure is the gate-source of a main tail's xoff switch while its gate (enb_main) is at vdd before drv_en rises in the lane case, and the highest sg13_hv figure is the drain-source of a post cascode, while vhv ramps with vdd absent at tt and fast and as drv_en falls at slow. The C2 sweep of `make c2-sweep`, run on the schematic stage before it was drawn, kept the switching pairs under 1.23 V and the cascodes under 3.10 V at every corner and C2 code; it was not run again on the extracted stage.
 
 txpad holds diodevdd_2kv and diodevss_2kv at m=5 (216 fF at 3.25 V, ac run at tt), 80 fF of pad capacitance and 0.3 ohm of top metal.
 
@@ -55,25 +57,25 @@ The predriver cell is instanced with m=25 and m=10. ngspice replaces a device m 
 
 ## Clock path (dcc_adjust, clkbuf)
 
-dcc_adjust slows the clock edges on purpose (800 ohm rppd with 322 fF of cap_cmim and the capacitance of the pairs on each node) and shifts their crossing with a 64-cell current DAC, then restores them to CML. A loop sets the whole DAC current. Two replicas of the ramp stage at one fifth of its current, each with twelve cells and its own sharpening stage, steer currents into loads in the ratio 9 to 17, and an amplifier balances them when each replica shifts its duty by 2/13 of the period. The second replica takes the clock inverted, so the input's duty cancels. The range therefore follows the clock period rather than the resistor and capacitor corners (`doc/failures/dac_loop.md`). clkbuf's tail is m=108 (about 5.4 mA), so that it swings at least 0.55 V a side with the bcs loads at 95 °C.
+dcc_adjust slows the clock edges on purpose (800 ohm rppd with 322 fF of cap_cmim and the capacitance of the pairs on each node) and shifts their crossing with a 64-cell current DAC, then restores them to CML. A loop sets the whole DAC current. Two replicas of the ramp stage at one fifth of its current, each with twelve cells and its own sharpening stage, steer currents into loads in the ratio 9 to 17, and an amplifier balances them when each replica shifts its duty by 2/13 of the period. The second replica takes the clock inverted, so the input's duty cancels. The range therefore follows the clock period rather than the resistor and capacitor corners (`doc/failures/dac_loop.md`). clkbuf's tail is m=108 (about 5.4 mA), so that it swings at least 0.55 V a side with the bcs loads at 95 °C. Each code input and each bit's code inverter output carries 20 fF of cap_cmim, and the inverter grows with the bit's switches, so that the 30 ps edges of the logic's flops take code and codeb no more than about 30 mV past the rails (`doc/failures/dcc_code_kick.md`).
 
 The pairs that read a slow edge are large, because their threshold offsets turn into time and move the part's zero. The sharpening pair is 12u/0.39u, the ramp pair 16u/0.26u, the output pair 8u/0.26u and the loop amplifier's pair 2u/2u, and each replica's sharpening pair is 4.8u/0.39u. The sharpening stage runs at twice its earlier current into half the load (600 uA into 1 kohm), because it drives the larger output pair. The MIM capacitors of the ramp stage and of the replicas were set together in clk_tb at typical, so that the range holds with the added gate capacitance (`doc/failures/clock_path_mismatch.md`).
 
 | Figure (clk_tb: all 64 codes in one transient, real mux21 x2, duty_sense and clkdiv as loads) | tt | slow | fast |
 |---|---|---|---|
-| Trim range from code 32 | -12.68 / +12.21% | -12.26 / +11.82% | -12.64 / +12.14% |
-| Mean step (smallest to largest) | 0.395% (0.368 to 0.452) | 0.382% (0.360 to 0.416) | 0.393% (0.352 to 0.480) |
-| Mean step as high time | 9.87 ps | 9.56 ps | 9.83 ps |
+| Trim range from code 32 | -12.64 / +12.19% | -12.23 / +11.80% | -12.61 / +12.12% |
+| Mean step (smallest to largest) | 0.394% (0.364 to 0.448) | 0.381% (0.360 to 0.416) | 0.393% (0.352 to 0.481) |
+| Mean step as high time | 9.85 ps | 9.53 ps | 9.81 ps |
 | Monotonic | yes | yes | yes |
 | Output duty at code 32, 50% input | 50.00% | 50.00% | 50.00% |
-| Output duty at code 32, 58% / 42% input | 58.48 / 41.52% | 58.78 / 41.22% | 58.24 / 41.76% |
-| Code of the zero at +8% / -8% input | 9.8 / 54.2 | 8.5 / 55.5 | 9.9 / 54.1 |
+| Output duty at code 32, 58% / 42% input | 58.48 / 41.52% | 58.78 / 41.22% | 58.23 / 41.77% |
+| Code of the zero at +8% / -8% input | 9.7 / 54.3 | 8.5 / 55.5 | 9.9 / 54.1 |
 | dcc_adjust supply current | 2.14 mA | 1.99 mA | 2.28 mA |
 | clkbuf supply current | 4.90 mA | 4.38 mA | 5.17 mA |
-| clkbuf 20-80% differential edge at code 32 | 210 ps | 264 ps | 182 ps |
+| clkbuf 20-80% differential edge at code 32 | 208 ps | 262 ps | 180 ps |
 | clkbuf swing, each side | 0.696 V | 0.704 V | 0.658 V |
 
-The zeros are read from the sweep at 50% input, shifted by what code 32 gives at 58% and 42% input. With the earlier pairs the same reading gave 9.8 / 54.2, 8.3 / 55.7 and 10.2 / 53.8, so no zero moved by more than 0.3 code. dcc_adjust draws 0.54 mA more than with the earlier pairs (1.60, 1.45 and 1.71 mA), mostly in the sharpening stage and the replicas. The crossed corners note gives the same figures at the four crossings.
+The table is from clk_tb at each corner on commit b1ad81a. The same bench on the bit cell before its code loads gave -12.65 / +12.20%, a mean step of 0.394% and zeros of 9.8 / 54.3 at tt, so the loads moved no figure by more than the bench's resolution. The zeros are read from the sweep at 50% input, shifted by what code 32 gives at 58% and 42% input. With the earlier pairs the same reading gave 9.8 / 54.2, 8.3 / 55.7 and 10.2 / 53.8, so no zero moved by more than 0.3 code. dcc_adjust draws 0.54 mA more than with the earlier pairs (1.60, 1.45 and 1.71 mA), mostly in the sharpening stage and the replicas. The crossed corners note gives the same figures at the four crossings.
 
 | Figure (clock path under mismatch, slow, +8% input, code 8, 30 seeds) | Earlier pairs | Present pairs |
 |---|---|---|

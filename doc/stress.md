@@ -8,6 +8,7 @@ The stress bench (`python3 -m kamrail.stress`) holds every device of the IP to i
 |---|---|---|---|
 | lane_prbs7 | the whole transistor lane, every block, pads, bond wires, trace and modulator | 136 bits from the logic (128 of PRBS7) from reset, drv_en rising, FFE 10, DCC code 32, C2 at its reset value | 20 ps |
 | cmos_cells | bias, dcc_adjust, clkbuf, clkdiv, duty_sense, strongarm, ser42, both mux21 and drv_ctrl, wired as in tx_lane, with the predrivers and the output stage as loads and the drawn stage's wiring of en_main and enb_main | 20 bits of the logic's PRBS7 from reset release, drv_en rising and falling, FFE and C2 writes, chop falling | 4 ps |
+| dcc_code_steps | bias, dcc_adjust, clkbuf, clkdiv, duty_sense and both mux21, wired as in tx_lane, with the predrivers as loads and drv_ctrl's vdd decoupling | the DCC code from kit flip-flops on clk200, one step a cycle from 32 to 30 and back to 33, drv_en low | 2 ps |
 | ffe0_c2_0_to_7 | driver end: bias, both predrivers, drv_ctrl, the extracted drv_stage, both txpad, bond wires, trace and modulator | 127 bits of PRBS7 at C2 0, a C2 write to 7 between bits, 127 more bits, FFE 0 | 50 ps |
 | ffe10_c2_7_to_0 | driver end | the same at FFE 10, from C2 7 to 0 | 50 ps |
 | drv_en_low | driver end | PRBS7 at FFE 10, drv_en falls after 48 bits and stays low for 48 more at full vhv | 50 ps |
@@ -52,6 +53,14 @@ The data are the fourth to eighth nibbles of the logic's PRBS7 stream (20 bits).
 
 The comparator must decide both ways. The operating point sees a static clock, which would hold the sensor outputs 0.6 V apart for about 100 ns, so the sensor's capacitors start near the clock's mean instead. The first section starts 120 mV apart, as trim code 0 leaves it, and the sections behind the chop swap 30 mV apart the other way, as chop high turns them. q starts low, rises at the first clk100 edge (about 4 to 5 ns into the run) and falls at the third (about 24 to 25 ns), once chop has fallen. The bench reads both times from the log and fails the case when either is missing or the fall comes first.
 
+### DCC code steps
+
+The loop moves the trim code one step a clk200 cycle while it trains, with drv_en low, and every step switches the code inverters and current switches of dcc_adjust. This case runs dcc_adjust with bias, clkbuf and every load of clkbuf (clkdiv, duty_sense and both mux21, whose data sit at a static 1010 and whose outputs carry the predrivers' input capacitance) as tx_lane wires them. vdd comes through the lane's 1 nH bond wire with drv_ctrl's decoupling, the 400 MHz clock through 50 ohm a side at 50% duty, and 100 uA into iref.
+
+Six sg13g2_dfrbp_1 flops on clkdiv's clk200 launch the code, as the logic's register does, with nothing between a flop and dcc_adjust. Bit 5 resets high and comes from Q_N with its D inverted. The code runs 32, 31, 30, 31, 32, 33, so that each bit rises and falls at least once and all six switch together on 32 to 31 and 31 to 32. The case ends one clk200 cycle after the last step (32.5 ns). The bench checks that the codes move by one step a cycle.
+
+drv_ctrl itself is left out, since drv_en holds its outputs static. An earlier form of the case, with the whole of drv_ctrl, its stage loads and the sequence 32 down to 26 and up to 33, read the same worst device at fast to 0.1 mV (1.3766 V) on dcc_adjust before its code loads, at about three times the CPU.
+
 ## Measurement
 
 Every device gives three terminal voltages (gate-source, gate-drain, drain-source), taken in both polarities. The junctions are the drain and source to bulk of each MOS device, the well of each PMOS to the substrate and both diodes of each ESD cell, taken as reverse bias. ngspice computes the highest and lowest value of each node pair over the whole run (`vecmax`, `vecmin`), at the run's own time points, and prints them. The script then picks the worst device of each kind in each case and over all cases. A case that does not finish or a log that lacks a pair fails the bench.
@@ -60,11 +69,11 @@ The bench prints stress.lv_peak_v, stress.hv_peak_v and stress.junction_peak_v, 
 
 Every transient deck that the bench writes runs with `.options klu`, and so does the lane deck that it takes from the lane bench. None of them has a .noise analysis or an HBT.
 
-## Step of the CMOS case
+## Step of the short cases
 
-We chose the step by halving it on transistors at each corner. `make stress-step` runs the CMOS case at its largest step and at half of it at tt, slow and fast. It compares the worst terminal voltage of every sg13_lv and sg13_hv device between the two runs and fails when any of them moves by more than 5 mV. Only the case at the chosen step runs in CI.
+We chose the step of each short case by halving it on transistors at each corner. `make stress-step` runs the CMOS case and the code-step case (or those named in STRESS_STEP_CASES) at their largest step and at half of it at tt, slow and fast. It compares the worst terminal voltage of every sg13_lv and sg13_hv device between the two runs and fails when any of them moves by more than 5 mV. Only the case at the chosen step runs in CI.
 
-We first ran the target with a 2 ps step against 1 ps, then with 4 ps against 2 ps. Both hold the 5 mV limit at every corner, so the case runs at 4 ps, which takes about half the CPU of 2 ps.
+For the CMOS case we first ran the target with a 2 ps step against 1 ps, then with 4 ps against 2 ps. Both hold the 5 mV limit at every corner, so the case runs at 4 ps, which takes about half the CPU of 2 ps.
 
 | Steps | Corner | Run start (UTC) | sg13_lv peak | sg13_hv peak | Largest change of a device peak | CPU |
 |---|---|---|---|---|---|---|
@@ -82,49 +91,67 @@ The comparator decided both ways in every run, its output rising at 4.1 to 5.4 n
 
 Each run simulated the schematic cells as they stood at its start, all on 21 December, and both runs of a row simulated the same cells. The 2 ps run at tt simulated the committed cells. The later runs simulated clkdiv, ser42, strongarm and mux21 partway through a resizing, and from the 4 ps run at slow at 03:36 on also a drv_ctrl whose enable NANDs no longer stack two nmos devices. Their peaks therefore differ from those in the results below. The last three rows simulated one set of cells at all three corners, and there the CMOS case holds every sg13_lv device under 1.32 V, at 1.3139 V at most (xcompare.xbuf_n.xn gate-source at fast).
 
+For the code-step case, 4 ps against 2 ps moved xdcc.xbit1.xinv_p by 7.2 mV at fast, so the case runs at 2 ps. The runs below were made on 22 December. The first two rows simulated dcc_adjust before its code loads (see the failure note on the DCC code kick), the first also with the whole of drv_ctrl and the longer sequence 32 to 26 to 33, the second with drv_ctrl and the present sequence. The last row is the case as it stands, on the committed cells.
+
+| Steps | Corner | Run start (UTC) | sg13_lv peak | Largest change of a device peak | CPU |
+|---|---|---|---|---|---|
+| 2 and 1 ps, longer sequence | tt | 20:37 | 1.3186 and 1.3191 V | 1.1 mV, xdcc.xbit0.xsw_op | 335 and 594 s |
+| 2 and 1 ps, longer sequence | slow | 20:37 | 1.2701 and 1.2701 V | 0.7 mV, xdcc.xbit1.xinv_p | 329 and 588 s |
+| 2 and 1 ps, longer sequence | fast | 20:37 | 1.3766 and 1.3773 V | 1.9 mV, xdcc.xbit0.xsw_op | 325 and 586 s |
+| 4 and 2 ps | tt | 20:58 | 1.3174 and 1.3181 V | 4.5 mV, xdcc.xbit0.xsw_op | 91 and 162 s |
+| 4 and 2 ps | slow | 20:58 | 1.2701 and 1.2701 V | 2.6 mV, xdcc.xbit0.xinv_p | 89 and 159 s |
+| 4 and 2 ps | fast | 20:58 | 1.3728 and 1.3766 V | 7.2 mV, xdcc.xbit1.xinv_p | 87 and 158 s |
+| 2 and 1 ps | tt | 21:07 | 1.3063 and 1.3063 V | 0.4 mV, xmux_main.xtail | 130 and 227 s |
+| 2 and 1 ps | slow | 21:07 | 1.2701 and 1.2701 V | 0.1 mV, xclkdiv.xfront.xi1n | 128 and 225 s |
+| 2 and 1 ps | fast | 21:07 | 1.3045 and 1.3046 V | 0.2 mV, xmux_main.xclko | 125 and 219 s |
+
+The sg13_hv peaks of the code-step case moved by less than 0.1 mV in every pair of runs.
+
 ## Results
 
-The figures below come from `signoff sim signoff/kamrail.toml stress` at each corner on commit fc75499, on the schematic blocks with the extracted stage, whose control buses are shielded, and with the stage's en_main and enb_main wiring in the CMOS case.
+The figures below come from `signoff sim signoff/kamrail.toml stress` at each corner on commit b1ad81a, on the schematic blocks with the extracted stage, whose control buses are shielded, and with the stage's en_main and enb_main wiring in the CMOS case.
 
 | sg13_lv peak | tt | slow | fast |
 |---|---|---|---|
-| lane_prbs7 | 1.307 V, xmux_main.xdatep gs | 1.269 V, xmux_post.xdaten gs | 1.312 V, xcompare.xbuf_n.xn gs |
-| cmos_cells | 1.266 V, xdrv_ctrl.xenb5.xn gs | 1.219 V, xdrv_ctrl.xenb5.xn gs | 1.316 V, xcompare.xhold_qp gs |
+| lane_prbs7 | 1.307 V, xmux_post.xdaten gs | 1.270 V, xmux_main.xdatep gs | 1.314 V, xser.xmob2.xn ds |
+| cmos_cells | 1.266 V, xdrv_ctrl.xenb5.xn gs | 1.219 V, xdrv_ctrl.xenb5.xn gs | 1.314 V, xser.xpeb2.xn ds |
+| dcc_code_steps | 1.306 V, xmux_main.xdaten gs | 1.270 V, xmux_main.xdaten gs | 1.305 V, xclkdiv.xhalf.xf1an ds |
 | ffe0_c2_0_to_7 | 1.228 V, xdrv_ctrl.xls0.xinv.xn ds | 1.171 V, the same | 1.283 V, the same |
 | ffe10_c2_7_to_0 | 1.225 V, xdrv_ctrl.xls0.xinv.xp ds | 1.171 V, the same | 1.278 V, the same |
 | drv_en_low | 1.224 V, xbias.xinv_enb_n ds | 1.163 V, the same | 1.283 V, the same |
 | vdd_absent | 0.982 V, xbias.xswrep gd | 0.931 V, the same | 1.041 V, the same |
 
-The sg13_lv row is met at every corner. With the shields on the earlier comparator it read 1.3066 V at tt, 1.2688 V at slow and 1.3156 V at fast, where the worst devices were the comparator's hold pmos in the CMOS case (xcompare.xhold_qp gate-source and xhold_qbp drain-source, 1.3156 V) and its output buffer in the lane case (1.312 V). With the comparator resized for mismatch the clean-clone run of b84b1e2 gives 1.3075, 1.2699 and 1.3143 V, 5.7 mV under the rating at fast, on a ser42 output nmos in both cases (xser.xmob2.xn and xser.xpeb2.xn, drain-source). en_main falls at most 4.3 mV below vss in the lane case and 6.2 mV in the CMOS case, and the main enable buffer sees 1.278 and 1.284 V.
+The sg13_lv row is met at every corner: 1.3070 V at tt, 1.2701 V at slow and 1.3143 V at fast, 5.7 mV under the rating, on a ser42 output nmos in the lane case (xser.xmob2.xn drain-source). The devices that set the row before, and dcc_adjust, read:
 
-In the `signoff run` of a clean-clone `make test` of commit ab7976b, before the shields, the lane case read 1.325 V at fast on the pmos of the main enable buffer (xenm_buf.xp drain-source), because enb_main pulled en_main about 64 mV below vss through the 31 fF between their buses. The other figures of that run lie within 4 mV of the table above, except the CMOS case at slow, which read 1.225 V on xenm_buf.xn with the stand-in stage alone.
-
-The comparator's devices, which set the row at fast, read:
-
-| Comparator devices | Case | tt | slow | fast |
+| Worst sg13_lv device of a group | Case | tt | slow | fast |
 |---|---|---|---|---|
-| hold pmos (xhold_qp gs, xhold_qbp ds) | cmos_cells | 1.257 V | 1.200 V | 1.316 V |
-| hold pmos | lane_prbs7 | 1.252 V | 1.197 V | 1.310 V |
-| output buffers (xbuf_n, xbuf_p, worst nmos gs) | cmos_cells | 1.247 V | 1.186 V | 1.311 V |
-| output buffers | lane_prbs7 | 1.249 V | 1.182 V | 1.312 V |
+| dcc_adjust | dcc_code_steps | 1.226 V, xbit4.xinv_p ds | 1.169 V, the same | 1.287 V, xbit0.xinv_n gs |
+| dcc_adjust | cmos_cells | 1.220 V, xbit5.xinv_p gd | 1.157 V, the same | 1.287 V, the same |
+| comparator (hold pmos, output buffers) | cmos_cells | 1.238 V | 1.182 V | 1.297 V |
+| comparator | lane_prbs7 | 1.235 V | 1.171 V | 1.303 V |
+| main enable buffer (xenm_buf) | cmos_cells | 1.223 V | 1.166 V | 1.284 V |
+| main enable buffer | lane_prbs7 | 1.218 V | 1.161 V | 1.278 V |
 
-The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The largest junction voltage is the ESD diode from the pad to vss, 4.38 V at fast, which is the pad's own level with its overshoot. The failure notes on sg13_lv stress at fast, on floating stack nodes, on vdd ringing, on the three sizing attempts of the CMOS cells and on the main enable kick hold the attempts on this row.
+Before dcc_adjust's code loads, the code-step case read 1.3766 V at fast on the nmos of bit 0's code inverter (drain-source) and 1.318 V at tt (`doc/failures/dcc_code_kick.md`). No other case moved by more than 0.01 mV with the change. The failure notes on sg13_lv stress at fast, on floating stack nodes, on vdd ringing, on the three sizing attempts of the CMOS cells and on the main enable kick hold the earlier attempts on this row.
 
-The CMOS case on the cells before their resizing read 1.458 V at fast (xdrv_ctrl.xen5.xna drain-source, the node between two stacked nmos of an enable gate kicked below ground by an FFE write with drv_en low) and 1.390 V at tt, which no other case had met, since none writes FFE while running.
+The sg13_hv devices hold at every corner, 3.366 V at most, on a post cascode at fast while vhv ramps with vdd absent. The largest junction voltage is the ESD diode from the pad to vss, 4.38 V at fast, which is the pad's own level with its overshoot.
 
 ## CPU
 
-Every case prints its CPU seconds. These are from the same clean-clone run, with about ten runs sharing eight cores.
+Every case prints its CPU seconds. These are from the runs of the results above, the three corners at once, so that six ngspice runs shared the eight cores.
 
 | Case | tt | slow | fast |
 |---|---|---|---|
-| lane_prbs7 at 20 ps | 402 s | 425 s | 405 s |
-| cmos_cells at 4 ps | 140 s | 146 s | 144 s |
-| ffe0_c2_0_to_7 | 137 s | 125 s | 132 s |
-| ffe10_c2_7_to_0 | 124 s | 116 s | 119 s |
-| drv_en_low | 39 s | 39 s | 35 s |
-| vdd_absent | 11 s | 11 s | 10 s |
-| Total | 853 s | 863 s | 844 s |
+| lane_prbs7 at 20 ps | 238 s | 249 s | 244 s |
+| cmos_cells at 4 ps | 83 s | 84 s | 88 s |
+| dcc_code_steps at 2 ps | 117 s | 115 s | 113 s |
+| ffe0_c2_0_to_7 | 77 s | 74 s | 79 s |
+| ffe10_c2_7_to_0 | 75 s | 71 s | 66 s |
+| drv_en_low | 25 s | 24 s | 23 s |
+| vdd_absent | 5 s | 5 s | 5 s |
+| Total | 620 s | 621 s | 616 s |
+
+The code-step case adds about a fifth to the bench. In the clean-clone CI run of b84b1e2, with about ten runs sharing the cores, the bench took 454 to 464 CPU s a corner without it.
 
 Before the CMOS case, the lane case's 20 ps step and KLU, the bench took 531 to 585 CPU s a corner in the clean-clone run before. At 2 ps the CMOS case took 228 to 266 s, so the step record's choice of 4 ps saves about 40% of it.
 
