@@ -10,7 +10,8 @@ Every leaf block is one `.subckt` in `circuits/NAME.sp`, named as the block, wit
 | vhv | 4.0 V within 5% | drv output stage, VB divider, C2 level shifter, txpad ESD rail |
 | vss | 0 V | substrate of every device |
 
-- Logic inputs (drv_en, post_en, c2, code, rst, chop, half) are static or slow CMOS levels of the vdd domain.
+
+- Logic inputs (drv_en, post_en, c2, code, rst, chop, half) are CMOS levels of the vdd domain. code comes straight from the logic's flip-flops, with edges of about 30 ps, and the others are static or slow.
 - A logical 1 is the p side high, in every block and at the modulator (v(modp) - v(modn) > 0).
 - CML levels swing from vdd down by at least 0.55 V single-ended.
 - The bench clock is differential CML, 0.8 V to 1.2 V on each side, through 50 ohm a side with 60 ps 20-80% edges. Its period is 2/bitrate and its p-side high time is (0.5 + duty_error) of the period.
