@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, the first runs of the stress bench added S3 and S4, a reading of the whole built lane against the specification added R10 to R17 and the minor points m15 to m19, and a reading of the limiter sensor and the DAC loop as built, with their 100-sample runs, added R18, R20 to R22 and the minor points m20 to m24, a reading of the lane's even/odd against its budget added R19 and R23, and a stress case that steps the DCC code added R24. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, the first runs of the stress bench added S3 and S4, a reading of the whole built lane against the specification added R10 to R17 and the minor points m15 to m19, and a reading of the limiter sensor and the DAC loop as built, with their 100-sample runs, added R18, R20 to R22 and the minor points m20 to m24, a reading of the lane's even/odd against its budget added R19 and R23, a stress case that steps the DCC code added R24, and runs of fast supply ramps added R25. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +247,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - moderate
      - 20 fF on code and codeb, inverters scaled with the switches.
      - Stress case dcc_code_steps, row lv_stress.
+   * - R25
+     - A 20 ns vhv ramp put 3.99 V on the bias replica's cascode at tt, and a 100 ns vdd fall overstressed the switching pair.
+     - moderate
+     - Datasheet and ports note set the ramps.
+     - Stress case vdd_absent (2 us ramp).
    * - m20
      - The smallest TIMEOUT setting (64 decisions) fails a healthy part: at slow with z = 8 and v = 5 the four searches take 66 decisions.
      - minor

@@ -10,6 +10,7 @@ Every leaf block is one `.subckt` in `circuits/NAME.sp`, named as the block, wit
 | vhv | 4.0 V within 5% | drv output stage, VB divider, C2 level shifter, txpad ESD rail |
 | vss | 0 V | substrate of every device |
 
+vhv may come up first, with vdd absent, and must then rise over 2 us or longer. A faster ramp is outside the device ratings, and a 20 ns ramp took the bias replica's cascode to 3.99 V at tt. While vhv is up, vdd must fall over 1 us or longer, with drv_en taken low first, because a 100 ns fall takes the switching pair's gate-drain above 1.32 V.
 
 - Logic inputs (drv_en, post_en, c2, code, rst, chop, half) are CMOS levels of the vdd domain. code comes straight from the logic's flip-flops, with edges of about 30 ps, and the others are static or slow.
 - A logical 1 is the p side high, in every block and at the modulator (v(modp) - v(modn) > 0).

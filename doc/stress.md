@@ -18,7 +18,7 @@ The lane case is the only one where clkbuf, dcc_adjust, duty_sense and bias see 
 
 The driver end takes the main and post streams at CML levels from the bench through 350 ohm, as mux21 drives the predriver, and the register bits through 200 ohm. FFE codes 0 and 10 bracket any trained code, so the bench needs no training. The driver end starts from its DC operating point, and its first edge can come at 1 ns, a whole number of the 50 ps largest step.
 
-A supply ramp of a few microseconds is slow against every time constant on vb and VG (under 0.2 us), so the vdd-absent case is run with long steps. A faster hot plug of vhv is not a case of this bench. A 20 ns ramp, tried once at tt, left 3.99 V on the cascode of the bias replica and 3.90 V on the drv cascodes while VG was still low.
+A supply ramp of a few microseconds is slow against every time constant on vb and VG (under 0.2 us), so the vdd-absent case is run with long steps. A faster hot plug of vhv is not a case of this bench, and the datasheet (Device ratings and the stack) and the ports note (Supplies and levels) require vhv to rise over 2 us or longer. A 20 ns ramp, tried once at tt, left 3.99 V on the cascode of the bias replica and 3.90 V on the drv cascodes while VG was still low.
 
 The case's sg13_lv peak is still rising when it ends. Its device is xbias.xswrep, gate-drain, which creeps up through the hold. A run of the case's deck to 20 us, once at tt and once at fast, read it at 0.982, 1.003, 1.009 and 1.009 V at tt after 3, 5, 10 and 20 us, and 1.041, 1.064, 1.078 and 1.084 V at fast. The sg13_hv and junction peaks of the case did not move after 3 us. The 1 us hold therefore reads this device up to 43 mV low at fast, still far under the rating and under the other cases' worst, and it cannot be made shorter.
 
