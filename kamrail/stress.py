@@ -228,6 +228,11 @@ def control_lines(pairs):
     return lines
 
 
+def control_block(pairs_lines, measures=()):
+    """The control section of a case's deck: one thread, the run, its measures and the pair lines."""
+    return "\n".join([".control", "set num_threads=1", "run", *measures, *pairs_lines, "echo stress_done", ".endc", ".end"])
+
+
 # LOG
 
 def read_pairs(text, count):
@@ -405,13 +410,7 @@ xbias iref drv_en vbn_clk vbn_data vbn_drv vb vdd vhv 0 bias
 
 {save}
 {analysis}
-.control
-set num_threads=1
-run
-{chr(10).join(pairs_lines)}
-echo stress_done
-.endc
-.end
+{control_block(pairs_lines)}
 """
 
 
@@ -702,15 +701,8 @@ def cells_deck(settings, bits, events, step, pairs_lines, save=""):
 {save}
 .options klu
 .tran {step * 1e12:.3f}p {events.stop * period * 1e9:.4f}n 0 {step * 1e12:.3f}p
-.control
-set num_threads=1
-run
-meas tran q_rise when v(q)={threshold:.3f} rise=1
-meas tran q_fall when v(q)={threshold:.3f} fall=last
-{chr(10).join(pairs_lines)}
-echo stress_done
-.endc
-.end
+{control_block(pairs_lines, [f"meas tran q_rise when v(q)={threshold:.3f} rise=1",
+                              f"meas tran q_fall when v(q)={threshold:.3f} fall=last"])}
 """
 
 
@@ -805,13 +797,7 @@ def code_deck(settings, steps, step, pairs_lines, save=""):
 {save}
 .options klu
 .tran {step * 1e12:.3f}p {code_stop(steps, period) * 1e9:.4f}n 0 {step * 1e12:.3f}p
-.control
-set num_threads=1
-run
-{chr(10).join(pairs_lines)}
-echo stress_done
-.endc
-.end
+{control_block(pairs_lines)}
 """
 
 
