@@ -34,15 +34,15 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | Eye width at the modulator (at 0 V) | at least 0.70 UI at slow | 0.97 | 0.97 | 0.97 | schematic, extracted stage | met at slow |
 | Low-frequency swing, FFE off (swing deck) | at least 1.6 Vppd at slow | | 2.03 | | schematic, extracted stage | met |
 | Slice current (swing deck) | within 5% of 1.75 mA (plan) | | 1.776 mA | | schematic, extracted stage | met |
-| Even/odd after trim, -8% / +8% input duty (FFE at its reset value, 0) | at most 40 ps | 22.1 / 10.6 | 13.4 / 8.8 | 3.6 / 6.4 | schematic, extracted stage | met |
-| Even/odd after a transistor trim search, +8%, 10 mismatch samples (dcc bench) | at most 40 ps | 0.4 to 14.4 | | | schematic | met |
+| Even/odd after trim, -8% / +8% input duty (FFE at its reset value, 0) | at most 40 ps | 22.6 / 10.1 | 14.1 / 8.7 | 3.9 / 5.4 | schematic, extracted stage | met |
+| Even/odd after a transistor trim search, +8%, 10 mismatch samples (dcc bench) | at most 40 ps | 2.0 to 14.8 | | | schematic | met |
 | Even/odd of the whole lane, 10 mismatch samples each trained on its own model, -8% / +8%: worst, mean + 3 sigma (`make lane-mismatch`, commit a3f1a91, outside CI) | at most 40 ps | | 25.1 / 19.6, 35.1 / 27.9 | | schematic, extracted stage | met; one sample's lane deck lost its operating point with KLU in the target and ran again without it (`doc/lane.md`) |
-| Spread of the offset behind the chop swap / of the loop's zero, 25 mismatch samples at +8% (mismatch bench, project's rows) | at most 1.40 / 1.58 LSB | | 0.86 / 1.30 LSB | | schematic | met |
-| Sensor's zero against the crossings' zero, -8% / +8% (model bench, project's row) | within 0.15 LSB | +0.092 / -0.092 | +0.003 / +0.015 | +0.090 / -0.089 | schematic, extracted stage | met |
+| Spread of the offset behind the chop swap / of the loop's zero, 25 mismatch samples at +8% (mismatch bench, project's rows) | at most 1.40 / 1.58 LSB | | 0.86 / 1.51 LSB | | schematic | met |
+| Sensor's zero against the crossings' zero, -8% / +8% (model bench, project's row) | within 0.15 LSB | +0.093 / -0.095 | +0.003 / +0.016 | +0.090 / -0.089 | schematic, extracted stage | met |
 | Model sensor's zero against the transistor sensor's, -8% / +8% (model bench, project's row) | at most 0.15 LSB | 0.000 / 0.005 | 0.002 / 0.018 | 0.001 / 0.005 | model and schematic | met |
 | Trained DCC code, -8% / 50% / +8% (model bench) | | 55 / 32 / 9 | 56 / 32 / 8 | 54 / 32 / 10 | model | |
 | Total power, trained FFE code 2 | at most 400 mW at tt | 224 mW | 211 mW | 237 mW | schematic, extracted stage | met |
-| Peak sg13_lv terminal voltage, every device (stress bench) | at most 1.32 V | 1.3075 | 1.2699 | 1.3143 | schematic, extracted stage | met |
+| Peak sg13_lv terminal voltage, every device (stress bench) | at most 1.32 V | 1.3070 | 1.2701 | 1.3143 | schematic, extracted stage | met |
 | Peak sg13_hv terminal voltage, every device (stress bench) | at most 3.63 V | 3.231 | 3.084 | 3.367 | schematic, extracted stage | met |
 | Peak junction voltage, every device (stress bench) | reported | 4.16 | 3.99 | 4.38 | schematic, extracted stage | reported (ESD diode to vss at the pad) |
 | Differential return loss at the pads, 10 to 800 MHz, driver on and off (rl deck) | at least 12 dB | 18.5 dB | 17.3 dB | 18.4 dB | schematic, extracted stage | met |
@@ -50,7 +50,7 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | DRC (kit's KLayout deck) and LVS (Magic, netgen) of drv_stage | 0 errors, match | 0, match | | | layout | met |
 | De-emphasis at FFE code 0 / code 10, monotonic steps (ffe deck) | within 0.5 dB / at least 6 dB / at least 8 | 0.00 / 7.33 / 10 | 0.03 / 7.29 / 10 | -0.01 / 7.34 / 10 | schematic, extracted stage | met |
 | Model eye height, PRBS7, FFE swept 0 to 10 | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model | met at slow |
-| Model even/odd after training, -8% / +8% | at most 40 ps | 12.9 / 13.4 | 4.8 / 5.8 | 5.5 / 3.1 | model | met |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 13.0 / 13.2 | 5.1 / 5.6 | 5.4 / 3.3 | model | met |
 | Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.9% | model and lane | met |
 | Model eye at 1e-12, height / width, noise and jitter from .noise runs (estimate) | printed | 1.445 Vppd / 0.955 UI | 1.535 Vppd / 0.956 UI | 1.357 Vppd / 0.953 UI | model (lane runs at fast) | an estimate |
 | Noise at the modulator / random jitter at the mux clock (.noise runs) | printed | 0.43 mV / 0.49 ps | 0.29 mV / 0.54 ps | 0.44 mV / 0.45 ps | schematic, extracted stage | used by the estimate |
@@ -58,26 +58,26 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | Bit errors at 1.0 Gb/s (stretch) | 0 at tt | 0 (FFE 3, eye 1.40 Vppd) | | | schematic, extracted stage | met |
 | Logic through the stock OpenROAD flow: setup slack slow / fast, hold slack slow / fast, routing violations (flow bench, 5% derate) | no negative slack, 0 | 0.648 / 1.604 ns, 0.227 / 0.067 ns, 0 | | | routed logic | met |
 | Logic power (flow's report, default activity) | added to the lane's power | 5.9 mW | | | routed logic | 230 mW in all at tt |
-| Crossed corners: trim range below / above code 32 (crossed bench, project's rows) | 11.5% to 13.5% | ss_cold 12.17 / 11.72, ff_hot 12.74 / 12.23, ff_wcs 12.96 / 12.49, ss_bcs 12.38 / 11.90 | | | schematic | met |
-| Crossed corners: half step (crossed bench) | 0.35 to 0.65 LSB | ss_cold 0.510, ff_hot 0.474, ff_wcs 0.480, ss_bcs 0.479 | | | schematic | met |
-| Crossed corners: clkbuf swing, smaller side (crossed bench) | at least 0.55 V | ss_cold 0.721, ff_hot 0.602, ff_wcs 0.783, ss_bcs 0.579 | | | schematic | met |
-| CPU of a lane run at 0.8 Gb/s (plan 480 s), 0% / +-8% | | 340 / 296 to 303 s | 346 / 265 to 288 s | 345 / 306 to 319 s | | within the plan |
-| CPU of a model run (plan 120 s), 0% / +-8% | | 119 / 132 to 140 s | 106 / 133 to 134 s | 136 to 137 s (+-8% only) | | over the plan at +-8% |
-| CPU of a stress run (plan 250 s) | | 464 s | 454 s | 456 s | | over the plan |
-| CPU of a dcc sample (plan 150 s) | | 94 to 117 s | | | | within the plan |
-| CPU of the crossed bench (plan about 600 s) | | 327 s | | | | within the plan |
-| CPU of the flow bench (plan 600 s) | | 224 s | | | | within the plan |
-| CPU of the mismatch bench (at most 600 s) | | | 491 s | | | within the aim |
+| Crossed corners: trim range below / above code 32 (crossed bench, project's rows) | 11.5% to 13.5% | ss_cold 12.16 / 11.72, ff_hot 12.73 / 12.23, ff_wcs 12.95 / 12.49, ss_bcs 12.36 / 11.89 | | | schematic | met |
+| Crossed corners: half step (crossed bench) | 0.35 to 0.65 LSB | ss_cold 0.510, ff_hot 0.475, ff_wcs 0.480, ss_bcs 0.479 | | | schematic | met |
+| Crossed corners: clkbuf swing, smaller side (crossed bench) | at least 0.55 V | ss_cold 0.720, ff_hot 0.603, ff_wcs 0.783, ss_bcs 0.579 | | | schematic | met |
+| CPU of a lane run at 0.8 Gb/s (plan 480 s), 0% / +-8% | | 356 / 313 to 314 s | 431 / 285 to 489 s | 374 / 334 to 337 s | | within the plan but at slow and +8% |
+| CPU of a model run (plan 120 s), 0% / +-8% | | 135 / 154 to 163 s | 119 / 148 to 150 s | 145 to 154 s (+-8% only) | | over the plan but at slow and 0% |
+| CPU of a stress run (plan 250 s) | | 605 s | 594 s | 589 s | | over the plan |
+| CPU of a dcc sample (plan 150 s) | | 98 to 121 s | | | | within the plan |
+| CPU of the crossed bench (plan about 600 s) | | 333 s | | | | within the plan |
+| CPU of the flow bench (plan 600 s) | | 229 s | | | | within the plan |
+| CPU of the mismatch bench (at most 600 s) | | | 519 s | | | within the aim |
 
-The figures are from the clean-clone `.ci/run` of commit 4bcdadc, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF PASS, every fault caught, 1176 unit tests passed). The later commits change documents, and one tidies two helpers (the draw count's cell name, the lane bench's ngspice output) without a change of behaviour, checked by the unit tests. The lane, stress, dcc, mismatch and crossed figures equal those of the run of b84b1e2, and the model's even/odd moved by up to 0.8 ps, because its drv_en-high clock deck now carries drv_ctrl's vdd decoupling. The CPU figures in the table are those of the run of b84b1e2, taken with about ten runs sharing the machine's eight cores. The run of 4bcdadc took 32 minutes and 170 CPU minutes, its benches 160 (lane 64, stress 27, model 21, dcc 21, mismatch 10, crossed 7, flow 5): every bench took about a fifth more than in the run of b84b1e2, the dcc, mismatch, crossed, flow and logic benches too, whose code and decks did not change, and the model bench at tt and +8% on commits 28c4b4f and a08ff41, run side by side, took 200.1 and 174.3 CPU s, so the rise is the machine's and not the design's. The whole `.ci/run` of b84b1e2 took 27 minutes and 138 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes, where the run of f2811e6 took 44 minutes and 280 CPU minutes. The command benches printed 130 CPU minutes of it (`kamrail/cpu_report.py`): lane 52, stress 23, model 17, dcc 18, mismatch 8, crossed 5, flow 4, the two fault reruns 2.5 and logic 1. The lane and model runs took about half the CPU time of the run of f2811e6 with the same decks, and the dcc samples about 40% less with the same search. The causes (the resized comparator and clock path, the machine's load) were not separated. The new mismatch bench adds about 8 CPU minutes. The pending row ci_time gives what remains.
+The figures are from the clean-clone `.ci/run` of commit 5a5b711, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF PASS, every fault caught, 1185 unit tests passed). The later commits change documents only. Against the run of 4bcdadc, dcc_adjust carries 20 fF on each code input and each code inverter output, with wider inverters in its upper bits, and the stress bench has a case that steps the DCC code (`doc/failures/dcc_code_kick.md`). The stress figures are those of the run before but for 0.5 mV at tt and 0.2 mV at slow, and the lane's even/odd moved by up to 1.0 ps. The added capacitors take mismatch numbers of their own, so every device behind them in a mismatch run draws other numbers than before, and the dcc samples and the mismatch bench are new draws. The mismatch bench's sigma_z is 1.51 LSB against 1.30 in the run before. With the same loads as ideal capacitors, which draw nothing, the same bench gave 1.304 LSB, so the change is the draw and not the circuit. The whole `.ci/run` took 28 minutes and 156 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes. The command benches printed 148 CPU minutes of it (`kamrail/cpu_report.py`): lane 59, stress 30, model 19, dcc 18, mismatch 9, crossed 6, flow 4, the two fault reruns 2.5 and logic 0.7. The code-step case takes about 115 CPU s a corner, 6 CPU minutes a run. The run of 4bcdadc took 32 minutes and 170 CPU minutes and that of b84b1e2 27 minutes and 138, and the same benches have differed by about a fifth between runs on this machine. The pending row ci_time gives what remains.
 
-The lane and the model print even/odd signed (high phase less low phase), the lane also a fit over its PRBS crossings, the model's trained code and the crossings' zero, and `make evenodd-budget` sets each line of the even/odd budget beside its measured figure in the datasheet. The budget does not close with measured lines (`make evenodd-budget` on the clean-clone run of 4bcdadc and the dcc-100 and mux-skew runs it names, schematic blocks with the extracted stage): the clock path under mismatch (19.9 ps at typical against 8.5 ps), the muxes and predrivers under mismatch (10.6 ps at slow against 5 ps, four sizing attempts, each of those under 5.2 ps broke lv_stress at fast) and the lane against the model (+5.5 ps at fast and -8% against 5 ps) miss their lines (`signoff/pending`). The row itself holds on the whole lane with mismatch, at most 35.1 ps at mean plus three sigma (`make lane-mismatch` on commit a3f1a91, schematic blocks with the extracted stage, `doc/lane.md`).
+The lane and the model print even/odd signed (high phase less low phase), the lane also a fit over its PRBS crossings, the model's trained code and the crossings' zero, and `make evenodd-budget` sets each line of the even/odd budget beside its measured figure in the datasheet. The budget does not close with measured lines (`make evenodd-budget` on the clean-clone run of 4bcdadc and the dcc-100 and mux-skew runs it names, schematic blocks with the extracted stage): the clock path under mismatch (19.9 ps at typical against 8.5 ps), the muxes and predrivers under mismatch (10.6 ps at slow against 5 ps, four sizing attempts, each of those under 5.2 ps broke lv_stress at fast) and the lane against the model (+5.5 ps at fast and -8% against 5 ps) miss their lines (`signoff/pending`). The table was not generated again after dcc_adjust's code loads, and the run of 5a5b711 gives the lane against the model as +5.8 ps at fast and -8%. The row itself holds on the whole lane with mismatch, at most 35.1 ps at mean plus three sigma (`make lane-mismatch` on commit a3f1a91, schematic blocks with the extracted stage, `doc/lane.md`).
 
 The four planted faults are caught: a logic that does not invert the decision under chop fails row logic_failures, a sensor whose chop gates take chop and its complement the wrong way round times the DCC loop out at slow, so drv_en stays low and row model_eye_height fails, back terminations drawn and entered with width and length swapped (about 110 ohm a side) fail row return_loss, and a Metal2 strap drawn on the switches' drains instead of their sources fails the stage's LVS.
 
-Against the run before, the offset behind the chop swap and the spread of the loop's zero were sized for mismatch. The comparator has a static preamplifier ahead of a smaller clocked pair, the sensor's buffer pair and resistors are larger, and the sensor's bias follows a threshold, so the gain ahead of the swap no longer falls at slow. dcc_adjust's sharpening, ramp, output and loop amplifier pairs are larger, with replicas at one fifth of the ramp stage. The mismatch bench at slow gives sigma_v = 0.86 LSB and sigma_z = 1.30 LSB against the rows' 1.40 and 1.58 LSB, where the earlier design gave 6.27 and 3.94 LSB (`doc/dcc_loop.md`). The rows come from a censored fit of a 100-sample dcc run at slow on the earlier design, which predicted 27 of its 32 time-outs. On the sized design, `make dcc-100` trained every sample: 100 of 100 at typical and +8% (13 timed out before), 100 of 100 at slow and +8% (32 before) and 30 of 30 at slow and -8%, with trip margins of 2 to 11 codes, and its censored fits agree with the mismatch bench. The ten dcc samples of the CI run give 0.4 to 14.4 ps with 6 to 11 codes of trip margin in 94 to 117 CPU s each. TIMEOUT's floor is 7 (128 decisions), since the worst part within three sigma of the rows takes 65 decisions.
+Against the run before, the offset behind the chop swap and the spread of the loop's zero were sized for mismatch. The comparator has a static preamplifier ahead of a smaller clocked pair, the sensor's buffer pair and resistors are larger, and the sensor's bias follows a threshold, so the gain ahead of the swap no longer falls at slow. dcc_adjust's sharpening, ramp, output and loop amplifier pairs are larger, with replicas at one fifth of the ramp stage. The mismatch bench at slow gave sigma_v = 0.86 LSB and sigma_z = 1.30 LSB against the rows' 1.40 and 1.58 LSB, where the earlier design gave 6.27 and 3.94 LSB (`doc/dcc_loop.md`). The run of 5a5b711 draws other numbers and gives 0.86 and 1.51 LSB, within the bench's 14% precision of a sigma. The rows come from a censored fit of a 100-sample dcc run at slow on the earlier design, which predicted 27 of its 32 time-outs. On the sized design, `make dcc-100` trained every sample: 100 of 100 at typical and +8% (13 timed out before), 100 of 100 at slow and +8% (32 before) and 30 of 30 at slow and -8%, with trip margins of 2 to 11 codes, and its censored fits agree with the mismatch bench. The ten dcc samples of the run of 5a5b711 give 2.0 to 14.8 ps with 6 to 10 codes of trip margin in 98 to 121 CPU s each. TIMEOUT's floor is 7 (128 decisions), since the worst part within three sigma of the rows takes 65 decisions.
 
-The lv stress row is met at every corner: 1.3075 V at tt, 1.2699 V at slow and 1.3143 V at fast, 5.7 mV inside the limit. The drawn stage now has vss shields between en_main, enb_main, the C2 switch buses and vb under the array, which took en_main's coupling to enb_main from 31 fF to 1.3 fF, so drv_en rising no longer kicks en_main 64 mV below vss (`doc/failures/enable_kick.md`). The stress bench's case of the CMOS cells carries the extracted stage's en_main and enb_main wiring, so both cases judge the same node. The comparator's hold pmos and output buffer, the next devices, were mended with its resizing, and the worst device at fast is now a ser42 output nmos in both cases (`doc/stress.md`). The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are run in CI by the crossed bench, whose trim range, half step and clkbuf swing rows are met at all four (`doc/crossed_corners.md`).
+The lv stress row is met at every corner: 1.3070 V at tt, 1.2701 V at slow and 1.3143 V at fast, 5.7 mV inside the limit. The stress bench now steps the DCC code as the loop does, from kit flip-flops on clk200. Before each code input and code inverter output of dcc_adjust carried 20 fF, those inverters read 1.377 V at fast. They now read at most 1.287 V (`doc/failures/dcc_code_kick.md`). The drawn stage now has vss shields between en_main, enb_main, the C2 switch buses and vb under the array, which took en_main's coupling to enb_main from 31 fF to 1.3 fF, so drv_en rising no longer kicks en_main 64 mV below vss (`doc/failures/enable_kick.md`). The stress bench's case of the CMOS cells carries the extracted stage's en_main and enb_main wiring, so both cases judge the same node. The comparator's hold pmos and output buffer, the next devices, were mended with its resizing, and the worst device at fast is now a ser42 output nmos in both cases (`doc/stress.md`). The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are run in CI by the crossed bench, whose trim range, half step and clkbuf swing rows are met at all four (`doc/crossed_corners.md`).
 
 ![Lane eye at typical](doc/img/eye_tt.png)
 

@@ -27,7 +27,7 @@ We changed these for the following reasons.
 
 ## Results
 
-Every figure is from the clean-clone `make test` run of commit 4bcdadc (both configurations), with the drawn stage simulated from its extraction and every other block from its schematic, unless the row says otherwise. ngspice devices are silent in transient, so error counts say how many bits were simulated and prove no low error rate.
+Every figure is from the clean-clone `make test` run of commit 5a5b711 (both configurations), with the drawn stage simulated from its extraction and every other block from its schematic, unless the row says otherwise. ngspice devices are silent in transient, so error counts say how many bits were simulated and prove no low error rate.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
@@ -35,23 +35,23 @@ Every figure is from the clean-clone `make test` run of commit 4bcdadc (both con
 | Eye height at the modulator | at least 0.9 Vppd at slow | 1.48 | 1.58 | 1.38 | lane |
 | Eye width at the modulator | at least 0.70 UI at slow | 0.97 | 0.97 | 0.97 | lane |
 | Low-frequency swing, FFE off | at least 1.6 Vppd at slow | | 2.03 | | swing deck |
-| Peak sg13_lv voltage, any device | at most 1.32 V | 1.3075 | 1.2699 | 1.3143 | stress bench |
+| Peak sg13_lv voltage, any device | at most 1.32 V | 1.3070 | 1.2701 | 1.3143 | stress bench |
 | Peak sg13_hv voltage, any device | at most 3.63 V | 3.231 | 3.084 | 3.367 | stress bench |
 | Peak junction voltage, reported | | 4.16 | 3.99 | 4.38 | stress bench |
 | Return loss at the pad, 10 to 800 MHz, driver on and off | at least 12 dB | 18.5 | 17.3 | 18.4 | rl deck |
 | Return loss of the stage alone with its pads | at least 12 dB | 18.4 | 17.4 | 18.3 | stage_rl, extracted stage |
 | De-emphasis at code 0 / highest code / monotonic steps | within 0.5 dB / at least 6 dB / at least 8 | 0.00 / 7.33 / 10 | 0.03 / 7.29 / 10 | -0.01 / 7.34 / 10 | ffe deck |
-| Even/odd after trim, -8% / +8% input duty, FFE at its reset value 0 | at most 40 ps | 22.1 / 10.6 | 13.4 / 8.8 | 3.6 / 6.4 | lane |
-| Even/odd after a transistor trim search, +8%, 10 mismatch samples | at most 40 ps | 0.4 to 14.4 | | | dcc bench, schematic |
-| Spread of the offset behind the chop swap / of the loop's zero, 25 mismatch samples at +8% | at most 1.40 / 1.58 LSB | | 0.86 / 1.30 | | mismatch bench, schematic |
-| Sensor's zero against the crossings' zero, -8% / +8% | within 0.15 LSB | +0.092 / -0.092 | +0.003 / +0.015 | +0.090 / -0.089 | model bench, schematic and extracted stage |
+| Even/odd after trim, -8% / +8% input duty, FFE at its reset value 0 | at most 40 ps | 22.6 / 10.1 | 14.1 / 8.7 | 3.9 / 5.4 | lane |
+| Even/odd after a transistor trim search, +8%, 10 mismatch samples | at most 40 ps | 2.0 to 14.8 | | | dcc bench, schematic |
+| Spread of the offset behind the chop swap / of the loop's zero, 25 mismatch samples at +8% | at most 1.40 / 1.58 LSB | | 0.86 / 1.51 | | mismatch bench, schematic |
+| Sensor's zero against the crossings' zero, -8% / +8% | within 0.15 LSB | +0.093 / -0.095 | +0.003 / +0.016 | +0.090 / -0.089 | model bench, schematic and extracted stage |
 | Model sensor's zero against the transistor sensor's, -8% / +8% | at most 0.15 LSB | 0.000 / 0.005 | 0.002 / 0.018 | 0.001 / 0.005 | model bench |
-| Trim range below / above code 32 at ss_cold, ff_hot, ff_wcs, ss_bcs | 11.5% to 13.5% | 12.17 / 11.72, 12.74 / 12.23, 12.96 / 12.49, 12.38 / 11.90 | | | crossed bench, schematic |
-| Half step at the four crossings | 0.35 to 0.65 LSB | 0.510, 0.474, 0.480, 0.479 | | | crossed bench, schematic |
-| clkbuf swing at the four crossings | at least 0.55 V | 0.721, 0.602, 0.783, 0.579 | | | crossed bench, schematic |
+| Trim range below / above code 32 at ss_cold, ff_hot, ff_wcs, ss_bcs | 11.5% to 13.5% | 12.16 / 11.72, 12.73 / 12.23, 12.95 / 12.49, 12.36 / 11.89 | | | crossed bench, schematic |
+| Half step at the four crossings | 0.35 to 0.65 LSB | 0.510, 0.475, 0.480, 0.479 | | | crossed bench, schematic |
+| clkbuf swing at the four crossings | at least 0.55 V | 0.720, 0.603, 0.783, 0.579 | | | crossed bench, schematic |
 | Total power, trained FFE code 2, lane | at most 400 mW at tt | 224 | 211 | 237 | lane |
 | Model eye height | at least 0.9 Vppd at slow | 1.50 | 1.59 | 1.41 | model |
-| Model even/odd after training, -8% / +8% | at most 40 ps | 12.9 / 13.4 | 4.8 / 5.8 | 5.5 / 3.1 | model |
+| Model even/odd after training, -8% / +8% | at most 40 ps | 13.0 / 13.2 | 5.1 / 5.6 | 5.4 / 3.3 | model |
 | Model against lane, eye height | at most 20% | 1.2% | 0.7% | 1.9% | model and lane |
 | Model eye at 1e-12, height / width, noise and jitter from .noise runs | reported | 1.445 Vppd / 0.955 UI | 1.535 Vppd / 0.956 UI | 1.357 Vppd / 0.953 UI | model, an estimate (fast from the lane's model run) |
 | Logic bench failures, cases, flagged time-outs, unknowns after reset | 0, at least 6, at least 2, 0 | 0, 12, 3, 0 | | | RTL and model |
@@ -61,7 +61,7 @@ Every figure is from the clean-clone `make test` run of commit 4bcdadc (both con
 | Logic hold slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.227 / 0.067 | | | flow bench, routed logic |
 | Routing violations, DRC and antenna | 0 | 0 | | | flow bench, routed logic |
 
-The lv stress row is met at every corner, 5.7 mV inside the limit at fast, since vss shields in the drawn stage took en_main's coupling to enb_main from 31 fF to 1.3 fF (`doc/failures/enable_kick.md`). The comparator and sensor were sized for mismatch, and dcc_adjust's pairs enlarged, so the mismatch bench's spreads at slow fell from 6.27 and 3.94 LSB to 0.86 and 1.30 LSB (`doc/dcc_loop.md`).
+The lv stress row is met at every corner, 5.7 mV inside the limit at fast, since vss shields in the drawn stage took en_main's coupling to enb_main from 31 fF to 1.3 fF (`doc/failures/enable_kick.md`). The stress bench also steps the DCC code from kit flip-flops as the loop does, and dcc_adjust's code inputs and code inverter outputs carry 20 fF, so its code inverters read at most 1.287 V at fast where they read 1.377 V before (`doc/failures/dcc_code_kick.md`). The comparator and sensor were sized for mismatch, and dcc_adjust's pairs enlarged, so the mismatch bench's spreads at slow fell from 6.27 and 3.94 LSB to 0.86 and 1.30 LSB (`doc/dcc_loop.md`). The code loads' capacitors take mismatch numbers of their own, so the devices behind them draw other numbers than in that run. The run of 5a5b711 gives 0.86 and 1.51 LSB, and the same bench with the same loads as ideal capacitors, which draw nothing, gave 1.304 LSB, so the change is the draw and not the circuit.
 
 ## Even/odd budget
 
@@ -72,7 +72,7 @@ The even/odd after the trim is budgeted in Kamrail architecture (Clocking and du
 - **Clock path under mismatch.** Each dcc sample's high_minus_low_ps (drv_en high) less its own rounding, the table's even/odd at the trim less that at the zero S/4 + 0.75 of its four trips, with the model bench's table at the same corner and input duty error. The trips place the zero within 0.25 LSB either way, which adds about 2.9 ps at one sigma, and the mean holds the drv_en step and the sensor's zero, which the fixed lines count as well.
 - **Mux and predriver, lane with mismatch.** The main path's clock-edge even/odd in the summary of `make mux-skew`, and the worst and mean + 3 sigma of even_odd_ps in the lane mismatch run's summary.
 
-The table is the output of `make evenodd-budget` on the clean-clone CI run of commit 4bcdadc (`build/signoff/kamrail`, schematic blocks with the extracted drv_stage), the `make dcc-100` run at typical and +8% of commit 28c4b4f (`build/signoff/dcc_100_tt_p8`, schematic; the clock path is the same in both), whose samples 1 to 10 are the ten of CI, and `make mux-skew` on commit 722e268 (`build/signoff/mux_skew`, the same circuits). The dcc-100 runs at slow are not on this machine, so the clock path has no figure at slow or fast. The lane's signed figures are printed by the lane itself.
+The table is the output of `make evenodd-budget` on the clean-clone CI run of commit 4bcdadc (`build/signoff/kamrail`, schematic blocks with the extracted drv_stage), the `make dcc-100` run at typical and +8% of commit 28c4b4f (`build/signoff/dcc_100_tt_p8`, schematic; the clock path is the same in both), whose samples 1 to 10 are the ten of CI, and `make mux-skew` on commit 722e268 (`build/signoff/mux_skew`, the same circuits). The dcc-100 runs at slow are not on this machine, so the clock path has no figure at slow or fast. The table was not generated again after dcc_adjust's code loads were added (commit b1ad81a), whose capacitors change the mismatch draws of the dcc samples. In the clean-clone run of 5a5b711 the lane's PRBS fit less the model's signed even/odd at -8% is +4.7, +4.7 and +5.8 ps at tt, slow and fast. The lane's signed figures are printed by the lane itself.
 
 | Line | Kind | Budget | tt | slow | fast | Worst corner |
 |---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The budget reads 0.8 to 1.3 dB below the benches. It lumps every capacitance at 
 
 ## Power
 
-The lane's power row counts both supplies over the checked bits with the trained FFE code (2 at every corner): 224 mW at tt, 211 mW at slow and 237 mW at fast in the clean-clone run of 4bcdadc. vhv feeds the die and the modulator's terminations, so the drive current is counted once, at 4.0 V. The lane stands kit flip-flops and tie cells in for the logic and leaves them out, so the logic's power is taken from the flow's report (`doc/flow.md`): 5.9 mW in the run of b84b1e2 (3.7 mW with the slow Liberty and 5.6 mW with the fast in an earlier run), at the flow's default switching activity. The total at typical is then about 230 mW against the 400 mW row. The logic's figure is above the 2 mW that the plan allowed, about half of it in the flip-flops' internal power and a quarter in the clock tree.
+The lane's power row counts both supplies over the checked bits with the trained FFE code (2 at every corner): 224 mW at tt, 211 mW at slow and 237 mW at fast in the clean-clone run of 5a5b711. vhv feeds the die and the modulator's terminations, so the drive current is counted once, at 4.0 V. The lane stands kit flip-flops and tie cells in for the logic and leaves them out, so the logic's power is taken from the flow's report (`doc/flow.md`): 5.9 mW in the runs of b84b1e2 and 5a5b711 (3.7 mW with the slow Liberty and 5.6 mW with the fast in an earlier run), at the flow's default switching activity. The total at typical is then about 230 mW against the 400 mW row. The logic's figure is above the 2 mW that the plan allowed, about half of it in the flip-flops' internal power and a quarter in the clock tree.
 
 ## Plots
 
@@ -144,19 +144,19 @@ At 1e-12 the bathtub at slow is 0.955 UI (1194 ps) wide at 0 V and the eye 1.534
 
 | Bench | Configuration | What it runs | Runs in CI | CPU a run |
 |---|---|---|---|---|
-| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 265 to 346 s |
-| model | kamrail | characterisation, model and training, the model's eye, even/odd, sensor zeros and rate estimate | 8 | 106 to 140 s |
-| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run (20 ps step), the CMOS cells' case (4 ps) with the stage's enable wiring, and four driver-end cases | 3 | 454 to 464 s |
-| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 94 to 117 s |
-| mismatch | kamrail | offset behind the chop swap and shift of the loop's zero over 25 mismatch samples at slow, with each block's share | 1 | 491 s |
+| lane | kamrail | characterisation, model, training in Icarus, then the whole transistor lane with 127 PRBS7 bits and a 1010 segment | 10 | 285 to 489 s |
+| model | kamrail | characterisation, model and training, the model's eye, even/odd, sensor zeros and rate estimate | 8 | 119 to 163 s |
+| stress | kamrail | peak terminal and junction voltages of every device over the lane's PRBS run (20 ps step), the CMOS cells' case (4 ps) with the stage's enable wiring, the DCC code steps (2 ps) and four driver-end cases | 3 | 589 to 605 s |
+| dcc | kamrail | clock path, sensor and comparator on transistors, the trim search by bisection, 10 mismatch samples at +8% | 10 | 98 to 121 s |
+| mismatch | kamrail | offset behind the chop swap and shift of the loop's zero over 25 mismatch samples at slow, with each block's share | 1 | 519 s |
 | rl | kamrail | return loss at the pads, driver on and off | 3 | 11 s |
 | ffe | kamrail | de-emphasis at codes 0 to 10 into the modulator | 3 | 168 s |
 | swing | kamrail | 64 ones and 64 zeros with FFE off, slice current | 1 | 41 s |
-| logic | kamrail | self-checking bench of the RTL around the model, reset test | 1 | 36 s |
-| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 224 s |
+| logic | kamrail | self-checking bench of the RTL around the model, reset test | 1 | 43 s |
+| flow | kamrail | the logic through the stock OpenROAD flow, slack at slow and fast, routing violations | 1 | 229 s |
 | stage_rl | drv_stage | return loss of the extracted stage alone with its pads | 3 | 8 s |
-| crossed | kamrail | clock path and sensor at the four crossed corners: trim range, half step, clkbuf swing | 1 | 327 s |
+| crossed | kamrail | clock path and sensor at the four crossed corners: trim range, half step, clkbuf swing | 1 | 333 s |
 
-The CPU figures of the table are from the clean-clone `make test` run of commit b84b1e2, taken with about ten runs sharing the eight cores; the circuits and decks of the CI benches are the same since, but for the decoupling in the drv_en-high clock deck. The run of 4bcdadc took 32 minutes and 170 CPU minutes, and its benches printed 160 CPU minutes (lane runs 329 to 445 s against 265 to 346 s), about a fifth more in every bench, the unchanged dcc, mismatch, crossed, flow and logic benches too. The model bench at tt and +8% on commits 28c4b4f (the circuits and benches of b84b1e2) and a08ff41, run side by side, took 200.1 and 174.3 CPU s, so the CI benches did not grow, and the rise is the machine's. The deck benches were timed once each at tt on a busy machine in an earlier round. The whole `.ci/run` of b84b1e2 took 27 minutes on 8 cores and 138 CPU minutes, against the aims of 30 minutes and 110 CPU minutes; the command benches printed 130 CPU minutes of it, the fault reruns of command benches included (`kamrail/cpu_report.py`). The run of f2811e6 took 44 minutes and 280 CPU minutes (`signoff/pending`, ci_time).
+The CPU figures of the command benches are from the clean-clone `make test` run of commit 5a5b711. The deck benches (rl, ffe, swing, stage_rl) print no CPU figure and were timed once each at tt on a busy machine in an earlier round. The whole `.ci/run` of 5a5b711 took 28 minutes on 8 cores and 156 CPU minutes, against the aims of 30 minutes and 110 CPU minutes, and the command benches printed 148 CPU minutes of it, the fault reruns of command benches included (`kamrail/cpu_report.py`). The stress bench's code-step case takes about 115 CPU s a corner. The run of 4bcdadc took 32 minutes and 170 CPU minutes, that of b84b1e2 27 minutes and 138 and that of f2811e6 44 minutes and 280 (`signoff/pending`, ci_time). The same benches have differed by about a fifth between runs on this machine, so the runs compare only roughly.
 
 Longer sweeps are make targets outside CI. `make lane-1g0` ran the lane at 1.0 Gb/s at every corner with no bit errors in an earlier round (`doc/lane.md`). `make dcc-100` on the design before the mismatch sizing timed out in 13 of 100 samples at typical and 32 at slow at +8% input duty, because the offset that chop moves left one search without a trip. On the sized design every sample trained at all three settings, 100 at typical and +8%, 100 at slow and +8% and 30 at slow and -8%, with 2 to 11 codes of trip margin (`doc/dcc_loop.md`). `make mux-skew` ran 10 mismatch samples of the muxes and predrivers at slow: the main path's clock-edge even/odd has a mean of -0.78 ps and a standard deviation of 3.25 ps, 10.5 ps at mean plus three sigma against the 5 ps of the even/odd budget (`signoff/pending`, mux_skew_mismatch).

@@ -23,4 +23,6 @@ Each bit now carries a 20 fF cap_cmim (3.65 by 3.65 um) on code and another on c
 
 `signoff sim signoff/kamrail.toml stress` at each corner on commit b1ad81a gives dcc_adjust's worst device in the code-step case 1.226 V at tt, 1.169 V at slow and 1.287 V at fast (xbit0.xinv_n gate-source, the flop's 27 mV overshoot on code). The case's worst devices are now the mux data gates and clkdiv, 1.306 V at tt and 1.305 V at fast, which read the same before the change. Every other case moved by 0.01 mV at most, and the lv row stands at 1.3143 V at fast as before. clk_tb at tt gave the trim range as -12.64 / +12.19% and the mean step as 0.394%, against -12.65 / +12.20% and 0.394% on the earlier bit cell in the same bench.
 
+The added capacitors take mismatch numbers of their own, so in a mismatch run every device behind them draws other numbers on the same seeds. The clean-clone CI run of 5a5b711 gave sigma_z 1.51 LSB against 1.30 LSB before, and the ten dcc samples 2.0 to 14.8 ps against 0.4 to 14.4 ps. The mismatch bench at slow on that tree with the two loads of each bit as ideal capacitors, which draw nothing, gave sigma_z 1.304 LSB, so the change is another draw and not the circuit. The lane, which draws nothing, moved by up to 1.0 ps of even/odd, and its PRBS fit less the model at fast and -8% went from +5.5 to +5.8 ps.
+
 The case does not cover wire on the code nets, which only slows the edges. A part whose code comes through a buffer stronger than the kit's sg13g2_dfrbp_1 has not been run.
