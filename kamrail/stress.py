@@ -493,6 +493,7 @@ CELL_STEP = 4e-12
 STEP_TOLERANCE = 5e-3
 CELL_CODES = {"dcc": 0, "ffe": 5, "c2": C2_CODE}
 RESET_RELEASE = 0.75   # mid low phase, as in the lane, two periods earlier
+FIRST_EDGE = RESET_RELEASE + 0.25   # first clk200 launch edge
 ENABLE_AT = 1.5
 # Wires of the drawn stage that the case carries, so that en_main is judged as the lane case judges it
 STAGE_WIRES = ["en_main", "enb_main"]
@@ -509,7 +510,7 @@ class CellEvents(NamedTuple):
 
 
 def cell_events(nibbles=CELL_NIBBLES):
-    first = RESET_RELEASE + 0.25
+    first = FIRST_EDGE
     last = first + 2 * nibbles
     return CellEvents(enable_on=ENABLE_AT, chop_off=first + 1.2,
                       ffe=((first + 1.6, 10), (first + 6.6, 5), (last - 1.9, 10), (last - 1.4, 5)),
@@ -614,6 +615,11 @@ rvgn vgn vb 24k
 {chr(10).join(wires)}"""
 
 
+def stdcell():
+    """The kit's standard cells, for the flip-flops and logic cells of the short cases."""
+    return Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
 def bench_head(settings, enable):
     """Supplies through the lane's bond wires, the 400 MHz CML clock at 50 % through 50 ohm a side, and reset
     and drv_en through the kit's logic cells, with the reset released in the clock's low phase."""
@@ -650,8 +656,7 @@ def cells_deck(settings, bits, events, step, pairs_lines, save=""):
     vdd = settings["vdd"]
     period = 2e-9 / settings["bitrate_gbps"]
     edge = 100e-12
-    first_edge = (RESET_RELEASE + 0.25) * period
-    stdcell = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    first_edge = FIRST_EDGE * period
     threshold = vdd / 2
 
     def register(net, initial, changes):
@@ -677,7 +682,7 @@ def cells_deck(settings, bits, events, step, pairs_lines, save=""):
     return f"""kamrail CMOS cells stress
 .include "{settings['header']}"
 .include "{settings['netlist']}"
-.include "{stdcell}"
+.include "{stdcell()}"
 
 {bench_head(settings, enable)}
 
@@ -760,15 +765,14 @@ def code_flops(steps, period, first_edge, vdd, edge):
 
 def code_stop(steps, period):
     """End of the code-step case, one clk200 cycle past its last launch edge."""
-    return (RESET_RELEASE + 0.25) * period + len(steps) * 2 * period
+    return (FIRST_EDGE + 2 * len(steps)) * period
 
 
 def code_deck(settings, steps, step, pairs_lines, save=""):
     vdd = settings["vdd"]
     period = 2e-9 / settings["bitrate_gbps"]
     edge = 100e-12
-    first_edge = (RESET_RELEASE + 0.25) * period
-    stdcell = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    first_edge = FIRST_EDGE * period
 
     registers = [f"v{net} {net}_src 0 {level * vdd}\nr{net} {net}_src {net} 200"
                  for net, level in [("chop", 0), ("half", 0), *CODE_MUX_DATA.items()]]
@@ -777,7 +781,7 @@ def code_deck(settings, steps, step, pairs_lines, save=""):
     return f"""kamrail DCC code steps stress
 .include "{settings['header']}"
 .include "{settings['netlist']}"
-.include "{stdcell}"
+.include "{stdcell()}"
 
 {bench_head(settings, "0 0")}
 
@@ -833,19 +837,17 @@ def _lane_devices(settings, deck_text):
     return expand(circuits, top_instances(deck_text, ["xlane"]))
 
 
-def _driver_devices(settings, deck_text):
-    circuits = parse_subcircuits(Path(settings["netlist"]).read_text())
-    return expand(circuits, top_instances(deck_text, DRIVER_END))
+def _block_devices(names):
+    """A reader of the kit devices below the deck's top-level instances of the named blocks."""
+    def devices(settings, deck_text):
+        circuits = parse_subcircuits(Path(settings["netlist"]).read_text())
+        return expand(circuits, top_instances(deck_text, names))
+    return devices
 
 
-def _cell_devices(settings, deck_text):
-    circuits = parse_subcircuits(Path(settings["netlist"]).read_text())
-    return expand(circuits, top_instances(deck_text, CELL_BLOCKS))
-
-
-def _code_devices(settings, deck_text):
-    circuits = parse_subcircuits(Path(settings["netlist"]).read_text())
-    return expand(circuits, top_instances(deck_text, CODE_BLOCKS))
+_driver_devices = _block_devices(DRIVER_END)
+_cell_devices = _block_devices(CELL_BLOCKS)
+_code_devices = _block_devices(CODE_BLOCKS)
 
 
 # Short cases on the CMOS cells, each with its devices and its largest step. The step check runs each also
@@ -1104,8 +1106,6 @@ def main():
         # Step check of the short cases, outside CI: all of them, or those named
         bases = list(SHORT_CASES) if chosen == "all" else chosen.split(",")
         names = [name for base in bases for name in (base, base + HALF)]
-        for name in names:
-            short_case(name)
         _, _, report, seconds = run_cases(settings, [], with_lane=False, short_cases=names)
         for name, entry in report.items():
             print(f"{name}_lv_peak_v = {entry['lv'][0]:.4f}")
