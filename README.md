@@ -69,7 +69,7 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | CPU of the flow bench (plan 600 s) | | 229 s | | | | within the plan |
 | CPU of the mismatch bench (at most 600 s) | | | 519 s | | | within the aim |
 
-The figures are from the clean-clone `.ci/run` of commit 5a5b711, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF PASS, every fault caught, 1185 unit tests passed). The later commits change documents only. Against the run of 4bcdadc, dcc_adjust carries 20 fF on each code input and each code inverter output, with wider inverters in its upper bits, and the stress bench has a case that steps the DCC code (`doc/failures/dcc_code_kick.md`). The stress figures are those of the run before but for 0.5 mV at tt and 0.2 mV at slow, and the lane's even/odd moved by up to 1.0 ps. The added capacitors take mismatch numbers of their own, so every device behind them in a mismatch run draws other numbers than before, and the dcc samples and the mismatch bench are new draws. The mismatch bench's sigma_z is 1.51 LSB against 1.30 in the run before. With the same loads as ideal capacitors, which draw nothing, the same bench gave 1.304 LSB, so the change is the draw and not the circuit. The whole `.ci/run` took 28 minutes and 156 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes. The command benches printed 148 CPU minutes of it (`kamrail/cpu_report.py`): lane 59, stress 30, model 19, dcc 18, mismatch 9, crossed 6, flow 4, the two fault reruns 2.5 and logic 0.7. The code-step case takes about 115 CPU s a corner, 6 CPU minutes a run. The run of 4bcdadc took 32 minutes and 170 CPU minutes and that of b84b1e2 27 minutes and 138, and the same benches have differed by about a fifth between runs on this machine. The pending row ci_time gives what remains.
+The figures are from the clean-clone `.ci/run` of commit 5a5b711, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF PASS, every fault caught, 1185 unit tests passed). The later commits change documents only. Against the run of 4bcdadc, dcc_adjust carries 20 fF on each code input and each code inverter output, with wider inverters in its upper bits, and the stress bench has a case that steps the DCC code (`doc/failures/dcc_code_kick.md`). The stress figures are those of the run before but for 0.5 mV at tt and 0.2 mV at slow, and the lane's even/odd moved by up to 1.0 ps. The added capacitors take mismatch numbers of their own, so every device behind them in a mismatch run draws other numbers than before, and the dcc samples and the mismatch bench are new draws. The mismatch bench's sigma_z is 1.51 LSB against 1.30 in the run before. With the same loads as ideal capacitors, which draw nothing, `signoff sim signoff/kamrail.toml mismatch --corner slow` on the schematic of that tree gave 1.304 LSB, so the change is the draw and not the circuit. The whole `.ci/run` took 28 minutes and 156 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes. The command benches printed 148 CPU minutes of it (`kamrail/cpu_report.py`): lane 59, stress 30, model 19, dcc 18, mismatch 9, crossed 6, flow 4, the two fault reruns 2.5 and logic 0.7. The code-step case takes about 115 CPU s a corner, 6 CPU minutes a run. The run of 4bcdadc took 32 minutes and 170 CPU minutes and that of b84b1e2 27 minutes and 138, and the same benches have differed by about a fifth between runs on this machine. The pending row ci_time gives what remains.
 
 The lane and the model print even/odd signed (high phase less low phase), the lane also a fit over its PRBS crossings, the model's trained code and the crossings' zero, and `make evenodd-budget` sets each line of the even/odd budget beside its measured figure in the datasheet. The budget does not close with measured lines (`make evenodd-budget` on the clean-clone run of 4bcdadc and the dcc-100 and mux-skew runs it names, schematic blocks with the extracted stage): the clock path under mismatch (19.9 ps at typical against 8.5 ps), the muxes and predrivers under mismatch (10.6 ps at slow against 5 ps, four sizing attempts, each of those under 5.2 ps broke lv_stress at fast) and the lane against the model (+5.5 ps at fast and -8% against 5 ps) miss their lines (`signoff/pending`). The table was not generated again after dcc_adjust's code loads, and the run of 5a5b711 gives the lane against the model as +5.8 ps at fast and -8%. The row itself holds on the whole lane with mismatch, at most 35.1 ps at mean plus three sigma (`make lane-mismatch` on commit a3f1a91, schematic blocks with the extracted stage, `doc/lane.md`).
 
@@ -77,7 +77,7 @@ The four planted faults are caught: a logic that does not invert the decision un
 
 Against the run before, the offset behind the chop swap and the spread of the loop's zero were sized for mismatch. The comparator has a static preamplifier ahead of a smaller clocked pair, the sensor's buffer pair and resistors are larger, and the sensor's bias follows a threshold, so the gain ahead of the swap no longer falls at slow. dcc_adjust's sharpening, ramp, output and loop amplifier pairs are larger, with replicas at one fifth of the ramp stage. The mismatch bench at slow gave sigma_v = 0.86 LSB and sigma_z = 1.30 LSB against the rows' 1.40 and 1.58 LSB, where the earlier design gave 6.27 and 3.94 LSB (`doc/dcc_loop.md`). The run of 5a5b711 draws other numbers and gives 0.86 and 1.51 LSB, within the bench's 14% precision of a sigma. The rows come from a censored fit of a 100-sample dcc run at slow on the earlier design, which predicted 27 of its 32 time-outs. On the sized design, `make dcc-100` trained every sample: 100 of 100 at typical and +8% (13 timed out before), 100 of 100 at slow and +8% (32 before) and 30 of 30 at slow and -8%, with trip margins of 2 to 11 codes, and its censored fits agree with the mismatch bench. The ten dcc samples of the run of 5a5b711 give 2.0 to 14.8 ps with 6 to 10 codes of trip margin in 98 to 121 CPU s each. TIMEOUT's floor is 7 (128 decisions), since the worst part within three sigma of the rows takes 65 decisions.
 
-The lv stress row is met at every corner: 1.3070 V at tt, 1.2701 V at slow and 1.3143 V at fast, 5.7 mV inside the limit. The stress bench now steps the DCC code as the loop does, from kit flip-flops on clk200. Before each code input and code inverter output of dcc_adjust carried 20 fF, those inverters read 1.377 V at fast. They now read at most 1.287 V (`doc/failures/dcc_code_kick.md`). The drawn stage now has vss shields between en_main, enb_main, the C2 switch buses and vb under the array, which took en_main's coupling to enb_main from 31 fF to 1.3 fF, so drv_en rising no longer kicks en_main 64 mV below vss (`doc/failures/enable_kick.md`). The stress bench's case of the CMOS cells carries the extracted stage's en_main and enb_main wiring, so both cases judge the same node. The comparator's hold pmos and output buffer, the next devices, were mended with its resizing, and the worst device at fast is now a ser42 output nmos in both cases (`doc/stress.md`). The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are run in CI by the crossed bench, whose trim range, half step and clkbuf swing rows are met at all four (`doc/crossed_corners.md`).
+The lv stress row is met at every corner: 1.3070 V at tt, 1.2701 V at slow and 1.3143 V at fast, 5.7 mV inside the limit. The stress bench now steps the DCC code as the loop does, from kit flip-flops on clk200. Before each code input and code inverter output of dcc_adjust carried 20 fF, those inverters read 1.377 V at fast (`signoff sim` of the stress bench on commit e9740ff, schematic blocks). In the run of 5a5b711 they read at most 1.287 V (`doc/failures/dcc_code_kick.md`). The drawn stage now has vss shields between en_main, enb_main, the C2 switch buses and vb under the array, which took en_main's coupling to enb_main from 31 fF to 1.3 fF, so drv_en rising no longer kicks en_main 64 mV below vss (`doc/failures/enable_kick.md`). The stress bench's case of the CMOS cells carries the extracted stage's en_main and enb_main wiring, so both cases judge the same node. The comparator's hold pmos and output buffer, the next devices, were mended with its resizing, and the worst device at fast is now a ser42 output nmos in both cases (`doc/stress.md`). The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are run in CI by the crossed bench, whose trim range, half step and clkbuf swing rows are met at all four (`doc/crossed_corners.md`).
 
 ![Lane eye at typical](doc/img/eye_tt.png)
 

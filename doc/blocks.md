@@ -75,7 +75,7 @@ The pairs that read a slow edge are large, because their threshold offsets turn 
 | clkbuf 20-80% differential edge at code 32 | 208 ps | 262 ps | 180 ps |
 | clkbuf swing, each side | 0.696 V | 0.704 V | 0.658 V |
 
-The table is from clk_tb at each corner on commit b1ad81a. The same bench on the bit cell before its code loads gave -12.65 / +12.20%, a mean step of 0.394% and zeros of 9.8 / 54.3 at tt, so the loads moved no figure by more than the bench's resolution. The zeros are read from the sweep at 50% input, shifted by what code 32 gives at 58% and 42% input. With the earlier pairs the same reading gave 9.8 / 54.2, 8.3 / 55.7 and 10.2 / 53.8, so no zero moved by more than 0.3 code. dcc_adjust draws 0.54 mA more than with the earlier pairs (1.60, 1.45 and 1.71 mA), mostly in the sharpening stage and the replicas. The crossed corners note gives the same figures at the four crossings.
+The table is from clk_tb at each corner on commit b1ad81a, on the schematic. The same bench on the bit cell before its code loads gave -12.65 / +12.20%, a mean step of 0.394% and zeros of 9.8 / 54.3 at tt, so the loads moved no figure by more than the bench's resolution. The zeros are read from the sweep at 50% input, shifted by what code 32 gives at 58% and 42% input. With the earlier pairs the same reading gave 9.8 / 54.2, 8.3 / 55.7 and 10.2 / 53.8, so no zero moved by more than 0.3 code. dcc_adjust draws 0.54 mA more than with the earlier pairs (1.60, 1.45 and 1.71 mA), mostly in the sharpening stage and the replicas. The crossed corners note gives the same figures at the four crossings.
 
 | Figure (clock path under mismatch, slow, +8% input, code 8, 30 seeds) | Earlier pairs | Present pairs |
 |---|---|---|

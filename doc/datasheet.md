@@ -61,7 +61,7 @@ Every figure is from the clean-clone `make test` run of commit 5a5b711 (both con
 | Logic hold slack at the slow / fast Liberty, 5% derate | at least 0 ns | 0.227 / 0.067 | | | flow bench, routed logic |
 | Routing violations, DRC and antenna | 0 | 0 | | | flow bench, routed logic |
 
-The lv stress row is met at every corner, 5.7 mV inside the limit at fast, since vss shields in the drawn stage took en_main's coupling to enb_main from 31 fF to 1.3 fF (`doc/failures/enable_kick.md`). The stress bench also steps the DCC code from kit flip-flops as the loop does, and dcc_adjust's code inputs and code inverter outputs carry 20 fF, so its code inverters read at most 1.287 V at fast where they read 1.377 V before (`doc/failures/dcc_code_kick.md`). The comparator and sensor were sized for mismatch, and dcc_adjust's pairs enlarged, so the mismatch bench's spreads at slow fell from 6.27 and 3.94 LSB to 0.86 and 1.30 LSB (`doc/dcc_loop.md`). The code loads' capacitors take mismatch numbers of their own, so the devices behind them draw other numbers than in that run. The run of 5a5b711 gives 0.86 and 1.51 LSB, and the same bench with the same loads as ideal capacitors, which draw nothing, gave 1.304 LSB, so the change is the draw and not the circuit.
+The lv stress row is met at every corner, 5.7 mV inside the limit at fast, since vss shields in the drawn stage took en_main's coupling to enb_main from 31 fF to 1.3 fF (`doc/failures/enable_kick.md`). The stress bench also steps the DCC code from kit flip-flops as the loop does, and dcc_adjust's code inputs and code inverter outputs carry 20 fF, so its code inverters read at most 1.287 V at fast in this run, where they read 1.377 V in `signoff sim` of the stress bench on commit e9740ff, schematic blocks (`doc/failures/dcc_code_kick.md`). The comparator and sensor were sized for mismatch, and dcc_adjust's pairs enlarged, so the mismatch bench's spreads at slow fell from 6.27 and 3.94 LSB to 0.86 and 1.30 LSB (`doc/dcc_loop.md`). The code loads' capacitors take mismatch numbers of their own, so the devices behind them draw other numbers than in that run. The run of 5a5b711 gives 0.86 and 1.51 LSB, and `signoff sim signoff/kamrail.toml mismatch --corner slow` on the schematic of that tree with the same loads as ideal capacitors, which draw nothing, gave 1.304 LSB, so the change is the draw and not the circuit.
 
 ## Even/odd budget
 

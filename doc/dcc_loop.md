@@ -323,7 +323,7 @@ One `signoff sim signoff/kamrail.toml mismatch --corner slow` run at the rows' +
 | v without mismatch | 0.009 LSB | 0.011 LSB |
 | CPU | 529 s | 402 s |
 
-The code loads of dcc_adjust (commit b1ad81a) add capacitors that take mismatch numbers of their own, so every device behind them draws other numbers on the same seeds. The clean-clone CI run of 5a5b711 gives sigma_v 0.86 LSB and sigma_z 1.51 LSB (z_clock 1.54, z_sensor 0.32 LSB). The same bench on that tree with the code loads as ideal capacitors, which draw nothing, gave sigma_z 1.304 LSB, so the new figure is another draw of the same spread, within the bench's 14% precision.
+The code loads of dcc_adjust (commit b1ad81a) add capacitors that take mismatch numbers of their own, so every device behind them draws other numbers on the same seeds. The clean-clone CI run of 5a5b711 gives sigma_v 0.86 LSB and sigma_z 1.51 LSB (z_clock 1.54, z_sensor 0.32 LSB). `signoff sim signoff/kamrail.toml mismatch --corner slow` on the schematic of that tree with the code loads as ideal capacitors, which draw nothing, gave sigma_z 1.304 LSB, so the new figure is another draw of the same spread, within the bench's 14% precision.
 
 | Block drawn alone (5 samples) | sigma_v, sized (LSB) | sigma_z, sized (LSB) | sigma_v, earlier (LSB) | sigma_z, earlier (LSB) |
 |---|---|---|---|---|

@@ -59,7 +59,7 @@ The loop moves the trim code one step a clk200 cycle while it trains, with drv_e
 
 Six sg13g2_dfrbp_1 flops on clkdiv's clk200 launch the code, as the logic's register does, with nothing between a flop and dcc_adjust. Bit 5 resets high and comes from Q_N with its D inverted. The code runs 32, 31, 30, 31, 32, 33, so that each bit rises and falls at least once and all six switch together on 32 to 31 and 31 to 32. The case ends one clk200 cycle after the last step (32.5 ns). The bench checks that the codes move by one step a cycle.
 
-drv_ctrl itself is left out, since drv_en holds its outputs static. An earlier form of the case, with the whole of drv_ctrl, its stage loads and the sequence 32 down to 26 and up to 33, read the same worst device at fast to 0.1 mV (1.3766 V) on dcc_adjust before its code loads, at about three times the CPU.
+drv_ctrl itself is left out, since drv_en holds its outputs static. An earlier form of the case, with the whole of drv_ctrl, its stage loads and the sequence 32 down to 26 and up to 33, read the same worst device at fast to 0.1 mV (1.3766 V, schematic, on dcc_adjust before its code loads; step record below), at about three times the CPU.
 
 ## Measurement
 
@@ -91,7 +91,7 @@ The comparator decided both ways in every run, its output rising at 4.1 to 5.4 n
 
 Each run simulated the schematic cells as they stood at its start, all on 21 December, and both runs of a row simulated the same cells. The 2 ps run at tt simulated the committed cells. The later runs simulated clkdiv, ser42, strongarm and mux21 partway through a resizing, and from the 4 ps run at slow at 03:36 on also a drv_ctrl whose enable NANDs no longer stack two nmos devices. Their peaks therefore differ from those in the results below. The last three rows simulated one set of cells at all three corners, and there the CMOS case holds every sg13_lv device under 1.32 V, at 1.3139 V at most (xcompare.xbuf_n.xn gate-source at fast).
 
-For the code-step case, 4 ps against 2 ps moved xdcc.xbit1.xinv_p by 7.2 mV at fast, so the case runs at 2 ps. The runs below were made on 22 December. The first two rows simulated dcc_adjust before its code loads (see the failure note on the DCC code kick), the first also with the whole of drv_ctrl and the longer sequence 32 to 26 to 33, the second with drv_ctrl and the present sequence. The last row is the case as it stands, on the committed cells.
+For the code-step case, 4 ps against 2 ps moved xdcc.xbit1.xinv_p by 7.2 mV at fast, so the case runs at 2 ps. The runs below were made on 22 December with `make stress-step` (STRESS_STEP_CASES=dcc_code_steps), every block from its schematic. The first two rows simulated dcc_adjust of commit e9740ff, before its code loads (see the failure note on the DCC code kick), the first also with the whole of drv_ctrl and the longer sequence 32 to 26 to 33, the second with drv_ctrl and the present sequence. The last row is the case as it stands, on the committed cells.
 
 | Steps | Corner | Run start (UTC) | sg13_lv peak | Largest change of a device peak | CPU |
 |---|---|---|---|---|---|
