@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, the first runs of the stress bench added S3 and S4, a reading of the whole built lane against the specification added R10 to R17 and the minor points m15 to m19, and a reading of the limiter sensor and the DAC loop as built, with their 100-sample runs, added R18, R20 to R22 and the minor points m20 to m24, a reading of the lane's even/odd against its budget added R19 and R23, a stress case that steps the DCC code added R24, and runs of fast supply ramps added R25. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 and S2, a reading of the first transistor lane's runs added R7 to R9 and the minor points m8 to m14, the first runs of the stress bench added S3 and S4, a reading of the whole built lane against the specification added R10 to R17 and the minor points m15 to m19, and a reading of the limiter sensor and the DAC loop as built, with their 100-sample runs, added R18, R20 to R22 and the minor points m20 to m24, a reading of the lane's even/odd against its budget added R19 and R23, a stress case that steps the DCC code added R24, runs of fast supply ramps added R25, and runs of fast reset releases added R26. Each finding below held for the plan, and the plan was changed to fix it. No limit was eased. The last column says whether the test or run that covers the finding exists yet; a finding whose test is not built stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The lane and the model printed even/odd magnitudes, which change sign with the loop's rounding and cannot be subtracted, so the data path's share came out anywhere from -3 to +11 ps. Signed fits gave the lane 5 to 8 ps away from the model's clock at the trained code at +-8%, a line that the budget did not have.
      - moderate
      - The lane and the model print signed even/odd (high phase less low phase), and the lane prints the model's trained code and the crossings' zero of its own run; the measurement lives in one module, shared by the lane, dcc, mismatch and mux_skew benches. Read at the mux inputs, the model's clock missed drv_ctrl's vdd decoupling, which the drv_en-high clock deck now carries, so the model's clock lies within 0.8 ps of the lane's at all six +-8% settings (``doc/failures/model_clock_miss.md``). The rest is the data path's response to the trimmed clock's unequal edges, which the skew deck's equal ramps do not show.
-     - The lane's printed signed figures at every corner; the datasheet's budget table from ``make evenodd-budget``. The lane's PRBS fit still departs from the model by up to +5.5 ps (fast, -8%, clean-clone run of 4bcdadc; ``signoff/pending``, even_odd_model_lane).
+     - The lane's printed signed figures at every corner; the datasheet's budget table from ``make evenodd-budget``. The lane's PRBS fit still departs from the model by up to +5.8 ps (fast, -8%, clean-clone run of 5a5b711; ``signoff/pending``, even_odd_model_lane).
    * - R24
      - The logic's code steps kicked dcc_adjust's lightly loaded code inverters over 100 mV past the rails, 1.377 V at fast.
      - moderate
@@ -252,6 +252,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - moderate
      - Datasheet and ports note set the ramps.
      - Stress case vdd_absent (2 us ramp).
+   * - R26
+     - A fast rst fall near a falling clk400c edge took clkdiv's divide-by-two slave pass gates above 1.32 V at fast.
+     - moderate
+     - The ports note sets rst's fall.
+     - None; lane and stress benches release rst mid low phase (``signoff/pending``, rst_fall).
    * - m20
      - The smallest TIMEOUT setting (64 decisions) fails a healthy part: at slow with z = 8 and v = 5 the four searches take 66 decisions.
      - minor

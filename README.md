@@ -89,7 +89,7 @@ The eye is from a `signoff sim` run of the lane at typical with 50% input duty o
 
 The drawn stage (850 um by 79.5 um) from its GDS, by `make layout-plot`: the side parts of each arm at the ends and the 35 slices between. Its floorplan, the output bus sizing (0.43 ohm from the pin to the farthest slice) and the merged extraction are in `doc/layout.md`.
 
-The datasheet (`doc/datasheet.md`) sets Kamrail beside the 65 nm design, gives every row at every corner with the run it comes from, and carries the reflection and swing budget of `kamrail/budget.py`. `signoff/pending` lists the figures of the plan that the design misses or that are not run yet (the CPU of the model and stress benches, the CI time, the mux and predriver skew under mismatch, and the predriver and mux layouts). The logic's flow is described in `doc/flow.md`. The block figures from the unit testbenches are in `doc/blocks.md`, the characterisation in `doc/characterisation.md`, the model in `doc/model.md`, the registers in `doc/registers.md`, the DCC loop and its transistor bench in `doc/dcc_loop.md`, and the trace's loss in `doc/img/channel_loss.png`.
+The datasheet (`doc/datasheet.md`) sets Kamrail beside the 65 nm design, gives every row at every corner with the run it comes from, and carries the reflection and swing budget of `kamrail/budget.py`. `signoff/pending` lists the figures of the plan that the design misses or that are not run yet (the CPU of the lane, model and stress benches, the CI time, the mux and predriver skew under mismatch, the lane against the model and the even/odd budget, the crossed-corner case that stands in no row, the predriver and mux layouts, and a bench of the rst fall). The logic's flow is described in `doc/flow.md`. The block figures from the unit testbenches are in `doc/blocks.md`, the characterisation in `doc/characterisation.md`, the model in `doc/model.md`, the registers in `doc/registers.md`, the DCC loop and its transistor bench in `doc/dcc_loop.md`, and the trace's loss in `doc/img/channel_loss.png`.
 
 ## Tools
 

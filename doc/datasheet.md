@@ -19,7 +19,7 @@ Kamrail is a 0.8 Gb/s NRZ transmitter for the electrical side of a short-reach o
 We changed these for the following reasons.
 
 - **Supply split.** The stack needs 4.0 V to place a 2 Vppd swing above a tail, a switching pair and a cascode. Everything else runs at 1.2 V in sg13_lv devices, and only the output stage, the vb divider, the C2 level shifters and the pads see vhv.
-- **Device ratings and the stack.** The kit rates sg13_lv at 1.32 V and sg13_hv at 3.63 V between any two terminals. The cascode gate VG is held at DC by R1 (175 kohm) from the drain and R2 (24 kohm) from vb, so it follows 0.12 of the drain swing, and at high frequency by C2 and the cascode's Cgd against 6.9 pF of cap_cmim. When an arm rises toward vhv, VG and the lv drain rise with it, so the hv device never holds the whole step. With 4.2 V and 0.3 V of overshoot, the hv drain-source stays under 3.63 V only while the lv drain is above 0.87 V, and the lv drain-source stays under 1.32 V only while that drain is less than 1.32 V above the tail. The stress bench measures every device at every corner (rows lv_stress and hv_stress). The ratings hold with these supply ramps. vhv may come up first, with vdd absent, and must rise over 2 us or longer. A faster ramp is outside the device ratings, and a 20 ns ramp took the bias replica's cascode to 3.99 V at tt. While vhv is up, vdd must fall over 1 us or longer, with drv_en taken low first. A 100 ns fall takes the switching pair's gate-drain above 1.32 V.
+- **Device ratings and the stack.** The kit rates sg13_lv at 1.32 V and sg13_hv at 3.63 V between any two terminals. The cascode gate VG is held at DC by R1 (175 kohm) from the drain and R2 (24 kohm) from vb, so it follows 0.12 of the drain swing, and at high frequency by C2 and the cascode's Cgd against 6.9 pF of cap_cmim. When an arm rises toward vhv, VG and the lv drain rise with it, so the hv device never holds the whole step. With 4.2 V and 0.3 V of overshoot, the hv drain-source stays under 3.63 V only while the lv drain is above 0.87 V, and the lv drain-source stays under 1.32 V only while that drain is less than 1.32 V above the tail. The stress bench measures every device at every corner (rows lv_stress and hv_stress). The ratings hold with these supply ramps. vhv may come up first, with vdd absent, and must rise over 2 us or longer. A faster ramp is outside the device ratings, and a 20 ns ramp took the bias replica's cascode to 3.99 V at tt. While vhv is up, vdd must fall over 1 us or longer, with drv_en taken low first. A 100 ns fall takes the switching pair's gate-drain above 1.32 V. rst must fall slowly as well (`doc/ports.md`, Supplies and levels).
 - **Back termination.** The 65 nm design drove the modulator's 45 ohm through 50 ohm loads for a 5 Vppd swing. Kamrail must show 12 dB of return loss at the pad, so each arm is back-terminated in 45 ohm of rppd and sees 22.5 ohm. The main tap's 44 mA then gives 1.0 V an arm and 2.0 Vppd, which meets the 1.6 Vppd row with room for the rppd and current spreads.
 - **C2 range.** C2 is a 3-bit bank of 50 fF cap_cmim units (1, 2 and 4 units a side, 0 to 350 fF), switched at VG by hv NMOS devices that a level shifter drives between a threshold under vb and vhv, with an rhigh bleed on each off plate so that a write moves no charge onto VG. Each code step adds 50 fF beside the cascodes' own Cgd, which lifts VG further on each rising output and moves stress from the cascode to the switching pair. The cascode keeps its margin at every code, and the switching pair is the tighter device, so the register resets to code 0 (`doc/registers.md`).
 - **Rate.** The specification asks for 0.8 Gb/s, against 5 Gb/s in 65 nm. It lets a half-rate CML mux run from a 400 MHz clock and the serialiser run in RTL at 200 MHz, and it leaves the 44 mA stage with 1.2 pF at each pad an open eye through the trace at every corner. The same lane runs error-free at 1.0 Gb/s at every corner (`make lane-1g0`).

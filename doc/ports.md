@@ -12,7 +12,7 @@ Every leaf block is one `.subckt` in `circuits/NAME.sp`, named as the block, wit
 
 vhv may come up first, with vdd absent, and must then rise over 2 us or longer. A faster ramp is outside the device ratings, and a 20 ns ramp took the bias replica's cascode to 3.99 V at tt. While vhv is up, vdd must fall over 1 us or longer, with drv_en taken low first, because a 100 ns fall takes the switching pair's gate-drain above 1.32 V.
 
-- Logic inputs (drv_en, post_en, c2, code, rst, chop, half) are CMOS levels of the vdd domain. code comes straight from the logic's flip-flops, with edges of about 30 ps, and the others are static or slow.
+- Logic inputs (drv_en, post_en, c2, code, rst, chop, half) are CMOS levels of the vdd domain. code comes straight from the logic's flip-flops, with edges of about 30 ps, and the others are static or slow. rst must fall over 1 ns or longer: a faster fall that comes close to a falling edge of clk400c can take the slave pass gates of clkdiv's divide-by-two toggle above the 1.32 V rating at fast.
 - A logical 1 is the p side high, in every block and at the modulator (v(modp) - v(modn) > 0).
 - CML levels swing from vdd down by at least 0.55 V single-ended.
 - The bench clock is differential CML, 0.8 V to 1.2 V on each side, through 50 ohm a side with 60 ps 20-80% edges. Its period is 2/bitrate and its p-side high time is (0.5 + duty_error) of the period.
