@@ -46,7 +46,7 @@ cw_clk100 clk100 vss 40f  ; 200 um to comparator and logic
 * The reset gate sits in the master feedback as well as in the slave. Releasing rst while
 * ck is high then leaves the output low until the next rising edge instead of raising it at once.
 * Every gate is small against its load, so that its edges kick the next node little. That holds while rst
-* falls over 1 ns or longer; a faster fall close to a falling edge of ck can take the slave pass gates past 1.32 V at fast.
+* falls as slowly as the ports note sets; a fast fall close to a falling edge of ck can take the slave pass gates past 1.32 V at fast.
 .subckt clkdiv_toggle ck rst qb vdd vss
 
 * RESET SUPPLY

@@ -69,7 +69,7 @@ Every figure below comes from the `signoff run` of `make test` on a clean clone 
 | CPU of the flow bench (plan 600 s) | | 229 s | | | | within the plan |
 | CPU of the mismatch bench (at most 600 s) | | | 519 s | | | within the aim |
 
-The figures are from the clean-clone `.ci/run` of commit 5a5b711, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF PASS, every fault caught, 1185 unit tests passed). The later commits change documents and, in 3e707e6, merge helpers of the stress bench with byte-identical decks. A second clean-clone `.ci/run`, of 9b84e10, was green with every figure of its report equal to those of 5a5b711, in 30 minutes and 171 CPU minutes, beside a `make setup eye` run on another clone for its first 10 minutes. A clean-clone `.ci/run` of 66c85c5, whose only change to a circuit file is a comment in clkdiv, was green too, and every figure of its report equals the table's. It took 60 minutes and 329 CPU minutes alone on this machine, with its benches at 312, because each deck ran about twice as long as before: a model run took 277 to 375 CPU s against 119 to 163 s in the run of 5a5b711. Against the run of 4bcdadc, dcc_adjust carries 20 fF on each code input and each code inverter output, with wider inverters in its upper bits, and the stress bench has a case that steps the DCC code (`doc/failures/dcc_code_kick.md`). The stress figures are those of the run before but for 0.5 mV at tt and 0.2 mV at slow, and the lane's even/odd moved by up to 1.0 ps. The added capacitors take mismatch numbers of their own, so every device behind them in a mismatch run draws other numbers than before, and the dcc samples and the mismatch bench are new draws. The mismatch bench's sigma_z is 1.51 LSB against 1.30 in the run before. With the same loads as ideal capacitors, which draw nothing, `signoff sim signoff/kamrail.toml mismatch --corner slow` on the schematic of that tree gave 1.304 LSB, so the change is the draw and not the circuit. The whole `.ci/run` took 28 minutes and 156 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes. The command benches printed 148 CPU minutes of it (`kamrail/cpu_report.py`): lane 59, stress 30, model 19, dcc 18, mismatch 9, crossed 6, flow 4, the two fault reruns 2.5 and logic 0.7. The code-step case takes about 115 CPU s a corner, 6 CPU minutes a run. The run of 4bcdadc took 32 minutes and 170 CPU minutes and that of b84b1e2 27 minutes and 138, and the same benches have differed by about a fifth between runs on this machine. The pending row ci_time gives what remains.
+The figures are from the clean-clone `.ci/run` of commit 5a5b711, which was green (drv_stage SIGNOFF PASS, kamrail SIGNOFF PASS, every fault caught, 1185 unit tests passed). The later commits change documents and, in 3e707e6, merge helpers of the stress bench with byte-identical decks. A second clean-clone `.ci/run`, of 9b84e10, was green with every figure of its report equal to those of 5a5b711, in 30 minutes and 171 CPU minutes, beside a `make setup eye` run on another clone for its first 10 minutes. A clean-clone `.ci/run` of 66c85c5, whose only change to a circuit file is a comment in clkdiv, was green too, and every figure of its report equals the table's. It took 60 minutes and 329 CPU minutes alone on this machine, with its benches at 312, because each deck ran about twice as long as before: a model run took 277 to 375 CPU s against 119 to 163 s in the run of 5a5b711. Against the run of 4bcdadc, dcc_adjust carries 20 fF on each code input and each code inverter output, with wider inverters in its upper bits, and the stress bench has a case that steps the DCC code (`doc/failures/dcc_code_kick.md`). The stress figures are those of the run before but for 0.5 mV at tt and 0.2 mV at slow, and the lane's even/odd moved by up to 1.0 ps. The added capacitors take mismatch numbers of their own, so every device behind them in a mismatch run draws other numbers than before, and the dcc samples and the mismatch bench are new draws. The mismatch bench's sigma_z is 1.51 LSB against 1.30 in the run before. With the same loads as ideal capacitors, which draw nothing, `signoff sim signoff/kamrail.toml mismatch --corner slow` on the schematic of that tree gave 1.304 LSB, so the change is the draw and not the circuit. The whole `.ci/run` took 28 minutes and 156 CPU minutes (bash's `times`), against the aims of 30 minutes and 110 CPU minutes. The command benches printed 148 CPU minutes of it (`kamrail/cpu_report.py`): lane 59, stress 30, model 19, dcc 18, mismatch 9, crossed 6, flow 4, the two fault reruns 2.5 and logic 0.7. The code-step case takes about 115 CPU s a corner, 6 CPU minutes a run. The run of 4bcdadc took 32 minutes and 170 CPU minutes and that of b84b1e2 27 minutes and 138, and the same benches have differed by about a fifth between most runs on this machine and by about twice in the run of 66c85c5. The pending row ci_time gives what remains.
 
 The lane and the model print even/odd signed (high phase less low phase), the lane also a fit over its PRBS crossings, the model's trained code and the crossings' zero, and `make evenodd-budget` sets each line of the even/odd budget beside its measured figure in the datasheet. The budget does not close with measured lines (`make evenodd-budget` on the clean-clone run of 4bcdadc and the dcc-100 and mux-skew runs it names, schematic blocks with the extracted stage): the clock path under mismatch (19.9 ps at typical against 8.5 ps), the muxes and predrivers under mismatch (10.6 ps at slow against 5 ps, four sizing attempts, each of those under 5.2 ps broke lv_stress at fast) and the lane against the model (+5.5 ps at fast and -8% against 5 ps) miss their lines (`signoff/pending`). The table was not generated again after dcc_adjust's code loads, and the run of 5a5b711 gives the lane against the model as +5.8 ps at fast and -8%. The row itself holds on the whole lane with mismatch, at most 35.1 ps at mean plus three sigma (`make lane-mismatch` on commit a3f1a91, schematic blocks with the extracted stage, `doc/lane.md`).
 
